@@ -1,0 +1,114 @@
+Design review
+=============
+
+``resfit`` finds the balance point of each sequential cell, sweeps the data edge around it in ngspice and fits τ and T_W from the clock-to-Q delay. The findings below come from two reviews of that design, and each row gives what we do about it and the test or run that covers it. A part that is not built yet is marked so, with the key of its row on signoff/pending.
+
+First review
+------------
+
+The findings of "Design review of the architecture, first round", in its numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - ngspice prints a substituted parameter with six significant digits. An offset added to an edge time near 93 ps then moves in steps of 1e-16 s, and t_CQ stays flat below that. A fit over the flat tail gives a low τ.
+     - high
+     - The data edge is rendered as a base time at full precision plus a small offset parameter (the td of the PWL source), and only the offset is altered. Bisection stops at the measured repeatability floor, and the fit starts ten times above it.
+     - Unit test ``deck::tests::base_time_survives_rendering``, and a run at t_b ± 1e-17 s.
+   * - 2
+     - A latch with settled data passes D to Q long before the closing edge, so no Q crossing follows that edge. The nominal delay and the end of the fit region are undefined.
+     - high
+     - Not built yet (``plan:latch:nominal``). The nominal will be the transparent D to Q delay, and the fit will use the time from the closing edge only where Q resolves after it.
+     - A sg13g2_dlhq_1 nominal run at typ that asserts one Q crossing, once built.
+   * - 3
+     - The closing edge of sg13g2_dllrq_1 (GATE_N rising) never moves Q, so a delay arc on that edge has nothing to measure.
+     - high
+     - Not built yet (``plan:latch:delay_arcs``). Latches will get the opening-edge arc and the D to Q combinational arc.
+     - signoff's liberty and arcs checks on both latches, once built.
+   * - 4
+     - After the reset pulse Q is 0, so a falling data edge captures the value already held and Q never crosses 50 percent.
+     - high
+     - The starting sequence in cells.toml applies the reset and then an earlier capture of the old data, so Q starts opposite to the new data on each edge.
+     - A unit test in which sg13g2_dfrbp_1 at typ, with D falling at δ = +10 ps, shows Q crossing from 1 to 0.
+   * - 5
+     - The settling time of a chain left out the setup time of the middle stages and overstated the MTBF of a 3-stage chain about 39 times. At N = 1 or S ≤ 0 the formula gives figures with no meaning.
+     - medium
+     - Not built yet (``plan:mtbf:calculator``). T_W is referred to the nominal t_CQ. The calculator will take S = (N − 1)(T_C − t_CQ,nom − t_setup) and reject N below 2, S ≤ 0 and f_D = 0.
+     - Hand calculations of a 2-stage and a 3-stage chain, and ``resfit mtbf`` at N = 1, S ≤ 0 and f_D = 0, once built.
+   * - 6
+     - In sg13g2_dfrbp_1 the master loop drives net5 through the open pass gate into about 4.6 µm of gate. Lumping net5 in or leaving it out moves τ by +20 or −35 percent, past the 10 percent bound.
+     - high
+     - Not built yet (``plan:loop:tau_prediction``). τ will be the growing eigenvalue of every node reached from the storage nodes through an on switch, with coupling kept in the capacitance matrix.
+     - The release transient with the slave loads present and with the pass gate forced off (``plan:loop:release_transient``), once built.
+   * - 7
+     - The device tables held L = 0.13 µm only, so the planted keeper of doubled length falls off the table and the predictor crashes, which counts as no catch.
+     - medium
+     - Not built yet (``plan:device:tables``). The tables will have an L axis from 0.13 to 0.26 µm.
+     - The planted keeper fault (``plan:fault:keeper_length``), which must fail on the τ comparison and not on an error.
+   * - 8
+     - PSP gives zero current at V_DS = 0, so a logarithm along V_DS breaks in the first interval, where the fully-on devices of a keeper stack sit.
+     - medium
+     - Not built yet (``plan:device:tables``). Interpolation will be linear along V_DS and logarithmic only along V_GS below threshold.
+     - sg13_lv_nmos at W = 0.42 µm, V_GS = 1.2 V and V_DS = 0.02 V against an operating point, once built.
+   * - 9
+     - The kit's 4 by 4 constraint index bends so much that bilinear midpoints miss by about 8 ps at typ and up to 18 ps at slow_hot, against a 2 ps bound.
+     - high
+     - Not built yet (``plan:arc:setup``). The index will be refined from measured second differences until the bilinear error is below 2 ps.
+     - A bisection at (1.885, 0.0186) ns against the bilinear value of the written table, once built.
+   * - 10
+     - The run count was understated about twofold, and one session per cell and corner runs over a thousand transients in a row on one core.
+     - medium
+     - Sessions are split per cell, corner, edge, temperature and task, and each loads its corner's models once.
+     - ``.ci/run`` timed under ``taskset -c 0,1``, which must end within 60 minutes.
+   * - 11
+     - Tight tolerances cost about four times the run time of the defaults.
+     - low
+     - Metastability runs use reltol 1e-5. Constraint runs are not built yet, and the comparison of default-tolerance runs with a tight run is pending (``plan:check:default_tolerance``).
+     - One constraint point at both settings agreeing within 0.1 ps, once built.
+
+Second review
+-------------
+
+The cases of "Cases from a second review of the plan", in its numbering. Case 2 was checked by a probe run. The others belong to parts that are not built yet, so their rules stand in the reasons of their pending rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - The MTBF applies the master loop's τ to the whole cycle, but once CLK falls the slave loop holds the unresolved level and its own τ governs. With a slower slave the MTBF is overstated by many decades, and every held-out offset still passes because it resolves while CLK is high.
+     - high
+     - Not built yet (``plan:mtbf:slave_phase``). Clock duty becomes an input, and S/τ becomes the sum of each phase's time over its own τ.
+     - One checked case that resolves after CLK falls, once built.
+   * - 2
+     - With the clock in its hold state the loop has one balance point, and Q's level there is not mid-rail. A probe run on sg13g2_dfrbp_1 at typ, with the master loop hanging at balance (net4 ≈ 0.59 V, net6 ≈ 0.595 V), gave net5 ≈ 0.58 V, net1 ≈ 1.06 V and Q ≈ 0 V. For the falling data edge Q therefore drops early, and the late event is Q's return on the missed side, which a captured-side sweep never sees.
+     - high
+     - Both sides of balance are swept, and τ is fitted with a common slope. Each side's window comes from Q's last 50 percent crossing, late returns included, and T_W is the sum of the two windows.
+     - ``resfit verify`` held-out points on both sides.
+   * - 3
+     - The settling time that OpenSTA reports for a crossing never reaches the calculator, which forms S from T_C, t_CQ,nom and t_setup. Extra wire and load delay between stages then leaves S unchanged, and the printed MTBF is too high.
+     - medium
+     - Not built yet (``plan:mtbf:settling_time``). The chain file will carry each resolving stage's settling time, and S is their sum. The formula stays only for estimates without a netlist, labelled so.
+     - A crossing with added delay between its stages, once built.
+   * - 4
+     - The calculator credits latch stages with whole cycles. Latches on a common GATE open and close together, and even on alternating phases a stage gets about half a cycle.
+     - high
+     - Not built yet (``plan:mtbf:latch_stages``). The flip-flop formula will reject latch cells. A latch chain needs alternating phases, and each stage gets the time from its closing edge to the next stage's closing edge, limited by its hold phase.
+     - ``resfit mtbf`` on a chain of sg13g2_dlhq_1 stages, once built.
+   * - 5
+     - The hold criterion watches a delay that a hold failure does not change. A flip-flop that captures the old value correctly moves nothing, and a latch's old data reached Q long before the closing edge, so "no change" passes down to the search limit.
+     - high
+     - Not built yet (``plan:arc:hold_criterion``). A flip-flop will start with Q opposite to the old data and apply the pushout criterion to that capture. A latch must keep the old value on Q and its storage nodes within a stated disturbance limit.
+     - signoff's check that the cell works at its hold and is disturbed 30 percent short of it, once built.

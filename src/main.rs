@@ -1,0 +1,72 @@
+mod arcs;
+mod bench;
+mod config;
+mod deck;
+mod fit;
+mod kit;
+mod liberty;
+mod meta;
+mod plot;
+mod pool;
+mod report;
+mod runid;
+mod session;
+mod table;
+mod verify;
+
+use anyhow::Result;
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+
+#[derive(Parser)]
+#[command(name = "resfit", version, about = "Metastability and timing characterisation of SG13G2 sequential cells")]
+struct Cli {
+    /// PDK_ROOT (default: $PDK_ROOT, else /opt/pdk)
+    #[arg(long, global = true)]
+    pdk_root: Option<PathBuf>,
+    /// process kit
+    #[arg(long, global = true, default_value = kit::KIT_NAME)]
+    kit: String,
+    /// parallel ngspice sessions (default: one per core)
+    #[arg(short, long, global = true)]
+    jobs: Option<usize>,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Measure, fit and write models for the cells and corners of a run configuration
+    Characterise {
+        /// run configuration
+        #[arg(long, default_value = "ci/release.toml")]
+        run: PathBuf,
+        /// copy the written models into results/, liberty/ and reports/
+        #[arg(long)]
+        publish: bool,
+    },
+    /// Held-out offsets: direct transients against the prediction from the written table
+    Verify {
+        /// metastability table to judge
+        #[arg(long, default_value = "results/metastability.csv")]
+        table: PathBuf,
+    },
+}
+
+fn main() {
+    let cli = Cli::parse();
+    if let Err(err) = run(cli) {
+        eprintln!("resfit: error: {err:#}");
+        std::process::exit(1);
+    }
+}
+
+fn run(cli: Cli) -> Result<()> {
+    let kit = kit::Kit::open(cli.pdk_root.as_deref(), &cli.kit)?;
+    let jobs = cli.jobs.unwrap_or_else(pool::default_jobs);
+    let root = std::env::current_dir()?;
+    match cli.command {
+        Command::Characterise { run, publish } => meta::characterise(&root, &kit, &run, jobs, publish),
+        Command::Verify { table } => verify::run(&root, &kit, &table, jobs),
+    }
+}

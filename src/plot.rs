@@ -1,0 +1,374 @@
+//! SVG plots of one metastability row: t_CQ against offset with the fit, and the fit residuals.
+//!
+//! The fitted lines are drawn from the row's written τ and intercepts, never refitted, so a
+//! plot shows what the table will predict. Every input is checked before the file is created,
+//! and a bad row or an empty sweep leaves no SVG behind.
+
+use crate::report::{picoseconds, seconds, PS};
+use crate::table::{Point, Row, Side};
+use anyhow::{ensure, Context, Result};
+use plotters::prelude::*;
+use std::path::Path;
+
+const SIZE: (u32, u32) = (960, 600);
+const FONT: &str = "sans-serif";
+
+const CAPTURED: RGBColor = RGBColor(31, 119, 180);
+const MISSED: RGBColor = RGBColor(214, 39, 40);
+const NOMINAL: RGBColor = RGBColor(90, 90, 90);
+
+#[derive(Clone, Copy, PartialEq)]
+enum Class {
+    Fit(Side),
+    HeldOut(Side),
+    Outside,
+}
+
+pub fn sweep_plot(path: &Path, row: &Row, points: &[Point]) -> Result<()> {
+    check_row(row)?;
+    check_points(points)?;
+
+    // points with a Q crossing
+    let drawn: Vec<(f64, f64, Class)> = points
+        .iter()
+        .filter_map(|point| {
+            let class = if point.held_out {
+                Class::HeldOut(point.side)
+            } else if point.in_fit {
+                Class::Fit(point.side)
+            } else {
+                Class::Outside
+            };
+            point.t_q.map(|t_q| (point.delta.abs(), t_q * PS, class))
+        })
+        .collect();
+    ensure!(
+        !drawn.is_empty(),
+        "{}: no point of the sweep has a Q crossing",
+        label(row)
+    );
+
+    // fitted lines over the fit region
+    let lines: Vec<(Side, [(f64, f64); 2])> = [(Side::Captured, row.c_captured), (Side::Missed, row.c_missed)]
+        .into_iter()
+        .filter_map(|(side, intercept)| {
+            intercept.map(|c| {
+                let at = |offset: f64| (offset, (c - row.tau * offset.ln()) * PS);
+                (side, [at(row.fit_min), at(row.fit_max)])
+            })
+        })
+        .collect();
+
+    // axis ranges
+    let offsets = drawn.iter().map(|p| p.0).chain([row.fit_min, row.fit_max]);
+    let (x_min, x_max) = span(offsets);
+    let times = drawn
+        .iter()
+        .map(|p| p.1)
+        .chain(lines.iter().flat_map(|(_, ends)| ends.map(|end| end.1)))
+        .chain([row.tcq_nom * PS]);
+    let (y_min, y_max) = padded(span(times), 0.06, 1.0);
+
+    ensure_parent(path)?;
+    let root = SVGBackend::new(path, SIZE).into_drawing_area();
+    root.fill(&WHITE)?;
+    let mut chart = ChartBuilder::on(&root)
+        .caption(title(row), (FONT, 20))
+        .margin(16)
+        .x_label_area_size(44)
+        .y_label_area_size(64)
+        .build_cartesian_2d((x_min / 2.0..x_max * 2.0).log_scale(), y_min..y_max)?;
+    chart
+        .configure_mesh()
+        .x_desc("|δ| (s)")
+        .y_desc("t_CQ (ps)")
+        .x_label_formatter(&|x| format!("{x:.0e}"))
+        .y_label_formatter(&|y| format!("{y:.0}"))
+        .label_style((FONT, 13))
+        .axis_desc_style((FONT, 15))
+        .draw()?;
+
+    let of_class =
+        |class: Class| -> Vec<(f64, f64)> { drawn.iter().filter(|p| p.2 == class).map(|p| (p.0, p.1)).collect() };
+
+    // outside the fit region, faint
+    let outside = of_class(Class::Outside);
+    if !outside.is_empty() {
+        let faint = NOMINAL.mix(0.35);
+        chart
+            .draw_series(outside.iter().map(|&at| Circle::new(at, 3, faint.filled())))?
+            .label("outside fit region")
+            .legend(move |at| Circle::new(at, 3, faint.filled()));
+    }
+
+    // nominal and fitted lines
+    let nominal = [(x_min / 2.0, row.tcq_nom * PS), (x_max * 2.0, row.tcq_nom * PS)];
+    chart
+        .draw_series(DashedLineSeries::new(nominal, 8, 5, NOMINAL.stroke_width(1)))?
+        .label("t_CQ,nom")
+        .legend(|(x, y)| PathElement::new([(x - 8, y), (x + 8, y)], NOMINAL.stroke_width(1)));
+    for (side, ends) in &lines {
+        let color = side_color(*side);
+        chart
+            .draw_series(LineSeries::new(ends.to_vec(), color.stroke_width(2)))?
+            .label(format!("fit, {}", side_name(*side)))
+            .legend(move |(x, y)| PathElement::new([(x - 8, y), (x + 8, y)], color.stroke_width(2)));
+    }
+
+    // fit and held-out points
+    for side in [Side::Captured, Side::Missed] {
+        let color = side_color(side);
+        let fit = of_class(Class::Fit(side));
+        if !fit.is_empty() {
+            chart
+                .draw_series(fit.iter().map(|&at| Circle::new(at, 4, color.filled())))?
+                .label(format!("{}, in fit", side_name(side)))
+                .legend(move |at| Circle::new(at, 4, color.filled()));
+        }
+        let held = of_class(Class::HeldOut(side));
+        if !held.is_empty() {
+            chart
+                .draw_series(held.iter().map(|&at| Cross::new(at, 6, color.stroke_width(2))))?
+                .label(format!("{}, held out", side_name(side)))
+                .legend(move |at| Cross::new(at, 6, color.stroke_width(2)));
+        }
+    }
+
+    chart
+        .configure_series_labels()
+        .position(SeriesLabelPosition::UpperRight)
+        .label_font((FONT, 13))
+        .background_style(WHITE.mix(0.85))
+        .border_style(NOMINAL)
+        .draw()?;
+    root.present().with_context(|| format!("writing {}", path.display()))?;
+    Ok(())
+}
+
+pub fn residual_histogram(path: &Path, row: &Row, points: &[Point]) -> Result<()> {
+    check_row(row)?;
+    check_points(points)?;
+
+    let residuals: Vec<f64> = points
+        .iter()
+        .filter(|point| point.in_fit)
+        .filter_map(|point| point.residual)
+        .map(|residual| residual * PS)
+        .collect();
+    ensure!(!residuals.is_empty(), "{}: no fit residuals to plot", label(row));
+    let rms = (residuals.iter().map(|r| r * r).sum::<f64>() / residuals.len() as f64).sqrt();
+
+    // symmetric bins about zero
+    let (lowest, highest) = span(residuals.iter().copied());
+    // An exact fit would give a zero-width axis, so we keep at least 1 fs either side.
+    let half = lowest.abs().max(highest.abs()).max(1e-3) * 1.05;
+    let bins = ((residuals.len() as f64).sqrt().ceil() as usize).clamp(5, 25);
+    let width = 2.0 * half / bins as f64;
+    let mut counts = vec![0u32; bins];
+    for residual in &residuals {
+        let bin = (((residual + half) / width).floor() as usize).min(bins - 1);
+        counts[bin] += 1;
+    }
+    let tallest = counts.iter().copied().max().unwrap_or(0);
+
+    ensure_parent(path)?;
+    let root = SVGBackend::new(path, SIZE).into_drawing_area();
+    root.fill(&WHITE)?;
+    let mut chart = ChartBuilder::on(&root)
+        .caption(format!("{}, residual RMS {:.3} ps", title(row), rms), (FONT, 20))
+        .margin(16)
+        .x_label_area_size(44)
+        .y_label_area_size(48)
+        .build_cartesian_2d(-half..half, 0u32..tallest + 1)?;
+    chart
+        .configure_mesh()
+        .disable_x_mesh()
+        .x_desc("residual (ps)")
+        .y_desc("fit points")
+        .x_label_formatter(&|x| format!("{x:.3}"))
+        .label_style((FONT, 13))
+        .axis_desc_style((FONT, 15))
+        .draw()?;
+    chart.draw_series(
+        counts
+            .iter()
+            .enumerate()
+            .filter(|(_, &count)| count > 0)
+            .map(|(bin, &count)| {
+                let left = -half + bin as f64 * width;
+                Rectangle::new([(left, 0), (left + width, count)], CAPTURED.mix(0.7).filled())
+            }),
+    )?;
+    root.present().with_context(|| format!("writing {}", path.display()))?;
+    Ok(())
+}
+
+fn check_row(row: &Row) -> Result<()> {
+    let name = label(row);
+    ensure!(row.tau.is_finite() && row.tau > 0.0, "{name}: τ is {}", row.tau);
+    ensure!(row.tcq_nom.is_finite(), "{name}: t_CQ,nom is {}", row.tcq_nom);
+    ensure!(row.t_w.is_finite() && row.t_w >= 0.0, "{name}: T_W is {}", row.t_w);
+    ensure!(
+        row.fit_min.is_finite() && row.fit_max.is_finite() && 0.0 < row.fit_min && row.fit_min <= row.fit_max,
+        "{name}: fit region {} to {} s",
+        row.fit_min,
+        row.fit_max
+    );
+    for intercept in [row.c_captured, row.c_missed].into_iter().flatten() {
+        ensure!(intercept.is_finite(), "{name}: fit intercept is {intercept}");
+    }
+    Ok(())
+}
+
+fn check_points(points: &[Point]) -> Result<()> {
+    ensure!(!points.is_empty(), "no sweep points to plot");
+    for point in points {
+        ensure!(
+            point.delta.is_finite() && point.delta != 0.0,
+            "offset {} cannot go on a log axis",
+            point.delta
+        );
+        for value in [point.t_q, point.residual].into_iter().flatten() {
+            ensure!(value.is_finite(), "point at δ = {} s holds {value}", point.delta);
+        }
+    }
+    Ok(())
+}
+
+fn ensure_parent(path: &Path) -> Result<()> {
+    if let Some(dir) = path.parent() {
+        std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
+    }
+    Ok(())
+}
+
+/// Least and greatest of a non-empty set of finite values.
+fn span(values: impl IntoIterator<Item = f64>) -> (f64, f64) {
+    values
+        .into_iter()
+        .fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), value| {
+            (low.min(value), high.max(value))
+        })
+}
+
+fn padded((low, high): (f64, f64), share: f64, least: f64) -> (f64, f64) {
+    let margin = ((high - low) * share).max(least);
+    (low - margin, high + margin)
+}
+
+fn label(row: &Row) -> String {
+    format!("{} {} {} C, D {}", row.cell, row.corner, row.temp_c, row.edge)
+}
+
+fn title(row: &Row) -> String {
+    let mut title = format!(
+        "{}, τ = {} ps, T_W = {} s",
+        label(row),
+        picoseconds(row.tau),
+        seconds(row.t_w)
+    );
+    if row.extrapolated {
+        title.push_str(", extrapolated");
+    }
+    title
+}
+
+fn side_color(side: Side) -> RGBColor {
+    match side {
+        Side::Captured => CAPTURED,
+        Side::Missed => MISSED,
+    }
+}
+
+fn side_name(side: Side) -> &'static str {
+    match side {
+        Side::Captured => "captured side",
+        Side::Missed => "missed side",
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::report::tests::row;
+
+    fn sweep(row: &Row) -> Vec<Point> {
+        let spread = [0.03e-12, -0.05e-12, 0.01e-12, -0.02e-12, 0.06e-12, -0.04e-12];
+        let mut points = Vec::new();
+        for (side, intercept) in [(Side::Captured, row.c_captured), (Side::Missed, row.c_missed)] {
+            let Some(c) = intercept else { continue };
+            for step in 0..15 {
+                let offset = 10f64.powf(-16.0 + step as f64 / 3.0);
+                let fitted = (c - row.tau * offset.ln()).max(row.tcq_nom);
+                let held_out = step % 4 == 2;
+                let in_fit = !held_out && (row.fit_min..=row.fit_max).contains(&offset);
+                let residual = spread[step % spread.len()];
+                points.push(Point {
+                    delta: if side == Side::Captured { -offset } else { offset },
+                    side,
+                    t_q: Some(fitted + residual),
+                    t_res: Some(fitted),
+                    held_out,
+                    in_fit,
+                    residual: in_fit.then_some(residual),
+                });
+            }
+        }
+        points
+    }
+
+    #[test]
+    fn plots_written_as_svg() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut row = row("sg13g2_dfrbp_1", 150.0, "rise");
+        row.c_missed = Some(row.tcq_nom + row.tau * 0.4e-12_f64.ln());
+        row.w_missed = 0.4e-12;
+        row.t_w = row.w_captured + row.w_missed;
+        let points = sweep(&row);
+
+        let sweep_path = dir.path().join("plots/sweep.svg");
+        sweep_plot(&sweep_path, &row, &points).unwrap();
+        let text = std::fs::read_to_string(&sweep_path).unwrap();
+        assert!(text.contains("<svg"));
+        assert!(
+            text.contains("τ = 41.23 ps") && text.contains("extrapolated"),
+            "title missing"
+        );
+
+        let histogram_path = dir.path().join("plots/residuals.svg");
+        residual_histogram(&histogram_path, &row, &points).unwrap();
+        let text = std::fs::read_to_string(&histogram_path).unwrap();
+        assert!(text.contains("<svg") && text.contains("RMS"));
+    }
+
+    #[test]
+    fn empty_or_nan_refused() {
+        let dir = tempfile::tempdir().unwrap();
+        let row = row("sg13g2_dfrbp_1", 25.0, "fall");
+        let path = dir.path().join("bad.svg");
+
+        assert!(sweep_plot(&path, &row, &[]).is_err());
+        assert!(residual_histogram(&path, &row, &[]).is_err());
+
+        let mut points = sweep(&row);
+        points[3].t_q = Some(f64::NAN);
+        assert!(sweep_plot(&path, &row, &points).is_err());
+        let mut points = sweep(&row);
+        points[5].residual = Some(f64::NAN);
+        points[5].in_fit = true;
+        assert!(residual_histogram(&path, &row, &points).is_err());
+
+        let mut bad = row.clone();
+        bad.tau = f64::NAN;
+        assert!(sweep_plot(&path, &bad, &sweep(&row)).is_err());
+        assert!(!path.exists());
+    }
+
+    #[test]
+    fn span_either_order() {
+        assert_eq!(span([2e-15, 7e-13, 5e-14]), (2e-15, 7e-13));
+        assert_eq!(span([7e-13, 5e-14, 2e-15]), (2e-15, 7e-13));
+        assert_eq!(span([-0.05, 0.03]), (-0.05, 0.03));
+        assert_eq!(span([0.03, -0.05]), (-0.05, 0.03));
+    }
+}

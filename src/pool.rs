@@ -1,0 +1,46 @@
+//! Runs sessions on a fixed number of workers with a progress bar.
+
+use crate::kit::Kit;
+use crate::session::{Output, Session};
+use anyhow::{anyhow, Result};
+use indicatif::{ProgressBar, ProgressStyle};
+use rayon::prelude::*;
+use std::time::Instant;
+
+#[derive(Debug, Clone)]
+pub struct Timed {
+    pub output: Output,
+    pub seconds: f64,
+}
+
+pub fn default_jobs() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+}
+
+/// Runs every session; the first failure fails the batch and names its folder.
+pub fn run_all(kit: &Kit, sessions: &[Session], jobs: usize, label: &str) -> Result<Vec<Timed>> {
+    let pool = rayon::ThreadPoolBuilder::new()
+        .num_threads(jobs.max(1))
+        .build()
+        .map_err(|e| anyhow!("worker pool: {e}"))?;
+    let bar = ProgressBar::new(sessions.len() as u64);
+    bar.set_style(
+        ProgressStyle::with_template("{prefix:>12} [{bar:30}] {pos}/{len} sessions, {elapsed}")
+            .expect("static template")
+            .progress_chars("=> "),
+    );
+    bar.set_prefix(label.to_string());
+    let results: Vec<Result<Timed>> = pool.install(|| {
+        sessions
+            .par_iter()
+            .map(|session| {
+                let start = Instant::now();
+                let output = session.run(kit);
+                bar.inc(1);
+                output.map(|output| Timed { output, seconds: start.elapsed().as_secs_f64() })
+            })
+            .collect()
+    });
+    bar.finish();
+    results.into_iter().collect()
+}

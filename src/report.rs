@@ -1,0 +1,266 @@
+//! Short per-corner reports in Markdown.
+
+use crate::table::Row;
+use std::fmt::Write;
+
+/// Runs and core-seconds of one step of the characterisation.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Budget {
+    pub step: String,
+    pub runs: usize,
+    pub core_seconds: f64,
+}
+
+pub fn corner_report(corner: &str, rows: &[Row], budget: &[Budget], run_id: &str) -> String {
+    let mut rows: Vec<&Row> = rows.iter().filter(|row| row.corner == corner).collect();
+    rows.sort_by(|a, b| {
+        a.cell
+            .cmp(&b.cell)
+            .then(a.temp_c.total_cmp(&b.temp_c))
+            .then(a.edge.cmp(&b.edge))
+    });
+
+    let mut text = String::new();
+    let _ = writeln!(text, "# Metastability at {corner}\n");
+
+    if rows.is_empty() {
+        let _ = writeln!(
+            text,
+            "Run `{run_id}` holds no metastability rows at the {corner} corner.\n"
+        );
+    } else {
+        let mut supplies: Vec<String> = rows.iter().map(|row| format!("{:.2} V", row.vdd)).collect();
+        supplies.sort();
+        supplies.dedup();
+        let _ = writeln!(
+            text,
+            "These figures were measured by run `{run_id}` with direct ngspice transients at the {corner} corner ({}). \
+             For every cell, temperature and data edge, t_CQ = c − τ ln(|δ| / 1 s) was fitted over an offset sweep \
+             about the balance point t_b, and each side's window W was referred to t_CQ,nom, with T_W the sum of the two.\n",
+            supplies.join(", ")
+        );
+        text.push_str("## Results\n\n");
+        results_table(&mut text, &rows);
+        notes(&mut text, &rows);
+    }
+
+    budget_table(&mut text, budget);
+    text
+}
+
+fn results_table(text: &mut String, rows: &[&Row]) {
+    let measured = constraints_measured(rows);
+
+    text.push_str(
+        "| Cell | Temp (C) | Data edge | t_b (ps) | Floor (s) | t_CQ,nom (ps) | τ, storage nodes (ps) | τ, Q crossings (ps) \
+         | W captured (s) | W missed (s) | T_W (s) | Fit region (s) | Fit points | Residual RMS (ps) ",
+    );
+    if measured {
+        text.push_str("| t_setup (ps) | t_hold (ps) | T_MW (ps) ");
+    }
+    text.push_str("| Extrapolated |\n");
+    text.push_str("|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---:|---:|");
+    if measured {
+        text.push_str("---:|---:|---:|");
+    }
+    text.push_str("---|\n");
+
+    for row in rows {
+        let _ = write!(
+            text,
+            "| {} | {} | {} | {:.4} | {} | {} | {} | {} | {} | {} | {} | {} to {} | {} | {:.3} ",
+            row.cell,
+            row.temp_c,
+            row.edge,
+            row.t_b * PS,
+            seconds(row.floor),
+            picoseconds(row.tcq_nom),
+            picoseconds(row.tau),
+            picoseconds(row.tau_output),
+            window(row.c_captured, row.w_captured),
+            window(row.c_missed, row.w_missed),
+            seconds(row.t_w),
+            seconds(row.fit_min),
+            seconds(row.fit_max),
+            row.fit_points,
+            row.residual_rms * PS,
+        );
+        if measured {
+            for value in [row.t_setup, row.t_hold, row.t_mw] {
+                let cell = value.map_or("not measured".to_string(), picoseconds);
+                let _ = write!(text, "| {cell} ");
+            }
+        }
+        let _ = writeln!(text, "| {} |", if row.extrapolated { "yes" } else { "no" });
+    }
+    text.push('\n');
+}
+
+fn notes(text: &mut String, rows: &[&Row]) {
+    text.push_str("Offsets and windows are in seconds, times in picoseconds.");
+    if rows
+        .iter()
+        .any(|row| row.c_missed.is_none() || row.c_captured.is_none())
+    {
+        text.push_str(
+            " A side whose Q shows no late event has no window (none), and T_W is then the other side's window alone.",
+        );
+    }
+    if !constraints_measured(rows) {
+        text.push_str(" Setup, hold and T_MW will be added with the setup and hold arcs.");
+    }
+    if rows.iter().any(|row| row.extrapolated) {
+        text.push_str(
+            " Rows marked extrapolated lie outside the -40 to 125 C range for which the kit's models are qualified.",
+        );
+    }
+    text.push_str("\n\n");
+}
+
+fn budget_table(text: &mut String, budget: &[Budget]) {
+    text.push_str("## Budget\n\n");
+    if budget.is_empty() {
+        text.push_str("No ngspice runs were counted for this corner.\n");
+        return;
+    }
+
+    text.push_str("| Step | ngspice runs | Core-seconds |\n|---|---:|---:|\n");
+    for step in budget {
+        let _ = writeln!(text, "| {} | {} | {:.1} |", step.step, step.runs, step.core_seconds);
+    }
+    let runs: usize = budget.iter().map(|step| step.runs).sum();
+    let core_seconds: f64 = budget.iter().map(|step| step.core_seconds).sum();
+    let _ = writeln!(text, "| Total | {runs} | {core_seconds:.1} |");
+}
+
+fn constraints_measured(rows: &[&Row]) -> bool {
+    rows.iter()
+        .any(|row| row.t_setup.is_some() || row.t_hold.is_some() || row.t_mw.is_some())
+}
+
+fn window(intercept: Option<f64>, width: f64) -> String {
+    match intercept {
+        Some(_) => seconds(width),
+        None => "none".to_string(),
+    }
+}
+
+pub(crate) const PS: f64 = 1e12;
+
+pub(crate) fn picoseconds(value: f64) -> String {
+    format!("{:.2}", value * PS)
+}
+
+/// Tiny offsets and windows in seconds with an exponent.
+pub(crate) fn seconds(value: f64) -> String {
+    format!("{value:.2e}")
+}
+
+#[cfg(test)]
+pub(crate) mod tests {
+    use super::*;
+
+    pub(crate) fn row(cell: &str, temp_c: f64, edge: &str) -> Row {
+        Row {
+            cell: cell.to_string(),
+            corner: "typ".to_string(),
+            temp_c,
+            edge: edge.to_string(),
+            vdd: 1.2,
+            cload: 6.2e-15,
+            t_b: 31.4159e-12,
+            floor: 1.0e-16,
+            tcq_nom: 112.5e-12,
+            tau: 41.23e-12,
+            c_captured: Some(112.5e-12 + 41.23e-12 * 1.85e-12_f64.ln()),
+            c_missed: None,
+            w_captured: 1.85e-12,
+            w_missed: 0.0,
+            t_w: 1.85e-12,
+            t_setup: None,
+            t_hold: None,
+            t_mw: None,
+            fit_min: 1.0e-15,
+            fit_max: 1.0e-12,
+            fit_points: 8,
+            residual_rms: 0.052e-12,
+            tau_output: 40.9e-12,
+            extrapolated: !(-40.0..=125.0).contains(&temp_c),
+            run_id: "0123456789ab-sample-2025-01-01".to_string(),
+        }
+    }
+
+    fn budget() -> Vec<Budget> {
+        vec![
+            Budget {
+                step: "balance point".to_string(),
+                runs: 48,
+                core_seconds: 75.5,
+            },
+            Budget {
+                step: "offset sweep".to_string(),
+                runs: 40,
+                core_seconds: 62.0,
+            },
+        ]
+    }
+
+    fn line_of<'a>(report: &'a str, cell: &str, temp: &str, edge: &str) -> &'a str {
+        let start = format!("| {cell} | {temp} | {edge} |");
+        let found: Vec<&str> = report.lines().filter(|line| line.starts_with(&start)).collect();
+        assert_eq!(found.len(), 1, "{start} in\n{report}");
+        found[0]
+    }
+
+    #[test]
+    fn names_run_and_every_row() {
+        let rows = vec![
+            row("sg13g2_dfrbp_1", 25.0, "rise"),
+            row("sg13g2_dfrbp_1", 25.0, "fall"),
+            row("sg13g2_dlhq_1", 150.0, "rise"),
+        ];
+        let report = corner_report("typ", &rows, &budget(), "0123456789ab-sample-2025-01-01");
+        assert!(report.contains("run `0123456789ab-sample-2025-01-01`"));
+        for row in &rows {
+            line_of(&report, &row.cell, &row.temp_c.to_string(), &row.edge);
+        }
+        assert!(report.contains("| Total | 88 | 137.5 |"));
+    }
+
+    #[test]
+    fn units_and_extrapolated_mark() {
+        let rows = vec![
+            row("sg13g2_dfrbp_1", 25.0, "rise"),
+            row("sg13g2_dfrbp_1", -55.0, "rise"),
+        ];
+        let report = corner_report("typ", &rows, &[], "run");
+
+        let nominal = line_of(&report, "sg13g2_dfrbp_1", "25", "rise");
+        assert!(nominal.contains("| 41.23 |"), "{nominal}");
+        assert!(nominal.contains("| 1.85e-12 | none | 1.85e-12 |"), "{nominal}");
+        assert!(nominal.ends_with("| no |"), "{nominal}");
+
+        let cold = line_of(&report, "sg13g2_dfrbp_1", "-55", "rise");
+        assert!(cold.ends_with("| yes |"), "{cold}");
+    }
+
+    #[test]
+    fn other_corners_left_out() {
+        let mut slow = row("sg13g2_dfrbp_2", 125.0, "fall");
+        slow.corner = "slow_hot".to_string();
+        let report = corner_report("typ", &[row("sg13g2_dfrbp_1", 25.0, "rise"), slow], &[], "run");
+        assert!(!report.contains("sg13g2_dfrbp_2"));
+        assert!(report.contains("Setup, hold and T_MW will be added"));
+    }
+
+    #[test]
+    fn constraint_columns_once_measured() {
+        let mut measured = row("sg13g2_dfrbp_1", 25.0, "rise");
+        measured.t_setup = Some(45.67e-12);
+        let report = corner_report("typ", &[measured, row("sg13g2_dfrbp_1", 25.0, "fall")], &[], "run");
+        assert!(report.contains("| t_setup (ps) | t_hold (ps) | T_MW (ps) |"));
+        let line = line_of(&report, "sg13g2_dfrbp_1", "25", "rise");
+        assert!(line.contains("| 45.67 | not measured | not measured | no |"), "{line}");
+        assert!(!report.contains("will be added"));
+    }
+}

@@ -1,0 +1,171 @@
+//! One ngspice process in its own run folder.
+
+use crate::kit::Kit;
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+/// Marker echoed as the control script's last line.
+pub const DONE: &str = "session_done";
+
+#[derive(Debug, Clone)]
+pub struct Session {
+    pub name: String,
+    pub dir: PathBuf,
+    pub deck: String,
+}
+
+#[derive(Debug, Clone, Default)]
+pub struct Output {
+    pub values: BTreeMap<String, f64>,
+}
+
+impl Output {
+    pub fn get(&self, key: &str) -> Result<f64> {
+        self.values
+            .get(key)
+            .copied()
+            .ok_or_else(|| anyhow!("result line '{key}' is missing"))
+    }
+
+    pub fn has(&self, key: &str) -> bool {
+        self.values.contains_key(key)
+    }
+}
+
+impl Session {
+    pub fn new(runs: &Path, name: &str, deck: String) -> Self {
+        Session { name: name.to_string(), dir: runs.join(name), deck }
+    }
+
+    pub fn run(&self, kit: &Kit) -> Result<Output> {
+        if self.dir.exists() {
+            fs::remove_dir_all(&self.dir)
+                .with_context(|| format!("clearing run folder {}", self.dir.display()))?;
+        }
+        fs::create_dir_all(&self.dir)?;
+        fs::write(self.dir.join("deck.sp"), &self.deck)?;
+        fs::copy(kit.spiceinit(), self.dir.join(".spiceinit"))
+            .with_context(|| format!("copying the kit's .spiceinit into {}", self.dir.display()))?;
+
+        let log_path = self.dir.join("ngspice.log");
+        let log = fs::File::create(&log_path)?;
+        let status = Command::new("ngspice")
+            .arg("-b")
+            .arg("deck.sp")
+            .current_dir(&self.dir)
+            .env("PDK_ROOT", kit.pdk_root())
+            .env("PDK", kit.name())
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::null())
+            .stdout(log.try_clone()?)
+            .stderr(log)
+            .status()
+            .with_context(|| format!("starting ngspice in {}", self.dir.display()))?;
+        let text = fs::read_to_string(&log_path)?;
+        let parsed = parse_log(&text).with_context(|| format!("run folder {}", self.dir.display()))?;
+        if !status.success() {
+            bail!("ngspice exited with {status}; run folder {}", self.dir.display());
+        }
+        Ok(parsed)
+    }
+}
+
+/// Reads `name = value` lines (single spaces, as the control scripts echo
+/// them) and refuses a log that shows any ngspice error or failed measure.
+pub fn parse_log(text: &str) -> Result<Output> {
+    let mut out = Output::default();
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim_end();
+        if is_failure(line) {
+            bail!("ngspice reported a failure at log line {}: {}", number + 1, line.trim());
+        }
+        if let Some((name, value)) = split_result(line) {
+            let value: f64 = value
+                .parse()
+                .map_err(|_| anyhow!("garbled result at log line {}: {line}", number + 1))?;
+            if !value.is_finite() {
+                bail!("non-finite result at log line {}: {line}", number + 1);
+            }
+            if out.values.insert(name.to_string(), value).is_some() {
+                bail!("result '{name}' printed twice (log line {})", number + 1);
+            }
+        }
+    }
+    if !out.values.contains_key(DONE) {
+        bail!("the control script did not finish: no '{DONE}' line in the log");
+    }
+    Ok(out)
+}
+
+fn is_failure(line: &str) -> bool {
+    let lower = line.to_ascii_lowercase();
+    lower.contains("error")
+        || lower.contains("failed")
+        || lower.contains("timestep too small")
+        || lower.contains("aborted")
+        || lower.contains("checkvalid")
+        || lower.contains("no such vector")
+        || lower.contains("cannot open")
+}
+
+fn split_result(line: &str) -> Option<(&str, &str)> {
+    let (name, value) = line.split_once(" = ")?;
+    let name_ok = !name.is_empty()
+        && name.chars().next().is_some_and(|c| c.is_ascii_alphabetic())
+        && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+    if !name_ok || value.contains(' ') || value.is_empty() {
+        return None;
+    }
+    Some((name, value))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const GOOD: &str = "Circuit: * test\nqend                =  5.43e-08\ntcq = 3.2e-10\nsession_done = 1\n";
+
+    #[test]
+    fn reads_echoed_values_and_skips_padded_meas_lines() {
+        let out = parse_log(GOOD).unwrap();
+        assert_eq!(out.get("tcq").unwrap(), 3.2e-10);
+        assert!(!out.has("qend"));
+    }
+
+    #[test]
+    fn garbled_value_fails() {
+        let err = parse_log("tcq = 3.2e-1x0\nsession_done = 1\n").unwrap_err();
+        assert!(err.to_string().contains("garbled"), "{err}");
+    }
+
+    #[test]
+    fn missing_value_fails() {
+        let out = parse_log(GOOD).unwrap();
+        assert!(out.get("tq_fall").unwrap_err().to_string().contains("missing"));
+    }
+
+    #[test]
+    fn missing_done_marker_fails() {
+        assert!(parse_log("tcq = 3.2e-10\n").unwrap_err().to_string().contains("did not finish"));
+    }
+
+    #[test]
+    fn ngspice_error_in_canned_log_fails() {
+        let log = "tcq = 3.2e-10\nError: measure  tq  when(WHEN) : out of interval\n meas tran tq when v(q)=0.6 cross=last failed!\nsession_done = 1\n";
+        let err = parse_log(log).unwrap_err();
+        assert!(err.to_string().contains("ngspice reported a failure"), "{err}");
+    }
+
+    #[test]
+    fn duplicate_result_fails() {
+        assert!(parse_log("a = 1\na = 2\nsession_done = 1\n").is_err());
+    }
+
+    #[test]
+    fn nan_fails() {
+        assert!(parse_log("a = nan\nsession_done = 1\n").is_err());
+    }
+}

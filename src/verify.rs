@@ -1,0 +1,308 @@
+//! Held-out gate: direct transients at the offsets set aside before the fit,
+//! against the prediction from the written table alone.
+
+use crate::bench::{Bench, T_CAPTURE};
+use crate::config::{self, Edge, RunConfig};
+use crate::kit::Kit;
+use crate::meta::{read_point, sweep_offsets, PUSHOUT_END};
+use crate::pool;
+use crate::session::{Output, Session};
+use crate::table::{self, Row, Side};
+use anyhow::{bail, Context, Result};
+use std::path::Path;
+
+/// 5 % or 2 ps, whichever is larger
+pub const BOUND_PCT: f64 = 5.0;
+pub const BOUND_ABS: f64 = 2e-12;
+/// judged held-out points a row needs
+pub const MIN_JUDGED: usize = 3;
+
+pub fn bound(measured: f64) -> f64 {
+    (measured.abs() * BOUND_PCT / 100.0).max(BOUND_ABS)
+}
+
+/// The written prediction: t_CQ(δ) = t_CQ,nom + τ ln(W_side / |δ|).
+pub fn predict(row: &Row, side: Side, delta: f64) -> Option<f64> {
+    let window = match side {
+        Side::Captured => row.w_captured,
+        Side::Missed => row.w_missed,
+    };
+    (window > 0.0).then(|| row.tcq_nom + row.tau * (window / delta.abs()).ln())
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Outcome {
+    Judged { predicted: f64, measured: f64, error: f64, bound: f64 },
+    /// side without a window: Q must show no late event
+    NoLateEvent { measured: Option<f64> },
+    OutsideRegion,
+}
+
+pub fn judge(row: &Row, delta: f64, t_q: Option<f64>) -> Result<Outcome> {
+    let side = Side::of(delta);
+    match predict(row, side, delta) {
+        None => {
+            if let Some(t) = t_q {
+                if t > (1.0 + PUSHOUT_END) * row.tcq_nom {
+                    bail!(
+                        "Q makes a late crossing {:.2} ps after the capture event at δ = {delta:e} s, on a side written with no window",
+                        t * 1e12
+                    );
+                }
+            }
+            Ok(Outcome::NoLateEvent { measured: t_q })
+        }
+        Some(_) if delta.abs() < row.fit_min || delta.abs() > row.fit_max => Ok(Outcome::OutsideRegion),
+        Some(predicted) => {
+            let Some(measured) = t_q else {
+                bail!("Q never crossed after the capture event at δ = {delta:e} s, where the table predicts {:.2} ps", predicted * 1e12);
+            };
+            let error = (measured - predicted).abs();
+            Ok(Outcome::Judged { predicted, measured, error, bound: bound(measured) })
+        }
+    }
+}
+
+/// The worst judged point as (index, error/bound); fails when none was judged.
+pub fn worst(outcomes: &[Outcome]) -> Result<(usize, f64)> {
+    let mut worst: Option<(usize, f64)> = None;
+    for (index, outcome) in outcomes.iter().enumerate() {
+        if let Outcome::Judged { error, bound, .. } = outcome {
+            let ratio = error / bound;
+            if !ratio.is_finite() {
+                bail!("held-out point {index} has a non-finite error");
+            }
+            if worst.is_none_or(|(_, w)| ratio > w) {
+                worst = Some((index, ratio));
+            }
+        }
+    }
+    worst.ok_or_else(|| anyhow::anyhow!("no held-out point was judged"))
+}
+
+pub fn check_row(row: &Row) -> Result<()> {
+    for (name, value) in [("t_CQ,nom", row.tcq_nom), ("τ", row.tau), ("T_W", row.t_w)] {
+        if !(value.is_finite() && value > 0.0) {
+            bail!("{name} of {} {} {} is {value}", row.cell, row.corner, row.edge);
+        }
+    }
+    let sum = row.w_captured + row.w_missed;
+    if ((row.t_w - sum) / sum).abs() > 1e-9 {
+        bail!("T_W {:e} s is not the sum of the side windows {sum:e} s", row.t_w);
+    }
+    Ok(())
+}
+
+pub fn run(root: &Path, kit: &Kit, table_path: &Path, jobs: usize) -> Result<()> {
+    let rows = table::read_rows(table_path)?;
+    let held: Vec<f64> = sweep_offsets().into_iter().filter(|(_, held)| *held).map(|(d, _)| d).collect();
+
+    let mut sessions = Vec::new();
+    let mut setups = Vec::new();
+    for row in &rows {
+        check_row(row)?;
+        let run = RunConfig {
+            cells: vec![row.cell.clone()],
+            corners: vec![row.corner.clone()],
+            temperatures: "corner".into(),
+            out: String::new(),
+        };
+        setups.push((config::setup(root, kit, &run)?, kit.subckt_ports(&row.cell)?));
+    }
+    for (row, (setup, ports)) in rows.iter().zip(&setups) {
+        let bench = Bench {
+            cell: &setup.cells[0],
+            corner: &setup.corners[0],
+            edge: Edge::parse(&row.edge)?,
+            temp: row.temp_c,
+            ports,
+            cload: row.cload,
+            slew: setup.corners[0].header.delay_index.0[0] * 1e-9,
+        };
+        let base = T_CAPTURE - row.t_b;
+        let mut script = String::new();
+        for (index, delta) in held.iter().enumerate() {
+            script.push_str(&bench.point(index, base, *delta)?);
+        }
+        let name = format!("{}_{}_{}C_{}_verify", row.cell, row.corner, row.temp_c, row.edge);
+        sessions.push(Session::new(&root.join("build/runs/verify"), &name, bench.deck(&script)?));
+    }
+    let results = pool::run_all(kit, &sessions, jobs, "held-out")?;
+
+    let mut failures = Vec::new();
+    let mut overall: Option<(String, f64)> = None;
+    for ((row, timed), session) in rows.iter().zip(&results).zip(&sessions) {
+        let label = format!("{} {} {} C D {}", row.cell, row.corner, row.temp_c, row.edge);
+        match judge_row(row, &held, &timed.output) {
+            Ok((outcomes, lines)) => {
+                println!("{label} (run id {}):", row.run_id);
+                for line in lines {
+                    println!("  {line}");
+                }
+                let judged = outcomes.iter().filter(|o| matches!(o, Outcome::Judged { .. })).count();
+                if judged < MIN_JUDGED {
+                    failures.push(format!("{label}: only {judged} held-out points lie in the fit region"));
+                    continue;
+                }
+                let (index, ratio) = worst(&outcomes)?;
+                println!("  worst point δ = {:e} s at {:.2} of its bound", held[index], ratio);
+                if overall.as_ref().is_none_or(|(_, w)| ratio > *w) {
+                    overall = Some((format!("{label} δ = {:e} s", held[index]), ratio));
+                }
+                if ratio > 1.0 {
+                    failures.push(format!("{label}: held-out error {:.2} times the bound at δ = {:e} s", ratio, held[index]));
+                }
+            }
+            Err(err) => failures.push(format!("{label}: {err:#} (run folder {})", session.dir.display())),
+        }
+    }
+    if let Some((where_, ratio)) = &overall {
+        println!("worst held-out point: {where_}, {ratio:.3} of the bound (5 % or 2 ps)");
+    }
+    if !failures.is_empty() {
+        bail!("held-out gate failed:\n  {}", failures.join("\n  "));
+    }
+    println!("held-out gate passed on {} rows", rows.len());
+    Ok(())
+}
+
+fn judge_row(row: &Row, held: &[f64], output: &Output) -> Result<(Vec<Outcome>, Vec<String>)> {
+    let mut outcomes = Vec::new();
+    let mut lines = Vec::new();
+    for (index, delta) in held.iter().enumerate() {
+        let transient = read_point(output, index, row.vdd)?;
+        if transient.captured != (Side::of(*delta) == Side::Captured) {
+            bail!("the run at δ = {delta:e} s resolved to the other side of the written balance point");
+        }
+        let outcome = judge(row, *delta, transient.t_q).with_context(|| format!("held-out point δ = {delta:e} s"))?;
+        lines.push(match &outcome {
+            Outcome::Judged { predicted, measured, error, bound } => format!(
+                "δ = {delta:+.3e} s: measured {:.3} ps, predicted {:.3} ps, error {:.3} ps (bound {:.3} ps)",
+                measured * 1e12,
+                predicted * 1e12,
+                error * 1e12,
+                bound * 1e12
+            ),
+            Outcome::NoLateEvent { measured } => match measured {
+                Some(t) => format!("δ = {delta:+.3e} s: no window on this side, Q settles at {:.3} ps", t * 1e12),
+                None => format!("δ = {delta:+.3e} s: no window on this side, Q does not cross"),
+            },
+            Outcome::OutsideRegion => format!("δ = {delta:+.3e} s: outside the fit region, not judged"),
+        });
+        outcomes.push(outcome);
+    }
+    Ok((outcomes, lines))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn row() -> Row {
+        Row {
+            cell: "sg13g2_dfrbp_1".into(),
+            corner: "typ".into(),
+            temp_c: 25.0,
+            edge: "rise".into(),
+            vdd: 1.2,
+            cload: 6e-15,
+            t_b: 90e-12,
+            floor: 1e-17,
+            tcq_nom: 200e-12,
+            tau: 60e-12,
+            c_captured: None,
+            c_missed: None,
+            w_captured: 1e-11,
+            w_missed: 0.0,
+            t_w: 1e-11,
+            t_setup: None,
+            t_hold: None,
+            t_mw: None,
+            fit_min: 1e-16,
+            fit_max: 1e-12,
+            fit_points: 12,
+            residual_rms: 1e-13,
+            tau_output: 60e-12,
+            extrapolated: false,
+            run_id: "test".into(),
+        }
+    }
+
+    fn judged(outcome: Outcome) -> (f64, f64) {
+        match outcome {
+            Outcome::Judged { error, bound, .. } => (error, bound),
+            other => panic!("not judged: {other:?}"),
+        }
+    }
+
+    #[test]
+    fn prediction_is_nominal_plus_tau_log_window_over_offset() {
+        let r = row();
+        // |δ| = W/e gives exactly one τ of pushout
+        let delta = -r.w_captured / std::f64::consts::E;
+        assert!((predict(&r, Side::Captured, delta).unwrap() - 260e-12).abs() < 1e-18);
+    }
+
+    #[test]
+    fn just_past_five_percent_fails() {
+        let r = row();
+        let delta = -1e-14;
+        let predicted = predict(&r, Side::Captured, delta).unwrap();
+        // measured m with |m − p| = 5.01 % of m
+        let measured = predicted / (1.0 - 0.0501);
+        let (error, bound) = judged(judge(&r, delta, Some(measured)).unwrap());
+        assert!(bound > BOUND_ABS && error > bound);
+        let measured = predicted / (1.0 - 0.0499);
+        let (error, bound) = judged(judge(&r, delta, Some(measured)).unwrap());
+        assert!(error < bound);
+    }
+
+    #[test]
+    fn just_past_two_picoseconds_fails_where_that_is_larger() {
+        let mut r = row();
+        r.tcq_nom = 10e-12;
+        r.tau = 1e-12;
+        let delta = -1e-12;
+        let predicted = predict(&r, Side::Captured, delta).unwrap();
+        assert!(predicted * 0.05 < BOUND_ABS);
+        let (error, bound) = judged(judge(&r, delta, Some(predicted + 2.01e-12)).unwrap());
+        assert!(bound == BOUND_ABS && error > bound);
+        let (error, bound) = judged(judge(&r, delta, Some(predicted + 1.99e-12)).unwrap());
+        assert!(error < bound);
+    }
+
+    #[test]
+    fn worst_point_from_unequal_errors_in_both_orders() {
+        let small = Outcome::Judged { predicted: 0.0, measured: 1e-10, error: 1e-12, bound: 5e-12 };
+        let large = Outcome::Judged { predicted: 0.0, measured: 1e-10, error: 4e-12, bound: 5e-12 };
+        assert_eq!(worst(&[small.clone(), large.clone()]).unwrap().0, 1);
+        assert_eq!(worst(&[large, small]).unwrap().0, 0);
+    }
+
+    #[test]
+    fn nothing_judged_fails() {
+        assert!(worst(&[Outcome::OutsideRegion]).is_err());
+    }
+
+    #[test]
+    fn late_event_on_a_side_without_window_fails() {
+        let r = row();
+        assert!(judge(&r, 1e-14, Some(400e-12)).is_err());
+        assert_eq!(judge(&r, 1e-14, None).unwrap(), Outcome::NoLateEvent { measured: None });
+    }
+
+    #[test]
+    fn missing_crossing_where_a_window_is_written_fails() {
+        assert!(judge(&row(), -1e-14, None).is_err());
+    }
+
+    #[test]
+    fn window_sum_must_match_t_w() {
+        let mut r = row();
+        r.t_w = 2e-11;
+        assert!(check_row(&r).is_err());
+        r.t_w = 1e-11;
+        r.tau = f64::NAN;
+        assert!(check_row(&r).is_err());
+    }
+}

@@ -1,0 +1,74 @@
+# cell-resolution-fit
+
+`resfit` measures how fast the flip-flops and latches of the IHP SG13G2 standard cells resolve a metastable state, and writes what it measures in the forms a timing team already reads. For each cell, corner and data edge it finds the balance point t_b, sweeps the data edge around it, and fits the resolution time constant τ and the metastability window T_W. It also measures setup, hold and clock-to-Q timing. Every figure comes from our own ngspice runs on the kit's transistor netlists with the kit's device models, read where the ihp-sg13g2 kit is installed ($PDK_ROOT, by default /opt/pdk). The results are Liberty files that OpenSTA and Yosys read, a metastability table, per-corner reports and SVG plots.
+
+The findings of the design reviews, with what covers each, are listed in doc/design_review.rst.
+
+## Running
+
+Each of these two commands does all the set-up on a fresh machine and is run from the repository's root:
+
+    bash ci/main    # main job: install, build, release characterisation, published into the repository
+    bash ci/test    # tests: install, build, cargo test --release
+
+CI runs `.ci/run`. It calls `bash ci/test`, characterises the CI sample (ci/sample.toml) afresh, runs the held-out gate on it and runs signoff on the sample. It prints the wall time of every stage and must end within 60 minutes on two cores.
+
+| Command | What it does |
+|---|---|
+| `resfit characterise --run ci/sample.toml [-j N]` | characterises the CI sample into build/sample/ (table, Liberty, report) and build/plots/ |
+| `resfit characterise --run ci/release.toml --publish` | release run into build/lib/, then copies the table to results/, the Liberty to liberty/CORNER/ and the reports to reports/ |
+| `resfit verify --table build/sample/metastability.csv` | held-out gate: direct transients at offsets never used in the fit, against the prediction from the written table |
+
+`-j` defaults to one worker per available core. Every ngspice session runs on one thread.
+
+## Written files
+
+| File | Contents |
+|---|---|
+| liberty/CORNER/CELL.lib | one library per cell and corner, generated, with the run id |
+| results/metastability.csv | t_b, repeatability floor, t_CQ,nom, τ, c, T_W, fit region and residuals per cell, corner, temperature and edge, with the run id |
+| reports/CORNER.md | per-corner tables, naming the run that made them |
+| build/plots/*.svg | t_CQ against offset with the fit, and a residual histogram |
+
+Figures are kept in reports/ and results/ with the run id that made them, never in this file. Waveforms, run folders and logs stay under build/ and are never committed.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice 45, with the kit's OSDI models | every simulation |
+| ihp-sg13g2 kit | netlists, model sections, Liberty headers, LEF |
+| OpenSTA (`sta`) and Yosys | reading our Liberty, run by signoff |
+| `signoff` | judging the written Liberty against fresh ngspice runs |
+| Rust (cargo) | building `resfit` |
+| gcc, git | linking the build, and the commit in every run id |
+
+ngspice, the kit, OpenSTA, Yosys, signoff and the rustup toolchain under /root are expected on the machine. ci/test installs gcc, git and ca-certificates from Debian where they are missing, and Debian's Rust where no rustup toolchain is found. It sets RUSTUP_HOME and CARGO_HOME to /root/.rustup and /root/.cargo unless they are set, so the scripts also work with an empty HOME.
+
+## Signoff
+
+The project needs `signoff`, which judges what we build and builds nothing itself. Run it from the repository's root:
+
+    signoff run signoff/sample.toml        # the CI sample in build/sample/
+    signoff run signoff/resolution.toml    # the whole library in build/lib/, after a release run
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists, with a reason each, every cell, corner, arc, table and study that is not built yet. CI accepts OPEN and fails on FAIL or ERROR.
+
+An accuracy gate never stands on the pending list, and CI fails if one does. A key counts as a gate when its check is signoff's `reference` or `arcs`, or when any part of it is `heldout`, `setup_hold`, `timed_paths`, `device_tables` or `loop_tau`. Those names are kept for the gates.
+
+The files signoff/*.limits.toml are exact copies of the locked limits and are never edited here. `signoff lock` compares them.
+
+## Crates
+
+| Crate | Why |
+|---|---|
+| anyhow | error context on the way up to the command line |
+| thiserror | typed errors for kit reading and sessions |
+| clap | command-line parser |
+| serde, toml | cells.toml, corners.toml and the run configurations |
+| csv | the metastability table |
+| rayon | the worker pool that runs ngspice sessions |
+| indicatif | progress bar of sessions done and left |
+| plotters | SVG plots, with only its SVG backend |
+| chrono | the date in each run id |
+| tempfile | scratch folders in the unit tests |
