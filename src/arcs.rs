@@ -25,8 +25,9 @@ pub const SUPPLIES: [&str; 2] = ["VDD", "VSS"];
 /// about 1 ns after the slowest clock ramp at 0.3 pF on slow_hot.
 const SETTLE: f64 = 2e-9;
 
-/// Largest time step of a delay run. Against a 1 ps, reltol 1e-5 run on
-/// sg13g2_dfrbp_1 at typ it kept delays within 0.5 ps and transitions within 0.3 percent.
+/// Largest time step of a delay run. Against 1 ps steps at reltol 1e-5 on sg13g2_dfrbp_1
+/// at typ it kept delays within 0.6 ps, and transitions within 0.4 ps at 1 fF and
+/// 0.3 percent at 0.3 pF.
 const MAX_STEP: f64 = 1e-10;
 
 /// Charge over swing, in pF (the kit header's capacitance unit).
@@ -346,15 +347,47 @@ impl Stimulus {
     }
 }
 
-/// Delay and transition of every output at one input slew, one value per load.
-#[derive(Debug, Clone, Default)]
-struct Row {
-    /// output, rising: delay and transition per load
-    delay: BTreeMap<(String, bool), Vec<f64>>,
-    transition: BTreeMap<(String, bool), Vec<f64>>,
+/// Delay and transition of one output edge at one point, in the header's time unit.
+#[derive(Debug, Clone, Copy, PartialEq)]
+struct Edges {
+    delay: f64,
+    transition: f64,
 }
 
-fn delay_session(bench: &Bench, edge: Edge, row: usize, slew: f64, loads: &[f64], runs: &Path) -> Result<Session> {
+/// Results of one run by output and output direction (rising).
+type Point = BTreeMap<(String, bool), Edges>;
+
+/// Every measured point by data edge, input slew and load. The axes are keyed by
+/// their bits, which is safe because every value comes from the same index vectors.
+#[derive(Debug, Default)]
+struct Points {
+    values: BTreeMap<(Edge, u64, u64), Point>,
+    runs: usize,
+    core_seconds: f64,
+}
+
+impl Points {
+    fn get(&self, edge: Edge, slew: f64, load: f64) -> &Point {
+        &self.values[&(edge, slew.to_bits(), load.to_bits())]
+    }
+
+    fn has(&self, edge: Edge, slew: f64, load: f64) -> bool {
+        self.values.contains_key(&(edge, slew.to_bits(), load.to_bits()))
+    }
+
+    /// One figure of one output edge, found through the data edge that makes it.
+    fn figure(&self, pin: &Pin, rising: bool, slew: f64, load: f64, delay: bool) -> f64 {
+        let edge = if rising != pin.inverted { Edge::Rise } else { Edge::Fall };
+        let found = self.get(edge, slew, load)[&(pin.name.clone(), rising)];
+        if delay {
+            found.delay
+        } else {
+            found.transition
+        }
+    }
+}
+
+fn delay_session(bench: &Bench, edge: Edge, name: &str, slew: f64, loads: &[f64], runs: &Path) -> Result<Session> {
     let cell = bench.cell;
     let header = &bench.corner.header;
     let inputs: Vec<&Pin> = bench.inputs().collect();
@@ -434,28 +467,56 @@ fn delay_session(bench: &Bench, edge: Edge, row: usize, slew: f64, loads: &[f64]
     vars.insert("instances".into(), instances);
     vars.insert("points".into(), points);
     let text = deck::render(DELAY_TEMPLATE, &vars)?;
-    let name = format!("delay_{}_{}_{}_{row}", cell.name, bench.corner.name, edge.name());
-    Ok(Session::new(runs, &name, text))
+    Ok(Session::new(runs, name, text))
 }
 
-fn read_row(bench: &Bench, edge: Edge, loads: usize, output: &Output) -> Result<Row> {
+fn read_point(bench: &Bench, edge: Edge, column: usize, output: &Output) -> Result<Point> {
     let header = &bench.corner.header;
-    let mut row = Row::default();
+    let mut point = Point::new();
     for pin in bench.outputs() {
         let rising = (edge == Edge::Rise) != pin.inverted;
         let name = stem(&pin.name);
-        let mut delays = Vec::with_capacity(loads);
-        let mut transitions = Vec::with_capacity(loads);
-        for column in 0..loads {
-            delays.push(output.get(&format!("{name}_delay_{column}"))? / bench.time);
-            let transition = output.get(&format!("{name}_transition_{column}"))? / bench.time / header.slew_derate_from_library;
-            ensure!(transition > 0.0, "{}: {} transition {transition} is not positive", bench.cell.name, pin.name);
-            transitions.push(transition);
-        }
-        row.delay.insert((pin.name.clone(), rising), delays);
-        row.transition.insert((pin.name.clone(), rising), transitions);
+        let delay = output.get(&format!("{name}_delay_{column}"))? / bench.time;
+        let transition = output.get(&format!("{name}_transition_{column}"))? / bench.time / header.slew_derate_from_library;
+        ensure!(transition > 0.0, "{}: {} transition {transition} is not positive", bench.cell.name, pin.name);
+        point.insert((pin.name.clone(), rising), Edges { delay, transition });
     }
-    Ok(row)
+    Ok(point)
+}
+
+/// Runs one session for each (data edge, input slew, loads) row, together with
+/// any further sessions given, and adds the points to `points`.
+fn run_rows(
+    kit: &Kit,
+    bench: &Bench,
+    rows: &[(Edge, f64, Vec<f64>)],
+    extra: Vec<Session>,
+    points: &mut Points,
+    step: &str,
+    runs_dir: &Path,
+    jobs: usize,
+) -> Result<Vec<Timed>> {
+    if rows.is_empty() && extra.is_empty() {
+        return Ok(Vec::new());
+    }
+    let mut sessions = Vec::new();
+    for (number, (edge, slew, loads)) in rows.iter().enumerate() {
+        let name = format!("delay_{}_{}_{step}_{}_{number}", bench.cell.name, bench.corner.name, edge.name());
+        sessions.push(delay_session(bench, *edge, &name, *slew, loads, runs_dir)?);
+    }
+    sessions.extend(extra);
+    let label = format!("{} {step}", bench.corner.name);
+    let mut results = pool::run_all(kit, &sessions, jobs, &label)?;
+    points.core_seconds += results.iter().map(|t| t.seconds).sum::<f64>();
+    let rest = results.split_off(rows.len());
+    for ((edge, slew, loads), timed) in rows.iter().zip(&results) {
+        for (column, load) in loads.iter().enumerate() {
+            let point = read_point(bench, *edge, column, &timed.output)?;
+            points.values.insert((*edge, slew.to_bits(), load.to_bits()), point);
+            points.runs += 1;
+        }
+    }
+    Ok(rest)
 }
 
 fn cap_session(bench: &Bench, runs: &Path) -> Result<(Session, Vec<(String, bool)>)> {
@@ -481,11 +542,15 @@ fn cap_session(bench: &Bench, runs: &Path) -> Result<(Session, Vec<(String, bool
         let add = |_: &str, start: &str| num(start.parse::<f64>().expect("numeric time") + ramp);
         let mut points = plan.points(&pin.name, &time, &add);
         let on = format!("on_{}", stem(&pin.name));
-        let (low, away) = if quiet[&pin.name] { ("{vdd}".to_string(), format!("{{vdd-{on}*vdd}}")) } else { ("0".to_string(), format!("{{{on}*vdd}}")) };
-        points.push(format!("{} {low}", num(toggle)));
+        let (rest, away) = if quiet[&pin.name] {
+            ("{vdd}".to_string(), format!("{{vdd-{on}*vdd}}"))
+        } else {
+            ("0".to_string(), format!("{{{on}*vdd}}"))
+        };
+        points.push(format!("{} {rest}", num(toggle)));
         points.push(format!("{} {away}", num(toggle + ramp)));
         points.push(format!("{} {away}", num(back)));
-        points.push(format!("{} {low}", num(back + ramp)));
+        points.push(format!("{} {rest}", num(back + ramp)));
         sources.push_str(&format!("V{} {} 0 PWL({})\n", pin.name, pin.name, points.join(" ")));
         toggles.push(format!(".param {on}=0"));
     }
@@ -531,79 +596,358 @@ fn read_caps(bench: &Bench, pins: &[(String, bool)], output: &Output) -> Result<
     Ok(caps)
 }
 
-/// Measures the delay arcs and pin capacitances of one cell at one corner on the
-/// kit's delay index.
-pub fn measure(kit: &Kit, cell: &Cell, corner: &Corner, runs_dir: &Path, jobs: usize) -> Result<CellTiming> {
-    let (slews, loads) = corner.header.delay_index.clone();
-    measure_on(kit, cell, corner, &slews, &loads, runs_dir, jobs)
-}
-
-/// The same on a given index of input slews and loads, in the header's units.
-pub fn measure_on(
-    kit: &Kit,
-    cell: &Cell,
-    corner: &Corner,
-    slews: &[f64],
-    loads: &[f64],
-    runs_dir: &Path,
-    jobs: usize,
-) -> Result<CellTiming> {
-    ensure!(!slews.is_empty() && !loads.is_empty(), "{}: empty delay index", cell.name);
-    let bench = Bench::new(kit, cell, corner)?;
-    let edges = [Edge::Rise, Edge::Fall];
-
-    // sessions: one per data edge and input slew, then the pin capacitances
-    let mut sessions = Vec::new();
-    for edge in edges {
-        for (row, slew) in slews.iter().enumerate() {
-            sessions.push(delay_session(&bench, edge, row, *slew, loads, runs_dir)?);
-        }
-    }
-    let (cap, cap_pins) = cap_session(&bench, runs_dir)?;
-    sessions.push(cap);
-    let inputs = bench.inputs().count();
-
-    let label = format!("{} {}", corner.name, cell.name);
-    let results: Vec<Timed> = pool::run_all(kit, &sessions, jobs, &label)?;
-    let runs = edges.len() * slews.len() * loads.len() + inputs;
-    let core_seconds = results.iter().map(|t| t.seconds).sum();
-
-    // tables
-    let mut rows: BTreeMap<(Edge, usize), Row> = BTreeMap::new();
-    for (number, edge) in edges.iter().enumerate() {
-        for row in 0..slews.len() {
-            let timed = &results[number * slews.len() + row];
-            rows.insert((*edge, row), read_row(&bench, *edge, loads.len(), &timed.output)?);
-        }
-    }
-    let table = |pin: &str, rising: bool, delay: bool| -> Vec<Vec<f64>> {
-        let edge = |rising_data: bool| if rising_data { Edge::Rise } else { Edge::Fall };
-        (0..slews.len())
-            .map(|row| {
-                let inverted = bench.pins.iter().any(|p| p.name == pin && p.inverted);
-                let found = &rows[&(edge(rising != inverted), row)];
-                let key = (pin.to_string(), rising);
-                if delay { found.delay[&key].clone() } else { found.transition[&key].clone() }
-            })
-            .collect()
+/// The delay arcs of every output on the given index, all of whose points are measured.
+fn arcs_from(bench: &Bench, points: &Points, slews: &[f64], loads: &[f64]) -> Vec<DelayArc> {
+    let table = |pin: &Pin, rising: bool, delay: bool| -> Vec<Vec<f64>> {
+        slews.iter().map(|s| loads.iter().map(|l| points.figure(pin, rising, *s, *l, delay)).collect()).collect()
     };
     let clock_type = if bench.clock_rises() { "rising_edge" } else { "falling_edge" };
-    let arcs = bench
+    bench
         .outputs()
         .map(|pin| DelayArc {
             pin: pin.name.clone(),
-            related_pin: cell.clock.clone(),
+            related_pin: bench.cell.clock.clone(),
             timing_type: clock_type.to_string(),
             timing_sense: "non_unate".to_string(),
             index_1: slews.to_vec(),
             index_2: loads.to_vec(),
-            cell_rise: table(&pin.name, true, true),
-            rise_transition: table(&pin.name, true, false),
-            cell_fall: table(&pin.name, false, true),
-            fall_transition: table(&pin.name, false, false),
+            cell_rise: table(pin, true, true),
+            rise_transition: table(pin, true, false),
+            cell_fall: table(pin, false, true),
+            fall_transition: table(pin, false, false),
         })
-        .collect();
+        .collect()
+}
 
-    let pin_caps = read_caps(&bench, &cap_pins, &results.last().expect("cap session").output)?;
-    Ok(CellTiming { pin_caps, arcs, runs, core_seconds })
+/// Bound on the linear interpolation error between two index points, as a fraction
+/// of the value and as an absolute time. It is half of signoff's bound (5 percent or
+/// 2 ps), because at a point off the grid in both axes the two axes' errors add.
+const MIDPOINT_FRACTION: f64 = 0.025;
+const MIDPOINT_FLOOR: f64 = 1e-12;
+
+/// Whether linear interpolation between `left` and `right` misses the value measured
+/// halfway by more than the bound. `floor` is in the values' unit.
+pub fn misses(left: f64, right: f64, middle: f64, floor: f64) -> bool {
+    let error = ((left + right) / 2.0 - middle).abs();
+    error > (MIDPOINT_FRACTION * middle.abs()).max(floor)
+}
+
+/// Adds the midpoint of every split interval to `axis` and returns the two halves of
+/// each, which are the intervals to probe next.
+pub fn split(axis: &mut Vec<f64>, intervals: &[(f64, f64)]) -> Vec<(f64, f64)> {
+    let mut halves = Vec::new();
+    for (left, right) in intervals {
+        let middle = midpoint(*left, *right);
+        axis.push(middle);
+        halves.push((*left, middle));
+        halves.push((middle, *right));
+    }
+    axis.sort_by(f64::total_cmp);
+    halves
+}
+
+fn intervals(axis: &[f64]) -> Vec<(f64, f64)> {
+    axis.windows(2).map(|w| (w[0], w[1])).collect()
+}
+
+fn midpoint(left: f64, right: f64) -> f64 {
+    (left + right) / 2.0
+}
+
+/// Rounds of probing and splitting before a table that still misses fails the run.
+const MAX_ROUNDS: usize = 4;
+
+/// Measures the delay arcs and pin capacitances of one cell at one corner. The tables
+/// start on the kit's delay index. Each interval of each axis is then probed halfway
+/// along both outer lines of the other axis, and where linear interpolation misses by
+/// more than the bound the midpoint joins the index and its halves are probed in turn.
+pub fn measure(kit: &Kit, cell: &Cell, corner: &Corner, runs_dir: &Path, jobs: usize) -> Result<CellTiming> {
+    let (mut slews, mut loads) = corner.header.delay_index.clone();
+    ensure!(slews.len() >= 2 && loads.len() >= 2, "{}: the kit's delay index needs two points on each axis", cell.name);
+    let bench = Bench::new(kit, cell, corner)?;
+    let edges = [Edge::Rise, Edge::Fall];
+    let mut points = Points::default();
+    let outer_loads = vec![loads[0], loads[loads.len() - 1]];
+    let outer_slews = [slews[0], slews[slews.len() - 1]];
+    let floor = MIDPOINT_FLOOR / bench.time;
+
+    let (cap, cap_pins) = cap_session(&bench, runs_dir)?;
+    let mut extra = vec![cap];
+    let mut pin_caps = None;
+    let mut open_slews = intervals(&slews);
+    let mut open_loads = intervals(&loads);
+    for round in 0.. {
+        // every grid point not yet measured
+        let mut fill = Vec::new();
+        for edge in edges {
+            for slew in &slews {
+                let missing: Vec<f64> = loads.iter().copied().filter(|l| !points.has(edge, *slew, *l)).collect();
+                if !missing.is_empty() {
+                    fill.push((edge, *slew, missing));
+                }
+            }
+        }
+        let rest = run_rows(kit, &bench, &fill, std::mem::take(&mut extra), &mut points, &format!("grid{round}"), runs_dir, jobs)?;
+        if let Some(timed) = rest.first() {
+            pin_caps = Some(read_caps(&bench, &cap_pins, &timed.output)?);
+            points.runs += cap_pins.len();
+        }
+        if open_slews.is_empty() && open_loads.is_empty() {
+            break;
+        }
+        ensure!(
+            round < MAX_ROUNDS,
+            "{} at {}: linear interpolation still misses after {MAX_ROUNDS} rounds of added points (slew intervals {:?}, load intervals {:?})",
+            cell.name,
+            corner.name,
+            open_slews,
+            open_loads
+        );
+
+        // probes halfway along the open intervals
+        let mut probes = Vec::new();
+        for edge in edges {
+            probes.extend(open_slews.iter().map(|(a, b)| (edge, midpoint(*a, *b), outer_loads.clone())));
+            let load_mids: Vec<f64> = open_loads.iter().map(|(a, b)| midpoint(*a, *b)).collect();
+            if !load_mids.is_empty() {
+                probes.extend(outer_slews.iter().map(|s| (edge, *s, load_mids.clone())));
+            }
+        }
+        run_rows(kit, &bench, &probes, Vec::new(), &mut points, &format!("probe{round}"), runs_dir, jobs)?;
+
+        let check = |slew: f64, load: f64, left: (f64, f64), right: (f64, f64)| -> bool {
+            bench.outputs().any(|pin| {
+                [true, false].iter().any(|rising| {
+                    [true, false].iter().any(|delay| {
+                        let value = |s, l| points.figure(pin, *rising, s, l, *delay);
+                        misses(value(left.0, left.1), value(right.0, right.1), value(slew, load), floor)
+                    })
+                })
+            })
+        };
+        let split_slews: Vec<(f64, f64)> = open_slews
+            .iter()
+            .copied()
+            .filter(|(a, b)| outer_loads.iter().any(|l| check(midpoint(*a, *b), *l, (*a, *l), (*b, *l))))
+            .collect();
+        let split_loads: Vec<(f64, f64)> = open_loads
+            .iter()
+            .copied()
+            .filter(|(a, b)| outer_slews.iter().any(|s| check(*s, midpoint(*a, *b), (*s, *a), (*s, *b))))
+            .collect();
+        open_slews = split(&mut slews, &split_slews);
+        open_loads = split(&mut loads, &split_loads);
+    }
+
+    let arcs = arcs_from(&bench, &points, &slews, &loads);
+    let pin_caps = pin_caps.expect("capacitance session ran in the first round");
+    Ok(CellTiming { pin_caps, arcs, runs: points.runs, core_seconds: points.core_seconds })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::config;
+    use std::process::Command;
+
+    fn dfrbp() -> Cell {
+        let cells = config::load_cells(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
+        cells.into_iter().find(|c| c.name == "sg13g2_dfrbp_1").unwrap()
+    }
+
+    fn ports(names: &[&str]) -> Vec<String> {
+        names.iter().map(|p| p.to_string()).collect()
+    }
+
+    #[test]
+    fn charge_over_swing_matches_hand_calculation() {
+        // 2.04 fC over 1.2 V is 1.7 fF, or 0.0017 pF
+        let rise = charge_over_swing(2.04e-15, 1.2, true, 1e-12).unwrap();
+        assert!((rise - 0.0017).abs() < 1e-12, "{rise}");
+        let fall = charge_over_swing(-2.04e-15, 1.2, false, 1e-12).unwrap();
+        assert!((fall - 0.0017).abs() < 1e-12, "{fall}");
+        assert!(charge_over_swing(-2.04e-15, 1.2, true, 1e-12).is_err());
+        assert!(charge_over_swing(2.04e-15, 1.2, false, 1e-12).is_err());
+        assert!(charge_over_swing(2.04e-15, 0.0, true, 1e-12).is_err());
+        assert!(charge_over_swing(f64::NAN, 1.2, true, 1e-12).is_err());
+    }
+
+    #[test]
+    fn midpoint_bound_is_two_and_a_half_percent_or_the_floor() {
+        // interpolated 1.0251 and 0.9749 against 1.0: just past and just inside
+        assert!(misses(1.0, 1.0502, 1.0, 0.001));
+        assert!(misses(1.0, 0.9498, 1.0, 0.001));
+        assert!(!misses(1.0, 1.0498, 1.0, 0.001));
+        assert!(!misses(1.0, 0.9502, 1.0, 0.001));
+        // small values fall back on the floor
+        assert!(misses(0.01, 0.01202, 0.01, 0.001));
+        assert!(!misses(0.01, 0.01198, 0.01, 0.001));
+    }
+
+    #[test]
+    fn split_adds_midpoints_in_order() {
+        let mut axis = vec![1.0, 2.0, 4.0, 8.0];
+        let halves = split(&mut axis, &[(4.0, 8.0), (1.0, 2.0)]);
+        assert_eq!(axis, vec![1.0, 1.5, 2.0, 4.0, 6.0, 8.0]);
+        assert_eq!(halves, vec![(4.0, 6.0), (6.0, 8.0), (1.0, 1.5), (1.5, 2.0)]);
+        assert!(split(&mut axis, &[]).is_empty());
+        assert_eq!(axis.len(), 6);
+    }
+
+    #[test]
+    fn units_parse_and_garbled_units_fail() {
+        assert_eq!(time_scale("1ns").unwrap(), 1e-9);
+        assert_eq!(time_scale("100ps").unwrap(), 1e-10);
+        assert!(time_scale("ns1").is_err());
+        assert!(time_scale("1xs").is_err());
+        assert_eq!(cap_scale(&(1.0, "pf".into())).unwrap(), 1e-12);
+        assert_eq!(cap_scale(&(1.0, "ff".into())).unwrap(), 1e-15);
+        assert!(cap_scale(&(1.0, "qf".into())).is_err());
+        assert!(cap_scale(&(0.0, "pf".into())).is_err());
+    }
+
+    #[test]
+    fn pins_follow_the_kit_port_order() {
+        let pins = signal_pins(&dfrbp(), &ports(&["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"])).unwrap();
+        let names: Vec<&str> = pins.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(names, ["Q", "Q_N", "CLK", "D", "RESET_B"]);
+        assert_eq!(pins[0], Pin { name: "Q".into(), direction: Direction::Output, inverted: false });
+        assert_eq!(pins[1], Pin { name: "Q_N".into(), direction: Direction::Output, inverted: true });
+        assert!(pins[2..].iter().all(|p| p.direction == Direction::Input));
+    }
+
+    #[test]
+    fn unknown_or_missing_port_fails() {
+        let err = signal_pins(&dfrbp(), &ports(&["Q", "Q_N", "CLK", "D", "RESET_B", "SCAN", "VDD", "VSS"])).unwrap_err();
+        assert!(err.to_string().contains("SCAN"), "{err}");
+        assert!(signal_pins(&dfrbp(), &ports(&["Q", "Q_N", "D", "RESET_B", "VDD", "VSS"])).is_err());
+        assert!(signal_pins(&dfrbp(), &ports(&["Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"])).is_err());
+    }
+
+    #[test]
+    fn start_sequences_put_q_opposite_to_the_new_data() {
+        let cell = dfrbp();
+        let pins = signal_pins(&cell, &ports(&["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"])).unwrap();
+        let inputs: Vec<&Pin> = pins.iter().filter(|p| p.direction == Direction::Input).collect();
+        for (edge, old) in [(Edge::Rise, false), (Edge::Fall, true)] {
+            let plan = stimulus(&cell, &inputs, edge, true).unwrap();
+            assert_eq!(plan.initial["RESET_B"], false, "reset asserted from the start");
+            assert_eq!(plan.initial["CLK"], false);
+            assert_eq!(plan.initial["D"], old);
+            assert_eq!(plan.changes["RESET_B"], vec![(1, true)]);
+            assert_eq!(plan.changes["CLK"], vec![(2, true), (3, false), (5, true)]);
+            assert_eq!(plan.changes["D"], vec![(4, !old)]);
+            assert_eq!(plan.measured, Some(5));
+            assert_eq!(plan.slots, 6);
+        }
+        let quiet = stimulus(&cell, &inputs, Edge::Rise, false).unwrap();
+        assert_eq!(quiet.measured, None);
+        assert_eq!(quiet.final_levels(), [("CLK", false), ("D", false), ("RESET_B", true)].iter().map(|(p, l)| (p.to_string(), *l)).collect());
+    }
+
+    /// Rising and falling CLK to Q delay and transition of a deck written here by
+    /// hand: one reset, a capture of D = 0, then D = 1 and D = 0 captured in turn.
+    fn plain_deck(vdd: f64, temp: f64, slew_ns: f64, load_pf: f64) -> String {
+        let ramp = slew_ns / 0.6;
+        format!(
+            "* plain CLK to Q check of sg13g2_dfrbp_1
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.temp {temp}
+Vvdd VDD 0 {vdd}
+Vvss VSS 0 0
+Vreset RESET_B 0 PWL(0 0 1n 0 1.02n {vdd})
+Vd D 0 PWL(0 0 6n 0 6.02n {vdd} 12n {vdd} 12.02n 0)
+Vclk CLK 0 PWL(0 0 3n 0 {r3}n {vdd} 5n {vdd} {r5}n 0 9n 0 {r9}n {vdd} 11n {vdd} {r11}n 0 15n 0 {r15}n {vdd})
+X1 Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_1
+Cload Q 0 {load_pf}p
+.control
+set num_threads=1
+tran 2p 19n
+meas tran m_clock_rise when v(clk)={half} rise=2
+meas tran m_q_rise when v(q)={half} rise=1
+meas tran m_q_rise_lower when v(q)={lower} rise=1
+meas tran m_q_rise_upper when v(q)={upper} rise=1
+meas tran m_clock_fall when v(clk)={half} rise=3
+meas tran m_q_fall when v(q)={half} fall=1
+meas tran m_q_fall_lower when v(q)={lower} fall=1
+meas tran m_q_fall_upper when v(q)={upper} fall=1
+let plain_rise = m_q_rise - m_clock_rise
+let plain_rise_transition = m_q_rise_upper - m_q_rise_lower
+let plain_fall = m_q_fall - m_clock_fall
+let plain_fall_transition = m_q_fall_lower - m_q_fall_upper
+echo \"plain_rise = $&plain_rise\"
+echo \"plain_rise_transition = $&plain_rise_transition\"
+echo \"plain_fall = $&plain_fall\"
+echo \"plain_fall_transition = $&plain_fall_transition\"
+.endc
+.end
+",
+            r3 = 3.0 + ramp,
+            r5 = 5.0 + ramp,
+            r9 = 9.0 + ramp,
+            r11 = 11.0 + ramp,
+            r15 = 15.0 + ramp,
+            half = vdd * 0.5,
+            lower = vdd * 0.2,
+            upper = vdd * 0.8,
+        )
+    }
+
+    #[test]
+    fn clock_to_q_matches_a_plain_deck() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let kit = Kit::open(None, crate::kit::KIT_NAME).expect("the kit must be installed for this test");
+        let run = config::RunConfig {
+            cells: vec!["sg13g2_dfrbp_1".into()],
+            corners: vec!["typ".into()],
+            temperatures: "corner".into(),
+            out: "build/test".into(),
+        };
+        let setup = config::setup(root, &kit, &run).unwrap();
+        let (cell, corner) = (&setup.cells[0], &setup.corners[0]);
+        let header = &corner.header;
+        assert_eq!(
+            (header.time_unit.as_str(), header.capacitive_load_unit.1.as_str(), header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise),
+            ("1ns", "pf", 20.0, 80.0),
+            "the plain deck is written for ns, pF and 20 to 80 percent slews"
+        );
+        let (slew, load) = (header.delay_index.0[2], header.delay_index.1[3]);
+        let dir = tempfile::tempdir().unwrap();
+
+        // our tables at one grid point
+        let bench = Bench::new(&kit, cell, corner).unwrap();
+        let mut points = Points::default();
+        let rows = [(Edge::Rise, slew, vec![load]), (Edge::Fall, slew, vec![load])];
+        run_rows(&kit, &bench, &rows, Vec::new(), &mut points, "check", &dir.path().join("runs"), 2).unwrap();
+        let arcs = arcs_from(&bench, &points, &[slew], &[load]);
+        let q = arcs.iter().find(|a| a.pin == "Q").unwrap();
+
+        // the plain deck
+        let plain = dir.path().join("plain");
+        std::fs::create_dir_all(&plain).unwrap();
+        std::fs::write(plain.join("plain.sp"), plain_deck(corner.vdd(), corner.temp(), slew, load)).unwrap();
+        std::fs::copy(kit.spiceinit(), plain.join(".spiceinit")).unwrap();
+        let output = Command::new("ngspice")
+            .args(["-b", "plain.sp"])
+            .current_dir(&plain)
+            .env("PDK_ROOT", kit.pdk_root())
+            .env("PDK", kit.name())
+            .output()
+            .expect("ngspice must be on PATH for this test");
+        let log = String::from_utf8_lossy(&output.stdout);
+        let value = |name: &str| -> f64 {
+            let line = log.lines().find(|l| l.starts_with(&format!("{name} = "))).unwrap_or_else(|| panic!("no {name} in the plain deck's log:\n{log}"));
+            line.split(" = ").nth(1).unwrap().trim().parse::<f64>().unwrap() * 1e9
+        };
+
+        for (label, ours, theirs) in [
+            ("cell_rise", q.cell_rise[0][0], value("plain_rise")),
+            ("cell_fall", q.cell_fall[0][0], value("plain_fall")),
+            ("rise_transition", q.rise_transition[0][0], value("plain_rise_transition")),
+            ("fall_transition", q.fall_transition[0][0], value("plain_fall_transition")),
+        ] {
+            assert!((ours - theirs).abs() <= 0.01 * theirs, "{label}: ours {ours} ns, plain deck {theirs} ns");
+        }
+    }
 }

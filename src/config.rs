@@ -36,13 +36,6 @@ impl Edge {
             other => bail!("unknown edge '{other}' (rise or fall)"),
         }
     }
-
-    pub fn opposite(self) -> Edge {
-        match self {
-            Edge::Rise => Edge::Fall,
-            Edge::Fall => Edge::Rise,
-        }
-    }
 }
 
 #[derive(Debug, Clone, Deserialize)]

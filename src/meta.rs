@@ -144,27 +144,29 @@ pub fn read_point(output: &Output, index: usize, vdd: f64) -> Result<Transient> 
     })
 }
 
-/// Repeatability floor from the captured side: the smallest magnitude whose
-/// storage-node resolution time still grows over its larger neighbour by at
-/// least half the mean growth of the three largest steps, as do all larger
-/// magnitudes.
+/// Repeatability floor from the captured side. Going down in |δ|, the
+/// storage-node resolution time must grow between neighbours by at least
+/// half the median growth; the floor is the smallest magnitude reached
+/// before that first fails, after the bent top of the curve is passed.
 pub fn floor(captured: &[(f64, f64)]) -> Result<f64> {
     let mut points: Vec<(f64, f64)> = captured.to_vec();
     points.sort_by(|a, b| b.0.partial_cmp(&a.0).expect("finite magnitudes"));
     if points.len() < 4 {
         bail!("too few captured-side points ({}) to measure the repeatability floor", points.len());
     }
-    let growth = |i: usize| (points[i + 1].1 - points[i].1) / (points[i].0 / points[i + 1].0).ln();
-    let first = (growth(0) + growth(1) + growth(2)) / 3.0;
-    if !(first > 0.0) {
+    let growth: Vec<f64> =
+        points.windows(2).map(|pair| (pair[1].1 - pair[0].1) / (pair[0].0 / pair[1].0).ln()).collect();
+    let mut sorted = growth.clone();
+    sorted.sort_by(|a, b| a.partial_cmp(b).expect("finite growth"));
+    let median = sorted[sorted.len() / 2];
+    if !(median > 0.0) {
         bail!("resolution time does not grow as the offset shrinks; no floor can be measured");
     }
-    for i in 0..points.len() - 1 {
-        if !(growth(i) >= 0.5 * first) {
-            return Ok(points[i].0);
-        }
-    }
-    Ok(points[points.len() - 1].0)
+    let Some(start) = growth.iter().position(|&g| g >= 0.5 * median) else {
+        bail!("no step of the captured side grows by half the median");
+    };
+    let stop = growth[start..].iter().position(|&g| !(g >= 0.5 * median)).map_or(growth.len(), |i| start + i);
+    Ok(points[stop].0)
 }
 
 struct Job<'a> {
@@ -334,6 +336,8 @@ pub fn characterise(root: &Path, kit: &Kit, run_path: &Path, jobs: usize, publis
                 area,
                 timing,
                 run_id: &run_id,
+                config: &run_path.display().to_string(),
+                nom_process: liberty::nom_process(kit, &corner.header)?,
             })?;
             let path = out.join(&corner.name).join(format!("{}.lib", cell.name));
             write_file(&path, &text)?;
@@ -450,6 +454,7 @@ fn analyse(job: &Job, balance: f64, output: &Output, run_id: &str, qualified: &[
 
     // τ from the storage nodes, both sides
     let mut storage = Vec::new();
+    let mut medians = Vec::new();
     for side in [Side::Captured, Side::Missed] {
         let candidates: Vec<(f64, f64)> = points
             .iter()
@@ -457,13 +462,16 @@ fn analyse(job: &Job, balance: f64, output: &Output, run_id: &str, qualified: &[
             .filter_map(|p| p.t_res.map(|t| (p.delta, t)))
             .collect();
         let reference = median_slope(&candidates)?;
+        medians.push(reference);
         for index in linear_run(&candidates, reference) {
             storage.push(Sample { delta: candidates[index].0, side, t: candidates[index].1 });
         }
     }
     let tau = fit::fit(&storage).context("storage-node fit")?.tau;
 
-    // windows from Q's last crossing, τ held
+    // windows from Q's last crossing, τ held; the runs follow the loop's
+    // median local slope so that they do not depend on the fit itself
+    let loop_slope = medians.iter().sum::<f64>() / medians.len() as f64;
     let mut samples = Vec::new();
     for side in [Side::Captured, Side::Missed] {
         let candidates: Vec<(f64, f64)> = points
@@ -474,13 +482,13 @@ fn analyse(job: &Job, balance: f64, output: &Output, run_id: &str, qualified: &[
         if candidates.is_empty() {
             continue;
         }
-        let run = linear_run(&candidates, tau);
+        let run = linear_run(&candidates, loop_slope);
         if run.len() < fit::MIN_SIDE_POINTS {
             bail!(
-                "{side:?} side: Q crosses late at {} offsets, but no {} of them in a row follow τ = {:.2} ps within {:.0} %",
+                "{side:?} side: Q crosses late at {} offsets, but no {} of them in a row follow the loop's slope {:.2} ps within {:.0} %",
                 candidates.len(),
                 fit::MIN_SIDE_POINTS,
-                tau * 1e12,
+                loop_slope * 1e12,
                 LINEARITY * 100.0
             );
         }
@@ -589,7 +597,10 @@ mod tests {
     #[test]
     fn floor_where_growth_stops() {
         let tau = 65e-12;
-        let mut points: Vec<(f64, f64)> = (0..12).map(|j| magnitude(9 + j)).map(|m| (m, -tau * m.ln())).collect();
+        let mut points: Vec<(f64, f64)> = (0..12).map(|j| magnitude(1 + j)).map(|m| (m, -tau * m.ln())).collect();
+        assert_eq!(floor(&points).unwrap(), points.last().unwrap().0);
+        // a bent top, as near nominal, is passed over
+        points[0].1 = points[1].1 - 0.2 * tau;
         assert_eq!(floor(&points).unwrap(), points.last().unwrap().0);
         // flat below the eighth point
         let flat = points[7].1;

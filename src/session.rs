@@ -12,7 +12,6 @@ pub const DONE: &str = "session_done";
 
 #[derive(Debug, Clone)]
 pub struct Session {
-    pub name: String,
     pub dir: PathBuf,
     pub deck: String,
 }
@@ -30,6 +29,7 @@ impl Output {
             .ok_or_else(|| anyhow!("result line '{key}' is missing"))
     }
 
+    #[cfg(test)]
     pub fn has(&self, key: &str) -> bool {
         self.values.contains_key(key)
     }
@@ -37,7 +37,7 @@ impl Output {
 
 impl Session {
     pub fn new(runs: &Path, name: &str, deck: String) -> Self {
-        Session { name: name.to_string(), dir: runs.join(name), deck }
+        Session { dir: runs.join(name), deck }
     }
 
     pub fn run(&self, kit: &Kit) -> Result<Output> {

@@ -116,12 +116,3 @@ pub fn write_points(path: &Path, points: &[Point]) -> Result<()> {
     writer.flush()?;
     Ok(())
 }
-
-pub fn read_points(path: &Path) -> Result<Vec<Point>> {
-    let mut reader = csv::Reader::from_path(path).with_context(|| format!("reading {}", path.display()))?;
-    reader
-        .deserialize()
-        .enumerate()
-        .map(|(i, r)| r.with_context(|| format!("{}: garbled row {}", path.display(), i + 2)))
-        .collect()
-}

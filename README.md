@@ -63,7 +63,6 @@ The files signoff/*.limits.toml are exact copies of the locked limits and are ne
 | Crate | Why |
 |---|---|
 | anyhow | error context on the way up to the command line |
-| thiserror | typed errors for kit reading and sessions |
 | clap | command-line parser |
 | serde, toml | cells.toml, corners.toml and the run configurations |
 | csv | the metastability table |
