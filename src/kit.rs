@@ -17,6 +17,7 @@ pub struct Kit {
 #[derive(Debug, Clone, PartialEq)]
 pub struct LibHeader {
     pub library: String,
+    pub nom_process: f64,
     pub nom_voltage: f64,
     pub nom_temperature: f64,
     pub time_unit: String,
@@ -208,6 +209,7 @@ pub fn parse_header(text: &str) -> Result<LibHeader> {
     };
     Ok(LibHeader {
         library,
+        nom_process: number("nom_process")?,
         nom_voltage: number("nom_voltage")?,
         nom_temperature: number("nom_temperature")?,
         time_unit: text_attr("time_unit")?,
@@ -288,6 +290,7 @@ mod tests {
   voltage_unit : "1V";
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
+  nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
   output_threshold_pct_fall : 50;

@@ -2,8 +2,8 @@
 
 use crate::arcs::{signal_pins, CellTiming, DelayArc, Direction, Pin};
 use crate::config::{Cell, Edge, Kind};
-use crate::kit::{Kit, LibHeader};
-use anyhow::{anyhow, bail, ensure, Context, Result};
+use crate::kit::LibHeader;
+use anyhow::{anyhow, ensure, Context, Result};
 use std::fmt::Write;
 
 pub struct LibraryInput<'a> {
@@ -17,26 +17,6 @@ pub struct LibraryInput<'a> {
     pub run_id: &'a str,
     /// run configuration the library was built from (ci/sample.toml)
     pub config: &'a str,
-    /// nom_process of the same kit header, from `nom_process`
-    pub nom_process: f64,
-}
-
-/// nom_process of the kit Liberty file that `header` was read from.
-pub fn nom_process(kit: &Kit, header: &LibHeader) -> Result<f64> {
-    let path = kit.liberty(&header.library);
-    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-    header_number(&text, "nom_process").with_context(|| format!("reading the header of {}", path.display()))
-}
-
-fn header_number(text: &str, key: &str) -> Result<f64> {
-    let head = &text[..text.find("cell (").unwrap_or(text.len())];
-    for line in head.lines() {
-        if let Some(value) = line.trim().strip_prefix(key).and_then(|r| r.trim_start().strip_prefix(':')) {
-            let value = value.trim().trim_end_matches(';').trim();
-            return value.parse().map_err(|_| anyhow!("garbled header line '{}'", line.trim()));
-        }
-    }
-    bail!("header attribute '{key}' is missing")
 }
 
 /// A Liberty number with six significant digits, or an error for NaN and infinity.
@@ -220,7 +200,7 @@ pub fn write_library(input: &LibraryInput) -> Result<String> {
     let (cap_value, cap_unit) = &header.capacitive_load_unit;
     let _ = writeln!(out, "  capacitive_load_unit ({},{cap_unit});", number(*cap_value)?);
     for (key, value) in [
-        ("nom_process", input.nom_process),
+        ("nom_process", header.nom_process),
         ("nom_temperature", header.nom_temperature),
         ("nom_voltage", header.nom_voltage),
         ("input_threshold_pct_rise", header.input_threshold_pct_rise),
@@ -236,7 +216,7 @@ pub fn write_library(input: &LibraryInput) -> Result<String> {
         let _ = writeln!(out, "  {key} : {};", number(value)?);
     }
     let _ = writeln!(out, "  operating_conditions ({}) {{", input.corner);
-    let _ = writeln!(out, "    process : {};", number(input.nom_process)?);
+    let _ = writeln!(out, "    process : {};", number(header.nom_process)?);
     let _ = writeln!(out, "    temperature : {};", number(header.nom_temperature)?);
     let _ = writeln!(out, "    voltage : {};", number(header.nom_voltage)?);
     out.push_str("  }\n");
@@ -328,6 +308,7 @@ mod tests {
 
     fn header() -> LibHeader {
         LibHeader {
+            nom_process: 1.0,
             library: "sg13g2_stdcell_typ_1p20V_25C".into(),
             nom_voltage: 1.2,
             nom_temperature: 25.0,
@@ -392,7 +373,6 @@ mod tests {
             timing,
             run_id: "0123456789ab-sample-RUNDATE",
             config: "ci/sample.toml",
-            nom_process: 1.0,
         })
     }
 
@@ -486,13 +466,5 @@ mod tests {
         assert_eq!(number(1.5e-7).unwrap(), "1.5e-7");
         assert_eq!(number(999999.7).unwrap(), "1e6");
         assert!(number(f64::INFINITY).is_err());
-    }
-
-    #[test]
-    fn header_number_reads_before_the_first_cell() {
-        let text = "library (x) {\n  nom_process : 1;\n  cell (a) {\n  nom_process : 2;\n";
-        assert_eq!(header_number(text, "nom_process").unwrap(), 1.0);
-        assert!(header_number("library (x) {\n  nom_process : one;\n", "nom_process").is_err());
-        assert!(header_number("library (x) {\n", "nom_process").is_err());
     }
 }

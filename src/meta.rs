@@ -337,7 +337,6 @@ pub fn characterise(root: &Path, kit: &Kit, run_path: &Path, jobs: usize, publis
                 timing,
                 run_id: &run_id,
                 config: &run_path.display().to_string(),
-                nom_process: liberty::nom_process(kit, &corner.header)?,
             })?;
             let path = out.join(&corner.name).join(format!("{}.lib", cell.name));
             write_file(&path, &text)?;

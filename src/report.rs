@@ -101,6 +101,9 @@ fn results_table(text: &mut String, rows: &[&Row]) {
 
 fn notes(text: &mut String, rows: &[&Row]) {
     text.push_str("Offsets and windows are in seconds, times in picoseconds.");
+    if rows.iter().any(|row| row.floor <= crate::meta::magnitude(*crate::meta::SWEEP_STEPS.end()) * 1.001) {
+        text.push_str(" A floor equal to the deepest offset swept means the storage nodes still resolved cleanly there, so the floor lies at or below it.");
+    }
     if rows
         .iter()
         .any(|row| row.c_missed.is_none() || row.c_captured.is_none())
