@@ -20,8 +20,8 @@ The findings of "Design review of the architecture, first round", in its numberi
    * - 1
      - ngspice prints a substituted parameter with six significant digits. An offset added to an edge time near 93 ps then moves in steps of 1e-16 s, and t_CQ stays flat below that. A fit over the flat tail gives a low τ.
      - high
-     - The data edge is rendered as a base time at full precision plus a small offset parameter (the td of the PWL source), and only the offset is altered. Bisection stops at the measured repeatability floor, and the fit starts ten times above it.
-     - Unit test ``deck::tests::base_time_survives_rendering``, and a run at t_b ± 1e-17 s.
+     - The corner times of the data edge's PWL source are set with ``alter @vdata[pwl]`` from numbers printed at full double precision, so no offset passes through parameter substitution. A probe showed that a positive td on the PWL source adds a breakpoint near t = 0 and moves the numerical balance point by several fs, so td is not used. The bisection runs 40 halvings, from 1.3 ns to about 1.2e-21 s. The floor is then measured on the captured side of the sweep, and the fit starts ten times above it.
+     - ``bench::tests::offset_of_1e17_survives_the_control_script`` and ``meta::second_sim::offsets_of_1e17_give_distinct_decks_and_results`` (t_b − 1e-17 s and t_b − 2e-17 s differ by τ ln 2). The floor of every row is printed in reports/typ.md.
    * - 2
      - A latch with settled data passes D to Q long before the closing edge, so no Q crossing follows that edge. The nominal delay and the end of the fit region are undefined.
      - high
@@ -36,7 +36,7 @@ The findings of "Design review of the architecture, first round", in its numberi
      - After the reset pulse Q is 0, so a falling data edge captures the value already held and Q never crosses 50 percent.
      - high
      - The starting sequence in cells.toml applies the reset and then an earlier capture of the old data, so Q starts opposite to the new data on each edge.
-     - A unit test in which sg13g2_dfrbp_1 at typ, with D falling at δ = +10 ps, shows Q crossing from 1 to 0.
+     - ``meta::second_sim::falling_data_captured_ten_picoseconds_early_takes_q_from_1_to_0``: sg13g2_dfrbp_1 at typ, D falling 10 ps on the captured side of the written balance point, Q starts at 1 and crosses to 0.
    * - 5
      - The settling time of a chain left out the setup time of the middle stages and overstated the MTBF of a 3-stage chain about 39 times. At N = 1 or S ≤ 0 the formula gives figures with no meaning.
      - medium
@@ -70,13 +70,13 @@ The findings of "Design review of the architecture, first round", in its numberi
    * - 11
      - Tight tolerances cost about four times the run time of the defaults.
      - low
-     - Metastability runs use reltol 1e-5. Constraint runs are not built yet, and the comparison of default-tolerance runs with a tight run is pending (``plan:check:default_tolerance``).
-     - One constraint point at both settings agreeing within 0.1 ps, once built.
+     - Metastability runs use reltol 1e-5. Delay runs keep the default reltol but set chgtol=1e-18 and trtol=3, because at the defaults ngspice stepped over 18 ps output edges. At one grid point they agreed with a 1 ps step run at reltol 1e-5 within 0.6 ps, not the 0.1 ps asked for, so the row stays pending (``plan:check:default_tolerance``). Constraint runs are not built yet.
+     - ``arcs::tests::clock_to_q_matches_a_plain_deck``, and one constraint point at both settings once built.
 
 Second review
 -------------
 
-The cases of "Cases from a second review of the plan", in its numbering. Case 2 was checked by a probe run. The others belong to parts that are not built yet, so their rules stand in the reasons of their pending rows.
+The cases of "Cases from a second review of the plan", in its numbering. Case 2 was checked by probe runs and held. The others belong to parts that are not built yet, so their rules stand in the reasons of their pending rows.
 
 .. list-table::
    :header-rows: 1
@@ -93,10 +93,10 @@ The cases of "Cases from a second review of the plan", in its numbering. Case 2 
      - Not built yet (``plan:mtbf:slave_phase``). Clock duty becomes an input, and S/τ becomes the sum of each phase's time over its own τ.
      - One checked case that resolves after CLK falls, once built.
    * - 2
-     - With the clock in its hold state the loop has one balance point, and Q's level there is not mid-rail. A probe run on sg13g2_dfrbp_1 at typ, with the master loop hanging at balance (net4 ≈ 0.59 V, net6 ≈ 0.595 V), gave net5 ≈ 0.58 V, net1 ≈ 1.06 V and Q ≈ 0 V. For the falling data edge Q therefore drops early, and the late event is Q's return on the missed side, which a captured-side sweep never sees.
+     - With the clock in its hold state the loop has one balance point, and Q's level there is not mid-rail. This held: a probe run on sg13g2_dfrbp_1 at typ, with the master loop hanging (net4 ≈ 0.59 V, net6 ≈ 0.595 V), gave net5 ≈ 0.58 V, net1 ≈ 1.06 V and Q ≈ 0 V. For rising data the late event is on the captured side and Q never crosses on the missed side. For falling data Q drifts down toward its hanging level while the loop waits, so its last crossing follows ln|δ| only down to about 1e-17 s and then bends away, crossing before the storage nodes resolve.
      - high
-     - Both sides of balance are swept, and τ is fitted with a common slope. Each side's window comes from Q's last 50 percent crossing, late returns included, and T_W is the sum of the two windows.
-     - ``resfit verify`` held-out points on both sides.
+     - Both sides of balance are swept. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each side's window comes from Q's last 50 percent crossing, late returns included, with τ held, over the longest run of offsets whose local slope stays within 10 percent of the loop's. T_W is the sum of the two windows, and a side with no late Q event has none.
+     - ``resfit verify``: held-out points on both sides, where a late Q event on a side written without a window fails.
    * - 3
      - The settling time that OpenSTA reports for a crossing never reaches the calculator, which forms S from T_C, t_CQ,nom and t_setup. Extra wire and load delay between stages then leaves S unchanged, and the printed MTBF is too high.
      - medium
