@@ -20,7 +20,7 @@ The findings of "Design review of the architecture, first round", in its numberi
    * - 1
      - ngspice prints a substituted parameter with six significant digits. An offset added to an edge time near 93 ps then moves in steps of 1e-16 s, and t_CQ stays flat below that. A fit over the flat tail gives a low τ.
      - high
-     - The corner times of the data edge's PWL source are set with ``alter @vdata[pwl]`` from numbers printed at full double precision, so no offset passes through parameter substitution. A probe showed that a positive td on the PWL source adds a breakpoint near t = 0 and moves the numerical balance point by several fs, so td is not used. The bisection runs 40 halvings, from 1.3 ns to about 1.2e-21 s. The floor is then measured on the captured side of the sweep, and the fit starts ten times above it.
+     - The corner times of the data edge's PWL source are set with ``alter @vdata[pwl]`` from numbers printed at full double precision, so no offset passes through parameter substitution. A probe showed that a positive td on the PWL source adds a breakpoint near t = 0 and moves the numerical balance point by several fs, so td is not used. The bisection runs 50 halvings, from 1.3 ns to about 1.2e-24 s, a few ulps of the edge time. The sweep reaches 1e-23 s, the floor is then measured on the captured side of the sweep (runs that resolve to the wrong side lift it above themselves), and the fit starts ten times above it.
      - ``bench::tests::offset_of_1e17_survives_the_control_script`` and ``meta::second_sim::offsets_of_1e17_give_distinct_decks_and_results`` (t_b − 1e-17 s and t_b − 2e-17 s differ by τ ln 2). The floor of every row is printed in reports/typ.md.
    * - 2
      - A latch with settled data passes D to Q long before the closing edge, so no Q crossing follows that edge. The nominal delay and the end of the fit region are undefined.
@@ -93,10 +93,10 @@ The cases of "Cases from a second review of the plan", in its numbering. Case 2 
      - Not built yet (``plan:mtbf:slave_phase``). Clock duty becomes an input, and S/τ becomes the sum of each phase's time over its own τ.
      - One checked case that resolves after CLK falls, once built.
    * - 2
-     - With the clock in its hold state the loop has one balance point, and Q's level there is not mid-rail. This held: a probe run on sg13g2_dfrbp_1 at typ, with the master loop hanging (net4 ≈ 0.59 V, net6 ≈ 0.595 V), gave net5 ≈ 0.58 V, net1 ≈ 1.06 V and Q ≈ 0 V. For rising data the late event is on the captured side and Q never crosses on the missed side. For falling data Q drifts down toward its hanging level while the loop waits, so its last crossing follows ln|δ| only down to about 1e-17 s and then bends away, crossing before the storage nodes resolve.
+     - With the clock in its hold state the loop has one balance point, and Q's level there is not mid-rail. This held: a probe run on sg13g2_dfrbp_1 at typ, with the master loop hanging (net4 ≈ 0.59 V, net6 ≈ 0.595 V), gave net5 ≈ 0.58 V, net1 ≈ 1.06 V and Q ≈ 0 V. For rising data the late event is on the captured side and Q never crosses on the missed side. For falling data the slave node net5 comes down slowly toward the hanging level, so Q holds at 1 for a while and then falls on its own. Its last crossing on the captured side follows ln|δ| only down to about 1e-17 s and settles near 1.4 ns below about 1e-21 s. On the missed side Q then returns late, as the case predicts, but only below about 2e-21 s, where just two unheld offsets lie above ten times the floor.
      - high
-     - Both sides of balance are swept. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each side's window comes from Q's last 50 percent crossing, late returns included, with τ held, over the longest run of offsets whose local slope stays within 10 percent of the loop's. T_W is the sum of the two windows, and a side with no late Q event has none.
-     - ``resfit verify``: held-out points on both sides, where a late Q event on a side written without a window fails.
+     - Both sides of balance are swept. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each side's window comes from Q's last 50 percent crossing, late returns included, with τ held, over the longest run of offsets whose local slope stays within 10 percent of the loop's. T_W is the sum of the two windows, and a side with no late Q event has none. A side whose late events are too few to fit is written as unmodelled below the nearest offset above them that shows none, and the falling edge's missed window stays on the pending list (``plan:meta:sg13g2_dfrbp_1/typ/fall/missed_window``).
+     - ``resfit verify``: held-out points on both sides, where a late Q event on a side written without a window fails unless the row marks it unmodelled.
    * - 3
      - The settling time that OpenSTA reports for a crossing never reaches the calculator, which forms S from T_C, t_CQ,nom and t_setup. Extra wire and load delay between stages then leaves S unchanged, and the printed MTBF is too high.
      - medium

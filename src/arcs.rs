@@ -661,6 +661,15 @@ const MAX_ROUNDS: usize = 4;
 /// start on the kit's delay index. Each interval of each axis is then probed halfway
 /// along both outer lines of the other axis, and where linear interpolation misses by
 /// more than the bound the midpoint joins the index and its halves are probed in turn.
+/// Input pin capacitances alone, for runs that write no Liberty.
+pub fn measure_caps(kit: &Kit, cell: &Cell, corner: &Corner, runs_dir: &Path) -> Result<CellTiming> {
+    let bench = Bench::new(kit, cell, corner)?;
+    let (session, pins) = cap_session(&bench, runs_dir)?;
+    let timed = pool::run_all(kit, &[session], 1, "capacitance")?;
+    let pin_caps = read_caps(&bench, &pins, &timed[0].output)?;
+    Ok(CellTiming { pin_caps, arcs: Vec::new(), runs: pins.len(), core_seconds: timed[0].seconds })
+}
+
 pub fn measure(kit: &Kit, cell: &Cell, corner: &Corner, runs_dir: &Path, jobs: usize) -> Result<CellTiming> {
     let (mut slews, mut loads) = corner.header.delay_index.clone();
     ensure!(slews.len() >= 2 && loads.len() >= 2, "{}: the kit's delay index needs two points on each axis", cell.name);

@@ -44,6 +44,9 @@ enum Command {
         /// copy the written models into results/, liberty/ and reports/
         #[arg(long)]
         publish: bool,
+        /// pin capacitance and metastability only: no delay arcs, no Liberty
+        #[arg(long, conflicts_with = "publish")]
+        metastability_only: bool,
     },
     /// Held-out offsets: direct transients against the prediction from the written table
     Verify {
@@ -66,7 +69,9 @@ fn run(cli: Cli) -> Result<()> {
     let jobs = cli.jobs.unwrap_or_else(pool::default_jobs);
     let root = std::env::current_dir()?;
     match cli.command {
-        Command::Characterise { run, publish } => meta::characterise(&root, &kit, &run, jobs, publish),
+        Command::Characterise { run, publish, metastability_only } => {
+            meta::characterise(&root, &kit, &run, jobs, publish, !metastability_only)
+        }
         Command::Verify { table } => verify::run(&root, &kit, &table, jobs),
     }
 }

@@ -24,10 +24,10 @@ use std::path::{Path, PathBuf};
 
 /// bracket of the first bisection, relative to the capture event
 pub const BRACKET: (f64, f64) = (-0.8e-9, 0.5e-9);
-/// 1.3 ns halved 40 times is about 1.2e-21 s
-pub const HALVINGS: usize = 40;
-/// sweep magnitudes 10^-(10 + j/3), three per decade
-pub const SWEEP_STEPS: std::ops::RangeInclusive<usize> = 1..=30;
+/// 1.3 ns halved 50 times is about 1.2e-24 s, a few ulps of a 2 ns time
+pub const HALVINGS: usize = 50;
+/// sweep magnitudes 10^-(10 + j/3), three per decade down to 1e-23 s
+pub const SWEEP_STEPS: std::ops::RangeInclusive<usize> = 1..=39;
 /// every third magnitude is set aside before any fit
 pub fn held_out(step: usize) -> bool {
     step % 3 == 2
@@ -196,7 +196,7 @@ impl<'a> Job<'a> {
     }
 }
 
-pub fn characterise(root: &Path, kit: &Kit, run_path: &Path, jobs: usize, publish: bool) -> Result<()> {
+pub fn characterise(root: &Path, kit: &Kit, run_path: &Path, jobs: usize, publish: bool, liberty: bool) -> Result<()> {
     let run = config::load_run(run_path)?;
     let setup = config::setup(root, kit, &run)?;
     let config_name = run_path.file_stem().and_then(|s| s.to_str()).unwrap_or("run").to_string();
@@ -209,8 +209,12 @@ pub fn characterise(root: &Path, kit: &Kit, run_path: &Path, jobs: usize, publis
     let mut timings: BTreeMap<(String, String), CellTiming> = BTreeMap::new();
     for cell in &setup.cells {
         for corner in &setup.corners {
-            let timing = arcs::measure(kit, cell, corner, &runs_dir.join("arcs"), jobs)
-                .with_context(|| format!("delay arcs of {} at {}", cell.name, corner.name))?;
+            let timing = if liberty {
+                arcs::measure(kit, cell, corner, &runs_dir.join("arcs"), jobs)
+            } else {
+                arcs::measure_caps(kit, cell, corner, &runs_dir.join("arcs"))
+            }
+            .with_context(|| format!("delay arcs of {} at {}", cell.name, corner.name))?;
             timings.insert((cell.name.clone(), corner.name.clone()), timing);
         }
     }
@@ -323,7 +327,7 @@ pub fn characterise(root: &Path, kit: &Kit, run_path: &Path, jobs: usize, publis
     let csv = out.join("metastability.csv");
     table::write_rows(&csv, &rows)?;
     written.push((csv, root.join("results/metastability.csv")));
-    for cell in &setup.cells {
+    for cell in setup.cells.iter().filter(|_| liberty) {
         let ports = kit.subckt_ports(&cell.name)?;
         let area = kit.area(&cell.name)?;
         for corner in &setup.corners {
@@ -349,7 +353,11 @@ pub fn characterise(root: &Path, kit: &Kit, run_path: &Path, jobs: usize, publis
         for cell in &setup.cells {
             let timing = &timings[&(cell.name.clone(), corner.name.clone())];
             budget.push(Budget {
-                step: format!("delay arcs and pin capacitance, {}", cell.name),
+                step: if liberty {
+                    format!("delay arcs and pin capacitance, {}", cell.name)
+                } else {
+                    format!("pin capacitance, {}", cell.name)
+                },
                 runs: timing.runs,
                 core_seconds: timing.core_seconds,
             });
@@ -421,22 +429,26 @@ fn analyse(job: &Job, balance: f64, output: &Output, run_id: &str, qualified: &[
     }
     let Some(tcq_nom) = nominal.t_q else { bail!("Q never crossed in the nominal run") };
 
+    // Runs that resolve to the wrong side lie below the floor; they keep no
+    // times and lift the floor above themselves.
     let offsets = sweep_offsets();
     let mut points = Vec::new();
+    let mut wrong_side: f64 = 0.0;
     for (index, (delta, held)) in offsets.iter().enumerate() {
         let transient = read_point(output, index + 1, vdd)?;
         let side = Side::of(*delta);
-        if transient.captured != (side == Side::Captured) {
-            bail!("the run at δ = {delta:e} s resolved to the other side of balance");
+        let wrong = transient.captured != (side == Side::Captured);
+        if wrong {
+            wrong_side = wrong_side.max(delta.abs());
         }
-        if transient.t_res.is_none() && delta.abs() < EARLY_RESOLUTION {
+        if !wrong && transient.t_res.is_none() && delta.abs() < EARLY_RESOLUTION {
             bail!("storage nodes were apart before the capture event at δ = {delta:e} s");
         }
         points.push(Point {
             delta: *delta,
             side,
-            t_q: transient.t_q,
-            t_res: transient.t_res,
+            t_q: if wrong { None } else { transient.t_q },
+            t_res: if wrong { None } else { transient.t_res },
             held_out: *held,
             in_fit: false,
             residual: None,
@@ -449,7 +461,12 @@ fn analyse(job: &Job, balance: f64, output: &Output, run_id: &str, qualified: &[
         .filter(|p| p.side == Side::Captured)
         .filter_map(|p| p.t_res.map(|t| (p.delta.abs(), t)))
         .collect();
-    let floor = floor(&captured)?;
+    let mut floor = floor(&captured)?;
+    if wrong_side > 0.0 {
+        let above = SWEEP_STEPS.rev().map(magnitude).find(|&m| m > wrong_side * 1.001);
+        let Some(above) = above else { bail!("even the largest offset resolved to the wrong side") };
+        floor = floor.max(above);
+    }
 
     // τ from the storage nodes, both sides
     let mut storage = Vec::new();
@@ -472,6 +489,7 @@ fn analyse(job: &Job, balance: f64, output: &Output, run_id: &str, qualified: &[
     // median local slope so that they do not depend on the fit itself
     let loop_slope = medians.iter().sum::<f64>() / medians.len() as f64;
     let mut samples = Vec::new();
+    let mut unmodelled = Vec::new();
     for side in [Side::Captured, Side::Missed] {
         let candidates: Vec<(f64, f64)> = points
             .iter()
@@ -483,17 +501,26 @@ fn analyse(job: &Job, balance: f64, output: &Output, run_id: &str, qualified: &[
         }
         let run = linear_run(&candidates, loop_slope);
         if run.len() < fit::MIN_SIDE_POINTS {
-            bail!(
-                "{side:?} side: Q crosses late at {} offsets, but no {} of them in a row follow the loop's slope {:.2} ps within {:.0} %",
-                candidates.len(),
-                fit::MIN_SIDE_POINTS,
-                loop_slope * 1e12,
-                LINEARITY * 100.0
+            // too few to fit: the side's late events stay unmodelled below
+            // the nearest offset above them that shows none
+            let deepest = candidates.iter().map(|c| c.0.abs()).fold(0.0, f64::max);
+            let clear = points
+                .iter()
+                .filter(|p| p.side == side && !p.held_out && p.delta.abs() > deepest && !late(p, floor, tcq_nom))
+                .map(|p| p.delta.abs())
+                .fold(f64::INFINITY, f64::min);
+            println!(
+                "  {}: Q crosses late at {} offsets on the {side:?} side, too few in a row to fit; unmodelled below {clear:e} s",
+                job.tag(),
+                candidates.len()
             );
+            unmodelled.push((side, clear));
+            continue;
         }
         samples.extend(run.into_iter().map(|i| Sample { delta: candidates[i].0, side, t: candidates[i].1 }));
     }
     let fitted = fit::intercepts(&samples, tau)?;
+    let unmodelled_below = |side: Side| unmodelled.iter().find(|u| u.0 == side).map(|u| u.1);
     let tau_output = fit::fit(&samples).context("free fit to Q's last crossings")?.tau;
     let mut residuals = samples.iter().zip(&fitted.residuals);
     for point in points.iter_mut() {
@@ -505,7 +532,19 @@ fn analyse(job: &Job, balance: f64, output: &Output, run_id: &str, qualified: &[
 
     let w = |c: Option<f64>| c.map(|c| fit::window(c, tcq_nom, tau)).unwrap_or(0.0);
     let (w_captured, w_missed) = (w(fitted.c_captured), w(fitted.c_missed));
-    let magnitudes: Vec<f64> = samples.iter().map(|s| s.delta.abs()).collect();
+    let range = |side: Side| {
+        let magnitudes: Vec<f64> = samples.iter().filter(|s| s.side == side).map(|s| s.delta.abs()).collect();
+        if magnitudes.is_empty() {
+            (None, None)
+        } else {
+            (
+                Some(magnitudes.iter().copied().fold(f64::INFINITY, f64::min)),
+                Some(magnitudes.iter().copied().fold(0.0, f64::max)),
+            )
+        }
+    };
+    let (fit_captured_min, fit_captured_max) = range(Side::Captured);
+    let (fit_missed_min, fit_missed_max) = range(Side::Missed);
     let row = Row {
         cell: job.cell.name.clone(),
         corner: job.corner.name.clone(),
@@ -525,8 +564,12 @@ fn analyse(job: &Job, balance: f64, output: &Output, run_id: &str, qualified: &[
         t_setup: None,
         t_hold: None,
         t_mw: None,
-        fit_min: magnitudes.iter().copied().fold(f64::INFINITY, f64::min),
-        fit_max: magnitudes.iter().copied().fold(0.0, f64::max),
+        fit_captured_min,
+        fit_captured_max,
+        fit_missed_min,
+        fit_missed_max,
+        unmodelled_captured: unmodelled_below(Side::Captured),
+        unmodelled_missed: unmodelled_below(Side::Missed),
         fit_points: samples.len(),
         residual_rms: fitted.rms,
         tau_output,
@@ -616,10 +659,10 @@ mod tests {
     #[test]
     fn sweep_holds_out_every_third_magnitude_on_both_sides() {
         let offsets = sweep_offsets();
-        assert_eq!(offsets.len(), 60);
-        assert_eq!(offsets.iter().filter(|o| o.1).count(), 20);
+        assert_eq!(offsets.len(), 78);
+        assert_eq!(offsets.iter().filter(|o| o.1).count(), 26);
         assert!(offsets.iter().all(|o| o.0 != 0.0));
-        assert!((magnitude(30) - 1e-20).abs() < 1e-33);
+        assert!((magnitude(39) - 1e-23).abs() < 1e-36);
     }
 
     #[test]

@@ -52,15 +52,15 @@ pub fn sweep_plot(path: &Path, row: &Row, points: &[Point]) -> Result<()> {
     let lines: Vec<(Side, [(f64, f64); 2])> = [(Side::Captured, row.c_captured), (Side::Missed, row.c_missed)]
         .into_iter()
         .filter_map(|(side, intercept)| {
-            intercept.map(|c| {
+            intercept.zip(row.region(side)).map(|(c, (low, high))| {
                 let at = |offset: f64| (offset, (c - row.tau * offset.ln()) * PS);
-                (side, [at(row.fit_min), at(row.fit_max)])
+                (side, [at(low), at(high)])
             })
         })
         .collect();
 
     // axis ranges
-    let offsets = drawn.iter().map(|p| p.0).chain([row.fit_min, row.fit_max]);
+    let offsets = drawn.iter().map(|p| p.0).chain(lines.iter().flat_map(|(_, ends)| ends.map(|end| end.0)));
     let (x_min, x_max) = span(offsets);
     let times = drawn
         .iter()
@@ -80,6 +80,7 @@ pub fn sweep_plot(path: &Path, row: &Row, points: &[Point]) -> Result<()> {
         .build_cartesian_2d((x_min / 2.0..x_max * 2.0).log_scale(), y_min..y_max)?;
     chart
         .configure_mesh()
+        .x_labels(16)
         .x_desc("|δ| (s)")
         .y_desc("t_CQ (ps)")
         .x_label_formatter(&|x| format!("{x:.0e}"))
@@ -208,14 +209,20 @@ fn check_row(row: &Row) -> Result<()> {
     ensure!(row.tau.is_finite() && row.tau > 0.0, "{name}: τ is {}", row.tau);
     ensure!(row.tcq_nom.is_finite(), "{name}: t_CQ,nom is {}", row.tcq_nom);
     ensure!(row.t_w.is_finite() && row.t_w >= 0.0, "{name}: T_W is {}", row.t_w);
-    ensure!(
-        row.fit_min.is_finite() && row.fit_max.is_finite() && 0.0 < row.fit_min && row.fit_min <= row.fit_max,
-        "{name}: fit region {} to {} s",
-        row.fit_min,
-        row.fit_max
-    );
-    for intercept in [row.c_captured, row.c_missed].into_iter().flatten() {
-        ensure!(intercept.is_finite(), "{name}: fit intercept is {intercept}");
+    for side in [Side::Captured, Side::Missed] {
+        ensure!(
+            row.intercept(side).is_some() == row.region(side).is_some(),
+            "{name}: the {side:?} side has an intercept without a fit region or the reverse"
+        );
+        if let Some((low, high)) = row.region(side) {
+            ensure!(
+                low.is_finite() && high.is_finite() && 0.0 < low && low <= high,
+                "{name}: {side:?} fit region {low} to {high} s"
+            );
+        }
+        if let Some(intercept) = row.intercept(side) {
+            ensure!(intercept.is_finite(), "{name}: fit intercept is {intercept}");
+        }
     }
     Ok(())
 }
@@ -301,7 +308,8 @@ mod tests {
                 let offset = 10f64.powf(-16.0 + step as f64 / 3.0);
                 let fitted = (c - row.tau * offset.ln()).max(row.tcq_nom);
                 let held_out = step % 4 == 2;
-                let in_fit = !held_out && (row.fit_min..=row.fit_max).contains(&offset);
+                let in_fit = !held_out
+                    && row.region(side).is_some_and(|(low, high)| (low..=high).contains(&offset));
                 let residual = spread[step % spread.len()];
                 points.push(Point {
                     delta: if side == Side::Captured { -offset } else { offset },
@@ -324,6 +332,8 @@ mod tests {
         row.c_missed = Some(row.tcq_nom + row.tau * 0.4e-12_f64.ln());
         row.w_missed = 0.4e-12;
         row.t_w = row.w_captured + row.w_missed;
+        row.fit_missed_min = Some(1.0e-15);
+        row.fit_missed_max = Some(1.0e-12);
         let points = sweep(&row);
 
         let sweep_path = dir.path().join("plots/sweep.svg");

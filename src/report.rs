@@ -1,6 +1,6 @@
 //! Short per-corner reports in Markdown.
 
-use crate::table::Row;
+use crate::table::{Row, Side};
 use std::fmt::Write;
 
 /// Runs and core-seconds of one step of the characterisation.
@@ -56,13 +56,13 @@ fn results_table(text: &mut String, rows: &[&Row]) {
 
     text.push_str(
         "| Cell | Temp (C) | Data edge | t_b (ps) | Floor (s) | t_CQ,nom (ps) | τ, storage nodes (ps) | τ, Q crossings (ps) \
-         | W captured (s) | W missed (s) | T_W (s) | Fit region (s) | Fit points | Residual RMS (ps) ",
+         | W captured (s) | W missed (s) | T_W (s) | Fit region, captured (s) | Fit region, missed (s) | Unmodelled late Q (s) | Fit points | Residual RMS (ps) ",
     );
     if measured {
         text.push_str("| t_setup (ps) | t_hold (ps) | T_MW (ps) ");
     }
     text.push_str("| Extrapolated |\n");
-    text.push_str("|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---:|---:|");
+    text.push_str("|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|---:|---:|");
     if measured {
         text.push_str("---:|---:|---:|");
     }
@@ -71,7 +71,7 @@ fn results_table(text: &mut String, rows: &[&Row]) {
     for row in rows {
         let _ = write!(
             text,
-            "| {} | {} | {} | {:.4} | {} | {} | {} | {} | {} | {} | {} | {} to {} | {} | {:.3} ",
+            "| {} | {} | {} | {:.4} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {:.3} ",
             row.cell,
             row.temp_c,
             row.edge,
@@ -83,8 +83,9 @@ fn results_table(text: &mut String, rows: &[&Row]) {
             window(row.c_captured, row.w_captured),
             window(row.c_missed, row.w_missed),
             seconds(row.t_w),
-            seconds(row.fit_min),
-            seconds(row.fit_max),
+            region(row, Side::Captured),
+            region(row, Side::Missed),
+            unmodelled(row),
             row.fit_points,
             row.residual_rms * PS,
         );
@@ -99,6 +100,22 @@ fn results_table(text: &mut String, rows: &[&Row]) {
     text.push('\n');
 }
 
+fn region(row: &Row, side: Side) -> String {
+    row.region(side).map_or("none".to_string(), |(low, high)| format!("{} to {}", seconds(low), seconds(high)))
+}
+
+fn unmodelled(row: &Row) -> String {
+    let sides: Vec<String> = [(Side::Captured, "captured"), (Side::Missed, "missed")]
+        .into_iter()
+        .filter_map(|(side, name)| row.unmodelled(side).map(|below| format!("{name} side below {}", seconds(below))))
+        .collect();
+    if sides.is_empty() {
+        "none".to_string()
+    } else {
+        sides.join(", ")
+    }
+}
+
 fn notes(text: &mut String, rows: &[&Row]) {
     text.push_str("Offsets and windows are in seconds, times in picoseconds.");
     if rows.iter().any(|row| row.floor <= crate::meta::magnitude(*crate::meta::SWEEP_STEPS.end()) * 1.001) {
@@ -111,6 +128,9 @@ fn notes(text: &mut String, rows: &[&Row]) {
         text.push_str(
             " A side whose Q shows no late event has no window (none), and T_W is then the other side's window alone.",
         );
+    }
+    if rows.iter().any(|row| row.unmodelled_captured.is_some() || row.unmodelled_missed.is_some()) {
+        text.push_str(" Where a side shows late Q events at too few offsets above ten times the floor to fit a window, they are left unmodelled below the offset given, and predictions from the row hold only for t_CQ short of them.");
     }
     if !constraints_measured(rows) {
         text.push_str(" Setup, hold and T_MW will be added with the setup and hold arcs.");
@@ -186,8 +206,12 @@ pub(crate) mod tests {
             t_setup: None,
             t_hold: None,
             t_mw: None,
-            fit_min: 1.0e-15,
-            fit_max: 1.0e-12,
+            fit_captured_min: Some(1.0e-15),
+            fit_captured_max: Some(1.0e-12),
+            fit_missed_min: None,
+            fit_missed_max: None,
+            unmodelled_captured: None,
+            unmodelled_missed: None,
             fit_points: 8,
             residual_rms: 0.052e-12,
             tau_output: 40.9e-12,

@@ -34,14 +34,45 @@ pub struct Row {
     pub t_setup: Option<f64>,
     pub t_hold: Option<f64>,
     pub t_mw: Option<f64>,
-    pub fit_min: f64,
-    pub fit_max: f64,
+    /// |δ| range of each side's window fit; empty where the side has no window
+    pub fit_captured_min: Option<f64>,
+    pub fit_captured_max: Option<f64>,
+    pub fit_missed_min: Option<f64>,
+    pub fit_missed_max: Option<f64>,
+    /// on a side without a window, the |δ| below which Q makes late events
+    /// that the row does not model
+    pub unmodelled_captured: Option<f64>,
+    pub unmodelled_missed: Option<f64>,
     pub fit_points: usize,
     pub residual_rms: f64,
     /// slope of a free fit to Q's last crossings over the same points
     pub tau_output: f64,
     pub extrapolated: bool,
     pub run_id: String,
+}
+
+impl Row {
+    /// |δ| range of one side's window fit.
+    pub fn region(&self, side: Side) -> Option<(f64, f64)> {
+        match side {
+            Side::Captured => self.fit_captured_min.zip(self.fit_captured_max),
+            Side::Missed => self.fit_missed_min.zip(self.fit_missed_max),
+        }
+    }
+
+    pub fn unmodelled(&self, side: Side) -> Option<f64> {
+        match side {
+            Side::Captured => self.unmodelled_captured,
+            Side::Missed => self.unmodelled_missed,
+        }
+    }
+
+    pub fn intercept(&self, side: Side) -> Option<f64> {
+        match side {
+            Side::Captured => self.c_captured,
+            Side::Missed => self.c_missed,
+        }
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]

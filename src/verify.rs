@@ -4,7 +4,7 @@
 use crate::bench::{Bench, T_CAPTURE};
 use crate::config::{self, Edge, RunConfig};
 use crate::kit::Kit;
-use crate::meta::{read_point, sweep_offsets, PUSHOUT_END};
+use crate::meta::{read_point, sweep_offsets, FLOOR_MARGIN, PUSHOUT_END};
 use crate::pool;
 use crate::session::{Output, Session};
 use crate::table::{self, Row, Side};
@@ -36,11 +36,16 @@ pub enum Outcome {
     /// side without a window: Q must show no late event
     NoLateEvent { measured: Option<f64> },
     OutsideRegion,
+    /// below the offset where the row says its late events go unmodelled
+    Unmodelled,
+    /// below ten times the floor
+    BelowFloor,
 }
 
 pub fn judge(row: &Row, delta: f64, t_q: Option<f64>) -> Result<Outcome> {
     let side = Side::of(delta);
     match predict(row, side, delta) {
+        None if row.unmodelled(side).is_some_and(|below| delta.abs() < below) => Ok(Outcome::Unmodelled),
         None => {
             if let Some(t) = t_q {
                 if t > (1.0 + PUSHOUT_END) * row.tcq_nom {
@@ -52,7 +57,9 @@ pub fn judge(row: &Row, delta: f64, t_q: Option<f64>) -> Result<Outcome> {
             }
             Ok(Outcome::NoLateEvent { measured: t_q })
         }
-        Some(_) if delta.abs() < row.fit_min || delta.abs() > row.fit_max => Ok(Outcome::OutsideRegion),
+        Some(_) if row.region(side).is_none_or(|(low, high)| delta.abs() < low || delta.abs() > high) => {
+            Ok(Outcome::OutsideRegion)
+        }
         Some(predicted) => {
             let Some(measured) = t_q else {
                 bail!("Q never crossed after the capture event at δ = {delta:e} s, where the table predicts {:.2} ps", predicted * 1e12);
@@ -171,10 +178,13 @@ fn judge_row(row: &Row, held: &[f64], output: &Output) -> Result<(Vec<Outcome>, 
     let mut lines = Vec::new();
     for (index, delta) in held.iter().enumerate() {
         let transient = read_point(output, index, row.vdd)?;
-        if transient.captured != (Side::of(*delta) == Side::Captured) {
+        let outcome = if delta.abs() < FLOOR_MARGIN * row.floor {
+            Outcome::BelowFloor
+        } else if transient.captured != (Side::of(*delta) == Side::Captured) {
             bail!("the run at δ = {delta:e} s resolved to the other side of the written balance point");
-        }
-        let outcome = judge(row, *delta, transient.t_q).with_context(|| format!("held-out point δ = {delta:e} s"))?;
+        } else {
+            judge(row, *delta, transient.t_q).with_context(|| format!("held-out point δ = {delta:e} s"))?
+        };
         lines.push(match &outcome {
             Outcome::Judged { predicted, measured, error, bound } => format!(
                 "δ = {delta:+.3e} s: measured {:.3} ps, predicted {:.3} ps, error {:.3} ps (bound {:.3} ps)",
@@ -188,6 +198,8 @@ fn judge_row(row: &Row, held: &[f64], output: &Output) -> Result<(Vec<Outcome>, 
                 None => format!("δ = {delta:+.3e} s: no window on this side, Q does not cross"),
             },
             Outcome::OutsideRegion => format!("δ = {delta:+.3e} s: outside the fit region, not judged"),
+            Outcome::Unmodelled => format!("δ = {delta:+.3e} s: in the range the row marks unmodelled, not judged"),
+            Outcome::BelowFloor => format!("δ = {delta:+.3e} s: below ten times the floor, not judged"),
         });
         outcomes.push(outcome);
     }
@@ -218,8 +230,12 @@ mod tests {
             t_setup: None,
             t_hold: None,
             t_mw: None,
-            fit_min: 1e-16,
-            fit_max: 1e-12,
+            fit_captured_min: Some(1e-16),
+            fit_captured_max: Some(1e-12),
+            fit_missed_min: None,
+            fit_missed_max: None,
+            unmodelled_captured: None,
+            unmodelled_missed: None,
             fit_points: 12,
             residual_rms: 1e-13,
             tau_output: 60e-12,
@@ -289,6 +305,15 @@ mod tests {
         let r = row();
         assert!(judge(&r, 1e-14, Some(400e-12)).is_err());
         assert_eq!(judge(&r, 1e-14, None).unwrap(), Outcome::NoLateEvent { measured: None });
+    }
+
+    #[test]
+    fn unmodelled_range_is_not_judged_but_a_late_event_above_it_fails() {
+        let mut r = row();
+        r.unmodelled_missed = Some(4.6e-21);
+        assert_eq!(judge(&r, 2.1e-21, Some(1.6e-9)).unwrap(), Outcome::Unmodelled);
+        assert!(judge(&r, 4.7e-21, Some(1.6e-9)).is_err());
+        assert!(judge(&r, 4.7e-21, None).is_ok());
     }
 
     #[test]

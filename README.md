@@ -17,6 +17,7 @@ CI runs `.ci/run`. It calls `bash ci/test`, characterises the CI sample (ci/samp
 |---|---|
 | `resfit characterise --run ci/sample.toml [-j N]` | characterises the CI sample into build/sample/ (table, Liberty, report) and build/plots/ |
 | `resfit characterise --run ci/release.toml --publish` | release run into build/lib/, then copies the table to results/, the Liberty to liberty/CORNER/ and the reports to reports/ |
+| `resfit characterise --run ci/sample.toml --metastability-only` | pin capacitance and metastability alone, with no delay arcs and no Liberty (the planted-fault runs use it) |
 | `resfit verify --table build/sample/metastability.csv` | held-out gate: direct transients at offsets never used in the fit, against the prediction from the written table |
 
 `-j` defaults to one worker per available core. Every ngspice session runs on one thread.
@@ -73,3 +74,5 @@ The files signoff/*.limits.toml are exact copies of the locked limits and are ne
 | plotters | SVG plots, with only its SVG backend |
 | chrono | the date in each run id |
 | tempfile | scratch folders in the unit tests |
+
+We tried the liberty-db crate (0.17.5) for reading the kit's Liberty headers and for writing our libraries, and do not use it. Its parser read the kit's whole typ library, but OpenSTA rejected the banner line of its written output, and without that line warned that every table had been flattened into one row. The dozen header attributes we need are read by a small parser in src/kit.rs, and src/liberty.rs writes the libraries that OpenSTA reads with no warning.
