@@ -39,7 +39,7 @@ pub fn sweep_plot(path: &Path, row: &Row, points: &[Point]) -> Result<()> {
             } else {
                 Class::Outside
             };
-            point.t_q.map(|t_q| (point.delta.abs(), t_q * PS, class))
+            point.t_q.map(|t_q| (point.delta.abs().log10(), t_q * PS, class))
         })
         .collect();
     ensure!(
@@ -53,13 +53,13 @@ pub fn sweep_plot(path: &Path, row: &Row, points: &[Point]) -> Result<()> {
         .into_iter()
         .filter_map(|(side, intercept)| {
             intercept.zip(row.region(side)).map(|(c, (low, high))| {
-                let at = |offset: f64| (offset, (c - row.tau * offset.ln()) * PS);
+                let at = |offset: f64| (offset.log10(), (c - row.tau * offset.ln()) * PS);
                 (side, [at(low), at(high)])
             })
         })
         .collect();
 
-    // axis ranges
+    // axis ranges, in decades of |δ|
     let offsets = drawn.iter().map(|p| p.0).chain(lines.iter().flat_map(|(_, ends)| ends.map(|end| end.0)));
     let (x_min, x_max) = span(offsets);
     let times = drawn
@@ -77,13 +77,13 @@ pub fn sweep_plot(path: &Path, row: &Row, points: &[Point]) -> Result<()> {
         .margin(16)
         .x_label_area_size(44)
         .y_label_area_size(64)
-        .build_cartesian_2d((x_min / 2.0..x_max * 2.0).log_scale(), y_min..y_max)?;
+        .build_cartesian_2d((x_min - 0.3).floor()..(x_max + 0.3).ceil(), y_min..y_max)?;
     chart
         .configure_mesh()
-        .x_labels(16)
+        .x_labels(((x_max + 0.3).ceil() - (x_min - 0.3).floor()) as usize + 1)
         .x_desc("|δ| (s)")
         .y_desc("t_CQ (ps)")
-        .x_label_formatter(&|x| format!("{x:.0e}"))
+        .x_label_formatter(&|x| format!("1e{}", x.round() as i32))
         .y_label_formatter(&|y| format!("{y:.0}"))
         .label_style((FONT, 13))
         .axis_desc_style((FONT, 15))
@@ -103,7 +103,7 @@ pub fn sweep_plot(path: &Path, row: &Row, points: &[Point]) -> Result<()> {
     }
 
     // nominal and fitted lines
-    let nominal = [(x_min / 2.0, row.tcq_nom * PS), (x_max * 2.0, row.tcq_nom * PS)];
+    let nominal = [((x_min - 0.3).floor(), row.tcq_nom * PS), ((x_max + 0.3).ceil(), row.tcq_nom * PS)];
     chart
         .draw_series(DashedLineSeries::new(nominal, 8, 5, NOMINAL.stroke_width(1)))?
         .label("t_CQ,nom")
