@@ -1,7 +1,7 @@
 Design review
 =============
 
-``resfit`` finds the balance point of each sequential cell, sweeps the data edge around it in ngspice and fits τ and T_W from the clock-to-Q delay. The findings below come from two reviews of that design, and each row gives what we do about it and the test or run that covers it. A part that is not built yet is marked so, with the key of its row on signoff/pending.
+``resfit`` finds the balance point of each sequential cell, sweeps the data edge on both sides of it in ngspice, takes τ from the storage nodes and each side's window from Q's last crossing. The findings below come from two reviews of that design, and each row gives what we do about it and the test or run that covers it. A part that is not built yet is marked so, with the key of its row on signoff/pending.
 
 First review
 ------------
@@ -66,11 +66,11 @@ The findings of "Design review of the architecture, first round", in its numberi
      - The run count was understated about twofold, and one session per cell and corner runs over a thousand transients in a row on one core.
      - medium
      - Sessions are split per cell, corner, edge, temperature and task, and each loads its corner's models once.
-     - ``.ci/run`` timed under ``taskset -c 0,1``, which must end within 60 minutes.
+     - ``.ci/run`` timed under ``taskset -c 0,1``, which must end within 60 minutes. The time of each stage, with the commit that was timed, is in reports/ci.md.
    * - 11
      - Tight tolerances cost about four times the run time of the defaults.
      - low
-     - Metastability runs use reltol 1e-5. Delay runs keep the default reltol but set chgtol=1e-18 and trtol=3, because at the defaults ngspice stepped over 18 ps output edges. At one grid point they agreed with a 1 ps step run at reltol 1e-5 within 0.6 ps, not the 0.1 ps asked for, so the row stays pending (``plan:check:default_tolerance``). Constraint runs are not built yet.
+     - Metastability runs use reltol 1e-5. Delay runs keep the default reltol but set chgtol=1e-18 and trtol=3, because at the defaults ngspice stepped over 18 ps output edges. At three grid points they missed a 1 ps step run at reltol 1e-5 by up to 0.40 ps in delay and 1.95 ps in transition, not the 0.1 ps asked for. reltol 1e-4 with a 7 ps step meets 0.1 ps at about five times the cost, so the row stays pending (``plan:check:default_tolerance``). Constraint runs are not built yet.
      - ``arcs::tests::clock_to_q_matches_a_plain_deck``, and one constraint point at both settings once built.
 
 Second review

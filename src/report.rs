@@ -38,7 +38,7 @@ pub fn corner_report(corner: &str, rows: &[Row], budget: &[Budget], run_id: &str
              For every cell, temperature and data edge we sweep the data-edge offset δ on both sides of the balance \
              point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each \
              side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the \
-             longest run of offsets whose local slope stays within 10 % of τ, and is referred to t_CQ,nom. T_W is the \
+             longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to t_CQ,nom. T_W is the \
              sum of the two windows.\n",
             supplies.join(", ")
         );

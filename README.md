@@ -1,8 +1,8 @@
 # cell-resolution-fit
 
-`resfit` measures how fast the flip-flops and latches of the IHP SG13G2 standard cells resolve a metastable state, and writes what it measures in the forms a timing team already reads. For each cell, corner and data edge it finds the balance point t_b, sweeps the data edge around it, and fits the resolution time constant τ and the metastability window T_W. It also measures setup, hold and clock-to-Q timing. Every figure comes from our own ngspice runs on the kit's transistor netlists with the kit's device models, read where the ihp-sg13g2 kit is installed ($PDK_ROOT, by default /opt/pdk). The results are Liberty files that OpenSTA and Yosys read, a metastability table, per-corner reports and SVG plots.
+`resfit` measures how fast the flip-flops and latches of the IHP SG13G2 standard cells resolve a metastable state, and writes what it measures in the forms a timing team already reads. For each cell, corner and data edge it finds the balance point t_b, sweeps the data edge around it, and fits the resolution time constant τ and the metastability window T_W. It also measures the clock-to-Q delay and transition tables and the input pin capacitances for the Liberty; setup and hold arcs come next (signoff/pending lists everything not built yet). Every figure comes from our own ngspice runs on the kit's transistor netlists with the kit's device models, read where the ihp-sg13g2 kit is installed ($PDK_ROOT, by default /opt/pdk). The results are Liberty files that OpenSTA and Yosys read, a metastability table, per-corner reports and SVG plots.
 
-The findings of the design reviews, with what covers each, are listed in doc/design_review.rst.
+The measurement method, and where it departs from the architecture, is described in doc/method.md. The findings of the design reviews, with what covers each, are listed in doc/design_review.rst.
 
 ## Running
 
