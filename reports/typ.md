@@ -1,6 +1,6 @@
 # Metastability at typ
 
-These figures were measured by run `c473e3820f37-release-2026-12-19` with direct ngspice transients at the typ corner (1.20 V). For every cell, temperature and data edge we sweep the data-edge offset δ on both sides of the balance point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the longest run of offsets whose local slope stays within 10 % of τ, and is referred to t_CQ,nom. T_W is the sum of the two windows.
+These figures were measured by run `514a40ea51cf-release-2026-12-19` with direct ngspice transients at the typ corner (1.20 V). For every cell, temperature and data edge we sweep the data-edge offset δ on both sides of the balance point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to t_CQ,nom. T_W is the sum of the two windows.
 
 ## Results
 
@@ -15,7 +15,7 @@ Offsets and windows are in seconds, times in picoseconds. A side whose Q shows n
 
 | Step | ngspice runs | Core-seconds |
 |---|---:|---:|
-| delay arcs and pin capacitance, sg13g2_dfrbp_1 | 203 | 548.9 |
-| balance point | 104 | 145.2 |
-| offset sweep and nominal | 158 | 327.0 |
-| Total | 465 | 1021.1 |
+| delay arcs and pin capacitance, sg13g2_dfrbp_1 | 203 | 370.6 |
+| balance point | 104 | 127.2 |
+| offset sweep and nominal | 158 | 189.9 |
+| Total | 465 | 687.7 |
