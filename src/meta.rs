@@ -231,7 +231,8 @@ pub fn characterise(root: &Path, kit: &Kit, run_path: &Path, jobs: usize, publis
             let Some(d_cap) = timing.pin_caps.get(&cell.data) else {
                 bail!("{}: no measured capacitance for pin {}", cell.name, cell.data);
             };
-            let cload = LOAD_FACTOR * (d_cap.rise + d_cap.fall) / 2.0 * 1e-12;
+            let farads = arcs::cap_scale(&corner.header.capacitive_load_unit)?;
+            let cload = LOAD_FACTOR * (d_cap.rise + d_cap.fall) / 2.0 * farads;
             let temps = match run.temperatures.as_str() {
                 "corner" => vec![corner.temp()],
                 _ => setup.sweep.temperatures.clone(),
@@ -303,12 +304,11 @@ pub fn characterise(root: &Path, kit: &Kit, run_path: &Path, jobs: usize, publis
             .map(|(_, pair)| pair)
             .collect();
         let mut merged = Output::default();
-        for (timed, session) in &outputs {
+        for (timed, _) in &outputs {
             budget_sweep.core_seconds += timed.seconds;
             for (key, value) in &timed.output.values {
                 merged.values.insert(key.clone(), *value);
             }
-            let _ = session;
         }
         let folders: Vec<String> = outputs.iter().map(|(_, s)| s.dir.display().to_string()).collect();
         let (row, points) = analyse(job, balances[index], &merged, &run_id, &setup.sweep.qualified)
