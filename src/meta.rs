@@ -199,7 +199,9 @@ impl<'a> Job<'a> {
 pub fn characterise(root: &Path, kit: &Kit, run_path: &Path, jobs: usize, publish: bool, liberty: bool) -> Result<()> {
     let run = config::load_run(run_path)?;
     let setup = config::setup(root, kit, &run)?;
-    let config_name = run_path.file_stem().and_then(|s| s.to_str()).unwrap_or("run").to_string();
+    let Some(config_name) = run_path.file_stem().and_then(|s| s.to_str()).map(str::to_string) else {
+        bail!("run configuration {} has no file name", run_path.display());
+    };
     let run_id = runid::make(root, &config_name)?;
     let out = root.join(&run.out);
     let runs_dir = root.join("build/runs").join(&config_name);

@@ -210,38 +210,22 @@ fn judge_row(row: &Row, held: &[f64], output: &Output) -> Result<(Vec<Outcome>, 
 mod tests {
     use super::*;
 
+    /// The report's synthetic row with the figures these tests reason about.
     fn row() -> Row {
-        Row {
-            cell: "sg13g2_dfrbp_1".into(),
-            corner: "typ".into(),
-            temp_c: 25.0,
-            edge: "rise".into(),
-            vdd: 1.2,
-            cload: 6e-15,
-            t_b: 90e-12,
-            floor: 1e-17,
-            tcq_nom: 200e-12,
-            tau: 60e-12,
-            c_captured: None,
-            c_missed: None,
-            w_captured: 1e-11,
-            w_missed: 0.0,
-            t_w: 1e-11,
-            t_setup: None,
-            t_hold: None,
-            t_mw: None,
-            fit_captured_min: Some(1e-16),
-            fit_captured_max: Some(1e-12),
-            fit_missed_min: None,
-            fit_missed_max: None,
-            unmodelled_captured: None,
-            unmodelled_missed: None,
-            fit_points: 12,
-            residual_rms: 1e-13,
-            tau_output: 60e-12,
-            extrapolated: false,
-            run_id: "test".into(),
-        }
+        let mut row = crate::report::tests::row("sg13g2_dfrbp_1", 25.0, "rise");
+        row.tcq_nom = 200e-12;
+        row.tau = 60e-12;
+        row.c_captured = Some(row.tcq_nom + row.tau * 1e-11f64.ln());
+        row.c_missed = None;
+        row.w_captured = 1e-11;
+        row.w_missed = 0.0;
+        row.t_w = 1e-11;
+        row.fit_captured_min = Some(1e-16);
+        row.fit_captured_max = Some(1e-12);
+        row.fit_missed_min = None;
+        row.fit_missed_max = None;
+        row.floor = 1e-17;
+        row
     }
 
     fn judged(outcome: Outcome) -> (f64, f64) {
