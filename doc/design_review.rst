@@ -21,7 +21,7 @@ The findings of "Design review of the architecture, first round", in its numberi
      - ngspice prints a substituted parameter with six significant digits. An offset added to an edge time near 93 ps then moves in steps of 1e-16 s, and t_CQ stays flat below that. A fit over the flat tail gives a low τ.
      - high
      - The corner times of the data edge's PWL source are set with ``alter @vdata[pwl]`` from numbers printed at full double precision, so no offset passes through parameter substitution. A probe showed that a positive td on the PWL source adds a breakpoint near t = 0 and moves the numerical balance point by several fs, so td is not used. The bisection runs 50 halvings, from 1.3 ns to about 1.2e-24 s, a few ulps of the edge time. The sweep reaches 1e-23 s, the floor is then measured on the captured side of the sweep (runs that resolve to the wrong side lift it above themselves), and the fit starts ten times above it.
-     - ``bench::tests::offset_of_1e17_survives_the_control_script`` and ``meta::second_sim::offsets_of_1e17_give_distinct_decks_and_results`` (t_b − 1e-17 s and t_b − 2e-17 s differ by τ ln 2). The floor of every row is printed in reports/typ.md.
+     - ``meta::bench::tests::offset_of_1e17_survives_the_control_script`` and ``meta::second_sim::offsets_of_1e17_give_distinct_decks_and_results`` (t_b − 1e-17 s and t_b − 2e-17 s differ by τ ln 2). The floor of every row is printed in reports/typ.md.
    * - 2
      - A latch with settled data passes D to Q long before the closing edge, so no Q crossing follows that edge. The nominal delay and the end of the fit region are undefined.
      - high
@@ -71,7 +71,7 @@ The findings of "Design review of the architecture, first round", in its numberi
      - Tight tolerances cost about four times the run time of the defaults.
      - low
      - Metastability runs use reltol 1e-5. Delay runs keep the default reltol but set chgtol=1e-18 and trtol=3, because at the defaults ngspice stepped over 18 ps output edges. At three grid points they missed a 1 ps step run at reltol 1e-5 by up to 0.40 ps in delay and 1.95 ps in transition, not the 0.1 ps asked for. reltol 1e-4 with a 7 ps step meets 0.1 ps at about five times the cost, so the row stays pending (``plan:check:default_tolerance``). Constraint runs are not built yet.
-     - ``arcs::tests::clock_to_q_matches_a_plain_deck``, and one constraint point at both settings once built.
+     - ``delay::tests::clock_to_q_matches_a_plain_deck``, and one constraint point at both settings once built.
 
 Second review
 -------------

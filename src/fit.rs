@@ -1,7 +1,7 @@
 //! Least-squares fit of t_CQ = c − τ ln(|δ| / 1 s) with one slope shared by
 //! both sides of balance and one intercept per side.
 
-use crate::table::Side;
+use crate::sweep::Side;
 use anyhow::{bail, Result};
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -151,7 +151,7 @@ mod tests {
 
     #[test]
     fn log10_slope_would_be_off_by_ln10() {
-        // a fit in log10 gives τ·ln(10); this pins the natural log
+        // a fit in log10 would give τ·ln(10)
         let samples = synthetic(Side::Captured, 0.0, 40e-12, &[1e-15, 1e-14, 1e-13]);
         let fit = fit(&samples).unwrap();
         let step = samples[0].t - samples[1].t;

@@ -1,4 +1,4 @@
-//! Reading the installed process kit: cell list, netlists, Liberty headers, LEF.
+//! The installed process kit's cell list, netlists, Liberty headers and LEF.
 
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeSet;
@@ -13,7 +13,7 @@ pub struct Kit {
     name: String,
 }
 
-/// What we take from a shipped Liberty file: its header only.
+/// The header of a shipped Liberty file, the only part we read.
 #[derive(Debug, Clone, PartialEq)]
 pub struct LibHeader {
     pub library: String,

@@ -1,19 +1,18 @@
-//! Liberty writer: one library per cell and corner.
+//! The Liberty writer, one library per cell and corner.
 
-use crate::arcs::{signal_pins, CellTiming, DelayArc, Direction, Pin};
-use crate::config::{Cell, Edge, Kind};
+use crate::arc::{Arc, PinCap, Role};
+use crate::cell::{Cell, Direction, Edge, Kind};
 use crate::kit::LibHeader;
 use anyhow::{anyhow, ensure, Context, Result};
+use std::collections::BTreeMap;
 use std::fmt::Write;
 
 pub struct LibraryInput<'a> {
     pub header: &'a LibHeader,
     pub corner: &'a str,
     pub cell: &'a Cell,
-    /// port order of the kit subcircuit
-    pub ports: &'a [String],
-    pub area: f64,
-    pub timing: &'a CellTiming,
+    pub caps: &'a BTreeMap<String, PinCap>,
+    pub arcs: &'a [Arc],
     pub run_id: &'a str,
     /// run configuration the library was built from (ci/sample.toml)
     pub config: &'a str,
@@ -54,24 +53,15 @@ fn check_index(name: &str, index: &[f64]) -> Result<()> {
     Ok(())
 }
 
-fn check_arc(arc: &DelayArc) -> Result<()> {
+fn check_arc(arc: &Arc) -> Result<()> {
     let label = format!("{} from {}", arc.pin, arc.related_pin);
     check_index(&format!("index_1 of {label}"), &arc.index_1)?;
     check_index(&format!("index_2 of {label}"), &arc.index_2)?;
-    for (name, table) in tables(arc) {
-        ensure!(
-            table.len() == arc.index_1.len(),
-            "{name} of {label} has {} rows for {} input transitions",
-            table.len(),
-            arc.index_1.len()
-        );
+    arc.check_shape()?;
+    arc.timing_type()?;
+    for (quantity, table) in &arc.tables {
+        let name = quantity.liberty_name();
         for (row, values) in table.iter().enumerate() {
-            ensure!(
-                values.len() == arc.index_2.len(),
-                "{name} of {label}, row {row}, has {} values for {} loads",
-                values.len(),
-                arc.index_2.len()
-            );
             for value in values {
                 number(*value).with_context(|| format!("{name} of {label}, row {row}"))?;
             }
@@ -80,19 +70,10 @@ fn check_arc(arc: &DelayArc) -> Result<()> {
     Ok(())
 }
 
-fn tables(arc: &DelayArc) -> [(&'static str, &Vec<Vec<f64>>); 4] {
-    [
-        ("cell_rise", &arc.cell_rise),
-        ("rise_transition", &arc.rise_transition),
-        ("cell_fall", &arc.cell_fall),
-        ("fall_transition", &arc.fall_transition),
-    ]
-}
-
 /// Next-state function of a flip-flop. SCE and SCD are the kit's scan enable and
 /// scan data pins.
-fn next_state(cell: &Cell, pins: &[Pin]) -> String {
-    let has = |name: &str| pins.iter().any(|p| p.name == name);
+fn next_state(cell: &Cell) -> String {
+    let has = |name: &str| cell.pins.iter().any(|p| p.name == name);
     if has("SCE") && has("SCD") {
         format!("(SCE*SCD)+(!SCE*{})", cell.data)
     } else {
@@ -110,13 +91,13 @@ fn level(pin: &str, active_high: bool) -> String {
 
 /// The storage group: `ff` for a flip-flop, `latch` for a latch. The set pin is the
 /// kit's active-low SET_B where the cell has one.
-fn storage_group(cell: &Cell, pins: &[Pin]) -> String {
+fn storage_group(cell: &Cell) -> String {
     let mut text = String::new();
     match cell.kind {
         Kind::Flipflop => {
             text.push_str("    ff (IQ,IQN) {\n");
             let _ = writeln!(text, "      clocked_on : \"{}\";", level(&cell.clock, cell.capture == Edge::Rise));
-            let _ = writeln!(text, "      next_state : \"{}\";", next_state(cell, pins));
+            let _ = writeln!(text, "      next_state : \"{}\";", next_state(cell));
         }
         Kind::Latch => {
             text.push_str("    latch (IQ,IQN) {\n");
@@ -127,7 +108,7 @@ fn storage_group(cell: &Cell, pins: &[Pin]) -> String {
     if let Some(reset) = &cell.reset {
         let _ = writeln!(text, "      clear : \"{}\";", level(&reset.pin, reset.active != 0));
     }
-    if pins.iter().any(|p| p.name == "SET_B" && p.direction == Direction::Input) {
+    if cell.inputs().any(|p| p.name == "SET_B") {
         text.push_str("      preset : \"!SET_B\";\n");
     }
     text.push_str("    }\n");
@@ -145,42 +126,82 @@ fn table_group(out: &mut String, name: &str, template: &str, table: &[Vec<f64>])
     Ok(())
 }
 
+/// One lu_table_template and the arcs it serves.
+struct Template<'a> {
+    name: String,
+    variables: (&'static str, &'static str),
+    index_1: &'a [f64],
+    index_2: &'a [f64],
+}
+
+impl Template<'_> {
+    fn serves(&self, arc: &Arc) -> bool {
+        arc.variables() == self.variables && arc.index_1 == self.index_1 && arc.index_2 == self.index_2
+    }
+}
+
+/// The largest transition that the arcs index for an input pin.
+fn largest_transition(arcs: &[Arc], pin: &str) -> Option<f64> {
+    arcs.iter()
+        .filter_map(|a| match a.role {
+            Role::Delay if a.related_pin == pin => a.index_1.last(),
+            Role::Delay => None,
+            _ if a.pin == pin => a.index_1.last(),
+            _ if a.related_pin == pin => a.index_2.last(),
+            _ => None,
+        })
+        .copied()
+        .reduce(f64::max)
+}
+
+fn timing_group(out: &mut String, arc: &Arc, template: &str) -> Result<()> {
+    out.push_str("      timing () {\n");
+    let _ = writeln!(out, "        related_pin : \"{}\";", arc.related_pin);
+    if let Some(sense) = arc.timing_sense {
+        let _ = writeln!(out, "        timing_sense : {sense};");
+    }
+    let _ = writeln!(out, "        timing_type : {};", arc.timing_type()?);
+    for (quantity, table) in &arc.tables {
+        table_group(out, quantity.liberty_name(), template, table)?;
+    }
+    out.push_str("      }\n");
+    Ok(())
+}
+
 pub fn write_library(input: &LibraryInput) -> Result<String> {
     let header = input.header;
     let cell = input.cell;
-    let timing = input.timing;
-    let pins = signal_pins(cell, input.ports)?;
-    ensure!(input.area.is_finite() && input.area > 0.0, "{}: area {} is not a positive number", cell.name, input.area);
+    let arcs = input.arcs;
 
     // every arc checked and tied to a pin
-    for arc in &timing.arcs {
+    for arc in arcs {
         check_arc(arc).with_context(|| format!("{} at {}", cell.name, input.corner))?;
         for pin in [&arc.pin, &arc.related_pin] {
-            ensure!(pins.iter().any(|p| &p.name == pin), "{}: arc pin '{pin}' is not a signal pin of the cell", cell.name);
+            ensure!(cell.pins.iter().any(|p| &p.name == pin), "{}: arc pin '{pin}' is not a signal pin of the cell", cell.name);
         }
     }
-    for pin in pins.iter().filter(|p| p.direction == Direction::Output) {
-        ensure!(timing.arcs.iter().any(|a| a.pin == pin.name), "{}: output {} has no delay arc", cell.name, pin.name);
+    for pin in cell.outputs() {
+        ensure!(
+            arcs.iter().any(|a| a.pin == pin.name && a.role == Role::Delay),
+            "{}: output {} has no delay arc",
+            cell.name,
+            pin.name
+        );
     }
 
-    // one template per distinct index
-    let mut templates: Vec<(String, &[f64], &[f64])> = Vec::new();
-    for arc in &timing.arcs {
-        if !templates.iter().any(|(_, a, b)| *a == arc.index_1.as_slice() && *b == arc.index_2.as_slice()) {
-            let mut name = format!("resfit_delay_{}x{}", arc.index_1.len(), arc.index_2.len());
-            if templates.iter().any(|(n, _, _)| *n == name) {
+    // one template per distinct index and pair of variables
+    let mut templates: Vec<Template> = Vec::new();
+    for arc in arcs {
+        if !templates.iter().any(|t| t.serves(arc)) {
+            let kind = if arc.role == Role::Delay { "delay" } else { "constraint" };
+            let mut name = format!("resfit_{kind}_{}x{}", arc.index_1.len(), arc.index_2.len());
+            if templates.iter().any(|t| t.name == name) {
                 name = format!("{name}_{}", templates.len());
             }
-            templates.push((name, &arc.index_1, &arc.index_2));
+            templates.push(Template { name, variables: arc.variables(), index_1: &arc.index_1, index_2: &arc.index_2 });
         }
     }
-    let template_of = |arc: &DelayArc| -> &str {
-        &templates
-            .iter()
-            .find(|(_, a, b)| *a == arc.index_1.as_slice() && *b == arc.index_2.as_slice())
-            .expect("template collected above")
-            .0
-    };
+    let template_of = |arc: &Arc| -> &str { &templates.iter().find(|t| t.serves(arc)).expect("template collected above").name };
 
     let mut out = String::new();
     let _ = writeln!(out, "/* Generated by resfit from {}, run {}. */", input.config, input.run_id);
@@ -222,20 +243,20 @@ pub fn write_library(input: &LibraryInput) -> Result<String> {
     out.push_str("  }\n");
     let _ = writeln!(out, "  default_operating_conditions : {};", input.corner);
 
-    for (name, index_1, index_2) in &templates {
-        let _ = writeln!(out, "  lu_table_template ({name}) {{");
-        out.push_str("    variable_1 : input_net_transition;\n");
-        out.push_str("    variable_2 : total_output_net_capacitance;\n");
-        let _ = writeln!(out, "    index_1 (\"{}\");", list(index_1)?);
-        let _ = writeln!(out, "    index_2 (\"{}\");", list(index_2)?);
+    for template in &templates {
+        let _ = writeln!(out, "  lu_table_template ({}) {{", template.name);
+        let _ = writeln!(out, "    variable_1 : {};", template.variables.0);
+        let _ = writeln!(out, "    variable_2 : {};", template.variables.1);
+        let _ = writeln!(out, "    index_1 (\"{}\");", list(template.index_1)?);
+        let _ = writeln!(out, "    index_2 (\"{}\");", list(template.index_2)?);
         out.push_str("  }\n");
     }
 
     // cell
     let _ = writeln!(out, "  cell ({}) {{", cell.name);
-    let _ = writeln!(out, "    area : {};", number(input.area)?);
-    out.push_str(&storage_group(cell, &pins));
-    for pin in &pins {
+    let _ = writeln!(out, "    area : {};", number(cell.area)?);
+    out.push_str(&storage_group(cell));
+    for pin in &cell.pins {
         let _ = writeln!(out, "    pin ({}) {{", pin.name);
         match pin.direction {
             Direction::Input => {
@@ -243,39 +264,28 @@ pub fn write_library(input: &LibraryInput) -> Result<String> {
                 if pin.name == cell.clock {
                     out.push_str("      clock : true;\n");
                 }
-                let cap = timing
-                    .pin_caps
-                    .get(&pin.name)
-                    .ok_or_else(|| anyhow!("{}: input {} has no measured capacitance", cell.name, pin.name))?;
+                let cap = input.caps.get(&pin.name).ok_or_else(|| anyhow!("{}: input {} has no measured capacitance", cell.name, pin.name))?;
                 for value in [cap.rise, cap.fall] {
                     ensure!(value.is_finite() && value > 0.0, "{}: capacitance {value} of {} is not a positive number", cell.name, pin.name);
                 }
                 let _ = writeln!(out, "      capacitance : {};", number((cap.rise + cap.fall) / 2.0)?);
                 let _ = writeln!(out, "      rise_capacitance : {};", number(cap.rise)?);
                 let _ = writeln!(out, "      fall_capacitance : {};", number(cap.fall)?);
-                let slews = timing.arcs.iter().filter(|a| a.related_pin == pin.name).filter_map(|a| a.index_1.last().copied());
-                if let Some(largest) = slews.reduce(f64::max) {
+                if let Some(largest) = largest_transition(arcs, &pin.name) {
                     let _ = writeln!(out, "      max_transition : {};", number(largest)?);
                 }
             }
             Direction::Output => {
                 out.push_str("      direction : output;\n");
                 let _ = writeln!(out, "      function : \"{}\";", if pin.inverted { "IQN" } else { "IQ" });
-                let loads = timing.arcs.iter().filter(|a| a.pin == pin.name).filter_map(|a| a.index_2.last().copied());
+                let loads = arcs.iter().filter(|a| a.pin == pin.name && a.role == Role::Delay).filter_map(|a| a.index_2.last().copied());
                 if let Some(largest) = loads.reduce(f64::max) {
                     let _ = writeln!(out, "      max_capacitance : {};", number(largest)?);
                 }
-                for arc in timing.arcs.iter().filter(|a| a.pin == pin.name) {
-                    out.push_str("      timing () {\n");
-                    let _ = writeln!(out, "        related_pin : \"{}\";", arc.related_pin);
-                    let _ = writeln!(out, "        timing_sense : {};", arc.timing_sense);
-                    let _ = writeln!(out, "        timing_type : {};", arc.timing_type);
-                    for (name, table) in tables(arc) {
-                        table_group(&mut out, name, template_of(arc), table)?;
-                    }
-                    out.push_str("      }\n");
-                }
             }
+        }
+        for arc in arcs.iter().filter(|a| a.pin == pin.name) {
+            timing_group(&mut out, arc, template_of(arc))?;
         }
         out.push_str("    }\n");
     }
@@ -286,91 +296,52 @@ pub fn write_library(input: &LibraryInput) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::arcs::PinCap;
-    use std::collections::BTreeMap;
+    use crate::arc::Quantity;
+    use crate::cell::tests::dfrbp_cell;
+    use crate::corner::tests::typ_header;
 
-    const CELL: &str = r#"
-        name = "sg13g2_dfrbp_1"
-        kind = "flipflop"
-        clock = "CLK"
-        capture = "rise"
-        data = "D"
-        output = "Q"
-        storage = ["net4", "net6"]
-        tied = { RESET_B = 1 }
-        reset = { pin = "RESET_B", active = 0 }
-        start = { rise = ["reset", "capture"], fall = ["reset", "capture"] }
-    "#;
+    const DELAY_TABLES: [Quantity; 4] = [Quantity::CellRise, Quantity::RiseTransition, Quantity::CellFall, Quantity::FallTransition];
 
-    fn ports() -> Vec<String> {
-        ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"].iter().map(|p| p.to_string()).collect()
-    }
-
-    fn header() -> LibHeader {
-        LibHeader {
-            nom_process: 1.0,
-            library: "sg13g2_stdcell_typ_1p20V_25C".into(),
-            nom_voltage: 1.2,
-            nom_temperature: 25.0,
-            time_unit: "1ns".into(),
-            voltage_unit: "1V".into(),
-            current_unit: "1uA".into(),
-            capacitive_load_unit: (1.0, "pf".into()),
-            pulling_resistance_unit: "1kohm".into(),
-            leakage_power_unit: "1pW".into(),
-            input_threshold_pct_rise: 50.0,
-            input_threshold_pct_fall: 50.0,
-            output_threshold_pct_rise: 50.0,
-            output_threshold_pct_fall: 50.0,
-            slew_lower_threshold_pct_rise: 20.0,
-            slew_lower_threshold_pct_fall: 20.0,
-            slew_upper_threshold_pct_rise: 80.0,
-            slew_upper_threshold_pct_fall: 80.0,
-            slew_derate_from_library: 1.0,
-            delay_index: (vec![0.01, 0.1], vec![0.001, 0.01, 0.1]),
-            constraint_index: (vec![0.01, 0.1], vec![0.01, 0.1]),
-        }
-    }
-
-    /// Value of table `t` of output `p` at (row, column): every digit names one of them.
+    /// Value of table `t` of output `p` at (row, column), with a digit for each.
     fn code(p: usize, t: usize, row: usize, column: usize) -> f64 {
         1.0 + p as f64 * 0.5 + t as f64 * 0.1 + row as f64 * 0.01 + column as f64 * 0.001
     }
 
-    fn timing() -> CellTiming {
-        let arc = |p: usize, pin: &str| {
-            let table = |t: usize| (0..2).map(|r| (0..3).map(|c| code(p, t, r, c)).collect()).collect();
-            DelayArc {
-                pin: pin.into(),
-                related_pin: "CLK".into(),
-                timing_type: "rising_edge".into(),
-                timing_sense: "non_unate".into(),
-                index_1: vec![0.01, 0.1],
-                index_2: vec![0.001, 0.01, 0.1],
-                cell_rise: table(0),
-                rise_transition: table(1),
-                cell_fall: table(2),
-                fall_transition: table(3),
-            }
-        };
-        let mut pin_caps = BTreeMap::new();
-        pin_caps.insert("CLK".to_string(), PinCap { rise: 0.0031, fall: 0.0033 });
-        pin_caps.insert("D".to_string(), PinCap { rise: 0.0017, fall: 0.0018 });
-        pin_caps.insert("RESET_B".to_string(), PinCap { rise: 0.0041, fall: 0.0043 });
-        CellTiming { pin_caps, arcs: vec![arc(0, "Q"), arc(1, "Q_N")], runs: 1, core_seconds: 1.0 }
+    fn delay_arc(p: usize, pin: &str) -> Arc {
+        let table = |t: usize| (0..2).map(|r| (0..3).map(|c| code(p, t, r, c)).collect()).collect();
+        Arc {
+            pin: pin.into(),
+            related_pin: "CLK".into(),
+            role: Role::Delay,
+            related_edge: Some(Edge::Rise),
+            timing_sense: Some("non_unate"),
+            index_1: vec![0.01, 0.1],
+            index_2: vec![0.001, 0.01, 0.1],
+            tables: DELAY_TABLES.iter().enumerate().map(|(t, q)| (*q, table(t))).collect(),
+        }
     }
 
-    fn write(timing: &CellTiming) -> Result<String> {
-        let cell: Cell = toml::from_str(CELL).unwrap();
-        let header = header();
-        let ports = ports();
+    fn pin_caps() -> BTreeMap<String, PinCap> {
+        let mut caps = BTreeMap::new();
+        caps.insert("CLK".to_string(), PinCap { rise: 0.0031, fall: 0.0033 });
+        caps.insert("D".to_string(), PinCap { rise: 0.0017, fall: 0.0018 });
+        caps.insert("RESET_B".to_string(), PinCap { rise: 0.0041, fall: 0.0043 });
+        caps
+    }
+
+    fn delay_arcs() -> Vec<Arc> {
+        vec![delay_arc(0, "Q"), delay_arc(1, "Q_N")]
+    }
+
+    fn write(caps: &BTreeMap<String, PinCap>, arcs: &[Arc]) -> Result<String> {
+        let cell = dfrbp_cell();
+        let header = typ_header();
         write_library(&LibraryInput {
             header: &header,
             corner: "typ",
             cell: &cell,
-            ports: &ports,
-            area: 52.6176,
-            timing,
+            caps,
+            arcs,
             run_id: "0123456789ab-sample-RUNDATE",
             config: "ci/sample.toml",
         })
@@ -391,9 +362,9 @@ mod tests {
 
     #[test]
     fn every_value_lands_in_its_table_row_and_column() {
-        let text = write(&timing()).unwrap();
+        let text = write(&pin_caps(), &delay_arcs()).unwrap();
         for (p, pin) in ["Q", "Q_N"].iter().enumerate() {
-            for (t, table) in ["cell_rise", "rise_transition", "cell_fall", "fall_transition"].iter().enumerate() {
+            for (t, table) in DELAY_TABLES.iter().map(|q| q.liberty_name()).enumerate() {
                 let read = read_table(&text, pin, table);
                 assert_eq!(read.len(), 2, "{pin} {table}");
                 for (row, values) in read.iter().enumerate() {
@@ -409,7 +380,7 @@ mod tests {
 
     #[test]
     fn header_cell_and_pins_are_written() {
-        let text = write(&timing()).unwrap();
+        let text = write(&pin_caps(), &delay_arcs()).unwrap();
         assert!(text.starts_with("/* Generated by resfit from ci/sample.toml, run 0123456789ab-sample-RUNDATE. */\n"));
         assert!(text.contains("library (resfit_sg13g2_dfrbp_1_typ) {"));
         assert!(text.contains("  capacitive_load_unit (1,pf);\n"));
@@ -426,35 +397,72 @@ mod tests {
 
     #[test]
     fn nan_in_a_table_fails() {
-        let mut timing = timing();
-        timing.arcs[1].fall_transition[1][2] = f64::NAN;
-        let err = write(&timing).unwrap_err();
+        let mut arcs = delay_arcs();
+        arcs[1].tables[3].1[1][2] = f64::NAN;
+        let err = write(&pin_caps(), &arcs).unwrap_err();
         assert!(format!("{err:#}").contains("fall_transition of Q_N"), "{err:#}");
     }
 
     #[test]
     fn missing_table_fails() {
-        let mut timing = timing();
-        timing.arcs[0].cell_fall.clear();
-        assert!(format!("{:#}", write(&timing).unwrap_err()).contains("cell_fall of Q"));
+        let mut arcs = delay_arcs();
+        arcs[0].tables[2].1.clear();
+        assert!(format!("{:#}", write(&pin_caps(), &arcs).unwrap_err()).contains("cell_fall of Q"));
+        arcs[0].tables.remove(2);
+        assert!(format!("{:#}", write(&pin_caps(), &arcs).unwrap_err()).contains("cell_fall of Q from CLK is missing"));
     }
 
     #[test]
     fn transposed_table_fails() {
-        let mut timing = timing();
-        let table = &timing.arcs[0].cell_rise;
-        timing.arcs[0].cell_rise = (0..3).map(|c| (0..2).map(|r| table[r][c]).collect()).collect();
-        assert!(write(&timing).is_err());
+        let mut arcs = delay_arcs();
+        let table = &arcs[0].tables[0].1;
+        arcs[0].tables[0].1 = (0..3).map(|c| (0..2).map(|r| table[r][c]).collect()).collect();
+        assert!(write(&pin_caps(), &arcs).is_err());
     }
 
     #[test]
     fn missing_arc_or_capacitance_fails() {
-        let mut timing = timing();
-        timing.arcs.pop();
-        assert!(write(&timing).unwrap_err().to_string().contains("Q_N has no delay arc"));
-        let mut timing = self::timing();
-        timing.pin_caps.remove("RESET_B");
-        assert!(write(&timing).unwrap_err().to_string().contains("RESET_B has no measured capacitance"));
+        let mut arcs = delay_arcs();
+        arcs.pop();
+        assert!(write(&pin_caps(), &arcs).unwrap_err().to_string().contains("Q_N has no delay arc"));
+        let mut caps = pin_caps();
+        caps.remove("RESET_B");
+        assert!(write(&caps, &delay_arcs()).unwrap_err().to_string().contains("RESET_B has no measured capacitance"));
+    }
+
+    #[test]
+    fn setup_arc_lands_on_the_data_pin_with_its_own_template() {
+        let setup = Arc {
+            pin: "D".into(),
+            related_pin: "CLK".into(),
+            role: Role::Setup,
+            related_edge: Some(Edge::Rise),
+            timing_sense: None,
+            index_1: vec![0.02, 0.3],
+            index_2: vec![0.05, 0.5, 0.9],
+            tables: vec![
+                (Quantity::RiseConstraint, vec![vec![0.11, 0.12, 0.13], vec![0.21, 0.22, 0.23]]),
+                (Quantity::FallConstraint, vec![vec![0.31, 0.32, 0.33], vec![0.41, 0.42, 0.43]]),
+            ],
+        };
+        let mut arcs = delay_arcs();
+        arcs.push(setup.clone());
+        let text = write(&pin_caps(), &arcs).unwrap();
+        assert!(text.contains(
+            "  lu_table_template (resfit_constraint_2x3) {\n    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n    index_1 (\"0.02, 0.3\");\n    index_2 (\"0.05, 0.5, 0.9\");\n"
+        ));
+        let data = &text[text.find("pin (D) {").unwrap()..text.find("pin (RESET_B) {").unwrap()];
+        assert!(data.contains("      max_transition : 0.3;\n      timing () {\n        related_pin : \"CLK\";\n        timing_type : setup_rising;\n        rise_constraint (resfit_constraint_2x3) {\n"), "{data}");
+        assert_eq!(read_table(&text, "D", "fall_constraint"), vec![vec![0.31, 0.32, 0.33], vec![0.41, 0.42, 0.43]]);
+        // the clock's largest transition is the larger of its delay and constraint indexes
+        let clock = &text[text.find("pin (CLK) {").unwrap()..text.find("pin (D) {").unwrap()];
+        assert!(clock.contains("max_transition : 0.9;"), "{clock}");
+
+        let mut swapped = setup;
+        swapped.role = Role::Hold;
+        swapped.related_edge = None;
+        arcs.push(swapped);
+        assert!(format!("{:#}", write(&pin_caps(), &arcs).unwrap_err()).contains("needs the edge of CLK"));
     }
 
     #[test]

@@ -1,7 +1,9 @@
-mod arcs;
-mod bench;
-mod config;
+mod arc;
+mod capacitance;
+mod cell;
+mod corner;
 mod deck;
+mod delay;
 mod fit;
 mod kit;
 mod liberty;
@@ -9,9 +11,13 @@ mod meta;
 mod plot;
 mod pool;
 mod report;
+mod run;
 mod runid;
 mod session;
+mod stimulus;
+mod sweep;
 mod table;
+mod units;
 mod verify;
 
 use anyhow::Result;
@@ -58,20 +64,20 @@ enum Command {
 
 fn main() {
     let cli = Cli::parse();
-    if let Err(err) = run(cli) {
+    if let Err(err) = dispatch(cli) {
         eprintln!("resfit: error: {err:#}");
         std::process::exit(1);
     }
 }
 
-fn run(cli: Cli) -> Result<()> {
+fn dispatch(cli: Cli) -> Result<()> {
     let kit = kit::Kit::open(cli.pdk_root.as_deref(), &cli.kit)?;
     let jobs = cli.jobs.unwrap_or_else(pool::default_jobs);
     let root = std::env::current_dir()?;
     match cli.command {
         Command::Characterise { run, publish, metastability_only } => {
-            meta::characterise(&root, &kit, &run, jobs, publish, !metastability_only)
+            run::characterise(&root, &kit, &run::Options { run, publish, liberty: !metastability_only, jobs })
         }
-        Command::Verify { table } => verify::run(&root, &kit, &table, jobs),
+        Command::Verify { table } => verify::heldout_gate(&root, &kit, &table, jobs),
     }
 }

@@ -1,11 +1,8 @@
-//! SVG plots of one metastability row: t_CQ against offset with the fit, and the fit residuals.
-//!
-//! The fitted lines are drawn from the row's written τ and intercepts, never refitted, so a
-//! plot shows what the table will predict. Every input is checked before the file is created,
-//! and a bad row or an empty sweep leaves no SVG behind.
+//! SVG plots of one metastability row.
 
-use crate::report::{picoseconds, seconds, PS};
-use crate::table::{Point, Row, Side};
+use crate::sweep::Side;
+use crate::table::{Row, SweepPoint};
+use crate::units::{picoseconds, seconds, PS};
 use anyhow::{ensure, Context, Result};
 use plotters::prelude::*;
 use std::path::Path;
@@ -24,8 +21,11 @@ enum Class {
     Outside,
 }
 
-pub fn sweep_plot(path: &Path, row: &Row, points: &[Point]) -> Result<()> {
-    check_row(row)?;
+/// t_CQ against offset. The fitted lines are drawn from the row's written τ and intercepts,
+/// never refitted, so the plot shows what the table predicts. Every input is checked before
+/// the file is created, and a bad row or an empty sweep leaves no SVG behind.
+pub fn sweep_plot(path: &Path, row: &Row, points: &[SweepPoint]) -> Result<()> {
+    check_plotted_row(row)?;
     check_points(points)?;
 
     // points with a Q crossing
@@ -52,7 +52,7 @@ pub fn sweep_plot(path: &Path, row: &Row, points: &[Point]) -> Result<()> {
     let lines: Vec<(Side, [(f64, f64); 2])> = [(Side::Captured, row.c_captured), (Side::Missed, row.c_missed)]
         .into_iter()
         .filter_map(|(side, intercept)| {
-            intercept.zip(row.region(side)).map(|(c, (low, high))| {
+            intercept.zip(row.fit_region(side)).map(|(c, (low, high))| {
                 let at = |offset: f64| (offset.log10(), (c - row.tau * offset.ln()) * PS);
                 (side, [at(low), at(high)])
             })
@@ -146,8 +146,8 @@ pub fn sweep_plot(path: &Path, row: &Row, points: &[Point]) -> Result<()> {
     Ok(())
 }
 
-pub fn residual_histogram(path: &Path, row: &Row, points: &[Point]) -> Result<()> {
-    check_row(row)?;
+pub fn residual_histogram(path: &Path, row: &Row, points: &[SweepPoint]) -> Result<()> {
+    check_plotted_row(row)?;
     check_points(points)?;
 
     let residuals: Vec<f64> = points
@@ -204,30 +204,30 @@ pub fn residual_histogram(path: &Path, row: &Row, points: &[Point]) -> Result<()
     Ok(())
 }
 
-fn check_row(row: &Row) -> Result<()> {
+fn check_plotted_row(row: &Row) -> Result<()> {
     let name = label(row);
     ensure!(row.tau.is_finite() && row.tau > 0.0, "{name}: τ is {}", row.tau);
     ensure!(row.tcq_nom.is_finite(), "{name}: t_CQ,nom is {}", row.tcq_nom);
     ensure!(row.t_w.is_finite() && row.t_w >= 0.0, "{name}: T_W is {}", row.t_w);
     for side in [Side::Captured, Side::Missed] {
         ensure!(
-            row.intercept(side).is_some() == row.region(side).is_some(),
+            row.side_intercept(side).is_some() == row.fit_region(side).is_some(),
             "{name}: the {side:?} side has an intercept without a fit region or the reverse"
         );
-        if let Some((low, high)) = row.region(side) {
+        if let Some((low, high)) = row.fit_region(side) {
             ensure!(
                 low.is_finite() && high.is_finite() && 0.0 < low && low <= high,
                 "{name}: {side:?} fit region {low} to {high} s"
             );
         }
-        if let Some(intercept) = row.intercept(side) {
+        if let Some(intercept) = row.side_intercept(side) {
             ensure!(intercept.is_finite(), "{name}: fit intercept is {intercept}");
         }
     }
     Ok(())
 }
 
-fn check_points(points: &[Point]) -> Result<()> {
+fn check_points(points: &[SweepPoint]) -> Result<()> {
     ensure!(!points.is_empty(), "no sweep points to plot");
     for point in points {
         ensure!(
@@ -297,9 +297,9 @@ fn side_name(side: Side) -> &'static str {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::report::tests::row;
+    use crate::table::tests::sample_row;
 
-    fn sweep(row: &Row) -> Vec<Point> {
+    fn sweep(row: &Row) -> Vec<SweepPoint> {
         let spread = [0.03e-12, -0.05e-12, 0.01e-12, -0.02e-12, 0.06e-12, -0.04e-12];
         let mut points = Vec::new();
         for (side, intercept) in [(Side::Captured, row.c_captured), (Side::Missed, row.c_missed)] {
@@ -309,9 +309,9 @@ mod tests {
                 let fitted = (c - row.tau * offset.ln()).max(row.tcq_nom);
                 let held_out = step % 4 == 2;
                 let in_fit = !held_out
-                    && row.region(side).is_some_and(|(low, high)| (low..=high).contains(&offset));
+                    && row.fit_region(side).is_some_and(|(low, high)| (low..=high).contains(&offset));
                 let residual = spread[step % spread.len()];
-                points.push(Point {
+                points.push(SweepPoint {
                     delta: if side == Side::Captured { -offset } else { offset },
                     side,
                     t_q: Some(fitted + residual),
@@ -328,7 +328,7 @@ mod tests {
     #[test]
     fn plots_written_as_svg() {
         let dir = tempfile::tempdir().unwrap();
-        let mut row = row("sg13g2_dfrbp_1", 150.0, "rise");
+        let mut row = sample_row("sg13g2_dfrbp_1", 150.0, "rise");
         row.c_missed = Some(row.tcq_nom + row.tau * 0.4e-12_f64.ln());
         row.w_missed = 0.4e-12;
         row.t_w = row.w_captured + row.w_missed;
@@ -354,7 +354,7 @@ mod tests {
     #[test]
     fn empty_or_nan_refused() {
         let dir = tempfile::tempdir().unwrap();
-        let row = row("sg13g2_dfrbp_1", 25.0, "fall");
+        let row = sample_row("sg13g2_dfrbp_1", 25.0, "fall");
         let path = dir.path().join("bad.svg");
 
         assert!(sweep_plot(&path, &row, &[]).is_err());

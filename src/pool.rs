@@ -13,11 +13,19 @@ pub struct Timed {
     pub seconds: f64,
 }
 
+/// Runs and core-seconds of one step of the characterisation.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Budget {
+    pub step: String,
+    pub runs: usize,
+    pub core_seconds: f64,
+}
+
 pub fn default_jobs() -> usize {
     std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
 }
 
-/// Runs every session; the first failure fails the batch and names its folder.
+/// Runs every session. The first failure fails the batch and names its folder.
 pub fn run_all(kit: &Kit, sessions: &[Session], jobs: usize, label: &str) -> Result<Vec<Timed>> {
     let pool = rayon::ThreadPoolBuilder::new()
         .num_threads(jobs.max(1))

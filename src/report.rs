@@ -1,15 +1,10 @@
 //! Short per-corner reports in Markdown.
 
-use crate::table::{Row, Side};
+use crate::pool::Budget;
+use crate::sweep::{magnitude, Side, SWEEP_STEPS};
+use crate::table::Row;
+use crate::units::{picoseconds, seconds, PS};
 use std::fmt::Write;
-
-/// Runs and core-seconds of one step of the characterisation.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Budget {
-    pub step: String,
-    pub runs: usize,
-    pub core_seconds: f64,
-}
 
 pub fn corner_report(corner: &str, rows: &[Row], budget: &[Budget], run_id: &str) -> String {
     let mut rows: Vec<&Row> = rows.iter().filter(|row| row.corner == corner).collect();
@@ -80,12 +75,12 @@ fn results_table(text: &mut String, rows: &[&Row]) {
             picoseconds(row.tcq_nom),
             picoseconds(row.tau),
             picoseconds(row.tau_output),
-            window(row.c_captured, row.w_captured),
-            window(row.c_missed, row.w_missed),
+            window_cell(row.c_captured, row.w_captured),
+            window_cell(row.c_missed, row.w_missed),
             seconds(row.t_w),
-            region(row, Side::Captured),
-            region(row, Side::Missed),
-            unmodelled(row),
+            region_cell(row, Side::Captured),
+            region_cell(row, Side::Missed),
+            unmodelled_cell(row),
             row.fit_points,
             row.residual_rms * PS,
         );
@@ -100,14 +95,14 @@ fn results_table(text: &mut String, rows: &[&Row]) {
     text.push('\n');
 }
 
-fn region(row: &Row, side: Side) -> String {
-    row.region(side).map_or("none".to_string(), |(low, high)| format!("{} to {}", seconds(low), seconds(high)))
+fn region_cell(row: &Row, side: Side) -> String {
+    row.fit_region(side).map_or("none".to_string(), |(low, high)| format!("{} to {}", seconds(low), seconds(high)))
 }
 
-fn unmodelled(row: &Row) -> String {
+fn unmodelled_cell(row: &Row) -> String {
     let sides: Vec<String> = [(Side::Captured, "captured"), (Side::Missed, "missed")]
         .into_iter()
-        .filter_map(|(side, name)| row.unmodelled(side).map(|below| format!("{name} side below {}", seconds(below))))
+        .filter_map(|(side, name)| row.unmodelled_below(side).map(|below| format!("{name} side below {}", seconds(below))))
         .collect();
     if sides.is_empty() {
         "none".to_string()
@@ -118,7 +113,7 @@ fn unmodelled(row: &Row) -> String {
 
 fn notes(text: &mut String, rows: &[&Row]) {
     text.push_str("Offsets and windows are in seconds, times in picoseconds.");
-    if rows.iter().any(|row| row.floor <= crate::meta::magnitude(*crate::meta::SWEEP_STEPS.end()) * 1.001) {
+    if rows.iter().any(|row| row.floor <= magnitude(*SWEEP_STEPS.end()) * 1.001) {
         text.push_str(" A floor equal to the deepest offset swept means the storage nodes still resolved cleanly there, so the floor lies at or below it.");
     }
     if rows
@@ -164,61 +159,17 @@ fn constraints_measured(rows: &[&Row]) -> bool {
         .any(|row| row.t_setup.is_some() || row.t_hold.is_some() || row.t_mw.is_some())
 }
 
-fn window(intercept: Option<f64>, width: f64) -> String {
+fn window_cell(intercept: Option<f64>, width: f64) -> String {
     match intercept {
         Some(_) => seconds(width),
         None => "none".to_string(),
     }
 }
 
-pub(crate) const PS: f64 = 1e12;
-
-pub(crate) fn picoseconds(value: f64) -> String {
-    format!("{:.2}", value * PS)
-}
-
-/// Tiny offsets and windows in seconds with an exponent.
-pub(crate) fn seconds(value: f64) -> String {
-    format!("{value:.2e}")
-}
-
 #[cfg(test)]
-pub(crate) mod tests {
+mod tests {
     use super::*;
-
-    pub(crate) fn row(cell: &str, temp_c: f64, edge: &str) -> Row {
-        Row {
-            cell: cell.to_string(),
-            corner: "typ".to_string(),
-            temp_c,
-            edge: edge.to_string(),
-            vdd: 1.2,
-            cload: 6.2e-15,
-            t_b: 31.4159e-12,
-            floor: 1.0e-16,
-            tcq_nom: 112.5e-12,
-            tau: 41.23e-12,
-            c_captured: Some(112.5e-12 + 41.23e-12 * 1.85e-12_f64.ln()),
-            c_missed: None,
-            w_captured: 1.85e-12,
-            w_missed: 0.0,
-            t_w: 1.85e-12,
-            t_setup: None,
-            t_hold: None,
-            t_mw: None,
-            fit_captured_min: Some(1.0e-15),
-            fit_captured_max: Some(1.0e-12),
-            fit_missed_min: None,
-            fit_missed_max: None,
-            unmodelled_captured: None,
-            unmodelled_missed: None,
-            fit_points: 8,
-            residual_rms: 0.052e-12,
-            tau_output: 40.9e-12,
-            extrapolated: !(-40.0..=125.0).contains(&temp_c),
-            run_id: "0123456789ab-sample-2025-01-01".to_string(),
-        }
-    }
+    use crate::table::tests::sample_row;
 
     fn budget() -> Vec<Budget> {
         vec![
@@ -245,9 +196,9 @@ pub(crate) mod tests {
     #[test]
     fn names_run_and_every_row() {
         let rows = vec![
-            row("sg13g2_dfrbp_1", 25.0, "rise"),
-            row("sg13g2_dfrbp_1", 25.0, "fall"),
-            row("sg13g2_dlhq_1", 150.0, "rise"),
+            sample_row("sg13g2_dfrbp_1", 25.0, "rise"),
+            sample_row("sg13g2_dfrbp_1", 25.0, "fall"),
+            sample_row("sg13g2_dlhq_1", 150.0, "rise"),
         ];
         let report = corner_report("typ", &rows, &budget(), "0123456789ab-sample-2025-01-01");
         assert!(report.contains("run `0123456789ab-sample-2025-01-01`"));
@@ -260,8 +211,8 @@ pub(crate) mod tests {
     #[test]
     fn units_and_extrapolated_mark() {
         let rows = vec![
-            row("sg13g2_dfrbp_1", 25.0, "rise"),
-            row("sg13g2_dfrbp_1", -55.0, "rise"),
+            sample_row("sg13g2_dfrbp_1", 25.0, "rise"),
+            sample_row("sg13g2_dfrbp_1", -55.0, "rise"),
         ];
         let report = corner_report("typ", &rows, &[], "run");
 
@@ -276,18 +227,18 @@ pub(crate) mod tests {
 
     #[test]
     fn other_corners_left_out() {
-        let mut slow = row("sg13g2_dfrbp_2", 125.0, "fall");
+        let mut slow = sample_row("sg13g2_dfrbp_2", 125.0, "fall");
         slow.corner = "slow_hot".to_string();
-        let report = corner_report("typ", &[row("sg13g2_dfrbp_1", 25.0, "rise"), slow], &[], "run");
+        let report = corner_report("typ", &[sample_row("sg13g2_dfrbp_1", 25.0, "rise"), slow], &[], "run");
         assert!(!report.contains("sg13g2_dfrbp_2"));
         assert!(report.contains("Setup, hold and T_MW will be added"));
     }
 
     #[test]
     fn constraint_columns_once_measured() {
-        let mut measured = row("sg13g2_dfrbp_1", 25.0, "rise");
+        let mut measured = sample_row("sg13g2_dfrbp_1", 25.0, "rise");
         measured.t_setup = Some(45.67e-12);
-        let report = corner_report("typ", &[measured, row("sg13g2_dfrbp_1", 25.0, "fall")], &[], "run");
+        let report = corner_report("typ", &[measured, sample_row("sg13g2_dfrbp_1", 25.0, "fall")], &[], "run");
         assert!(report.contains("| t_setup (ps) | t_hold (ps) | T_MW (ps) |"));
         let line = line_of(&report, "sg13g2_dfrbp_1", "25", "rise");
         assert!(line.contains("| 45.67 | not measured | not measured | no |"), "{line}");

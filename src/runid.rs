@@ -4,7 +4,7 @@ use anyhow::{bail, Context, Result};
 use std::path::Path;
 use std::process::Command;
 
-/// `<commit>[+dirty]-<configuration>-<date>`; a tree outside git has no run id.
+/// `<commit>[+dirty]-<configuration>-<date>`. A tree outside git has no run id.
 pub fn make(root: &Path, config: &str) -> Result<String> {
     let commit = git(root, &["rev-parse", "--short=12", "HEAD"]).context("the run id needs the commit")?;
     let status = git(root, &["status", "--porcelain", "--untracked-files=no"])?;

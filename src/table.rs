@@ -1,14 +1,12 @@
 //! results/metastability.csv and the per-run sweep points behind the plots.
 
+use crate::sweep::Side;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::fs;
 use std::path::Path;
 
 /// One cell, corner, temperature and data edge. Times in seconds.
-///
-/// Offsets δ are data-edge times relative to the balance point: negative
-/// is earlier data (the captured side), positive is later (the missed side).
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Row {
     pub cell: String,
@@ -53,21 +51,21 @@ pub struct Row {
 
 impl Row {
     /// |δ| range of one side's window fit.
-    pub fn region(&self, side: Side) -> Option<(f64, f64)> {
+    pub fn fit_region(&self, side: Side) -> Option<(f64, f64)> {
         match side {
             Side::Captured => self.fit_captured_min.zip(self.fit_captured_max),
             Side::Missed => self.fit_missed_min.zip(self.fit_missed_max),
         }
     }
 
-    pub fn unmodelled(&self, side: Side) -> Option<f64> {
+    pub fn unmodelled_below(&self, side: Side) -> Option<f64> {
         match side {
             Side::Captured => self.unmodelled_captured,
             Side::Missed => self.unmodelled_missed,
         }
     }
 
-    pub fn intercept(&self, side: Side) -> Option<f64> {
+    pub fn side_intercept(&self, side: Side) -> Option<f64> {
         match side {
             Side::Captured => self.c_captured,
             Side::Missed => self.c_missed,
@@ -75,26 +73,9 @@ impl Row {
     }
 }
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
-#[serde(rename_all = "lowercase")]
-pub enum Side {
-    Captured,
-    Missed,
-}
-
-impl Side {
-    pub fn of(delta: f64) -> Side {
-        if delta < 0.0 {
-            Side::Captured
-        } else {
-            Side::Missed
-        }
-    }
-}
-
 /// One direct transient of the offset sweep.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-pub struct Point {
+pub struct SweepPoint {
     pub delta: f64,
     pub side: Side,
     /// Q's last 50% crossing after the capture event, from that event
@@ -136,7 +117,7 @@ pub fn read_rows(path: &Path) -> Result<Vec<Row>> {
     Ok(rows)
 }
 
-pub fn write_points(path: &Path, points: &[Point]) -> Result<()> {
+pub fn write_points(path: &Path, points: &[SweepPoint]) -> Result<()> {
     if let Some(dir) = path.parent() {
         fs::create_dir_all(dir)?;
     }
@@ -146,4 +127,62 @@ pub fn write_points(path: &Path, points: &[Point]) -> Result<()> {
     }
     writer.flush()?;
     Ok(())
+}
+
+#[cfg(test)]
+pub(crate) mod tests {
+    use super::*;
+
+    /// A synthetic row with figures of the right size.
+    pub(crate) fn sample_row(cell: &str, temp_c: f64, edge: &str) -> Row {
+        Row {
+            cell: cell.to_string(),
+            corner: "typ".to_string(),
+            temp_c,
+            edge: edge.to_string(),
+            vdd: 1.2,
+            cload: 6.2e-15,
+            t_b: 31.4159e-12,
+            floor: 1.0e-16,
+            tcq_nom: 112.5e-12,
+            tau: 41.23e-12,
+            c_captured: Some(112.5e-12 + 41.23e-12 * 1.85e-12_f64.ln()),
+            c_missed: None,
+            w_captured: 1.85e-12,
+            w_missed: 0.0,
+            t_w: 1.85e-12,
+            t_setup: None,
+            t_hold: None,
+            t_mw: None,
+            fit_captured_min: Some(1.0e-15),
+            fit_captured_max: Some(1.0e-12),
+            fit_missed_min: None,
+            fit_missed_max: None,
+            unmodelled_captured: None,
+            unmodelled_missed: None,
+            fit_points: 8,
+            residual_rms: 0.052e-12,
+            tau_output: 40.9e-12,
+            extrapolated: !(-40.0..=125.0).contains(&temp_c),
+            run_id: "0123456789ab-sample-2025-01-01".to_string(),
+        }
+    }
+
+    #[test]
+    fn rows_read_back_and_a_garbled_or_empty_table_fails() {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("metastability.csv");
+        let rows = vec![sample_row("sg13g2_dfrbp_1", 25.0, "rise"), sample_row("sg13g2_dfrbp_1", -55.0, "fall")];
+        write_rows(&path, &rows).unwrap();
+        assert_eq!(read_rows(&path).unwrap(), rows);
+
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains(",4.123e-11,"), "{text}");
+        std::fs::write(&path, text.replacen(",4.123e-11,", ",4.1x3e-11,", 1)).unwrap();
+        let garbled = read_rows(&path);
+        assert!(format!("{:#}", garbled.unwrap_err()).contains("garbled row"));
+        std::fs::write(&path, text.lines().next().unwrap()).unwrap();
+        assert!(read_rows(&path).unwrap_err().to_string().contains("holds no rows"));
+        assert!(read_rows(&dir.path().join("missing.csv")).is_err());
+    }
 }

@@ -1,13 +1,15 @@
-//! Held-out gate: direct transients at the offsets set aside before the fit,
-//! against the prediction from the written table alone.
+//! The held-out gate, which judges the written table alone.
 
-use crate::bench::{Bench, T_CAPTURE};
-use crate::config::{self, Edge, RunConfig};
+use crate::cell::{load_cells, Edge};
+use crate::corner::load_corners;
 use crate::kit::Kit;
-use crate::meta::{read_point, sweep_offsets, FLOOR_MARGIN, PUSHOUT_END};
+use crate::meta::analysis::read_transient;
+use crate::meta::bench::{meta_bench, T_CAPTURE};
+use crate::meta::Task;
 use crate::pool;
 use crate::session::{Output, Session};
-use crate::table::{self, Row, Side};
+use crate::sweep::{sweep_offsets, Side, FLOOR_MARGIN, PUSHOUT_END};
+use crate::table::{self, Row};
 use anyhow::{bail, Context, Result};
 use std::path::Path;
 
@@ -22,7 +24,7 @@ pub fn bound(measured: f64) -> f64 {
 }
 
 /// The written prediction: t_CQ(δ) = t_CQ,nom + τ ln(W_side / |δ|).
-pub fn predict(row: &Row, side: Side, delta: f64) -> Option<f64> {
+pub fn predict_tcq(row: &Row, side: Side, delta: f64) -> Option<f64> {
     let window = match side {
         Side::Captured => row.w_captured,
         Side::Missed => row.w_missed,
@@ -44,8 +46,8 @@ pub enum Outcome {
 
 pub fn judge(row: &Row, delta: f64, t_q: Option<f64>) -> Result<Outcome> {
     let side = Side::of(delta);
-    match predict(row, side, delta) {
-        None if row.unmodelled(side).is_some_and(|below| delta.abs() < below) => Ok(Outcome::Unmodelled),
+    match predict_tcq(row, side, delta) {
+        None if row.unmodelled_below(side).is_some_and(|below| delta.abs() < below) => Ok(Outcome::Unmodelled),
         None => {
             if let Some(t) = t_q {
                 if t > (1.0 + PUSHOUT_END) * row.tcq_nom {
@@ -57,7 +59,7 @@ pub fn judge(row: &Row, delta: f64, t_q: Option<f64>) -> Result<Outcome> {
             }
             Ok(Outcome::NoLateEvent { measured: t_q })
         }
-        Some(_) if row.region(side).is_none_or(|(low, high)| delta.abs() < low || delta.abs() > high) => {
+        Some(_) if row.fit_region(side).is_none_or(|(low, high)| delta.abs() < low || delta.abs() > high) => {
             Ok(Outcome::OutsideRegion)
         }
         Some(predicted) => {
@@ -70,7 +72,7 @@ pub fn judge(row: &Row, delta: f64, t_q: Option<f64>) -> Result<Outcome> {
     }
 }
 
-/// The worst judged point as (index, error/bound); fails when none was judged.
+/// The worst judged point as (index, error/bound). It fails when none was judged.
 pub fn worst(outcomes: &[Outcome]) -> Result<(usize, f64)> {
     let mut worst: Option<(usize, f64)> = None;
     for (index, outcome) in outcomes.iter().enumerate() {
@@ -87,7 +89,7 @@ pub fn worst(outcomes: &[Outcome]) -> Result<(usize, f64)> {
     worst.ok_or_else(|| anyhow::anyhow!("no held-out point was judged"))
 }
 
-pub fn check_row(row: &Row) -> Result<()> {
+pub fn check_written_row(row: &Row) -> Result<()> {
     for (name, value) in [("t_CQ,nom", row.tcq_nom), ("τ", row.tau), ("T_W", row.t_w)] {
         if !(value.is_finite() && value > 0.0) {
             bail!("{name} of {} {} {} is {value}", row.cell, row.corner, row.edge);
@@ -100,32 +102,27 @@ pub fn check_row(row: &Row) -> Result<()> {
     Ok(())
 }
 
-pub fn run(root: &Path, kit: &Kit, table_path: &Path, jobs: usize) -> Result<()> {
+pub fn heldout_gate(root: &Path, kit: &Kit, table_path: &Path, jobs: usize) -> Result<()> {
     let rows = table::read_rows(table_path)?;
     let held: Vec<f64> = sweep_offsets().into_iter().filter(|(_, held)| *held).map(|(d, _)| d).collect();
 
-    let mut sessions = Vec::new();
-    let mut setups = Vec::new();
-    for row in &rows {
-        check_row(row)?;
-        let run = RunConfig {
-            cells: vec![row.cell.clone()],
-            corners: vec![row.corner.clone()],
-            temperatures: "corner".into(),
-            out: String::new(),
-        };
-        setups.push((config::setup(root, kit, &run)?, kit.subckt_ports(&row.cell)?));
+    // every cell and corner of the table, resolved once
+    let mut cell_names: Vec<String> = rows.iter().map(|r| r.cell.clone()).collect();
+    let mut corner_names: Vec<String> = rows.iter().map(|r| r.corner.clone()).collect();
+    for names in [&mut cell_names, &mut corner_names] {
+        names.sort();
+        names.dedup();
     }
-    for (row, (setup, ports)) in rows.iter().zip(&setups) {
-        let bench = Bench {
-            cell: &setup.cells[0],
-            corner: &setup.corners[0],
-            edge: Edge::parse(&row.edge)?,
-            temp: row.temp_c,
-            ports,
-            cload: row.cload,
-            slew: setup.corners[0].header.delay_index.0[0] * 1e-9,
-        };
+    let cells = load_cells(root, kit, &cell_names)?;
+    let (corners, _) = load_corners(root, kit, &corner_names)?;
+
+    let mut sessions = Vec::new();
+    for row in &rows {
+        check_written_row(row)?;
+        let cell = cells.iter().find(|c| c.name == row.cell).expect("loaded above");
+        let corner = corners.iter().find(|c| c.name == row.corner).expect("loaded above");
+        let edge: Edge = row.edge.parse()?;
+        let bench = meta_bench(&Task { cell, corner, edge, temp: row.temp_c, cload: row.cload })?;
         let base = T_CAPTURE - row.t_b;
         let mut script = String::new();
         for (index, delta) in held.iter().enumerate() {
@@ -177,7 +174,7 @@ fn judge_row(row: &Row, held: &[f64], output: &Output) -> Result<(Vec<Outcome>, 
     let mut outcomes = Vec::new();
     let mut lines = Vec::new();
     for (index, delta) in held.iter().enumerate() {
-        let transient = read_point(output, index, row.vdd)?;
+        let transient = read_transient(output, index, row.vdd)?;
         let outcome = if delta.abs() < FLOOR_MARGIN * row.floor {
             Outcome::BelowFloor
         } else if transient.captured != (Side::of(*delta) == Side::Captured) {
@@ -211,8 +208,8 @@ mod tests {
     use super::*;
 
     /// The report's synthetic row with the figures these tests reason about.
-    fn row() -> Row {
-        let mut row = crate::report::tests::row("sg13g2_dfrbp_1", 25.0, "rise");
+    fn gate_row() -> Row {
+        let mut row = crate::table::tests::sample_row("sg13g2_dfrbp_1", 25.0, "rise");
         row.tcq_nom = 200e-12;
         row.tau = 60e-12;
         row.c_captured = Some(row.tcq_nom + row.tau * 1e-11f64.ln());
@@ -237,17 +234,17 @@ mod tests {
 
     #[test]
     fn prediction_is_nominal_plus_tau_log_window_over_offset() {
-        let r = row();
+        let r = gate_row();
         // |δ| = W/e gives exactly one τ of pushout
         let delta = -r.w_captured / std::f64::consts::E;
-        assert!((predict(&r, Side::Captured, delta).unwrap() - 260e-12).abs() < 1e-18);
+        assert!((predict_tcq(&r, Side::Captured, delta).unwrap() - 260e-12).abs() < 1e-18);
     }
 
     #[test]
     fn just_past_five_percent_fails() {
-        let r = row();
+        let r = gate_row();
         let delta = -1e-14;
-        let predicted = predict(&r, Side::Captured, delta).unwrap();
+        let predicted = predict_tcq(&r, Side::Captured, delta).unwrap();
         // measured m with |m − p| = 5.01 % of m
         let measured = predicted / (1.0 - 0.0501);
         let (error, bound) = judged(judge(&r, delta, Some(measured)).unwrap());
@@ -259,11 +256,11 @@ mod tests {
 
     #[test]
     fn just_past_two_picoseconds_fails_where_that_is_larger() {
-        let mut r = row();
+        let mut r = gate_row();
         r.tcq_nom = 10e-12;
         r.tau = 1e-12;
         let delta = -1e-12;
-        let predicted = predict(&r, Side::Captured, delta).unwrap();
+        let predicted = predict_tcq(&r, Side::Captured, delta).unwrap();
         assert!(predicted * 0.05 < BOUND_ABS);
         let (error, bound) = judged(judge(&r, delta, Some(predicted + 2.01e-12)).unwrap());
         assert!(bound == BOUND_ABS && error > bound);
@@ -286,14 +283,14 @@ mod tests {
 
     #[test]
     fn late_event_on_a_side_without_window_fails() {
-        let r = row();
+        let r = gate_row();
         assert!(judge(&r, 1e-14, Some(400e-12)).is_err());
         assert_eq!(judge(&r, 1e-14, None).unwrap(), Outcome::NoLateEvent { measured: None });
     }
 
     #[test]
     fn unmodelled_range_is_not_judged_but_a_late_event_above_it_fails() {
-        let mut r = row();
+        let mut r = gate_row();
         r.unmodelled_missed = Some(4.6e-21);
         assert_eq!(judge(&r, 2.1e-21, Some(1.6e-9)).unwrap(), Outcome::Unmodelled);
         assert!(judge(&r, 4.7e-21, Some(1.6e-9)).is_err());
@@ -302,16 +299,16 @@ mod tests {
 
     #[test]
     fn missing_crossing_where_a_window_is_written_fails() {
-        assert!(judge(&row(), -1e-14, None).is_err());
+        assert!(judge(&gate_row(), -1e-14, None).is_err());
     }
 
     #[test]
     fn window_sum_must_match_t_w() {
-        let mut r = row();
+        let mut r = gate_row();
         r.t_w = 2e-11;
-        assert!(check_row(&r).is_err());
+        assert!(check_written_row(&r).is_err());
         r.t_w = 1e-11;
         r.tau = f64::NAN;
-        assert!(check_row(&r).is_err());
+        assert!(check_written_row(&r).is_err());
     }
 }

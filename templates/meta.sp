@@ -4,8 +4,8 @@
 .temp {{temp}}
 .options reltol=1e-5
 
-Vdd VDD 0 {{vdd}}
-Vss VSS 0 0
+Vvdd VDD 0 {{vdd}}
+Vvss VSS 0 0
 {{sources}}
 Vdata {{data}} 0 PWL(0 {{d_old}} {{t1}} {{d_old}} {{t2}} {{d_new}})
 Xdut {{ports}} {{cell}}

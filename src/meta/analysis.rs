@@ -1,0 +1,382 @@
+//! One task's sweep output turned into its table row.
+
+use super::bench::T_CAPTURE;
+use super::Task;
+use crate::cell::Edge;
+use crate::fit::{self, Sample};
+use crate::session::Output;
+use crate::sweep::{magnitude, sweep_offsets, Side, FLOOR_MARGIN, PUSHOUT_END, SWEEP_STEPS};
+use crate::table::{Row, SweepPoint};
+use anyhow::{bail, Context, Result};
+
+/// Below this offset the storage nodes cannot have resolved before the capture event.
+const EARLY_RESOLUTION: f64 = 1e-12;
+
+/// A point may enter the window fit when it was not set aside, lies ten
+/// times above the floor, and Q's last crossing is pushed out by more than
+/// 20 % of nominal.
+pub fn late(point: &SweepPoint, floor: f64, tcq_nom: f64) -> bool {
+    !point.held_out
+        && point.delta.abs() >= FLOOR_MARGIN * floor
+        && point.t_q.is_some_and(|t| t > (1.0 + PUSHOUT_END) * tcq_nom)
+}
+
+/// Local slopes may differ from the reference by this share.
+pub const LINEARITY: f64 = 0.1;
+
+/// Slope dt/d(−ln|δ|) between neighbours, ordered by falling |δ|.
+fn local_slopes(points: &[(f64, f64)]) -> Vec<f64> {
+    points.windows(2).map(|pair| (pair[1].1 - pair[0].1) / (pair[0].0.abs() / pair[1].0.abs()).ln()).collect()
+}
+
+pub fn median_slope(points: &[(f64, f64)]) -> Result<f64> {
+    let mut slopes = local_slopes(&by_falling_offset(points));
+    if slopes.len() < 2 || slopes.iter().any(|s| !s.is_finite()) {
+        bail!("too few or garbled points ({}) for a slope", points.len());
+    }
+    slopes.sort_by(|a, b| a.partial_cmp(b).expect("finite slopes"));
+    Ok(slopes[slopes.len() / 2])
+}
+
+fn by_falling_offset(points: &[(f64, f64)]) -> Vec<(f64, f64)> {
+    let mut sorted = points.to_vec();
+    sorted.sort_by(|a, b| b.0.abs().partial_cmp(&a.0.abs()).expect("finite offsets"));
+    sorted
+}
+
+/// Indexes into `points` of the longest run of neighbours (by |δ|) whose
+/// local slopes all lie within LINEARITY of `reference`. Ties go to the run
+/// at smaller offsets, the asymptotic end.
+pub fn linear_run(points: &[(f64, f64)], reference: f64) -> Vec<usize> {
+    let mut order: Vec<usize> = (0..points.len()).collect();
+    order.sort_by(|&a, &b| points[b].0.abs().partial_cmp(&points[a].0.abs()).expect("finite offsets"));
+    let ordered: Vec<(f64, f64)> = order.iter().map(|&i| points[i]).collect();
+    let slopes = local_slopes(&ordered);
+    let mut best = (0, 0);
+    let mut start = 0;
+    for (index, slope) in slopes.iter().enumerate() {
+        if ((slope - reference) / reference).abs() > LINEARITY {
+            start = index + 1;
+            continue;
+        }
+        if index + 1 - start >= best.1 - best.0 {
+            best = (start, index + 1);
+        }
+    }
+    if best.1 == best.0 {
+        return Vec::new();
+    }
+    order[best.0..=best.1].to_vec()
+}
+
+/// What one direct transient gave.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Transient {
+    pub captured: bool,
+    pub q_at_capture: f64,
+    pub q_end: f64,
+    /// from the capture event
+    pub t_q: Option<f64>,
+    pub t_res: Option<f64>,
+}
+
+/// Reads point `index` of a session's output. Half of `vdd` is the resolution level.
+pub fn read_transient(output: &Output, index: usize, vdd: f64) -> Result<Transient> {
+    let key = |name: &str| format!("p{index}_{name}");
+    let dend = output.get(&key("dend"))?;
+    if dend.abs() < vdd / 2.0 {
+        bail!("point {index}: storage nodes still {dend:.3} V apart at the end of the window, not resolved");
+    }
+    let since = |t: f64| t - T_CAPTURE;
+    Ok(Transient {
+        captured: dend > 0.0,
+        q_at_capture: output.get(&key("qcap"))?,
+        q_end: output.get(&key("qend"))?,
+        t_q: output.values.get(&key("tq")).map(|&t| since(t)),
+        t_res: output.values.get(&key("tres")).map(|&t| since(t)),
+    })
+}
+
+/// Repeatability floor from the captured side. Going down in |δ|, the
+/// storage-node resolution time must grow between neighbours by at least
+/// half the median growth. The floor is the smallest magnitude reached
+/// before that first fails, after the bent top of the curve is passed.
+pub fn repeatability_floor(captured: &[(f64, f64)]) -> Result<f64> {
+    let mut points: Vec<(f64, f64)> = captured.to_vec();
+    points.sort_by(|a, b| b.0.partial_cmp(&a.0).expect("finite magnitudes"));
+    if points.len() < 4 {
+        bail!("too few captured-side points ({}) to measure the repeatability floor", points.len());
+    }
+    let growth: Vec<f64> =
+        points.windows(2).map(|pair| (pair[1].1 - pair[0].1) / (pair[0].0 / pair[1].0).ln()).collect();
+    let mut sorted = growth.clone();
+    sorted.sort_by(|a, b| a.partial_cmp(b).expect("finite growth"));
+    let median = sorted[sorted.len() / 2];
+    if !(median > 0.0) {
+        bail!("resolution time does not grow as the offset shrinks; no floor can be measured");
+    }
+    let Some(start) = growth.iter().position(|&g| g >= 0.5 * median) else {
+        bail!("no step of the captured side grows by half the median");
+    };
+    let stop = growth[start..].iter().position(|&g| !(g >= 0.5 * median)).map_or(growth.len(), |i| start + i);
+    Ok(points[stop].0)
+}
+
+/// Turns one task's sweep output into its table row and points.
+pub fn analyse_sweep(task: &Task, balance: f64, output: &Output, run_id: &str, qualified: &[f64; 2]) -> Result<(Row, Vec<SweepPoint>)> {
+    let vdd = task.corner.vdd();
+    let nominal = read_transient(output, 0, vdd)?;
+    let (old, new) = match task.edge {
+        Edge::Rise => (0.0, vdd),
+        Edge::Fall => (vdd, 0.0),
+    };
+    if (nominal.q_at_capture - old).abs() > 0.1 * vdd {
+        bail!("Q is {:.3} V at the capture event; the starting sequence must leave it at the old data", nominal.q_at_capture);
+    }
+    if !nominal.captured || (nominal.q_end - new).abs() > 0.1 * vdd {
+        bail!("the nominal run did not capture the new data");
+    }
+    let Some(tcq_nom) = nominal.t_q else { bail!("Q never crossed in the nominal run") };
+
+    // Runs that resolve to the wrong side lie below the floor. They keep no
+    // times and lift the floor above themselves.
+    let offsets = sweep_offsets();
+    let mut points = Vec::new();
+    let mut wrong_side: f64 = 0.0;
+    for (index, (delta, held)) in offsets.iter().enumerate() {
+        let transient = read_transient(output, index + 1, vdd)?;
+        let side = Side::of(*delta);
+        let wrong = transient.captured != (side == Side::Captured);
+        if wrong {
+            wrong_side = wrong_side.max(delta.abs());
+        }
+        if !wrong && transient.t_res.is_none() && delta.abs() < EARLY_RESOLUTION {
+            bail!("storage nodes were apart before the capture event at δ = {delta:e} s");
+        }
+        points.push(SweepPoint {
+            delta: *delta,
+            side,
+            t_q: if wrong { None } else { transient.t_q },
+            t_res: if wrong { None } else { transient.t_res },
+            held_out: *held,
+            in_fit: false,
+            residual: None,
+        });
+    }
+
+    // repeatability floor on the captured side
+    let captured: Vec<(f64, f64)> = points
+        .iter()
+        .filter(|p| p.side == Side::Captured)
+        .filter_map(|p| p.t_res.map(|t| (p.delta.abs(), t)))
+        .collect();
+    let mut floor = repeatability_floor(&captured)?;
+    if wrong_side > 0.0 {
+        let above = SWEEP_STEPS.rev().map(magnitude).find(|&m| m > wrong_side * 1.001);
+        let Some(above) = above else { bail!("even the largest offset resolved to the wrong side") };
+        floor = floor.max(above);
+    }
+
+    // τ from the storage nodes, both sides
+    let mut storage = Vec::new();
+    let mut medians = Vec::new();
+    for side in [Side::Captured, Side::Missed] {
+        let candidates: Vec<(f64, f64)> = points
+            .iter()
+            .filter(|p| p.side == side && !p.held_out && p.delta.abs() >= FLOOR_MARGIN * floor)
+            .filter_map(|p| p.t_res.map(|t| (p.delta, t)))
+            .collect();
+        let reference = median_slope(&candidates)?;
+        medians.push(reference);
+        for index in linear_run(&candidates, reference) {
+            storage.push(Sample { delta: candidates[index].0, side, t: candidates[index].1 });
+        }
+    }
+    let tau = fit::fit(&storage).context("storage-node fit")?.tau;
+
+    // Windows from Q's last crossing with τ held. The runs follow the loop's
+    // median local slope, because they must not depend on the fit itself.
+    let loop_slope = medians.iter().sum::<f64>() / medians.len() as f64;
+    let mut samples = Vec::new();
+    let mut unmodelled = Vec::new();
+    for side in [Side::Captured, Side::Missed] {
+        let candidates: Vec<(f64, f64)> = points
+            .iter()
+            .filter(|p| p.side == side && late(p, floor, tcq_nom))
+            .map(|p| (p.delta, p.t_q.expect("late points cross")))
+            .collect();
+        if candidates.is_empty() {
+            continue;
+        }
+        let run = linear_run(&candidates, loop_slope);
+        if run.len() < fit::MIN_SIDE_POINTS {
+            // Too few to fit. The side's late events stay unmodelled below
+            // the nearest offset above them that shows none.
+            let deepest = candidates.iter().map(|c| c.0.abs()).fold(0.0, f64::max);
+            let clear = points
+                .iter()
+                .filter(|p| p.side == side && !p.held_out && p.delta.abs() > deepest && !late(p, floor, tcq_nom))
+                .map(|p| p.delta.abs())
+                .fold(f64::INFINITY, f64::min);
+            println!(
+                "  {}: Q crosses late at {} offsets on the {side:?} side, too few in a row to fit; unmodelled below {clear:e} s",
+                task.tag(),
+                candidates.len()
+            );
+            unmodelled.push((side, clear));
+            continue;
+        }
+        samples.extend(run.into_iter().map(|i| Sample { delta: candidates[i].0, side, t: candidates[i].1 }));
+    }
+    let fitted = fit::intercepts(&samples, tau)?;
+    let unmodelled_below = |side: Side| unmodelled.iter().find(|u| u.0 == side).map(|u| u.1);
+    let tau_output = fit::fit(&samples).context("free fit to Q's last crossings")?.tau;
+    let mut residuals = samples.iter().zip(&fitted.residuals);
+    for point in points.iter_mut() {
+        point.in_fit = samples.iter().any(|s| s.delta == point.delta);
+        if point.in_fit {
+            point.residual = residuals.next().map(|(_, r)| *r);
+        }
+    }
+
+    let w = |c: Option<f64>| c.map(|c| fit::window(c, tcq_nom, tau)).unwrap_or(0.0);
+    let (w_captured, w_missed) = (w(fitted.c_captured), w(fitted.c_missed));
+    let range = |side: Side| {
+        let magnitudes: Vec<f64> = samples.iter().filter(|s| s.side == side).map(|s| s.delta.abs()).collect();
+        if magnitudes.is_empty() {
+            (None, None)
+        } else {
+            (
+                Some(magnitudes.iter().copied().fold(f64::INFINITY, f64::min)),
+                Some(magnitudes.iter().copied().fold(0.0, f64::max)),
+            )
+        }
+    };
+    let (fit_captured_min, fit_captured_max) = range(Side::Captured);
+    let (fit_missed_min, fit_missed_max) = range(Side::Missed);
+    let row = Row {
+        cell: task.cell.name.clone(),
+        corner: task.corner.name.clone(),
+        temp_c: task.temp,
+        edge: task.edge.to_string(),
+        vdd,
+        cload: task.cload,
+        t_b: -balance,
+        floor,
+        tcq_nom,
+        tau,
+        c_captured: fitted.c_captured,
+        c_missed: fitted.c_missed,
+        w_captured,
+        w_missed,
+        t_w: w_captured + w_missed,
+        t_setup: None,
+        t_hold: None,
+        t_mw: None,
+        fit_captured_min,
+        fit_captured_max,
+        fit_missed_min,
+        fit_missed_max,
+        unmodelled_captured: unmodelled_below(Side::Captured),
+        unmodelled_missed: unmodelled_below(Side::Missed),
+        fit_points: samples.len(),
+        residual_rms: fitted.rms,
+        tau_output,
+        extrapolated: task.temp < qualified[0] || task.temp > qualified[1],
+        run_id: run_id.to_string(),
+    };
+    Ok((row, points))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn sweep_point(delta: f64, t_q: Option<f64>, held_out: bool) -> SweepPoint {
+        SweepPoint { delta, side: Side::of(delta), t_q, t_res: None, held_out, in_fit: false, residual: None }
+    }
+
+    #[test]
+    fn late_region_edges() {
+        let floor = 1e-19;
+        let nominal = 200e-12;
+        // just inside and just outside the floor margin
+        assert!(late(&sweep_point(-1.0001e-18, Some(300e-12), false), floor, nominal));
+        assert!(!late(&sweep_point(-0.9999e-18, Some(300e-12), false), floor, nominal));
+        // just past and just short of 20 % pushout
+        assert!(late(&sweep_point(-1e-15, Some(240.01e-12), false), floor, nominal));
+        assert!(!late(&sweep_point(-1e-15, Some(239.99e-12), false), floor, nominal));
+        // held out or no crossing
+        assert!(!late(&sweep_point(-1e-15, Some(300e-12), true), floor, nominal));
+        assert!(!late(&sweep_point(-1e-15, None, false), floor, nominal));
+    }
+
+    fn curve(tau: f64, magnitudes: &[f64]) -> Vec<(f64, f64)> {
+        magnitudes.iter().map(|&m| (-m, -tau * m.ln())).collect()
+    }
+
+    #[test]
+    fn linear_run_drops_a_bent_end_in_either_order() {
+        let magnitudes = [1e-11, 1e-12, 1e-13, 1e-14, 1e-15, 1e-16];
+        let mut points = curve(60e-12, &magnitudes);
+        // bend the largest offset by 30 % of a decade step
+        points[0].1 += 0.3 * 60e-12 * 10f64.ln();
+        let run = linear_run(&points, 60e-12);
+        assert_eq!(run, vec![1, 2, 3, 4, 5]);
+        points.reverse();
+        let run = linear_run(&points, 60e-12);
+        assert_eq!(run.len(), 5);
+        assert!(!run.contains(&5));
+    }
+
+    #[test]
+    fn linear_run_empty_when_nothing_follows_the_slope() {
+        let points = curve(30e-12, &[1e-12, 1e-13, 1e-14]);
+        assert!(linear_run(&points, 60e-12).is_empty());
+    }
+
+    #[test]
+    fn median_slope_of_a_clean_curve_and_garbled_input() {
+        let points = curve(65e-12, &[1e-13, 1e-14, 1e-15, 1e-16]);
+        assert!((median_slope(&points).unwrap() - 65e-12).abs() < 1e-18);
+        assert!(median_slope(&points[..2]).is_err());
+        let mut bad = points.clone();
+        bad[1].1 = f64::NAN;
+        assert!(median_slope(&bad).is_err());
+    }
+
+    #[test]
+    fn floor_where_growth_stops() {
+        let tau = 65e-12;
+        let mut points: Vec<(f64, f64)> = (0..12).map(|j| magnitude(1 + j)).map(|m| (m, -tau * m.ln())).collect();
+        assert_eq!(repeatability_floor(&points).unwrap(), points.last().unwrap().0);
+        // a bent top, as near nominal, is passed over
+        points[0].1 = points[1].1 - 0.2 * tau;
+        assert_eq!(repeatability_floor(&points).unwrap(), points.last().unwrap().0);
+        // flat below the eighth point
+        let flat = points[7].1;
+        for p in points.iter_mut().skip(8) {
+            p.1 = flat;
+        }
+        let expected = points[7].0;
+        assert_eq!(repeatability_floor(&points).unwrap(), expected);
+        points.reverse();
+        assert_eq!(repeatability_floor(&points).unwrap(), expected);
+        assert!(repeatability_floor(&points[..3]).is_err());
+    }
+
+    #[test]
+    fn point_results_read_back_and_fail_when_unresolved() {
+        let mut output = Output::default();
+        output.values.insert("p3_dend".into(), -1.19);
+        output.values.insert("p3_qcap".into(), 1.2);
+        output.values.insert("p3_qend".into(), 1.2);
+        output.values.insert("p3_tres".into(), 2.5e-9);
+        let point = read_transient(&output, 3, 1.2).unwrap();
+        assert!(!point.captured && point.t_q.is_none());
+        assert!((point.t_res.unwrap() - 0.5e-9).abs() < 1e-21);
+        output.values.insert("p3_dend".into(), 0.3);
+        assert!(read_transient(&output, 3, 1.2).unwrap_err().to_string().contains("not resolved"));
+        assert!(read_transient(&output, 4, 1.2).is_err());
+    }
+}

@@ -1,0 +1,257 @@
+//! The metastability testbench.
+
+use super::Task;
+use crate::cell::{Edge, Kind};
+use crate::deck::{num, render, vars, Vars};
+use crate::stimulus::{build_stimulus, full_ramp, Change, Event, Stimulus};
+use anyhow::{bail, Result};
+
+pub const TEMPLATE: &str = include_str!("../../templates/meta.sp");
+pub const POINT: &str = include_str!("../../templates/meta_point.ctl");
+pub const BISECT: &str = include_str!("../../templates/meta_bisect.ctl");
+
+/// reset released
+pub const T_RESET: f64 = 0.2e-9;
+/// earlier capture of the old data
+pub const T_FIRST: f64 = 0.6e-9;
+/// storage open again
+pub const T_REOPEN: f64 = 0.9e-9;
+/// the measured capture event
+pub const T_CAPTURE: f64 = 2.0e-9;
+/// simulated time after the capture event
+pub const WINDOW: f64 = 4.0e-9;
+/// data settled this long before the capture event for the nominal t_CQ
+pub const NOMINAL_LEAD: f64 = 1.0e-9;
+/// tran step, which ngspice also takes as the largest internal step
+pub const TSTEP: &str = "5p";
+
+#[derive(Debug, Clone)]
+pub struct MetaBench<'a> {
+    task: Task<'a>,
+    /// full 0 to 100 % time of the clock and data ramps, s
+    ramp: f64,
+    stimulus: Stimulus,
+}
+
+/// The bench of one task. Clock and data ramps take the first slew of the kit's delay index.
+pub fn meta_bench<'a>(task: &Task<'a>) -> Result<MetaBench<'a>> {
+    let (cell, corner) = (task.cell, task.corner);
+    if cell.kind != Kind::Flipflop {
+        bail!("{}: the latch measurement is not built yet", cell.name);
+    }
+    let ramp = full_ramp(corner, corner.header.delay_index.0[0], true);
+    let stimulus = build_stimulus(cell, task.edge, true)?;
+    Ok(MetaBench { task: task.clone(), ramp, stimulus })
+}
+
+/// Time of the 50 % point of a change. The control script places the data edge.
+fn event_time(change: &Change) -> Result<f64> {
+    match change.event {
+        Event::ResetReleased => Ok(T_RESET),
+        Event::Capture => Ok(T_FIRST),
+        Event::Reopen => Ok(T_REOPEN),
+        Event::Measured => Ok(T_CAPTURE),
+        other => bail!("the metastability bench has no time for {other:?} in slot {}", change.slot),
+    }
+}
+
+impl MetaBench<'_> {
+    pub fn t_stop(&self) -> f64 {
+        T_CAPTURE + WINDOW
+    }
+
+    /// Output threshold in volts; the last crossing may go either way, so
+    /// rise and fall thresholds must agree.
+    pub fn vth(&self) -> Result<f64> {
+        let header = &self.task.corner.header;
+        if header.output_threshold_pct_rise != header.output_threshold_pct_fall {
+            bail!("output thresholds differ for rise and fall; the last-crossing measure needs one level");
+        }
+        Ok(self.task.corner.vdd() * header.output_threshold_pct_rise / 100.0)
+    }
+
+    fn levels(&self) -> (f64, f64) {
+        match self.task.edge {
+            Edge::Rise => (0.0, self.task.corner.vdd()),
+            Edge::Fall => (self.task.corner.vdd(), 0.0),
+        }
+    }
+
+    /// +1 when storage[0] above storage[1] means the new data is held.
+    fn sense(&self) -> f64 {
+        match self.task.edge {
+            Edge::Rise => 1.0,
+            Edge::Fall => -1.0,
+        }
+    }
+
+    /// PWL of one input with ramps centred on the event times.
+    fn pwl(&self, pin: &str) -> Result<String> {
+        let half = self.ramp / 2.0;
+        let level = |high: bool| num(if high { self.task.corner.vdd() } else { 0.0 });
+        let mut last = f64::NEG_INFINITY;
+        let mut ramp = |change: &Change| -> Result<(String, String)> {
+            let time = event_time(change)?;
+            if time <= last {
+                bail!("{}: two changes of {pin} fall at {time:e} s in the metastability bench", self.task.cell.name);
+            }
+            last = time;
+            Ok((num(time - half), num(time + half)))
+        };
+        let points = self.stimulus.pwl_points(pin, &level, &mut ramp)?;
+        Ok(format!("PWL({})", points.join(" ")))
+    }
+
+    /// The clock, then every other input but the data in name order.
+    fn sources(&self) -> Result<String> {
+        let cell = self.task.cell;
+        let mut lines = vec![format!("Vclk {} 0 {}", cell.clock, self.pwl(&cell.clock)?)];
+        for (pin, high) in &self.stimulus.initial {
+            if *pin == cell.clock || *pin == cell.data {
+                continue;
+            }
+            let source = if self.stimulus.changes_of(pin).is_empty() {
+                format!("DC {}", num(if *high { self.task.corner.vdd() } else { 0.0 }))
+            } else {
+                self.pwl(pin)?
+            };
+            lines.push(format!("Vtie_{pin} {pin} 0 {source}"));
+        }
+        Ok(lines.join("\n"))
+    }
+
+    fn common(&self) -> Result<Vars> {
+        let (old, new) = self.levels();
+        let mut pairs = vec![
+            ("cell", self.task.cell.name.clone()),
+            ("corner", self.task.corner.name.clone()),
+            ("section", self.task.corner.section.clone()),
+            ("temp", num(self.task.temp)),
+            ("edge", self.task.edge.to_string()),
+            ("vdd", num(self.task.corner.vdd())),
+            ("data", self.task.cell.data.clone()),
+            ("d_old", num(old)),
+            ("d_new", num(new)),
+            ("ports", self.task.cell.ports.join(" ")),
+            ("output", self.task.cell.output.clone()),
+            ("q", self.task.cell.output.to_ascii_lowercase()),
+            ("cload", num(self.task.cload)),
+            ("tstep", TSTEP.to_string()),
+            ("tstop", num(self.t_stop())),
+            ("tcap", num(T_CAPTURE)),
+            ("sense", num(self.sense())),
+            ("s1", self.task.cell.storage[0].to_ascii_lowercase()),
+            ("s2", self.task.cell.storage[1].to_ascii_lowercase()),
+            ("vth", num(self.vth()?)),
+            ("vhalf", num(self.task.corner.vdd() / 2.0)),
+            ("half_ramp", num(self.ramp / 2.0)),
+        ];
+        pairs.push(("sources", self.sources()?));
+        Ok(vars(&pairs))
+    }
+
+    /// A deck whose data edge starts at the capture event, for the script to move.
+    pub fn deck(&self, script: &str) -> Result<String> {
+        let mut values = self.common()?;
+        values.insert("t1".into(), num(T_CAPTURE - self.ramp / 2.0));
+        values.insert("t2".into(), num(T_CAPTURE + self.ramp / 2.0));
+        values.insert("script".into(), script.to_string());
+        render(TEMPLATE, &values)
+    }
+
+    /// Control lines for one direct transient with the data's 50 % point at `base + delta`.
+    /// The corner times are set with `alter @vdata[pwl]` at full double precision, because
+    /// ngspice substitutes a `.param` with six significant digits.
+    pub fn point(&self, index: usize, base: f64, delta: f64) -> Result<String> {
+        let mut values = self.common()?;
+        let half = self.ramp / 2.0;
+        values.insert("i".into(), index.to_string());
+        values.insert("delta".into(), num(delta));
+        values.insert("t1".into(), num(base + delta - half));
+        values.insert("t2".into(), num(base + delta + half));
+        render(POINT, &values)
+    }
+
+    /// Bisection of the offset between `lo` (captured) and `hi` (missed), relative to `base`.
+    pub fn bisect(&self, base: f64, lo: f64, hi: f64, halvings: usize) -> Result<String> {
+        let mut values = self.common()?;
+        values.insert("base".into(), num(base));
+        values.insert("lo".into(), num(lo));
+        values.insert("hi".into(), num(hi));
+        values.insert("halvings".into(), halvings.to_string());
+        render(BISECT, &values)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::load_cells;
+    use crate::cell::tests::dfrbp_cell;
+    use crate::cell::Step;
+    use crate::corner::load_corners;
+    use crate::corner::tests::typ_corner;
+    use crate::kit::{Kit, KIT_NAME};
+
+    fn corner_times(script: &str) -> (f64, f64) {
+        let line = script.lines().find(|l| l.starts_with("alter @vdata[pwl]")).expect("alter line");
+        let words: Vec<&str> = line.split_whitespace().collect();
+        // alter @vdata[pwl] = [ 0 v t1 v t2 v ]
+        (words[6].parse().unwrap(), words[8].parse().unwrap())
+    }
+
+    #[test]
+    fn offset_of_1e17_survives_the_control_script() {
+        let kit = Kit::open(None, KIT_NAME).expect("kit");
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cells = load_cells(root, &kit, &["sg13g2_dfrbp_1".into()]).unwrap();
+        let (corners, _) = load_corners(root, &kit, &["typ".into()]).unwrap();
+        let bench = meta_bench(&Task { cell: &cells[0], corner: &corners[0], edge: Edge::Rise, temp: 25.0, cload: 6e-15 }).unwrap();
+        let base = T_CAPTURE - 93.769548238e-12;
+        let half = bench.ramp / 2.0;
+        let (early_1, early_2) = corner_times(&bench.point(0, base, -1e-17).unwrap());
+        let (late_1, late_2) = corner_times(&bench.point(0, base, 1e-17).unwrap());
+        assert_eq!(early_1, base - 1e-17 - half);
+        assert_eq!(late_2, base + 1e-17 + half);
+        assert!(((late_1 - early_1) - 2e-17).abs() < 1e-22);
+        assert!(((late_2 - early_2) - 2e-17).abs() < 1e-22);
+    }
+
+    #[test]
+    fn sources_centre_each_ramp_on_its_event() {
+        let cell = dfrbp_cell();
+        let corner = typ_corner();
+        let bench = meta_bench(&Task { cell: &cell, corner: &corner, edge: Edge::Fall, temp: 25.0, cload: 6e-15 }).unwrap();
+        // 18.6 ps between 20 and 80 percent is a 31 ps ramp
+        assert!((bench.ramp - 31e-12).abs() < 1e-24, "{}", bench.ramp);
+        let half = bench.ramp / 2.0;
+        let lines: Vec<String> = bench.sources().unwrap().lines().map(str::to_string).collect();
+        let clock = [T_FIRST, T_REOPEN, T_CAPTURE];
+        let expected = format!(
+            "Vclk CLK 0 PWL(0 0e0 {} 0e0 {} 1.2e0 {} 1.2e0 {} 0e0 {} 0e0 {} 1.2e0)",
+            num(clock[0] - half),
+            num(clock[0] + half),
+            num(clock[1] - half),
+            num(clock[1] + half),
+            num(clock[2] - half),
+            num(clock[2] + half)
+        );
+        assert_eq!(lines[0], expected);
+        assert_eq!(lines[1], format!("Vtie_RESET_B RESET_B 0 PWL(0 0e0 {} 0e0 {} 1.2e0)", num(T_RESET - half), num(T_RESET + half)));
+        assert_eq!(lines.len(), 2);
+    }
+
+    #[test]
+    fn a_reset_after_the_capture_has_no_time_on_the_bench() {
+        let mut cell = dfrbp_cell();
+        cell.start.rise = vec![Step::Capture, Step::Reset];
+        let corner = typ_corner();
+        let bench = meta_bench(&Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 6e-15 }).unwrap();
+        assert!(bench.sources().unwrap_err().to_string().contains("ResetAsserted"));
+        cell.start.rise = vec![Step::Capture, Step::Capture];
+        let bench = meta_bench(&Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 6e-15 }).unwrap();
+        assert!(bench.sources().unwrap_err().to_string().contains("two changes of CLK"));
+        cell.kind = Kind::Latch;
+        assert!(meta_bench(&Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 6e-15 }).is_err());
+    }
+}

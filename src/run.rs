@@ -1,0 +1,228 @@
+//! The characterisation run.
+
+use crate::arc::{Arc, PinCap};
+use crate::capacitance::{cap_session, CapSession};
+use crate::cell::{load_cells, Cell, Edge, Kind};
+use crate::corner::{load_corners, Corner};
+use crate::delay::measure_delay_arcs;
+use crate::kit::Kit;
+use crate::liberty::{write_library, LibraryInput};
+use crate::meta::{measure_metastability, q_load, Task};
+use crate::plot::{residual_histogram, sweep_plot};
+use crate::pool::{self, Budget};
+use crate::report::corner_report;
+use crate::runid;
+use crate::session::Session;
+use crate::table::{write_points, write_rows, Row};
+use anyhow::{bail, Context, Result};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+/// What one characterisation run covers.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct RunConfig {
+    pub cells: Vec<String>,
+    pub corners: Vec<String>,
+    /// "corner" for each corner's own temperature, "sweep" for the sweep list
+    pub temperatures: String,
+    pub out: String,
+}
+
+pub fn read_run_config(path: &Path) -> Result<RunConfig> {
+    let text = fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let run: RunConfig = toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+    if run.temperatures != "corner" && run.temperatures != "sweep" {
+        bail!("{}: temperatures must be \"corner\" or \"sweep\"", path.display());
+    }
+    Ok(run)
+}
+
+pub struct Options {
+    pub run: PathBuf,
+    /// copy the written models into results/, liberty/ and reports/
+    pub publish: bool,
+    /// delay arcs and Liberty as well as pin capacitance and metastability
+    pub liberty: bool,
+    pub jobs: usize,
+}
+
+/// One cell at one corner and what the run has measured of it.
+struct Unit<'a> {
+    cell: &'a Cell,
+    corner: &'a Corner,
+    temps: Vec<f64>,
+    caps: BTreeMap<String, PinCap>,
+    arcs: Vec<Arc>,
+    budget: Budget,
+}
+
+pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
+    let config = read_run_config(&options.run)?;
+    let cells = load_cells(root, kit, &config.cells)?;
+    let (corners, sweep) = load_corners(root, kit, &config.corners)?;
+    if let Some(latch) = cells.iter().find(|c| c.kind == Kind::Latch) {
+        bail!("{}: the latch measurement is not built yet", latch.name);
+    }
+    let Some(config_name) = options.run.file_stem().and_then(|s| s.to_str()).map(str::to_string) else {
+        bail!("run configuration {} has no file name", options.run.display());
+    };
+    let run_id = runid::make(root, &config_name)?;
+    let out = root.join(&config.out);
+    let runs_dir = root.join("build/runs").join(&config_name);
+    println!("run id {run_id}");
+
+    // cells, corners and temperatures
+    let mut units = Vec::new();
+    for cell in &cells {
+        for corner in &corners {
+            let temps = match config.temperatures.as_str() {
+                "corner" => vec![corner.temp()],
+                _ => sweep.temperatures.clone(),
+            };
+            let step = if options.liberty { "delay arcs and pin capacitance" } else { "pin capacitance" };
+            let budget = Budget { step: format!("{step}, {}", cell.name), runs: 0, core_seconds: 0.0 };
+            units.push(Unit { cell, corner, temps, caps: BTreeMap::new(), arcs: Vec::new(), budget });
+        }
+    }
+
+    // pin capacitance
+    let caps: Vec<CapSession> = units.iter().map(|u| cap_session(u.cell, u.corner, &runs_dir.join("arcs"))).collect::<Result<_>>()?;
+    let sessions: Vec<Session> = caps.iter().map(|c| c.session.clone()).collect();
+    let timed = pool::run_all(kit, &sessions, options.jobs, "capacitance")?;
+    for ((unit, cap), timed) in units.iter_mut().zip(&caps).zip(&timed) {
+        unit.caps = cap.read_caps(unit.corner, &timed.output)?;
+        unit.budget.runs += cap.runs();
+        unit.budget.core_seconds += timed.seconds;
+    }
+
+    // delay arcs
+    if options.liberty {
+        for unit in units.iter_mut() {
+            let (arcs, budget) = measure_delay_arcs(kit, unit.cell, unit.corner, &runs_dir.join("arcs"), options.jobs)
+                .with_context(|| format!("delay arcs of {} at {}", unit.cell.name, unit.corner.name))?;
+            unit.arcs = arcs;
+            unit.budget.runs += budget.runs;
+            unit.budget.core_seconds += budget.core_seconds;
+        }
+    }
+
+    // metastability of every temperature and data edge
+    let mut tasks = Vec::new();
+    for unit in &units {
+        let cload = q_load(unit.cell, unit.corner, &unit.caps)?;
+        for temp in &unit.temps {
+            for edge in [Edge::Rise, Edge::Fall] {
+                tasks.push(Task { cell: unit.cell, corner: unit.corner, edge, temp: *temp, cload });
+            }
+        }
+    }
+    let meta = measure_metastability(kit, &tasks, &runs_dir, options.jobs, &run_id, &sweep.qualified)?;
+
+    // sweep points and plots
+    let plots = root.join("build/plots");
+    let mut rows = Vec::new();
+    for (task, (row, points)) in tasks.iter().zip(meta.results) {
+        let stem = plots.join(task.tag());
+        write_points(&out.join("sweeps").join(format!("{}.csv", task.tag())), &points)?;
+        sweep_plot(&stem.with_extension("tcq.svg"), &row, &points)?;
+        residual_histogram(&stem.with_extension("residuals.svg"), &row, &points)?;
+        print_row(&row);
+        rows.push(row);
+    }
+
+    // written models
+    let mut written: Vec<(PathBuf, PathBuf)> = Vec::new();
+    let csv = out.join("metastability.csv");
+    write_rows(&csv, &rows)?;
+    written.push((csv, root.join("results/metastability.csv")));
+    if options.liberty {
+        for unit in &units {
+            let (cell, corner) = (unit.cell, unit.corner);
+            let text = write_library(&LibraryInput {
+                header: &corner.header,
+                corner: &corner.name,
+                cell,
+                caps: &unit.caps,
+                arcs: &unit.arcs,
+                run_id: &run_id,
+                config: &options.run.display().to_string(),
+            })?;
+            let path = out.join(&corner.name).join(format!("{}.lib", cell.name));
+            write_text(&path, &text)?;
+            written.push((path, root.join("liberty").join(&corner.name).join(format!("{}.lib", cell.name))));
+        }
+    }
+    for corner in &corners {
+        let corner_rows: Vec<Row> = rows.iter().filter(|r| r.corner == corner.name).cloned().collect();
+        let mut budget: Vec<Budget> = units.iter().filter(|u| u.corner.name == corner.name).map(|u| u.budget.clone()).collect();
+        budget.push(meta.balance.clone());
+        budget.push(meta.sweep.clone());
+        let text = corner_report(&corner.name, &corner_rows, &budget, &run_id);
+        let path = out.join("reports").join(format!("{}.md", corner.name));
+        write_text(&path, &text)?;
+        written.push((path, root.join("reports").join(format!("{}.md", corner.name))));
+    }
+
+    if options.publish {
+        for (from, to) in &written {
+            if let Some(dir) = to.parent() {
+                fs::create_dir_all(dir)?;
+            }
+            fs::copy(from, to).with_context(|| format!("publishing {}", to.display()))?;
+            println!("published {}", to.display());
+        }
+    }
+    Ok(())
+}
+
+fn write_text(path: &Path, text: &str) -> Result<()> {
+    if let Some(dir) = path.parent() {
+        fs::create_dir_all(dir)?;
+    }
+    let tmp = path.with_extension("tmp");
+    fs::write(&tmp, text)?;
+    fs::rename(&tmp, path)?;
+    Ok(())
+}
+
+fn print_row(row: &Row) {
+    println!(
+        "{} {} {} C D {}: t_b {:.4} ps, floor {:.1e} s, t_CQ,nom {:.2} ps, τ {:.2} ps (Q alone {:.2} ps), W captured {:.3e} s, W missed {:.3e} s, T_W {:.3e} s, {} fit points, RMS {:.3} ps{}",
+        row.cell,
+        row.corner,
+        row.temp_c,
+        row.edge,
+        row.t_b * 1e12,
+        row.floor,
+        row.tcq_nom * 1e12,
+        row.tau * 1e12,
+        row.tau_output * 1e12,
+        row.w_captured,
+        row.w_missed,
+        row.t_w,
+        row.fit_points,
+        row.residual_rms * 1e12,
+        if row.extrapolated { ", extrapolated" } else { "" }
+    );
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn run_configuration_needs_a_known_temperature_list() {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("sample.toml");
+        fs::write(&path, "cells = [\"sg13g2_dfrbp_1\"]\ncorners = [\"typ\"]\ntemperatures = \"corner\"\nout = \"build/sample\"\n").unwrap();
+        assert_eq!(read_run_config(&path).unwrap().cells, ["sg13g2_dfrbp_1"]);
+        fs::write(&path, "cells = [\"sg13g2_dfrbp_1\"]\ncorners = [\"typ\"]\ntemperatures = \"all\"\nout = \"build/sample\"\n").unwrap();
+        assert!(read_run_config(&path).unwrap_err().to_string().contains("temperatures"));
+        fs::write(&path, "cells = [\"sg13g2_dfrbp_1\"]\ncorners = [\"typ\"]\ntemperatures = \"corner\"\n").unwrap();
+        assert!(read_run_config(&path).is_err());
+        assert!(read_run_config(&dir.path().join("missing.toml")).is_err());
+    }
+}

@@ -4,6 +4,23 @@
 
 The measurement method, and where it departs from the architecture, is described in doc/method.md. The findings of the design reviews, with what covers each, are listed in doc/design_review.rst.
 
+## Code
+
+Each step of the data flow is one module under src/. A run reads the kit and resolves every cell and corner once, measures, and then writes. The measuring modules return values (an arc with its role and tables, a table row), so the writers know nothing of how a figure was measured.
+
+| Module | Holds |
+|---|---|
+| `kit` | the kit's cell list, subcircuit ports and nodes, Liberty headers and LEF areas |
+| `cell`, `corner` | cells.toml and corners.toml, resolved against the kit: ports, signal pins, tied pins, storage nodes, area, supply, temperature and units |
+| `stimulus` | the input sequence of every bench: reset, earlier capture, data change and measured capture |
+| `deck`, `session`, `pool` | template rendering, one ngspice process in its run folder, the worker pool and its run budgets |
+| `capacitance`, `delay`, `meta` | one measurement each: input pin capacitance, clock to output tables, and the balance point, offset sweep and fit of the metastability bench |
+| `sweep`, `fit`, `units` | the sweep offsets and sides, the least-squares fit and window, units and number formats |
+| `arc` | timing arcs as the Liberty writer takes them |
+| `table`, `liberty`, `plot`, `report` | the written files |
+| `verify` | the held-out gate, which reads only the written table |
+| `run` | the characterisation run, which walks cells, corners, temperatures and tasks once |
+
 ## Running
 
 Each of these two commands does all the set-up on a fresh machine and is run from the repository's root:
