@@ -123,11 +123,7 @@ pub fn heldout_gate(root: &Path, kit: &Kit, table_path: &Path, jobs: usize) -> R
         let corner = corners.iter().find(|c| c.name == row.corner).expect("loaded above");
         let edge: Edge = row.edge.parse()?;
         let bench = meta_bench(&Task { cell, corner, edge, temp: row.temp_c, cload: row.cload })?;
-        let base = T_CAPTURE - row.t_b;
-        let mut script = String::new();
-        for (index, delta) in held.iter().enumerate() {
-            script.push_str(&bench.point(index, base, *delta)?);
-        }
+        let script = bench.points_script(0, T_CAPTURE - row.t_b, &held)?;
         let name = format!("{}_{}_{}C_{}_verify", row.cell, row.corner, row.temp_c, row.edge);
         sessions.push(Session::new(&root.join("build/runs/verify"), &name, bench.deck(&script)?));
     }

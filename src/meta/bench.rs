@@ -31,6 +31,8 @@ pub struct MetaBench<'a> {
     /// full 0 to 100 % time of the clock and data ramps, s
     ramp: f64,
     stimulus: Stimulus,
+    /// clock and tied-pin sources, rendered once
+    sources: String,
 }
 
 /// The bench of one task. Clock and data ramps take the first slew of the kit's delay index.
@@ -41,7 +43,9 @@ pub fn meta_bench<'a>(task: &Task<'a>) -> Result<MetaBench<'a>> {
     }
     let ramp = full_ramp(corner, corner.header.delay_index.0[0], true);
     let stimulus = build_stimulus(cell, task.edge, true)?;
-    Ok(MetaBench { task: task.clone(), ramp, stimulus })
+    let mut bench = MetaBench { task: task.clone(), ramp, stimulus, sources: String::new() };
+    bench.sources = bench.render_sources()?;
+    Ok(bench)
 }
 
 /// Time of the 50 % point of a change. The control script places the data edge.
@@ -103,7 +107,7 @@ impl MetaBench<'_> {
     }
 
     /// The clock, then every other input but the data in name order.
-    fn sources(&self) -> Result<String> {
+    fn render_sources(&self) -> Result<String> {
         let cell = self.task.cell;
         let mut lines = vec![format!("Vclk {} 0 {}", cell.clock, self.pwl(&cell.clock)?)];
         for (pin, high) in &self.stimulus.initial {
@@ -146,7 +150,7 @@ impl MetaBench<'_> {
             ("vhalf", num(self.task.corner.vdd() / 2.0)),
             ("half_ramp", num(self.ramp / 2.0)),
         ];
-        pairs.push(("sources", self.sources()?));
+        pairs.push(("sources", self.sources.clone()));
         Ok(vars(&pairs))
     }
 
@@ -170,6 +174,15 @@ impl MetaBench<'_> {
         values.insert("t1".into(), num(base + delta - half));
         values.insert("t2".into(), num(base + delta + half));
         render(POINT, &values)
+    }
+
+    /// Control lines for direct transients at `deltas`, numbered from `first`.
+    pub fn points_script(&self, first: usize, base: f64, deltas: &[f64]) -> Result<String> {
+        let mut script = String::new();
+        for (offset, delta) in deltas.iter().enumerate() {
+            script.push_str(&self.point(first + offset, base, *delta)?);
+        }
+        Ok(script)
     }
 
     /// Bisection of the offset between `lo` (captured) and `hi` (missed), relative to `base`.
@@ -209,6 +222,8 @@ mod tests {
         let bench = meta_bench(&Task { cell: &cells[0], corner: &corners[0], edge: Edge::Rise, temp: 25.0, cload: 6e-15 }).unwrap();
         let base = T_CAPTURE - 93.769548238e-12;
         let half = bench.ramp / 2.0;
+        let both = bench.points_script(3, base, &[-1e-17, 1e-17]).unwrap();
+        assert!(both.contains("* point 3:") && both.contains("p4_dend"), "{both}");
         let (early_1, early_2) = corner_times(&bench.point(0, base, -1e-17).unwrap());
         let (late_1, late_2) = corner_times(&bench.point(0, base, 1e-17).unwrap());
         assert_eq!(early_1, base - 1e-17 - half);
@@ -225,7 +240,7 @@ mod tests {
         // 18.6 ps between 20 and 80 percent is a 31 ps ramp
         assert!((bench.ramp - 31e-12).abs() < 1e-24, "{}", bench.ramp);
         let half = bench.ramp / 2.0;
-        let lines: Vec<String> = bench.sources().unwrap().lines().map(str::to_string).collect();
+        let lines: Vec<String> = bench.sources.lines().map(str::to_string).collect();
         let clock = [T_FIRST, T_REOPEN, T_CAPTURE];
         let expected = format!(
             "Vclk CLK 0 PWL(0 0e0 {} 0e0 {} 1.2e0 {} 1.2e0 {} 0e0 {} 0e0 {} 1.2e0)",
@@ -246,11 +261,11 @@ mod tests {
         let mut cell = dfrbp_cell();
         cell.start.rise = vec![Step::Capture, Step::Reset];
         let corner = typ_corner();
-        let bench = meta_bench(&Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 6e-15 }).unwrap();
-        assert!(bench.sources().unwrap_err().to_string().contains("ResetAsserted"));
+        let err = meta_bench(&Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 6e-15 }).unwrap_err();
+        assert!(err.to_string().contains("ResetAsserted"), "{err}");
         cell.start.rise = vec![Step::Capture, Step::Capture];
-        let bench = meta_bench(&Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 6e-15 }).unwrap();
-        assert!(bench.sources().unwrap_err().to_string().contains("two changes of CLK"));
+        let err = meta_bench(&Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 6e-15 }).unwrap_err();
+        assert!(err.to_string().contains("two changes of CLK"), "{err}");
         cell.kind = Kind::Latch;
         assert!(meta_bench(&Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 6e-15 }).is_err());
     }

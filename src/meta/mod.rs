@@ -95,10 +95,8 @@ pub fn measure_metastability(kit: &Kit, tasks: &[Task], runs_dir: &Path, jobs: u
         let mut points: Vec<(f64, bool)> = vec![(T_CAPTURE - NOMINAL_LEAD - base, false)];
         points.extend(sweep_offsets());
         for (chunk_index, chunk) in points.chunks(CHUNK).enumerate() {
-            let mut script = String::new();
-            for (offset, (delta, _)) in chunk.iter().enumerate() {
-                script.push_str(&bench.point(chunk_index * CHUNK + offset, base, *delta)?);
-            }
+            let deltas: Vec<f64> = chunk.iter().map(|(delta, _)| *delta).collect();
+            let script = bench.points_script(chunk_index * CHUNK, base, &deltas)?;
             sessions.push(Session::new(runs_dir, &format!("{}_sweep{chunk_index}", task.tag()), bench.deck(&script)?));
             owners.push(index);
         }

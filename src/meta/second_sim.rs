@@ -29,8 +29,7 @@ fn direct(row: &Row, name: &str, deltas: &[f64]) -> Vec<Transient> {
     let edge: Edge = row.edge.parse().unwrap();
     let task = Task { cell: &cells[0], corner: &corners[0], edge, temp: row.temp_c, cload: row.cload };
     let bench = meta_bench(&task).expect("bench");
-    let base = T_CAPTURE - row.t_b;
-    let script: String = deltas.iter().enumerate().map(|(i, d)| bench.point(i, base, *d).unwrap()).collect();
+    let script = bench.points_script(0, T_CAPTURE - row.t_b, deltas).unwrap();
     let session = Session::new(&root().join("build/runs/tests"), name, bench.deck(&script).unwrap());
     let output = session.run(&kit).expect("ngspice run");
     (0..deltas.len()).map(|i| read_transient(&output, i, row.vdd).unwrap()).collect()
