@@ -60,8 +60,8 @@ The findings of "Design review of the architecture, first round", in its numberi
    * - 9
      - The kit's 4 by 4 constraint index bends so much that bilinear midpoints miss by about 8 ps at typ and up to 18 ps at slow_hot, against a 2 ps bound.
      - high
-     - Not built yet (``plan:arc:setup``). The index will be refined from measured second differences until the bilinear error is below 2 ps.
-     - A bisection at (1.885, 0.0186) ns against the bilinear value of the written table, once built.
+     - Each arc starts on the kit's index. Every open interval is probed halfway along both outer lines of the other axis, for both data edges, and a midpoint that linear interpolation misses by more than 1 ps joins the index. The report of each corner gives the index each arc ends with and why each point was added.
+     - ``resfit verify``: fresh searches at four points between the grid of every setup and hold table, among them (1.885, 0.0186) ns, against the bilinear value of the written table, within 2 ps. ``constraint::tests::a_midpoint_miss_just_past_one_picosecond_splits``.
    * - 10
      - The run count was understated about twofold, and one session per cell and corner runs over a thousand transients in a row on one core.
      - medium
@@ -70,13 +70,13 @@ The findings of "Design review of the architecture, first round", in its numberi
    * - 11
      - Tight tolerances cost about four times the run time of the defaults.
      - low
-     - Metastability runs use reltol 1e-5. Delay runs keep the default reltol but set chgtol=1e-18 and trtol=3, because at the defaults ngspice stepped over 18 ps output edges. At three grid points they missed a 1 ps step run at reltol 1e-5 by up to 0.40 ps in delay and 1.95 ps in transition, not the 0.1 ps asked for. reltol 1e-4 with a 7 ps step meets 0.1 ps at about five times the cost, so the row stays pending (``plan:check:default_tolerance``). Constraint runs are not built yet.
-     - ``delay::tests::clock_to_q_matches_a_plain_deck``, and one constraint point at both settings once built.
+     - Metastability runs use reltol 1e-5. Delay runs keep the default reltol but set chgtol=1e-18 and trtol=3, because at the defaults ngspice stepped over 18 ps output edges. At three grid points they missed a 1 ps step run at reltol 1e-5 by up to 0.40 ps in delay and 1.95 ps in transition, not the 0.1 ps asked for. reltol 1e-4 with a 7 ps step meets 0.1 ps at about five times the cost, so the row stays pending (``plan:check:default_tolerance``). At the delay runs' settings, setup at the first grid point missed a tight run by 0.10 to 0.11 ps, so constraint runs take reltol 3e-4, which met it within 0.03 ps at about 1.4 times the cost.
+     - ``delay::tests::clock_to_q_matches_a_plain_deck``. Every characterisation searches the first point of the rising setup table to 0.01 ps at both settings and fails when they differ by more than 0.1 ps; the report gives both values.
 
 Second review
 -------------
 
-The cases of "Cases from a second review of the plan", in its numbering. Case 2 was checked by probe runs and held. The others belong to parts that are not built yet, so their rules stand in the reasons of their pending rows.
+The cases of "Cases from a second review of the plan", in its numbering. Case 2 was checked by probe runs and held, and case 5 is built for the flip-flops. The others belong to parts that are not built yet, so their rules stand in the reasons of their pending rows.
 
 .. list-table::
    :header-rows: 1
@@ -110,5 +110,5 @@ The cases of "Cases from a second review of the plan", in its numbering. Case 2 
    * - 5
      - The hold criterion watches a delay that a hold failure does not change. A flip-flop that captures the old value correctly moves nothing, and a latch's old data reached Q long before the closing edge, so "no change" passes down to the search limit.
      - high
-     - Not built yet (``plan:arc:hold_criterion``). A flip-flop will start with Q opposite to the old data and apply the pushout criterion to that capture. A latch must keep the old value on Q and its storage nodes within a stated disturbance limit.
-     - signoff's check that the cell works at its hold and is disturbed 30 percent short of it, once built.
+     - A flip-flop's hold bench starts with Q opposite to the old data and applies the pushout criterion to that capture. The latch's rule is not built yet (``plan:arc:hold_criterion``): it must keep the old value on Q and its storage nodes within a stated disturbance limit.
+     - ``constraint::second_sim::hold_holds_at_its_written_value_and_not_thirty_percent_short_of_it`` on sg13g2_dfrbp_1 at typ, and signoff's arcs check at a grid point.

@@ -6,7 +6,7 @@ use anyhow::{bail, ensure, Result};
 /// What an arc times. The Liberty writer takes every role, and the constraint
 /// and pulse-width arcs are measured as their benches land (signoff/pending).
 #[allow(dead_code)]
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Role {
     Delay,
     Setup,
@@ -37,6 +37,14 @@ impl Quantity {
             Quantity::FallTransition => "fall_transition",
             Quantity::RiseConstraint => "rise_constraint",
             Quantity::FallConstraint => "fall_constraint",
+        }
+    }
+
+    /// rise_constraint times a rising constrained pin, fall_constraint a falling one.
+    pub fn constraint_of(edge: Edge) -> Quantity {
+        match edge {
+            Edge::Rise => Quantity::RiseConstraint,
+            Edge::Fall => Quantity::FallConstraint,
         }
     }
 
@@ -144,7 +152,7 @@ pub struct PinCap {
 mod tests {
     use super::*;
 
-    fn constraint(role: Role, edge: Option<Edge>) -> Arc {
+    fn constraint_arc(role: Role, edge: Option<Edge>) -> Arc {
         Arc {
             pin: "D".into(),
             related_pin: "CLK".into(),
@@ -159,22 +167,22 @@ mod tests {
 
     #[test]
     fn timing_types_follow_role_and_edge() {
-        assert_eq!(constraint(Role::Setup, Some(Edge::Rise)).timing_type().unwrap(), "setup_rising");
-        assert_eq!(constraint(Role::Hold, Some(Edge::Fall)).timing_type().unwrap(), "hold_falling");
-        assert_eq!(constraint(Role::Removal, Some(Edge::Rise)).timing_type().unwrap(), "removal_rising");
-        assert_eq!(constraint(Role::PulseWidth, None).timing_type().unwrap(), "min_pulse_width");
-        assert!(constraint(Role::Setup, None).timing_type().is_err());
-        let mut delay = constraint(Role::Delay, None);
+        assert_eq!(constraint_arc(Role::Setup, Some(Edge::Rise)).timing_type().unwrap(), "setup_rising");
+        assert_eq!(constraint_arc(Role::Hold, Some(Edge::Fall)).timing_type().unwrap(), "hold_falling");
+        assert_eq!(constraint_arc(Role::Removal, Some(Edge::Rise)).timing_type().unwrap(), "removal_rising");
+        assert_eq!(constraint_arc(Role::PulseWidth, None).timing_type().unwrap(), "min_pulse_width");
+        assert!(constraint_arc(Role::Setup, None).timing_type().is_err());
+        let mut delay = constraint_arc(Role::Delay, None);
         assert_eq!(delay.timing_type().unwrap(), "combinational");
         delay.related_edge = Some(Edge::Fall);
         assert_eq!(delay.timing_type().unwrap(), "falling_edge");
         assert_eq!(delay.variables().1, "total_output_net_capacitance");
-        assert_eq!(constraint(Role::Setup, Some(Edge::Rise)).variables().0, "constrained_pin_transition");
+        assert_eq!(constraint_arc(Role::Setup, Some(Edge::Rise)).variables().0, "constrained_pin_transition");
     }
 
     #[test]
     fn tables_of_the_wrong_kind_size_or_twice_fail() {
-        let good = constraint(Role::Setup, Some(Edge::Rise));
+        let good = constraint_arc(Role::Setup, Some(Edge::Rise));
         good.check_shape().unwrap();
         let mut delay = good.clone();
         delay.role = Role::Delay;
@@ -189,7 +197,7 @@ mod tests {
         empty.tables.clear();
         assert!(empty.check_shape().is_err());
 
-        let mut delay = constraint(Role::Delay, Some(Edge::Rise));
+        let mut delay = constraint_arc(Role::Delay, Some(Edge::Rise));
         delay.tables = [Quantity::CellRise, Quantity::RiseTransition, Quantity::CellFall, Quantity::FallTransition]
             .into_iter()
             .map(|q| (q, vec![vec![1.0; 3]; 2]))

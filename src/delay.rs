@@ -233,11 +233,11 @@ pub fn split(axis: &mut Vec<f64>, intervals: &[(f64, f64)]) -> Vec<(f64, f64)> {
     halves
 }
 
-fn intervals(axis: &[f64]) -> Vec<(f64, f64)> {
+pub fn intervals(axis: &[f64]) -> Vec<(f64, f64)> {
     axis.windows(2).map(|w| (w[0], w[1])).collect()
 }
 
-fn midpoint(left: f64, right: f64) -> f64 {
+pub fn midpoint(left: f64, right: f64) -> f64 {
     (left + right) / 2.0
 }
 

@@ -1,15 +1,18 @@
 mod arc;
 mod capacitance;
 mod cell;
+mod constraint;
 mod corner;
 mod deck;
 mod delay;
 mod fit;
 mod kit;
 mod liberty;
+mod lookup;
 mod meta;
 mod plot;
 mod pool;
+mod reference;
 mod report;
 mod run;
 mod runid;
@@ -53,13 +56,45 @@ enum Command {
         /// pin capacitance and metastability only: no delay arcs, no Liberty
         #[arg(long, conflicts_with = "publish")]
         metastability_only: bool,
+        /// start the setup and hold searches from the libraries in this folder (CORNER/CELL.lib)
+        #[arg(long)]
+        guesses: Option<PathBuf>,
     },
-    /// Held-out offsets: direct transients against the prediction from the written table
+    /// Writes signoff's kit medians and a comparison at the kit's first constraint point into the corner reports
+    Reference {
+        /// log of `signoff run ... -v`
+        #[arg(long)]
+        log: PathBuf,
+        /// folder of the written libraries (CORNER/CELL.lib)
+        #[arg(long, default_value = "liberty")]
+        liberty: PathBuf,
+        /// metastability table, for the load on Q
+        #[arg(long, default_value = "results/metastability.csv")]
+        table: PathBuf,
+        /// folder of the corner reports
+        #[arg(long, default_value = "reports")]
+        reports: PathBuf,
+    },
+    /// Held-out offsets against the written table, and setup and hold between the grid points of the written libraries
     Verify {
         /// metastability table to judge
         #[arg(long, default_value = "results/metastability.csv")]
         table: PathBuf,
+        /// folder of the written libraries, one CORNER/CELL.lib for each flip-flop row of the table
+        #[arg(long, default_value = "liberty")]
+        liberty: PathBuf,
+        /// one gate alone
+        #[arg(long, value_enum)]
+        only: Option<Gate>,
     },
+}
+
+#[derive(Clone, Copy, PartialEq, Eq, clap::ValueEnum)]
+enum Gate {
+    /// held-out offsets of the metastability table
+    Heldout,
+    /// setup and hold between the grid points of the libraries
+    Between,
 }
 
 fn main() {
@@ -75,9 +110,18 @@ fn dispatch(cli: Cli) -> Result<()> {
     let jobs = cli.jobs.unwrap_or_else(pool::default_jobs);
     let root = std::env::current_dir()?;
     match cli.command {
-        Command::Characterise { run, publish, metastability_only } => {
-            run::characterise(&root, &kit, &run::Options { run, publish, liberty: !metastability_only, jobs })
+        Command::Characterise { run, publish, metastability_only, guesses } => {
+            run::characterise(&root, &kit, &run::Options { run, publish, liberty: !metastability_only, guesses, jobs })
         }
-        Command::Verify { table } => verify::heldout_gate(&root, &kit, &table, jobs),
+        Command::Reference { log, liberty, table, reports } => reference::record_reference(&root, &kit, &log, &liberty, &table, &reports, jobs),
+        Command::Verify { table, liberty, only } => {
+            let heldout = if only != Some(Gate::Between) { verify::heldout_gate(&root, &kit, &table, jobs) } else { Ok(()) };
+            let between = if only != Some(Gate::Heldout) { verify::between_gate(&root, &kit, &table, &liberty, jobs) } else { Ok(()) };
+            match (heldout, between) {
+                (Ok(()), Ok(())) => Ok(()),
+                (Err(err), Ok(())) | (Ok(()), Err(err)) => Err(err),
+                (Err(first), Err(second)) => Err(anyhow::anyhow!("{first:#}\n{second:#}")),
+            }
+        }
     }
 }

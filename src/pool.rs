@@ -27,25 +27,31 @@ pub fn default_jobs() -> usize {
 
 /// Runs every session. The first failure fails the batch and names its folder.
 pub fn run_all(kit: &Kit, sessions: &[Session], jobs: usize, label: &str) -> Result<Vec<Timed>> {
+    let results = run_each(sessions, jobs, label, |session| session.run(kit))?;
+    Ok(results.into_iter().map(|(output, seconds)| Timed { output, seconds }).collect())
+}
+
+/// Runs `work` on every item, each with its wall time in seconds, in item order.
+pub fn run_each<T: Sync, R: Send>(items: &[T], jobs: usize, label: &str, work: impl Fn(&T) -> Result<R> + Sync) -> Result<Vec<(R, f64)>> {
     let pool = rayon::ThreadPoolBuilder::new()
         .num_threads(jobs.max(1))
         .build()
         .map_err(|e| anyhow!("worker pool: {e}"))?;
-    let bar = ProgressBar::new(sessions.len() as u64);
+    let bar = ProgressBar::new(items.len() as u64);
     bar.set_style(
         ProgressStyle::with_template("{prefix:>12} [{bar:30}] {pos}/{len} sessions, {elapsed}")
             .expect("static template")
             .progress_chars("=> "),
     );
     bar.set_prefix(label.to_string());
-    let results: Vec<Result<Timed>> = pool.install(|| {
-        sessions
+    let results: Vec<Result<(R, f64)>> = pool.install(|| {
+        items
             .par_iter()
-            .map(|session| {
+            .map(|item| {
                 let start = Instant::now();
-                let output = session.run(kit);
+                let result = work(item);
                 bar.inc(1);
-                output.map(|output| Timed { output, seconds: start.elapsed().as_secs_f64() })
+                result.map(|result| (result, start.elapsed().as_secs_f64()))
             })
             .collect()
     });

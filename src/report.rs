@@ -6,7 +6,33 @@ use crate::table::Row;
 use crate::units::{picoseconds, seconds, PS};
 use std::fmt::Write;
 
-pub fn corner_report(corner: &str, rows: &[Row], budget: &[Budget], run_id: &str) -> String {
+/// One setup or hold arc as the report gives it. Index values in the header's time unit.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ArcSummary {
+    pub timing_type: String,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    /// pin of the axis, value and reason of each added index point
+    pub added: Vec<(String, f64, String)>,
+    pub runs: usize,
+    pub core_seconds: f64,
+    /// table entries, both edges
+    pub table_points: usize,
+    /// largest midpoint miss left in the final index, s
+    pub worst_miss: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct ConstraintSummary {
+    pub cell: String,
+    pub time_unit: String,
+    pub arcs: Vec<ArcSummary>,
+    pub tolerance_point: String,
+    /// the checked point at default and at tight tolerances, s
+    pub tolerance: (f64, f64),
+}
+
+pub fn corner_report(corner: &str, rows: &[Row], budget: &[Budget], constraints: &[ConstraintSummary], run_id: &str) -> String {
     let mut rows: Vec<&Row> = rows.iter().filter(|row| row.corner == corner).collect();
     rows.sort_by(|a, b| {
         a.cell
@@ -42,6 +68,9 @@ pub fn corner_report(corner: &str, rows: &[Row], budget: &[Budget], run_id: &str
         notes(&mut text, &rows);
     }
 
+    for summary in constraints {
+        constraint_section(&mut text, summary);
+    }
     budget_table(&mut text, budget);
     text
 }
@@ -138,6 +167,58 @@ fn notes(text: &mut String, rows: &[&Row]) {
     text.push_str("\n\n");
 }
 
+fn index_list(values: &[f64]) -> String {
+    values.iter().map(|v| format!("{v}")).collect::<Vec<_>>().join(", ")
+}
+
+fn constraint_section(text: &mut String, summary: &ConstraintSummary) {
+    let _ = writeln!(text, "## Setup and hold of {}
+", summary.cell);
+    text.push_str(
+        "Setup is the least data-to-clock time, and hold the least clock-to-data time, at which clock to Q stays within \
+         10 % of its nominal value, with Q starting opposite to the level captured. Each point is found to 0.1 ps by a \
+         bracketed regula falsi search. Both arcs start on the kit's 4 by 4 constraint index. Each interval was probed \
+         halfway along both outer lines of the other axis, and a midpoint that linear interpolation missed by more than \
+         1 ps joined the index.\n\n",
+    );
+    let _ = writeln!(text, "| Arc | index_1, D transition ({unit}) | index_2, CLK transition ({unit}) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest midpoint miss left (ps) |", unit = summary.time_unit);
+    text.push_str("|---|---|---|---:|---:|---:|---:|---:|\n");
+    for arc in &summary.arcs {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {} | {:.1} | {:.1} | {:.2} |",
+            arc.timing_type,
+            index_list(&arc.index_1),
+            index_list(&arc.index_2),
+            arc.table_points,
+            arc.runs,
+            arc.runs as f64 / arc.table_points as f64,
+            arc.core_seconds,
+            arc.worst_miss * PS
+        );
+    }
+    text.push('\n');
+    let added: Vec<(&str, &(String, f64, String))> = summary.arcs.iter().flat_map(|a| a.added.iter().map(move |p| (a.timing_type.as_str(), p))).collect();
+    if added.is_empty() {
+        text.push_str("No index point was added.\n\n");
+    } else {
+        text.push_str("| Arc | Axis | Added point | Reason |\n|---|---|---:|---|\n");
+        for (arc, (axis, value, reason)) in added {
+            let _ = writeln!(text, "| {arc} | {axis} | {value} | {reason} |");
+        }
+        text.push('\n');
+    }
+    let (default, tight) = summary.tolerance;
+    let _ = writeln!(
+        text,
+        "Constraint runs use reltol 3e-4 with the delay runs' other settings. At the {}, searched to 0.01 ps, they give {:.3} ps against {:.3} ps with reltol 1e-5 and 1 ps steps, {:.3} ps apart.\n",
+        summary.tolerance_point,
+        default * PS,
+        tight * PS,
+        (default - tight).abs() * PS
+    );
+}
+
 fn budget_table(text: &mut String, budget: &[Budget]) {
     text.push_str("## Budget\n\n");
     if budget.is_empty() {
@@ -200,7 +281,7 @@ mod tests {
             sample_row("sg13g2_dfrbp_1", 25.0, "fall"),
             sample_row("sg13g2_dlhq_1", 150.0, "rise"),
         ];
-        let report = corner_report("typ", &rows, &budget(), "0123456789ab-sample-2025-01-01");
+        let report = corner_report("typ", &rows, &budget(), &[], "0123456789ab-sample-2025-01-01");
         assert!(report.contains("run `0123456789ab-sample-2025-01-01`"));
         for row in &rows {
             line_of(&report, &row.cell, &row.temp_c.to_string(), &row.edge);
@@ -214,7 +295,7 @@ mod tests {
             sample_row("sg13g2_dfrbp_1", 25.0, "rise"),
             sample_row("sg13g2_dfrbp_1", -55.0, "rise"),
         ];
-        let report = corner_report("typ", &rows, &[], "run");
+        let report = corner_report("typ", &rows, &[], &[], "run");
 
         let nominal = line_of(&report, "sg13g2_dfrbp_1", "25", "rise");
         assert!(nominal.contains("| 41.23 |"), "{nominal}");
@@ -229,7 +310,7 @@ mod tests {
     fn other_corners_left_out() {
         let mut slow = sample_row("sg13g2_dfrbp_2", 125.0, "fall");
         slow.corner = "slow_hot".to_string();
-        let report = corner_report("typ", &[sample_row("sg13g2_dfrbp_1", 25.0, "rise"), slow], &[], "run");
+        let report = corner_report("typ", &[sample_row("sg13g2_dfrbp_1", 25.0, "rise"), slow], &[], &[], "run");
         assert!(!report.contains("sg13g2_dfrbp_2"));
         assert!(report.contains("Setup, hold and T_MW will be added"));
     }
@@ -238,7 +319,7 @@ mod tests {
     fn constraint_columns_once_measured() {
         let mut measured = sample_row("sg13g2_dfrbp_1", 25.0, "rise");
         measured.t_setup = Some(45.67e-12);
-        let report = corner_report("typ", &[measured, sample_row("sg13g2_dfrbp_1", 25.0, "fall")], &[], "run");
+        let report = corner_report("typ", &[measured, sample_row("sg13g2_dfrbp_1", 25.0, "fall")], &[], &[], "run");
         assert!(report.contains("| t_setup (ps) | t_hold (ps) | T_MW (ps) |"));
         let line = line_of(&report, "sg13g2_dfrbp_1", "25", "rise");
         assert!(line.contains("| 45.67 | not measured | not measured | no |"), "{line}");

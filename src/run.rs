@@ -1,8 +1,11 @@
 //! The characterisation run.
 
-use crate::arc::{Arc, PinCap};
+use crate::arc::{Arc, PinCap, Role};
 use crate::capacitance::{cap_session, CapSession};
 use crate::cell::{load_cells, Cell, Edge, Kind};
+use crate::constraint::bench::ConstraintPoint;
+use crate::constraint::gate::read_library_file;
+use crate::constraint::{measure_constraint_arcs, prior_tables, ConstraintArcs, EDGES, ROLES};
 use crate::corner::{load_corners, Corner};
 use crate::delay::measure_delay_arcs;
 use crate::kit::Kit;
@@ -10,11 +13,11 @@ use crate::liberty::{write_library, LibraryInput};
 use crate::meta::{measure_metastability, q_load, Task};
 use crate::plot::{residual_histogram, sweep_plot};
 use crate::pool::{self, Budget};
-use crate::report::corner_report;
+use crate::report::{corner_report, ArcSummary, ConstraintSummary};
 use crate::runid;
 use crate::session::Session;
 use crate::table::{write_points, write_rows, Row};
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::fs;
@@ -46,6 +49,8 @@ pub struct Options {
     pub publish: bool,
     /// delay arcs and Liberty as well as pin capacitance and metastability
     pub liberty: bool,
+    /// folder of earlier libraries (CORNER/CELL.lib) whose setup and hold values start the searches
+    pub guesses: Option<PathBuf>,
     pub jobs: usize,
 }
 
@@ -57,6 +62,7 @@ struct Unit<'a> {
     caps: BTreeMap<String, PinCap>,
     arcs: Vec<Arc>,
     budget: Budget,
+    constraints: Option<ConstraintArcs>,
 }
 
 pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
@@ -84,7 +90,7 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
             };
             let step = if options.liberty { "delay arcs and pin capacitance" } else { "pin capacitance" };
             let budget = Budget { step: format!("{step}, {}", cell.name), runs: 0, core_seconds: 0.0 };
-            units.push(Unit { cell, corner, temps, caps: BTreeMap::new(), arcs: Vec::new(), budget });
+            units.push(Unit { cell, corner, temps, caps: BTreeMap::new(), arcs: Vec::new(), budget, constraints: None });
         }
     }
 
@@ -107,6 +113,24 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
             unit.budget.runs += budget.runs;
             unit.budget.core_seconds += budget.core_seconds;
         }
+
+        // setup and hold, with the metastability bench's slews as extra points for T_MW
+        for unit in units.iter_mut() {
+            let slew = unit.corner.header.delay_index.0[0];
+            let extra = mw_points(slew);
+            let load = q_load(unit.cell, unit.corner, &unit.caps)?;
+            let prior = match &options.guesses {
+                Some(dir) => {
+                    let library = read_library_file(&root.join(dir).join(&unit.corner.name).join(format!("{}.lib", unit.cell.name)))?;
+                    Some(prior_tables(unit.cell, unit.corner, &library)?)
+                }
+                None => None,
+            };
+            let found = measure_constraint_arcs(kit, unit.cell, unit.corner, load, &extra, prior, &runs_dir.join("constraints"), options.jobs)
+                .with_context(|| format!("setup and hold of {} at {}", unit.cell.name, unit.corner.name))?;
+            unit.arcs.extend(found.arcs.iter().cloned());
+            unit.constraints = Some(found);
+        }
     }
 
     // metastability of every temperature and data edge
@@ -124,7 +148,14 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
     // sweep points and plots
     let plots = root.join("build/plots");
     let mut rows = Vec::new();
-    for (task, (row, points)) in tasks.iter().zip(meta.results) {
+    for (task, (mut row, points)) in tasks.iter().zip(meta.results) {
+        let unit = units.iter().find(|u| u.cell.name == task.cell.name && u.corner.name == task.corner.name).expect("every task has its unit");
+        if let (Some(found), true) = (&unit.constraints, task.temp == task.corner.temp()) {
+            let (t_setup, t_hold) = mw_pair(found, task.edge, task.corner.header.delay_index.0[0])?;
+            row.t_setup = Some(t_setup);
+            row.t_hold = Some(t_hold);
+            row.t_mw = Some(t_setup + t_hold);
+        }
         let stem = plots.join(task.tag());
         write_points(&out.join("sweeps").join(format!("{}.csv", task.tag())), &points)?;
         sweep_plot(&stem.with_extension("tcq.svg"), &row, &points)?;
@@ -160,7 +191,17 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
         let mut budget: Vec<Budget> = units.iter().filter(|u| u.corner.name == corner.name).map(|u| u.budget.clone()).collect();
         budget.push(meta.balance.clone());
         budget.push(meta.sweep.clone());
-        let text = corner_report(&corner.name, &corner_rows, &budget, &run_id);
+        for unit in units.iter().filter(|u| u.corner.name == corner.name) {
+            if let Some(found) = &unit.constraints {
+                budget.extend(found.budgets.iter().cloned());
+            }
+        }
+        let summaries: Vec<ConstraintSummary> = units
+            .iter()
+            .filter(|u| u.corner.name == corner.name)
+            .filter_map(|u| u.constraints.as_ref().map(|found| constraint_summary(u.cell, u.corner, found)))
+            .collect::<Result<_>>()?;
+        let text = corner_report(&corner.name, &corner_rows, &budget, &summaries, &run_id);
         let path = out.join("reports").join(format!("{}.md", corner.name));
         write_text(&path, &text)?;
         written.push((path, root.join("reports").join(format!("{}.md", corner.name))));
@@ -176,6 +217,52 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
         }
     }
     Ok(())
+}
+
+/// Setup and hold of both data edges at the metastability bench's slew on both pins.
+fn mw_points(slew: f64) -> Vec<ConstraintPoint> {
+    ROLES
+        .iter()
+        .flat_map(|role| EDGES.iter().map(move |edge| ConstraintPoint { role: *role, edge: *edge, data_slew: slew, clock_slew: slew }))
+        .collect()
+}
+
+/// t_setup and t_hold of one data edge at the metastability bench's slew, s.
+fn mw_pair(found: &ConstraintArcs, edge: Edge, slew: f64) -> Result<(f64, f64)> {
+    let value = |role: Role| {
+        found
+            .points
+            .found(&ConstraintPoint { role, edge, data_slew: slew, clock_slew: slew })
+            .map(|f| f.value)
+            .ok_or_else(|| anyhow!("no {role:?} of D {edge} at the metastability bench's slew {slew}"))
+    };
+    Ok((value(Role::Setup)?, value(Role::Hold)?))
+}
+
+fn constraint_summary(cell: &Cell, corner: &Corner, found: &ConstraintArcs) -> Result<ConstraintSummary> {
+    let mut arcs = Vec::new();
+    for arc in &found.arcs {
+        let role = arc.role;
+        let points = arc.index_1.len() * arc.index_2.len() * arc.tables.len();
+        arcs.push(ArcSummary {
+            timing_type: arc.timing_type()?.to_string(),
+            index_1: arc.index_1.clone(),
+            index_2: arc.index_2.clone(),
+            added: found.added.iter().filter(|a| a.role == role).map(|a| (a.axis.clone(), a.value, a.reason.clone())).collect(),
+            runs: found.points.runs[&role],
+            core_seconds: found.points.core_seconds[&role],
+            table_points: points,
+            worst_miss: found.worst_miss[&role],
+        });
+    }
+    let check = &found.tolerance;
+    Ok(ConstraintSummary {
+        cell: cell.name.clone(),
+        time_unit: corner.header.time_unit.clone(),
+        arcs,
+        tolerance_point: format!("setup of D {} at {} and {} slews {} and {}", check.point.edge, cell.data, cell.clock, check.point.data_slew, check.point.clock_slew),
+        tolerance: (check.default.value, check.tight.value),
+    })
 }
 
 fn write_text(path: &Path, text: &str) -> Result<()> {

@@ -4,8 +4,9 @@ use crate::kit::Kit;
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::fs;
+use std::io::{BufRead, BufReader, Read, Write};
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
+use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 
 /// Marker echoed as the control script's last line.
 pub const DONE: &str = "session_done";
@@ -76,6 +77,14 @@ impl Session {
 /// Reads `name = value` lines (single spaces, as the control scripts echo
 /// them) and refuses a log that shows any ngspice error or failed measure.
 pub fn parse_log(text: &str) -> Result<Output> {
+    let out = parse_lines(text)?;
+    if !out.values.contains_key(DONE) {
+        bail!("the control script did not finish: no '{DONE}' line in the log");
+    }
+    Ok(out)
+}
+
+fn parse_lines(text: &str) -> Result<Output> {
     let mut out = Output::default();
     for (number, line) in text.lines().enumerate() {
         let line = line.trim_end();
@@ -94,10 +103,91 @@ pub fn parse_log(text: &str) -> Result<Output> {
             }
         }
     }
-    if !out.values.contains_key(DONE) {
-        bail!("the control script did not finish: no '{DONE}' line in the log");
-    }
     Ok(out)
+}
+
+/// One ngspice process kept open in pipe mode, for searches in which each run
+/// depends on the last. Its standard output is copied to ngspice.log and its
+/// errors go to ngspice.err, which is read after every batch of commands.
+pub struct Live {
+    dir: PathBuf,
+    child: Child,
+    input: ChildStdin,
+    output: BufReader<ChildStdout>,
+    log: fs::File,
+    errors: fs::File,
+    batches: usize,
+}
+
+impl Live {
+    pub fn start(kit: &Kit, dir: &Path, deck: &str) -> Result<Live> {
+        if dir.exists() {
+            fs::remove_dir_all(dir).with_context(|| format!("clearing run folder {}", dir.display()))?;
+        }
+        fs::create_dir_all(dir)?;
+        fs::write(dir.join("deck.sp"), deck)?;
+        fs::copy(kit.spiceinit(), dir.join(".spiceinit"))
+            .with_context(|| format!("copying the kit's .spiceinit into {}", dir.display()))?;
+        let errors = fs::File::create(dir.join("ngspice.err"))?;
+        let mut child = Command::new("ngspice")
+            .arg("-p")
+            .arg("deck.sp")
+            .current_dir(dir)
+            .env("PDK_ROOT", kit.pdk_root())
+            .env("PDK", kit.name())
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::piped())
+            .stdout(Stdio::piped())
+            .stderr(errors.try_clone()?)
+            .spawn()
+            .with_context(|| format!("starting ngspice in {}", dir.display()))?;
+        let input = child.stdin.take().ok_or_else(|| anyhow!("ngspice has no input pipe"))?;
+        let output = BufReader::new(child.stdout.take().ok_or_else(|| anyhow!("ngspice has no output pipe"))?);
+        let log = fs::File::create(dir.join("ngspice.log"))?;
+        let errors = fs::File::open(dir.join("ngspice.err"))?;
+        Ok(Live { dir: dir.to_path_buf(), child, input, output, log, errors, batches: 0 })
+    }
+
+    /// Runs `commands` and returns the results they echo. Any ngspice error,
+    /// failed measure or early exit fails the batch and names the run folder.
+    pub fn ask(&mut self, commands: &str) -> Result<Output> {
+        self.batches += 1;
+        let marker = format!("batch_done = {}", self.batches);
+        let folder = self.dir.display().to_string();
+        write!(self.input, "{commands}\necho \"{marker}\"\n")
+            .and_then(|_| self.input.flush())
+            .with_context(|| format!("ngspice stopped taking commands; run folder {folder}"))?;
+
+        let mut text = String::new();
+        loop {
+            let mut line = String::new();
+            let read = self.output.read_line(&mut line).with_context(|| format!("reading ngspice; run folder {folder}"))?;
+            if read == 0 {
+                bail!("ngspice ended before batch {} was done; run folder {folder}", self.batches);
+            }
+            self.log.write_all(line.as_bytes())?;
+            if line.trim_end() == marker {
+                break;
+            }
+            text.push_str(&line);
+        }
+
+        // the error file holds only what this batch added
+        let mut errors = String::new();
+        self.errors.read_to_string(&mut errors)?;
+        if let Some(line) = errors.lines().find(|l| is_failure(l)) {
+            bail!("ngspice reported a failure: {}; run folder {folder}", line.trim());
+        }
+        parse_lines(&text).with_context(|| format!("run folder {folder}"))
+    }
+}
+
+impl Drop for Live {
+    fn drop(&mut self) {
+        let _ = self.input.write_all(b"quit\n");
+        let _ = self.input.flush();
+        let _ = self.child.wait();
+    }
 }
 
 fn is_failure(line: &str) -> bool {

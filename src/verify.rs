@@ -1,6 +1,7 @@
 //! The held-out gate, which judges the written table alone.
 
-use crate::cell::{load_cells, Edge};
+use crate::cell::{load_cells, Edge, Kind};
+use crate::constraint::gate::{judge_between, measure_between, read_library_file, BetweenPoint};
 use crate::corner::load_corners;
 use crate::kit::Kit;
 use crate::meta::analysis::read_transient;
@@ -10,7 +11,7 @@ use crate::pool;
 use crate::session::{Output, Session};
 use crate::sweep::{sweep_offsets, Side, FLOOR_MARGIN, PUSHOUT_END};
 use crate::table::{self, Row};
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use std::path::Path;
 
 /// 5 % or 2 ps, whichever is larger
@@ -163,6 +164,55 @@ pub fn heldout_gate(root: &Path, kit: &Kit, table_path: &Path, jobs: usize) -> R
         bail!("held-out gate failed:\n  {}", failures.join("\n  "));
     }
     println!("held-out gate passed on {} rows", rows.len());
+    Ok(())
+}
+
+/// Fresh setup and hold searches between the grid points of every flip-flop library
+/// that the table names, against bilinear interpolation of the written tables.
+pub fn between_gate(root: &Path, kit: &Kit, table_path: &Path, liberty: &Path, jobs: usize) -> Result<()> {
+    let rows = table::read_rows(table_path)?;
+    let mut pairs: Vec<(String, String, f64)> = rows.iter().map(|r| (r.cell.clone(), r.corner.clone(), r.cload)).collect();
+    pairs.sort_by(|a, b| (&a.0, &a.1).cmp(&(&b.0, &b.1)));
+    pairs.dedup_by(|a, b| a.0 == b.0 && a.1 == b.1);
+
+    let mut judged = Vec::new();
+    for (cell_name, corner_name, load) in &pairs {
+        let cells = load_cells(root, kit, std::slice::from_ref(cell_name))?;
+        let (corners, _) = load_corners(root, kit, std::slice::from_ref(corner_name))?;
+        let (cell, corner) = (&cells[0], &corners[0]);
+        if cell.kind != Kind::Flipflop {
+            bail!("{}: setup and hold of latches are not judged yet", cell.name);
+        }
+        let path = liberty.join(corner_name).join(format!("{cell_name}.lib"));
+        let library = read_library_file(&path)?;
+        ensure!(
+            library.cell == *cell_name && library.corner == *corner_name,
+            "{} holds {} at {}, not {cell_name} at {corner_name}",
+            path.display(),
+            library.cell,
+            library.corner
+        );
+        let points = measure_between(kit, cell, corner, &library, *load, &root.join("build/runs/verify"), jobs)?;
+        println!("{cell_name} at {corner_name}, setup and hold between the grid points:");
+        for point in &points {
+            println!(
+                "  {} {} at D {} and CLK {} ({}): search {:.3} ps, table {:.3} ps, error {:.3} ps",
+                point.timing_type,
+                point.quantity,
+                point.data_slew,
+                point.clock_slew,
+                point.label,
+                point.measured * 1e12,
+                point.table * 1e12,
+                point.error() * 1e12
+            );
+        }
+        judged.extend(points.into_iter().map(|p| (format!("{cell_name} at {corner_name}"), p)));
+    }
+    let points: Vec<BetweenPoint> = judged.iter().map(|(_, p)| p.clone()).collect();
+    let worst = judge_between(&points).context("setup and hold gate failed")?;
+    println!("worst setup or hold point between the grid: {} {}, {:.3} ps of 2 ps", judged[worst].0, points[worst].timing_type, points[worst].error() * 1e12);
+    println!("setup and hold gate passed on {} points", points.len());
     Ok(())
 }
 

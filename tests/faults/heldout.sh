@@ -7,4 +7,4 @@ export PATH="$CARGO_HOME/bin:$PATH"
 
 cargo build --release --locked --quiet
 target/release/resfit characterise --run ci/sample.toml --metastability-only -j "$(nproc)"
-target/release/resfit verify --table build/sample/metastability.csv -j "$(nproc)"
+target/release/resfit verify --only heldout --table build/sample/metastability.csv -j "$(nproc)"

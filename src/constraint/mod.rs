@@ -1,0 +1,581 @@
+//! Setup and hold tables of the flip-flops by the pushout criterion.
+
+pub mod bench;
+pub mod gate;
+pub mod search;
+#[cfg(test)]
+mod second_sim;
+
+use crate::arc::{Arc, Quantity, Role};
+use crate::cell::{Cell, Edge};
+use crate::corner::Corner;
+use crate::delay::{intervals, midpoint, split};
+use crate::kit::Kit;
+use crate::lookup::{bilinear, WrittenLibrary};
+use crate::pool::{self, Budget};
+use crate::session::Live;
+use anyhow::{anyhow, ensure, Result};
+use bench::{constraint_bench, ConstraintBench, ConstraintPoint, Tolerance};
+use search::{Next, PushoutSearch, RESOLUTION};
+use std::collections::BTreeMap;
+use std::fs;
+use std::io::Write;
+use std::path::Path;
+
+/// Largest linear interpolation error allowed halfway along one axis, s. It is
+/// half of the 2 ps between grid points, because errors along both axes add.
+pub const AXIS_BOUND: f64 = 1e-12;
+/// Largest difference between the constraint settings and a tight run at the checked point, s.
+pub const TOLERANCE_BOUND: f64 = 0.1e-12;
+/// Rounds of probing and splitting before a table that still misses fails the run.
+const MAX_ROUNDS: usize = 5;
+/// Least spread of a prediction from one side, s.
+const WIDE_SPREAD: f64 = 5e-12;
+/// Spread of a one-sided prediction for each second of slew between the points.
+const ONE_SIDED: f64 = 0.05;
+
+pub const ROLES: [Role; 2] = [Role::Setup, Role::Hold];
+pub const EDGES: [Edge; 2] = [Edge::Rise, Edge::Fall];
+
+/// One measured constraint, s, with the runs its search took.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Found {
+    pub value: f64,
+    pub runs: usize,
+    pub nominal: f64,
+}
+
+/// Measured points keyed by arc, data edge and the bits of both slews, which come
+/// from the same index vectors everywhere.
+type PointKey = (Role, Edge, u64, u64);
+
+fn point_key(point: &ConstraintPoint) -> PointKey {
+    (point.role, point.edge, point.data_slew.to_bits(), point.clock_slew.to_bits())
+}
+
+/// Tables of an earlier run by arc and data edge, s, taken only as guesses.
+type Prior = BTreeMap<(Role, Edge), (Vec<f64>, Vec<f64>, Vec<Vec<f64>>)>;
+
+/// Spread of a guess read at a grid point of an earlier run's table, s. An
+/// unchanged point then takes two runs: the guess passes and one resolution
+/// below it fails.
+const PRIOR_SPREAD: f64 = RESOLUTION;
+/// Points searched in one ngspice process, in rising data slew.
+const BATCH_POINTS: usize = 6;
+
+#[derive(Debug, Default)]
+pub struct ConstraintPoints {
+    values: BTreeMap<PointKey, Found>,
+    prior: Prior,
+    pub runs: BTreeMap<Role, usize>,
+    pub core_seconds: BTreeMap<Role, f64>,
+}
+
+impl ConstraintPoints {
+    pub fn found(&self, point: &ConstraintPoint) -> Option<Found> {
+        self.values.get(&point_key(point)).copied()
+    }
+
+    fn value(&self, role: Role, edge: Edge, data_slew: f64, clock_slew: f64) -> f64 {
+        self.values[&(role, edge, data_slew.to_bits(), clock_slew.to_bits())].value
+    }
+
+    /// A guess at a point from measured neighbours along either axis, with its spread:
+    /// interpolated between two where it can be, else the nearest on one side.
+    fn neighbours(&self, point: &ConstraintPoint, time: f64) -> Option<(f64, f64)> {
+        if let Some(found) = self.found(point) {
+            return Some((found.value, RESOLUTION * 10.0));
+        }
+        if let Some((index_1, index_2, values)) = self.prior.get(&(point.role, point.edge)) {
+            let on_grid = index_1.contains(&point.data_slew) && index_2.contains(&point.clock_slew);
+            if let Ok(value) = bilinear(index_1, index_2, values, point.data_slew, point.clock_slew) {
+                return Some((value, if on_grid { PRIOR_SPREAD } else { 2e-12 }));
+            }
+        }
+        let target = |data: bool| if data { point.data_slew } else { point.clock_slew };
+        let along = |data: bool| -> (Option<(f64, f64)>, Option<(f64, f64)>) {
+            let (mut below, mut above): (Option<(f64, f64)>, Option<(f64, f64)>) = (None, None);
+            for ((role, edge, d, c), found) in &self.values {
+                let (d, c) = (f64::from_bits(*d), f64::from_bits(*c));
+                let (here, other, fixed) = if data { (d, c, point.clock_slew) } else { (c, d, point.data_slew) };
+                if *role != point.role || *edge != point.edge || other != fixed {
+                    continue;
+                }
+                if here < target(data) && below.is_none_or(|(x, _)| here > x) {
+                    below = Some((here, found.value));
+                }
+                if here > target(data) && above.is_none_or(|(x, _)| here < x) {
+                    above = Some((here, found.value));
+                }
+            }
+            (below, above)
+        };
+        let between = |data: bool| match along(data) {
+            (Some((x0, y0)), Some((x1, y1))) => Some((y0 + (y1 - y0) * (target(data) - x0) / (x1 - x0), (0.1 * (y1 - y0).abs()).max(2e-12))),
+            _ => None,
+        };
+        let beside = |data: bool| match along(data) {
+            (Some((x, y)), _) | (None, Some((x, y))) => Some((y, (ONE_SIDED * (target(data) - x).abs() * time).max(WIDE_SPREAD))),
+            _ => None,
+        };
+        between(true).or_else(|| between(false)).or_else(|| beside(true)).or_else(|| beside(false))
+    }
+}
+
+/// One session's points, in the order they are searched, each with a prediction.
+struct Batch<'a> {
+    bench: ConstraintBench<'a>,
+    resolution: f64,
+    name: String,
+    points: Vec<(ConstraintPoint, Option<(f64, f64)>)>,
+}
+
+/// A guess from the points already found in the same session, which share the
+/// clock slew and come in rising data slew.
+fn extrapolate(done: &[(ConstraintPoint, Found)], point: &ConstraintPoint, time: f64) -> Option<(f64, f64)> {
+    match done {
+        [] => None,
+        [(last, found)] => Some((found.value, WIDE_SPREAD.max(ONE_SIDED * (point.data_slew - last.data_slew) * time))),
+        [.., (first, a), (second, b)] => {
+            let slope = (b.value - a.value) / (second.data_slew - first.data_slew);
+            let value = b.value + slope * (point.data_slew - second.data_slew);
+            Some((value, WIDE_SPREAD.max(0.25 * (b.value - a.value).abs())))
+        }
+    }
+}
+
+/// Searches every point of one batch in one ngspice process, and writes each run
+/// to trials.csv in its run folder.
+fn search_batch(kit: &Kit, batch: &Batch, runs_dir: &Path, time: f64) -> Result<Vec<Found>> {
+    let (first, _) = &batch.points[0];
+    let bench = &batch.bench;
+    let dir = runs_dir.join(&batch.name);
+    let mut live = Live::start(kit, &dir, &bench.constraint_deck(&bench.timeline(first.data_slew, first.clock_slew))?)?;
+    let mut trace = fs::File::create(dir.join("trials.csv"))?;
+    writeln!(trace, "data_slew,clock_slew,offset_s,clock_to_q_s")?;
+    let mut done: Vec<(ConstraintPoint, Found)> = Vec::new();
+    let mut nominal: Option<f64> = None;
+    for (point, prediction) in &batch.points {
+        let line = bench.timeline(point.data_slew, point.clock_slew);
+        let mut run = |offset: f64| -> Result<search::Trial> {
+            let output = live.ask(&bench.trial(&line, offset)?)?;
+            bench.read_trial(&line, offset, &output)
+        };
+        // one nominal run serves the batch, whose points share the clock slew
+        let runs_before = match nominal {
+            Some(_) => 1,
+            None => 0,
+        };
+        let clock_to_q = match nominal {
+            Some(value) => value,
+            None => {
+                let first = run(line.settled)?;
+                *nominal.insert(first.clock_to_q.ok_or_else(|| anyhow!("the nominal run made no capture"))?)
+            }
+        };
+        let settled = search::Trial { offset: line.settled, clock_to_q: Some(clock_to_q) };
+        let guess = prediction.or_else(|| extrapolate(&done, point, time));
+        let mut search = PushoutSearch::begin(settled, line.floor, guess, batch.resolution)?;
+        let value = loop {
+            match search.next()? {
+                Next::Found(offset) => break offset,
+                Next::Run(offset) => search.observe(run(offset)?)?,
+            }
+        };
+        for trial in &search.trials {
+            let clock_to_q = trial.clock_to_q.map_or("none".to_string(), |t| format!("{t:e}"));
+            writeln!(trace, "{},{},{:e},{clock_to_q}", point.data_slew, point.clock_slew, trial.offset)?;
+        }
+        let found = Found { value, runs: search.trials.len() - runs_before, nominal: clock_to_q };
+        done.push((*point, found));
+    }
+    Ok(done.into_iter().map(|(_, found)| found).collect())
+}
+
+/// Runs every point, one session for each arc, edge and clock slew.
+#[allow(clippy::too_many_arguments)]
+fn run_points(
+    kit: &Kit,
+    cell: &Cell,
+    corner: &Corner,
+    load: f64,
+    (tolerance, resolution): (Tolerance, f64),
+    wanted: &[ConstraintPoint],
+    points: &mut ConstraintPoints,
+    step: &str,
+    runs_dir: &Path,
+    jobs: usize,
+) -> Result<Vec<Found>> {
+    let mut groups: BTreeMap<(Role, Edge, u64), Vec<ConstraintPoint>> = BTreeMap::new();
+    for point in wanted {
+        groups.entry((point.role, point.edge, point.clock_slew.to_bits())).or_default().push(*point);
+    }
+    let mut batches = Vec::new();
+    for ((role, edge, _), mut group) in groups {
+        group.sort_by(|a, b| a.data_slew.total_cmp(&b.data_slew));
+        for chunk in group.chunks(BATCH_POINTS) {
+            let number = batches.len();
+            batches.push(Batch {
+                bench: constraint_bench(cell, corner, role, edge, load, tolerance)?,
+                resolution,
+                name: format!("constraint_{}_{}_{step}_{}_{edge}_{number}", cell.name, corner.name, format!("{role:?}").to_lowercase()),
+                points: chunk.iter().map(|p| (*p, points.neighbours(p, corner.time))).collect(),
+            });
+        }
+    }
+    let label = format!("{} {step}", corner.name);
+    let results = pool::run_each(&batches, jobs, &label, |batch| search_batch(kit, batch, runs_dir, corner.time))?;
+
+    for (batch, (values, seconds)) in batches.iter().zip(results) {
+        let role = batch.points[0].0.role;
+        *points.core_seconds.entry(role).or_default() += seconds;
+        for ((point, _), value) in batch.points.iter().zip(values) {
+            *points.runs.entry(role).or_default() += value.runs;
+            points.values.insert(point_key(point), value);
+        }
+    }
+    Ok(wanted.iter().map(|p| points.found(p).expect("every wanted point was searched")).collect())
+}
+
+/// Nominal clock to Q and clock to Q at one offset for each point, s, each point in
+/// a session of its own; none where the run at the offset makes no capture.
+pub fn clock_to_q_at(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, offsets: &[(ConstraintPoint, f64)], runs_dir: &Path, jobs: usize) -> Result<Vec<(f64, Option<f64>)>> {
+    let results = pool::run_each(offsets, jobs, &format!("{} at offsets", corner.name), |(point, offset)| {
+        let bench = constraint_bench(cell, corner, point.role, point.edge, load, Tolerance::Constraint)?;
+        let line = bench.timeline(point.data_slew, point.clock_slew);
+        let name = format!("offset_{}_{}_{}_{}", cell.name, corner.name, format!("{:?}", point.role).to_lowercase(), point.edge);
+        let mut live = Live::start(kit, &runs_dir.join(name), &bench.constraint_deck(&line)?)?;
+        let mut run = |offset: f64| -> Result<search::Trial> {
+            let output = live.ask(&bench.trial(&line, offset)?)?;
+            bench.read_trial(&line, offset, &output)
+        };
+        let nominal = run(line.settled)?.clock_to_q.ok_or_else(|| anyhow!("the nominal run made no capture"))?;
+        Ok((nominal, run(*offset)?.clock_to_q))
+    })?;
+    Ok(results.into_iter().map(|(value, _)| value).collect())
+}
+
+/// Why one index point was added.
+#[derive(Debug, Clone, PartialEq)]
+pub struct AddedPoint {
+    pub role: Role,
+    /// the pin whose transition the axis holds
+    pub axis: String,
+    pub value: f64,
+    pub reason: String,
+}
+
+/// The default against the tight setting at one point.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ToleranceCheck {
+    pub point: ConstraintPoint,
+    pub default: Found,
+    pub tight: Found,
+}
+
+pub struct ConstraintArcs {
+    pub arcs: Vec<Arc>,
+    pub points: ConstraintPoints,
+    pub added: Vec<AddedPoint>,
+    /// largest midpoint miss left in the final index, s, by arc
+    pub worst_miss: BTreeMap<Role, f64>,
+    pub tolerance: ToleranceCheck,
+    pub budgets: Vec<Budget>,
+}
+
+/// The largest miss of linear interpolation at the midpoint of the interval (a, b),
+/// over both data edges and the given lines of the other axis, with the edge and
+/// line where it falls. `value` takes the edge and (data slew, clock slew).
+fn worst_midpoint_miss(value: &dyn Fn(Edge, (f64, f64)) -> f64, (a, b): (f64, f64), lines: &[f64], along_data: bool) -> (f64, Edge, f64) {
+    let at = |x: f64, line: f64| if along_data { (x, line) } else { (line, x) };
+    let mut worst = (f64::NEG_INFINITY, Edge::Rise, f64::NAN);
+    for edge in EDGES {
+        for line in lines {
+            let middle = value(edge, at(midpoint(a, b), *line));
+            let miss = (middle - (value(edge, at(a, *line)) + value(edge, at(b, *line))) / 2.0).abs();
+            if miss > worst.0 || miss.is_nan() {
+                worst = (if miss.is_nan() { f64::INFINITY } else { miss }, edge, *line);
+            }
+        }
+    }
+    worst
+}
+
+/// The table of each data edge under its Liberty name, rise_constraint first.
+pub fn constraint_tables(mut by_edge: Vec<(Edge, Vec<Vec<f64>>)>) -> Vec<(Quantity, Vec<Vec<f64>>)> {
+    by_edge.sort_by_key(|(edge, _)| *edge);
+    by_edge.into_iter().map(|(edge, table)| (Quantity::constraint_of(edge), table)).collect()
+}
+
+/// The constraint settings serve only where they meet a tight run.
+pub fn tolerance_agrees(default: f64, tight: f64) -> Result<()> {
+    ensure!(
+        (tight - default).abs() <= TOLERANCE_BOUND,
+        "setup at the constraint runs' tolerances, {:.3} ps, misses the tight run's {:.3} ps by more than {} ps",
+        default * 1e12,
+        tight * 1e12,
+        TOLERANCE_BOUND * 1e12
+    );
+    Ok(())
+}
+
+/// Index of one arc and the intervals still to be probed.
+struct Grid {
+    data: Vec<f64>,
+    clock: Vec<f64>,
+    open_data: Vec<(f64, f64)>,
+    open_clock: Vec<(f64, f64)>,
+}
+
+/// Setup and hold of D against the capturing clock edge, for both edges of D. Each
+/// arc starts on the kit's constraint index. Every open interval of each axis is
+/// probed halfway along both outer lines of the other axis, and where linear
+/// interpolation misses the probe by more than AXIS_BOUND the midpoint joins the
+/// index and its halves are probed in turn.
+/// The setup and hold tables of an earlier library of the same cell and corner, s.
+pub fn prior_tables(cell: &Cell, corner: &Corner, library: &WrittenLibrary) -> Result<Prior> {
+    ensure!(library.cell == cell.name && library.corner == corner.name, "the earlier library holds {} at {}, not {} at {}", library.cell, library.corner, cell.name, corner.name);
+    let mut prior = Prior::new();
+    for role in ROLES {
+        let timing_type = Arc { pin: cell.data.clone(), related_pin: cell.clock.clone(), role, related_edge: Some(cell.capture), timing_sense: None, index_1: vec![], index_2: vec![], tables: vec![] }.timing_type()?;
+        for edge in EDGES {
+            let table = library.constraint(&cell.data, &cell.clock, timing_type, Quantity::constraint_of(edge).liberty_name())?;
+            let values = table.values.iter().map(|row| row.iter().map(|v| v * corner.time).collect()).collect();
+            prior.insert((role, edge), (table.index_1.clone(), table.index_2.clone(), values));
+        }
+    }
+    Ok(prior)
+}
+
+/// `prior`, where given, holds an earlier run's tables, whose values start the
+/// searches in place of the neighbours.
+#[allow(clippy::too_many_arguments)]
+pub fn measure_constraint_arcs(
+    kit: &Kit,
+    cell: &Cell,
+    corner: &Corner,
+    load: f64,
+    extra: &[ConstraintPoint],
+    prior: Option<Prior>,
+    runs_dir: &Path,
+    jobs: usize,
+) -> Result<ConstraintArcs> {
+    let (data, clock) = corner.header.constraint_index.clone();
+    ensure!(data.len() >= 2 && clock.len() >= 2, "{}: the kit's constraint index needs two points on each axis", cell.name);
+    let mut grids: BTreeMap<Role, Grid> = ROLES
+        .iter()
+        .map(|role| (*role, Grid { open_data: intervals(&data), open_clock: intervals(&clock), data: data.clone(), clock: clock.clone() }))
+        .collect();
+    let mut points = ConstraintPoints { prior: prior.unwrap_or_default(), ..Default::default() };
+    let mut added = Vec::new();
+    let mut worst_miss: BTreeMap<Role, f64> = ROLES.iter().map(|r| (*r, 0.0)).collect();
+    let run = |wanted: &[ConstraintPoint], points: &mut ConstraintPoints, step: &str| {
+        run_points(kit, cell, corner, load, (Tolerance::Constraint, RESOLUTION), wanted, points, step, runs_dir, jobs)
+    };
+
+    // one point of each table first, so that every other search starts from a guess
+    let (first_data, first_clock) = (data[0], clock[0]);
+    let seeds: Vec<ConstraintPoint> = ROLES
+        .iter()
+        .flat_map(|role| EDGES.iter().map(move |edge| ConstraintPoint { role: *role, edge: *edge, data_slew: first_data, clock_slew: first_clock }))
+        .collect();
+    run(&seeds, &mut points, "seed")?;
+
+    for round in 0.. {
+        // every grid point not yet measured, and the extra points
+        let mut fill: Vec<ConstraintPoint> = extra.iter().filter(|p| points.found(p).is_none()).copied().collect();
+        for (role, grid) in &grids {
+            for edge in EDGES {
+                for data_slew in &grid.data {
+                    for clock_slew in &grid.clock {
+                        let point = ConstraintPoint { role: *role, edge, data_slew: *data_slew, clock_slew: *clock_slew };
+                        if points.found(&point).is_none() {
+                            fill.push(point);
+                        }
+                    }
+                }
+            }
+        }
+        run(&fill, &mut points, &format!("grid{round}"))?;
+        if grids.values().all(|g| g.open_data.is_empty() && g.open_clock.is_empty()) {
+            break;
+        }
+        ensure!(round < MAX_ROUNDS, "{} at {}: linear interpolation of the constraints still misses after {MAX_ROUNDS} rounds of added points", cell.name, corner.name);
+
+        // probes halfway along the open intervals, on both outer lines of the other axis
+        let mut probes = Vec::new();
+        for (role, grid) in &grids {
+            let outer_clock = [grid.clock[0], grid.clock[grid.clock.len() - 1]];
+            let outer_data = [grid.data[0], grid.data[grid.data.len() - 1]];
+            for edge in EDGES {
+                for (a, b) in &grid.open_data {
+                    probes.extend(outer_clock.iter().map(|c| ConstraintPoint { role: *role, edge, data_slew: midpoint(*a, *b), clock_slew: *c }));
+                }
+                for (a, b) in &grid.open_clock {
+                    probes.extend(outer_data.iter().map(|d| ConstraintPoint { role: *role, edge, data_slew: *d, clock_slew: midpoint(*a, *b) }));
+                }
+            }
+        }
+        run(&probes, &mut points, &format!("probe{round}"))?;
+
+        // intervals whose midpoint misses, with the worst miss
+        for (role, grid) in grids.iter_mut() {
+            let role = *role;
+            let value = |edge: Edge, (d, c): (f64, f64)| points.value(role, edge, d, c);
+            let lines = (
+                [grid.clock[0], grid.clock[grid.clock.len() - 1]],
+                [grid.data[0], grid.data[grid.data.len() - 1]],
+            );
+            let mut splits = (Vec::new(), Vec::new());
+            for along_data in [true, false] {
+                let (open, outer, pin, other) = if along_data {
+                    (&grid.open_data, &lines.0, &cell.data, &cell.clock)
+                } else {
+                    (&grid.open_clock, &lines.1, &cell.clock, &cell.data)
+                };
+                for (a, b) in open {
+                    let (worst, edge, line) = worst_midpoint_miss(&value, (*a, *b), outer, along_data);
+                    if worst > AXIS_BOUND {
+                        added.push(AddedPoint {
+                            role,
+                            axis: pin.clone(),
+                            value: midpoint(*a, *b),
+                            reason: format!("midpoint of {a} to {b} missed linear interpolation by {:.2} ps ({edge} constraint, {other} slew {line})", worst * 1e12),
+                        });
+                        if along_data { &mut splits.0 } else { &mut splits.1 }.push((*a, *b));
+                    } else {
+                        let entry = worst_miss.get_mut(&role).expect("every role");
+                        *entry = entry.max(worst);
+                    }
+                }
+            }
+            grid.open_data = split(&mut grid.data, &splits.0);
+            grid.open_clock = split(&mut grid.clock, &splits.1);
+        }
+    }
+
+    // constraint against tight settings at the first grid point, each searched to a tenth of the table's resolution
+    let point = seeds[0];
+    let fine = RESOLUTION / 10.0;
+    let mut check = ConstraintPoints::default();
+    check.values.insert(point_key(&point), points.found(&point).expect("seeded"));
+    let mut tight_points = ConstraintPoints::default();
+    tight_points.values.insert(point_key(&point), points.found(&point).expect("seeded"));
+    let default = run_points(kit, cell, corner, load, (Tolerance::Constraint, fine), &[point], &mut check, "default", runs_dir, jobs)?[0];
+    let tight = run_points(kit, cell, corner, load, (Tolerance::Tight, fine), &[point], &mut tight_points, "tight", runs_dir, jobs)?[0];
+    tolerance_agrees(default.value, tight.value).map_err(|e| anyhow!("{} at {}: {e}", cell.name, corner.name))?;
+
+    // tables in the header's time unit
+    let mut arcs = Vec::new();
+    let mut budgets = Vec::new();
+    for (role, grid) in &grids {
+        let table = |edge: Edge| -> Vec<Vec<f64>> {
+            grid.data.iter().map(|d| grid.clock.iter().map(|c| points.value(*role, edge, *d, *c) / corner.time).collect()).collect()
+        };
+        arcs.push(Arc {
+            pin: cell.data.clone(),
+            related_pin: cell.clock.clone(),
+            role: *role,
+            related_edge: Some(cell.capture),
+            timing_sense: None,
+            index_1: grid.data.clone(),
+            index_2: grid.clock.clone(),
+            tables: constraint_tables(EDGES.iter().map(|e| (*e, table(*e))).collect()),
+        });
+        let name = format!("{role:?}").to_lowercase();
+        budgets.push(Budget { step: format!("{name} arc, {}", cell.name), runs: points.runs[role], core_seconds: points.core_seconds[role] });
+    }
+    budgets.push(Budget {
+        step: format!("tolerance check, {}", cell.name),
+        runs: check.runs.values().sum::<usize>() + tight_points.runs.values().sum::<usize>(),
+        core_seconds: check.core_seconds.values().sum::<f64>() + tight_points.core_seconds.values().sum::<f64>(),
+    });
+    let tolerance = ToleranceCheck { point, default, tight };
+    Ok(ConstraintArcs { arcs, points, added, worst_miss, tolerance, budgets })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const PS: f64 = 1e-12;
+
+    #[test]
+    fn each_data_edge_lands_in_its_own_constraint_in_either_order() {
+        let rising = vec![vec![0.11]];
+        let falling = vec![vec![0.22]];
+        let expected = vec![(Quantity::RiseConstraint, rising.clone()), (Quantity::FallConstraint, falling.clone())];
+        assert_eq!(constraint_tables(vec![(Edge::Rise, rising.clone()), (Edge::Fall, falling.clone())]), expected);
+        assert_eq!(constraint_tables(vec![(Edge::Fall, falling), (Edge::Rise, rising)]), expected);
+    }
+
+    /// A table with one bent D axis on the rising edge: 10, 30 + bend, 50 along D.
+    fn bent(bend: f64) -> impl Fn(Edge, (f64, f64)) -> f64 {
+        move |edge: Edge, (data, clock): (f64, f64)| {
+            let base = 10.0 * PS + 40.0 * PS * data + 5.0 * PS * clock;
+            if edge == Edge::Rise && data == 0.5 {
+                base + bend
+            } else {
+                base
+            }
+        }
+    }
+
+    #[test]
+    fn a_midpoint_miss_just_past_one_picosecond_splits() {
+        let (past, edge, _) = worst_midpoint_miss(&bent(1.001 * PS), (0.0, 1.0), &[0.0, 2.0], true);
+        assert!(past > AXIS_BOUND && edge == Edge::Rise, "{past:e}");
+        let (inside, _, _) = worst_midpoint_miss(&bent(0.999 * PS), (0.0, 1.0), &[0.0, 2.0], true);
+        assert!(inside <= AXIS_BOUND && inside > 0.9 * PS, "{inside:e}");
+        let (flat, _, _) = worst_midpoint_miss(&bent(5.0 * PS), (0.0, 1.0), &[0.0, 2.0], false);
+        assert!(flat < 1e-20, "the clock axis is straight: {flat:e}");
+    }
+
+    #[test]
+    fn worst_midpoint_miss_from_unequal_lines_in_both_orders() {
+        let value = |_: Edge, (data, clock): (f64, f64)| if data == 0.5 { clock * PS } else { 0.0 };
+        assert_eq!(worst_midpoint_miss(&value, (0.0, 1.0), &[2.0, 3.0], true).2, 3.0);
+        assert_eq!(worst_midpoint_miss(&value, (0.0, 1.0), &[3.0, 2.0], true).2, 3.0);
+        let garbled = |_: Edge, _: (f64, f64)| f64::NAN;
+        assert!(worst_midpoint_miss(&garbled, (0.0, 1.0), &[2.0], true).0 > AXIS_BOUND);
+    }
+
+    #[test]
+    fn tolerance_check_holds_at_a_tenth_of_a_picosecond() {
+        tolerance_agrees(118.0 * PS, 118.0999 * PS).unwrap();
+        tolerance_agrees(118.0999 * PS, 118.0 * PS).unwrap();
+        assert!(tolerance_agrees(118.0 * PS, 118.1001 * PS).unwrap_err().to_string().contains("misses the tight run"));
+        assert!(tolerance_agrees(118.1001 * PS, 118.0 * PS).is_err());
+        assert!(tolerance_agrees(f64::NAN, 118.0 * PS).is_err());
+    }
+
+    fn setup_point(edge: Edge, data_slew: f64, clock_slew: f64) -> ConstraintPoint {
+        ConstraintPoint { role: Role::Setup, edge, data_slew, clock_slew }
+    }
+
+    fn store(points: &mut ConstraintPoints, point: ConstraintPoint, value: f64) {
+        points.values.insert(point_key(&point), Found { value, runs: 1, nominal: 200.0 * PS });
+    }
+
+    #[test]
+    fn guesses_interpolate_between_neighbours_before_taking_one_side() {
+        let mut points = ConstraintPoints::default();
+        store(&mut points, setup_point(Edge::Rise, 0.1, 0.1), 100.0 * PS);
+        store(&mut points, setup_point(Edge::Rise, 0.5, 0.1), 140.0 * PS);
+        store(&mut points, setup_point(Edge::Fall, 0.3, 0.1), 999.0 * PS);
+        let (value, spread) = points.neighbours(&setup_point(Edge::Rise, 0.2, 0.1), 1e-9).unwrap();
+        assert!((value - 110.0 * PS).abs() < 1e-18 && (spread - 4.0 * PS).abs() < 1e-18, "{value:e} {spread:e}");
+        // only one neighbour along the clock axis: its value, spread from the distance
+        let (value, spread) = points.neighbours(&setup_point(Edge::Rise, 0.5, 0.9), 1e-9).unwrap();
+        assert!((value - 140.0 * PS).abs() < 1e-18 && (spread - 40.0 * PS).abs() < 1e-18, "{value:e} {spread:e}");
+        assert!(points.neighbours(&setup_point(Edge::Fall, 0.2, 0.9), 1e-9).is_none());
+
+        // an earlier table comes before any neighbour: its grid points closely, between them loosely
+        points.prior.insert((Role::Setup, Edge::Rise), (vec![0.1, 0.5], vec![0.1, 0.9], vec![vec![101.0 * PS, 103.0 * PS], vec![141.0 * PS, 149.0 * PS]]));
+        let (value, spread) = points.neighbours(&setup_point(Edge::Rise, 0.5, 0.9), 1e-9).unwrap();
+        assert!((value - 149.0 * PS).abs() < 1e-18 && spread == PRIOR_SPREAD, "{value:e} {spread:e}");
+        let (value, spread) = points.neighbours(&setup_point(Edge::Rise, 0.3, 0.5), 1e-9).unwrap();
+        assert!((value - 123.5 * PS).abs() < 1e-18 && spread == 2.0 * PS, "{value:e} {spread:e}");
+        assert_eq!(points.neighbours(&setup_point(Edge::Rise, 0.1, 0.1), 1e-9).unwrap().0, 100.0 * PS, "a point of this run comes first");
+    }
+}

@@ -1,0 +1,17 @@
+* resfit setup and hold bench: {{cell}} at {{corner}}, {{temp}} C, {{role}} of D {{edge}}
+.lib cornerMOSlv.lib {{section}}
+.include sg13g2_stdcell.spice
+.temp {{temp}}
+.options {{options}}
+.param load={{load}}
+
+Vvdd VDD 0 {{vdd}}
+Vvss VSS 0 0
+{{sources}}
+{{instances}}
+.control
+set num_threads=1
+set csnumprec=15
+save v({{q}})
+.endc
+.end

@@ -2,7 +2,7 @@
 
 We find the balance point of a flip-flop's data edge, sweep the edge on both sides of it, and fit the time the cell takes to resolve against the log of the offset. τ comes from the storage nodes of the master loop, and each side's window comes from Q's last crossing. Today this is built for sg13g2_dfrbp_1 at typ. The figures live in reports/ and results/metastability.csv with the run id that made them.
 
-A run (`run`) resolves every cell against the kit once (`cell`, `corner`), measures the input pin capacitances (`capacitance`) and the delay arcs (`delay`), and hands every cell, corner, temperature and data edge to the metastability measurement (`meta`) as one task. The written files come from `table`, `liberty`, `plot` and `report`, and the held-out gate (`verify`) reads only those files.
+A run (`run`) resolves every cell against the kit once (`cell`, `corner`), measures the input pin capacitances (`capacitance`), the delay arcs (`delay`) and the setup and hold arcs (`constraint`), and hands every cell, corner, temperature and data edge to the metastability measurement (`meta`) as one task. The written files come from `table`, `liberty`, `plot` and `report`, and our two gates (`verify`) read only those files.
 
 ## Bench
 
@@ -39,3 +39,21 @@ This departs from the architecture in three places. The architecture ends the fi
 ## Held-out gate
 
 `resfit verify` (`verify`) reads only results/metastability.csv, or the table it is given, runs direct transients at the set-aside offsets from the written balance point, and compares Q's last crossing with t_CQ,nom + τ ln(W_side / |δ|). Every judged point must lie within 5 percent or 2 ps, whichever is larger, and each row needs at least three judged points. A point outside its side's fit region is printed and not judged. On a side without a window, a late Q event fails unless the row marks that range unmodelled.
+
+## Setup and hold
+
+Setup is the least time t_DC from the data edge's 50 percent point to the clock's at which clock to Q stays within 10 percent of its nominal value. Hold is the least time from the clock's 50 percent point to the next data edge at which the capture of the old level is pushed out by no more than 10 percent. Both are measured for each data edge, rising D as `rise_constraint` and falling D as `fall_constraint` of `setup_rising` and `hold_rising` on D, related to CLK. Q starts opposite to the level being captured, so every capture moves Q and the pushout is seen on that transition. Q is loaded as on the metastability bench.
+
+The bench (`constraint::bench`, templates/constraint.sp) takes its input sequence from `stimulus` like the others. The start sequence runs at the metastability bench's fixed times with fast ramps, and the data and measured clock ramps then take the table point's slews. For hold, the old level settles first and the swept edge to the new level follows the clock. Each offset's range is the bench's own: at its least the data ramp clears the clock ramp by 0.1 ns on the wrong side, and at its largest the data has settled 1 ns before the clock ramp starts (setup) or moves only after the run ends (hold). The run at the largest offset is the nominal.
+
+The search (`constraint::search`) runs inside one ngspice process kept open in pipe mode (`session::Live`), so that each run can follow from the last. It brackets the answer from a predicted value in steps that double, and then takes regula falsi steps with the Illinois weighting on h = exp(−(t_CQ − limit) / s) − 1, where s is the 10 percent allowed. Near balance t_CQ grows as −τ ln(x − x_b), which makes h close to linear, and a run without a capture counts as h = −1. A step halves the bracket instead whenever the bracket has not halved over two steps. The search stops at a bracket of 0.1 ps and reports its passing end, and a search that takes more than 40 runs fails. Each session's runs are written to trials.csv in its run folder.
+
+Both arcs start on the kit's 4 by 4 constraint index. One point of each table is searched first without a guess. Every other point starts from its measured neighbours, interpolated between two where it can be, else the nearest on one side. Each round probes the open intervals of each axis halfway along both outer lines of the other axis, for both data edges. A midpoint that linear interpolation misses by more than 1 ps joins the index, because along two axes the errors add up to the 2 ps allowed between grid points. Its halves are probed in the next round. The report of each corner lists the index each arc ends with, why each point was added, and the runs and core-seconds of each arc.
+
+Constraint runs use reltol 3e-4 with the delay runs' other settings (chgtol=1e-18, trtol=3, 100 ps largest step). At the delay runs' default reltol, a probe on sg13g2_dfrbp_1 at typ found the setup of both data edges at the first grid point 0.10 and 0.11 ps from a run at reltol 1e-5 with 1 ps steps, too close to the 0.1 ps allowed. On every characterisation the first grid point of the rising setup table is searched to 0.01 ps at the constraint settings and at the tight ones, and the run fails if the two differ by more than 0.1 ps.
+
+T_MW = t_setup + t_hold is written beside T_W for each data edge, at the metastability bench's slew on both D and CLK, as in the Korean study's equation 1. Those points are searched with the tables. Rows at temperatures other than the corner's own carry no T_MW yet.
+
+## Setup and hold gate
+
+`resfit verify --liberty DIR` reads each flip-flop library that the table names (DIR/CORNER/CELL.lib), and for both arcs and both data edges searches afresh at four points between the grid: the middle of the last D interval on the first CLK slew, the first D slew in the middle of the last CLK interval, and the middles of the first and of the last intervals of both axes. Each search starts from the table's bilinear value, as OpenSTA looks it up (`lookup`), and every point must lie within 2 ps of it.
