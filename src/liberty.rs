@@ -19,7 +19,7 @@ pub struct LibraryInput<'a> {
 }
 
 /// A Liberty number with six significant digits, or an error for NaN and infinity.
-fn number(value: f64) -> Result<String> {
+pub fn number(value: f64) -> Result<String> {
     ensure!(value.is_finite(), "non-finite value {value} in a Liberty table or attribute");
     if value == 0.0 {
         return Ok("0".to_string());
@@ -294,7 +294,7 @@ pub fn write_library(input: &LibraryInput) -> Result<String> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::arc::Quantity;
     use crate::cell::tests::dfrbp_cell;
@@ -321,7 +321,7 @@ mod tests {
         }
     }
 
-    fn pin_caps() -> BTreeMap<String, PinCap> {
+    pub(crate) fn pin_caps() -> BTreeMap<String, PinCap> {
         let mut caps = BTreeMap::new();
         caps.insert("CLK".to_string(), PinCap { rise: 0.0031, fall: 0.0033 });
         caps.insert("D".to_string(), PinCap { rise: 0.0017, fall: 0.0018 });
@@ -329,7 +329,7 @@ mod tests {
         caps
     }
 
-    fn delay_arcs() -> Vec<Arc> {
+    pub(crate) fn delay_arcs() -> Vec<Arc> {
         vec![delay_arc(0, "Q"), delay_arc(1, "Q_N")]
     }
 

@@ -590,11 +590,12 @@ pub fn bilinear(index_1: &[f64], index_2: &[f64], values: &[Vec<f64>], x: f64, y
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::arc::{Arc, PinCap, Quantity, Role};
+    use crate::arc::{Arc, Quantity, Role};
     use crate::cell::tests::dfrbp_cell;
     use crate::cell::Edge;
     use crate::corner::tests::typ_header;
     use crate::kit::{Kit, KIT_NAME};
+    use crate::liberty::tests::{delay_arcs, pin_caps};
     use crate::liberty::{write_library, LibraryInput};
 
     const INDEX_1: [f64; 3] = [0.1, 0.3, 0.9];
@@ -678,23 +679,6 @@ mod tests {
         0.2 + t as f64 * 0.1 + row as f64 * 0.01 + column as f64 * 0.001
     }
 
-    fn lookup_delay_arc(pin: &str) -> Arc {
-        let table = vec![vec![1.0, 1.1, 1.2], vec![1.3, 1.4, 1.5]];
-        Arc {
-            pin: pin.into(),
-            related_pin: "CLK".into(),
-            role: Role::Delay,
-            related_edge: Some(Edge::Rise),
-            timing_sense: Some("non_unate"),
-            index_1: vec![0.01, 0.1],
-            index_2: vec![0.001, 0.01, 0.1],
-            tables: [Quantity::CellRise, Quantity::RiseTransition, Quantity::CellFall, Quantity::FallTransition]
-                .into_iter()
-                .map(|q| (q, table.clone()))
-                .collect(),
-        }
-    }
-
     /// Rise and fall constraint tables coded `first` and `first + 1`.
     fn lookup_constraint_arc(role: Role, first: usize, index_1: Vec<f64>, index_2: Vec<f64>) -> Arc {
         let table = |t: usize| (0..index_1.len()).map(|r| (0..index_2.len()).map(|c| lookup_code(t, r, c)).collect()).collect();
@@ -711,16 +695,10 @@ mod tests {
     }
 
     fn written_text() -> String {
-        let mut caps = BTreeMap::new();
-        caps.insert("CLK".to_string(), PinCap { rise: 0.0031, fall: 0.0033 });
-        caps.insert("D".to_string(), PinCap { rise: 0.0017, fall: 0.0018 });
-        caps.insert("RESET_B".to_string(), PinCap { rise: 0.0041, fall: 0.0043 });
-        let arcs = [
-            lookup_delay_arc("Q"),
-            lookup_delay_arc("Q_N"),
-            lookup_constraint_arc(Role::Setup, 0, vec![0.02, 0.3], vec![0.05, 0.5, 0.9]),
-            lookup_constraint_arc(Role::Hold, 2, vec![0.01, 0.2, 0.6], vec![0.04, 0.4]),
-        ];
+        let caps = pin_caps();
+        let mut arcs = delay_arcs();
+        arcs.push(lookup_constraint_arc(Role::Setup, 0, vec![0.02, 0.3], vec![0.05, 0.5, 0.9]));
+        arcs.push(lookup_constraint_arc(Role::Hold, 2, vec![0.01, 0.2, 0.6], vec![0.04, 0.4]));
         let cell = dfrbp_cell();
         let header = typ_header();
         write_library(&LibraryInput { header: &header, corner: "typ", cell: &cell, caps: &caps, arcs: &arcs, run_id: "run", config: "ci/sample.toml" })

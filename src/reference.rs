@@ -17,6 +17,19 @@ use std::path::Path;
 
 pub const HEADING: &str = "## Against the kit's tables";
 
+/// The configuration that a signoff log judged, from its first line
+/// ("signoff VERSION: NAME (kind, kit); ...").
+pub fn read_configuration(log: &str) -> Result<String> {
+    let first = log.lines().next().unwrap_or_default();
+    let name = first
+        .strip_prefix("signoff ")
+        .and_then(|rest| rest.split_once(": "))
+        .and_then(|(_, rest)| rest.split_once(" ("))
+        .map(|(name, _)| name.trim())
+        .filter(|name| !name.is_empty() && !name.contains(' '));
+    name.map(str::to_string).ok_or_else(|| anyhow!("the signoff log does not begin with its configuration: '{first}'"))
+}
+
 /// The figures of signoff's verbose run: the last line that starts with "figures:".
 pub fn read_figures(log: &str) -> Result<BTreeMap<String, f64>> {
     let Some(line) = log.lines().rev().find(|l| l.starts_with("figures:")) else {
@@ -65,6 +78,7 @@ struct KitPoint {
 pub fn record_reference(root: &Path, kit: &Kit, log: &Path, liberty: &Path, table_path: &Path, reports: &Path, jobs: usize) -> Result<()> {
     let text = fs::read_to_string(log).with_context(|| format!("reading {}", log.display()))?;
     let figures = read_figures(&text)?;
+    let configuration = read_configuration(&text)?;
     let rows = table::read_rows(table_path)?;
     let mut pairs: Vec<(String, String, f64)> = rows.iter().map(|r| (r.cell.clone(), r.corner.clone(), r.cload)).collect();
     pairs.sort_by(|a, b| (&a.0, &a.1).cmp(&(&b.0, &b.1)));
@@ -109,7 +123,7 @@ pub fn record_reference(root: &Path, kit: &Kit, log: &Path, liberty: &Path, tabl
             .map(|((table, _, kit_value, ours), (nominal, at))| KitPoint { table, kit: kit_value, ours, pushout: at.map(|t| t / nominal - 1.0) })
             .collect();
 
-        let section = sections.entry(corner_name.clone()).or_insert_with(|| median_text(&figures, corner_name, log));
+        let section = sections.entry(corner_name.clone()).or_insert_with(|| median_text(&figures, corner_name, &configuration));
         kit_table(section, cell_name, &run_id, &points);
     }
 
@@ -122,11 +136,11 @@ pub fn record_reference(root: &Path, kit: &Kit, log: &Path, liberty: &Path, tabl
     Ok(())
 }
 
-fn median_text(figures: &BTreeMap<String, f64>, corner: &str, log: &Path) -> String {
+fn median_text(figures: &BTreeMap<String, f64>, corner: &str, configuration: &str) -> String {
     let mut text = format!("{HEADING}\n\n");
     let plain = figures.get(&format!("kit_median_error_{corner}_plain_pct"));
     let constraints = figures.get(&format!("kit_median_error_{corner}_constraints_pct"));
-    let _ = write!(text, "signoff's reference check ({}) puts ", log.display());
+    let _ = write!(text, "signoff's reference check of configuration {configuration} puts ");
     match (plain, constraints) {
         (Some(plain), Some(constraints)) => {
             let _ = write!(text, "our delays and slews {plain:.2} % and our setup and hold {constraints:.2} % from the kit's {corner} tables at the median (kit_median_error_{corner}_constraints_pct).");
@@ -147,6 +161,13 @@ fn kit_table(text: &mut String, cell: &str, run_id: &str, points: &[KitPoint]) {
         let _ = writeln!(text, "| {} | {:.2} | {:.2} | {:+.2} | {pushout} |", point.table, point.kit * 1e12, point.ours * 1e12, (point.ours - point.kit) * 1e12);
     }
     text.push('\n');
+    let pushouts: Vec<f64> = points.iter().filter_map(|p| p.pushout).collect();
+    if pushouts.len() == points.len() && !pushouts.is_empty() {
+        let least = pushouts.iter().copied().fold(f64::INFINITY, f64::min);
+        let most = pushouts.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+        let side = if least > 0.1 { "looser than" } else if most < 0.1 { "tighter than" } else { "on both sides of" };
+        let _ = writeln!(text, "At the kit's values our bench measures {:.1} to {:.1} % pushout, so the kit's tables stand for a criterion {side} our 10 %.\n", least * 100.0, most * 100.0);
+    }
 }
 
 #[cfg(test)]
@@ -164,6 +185,13 @@ mod tests {
         assert!(read_figures("figures: a\n").unwrap_err().to_string().contains("garbled figure"));
         assert!(read_figures("figures: a=1 a=2\n").is_err());
         assert!(read_figures("figures: a=nan\n").is_err());
+    }
+
+    #[test]
+    fn the_configuration_comes_from_the_first_line() {
+        assert_eq!(read_configuration("signoff 1.6c: resolution (models, ihp-sg13g2); logs in build/signoff/resolution\n").unwrap(), "resolution");
+        assert!(read_configuration("PASS lock\n").is_err());
+        assert!(read_configuration("").is_err());
     }
 
     #[test]

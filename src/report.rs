@@ -1,5 +1,6 @@
 //! Short per-corner reports in Markdown.
 
+use crate::liberty::number;
 use crate::pool::Budget;
 use crate::sweep::{magnitude, Side, SWEEP_STEPS};
 use crate::table::Row;
@@ -167,8 +168,9 @@ fn notes(text: &mut String, rows: &[&Row]) {
     text.push_str("\n\n");
 }
 
+/// An index as the Liberty file writes it.
 fn index_list(values: &[f64]) -> String {
-    values.iter().map(|v| format!("{v}")).collect::<Vec<_>>().join(", ")
+    values.iter().map(|v| number(*v).unwrap_or_else(|_| format!("{v}"))).collect::<Vec<_>>().join(", ")
 }
 
 fn constraint_section(text: &mut String, summary: &ConstraintSummary) {
@@ -204,7 +206,7 @@ fn constraint_section(text: &mut String, summary: &ConstraintSummary) {
     } else {
         text.push_str("| Arc | Axis | Added point | Reason |\n|---|---|---:|---|\n");
         for (arc, (axis, value, reason)) in added {
-            let _ = writeln!(text, "| {arc} | {axis} | {value} | {reason} |");
+            let _ = writeln!(text, "| {arc} | {axis} | {} | {reason} |", index_list(&[*value]));
         }
         text.push('\n');
     }

@@ -195,17 +195,7 @@ pub fn between_gate(root: &Path, kit: &Kit, table_path: &Path, liberty: &Path, j
         let points = measure_between(kit, cell, corner, &library, *load, &root.join("build/runs/verify"), jobs)?;
         println!("{cell_name} at {corner_name}, setup and hold between the grid points:");
         for point in &points {
-            println!(
-                "  {} {} at D {} and CLK {} ({}): search {:.3} ps, table {:.3} ps, error {:.3} ps",
-                point.timing_type,
-                point.quantity,
-                point.data_slew,
-                point.clock_slew,
-                point.label,
-                point.measured * 1e12,
-                point.table * 1e12,
-                point.error() * 1e12
-            );
+            println!("  {point}");
         }
         judged.extend(points.into_iter().map(|p| (format!("{cell_name} at {corner_name}"), p)));
     }

@@ -11,6 +11,7 @@ use crate::delay::midpoint;
 use crate::kit::Kit;
 use crate::lookup::{bilinear, WrittenLibrary};
 use anyhow::{anyhow, bail, ensure, Result};
+use std::fmt;
 use std::path::Path;
 
 /// Largest difference between a fresh search and the written table, s.
@@ -31,6 +32,23 @@ pub struct BetweenPoint {
 impl BetweenPoint {
     pub fn error(&self) -> f64 {
         (self.measured - self.table).abs()
+    }
+}
+
+impl fmt::Display for BetweenPoint {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(
+            f,
+            "{} {} at D {} and CLK {} ({}): fresh search {:.3} ps, table {:.3} ps, {:.3} ps apart",
+            self.timing_type,
+            self.quantity,
+            self.data_slew,
+            self.clock_slew,
+            self.label,
+            self.measured * 1e12,
+            self.table * 1e12,
+            self.error() * 1e12
+        )
     }
 }
 
@@ -61,19 +79,7 @@ pub fn judge_between(points: &[BetweenPoint]) -> Result<usize> {
     }
     let Some((index, error)) = worst else { bail!("no setup or hold point was judged between the grid points") };
     let point = &points[index];
-    ensure!(
-        error <= BETWEEN_BOUND,
-        "{} {} at D {} and CLK {} ({}): fresh search {:.3} ps, table {:.3} ps, {:.3} ps apart, over {} ps",
-        point.timing_type,
-        point.quantity,
-        point.data_slew,
-        point.clock_slew,
-        point.label,
-        point.measured * 1e12,
-        point.table * 1e12,
-        error * 1e12,
-        BETWEEN_BOUND * 1e12
-    );
+    ensure!(error <= BETWEEN_BOUND, "{point}, over {} ps", BETWEEN_BOUND * 1e12);
     Ok(index)
 }
 

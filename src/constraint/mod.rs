@@ -11,6 +11,7 @@ use crate::cell::{Cell, Edge};
 use crate::corner::Corner;
 use crate::delay::{intervals, midpoint, split};
 use crate::kit::Kit;
+use crate::liberty::number;
 use crate::lookup::{bilinear, WrittenLibrary};
 use crate::pool::{self, Budget};
 use crate::session::Live;
@@ -28,7 +29,7 @@ pub const AXIS_BOUND: f64 = 1e-12;
 /// Largest difference between the constraint settings and a tight run at the checked point, s.
 pub const TOLERANCE_BOUND: f64 = 0.1e-12;
 /// Rounds of probing and splitting before a table that still misses fails the run.
-const MAX_ROUNDS: usize = 5;
+const MAX_ROUNDS: usize = 7;
 /// Least spread of a prediction from one side, s.
 const WIDE_SPREAD: f64 = 5e-12;
 /// Spread of a one-sided prediction for each second of slew between the points.
@@ -440,7 +441,13 @@ pub fn measure_constraint_arcs(
                             role,
                             axis: pin.clone(),
                             value: midpoint(*a, *b),
-                            reason: format!("midpoint of {a} to {b} missed linear interpolation by {:.2} ps ({edge} constraint, {other} slew {line})", worst * 1e12),
+                            reason: format!(
+                                "midpoint of {} to {} missed linear interpolation by {:.2} ps ({edge} constraint, {other} slew {})",
+                                number(*a)?,
+                                number(*b)?,
+                                worst * 1e12,
+                                number(line)?
+                            ),
                         });
                         if along_data { &mut splits.0 } else { &mut splits.1 }.push((*a, *b));
                     } else {

@@ -18,7 +18,8 @@ Each step of the data flow is one module under src/. A run reads the kit and res
 | `sweep`, `fit`, `units` | the sweep offsets and sides, the least-squares fit and window, units and number formats |
 | `arc` | timing arcs as the Liberty writer takes them |
 | `table`, `liberty`, `plot`, `report` | the written files |
-| `lookup` | the constraint tables read back from a written library, and their bilinear lookup |
+| `lookup` | constraint tables read back from a written library or the kit's, and their bilinear lookup |
+| `reference` | signoff's kit medians and our comparison with the kit's constraints, in the corner reports |
 | `verify` | the held-out gate and the setup and hold gate, which read only the written files |
 | `run` | the characterisation run, which walks cells, corners, temperatures and tasks once |
 
@@ -26,7 +27,7 @@ Each step of the data flow is one module under src/. A run reads the kit and res
 
 Each of these two commands does all the set-up on a fresh machine and is run from the repository's root:
 
-    bash ci/main    # main job: install, build, release characterisation, published into the repository
+    bash ci/main    # main job: install, build, release characterisation published into the repository, signoff on it
     bash ci/test    # tests: install, build, cargo test --release
 
 CI runs `.ci/run`. It calls `bash ci/test`, characterises the CI sample (ci/sample.toml) afresh, runs our two gates on it and runs signoff on the sample. It prints the wall time of every stage and must end within 60 minutes on two cores.
@@ -38,6 +39,8 @@ CI runs `.ci/run`. It calls `bash ci/test`, characterises the CI sample (ci/samp
 | `resfit characterise --run ci/sample.toml --metastability-only` | pin capacitance and metastability alone, with no delay arcs and no Liberty (the planted-fault runs use it) |
 | `resfit verify --table build/sample/metastability.csv --liberty build/sample` | held-out gate: direct transients at offsets never used in the fit, against the prediction from the written table; setup and hold gate: fresh searches between the grid points of each written library, against its bilinear lookup, within 2 ps |
 | `resfit verify ... --only heldout` | one gate alone (`heldout` or `between`) |
+| `resfit characterise ... --guesses liberty` | starts every setup and hold search from the committed library's value; CI uses it to save runs, and the values it lands on are the same |
+| `resfit reference --log build/ci/signoff-resolution.log` | writes signoff's kit medians into the corner reports, with our tables and the pushout our bench measures at the kit's values at the kit's first constraint point |
 
 `-j` defaults to one worker per available core. Every ngspice session runs on one thread.
 

@@ -46,11 +46,13 @@ Setup is the least time t_DC from the data edge's 50 percent point to the clock'
 
 The bench (`constraint::bench`, templates/constraint.sp) takes its input sequence from `stimulus` like the others. The start sequence runs at the metastability bench's fixed times with fast ramps, and the data and measured clock ramps then take the table point's slews. For hold, the old level settles first and the swept edge to the new level follows the clock. Each offset's range is the bench's own: at its least the data ramp clears the clock ramp by 0.1 ns on the wrong side, and at its largest the data has settled 1 ns before the clock ramp starts (setup) or moves only after the run ends (hold). The run at the largest offset is the nominal.
 
-The search (`constraint::search`) runs inside one ngspice process kept open in pipe mode (`session::Live`), so that each run can follow from the last. It brackets the answer from a predicted value in steps that double, and then takes regula falsi steps with the Illinois weighting on h = exp(−(t_CQ − limit) / s) − 1, where s is the 10 percent allowed. Near balance t_CQ grows as −τ ln(x − x_b), which makes h close to linear, and a run without a capture counts as h = −1. A step halves the bracket instead whenever the bracket has not halved over two steps. The search stops at a bracket of 0.1 ps and reports its passing end, and a search that takes more than 40 runs fails. Each session's runs are written to trials.csv in its run folder.
+The search (`constraint::search`) runs inside one ngspice process kept open in pipe mode (`session::Live`), so that each run can follow from the last. It brackets the answer from a predicted value in steps that double, and then takes regula falsi steps with the Illinois weighting on h = exp(−(t_CQ − limit) / s) − 1, where s is the 10 percent allowed. Near balance t_CQ grows as −τ ln(x − x_b), which makes h close to linear, and a run without a capture counts as h = −1. A step halves the bracket instead whenever the bracket has not halved over two steps. Every run but the nominal is placed on a lattice of 0.1 ps, and the answer is the least passing lattice point, one step above a failing one. Any path of the search lands on the same point, so a search started from an earlier run's value (`resfit characterise --guesses`, which CI uses) repeats it exactly in two runs where nothing changed. A search that takes more than 40 runs fails. One nominal run serves each session, whose points share the clock slew, and each session's runs are written to trials.csv in its run folder.
 
 Both arcs start on the kit's 4 by 4 constraint index. One point of each table is searched first without a guess. Every other point starts from its measured neighbours, interpolated between two where it can be, else the nearest on one side. Each round probes the open intervals of each axis halfway along both outer lines of the other axis, for both data edges. A midpoint that linear interpolation misses by more than 1 ps joins the index, because along two axes the errors add up to the 2 ps allowed between grid points. Its halves are probed in the next round. The report of each corner lists the index each arc ends with, why each point was added, and the runs and core-seconds of each arc.
 
 Constraint runs use reltol 3e-4 with the delay runs' other settings (chgtol=1e-18, trtol=3, 100 ps largest step). At the delay runs' default reltol, a probe on sg13g2_dfrbp_1 at typ found the setup of both data edges at the first grid point 0.10 and 0.11 ps from a run at reltol 1e-5 with 1 ps steps, too close to the 0.1 ps allowed. On every characterisation the first grid point of the rising setup table is searched to 0.01 ps at the constraint settings and at the tight ones, and the run fails if the two differ by more than 0.1 ps.
+
+`resfit reference` puts signoff's median against the kit's tables into the corner report, with our value and the kit's at the kit's first constraint index point and the pushout that our bench measures with the data edge at the kit's value.
 
 T_MW = t_setup + t_hold is written beside T_W for each data edge, at the metastability bench's slew on both D and CLK, as in the Korean study's equation 1. Those points are searched with the tables. Rows at temperatures other than the corner's own carry no T_MW yet.
 
