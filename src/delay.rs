@@ -329,7 +329,7 @@ mod tests {
     use super::*;
     use crate::cell::load_cells;
     use crate::corner::load_corners;
-    use std::process::Command;
+    use crate::session::tests::plain_ngspice;
 
     #[test]
     fn midpoint_bound_is_two_and_a_half_percent_or_the_floor() {
@@ -427,18 +427,7 @@ echo \"plain_fall_transition = $&plain_fall_transition\"
         let ours = |quantity: Quantity| q.table(quantity).unwrap()[0][0];
 
         // the plain deck
-        let plain = dir.path().join("plain");
-        std::fs::create_dir_all(&plain).unwrap();
-        std::fs::write(plain.join("plain.sp"), plain_deck(corner.vdd(), corner.temp(), slew, load)).unwrap();
-        std::fs::copy(kit.spiceinit(), plain.join(".spiceinit")).unwrap();
-        let output = Command::new("ngspice")
-            .args(["-b", "plain.sp"])
-            .current_dir(&plain)
-            .env("PDK_ROOT", kit.pdk_root())
-            .env("PDK", kit.name())
-            .output()
-            .expect("ngspice must be on PATH for this test");
-        let log = String::from_utf8_lossy(&output.stdout);
+        let log = plain_ngspice(&kit, &dir.path().join("plain"), &plain_deck(corner.vdd(), corner.temp(), slew, load));
         let value = |name: &str| -> f64 {
             let line = log.lines().find(|l| l.starts_with(&format!("{name} = "))).unwrap_or_else(|| panic!("no {name} in the plain deck's log:\n{log}"));
             line.split(" = ").nth(1).unwrap().trim().parse::<f64>().unwrap() * 1e9

@@ -382,15 +382,10 @@ fn read_table_group(table: &Statement, label: &str, template: &LookupTemplate, o
     Ok((index_1, index_2, values))
 }
 
-/// Cell, corner and every setup, hold, recovery and removal table of text from the
-/// Liberty writer.
-pub fn read_written_library(text: &str) -> Result<WrittenLibrary> {
-    let mut cursor = Cursor { tokens: tokenize(text, 1)?, position: 0 };
-    let top = cursor.statements(None)?;
-
-    // library group
-    let [library] = top.as_slice() else {
-        bail!("expected one library group, found {} top-level statements", top.len());
+/// The one library group of a parsed text.
+fn library_group<'a>(top: &'a [Statement], place: &str) -> Result<&'a Statement> {
+    let [library] = top else {
+        bail!("expected one library group{place}, found {} top-level statements", top.len());
     };
     ensure!(
         library.name == "library" && matches!(library.form, Form::Group(..)),
@@ -398,6 +393,16 @@ pub fn read_written_library(text: &str) -> Result<WrittenLibrary> {
         library.line,
         library.heading()
     );
+    Ok(library)
+}
+
+/// Cell, corner and every setup, hold, recovery and removal table of text from the
+/// Liberty writer.
+pub fn read_written_library(text: &str) -> Result<WrittenLibrary> {
+    let mut cursor = Cursor { tokens: tokenize(text, 1)?, position: 0 };
+    let top = cursor.statements(None)?;
+
+    let library = library_group(&top, "")?;
     let owner = library.heading();
     let corner = single_group(library.body(), "operating_conditions", &owner)?.argument()?.to_string();
     if let Some(default) = single_simple(library.body(), "default_operating_conditions", &owner)? {
@@ -472,15 +477,7 @@ fn kit_template(header: &str, name: &str) -> Result<LookupTemplate> {
     let end = tokens.last().map_or(1, |token| token.1);
     tokens.push((Token::Mark('}'), end));
     let top = Cursor { tokens, position: 0 }.statements(None)?;
-    let [library] = top.as_slice() else {
-        bail!("expected one library group before the first cell, found {} top-level statements", top.len());
-    };
-    ensure!(
-        library.name == "library" && matches!(library.form, Form::Group(..)),
-        "line {}: expected a library group, found {}",
-        library.line,
-        library.heading()
-    );
+    let library = library_group(&top, " before the first cell")?;
     let mut found = groups(library.body(), "lu_table_template").filter(|g| matches!(&g.form, Form::Group(args, _) if args == &[name]));
     let group = found.next().ok_or_else(|| anyhow!("the library header has no template {name}"))?;
     if let Some(other) = found.next() {

@@ -213,8 +213,24 @@ fn split_result(line: &str) -> Option<(&str, &str)> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
+
+    /// Runs a deck written out in full, with the kit's .spiceinit, in `dir`, and
+    /// returns what ngspice printed.
+    pub(crate) fn plain_ngspice(kit: &Kit, dir: &Path, deck: &str) -> String {
+        fs::create_dir_all(dir).unwrap();
+        fs::write(dir.join("plain.sp"), deck).unwrap();
+        fs::copy(kit.spiceinit(), dir.join(".spiceinit")).unwrap();
+        let output = Command::new("ngspice")
+            .args(["-b", "plain.sp"])
+            .current_dir(dir)
+            .env("PDK_ROOT", kit.pdk_root())
+            .env("PDK", kit.name())
+            .output()
+            .expect("ngspice must be on PATH for this test");
+        String::from_utf8_lossy(&output.stdout).into_owned()
+    }
 
     const GOOD: &str = "Circuit: * test\nqend                =  5.43e-08\ntcq = 3.2e-10\nsession_done = 1\n";
 

@@ -1,24 +1,12 @@
 //! The written T_MW against a hand sum, and setup and hold against a plain deck.
 
-use crate::table::{self, Row};
-use std::path::PathBuf;
-use std::process::Command;
-
-fn project_root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn committed(edge: &str) -> Row {
-    let rows = table::read_rows(&project_root().join("results/metastability.csv")).expect("committed table");
-    rows.into_iter()
-        .find(|r| r.cell == "sg13g2_dfrbp_1" && r.corner == "typ" && r.edge == edge)
-        .expect("dfrbp_1 typ row")
-}
+use crate::meta::second_sim::{root, written};
+use crate::session::tests::plain_ngspice;
 
 #[test]
 fn t_mw_is_the_sum_of_the_written_setup_and_hold() {
     for edge in ["rise", "fall"] {
-        let row = committed(edge);
+        let row = written(edge);
         let (setup, hold, window) = (row.t_setup.expect("t_setup"), row.t_hold.expect("t_hold"), row.t_mw.expect("T_MW"));
         assert!((setup + hold - window).abs() < 1e-18, "{edge}: {setup:e} + {hold:e} against {window:e}");
         assert!(window > 0.0 && setup.abs() < 1e-9 && hold.abs() < 1e-9, "{edge}: T_MW {window:e} s from {setup:e} and {hold:e}");
@@ -94,18 +82,7 @@ end
 /// Q's crossings of the plain deck after the clock's 50 % point, s.
 fn plain_run(name: &str, deck: &str) -> (f64, f64, Option<f64>, f64) {
     let kit = crate::kit::Kit::open(None, crate::kit::KIT_NAME).expect("kit");
-    let dir = project_root().join("build/runs/tests").join(name);
-    std::fs::create_dir_all(&dir).unwrap();
-    std::fs::write(dir.join("plain.sp"), deck).unwrap();
-    std::fs::copy(kit.spiceinit(), dir.join(".spiceinit")).unwrap();
-    let output = Command::new("ngspice")
-        .args(["-b", "plain.sp"])
-        .current_dir(&dir)
-        .env("PDK_ROOT", kit.pdk_root())
-        .env("PDK", kit.name())
-        .output()
-        .expect("ngspice must be on PATH for this test");
-    let log = String::from_utf8_lossy(&output.stdout);
+    let log = plain_ngspice(&kit, &root().join("build/runs/tests").join(name), deck);
     let value = |key: &str| -> Option<f64> {
         log.lines().find_map(|l| l.strip_prefix(&format!("{key} = ")).map(|v| v.trim().parse::<f64>().expect("a number")))
     };
@@ -118,7 +95,7 @@ fn plain_run(name: &str, deck: &str) -> (f64, f64, Option<f64>, f64) {
 
 #[test]
 fn setup_holds_at_its_written_value_and_not_thirty_percent_short_of_it() {
-    let row = committed("rise");
+    let row = written("rise");
     let setup = row.t_setup.expect("t_setup");
     let (nominal, at, short, _) = plain_run("plain_setup", &plain_constraint_deck(true, true, [1e-9 + 31e-12, setup, 0.7 * setup], row.cload));
     // t_setup is the least passing offset to 0.1 ps; the plain deck may differ by a few tenths
@@ -128,7 +105,7 @@ fn setup_holds_at_its_written_value_and_not_thirty_percent_short_of_it() {
 
 #[test]
 fn hold_holds_at_its_written_value_and_not_thirty_percent_short_of_it() {
-    let row = committed("rise");
+    let row = written("rise");
     let hold = row.t_hold.expect("t_hold");
     let early = hold - 0.3 * hold.abs();
     let (nominal, at, short, _) = plain_run("plain_hold", &plain_constraint_deck(true, false, [1e-9, hold, early], row.cload));

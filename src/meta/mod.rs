@@ -3,7 +3,7 @@
 pub mod analysis;
 pub mod bench;
 #[cfg(test)]
-mod second_sim;
+pub(crate) mod second_sim;
 
 use crate::arc::PinCap;
 use crate::cell::{Cell, Edge};

@@ -10,11 +10,11 @@ use crate::session::Session;
 use crate::table::{self, Row};
 use std::path::PathBuf;
 
-fn root() -> PathBuf {
+pub(crate) fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-fn written(edge: &str) -> Row {
+pub(crate) fn written(edge: &str) -> Row {
     let rows = table::read_rows(&root().join("results/metastability.csv")).expect("committed table");
     rows.into_iter()
         .find(|r| r.cell == "sg13g2_dfrbp_1" && r.corner == "typ" && r.edge == edge)
