@@ -59,7 +59,7 @@ pub fn replace_section(report: &str, section: &str) -> String {
             None => (report, ""),
         },
     };
-    format!("{head}{section}\n{tail}")
+    format!("{head}{}\n\n{tail}", section.trim_end())
 }
 
 /// One row of the comparison at the kit's first index point.

@@ -31,6 +31,8 @@ pub struct ConstraintSummary {
     pub tolerance_point: String,
     /// the checked point at default and at tight tolerances, s
     pub tolerance: (f64, f64),
+    /// folder of the earlier libraries whose values started the searches
+    pub guesses: Option<String>,
 }
 
 pub fn corner_report(corner: &str, rows: &[Row], budget: &[Budget], constraints: &[ConstraintSummary], run_id: &str) -> String {
@@ -209,6 +211,12 @@ fn constraint_section(text: &mut String, summary: &ConstraintSummary) {
             let _ = writeln!(text, "| {arc} | {axis} | {} | {reason} |", index_list(&[*value]));
         }
         text.push('\n');
+    }
+    if let Some(folder) = &summary.guesses {
+        let _ = writeln!(
+            text,
+            "Every search started from the value of the earlier library in {folder}/ (`--guesses`). A point whose value has not changed then takes two runs, so the run counts above are those of such a run and not of a search from scratch.\n"
+        );
     }
     let (default, tight) = summary.tolerance;
     let _ = writeln!(

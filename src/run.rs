@@ -199,7 +199,7 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
         let summaries: Vec<ConstraintSummary> = units
             .iter()
             .filter(|u| u.corner.name == corner.name)
-            .filter_map(|u| u.constraints.as_ref().map(|found| constraint_summary(u.cell, u.corner, found)))
+            .filter_map(|u| u.constraints.as_ref().map(|found| constraint_summary(u.cell, u.corner, found, options.guesses.as_deref())))
             .collect::<Result<_>>()?;
         let text = corner_report(&corner.name, &corner_rows, &budget, &summaries, &run_id);
         let path = out.join("reports").join(format!("{}.md", corner.name));
@@ -239,7 +239,7 @@ fn mw_pair(found: &ConstraintArcs, edge: Edge, slew: f64) -> Result<(f64, f64)> 
     Ok((value(Role::Setup)?, value(Role::Hold)?))
 }
 
-fn constraint_summary(cell: &Cell, corner: &Corner, found: &ConstraintArcs) -> Result<ConstraintSummary> {
+fn constraint_summary(cell: &Cell, corner: &Corner, found: &ConstraintArcs, guesses: Option<&Path>) -> Result<ConstraintSummary> {
     let mut arcs = Vec::new();
     for arc in &found.arcs {
         let role = arc.role;
@@ -262,6 +262,7 @@ fn constraint_summary(cell: &Cell, corner: &Corner, found: &ConstraintArcs) -> R
         arcs,
         tolerance_point: format!("setup of D {} at {} and {} slews {} and {}", check.point.edge, cell.data, cell.clock, check.point.data_slew, check.point.clock_slew),
         tolerance: (check.default.value, check.tight.value),
+        guesses: guesses.map(|g| g.display().to_string()),
     })
 }
 
