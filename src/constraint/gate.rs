@@ -9,6 +9,7 @@ use crate::constraint::search::RESOLUTION;
 use crate::corner::Corner;
 use crate::delay::midpoint;
 use crate::kit::Kit;
+use crate::liberty::number;
 use crate::lookup::{bilinear, WrittenLibrary};
 use anyhow::{anyhow, bail, ensure, Result};
 use std::fmt;
@@ -42,8 +43,8 @@ impl fmt::Display for BetweenPoint {
             "{} {} at D {} and CLK {} ({}): fresh search {:.3} ps, table {:.3} ps, {:.3} ps apart",
             self.timing_type,
             self.quantity,
-            self.data_slew,
-            self.clock_slew,
+            number(self.data_slew).map_err(|_| fmt::Error)?,
+            number(self.clock_slew).map_err(|_| fmt::Error)?,
             self.label,
             self.measured * 1e12,
             self.table * 1e12,
