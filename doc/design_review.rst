@@ -61,7 +61,7 @@ The findings of "Design review of the architecture, first round", in its numberi
      - The kit's 4 by 4 constraint index bends so much that bilinear midpoints miss by about 8 ps at typ and up to 18 ps at slow_hot, against a 2 ps bound.
      - high
      - Each arc starts on the kit's index. Every open interval is probed halfway along both outer lines of the other axis, for both data edges, and a midpoint that linear interpolation misses by more than 1 ps joins the index. The report of each corner gives the index each arc ends with and why each point was added.
-     - ``resfit verify``: fresh searches at four points between the grid of every setup and hold table, among them (1.885, 0.0186) ns, against the bilinear value of the written table, within 2 ps. ``constraint::tests::a_midpoint_miss_just_past_one_picosecond_splits``.
+     - ``resfit verify``: fresh searches at four points between the grid of every setup and hold table, against the bilinear value of the written table, within 2 ps. The refined index holds 1.8852 ns, so the review's point (1.885, 0.0186) ns is now a grid point, and the gate's point in the last D interval is (2.35185, 0.0186) ns. ``constraint::tests::a_midpoint_miss_just_past_one_picosecond_splits``.
    * - 10
      - The run count was understated about twofold, and one session per cell and corner runs over a thousand transients in a row on one core.
      - medium

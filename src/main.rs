@@ -59,6 +59,9 @@ enum Command {
         /// start the setup and hold searches from the libraries in this folder (CORNER/CELL.lib)
         #[arg(long)]
         guesses: Option<PathBuf>,
+        /// keep those libraries' setup and hold index instead of probing for it
+        #[arg(long, requires = "guesses")]
+        keep_index: bool,
     },
     /// Writes signoff's kit medians and a comparison at the kit's first constraint point into the corner reports
     Reference {
@@ -110,8 +113,8 @@ fn dispatch(cli: Cli) -> Result<()> {
     let jobs = cli.jobs.unwrap_or_else(pool::default_jobs);
     let root = std::env::current_dir()?;
     match cli.command {
-        Command::Characterise { run, publish, metastability_only, guesses } => {
-            run::characterise(&root, &kit, &run::Options { run, publish, liberty: !metastability_only, guesses, jobs })
+        Command::Characterise { run, publish, metastability_only, guesses, keep_index } => {
+            run::characterise(&root, &kit, &run::Options { run, publish, liberty: !metastability_only, guesses, keep_index, jobs })
         }
         Command::Reference { log, liberty, table, reports } => reference::record_reference(&root, &kit, &log, &liberty, &table, &reports, jobs),
         Command::Verify { table, liberty, only } => {

@@ -19,8 +19,8 @@ pub struct ArcSummary {
     pub core_seconds: f64,
     /// table entries, both edges
     pub table_points: usize,
-    /// largest midpoint miss left in the final index, s
-    pub worst_miss: f64,
+    /// largest midpoint miss left in the final index, s; none where the index was kept unprobed
+    pub worst_miss: Option<f64>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -33,6 +33,8 @@ pub struct ConstraintSummary {
     pub tolerance: (f64, f64),
     /// folder of the earlier libraries whose values started the searches
     pub guesses: Option<String>,
+    /// the index is the earlier libraries', kept with no probing
+    pub kept_index: bool,
 }
 
 pub fn corner_report(corner: &str, rows: &[Row], budget: &[Budget], constraints: &[ConstraintSummary], run_id: &str) -> String {
@@ -190,7 +192,7 @@ fn constraint_section(text: &mut String, summary: &ConstraintSummary) {
     for arc in &summary.arcs {
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {} | {} | {:.1} | {:.1} | {:.2} |",
+            "| {} | {} | {} | {} | {} | {:.1} | {:.1} | {} |",
             arc.timing_type,
             index_list(&arc.index_1),
             index_list(&arc.index_2),
@@ -198,7 +200,7 @@ fn constraint_section(text: &mut String, summary: &ConstraintSummary) {
             arc.runs,
             arc.runs as f64 / arc.table_points as f64,
             arc.core_seconds,
-            arc.worst_miss * PS
+            arc.worst_miss.map_or("not probed".to_string(), |miss| format!("{:.2}", miss * PS))
         );
     }
     text.push('\n');
@@ -211,6 +213,9 @@ fn constraint_section(text: &mut String, summary: &ConstraintSummary) {
             let _ = writeln!(text, "| {arc} | {axis} | {} | {reason} |", index_list(&[*value]));
         }
         text.push('\n');
+    }
+    if summary.kept_index {
+        text.push_str("The index is the earlier library's, kept as it is (`--keep-index`). No interval was probed in this run, so the reasons for its points are those of the run that derived it.\n\n");
     }
     if let Some(folder) = &summary.guesses {
         let _ = writeln!(

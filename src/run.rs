@@ -5,7 +5,7 @@ use crate::capacitance::{cap_session, CapSession};
 use crate::cell::{load_cells, Cell, Edge, Kind};
 use crate::constraint::bench::ConstraintPoint;
 use crate::constraint::gate::read_library_file;
-use crate::constraint::{measure_constraint_arcs, prior_tables, ConstraintArcs, EDGES, ROLES};
+use crate::constraint::{measure_constraint_arcs, prior_tables, ConstraintArcs, Earlier, EDGES, ROLES};
 use crate::corner::{load_corners, Corner};
 use crate::delay::measure_delay_arcs;
 use crate::kit::Kit;
@@ -51,6 +51,8 @@ pub struct Options {
     pub liberty: bool,
     /// folder of earlier libraries (CORNER/CELL.lib) whose setup and hold values start the searches
     pub guesses: Option<PathBuf>,
+    /// keep the earlier libraries' setup and hold index, with no probing
+    pub keep_index: bool,
     pub jobs: usize,
 }
 
@@ -119,14 +121,20 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
             let slew = unit.corner.header.delay_index.0[0];
             let extra = mw_points(slew);
             let load = q_load(unit.cell, unit.corner, &unit.caps)?;
-            let prior = match &options.guesses {
+            let earlier = match &options.guesses {
                 Some(dir) => {
                     let library = read_library_file(&root.join(dir).join(&unit.corner.name).join(format!("{}.lib", unit.cell.name)))?;
-                    Some(prior_tables(unit.cell, unit.corner, &library)?)
+                    let prior = prior_tables(unit.cell, unit.corner, &library)?;
+                    if options.keep_index {
+                        Earlier::Index(prior)
+                    } else {
+                        Earlier::Guesses(prior)
+                    }
                 }
-                None => None,
+                None if options.keep_index => bail!("keeping the index needs the earlier libraries (--guesses)"),
+                None => Earlier::None,
             };
-            let found = measure_constraint_arcs(kit, unit.cell, unit.corner, load, &extra, prior, &runs_dir.join("constraints"), options.jobs)
+            let found = measure_constraint_arcs(kit, unit.cell, unit.corner, load, &extra, earlier, &runs_dir.join("constraints"), options.jobs)
                 .with_context(|| format!("setup and hold of {} at {}", unit.cell.name, unit.corner.name))?;
             unit.arcs.extend(found.arcs.iter().cloned());
             unit.constraints = Some(found);
@@ -199,7 +207,7 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
         let summaries: Vec<ConstraintSummary> = units
             .iter()
             .filter(|u| u.corner.name == corner.name)
-            .filter_map(|u| u.constraints.as_ref().map(|found| constraint_summary(u.cell, u.corner, found, options.guesses.as_deref())))
+            .filter_map(|u| u.constraints.as_ref().map(|found| constraint_summary(u.cell, u.corner, found, options)))
             .collect::<Result<_>>()?;
         let text = corner_report(&corner.name, &corner_rows, &budget, &summaries, &run_id);
         let path = out.join("reports").join(format!("{}.md", corner.name));
@@ -239,7 +247,7 @@ fn mw_pair(found: &ConstraintArcs, edge: Edge, slew: f64) -> Result<(f64, f64)> 
     Ok((value(Role::Setup)?, value(Role::Hold)?))
 }
 
-fn constraint_summary(cell: &Cell, corner: &Corner, found: &ConstraintArcs, guesses: Option<&Path>) -> Result<ConstraintSummary> {
+fn constraint_summary(cell: &Cell, corner: &Corner, found: &ConstraintArcs, options: &Options) -> Result<ConstraintSummary> {
     let mut arcs = Vec::new();
     for arc in &found.arcs {
         let role = arc.role;
@@ -262,7 +270,8 @@ fn constraint_summary(cell: &Cell, corner: &Corner, found: &ConstraintArcs, gues
         arcs,
         tolerance_point: format!("setup of D {} at {} and {} slews {} and {}", check.point.edge, cell.data, cell.clock, check.point.data_slew, check.point.clock_slew),
         tolerance: (check.default.value, check.tight.value),
-        guesses: guesses.map(|g| g.display().to_string()),
+        guesses: options.guesses.as_ref().map(|g| g.display().to_string()),
+        kept_index: options.keep_index,
     })
 }
 

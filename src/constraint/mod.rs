@@ -193,7 +193,7 @@ fn search_batch(kit: &Kit, batch: &Batch, runs_dir: &Path, time: f64) -> Result<
     Ok(done.into_iter().map(|(_, found)| found).collect())
 }
 
-/// Runs every point, one session for each arc, edge and clock slew.
+/// Runs every point, one session for each arc, edge and clock slew, of BATCH_POINTS points at most.
 #[allow(clippy::too_many_arguments)]
 fn run_points(
     kit: &Kit,
@@ -278,8 +278,8 @@ pub struct ConstraintArcs {
     pub arcs: Vec<Arc>,
     pub points: ConstraintPoints,
     pub added: Vec<AddedPoint>,
-    /// largest midpoint miss left in the final index, s, by arc
-    pub worst_miss: BTreeMap<Role, f64>,
+    /// largest midpoint miss left in the final index, s, by arc; none where the index was kept unprobed
+    pub worst_miss: BTreeMap<Role, Option<f64>>,
     pub tolerance: ToleranceCheck,
     pub budgets: Vec<Budget>,
 }
@@ -348,8 +348,24 @@ pub fn prior_tables(cell: &Cell, corner: &Corner, library: &WrittenLibrary) -> R
     Ok(prior)
 }
 
-/// `prior`, where given, holds an earlier run's tables, whose values start the
-/// searches in place of the neighbours.
+/// How an earlier run's tables serve a run.
+#[derive(Debug, Clone)]
+pub enum Earlier {
+    None,
+    /// values start the searches
+    Guesses(Prior),
+    /// values start the searches, and each arc keeps the earlier index with no probing
+    Index(Prior),
+}
+
+/// The index of one arc in an earlier run's tables, the same for both data edges.
+fn earlier_index(prior: &Prior, role: Role) -> Result<(Vec<f64>, Vec<f64>)> {
+    let rise = prior.get(&(role, Edge::Rise)).ok_or_else(|| anyhow!("the earlier library has no {role:?} table of rising D"))?;
+    let fall = prior.get(&(role, Edge::Fall)).ok_or_else(|| anyhow!("the earlier library has no {role:?} table of falling D"))?;
+    ensure!(rise.0 == fall.0 && rise.1 == fall.1, "the earlier library's {role:?} tables of the two data edges have different indexes");
+    Ok((rise.0.clone(), rise.1.clone()))
+}
+
 #[allow(clippy::too_many_arguments)]
 pub fn measure_constraint_arcs(
     kit: &Kit,
@@ -357,19 +373,36 @@ pub fn measure_constraint_arcs(
     corner: &Corner,
     load: f64,
     extra: &[ConstraintPoint],
-    prior: Option<Prior>,
+    earlier: Earlier,
     runs_dir: &Path,
     jobs: usize,
 ) -> Result<ConstraintArcs> {
     let (data, clock) = corner.header.constraint_index.clone();
     ensure!(data.len() >= 2 && clock.len() >= 2, "{}: the kit's constraint index needs two points on each axis", cell.name);
-    let mut grids: BTreeMap<Role, Grid> = ROLES
-        .iter()
-        .map(|role| (*role, Grid { open_data: intervals(&data), open_clock: intervals(&clock), data: data.clone(), clock: clock.clone() }))
-        .collect();
+    let mut grids: BTreeMap<Role, Grid> = BTreeMap::new();
+    for role in ROLES {
+        let grid = match &earlier {
+            Earlier::Index(prior) => {
+                let (data, clock) = earlier_index(prior, role)?;
+                let (kit_data, kit_clock) = &corner.header.constraint_index;
+                ensure!(
+                    kit_data.iter().all(|d| data.contains(d)) && kit_clock.iter().all(|c| clock.contains(c)),
+                    "the earlier {role:?} index does not hold the kit's"
+                );
+                Grid { open_data: Vec::new(), open_clock: Vec::new(), data, clock }
+            }
+            _ => Grid { open_data: intervals(&data), open_clock: intervals(&clock), data: data.clone(), clock: clock.clone() },
+        };
+        grids.insert(role, grid);
+    }
+    let kept = matches!(earlier, Earlier::Index(_));
+    let prior = match earlier {
+        Earlier::None => None,
+        Earlier::Guesses(prior) | Earlier::Index(prior) => Some(prior),
+    };
     let mut points = ConstraintPoints { prior: prior.unwrap_or_default(), ..Default::default() };
     let mut added = Vec::new();
-    let mut worst_miss: BTreeMap<Role, f64> = ROLES.iter().map(|r| (*r, 0.0)).collect();
+    let mut worst_miss: BTreeMap<Role, Option<f64>> = ROLES.iter().map(|r| (*r, (!kept).then_some(0.0))).collect();
     let run = |wanted: &[ConstraintPoint], points: &mut ConstraintPoints, step: &str| {
         run_points(kit, cell, corner, load, (Tolerance::Constraint, RESOLUTION), wanted, points, step, runs_dir, jobs)
     };
@@ -451,7 +484,7 @@ pub fn measure_constraint_arcs(
                         });
                         if along_data { &mut splits.0 } else { &mut splits.1 }.push((*a, *b));
                     } else {
-                        let entry = worst_miss.get_mut(&role).expect("every role");
+                        let entry = worst_miss.get_mut(&role).expect("every role").get_or_insert(0.0);
                         *entry = entry.max(worst);
                     }
                 }
@@ -545,6 +578,19 @@ mod tests {
         assert_eq!(worst_midpoint_miss(&value, (0.0, 1.0), &[3.0, 2.0], true).2, 3.0);
         let garbled = |_: Edge, _: (f64, f64)| f64::NAN;
         assert!(worst_midpoint_miss(&garbled, (0.0, 1.0), &[2.0], true).0 > AXIS_BOUND);
+    }
+
+    #[test]
+    fn a_kept_index_must_be_one_for_both_data_edges() {
+        let table = |index_2: Vec<f64>| (vec![0.1, 0.5], index_2, vec![vec![0.0; 2]; 2]);
+        let mut prior = Prior::new();
+        prior.insert((Role::Hold, Edge::Rise), table(vec![0.1, 0.9]));
+        assert!(earlier_index(&prior, Role::Hold).unwrap_err().to_string().contains("falling D"));
+        prior.insert((Role::Hold, Edge::Fall), table(vec![0.1, 0.8]));
+        assert!(earlier_index(&prior, Role::Hold).unwrap_err().to_string().contains("different indexes"));
+        prior.insert((Role::Hold, Edge::Fall), table(vec![0.1, 0.9]));
+        assert_eq!(earlier_index(&prior, Role::Hold).unwrap(), (vec![0.1, 0.5], vec![0.1, 0.9]));
+        assert!(earlier_index(&prior, Role::Setup).is_err());
     }
 
     #[test]
