@@ -155,6 +155,14 @@ impl ConstraintBench<'_> {
         Timeline { clock_ramp, data_ramp, capture, clock_cross, stop, data_fraction, floor, settled }
     }
 
+    /// Times of the nominal run of a clock slew. Its data slew is always the first of
+    /// the kit's constraint index, so that every session finds the same nominal
+    /// clock to Q, whichever points it holds. Where t_CQ bends slowly near the 10 %
+    /// point, a nominal a few femtoseconds apart moved the answer by up to 0.8 ps.
+    pub fn nominal_timeline(&self, clock_slew: f64) -> Timeline {
+        self.timeline(self.corner.header.constraint_index.0[0], clock_slew)
+    }
+
     /// Start of the ramp of one input change, s.
     fn change_start(&self, change: &Change, line: &Timeline, offset: f64) -> Result<f64> {
         Ok(match change.event {

@@ -16,7 +16,7 @@ use crate::lookup::{bilinear, WrittenLibrary};
 use crate::pool::{self, Budget};
 use crate::session::Live;
 use anyhow::{anyhow, ensure, Result};
-use bench::{constraint_bench, ConstraintBench, ConstraintPoint, Tolerance};
+use bench::{constraint_bench, ConstraintBench, ConstraintPoint, Timeline, Tolerance};
 use search::{Next, PushoutSearch, RESOLUTION};
 use std::collections::BTreeMap;
 use std::fs;
@@ -151,17 +151,13 @@ fn search_batch(kit: &Kit, batch: &Batch, runs_dir: &Path, time: f64) -> Result<
     let (first, _) = &batch.points[0];
     let bench = &batch.bench;
     let dir = runs_dir.join(&batch.name);
-    let mut live = Live::start(kit, &dir, &bench.constraint_deck(&bench.timeline(first.data_slew, first.clock_slew))?)?;
+    let nominal_line = bench.nominal_timeline(first.clock_slew);
+    let mut live = Live::start(kit, &dir, &bench.constraint_deck(&nominal_line)?)?;
     let mut trace = fs::File::create(dir.join("trials.csv"))?;
     writeln!(trace, "data_slew,clock_slew,offset_s,clock_to_q_s")?;
     let mut done: Vec<(ConstraintPoint, Found)> = Vec::new();
     let mut nominal: Option<f64> = None;
     for (point, prediction) in &batch.points {
-        let line = bench.timeline(point.data_slew, point.clock_slew);
-        let mut run = |offset: f64| -> Result<search::Trial> {
-            let output = live.ask(&bench.trial(&line, offset)?)?;
-            bench.read_trial(&line, offset, &output)
-        };
         // one nominal run serves the batch, whose points share the clock slew
         let runs_before = match nominal {
             Some(_) => 1,
@@ -170,9 +166,15 @@ fn search_batch(kit: &Kit, batch: &Batch, runs_dir: &Path, time: f64) -> Result<
         let clock_to_q = match nominal {
             Some(value) => value,
             None => {
-                let first = run(line.settled)?;
+                let output = live.ask(&bench.trial(&nominal_line, nominal_line.settled)?)?;
+                let first = bench.read_trial(&nominal_line, nominal_line.settled, &output)?;
                 *nominal.insert(first.clock_to_q.ok_or_else(|| anyhow!("the nominal run made no capture"))?)
             }
+        };
+        let line = bench.timeline(point.data_slew, point.clock_slew);
+        let mut run = |offset: f64| -> Result<search::Trial> {
+            let output = live.ask(&bench.trial(&line, offset)?)?;
+            bench.read_trial(&line, offset, &output)
         };
         let settled = search::Trial { offset: line.settled, clock_to_q: Some(clock_to_q) };
         let guess = prediction.or_else(|| extrapolate(&done, point, time));
@@ -243,15 +245,15 @@ fn run_points(
 pub fn clock_to_q_at(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, offsets: &[(ConstraintPoint, f64)], runs_dir: &Path, jobs: usize) -> Result<Vec<(f64, Option<f64>)>> {
     let results = pool::run_each(offsets, jobs, &format!("{} at offsets", corner.name), |(point, offset)| {
         let bench = constraint_bench(cell, corner, point.role, point.edge, load, Tolerance::Constraint)?;
-        let line = bench.timeline(point.data_slew, point.clock_slew);
+        let (nominal_line, line) = (bench.nominal_timeline(point.clock_slew), bench.timeline(point.data_slew, point.clock_slew));
         let name = format!("offset_{}_{}_{}_{}", cell.name, corner.name, format!("{:?}", point.role).to_lowercase(), point.edge);
-        let mut live = Live::start(kit, &runs_dir.join(name), &bench.constraint_deck(&line)?)?;
-        let mut run = |offset: f64| -> Result<search::Trial> {
-            let output = live.ask(&bench.trial(&line, offset)?)?;
-            bench.read_trial(&line, offset, &output)
+        let mut live = Live::start(kit, &runs_dir.join(name), &bench.constraint_deck(&nominal_line)?)?;
+        let mut run = |line: &Timeline, offset: f64| -> Result<search::Trial> {
+            let output = live.ask(&bench.trial(line, offset)?)?;
+            bench.read_trial(line, offset, &output)
         };
-        let nominal = run(line.settled)?.clock_to_q.ok_or_else(|| anyhow!("the nominal run made no capture"))?;
-        Ok((nominal, run(*offset)?.clock_to_q))
+        let nominal = run(&nominal_line, nominal_line.settled)?.clock_to_q.ok_or_else(|| anyhow!("the nominal run made no capture"))?;
+        Ok((nominal, run(&line, *offset)?.clock_to_q))
     })?;
     Ok(results.into_iter().map(|(value, _)| value).collect())
 }
