@@ -46,7 +46,7 @@ Setup is the least time t_DC from the data edge's 50 percent point to the clock'
 
 The bench (`constraint::bench`, templates/constraint.sp) takes its input sequence from `stimulus` like the others. The start sequence runs at the metastability bench's fixed times with fast ramps, and the data and measured clock ramps then take the table point's slews. For hold, the old level settles first and the swept edge to the new level follows the clock. Each offset's range is the bench's own: at its least the data ramp clears the clock ramp by 0.1 ns on the wrong side, and at its largest the data has settled 1 ns before the clock ramp starts (setup) or moves only after the run ends (hold). The run at the largest offset is the nominal.
 
-The search (`constraint::search`) runs inside one ngspice process kept open in pipe mode (`session::Live`), so that each run can follow from the last. It brackets the answer from a predicted value in steps that double, and then takes regula falsi steps with the Illinois weighting on h = exp(−(t_CQ − limit) / s) − 1, where s is the 10 percent allowed. Near balance t_CQ grows as −τ ln(x − x_b), which makes h close to linear, and a run without a capture counts as h = −1. A step halves the bracket instead whenever the bracket has not halved over two steps. Every run but the nominal is placed on a lattice of 0.1 ps, and the answer is the least passing lattice point, one step above a failing one. Any path of the search lands on the same point, so a search started from an earlier run's value (`resfit characterise --guesses`) repeats it exactly in two runs where nothing changed. CI also keeps the committed index (`--keep-index`) instead of probing for it, because the probes of the last round take about a third of the runs; the release run derives the index, and the gate judges the points between it in CI. A search that takes more than 40 runs fails. One nominal run serves each session, whose points share the clock slew, and each session's runs are written to trials.csv in its run folder.
+The search (`constraint::search`) runs inside one ngspice process kept open in pipe mode (`session::Live`), so that each run can follow from the last. It brackets the answer from a predicted value in steps that double, and then takes regula falsi steps with the Illinois weighting on h = exp(−(t_CQ − limit) / s) − 1, where s is the 10 percent allowed. Near balance t_CQ grows as −τ ln(x − x_b), which makes h close to linear, and a run without a capture counts as h = −1. A step halves the bracket instead whenever the bracket has not halved over two steps. Every run but the nominal is placed on a lattice of 0.1 ps, and the answer is the least passing lattice point, one step above a failing one. Any path of the search lands on the same point, so a search started from an earlier run's value (`resfit characterise --guesses`) repeats it exactly in two runs where nothing changed. CI also keeps the committed index (`--keep-index`) instead of probing for it, because the probes of the last round take about a third of the runs; the release run derives the index, and the gate judges the points between it in CI. A search that takes more than 40 runs fails. One nominal run serves each session, whose points share the clock slew. It always takes the timeline of the first data slew of the kit's index, because where t_CQ bends slowly near the 10 percent point, as for hold with slow data, a nominal a few femtoseconds apart moved the answer by up to 0.8 ps. Each session's runs are written to trials.csv in its run folder.
 
 Both arcs start on the kit's 4 by 4 constraint index. One point of each table is searched first without a guess. Every other point starts from its measured neighbours, interpolated between two where it can be, else the nearest on one side. Each round probes the open intervals of each axis halfway along both outer lines of the other axis, for both data edges. A midpoint that linear interpolation misses by more than 1 ps joins the index, because along two axes the errors add up to the 2 ps allowed between grid points. Its halves are probed in the next round. The report of each corner lists the index each arc ends with, why each point was added, and the runs and core-seconds of each arc.
 
