@@ -1,6 +1,7 @@
 //! Short per-corner reports in Markdown.
 
 use crate::liberty::number;
+use anyhow::Result;
 use crate::pool::Budget;
 use crate::sweep::{magnitude, Side, SWEEP_STEPS};
 use crate::table::Row;
@@ -37,7 +38,7 @@ pub struct ConstraintSummary {
     pub kept_index: bool,
 }
 
-pub fn corner_report(corner: &str, rows: &[Row], budget: &[Budget], constraints: &[ConstraintSummary], run_id: &str) -> String {
+pub fn corner_report(corner: &str, rows: &[Row], budget: &[Budget], constraints: &[ConstraintSummary], run_id: &str) -> Result<String> {
     let mut rows: Vec<&Row> = rows.iter().filter(|row| row.corner == corner).collect();
     rows.sort_by(|a, b| {
         a.cell
@@ -74,10 +75,10 @@ pub fn corner_report(corner: &str, rows: &[Row], budget: &[Budget], constraints:
     }
 
     for summary in constraints {
-        constraint_section(&mut text, summary);
+        constraint_section(&mut text, summary)?;
     }
     budget_table(&mut text, budget);
-    text
+    Ok(text)
 }
 
 fn results_table(text: &mut String, rows: &[&Row]) {
@@ -173,11 +174,11 @@ fn notes(text: &mut String, rows: &[&Row]) {
 }
 
 /// An index as the Liberty file writes it.
-fn index_list(values: &[f64]) -> String {
-    values.iter().map(|v| number(*v).unwrap_or_else(|_| format!("{v}"))).collect::<Vec<_>>().join(", ")
+fn index_list(values: &[f64]) -> Result<String> {
+    Ok(values.iter().map(|v| number(*v)).collect::<Result<Vec<_>>>()?.join(", "))
 }
 
-fn constraint_section(text: &mut String, summary: &ConstraintSummary) {
+fn constraint_section(text: &mut String, summary: &ConstraintSummary) -> Result<()> {
     let _ = writeln!(text, "## Setup and hold of {}
 ", summary.cell);
     text.push_str(
@@ -194,8 +195,8 @@ fn constraint_section(text: &mut String, summary: &ConstraintSummary) {
             text,
             "| {} | {} | {} | {} | {} | {:.1} | {:.1} | {} |",
             arc.timing_type,
-            index_list(&arc.index_1),
-            index_list(&arc.index_2),
+            index_list(&arc.index_1)?,
+            index_list(&arc.index_2)?,
             arc.table_points,
             arc.runs,
             arc.runs as f64 / arc.table_points as f64,
@@ -210,7 +211,7 @@ fn constraint_section(text: &mut String, summary: &ConstraintSummary) {
     } else {
         text.push_str("| Arc | Axis | Added point | Reason |\n|---|---|---:|---|\n");
         for (arc, (axis, value, reason)) in added {
-            let _ = writeln!(text, "| {arc} | {axis} | {} | {reason} |", index_list(&[*value]));
+            let _ = writeln!(text, "| {arc} | {axis} | {} | {reason} |", index_list(&[*value])?);
         }
         text.push('\n');
     }
@@ -232,6 +233,7 @@ fn constraint_section(text: &mut String, summary: &ConstraintSummary) {
         tight * PS,
         (default - tight).abs() * PS
     );
+    Ok(())
 }
 
 fn budget_table(text: &mut String, budget: &[Budget]) {
@@ -296,7 +298,7 @@ mod tests {
             sample_row("sg13g2_dfrbp_1", 25.0, "fall"),
             sample_row("sg13g2_dlhq_1", 150.0, "rise"),
         ];
-        let report = corner_report("typ", &rows, &budget(), &[], "0123456789ab-sample-2025-01-01");
+        let report = corner_report("typ", &rows, &budget(), &[], "0123456789ab-sample-2025-01-01").unwrap();
         assert!(report.contains("run `0123456789ab-sample-2025-01-01`"));
         for row in &rows {
             line_of(&report, &row.cell, &row.temp_c.to_string(), &row.edge);
@@ -310,7 +312,7 @@ mod tests {
             sample_row("sg13g2_dfrbp_1", 25.0, "rise"),
             sample_row("sg13g2_dfrbp_1", -55.0, "rise"),
         ];
-        let report = corner_report("typ", &rows, &[], &[], "run");
+        let report = corner_report("typ", &rows, &[], &[], "run").unwrap();
 
         let nominal = line_of(&report, "sg13g2_dfrbp_1", "25", "rise");
         assert!(nominal.contains("| 41.23 |"), "{nominal}");
@@ -325,7 +327,7 @@ mod tests {
     fn other_corners_left_out() {
         let mut slow = sample_row("sg13g2_dfrbp_2", 125.0, "fall");
         slow.corner = "slow_hot".to_string();
-        let report = corner_report("typ", &[sample_row("sg13g2_dfrbp_1", 25.0, "rise"), slow], &[], &[], "run");
+        let report = corner_report("typ", &[sample_row("sg13g2_dfrbp_1", 25.0, "rise"), slow], &[], &[], "run").unwrap();
         assert!(!report.contains("sg13g2_dfrbp_2"));
         assert!(report.contains("Setup, hold and T_MW will be added"));
     }
@@ -334,7 +336,7 @@ mod tests {
     fn constraint_columns_once_measured() {
         let mut measured = sample_row("sg13g2_dfrbp_1", 25.0, "rise");
         measured.t_setup = Some(45.67e-12);
-        let report = corner_report("typ", &[measured, sample_row("sg13g2_dfrbp_1", 25.0, "fall")], &[], &[], "run");
+        let report = corner_report("typ", &[measured, sample_row("sg13g2_dfrbp_1", 25.0, "fall")], &[], &[], "run").unwrap();
         assert!(report.contains("| t_setup (ps) | t_hold (ps) | T_MW (ps) |"));
         let line = line_of(&report, "sg13g2_dfrbp_1", "25", "rise");
         assert!(line.contains("| 45.67 | not measured | not measured | no |"), "{line}");

@@ -209,7 +209,7 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
             .filter(|u| u.corner.name == corner.name)
             .filter_map(|u| u.constraints.as_ref().map(|found| constraint_summary(u.cell, u.corner, found, options)))
             .collect::<Result<_>>()?;
-        let text = corner_report(&corner.name, &corner_rows, &budget, &summaries, &run_id);
+        let text = corner_report(&corner.name, &corner_rows, &budget, &summaries, &run_id)?;
         let path = out.join("reports").join(format!("{}.md", corner.name));
         write_text(&path, &text)?;
         written.push((path, root.join("reports").join(format!("{}.md", corner.name))));

@@ -232,6 +232,24 @@ pub(crate) mod tests {
         String::from_utf8_lossy(&output.stdout).into_owned()
     }
 
+    #[test]
+    fn live_session_reads_each_batch_and_refuses_a_failure() {
+        let kit = Kit::open(None, crate::kit::KIT_NAME).expect("the kit must be installed for this test");
+        let dir = tempfile::tempdir().unwrap();
+        let deck = "* live session check\nV1 a 0 PWL(0 0 1n 1)\nR1 a 0 1k\n.control\nset csnumprec=15\n.endc\n.end\n";
+        let mut live = Live::start(&kit, &dir.path().join("live"), deck).unwrap();
+        let first = live.ask("tran 10p 2n\nmeas tran m_half WHEN v(a)=0.5 RISE=1\necho \"half = $&m_half\"").unwrap();
+        assert!((first.get("half").unwrap() - 0.5e-9).abs() < 1e-15);
+        // a later batch stands alone, and a failed measure fails it
+        let second = live.ask("echo \"other = 2\"").unwrap();
+        assert!(!second.has("half") && second.get("other").unwrap() == 2.0);
+        let err = live.ask("meas tran m_never WHEN v(a)=5 RISE=1").unwrap_err();
+        assert!(format!("{err:#}").contains("failure"), "{err:#}");
+        // a process that quits fails its batch and the next
+        assert!(format!("{:#}", live.ask("quit").unwrap_err()).contains("ended before batch"));
+        assert!(live.ask("echo \"late = 1\"").is_err());
+    }
+
     const GOOD: &str = "Circuit: * test\nqend                =  5.43e-08\ntcq = 3.2e-10\nsession_done = 1\n";
 
     #[test]
