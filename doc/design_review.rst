@@ -25,13 +25,13 @@ The findings of "Design review of the architecture, first round", in its numberi
    * - 2
      - A latch with settled data passes D to Q long before the closing edge, so no Q crossing follows that edge. The nominal delay and the end of the fit region are undefined.
      - high
-     - Not built yet (``plan:latch:nominal``). The nominal will be the transparent D to Q delay, and the fit will use the time from the closing edge only where Q resolves after it.
-     - A sg13g2_dlhq_1 nominal run at typ that asserts one Q crossing, once built.
+     - The nominal of a latch is the transparent D to Q delay t_DQ with data settled 1 ns before the closing edge. Its run must show exactly one Q crossing after the data edge and before the closing edge. t_CQ counts from the closing edge, a run whose Q crossed before that edge enters no fit, and the windows are referred to t_DQ.
+     - ``meta::second_sim::latch_nominal_crosses_once_before_the_closing_edge`` (sg13g2_dlhq_1 at typ, D falling 1 ns early: one crossing, t_DQ as written) and ``meta::second_sim::latch_resolves_after_the_closing_edge_near_balance``; ``meta::analysis::tests::latch_nominal_is_the_one_crossing_before_the_closing_edge`` for a second crossing, a late one and none.
    * - 3
      - The closing edge of sg13g2_dllrq_1 (GATE_N rising) never moves Q, so a delay arc on that edge has nothing to measure.
      - high
-     - Not built yet (``plan:latch:delay_arcs``). Latches will get the opening-edge arc and the D to Q combinational arc.
-     - signoff's liberty and arcs checks on both latches, once built.
+     - Latches get the opening-edge arc (``rising_edge`` on GATE, ``falling_edge`` on GATE_N) and the D to Q ``combinational`` arc on the kit's 7 by 7 index, refined like the flip-flop's. RESET_B of sg13g2_dllrq_1 stays tied high, and its clear arc, recovery and removal stand on signoff/pending.
+     - signoff's liberty and arcs checks on sg13g2_dlhq_1 in CI and on both latches in the release run.
    * - 4
      - After the reset pulse Q is 0, so a falling data edge captures the value already held and Q never crosses 50 percent.
      - high

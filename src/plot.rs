@@ -106,7 +106,7 @@ pub fn sweep_plot(path: &Path, row: &Row, points: &[SweepPoint]) -> Result<()> {
     let nominal = [((x_min - 0.3).floor(), row.tcq_nom * PS), ((x_max + 0.3).ceil(), row.tcq_nom * PS)];
     chart
         .draw_series(DashedLineSeries::new(nominal, 8, 5, NOMINAL.stroke_width(1)))?
-        .label("t_CQ,nom")
+        .label(format!("{},nom", row.nominal))
         .legend(|(x, y)| PathElement::new([(x - 8, y), (x + 8, y)], NOMINAL.stroke_width(1)));
     for (side, ends) in &lines {
         let color = side_color(*side);

@@ -3,7 +3,7 @@
 use crate::liberty::number;
 use anyhow::Result;
 use crate::pool::Budget;
-use crate::sweep::{magnitude, Side, SWEEP_STEPS};
+use crate::sweep::{deepest, Side};
 use crate::table::Row;
 use crate::units::{picoseconds, seconds, PS};
 use std::fmt::Write;
@@ -27,6 +27,8 @@ pub struct ArcSummary {
 #[derive(Debug, Clone, PartialEq)]
 pub struct ConstraintSummary {
     pub cell: String,
+    pub latch: bool,
+    pub clock: String,
     pub time_unit: String,
     pub arcs: Vec<ArcSummary>,
     pub tolerance_point: String,
@@ -38,7 +40,21 @@ pub struct ConstraintSummary {
     pub kept_index: bool,
 }
 
-pub fn corner_report(corner: &str, rows: &[Row], budget: &[Budget], constraints: &[ConstraintSummary], run_id: &str) -> Result<String> {
+/// A row whose fit regions hold too few held-out offsets for the gate to judge it.
+#[derive(Debug, Clone)]
+pub struct LeftOut {
+    pub row: Row,
+    pub judgeable: usize,
+}
+
+impl LeftOut {
+    /// The row's key on signoff/pending.
+    pub fn pending_key(&self) -> String {
+        format!("plan:meta:{}/{}/{}/{}C", self.row.cell, self.row.corner, self.row.edge, self.row.temp_c)
+    }
+}
+
+pub fn corner_report(corner: &str, rows: &[Row], left_out: &[LeftOut], budget: &[Budget], constraints: &[ConstraintSummary], run_id: &str) -> Result<String> {
     let mut rows: Vec<&Row> = rows.iter().filter(|row| row.corner == corner).collect();
     rows.sort_by(|a, b| {
         a.cell
@@ -65,14 +81,22 @@ pub fn corner_report(corner: &str, rows: &[Row], budget: &[Budget], constraints:
              For every cell, temperature and data edge we sweep the data-edge offset δ on both sides of the balance \
              point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each \
              side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the \
-             longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to t_CQ,nom. T_W is the \
-             sum of the two windows.\n",
+             longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to the nominal. T_W is \
+             the sum of the two windows. A flip-flop's nominal is t_CQ with data settled 1 ns before the capture event.\n",
             supplies.join(", ")
         );
+        if rows.iter().any(|row| row.nominal == "t_DQ") {
+            text.push_str(
+                "\nA latch captures on its closing edge, and with data settled 1 ns earlier Q has followed D long before \
+                 that edge. Its nominal is therefore the transparent D to Q delay t_DQ, and its windows fit t_CQ from the \
+                 closing edge only at offsets where Q resolves after that edge.\n",
+            );
+        }
         text.push_str("## Results\n\n");
         results_table(&mut text, &rows);
         notes(&mut text, &rows);
     }
+    left_out_section(&mut text, left_out);
 
     for summary in constraints {
         constraint_section(&mut text, summary)?;
@@ -85,7 +109,7 @@ fn results_table(text: &mut String, rows: &[&Row]) {
     let measured = constraints_measured(rows);
 
     text.push_str(
-        "| Cell | Temp (C) | Data edge | t_b (ps) | Floor (s) | t_CQ,nom (ps) | τ, storage nodes (ps) | τ, Q crossings (ps) \
+        "| Cell | Temp (C) | Data edge | t_b (ps) | Floor (s) | Nominal (ps) | τ, storage nodes (ps) | τ, Q crossings (ps) \
          | W captured (s) | W missed (s) | T_W (s) | Fit region, captured (s) | Fit region, missed (s) | Unmodelled late Q (s) | Fit points | Residual RMS (ps) ",
     );
     if measured {
@@ -107,7 +131,7 @@ fn results_table(text: &mut String, rows: &[&Row]) {
             row.edge,
             row.t_b * PS,
             seconds(row.floor),
-            picoseconds(row.tcq_nom),
+            format!("{} {}", picoseconds(row.tcq_nom), row.nominal),
             picoseconds(row.tau),
             picoseconds(row.tau_output),
             window_cell(row.c_captured, row.w_captured),
@@ -148,7 +172,7 @@ fn unmodelled_cell(row: &Row) -> String {
 
 fn notes(text: &mut String, rows: &[&Row]) {
     text.push_str("Offsets and windows are in seconds, times in picoseconds.");
-    if rows.iter().any(|row| row.floor <= magnitude(*SWEEP_STEPS.end()) * 1.001) {
+    if rows.iter().any(|row| row.floor <= deepest() * 1.001) {
         text.push_str(" A floor equal to the deepest offset swept means the storage nodes still resolved cleanly there, so the floor lies at or below it.");
     }
     if rows
@@ -173,6 +197,36 @@ fn notes(text: &mut String, rows: &[&Row]) {
     text.push_str("\n\n");
 }
 
+fn left_out_section(text: &mut String, left_out: &[LeftOut]) {
+    if left_out.is_empty() {
+        return;
+    }
+    text.push_str(
+        "## Rows left out of the table\n\nThese rows were measured but are not written to results/metastability.csv, \
+         because their fit regions hold fewer held-out offsets than the held-out gate judges (three). Each stands on \
+         the pending list by name until it can be judged.\n\n",
+    );
+    text.push_str("| Cell | Temp (C) | Data edge | τ, storage nodes (ps) | Fit region, captured (s) | Fit region, missed (s) | Unmodelled late Q (s) | Fit points | Held-out offsets in the fit regions |\n");
+    text.push_str("|---|---:|---|---:|---|---|---|---:|---:|\n");
+    for entry in left_out {
+        let row = &entry.row;
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+            row.cell,
+            row.temp_c,
+            row.edge,
+            picoseconds(row.tau),
+            region_cell(row, Side::Captured),
+            region_cell(row, Side::Missed),
+            unmodelled_cell(row),
+            row.fit_points,
+            entry.judgeable
+        );
+    }
+    text.push('\n');
+}
+
 /// An index as the Liberty file writes it.
 fn index_list(values: &[f64]) -> Result<String> {
     Ok(values.iter().map(|v| number(*v)).collect::<Result<Vec<_>>>()?.join(", "))
@@ -181,14 +235,32 @@ fn index_list(values: &[f64]) -> Result<String> {
 fn constraint_section(text: &mut String, summary: &ConstraintSummary) -> Result<()> {
     let _ = writeln!(text, "## Setup and hold of {}
 ", summary.cell);
+    if summary.latch {
+        let _ = write!(
+            text,
+            "Setup is the least time by which D must lead the closing edge of {clock} so that the transparent D to Q delay \
+             t_DQ stays within 10 % of its value with D settled 1 ns earlier, with Q starting opposite to the new level. \
+             Hold is the least time after the closing edge that D must keep the old level so that Q and both storage \
+             nodes stay within 10 % of the supply of their levels when D starts to move. ",
+            clock = summary.clock
+        );
+    } else {
+        text.push_str(
+            "Setup is the least data-to-clock time, and hold the least clock-to-data time, at which clock to Q stays within \
+             10 % of its nominal value, with Q starting opposite to the level captured. ",
+        );
+    }
     text.push_str(
-        "Setup is the least data-to-clock time, and hold the least clock-to-data time, at which clock to Q stays within \
-         10 % of its nominal value, with Q starting opposite to the level captured. Each point is found to 0.1 ps by a \
-         bracketed regula falsi search. Both arcs start on the kit's 4 by 4 constraint index. Each interval was probed \
-         halfway along both outer lines of the other axis, and a midpoint that linear interpolation missed by more than \
-         1 ps joined the index.\n\n",
+        "Each point is found to 0.1 ps by a bracketed regula falsi search. Both arcs start on the kit's 4 by 4 constraint \
+         index. Each interval was probed halfway along both outer lines of the other axis, and a midpoint that linear \
+         interpolation missed by more than 1 ps joined the index.\n\n",
     );
-    let _ = writeln!(text, "| Arc | index_1, D transition ({unit}) | index_2, CLK transition ({unit}) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest midpoint miss left (ps) |", unit = summary.time_unit);
+    let _ = writeln!(
+        text,
+        "| Arc | index_1, D transition ({unit}) | index_2, {clock} transition ({unit}) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest midpoint miss left (ps) |",
+        unit = summary.time_unit,
+        clock = summary.clock
+    );
     text.push_str("|---|---|---|---:|---:|---:|---:|---:|\n");
     for arc in &summary.arcs {
         let _ = writeln!(
@@ -298,7 +370,7 @@ mod tests {
             sample_row("sg13g2_dfrbp_1", 25.0, "fall"),
             sample_row("sg13g2_dlhq_1", 150.0, "rise"),
         ];
-        let report = corner_report("typ", &rows, &budget(), &[], "0123456789ab-sample-2025-01-01").unwrap();
+        let report = corner_report("typ", &rows, &[], &budget(), &[], "0123456789ab-sample-2025-01-01").unwrap();
         assert!(report.contains("run `0123456789ab-sample-2025-01-01`"));
         for row in &rows {
             line_of(&report, &row.cell, &row.temp_c.to_string(), &row.edge);
@@ -312,7 +384,7 @@ mod tests {
             sample_row("sg13g2_dfrbp_1", 25.0, "rise"),
             sample_row("sg13g2_dfrbp_1", -55.0, "rise"),
         ];
-        let report = corner_report("typ", &rows, &[], &[], "run").unwrap();
+        let report = corner_report("typ", &rows, &[], &[], &[], "run").unwrap();
 
         let nominal = line_of(&report, "sg13g2_dfrbp_1", "25", "rise");
         assert!(nominal.contains("| 41.23 |"), "{nominal}");
@@ -327,7 +399,7 @@ mod tests {
     fn other_corners_left_out() {
         let mut slow = sample_row("sg13g2_dfrbp_2", 125.0, "fall");
         slow.corner = "slow_hot".to_string();
-        let report = corner_report("typ", &[sample_row("sg13g2_dfrbp_1", 25.0, "rise"), slow], &[], &[], "run").unwrap();
+        let report = corner_report("typ", &[sample_row("sg13g2_dfrbp_1", 25.0, "rise"), slow], &[], &[], &[], "run").unwrap();
         assert!(!report.contains("sg13g2_dfrbp_2"));
         assert!(report.contains("Setup, hold and T_MW will be added"));
     }
@@ -336,7 +408,7 @@ mod tests {
     fn constraint_columns_once_measured() {
         let mut measured = sample_row("sg13g2_dfrbp_1", 25.0, "rise");
         measured.t_setup = Some(45.67e-12);
-        let report = corner_report("typ", &[measured, sample_row("sg13g2_dfrbp_1", 25.0, "fall")], &[], &[], "run").unwrap();
+        let report = corner_report("typ", &[measured, sample_row("sg13g2_dfrbp_1", 25.0, "fall")], &[], &[], &[], "run").unwrap();
         assert!(report.contains("| t_setup (ps) | t_hold (ps) | T_MW (ps) |"));
         let line = line_of(&report, "sg13g2_dfrbp_1", "25", "rise");
         assert!(line.contains("| 45.67 | not measured | not measured | no |"), "{line}");

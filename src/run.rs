@@ -13,10 +13,11 @@ use crate::liberty::{write_library, LibraryInput};
 use crate::meta::{measure_metastability, q_load, Task};
 use crate::plot::{residual_histogram, sweep_plot};
 use crate::pool::{self, Budget};
-use crate::report::{corner_report, ArcSummary, ConstraintSummary};
+use crate::report::{corner_report, ArcSummary, ConstraintSummary, LeftOut};
 use crate::runid;
 use crate::session::Session;
 use crate::table::{write_points, write_rows, Row};
+use crate::verify;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -32,6 +33,13 @@ pub struct RunConfig {
     /// "corner" for each corner's own temperature, "sweep" for the sweep list
     pub temperatures: String,
     pub out: String,
+    /// data edges of the metastability sweep, both unless given
+    #[serde(default = "both_edges")]
+    pub edges: Vec<Edge>,
+}
+
+fn both_edges() -> Vec<Edge> {
+    vec![Edge::Rise, Edge::Fall]
 }
 
 pub fn read_run_config(path: &Path) -> Result<RunConfig> {
@@ -39,6 +47,12 @@ pub fn read_run_config(path: &Path) -> Result<RunConfig> {
     let run: RunConfig = toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
     if run.temperatures != "corner" && run.temperatures != "sweep" {
         bail!("{}: temperatures must be \"corner\" or \"sweep\"", path.display());
+    }
+    let mut edges = run.edges.clone();
+    edges.sort();
+    edges.dedup();
+    if edges.is_empty() || edges.len() != run.edges.len() {
+        bail!("{}: edges must name rise, fall or both, once each", path.display());
     }
     Ok(run)
 }
@@ -71,9 +85,6 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
     let config = read_run_config(&options.run)?;
     let cells = load_cells(root, kit, &config.cells)?;
     let (corners, sweep) = load_corners(root, kit, &config.corners)?;
-    if let Some(latch) = cells.iter().find(|c| c.kind == Kind::Latch) {
-        bail!("{}: the latch measurement is not built yet", latch.name);
-    }
     let Some(config_name) = options.run.file_stem().and_then(|s| s.to_str()).map(str::to_string) else {
         bail!("run configuration {} has no file name", options.run.display());
     };
@@ -146,7 +157,7 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
     for unit in &units {
         let cload = q_load(unit.cell, unit.corner, &unit.caps)?;
         for temp in &unit.temps {
-            for edge in [Edge::Rise, Edge::Fall] {
+            for edge in config.edges.iter().copied() {
                 tasks.push(Task { cell: unit.cell, corner: unit.corner, edge, temp: *temp, cload });
             }
         }
@@ -156,6 +167,7 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
     // sweep points and plots
     let plots = root.join("build/plots");
     let mut rows = Vec::new();
+    let mut left_out = Vec::new();
     for (task, (mut row, points)) in tasks.iter().zip(meta.results) {
         let unit = units.iter().find(|u| u.cell.name == task.cell.name && u.corner.name == task.corner.name).expect("every task has its unit");
         if let (Some(found), true) = (&unit.constraints, task.temp == task.corner.temp()) {
@@ -169,8 +181,18 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
         sweep_plot(&stem.with_extension("tcq.svg"), &row, &points)?;
         residual_histogram(&stem.with_extension("residuals.svg"), &row, &points)?;
         print_row(&row);
+        let judgeable = verify::judgeable(&row);
+        if judgeable < verify::MIN_JUDGED {
+            println!("  left out of the table: its fit regions hold {judgeable} held-out offsets, fewer than the {} the gate judges", verify::MIN_JUDGED);
+            left_out.push(LeftOut { row, judgeable });
+            continue;
+        }
         rows.push(row);
     }
+
+    // rows left out, by the key that must stand on signoff/pending
+    let keys: String = left_out.iter().map(|l| format!("{}\n", l.pending_key())).collect();
+    write_text(&out.join("left_out.txt"), &keys)?;
 
     // written models
     let mut written: Vec<(PathBuf, PathBuf)> = Vec::new();
@@ -209,7 +231,8 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
             .filter(|u| u.corner.name == corner.name)
             .filter_map(|u| u.constraints.as_ref().map(|found| constraint_summary(u.cell, u.corner, found, options)))
             .collect::<Result<_>>()?;
-        let text = corner_report(&corner.name, &corner_rows, &budget, &summaries, &run_id)?;
+        let corner_left: Vec<LeftOut> = left_out.iter().filter(|l| l.row.corner == corner.name).cloned().collect();
+        let text = corner_report(&corner.name, &corner_rows, &corner_left, &budget, &summaries, &run_id)?;
         let path = out.join("reports").join(format!("{}.md", corner.name));
         write_text(&path, &text)?;
         written.push((path, root.join("reports").join(format!("{}.md", corner.name))));
@@ -266,6 +289,8 @@ fn constraint_summary(cell: &Cell, corner: &Corner, found: &ConstraintArcs, opti
     let check = &found.tolerance;
     Ok(ConstraintSummary {
         cell: cell.name.clone(),
+        latch: cell.kind == Kind::Latch,
+        clock: cell.clock.clone(),
         time_unit: corner.header.time_unit.clone(),
         arcs,
         tolerance_point: format!("setup of D {} at {} and {} slews {} and {}", check.point.edge, cell.data, cell.clock, check.point.data_slew, check.point.clock_slew),
@@ -287,13 +312,14 @@ fn write_text(path: &Path, text: &str) -> Result<()> {
 
 fn print_row(row: &Row) {
     println!(
-        "{} {} {} C D {}: t_b {:.4} ps, floor {:.1e} s, t_CQ,nom {:.2} ps, τ {:.2} ps (Q alone {:.2} ps), W captured {:.3e} s, W missed {:.3e} s, T_W {:.3e} s, {} fit points, RMS {:.3} ps{}",
+        "{} {} {} C D {}: t_b {:.4} ps, floor {:.1e} s, {},nom {:.2} ps, τ {:.2} ps (Q alone {:.2} ps), W captured {:.3e} s, W missed {:.3e} s, T_W {:.3e} s, {} fit points, RMS {:.3} ps{}",
         row.cell,
         row.corner,
         row.temp_c,
         row.edge,
         row.t_b * 1e12,
         row.floor,
+        row.nominal,
         row.tcq_nom * 1e12,
         row.tau * 1e12,
         row.tau_output * 1e12,
@@ -321,5 +347,20 @@ mod tests {
         fs::write(&path, "cells = [\"sg13g2_dfrbp_1\"]\ncorners = [\"typ\"]\ntemperatures = \"corner\"\n").unwrap();
         assert!(read_run_config(&path).is_err());
         assert!(read_run_config(&dir.path().join("missing.toml")).is_err());
+    }
+
+    #[test]
+    fn edges_default_to_both_and_name_each_once() {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("fault.toml");
+        let base = "cells = [\"sg13g2_dfrbp_1\"]\ncorners = [\"typ\"]\ntemperatures = \"corner\"\nout = \"build/sample\"\n";
+        fs::write(&path, base).unwrap();
+        assert_eq!(read_run_config(&path).unwrap().edges, [Edge::Rise, Edge::Fall]);
+        fs::write(&path, format!("{base}edges = [\"rise\"]\n")).unwrap();
+        assert_eq!(read_run_config(&path).unwrap().edges, [Edge::Rise]);
+        for bad in ["[]", "[\"rise\", \"fall\", \"rise\"]", "[\"up\"]"] {
+            fs::write(&path, format!("{base}edges = {bad}\n")).unwrap();
+            assert!(read_run_config(&path).is_err(), "{bad}");
+        }
     }
 }

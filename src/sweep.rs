@@ -21,30 +21,40 @@ impl Side {
     }
 }
 
-/// sweep magnitudes 10^-(10 + j/3), three per decade down to 1e-23 s
-pub const SWEEP_STEPS: std::ops::RangeInclusive<usize> = 1..=39;
-
 /// the fit region starts this many times above the floor
 pub const FLOOR_MARGIN: f64 = 10.0;
 
 /// and ends where t_CQ is within this share of nominal
 pub const PUSHOUT_END: f64 = 0.2;
 
-pub fn magnitude(step: usize) -> f64 {
-    10f64.powf(-(10.0 + step as f64 / 3.0))
+/// Decimal exponents of the sweep magnitudes, largest first: three a decade from
+/// 10^-(10 + 1/3) s to 1e-20 s, ten a decade down to 1e-22 s, then three a decade
+/// down to 1e-23 s. The dense stretch is the last two decades above ten times the
+/// deepest offset, where every floor measured so far lies and where the late
+/// returns of Q begin on some sides.
+fn exponents() -> Vec<f64> {
+    let mut exponents: Vec<f64> = (1..=30).map(|j| 10.0 + j as f64 / 3.0).collect();
+    exponents.extend((1..=20).map(|k| 20.0 + k as f64 / 10.0));
+    exponents.extend((37..=39).map(|j| 10.0 + j as f64 / 3.0));
+    exponents
 }
 
-/// every third magnitude is set aside before any fit
-pub fn held_out(step: usize) -> bool {
-    step % 3 == 2
+/// Every sweep magnitude, largest first, with every third set aside before any fit.
+pub fn magnitudes() -> Vec<(f64, bool)> {
+    exponents().into_iter().enumerate().map(|(index, exponent)| (10f64.powf(-exponent), index % 3 == 1)).collect()
+}
+
+/// The deepest offset of the sweep, s.
+pub fn deepest() -> f64 {
+    magnitudes().last().expect("the sweep has magnitudes").0
 }
 
 /// The offsets of one sweep on both sides, each with its held-out flag.
 pub fn sweep_offsets() -> Vec<(f64, bool)> {
     let mut offsets = Vec::new();
     for side in [-1.0, 1.0] {
-        for step in SWEEP_STEPS {
-            offsets.push((side * magnitude(step), held_out(step)));
+        for (magnitude, held) in magnitudes() {
+            offsets.push((side * magnitude, held));
         }
     }
     offsets
@@ -57,9 +67,23 @@ mod tests {
     #[test]
     fn sweep_holds_out_every_third_magnitude_on_both_sides() {
         let offsets = sweep_offsets();
-        assert_eq!(offsets.len(), 78);
-        assert_eq!(offsets.iter().filter(|o| o.1).count(), 26);
+        assert_eq!(offsets.len(), 106);
+        assert_eq!(offsets.iter().filter(|o| o.1).count(), 36);
         assert!(offsets.iter().all(|o| o.0 != 0.0));
-        assert!((magnitude(39) - 1e-23).abs() < 1e-36);
+        assert!((deepest() - 1e-23).abs() < 1e-36);
+        // 2.154e-11 s is set aside as before the dense stretch
+        let all = magnitudes();
+        assert!((all[1].0 - 2.154434690031884e-11).abs() < 1e-20 && all[1].1 && !all[0].1 && !all[2].1);
+    }
+
+    #[test]
+    fn magnitudes_fall_and_are_ten_a_decade_from_1e20_to_1e22() {
+        let all: Vec<f64> = magnitudes().into_iter().map(|m| m.0).collect();
+        assert!(all.windows(2).all(|pair| pair[1] < pair[0]));
+        let dense = all.iter().filter(|&&m| m < 1.0001e-20 && m > 0.9999e-22).count();
+        assert_eq!(dense, 21);
+        assert_eq!(all.iter().filter(|&&m| m > 1.0001e-20).count(), 29);
+        let held_dense = magnitudes().into_iter().filter(|m| m.1 && m.0 < 1.0001e-20 && m.0 > 0.9999e-22).count();
+        assert_eq!(held_dense, 7);
     }
 }

@@ -19,7 +19,10 @@ pub struct Row {
     /// data-to-capture-event time at balance, data leading positive
     pub t_b: f64,
     pub floor: f64,
+    /// t_CQ with data settled 1 ns before the capture event (flip-flops), or the
+    /// transparent D to Q delay t_DQ (latches), as `nominal` says
     pub tcq_nom: f64,
+    pub nominal: String,
     /// from the storage-node resolution time, both sides
     pub tau: f64,
     /// intercept of t_CQ = c - τ ln(|δ| / 1 s) on the captured side
@@ -145,6 +148,7 @@ pub(crate) mod tests {
             t_b: 31.4159e-12,
             floor: 1.0e-16,
             tcq_nom: 112.5e-12,
+            nominal: "t_CQ".into(),
             tau: 41.23e-12,
             c_captured: Some(112.5e-12 + 41.23e-12 * 1.85e-12_f64.ln()),
             c_missed: None,

@@ -73,6 +73,22 @@ pub fn judge(row: &Row, delta: f64, t_q: Option<f64>) -> Result<Outcome> {
     }
 }
 
+/// Held-out offsets of the sweep schedule that the gate would judge on a row: above
+/// ten times the floor, on a side with a window and inside its fit region. It reads
+/// the schedule alone, never a held-out result.
+pub fn judgeable(row: &Row) -> usize {
+    sweep_offsets()
+        .into_iter()
+        .filter(|(delta, held)| {
+            let side = Side::of(*delta);
+            *held
+                && delta.abs() >= FLOOR_MARGIN * row.floor
+                && predict_tcq(row, side, *delta).is_some()
+                && row.fit_region(side).is_some_and(|(low, high)| delta.abs() >= low && delta.abs() <= high)
+        })
+        .count()
+}
+
 /// The worst judged point as (index, error/bound). It fails when none was judged.
 pub fn worst(outcomes: &[Outcome]) -> Result<(usize, f64)> {
     let mut worst: Option<(usize, f64)> = None;
@@ -266,6 +282,23 @@ mod tests {
             Outcome::Judged { error, bound, .. } => (error, bound),
             other => panic!("not judged: {other:?}"),
         }
+    }
+
+    #[test]
+    fn judgeable_counts_held_out_offsets_inside_the_fit_region() {
+        // held out: 2.154 times 1e-13, 1e-14, 1e-15 and 1e-16 s lie in 1e-16 to 1e-12 s
+        let mut r = gate_row();
+        assert_eq!(judgeable(&r), 4);
+        // just past the lowest one, then the floor taking another
+        r.fit_captured_min = Some(2.16e-16);
+        assert_eq!(judgeable(&r), 3);
+        r.floor = 2.16e-16;
+        assert_eq!(judgeable(&r), 2);
+        // a side with no window judges nothing
+        let mut r = gate_row();
+        r.c_captured = None;
+        r.w_captured = 0.0;
+        assert_eq!(judgeable(&r), 0);
     }
 
     #[test]

@@ -32,3 +32,4 @@ if m_dend < -{{vhalf}}
     echo "p{{i}}_tres = $&m_tres"
   end
 end
+{{transparent}}

@@ -1,13 +1,13 @@
 //! One task's sweep output turned into its table row.
 
-use super::bench::T_CAPTURE;
+use super::bench::{meta_bench, NOMINAL_LEAD, T_CAPTURE};
 use super::Task;
-use crate::cell::Edge;
+use crate::cell::{Edge, Kind};
 use crate::fit::{self, Sample};
 use crate::session::Output;
-use crate::sweep::{magnitude, sweep_offsets, Side, FLOOR_MARGIN, PUSHOUT_END, SWEEP_STEPS};
+use crate::sweep::{magnitudes, sweep_offsets, Side, FLOOR_MARGIN, PUSHOUT_END};
 use crate::table::{Row, SweepPoint};
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 
 /// Below this offset the storage nodes cannot have resolved before the capture event.
 const EARLY_RESOLUTION: f64 = 1e-12;
@@ -78,6 +78,11 @@ pub struct Transient {
     /// from the capture event
     pub t_q: Option<f64>,
     pub t_res: Option<f64>,
+    /// latches only: Q at the start of the data ramp, and Q's first and last
+    /// crossings after it, from the capture event
+    pub q_at_data: Option<f64>,
+    pub t_first: Option<f64>,
+    pub t_last: Option<f64>,
 }
 
 /// Reads point `index` of a session's output. Half of `vdd` is the resolution level.
@@ -94,6 +99,9 @@ pub fn read_transient(output: &Output, index: usize, vdd: f64) -> Result<Transie
         q_end: output.get(&key("qend"))?,
         t_q: output.values.get(&key("tq")).map(|&t| since(t)),
         t_res: output.values.get(&key("tres")).map(|&t| since(t)),
+        q_at_data: output.values.get(&key("qdat")).copied(),
+        t_first: output.values.get(&key("tfirst")).map(|&t| since(t)),
+        t_last: output.values.get(&key("tlast")).map(|&t| since(t)),
     })
 }
 
@@ -122,21 +130,73 @@ pub fn repeatability_floor(captured: &[(f64, f64)]) -> Result<f64> {
     Ok(points[stop].0)
 }
 
-/// Turns one task's sweep output into its table row and points.
-pub fn analyse_sweep(task: &Task, balance: f64, output: &Output, run_id: &str, qualified: &[f64; 2]) -> Result<(Row, Vec<SweepPoint>)> {
-    let vdd = task.corner.vdd();
-    let nominal = read_transient(output, 0, vdd)?;
-    let (old, new) = match task.edge {
+/// What the nominal column holds for a kind of cell.
+pub fn nominal_name(kind: Kind) -> &'static str {
+    match kind {
+        Kind::Flipflop => "t_CQ",
+        Kind::Latch => "t_DQ",
+    }
+}
+
+fn levels(edge: Edge, vdd: f64) -> (f64, f64) {
+    match edge {
         Edge::Rise => (0.0, vdd),
         Edge::Fall => (vdd, 0.0),
-    };
+    }
+}
+
+/// Clock to Q of a flip-flop's nominal run, data settled long before the capture event.
+pub fn flipflop_nominal(nominal: &Transient, edge: Edge, vdd: f64) -> Result<f64> {
+    let (old, new) = levels(edge, vdd);
     if (nominal.q_at_capture - old).abs() > 0.1 * vdd {
         bail!("Q is {:.3} V at the capture event; the starting sequence must leave it at the old data", nominal.q_at_capture);
     }
     if !nominal.captured || (nominal.q_end - new).abs() > 0.1 * vdd {
         bail!("the nominal run did not capture the new data");
     }
-    let Some(tcq_nom) = nominal.t_q else { bail!("Q never crossed in the nominal run") };
+    nominal.t_q.ok_or_else(|| anyhow!("Q never crossed in the nominal run"))
+}
+
+/// Transparent D to Q delay t_DQ of a latch's nominal run. The data edge comes while
+/// the latch is open, so Q must cross exactly once after it, before the closing
+/// edge, and nothing may follow the closing edge. `data` is the data edge's
+/// threshold crossing, from the capture event.
+pub fn latch_nominal(nominal: &Transient, edge: Edge, vdd: f64, data: f64) -> Result<f64> {
+    let (old, new) = levels(edge, vdd);
+    let Some(start) = nominal.q_at_data else { bail!("the latch's nominal run printed no Q level at the data edge") };
+    if (start - old).abs() > 0.1 * vdd {
+        bail!("Q is {start:.3} V when the data edge starts; the starting sequence must leave it at the old data");
+    }
+    let (Some(first), Some(last)) = (nominal.t_first, nominal.t_last) else {
+        bail!("Q never crossed after the data edge in the latch's nominal run");
+    };
+    if (last - first).abs() > 1e-15 {
+        bail!("Q crossed more than once after the data edge in the latch's nominal run ({:.2} and {:.2} ps from the closing edge)", first * 1e12, last * 1e12);
+    }
+    if first >= 0.0 || nominal.t_q.is_some() {
+        bail!("Q crossed {:.2} ps after the closing edge in the latch's nominal run; it must follow D while the latch is open", first * 1e12);
+    }
+    if !nominal.captured || (nominal.q_end - new).abs() > 0.1 * vdd || (nominal.q_at_capture - new).abs() > 0.1 * vdd {
+        bail!("the latch's nominal run did not hold the new data across the closing edge");
+    }
+    let delay = first - data;
+    if !(delay > 0.0) {
+        bail!("Q crossed {:.2} ps before the data edge in the latch's nominal run", -delay * 1e12);
+    }
+    Ok(delay)
+}
+
+/// Turns one task's sweep output into its table row and points.
+pub fn analyse_sweep(task: &Task, balance: f64, output: &Output, run_id: &str, qualified: &[f64; 2]) -> Result<(Row, Vec<SweepPoint>)> {
+    let vdd = task.corner.vdd();
+    let nominal = read_transient(output, 0, vdd)?;
+    let tcq_nom = match task.cell.kind {
+        Kind::Flipflop => flipflop_nominal(&nominal, task.edge, vdd)?,
+        Kind::Latch => {
+            let data = meta_bench(task)?.data_crossing(T_CAPTURE - NOMINAL_LEAD) - T_CAPTURE;
+            latch_nominal(&nominal, task.edge, vdd, data)?
+        }
+    };
 
     // Runs that resolve to the wrong side lie below the floor. They keep no
     // times and lift the floor above themselves.
@@ -172,7 +232,7 @@ pub fn analyse_sweep(task: &Task, balance: f64, output: &Output, run_id: &str, q
         .collect();
     let mut floor = repeatability_floor(&captured)?;
     if wrong_side > 0.0 {
-        let above = SWEEP_STEPS.rev().map(magnitude).find(|&m| m > wrong_side * 1.001);
+        let above = magnitudes().into_iter().rev().map(|m| m.0).find(|&m| m > wrong_side * 1.001);
         let Some(above) = above else { bail!("even the largest offset resolved to the wrong side") };
         floor = floor.max(above);
     }
@@ -264,6 +324,7 @@ pub fn analyse_sweep(task: &Task, balance: f64, output: &Output, run_id: &str, q
         t_b: -balance,
         floor,
         tcq_nom,
+        nominal: nominal_name(task.cell.kind).into(),
         tau,
         c_captured: fitted.c_captured,
         c_missed: fitted.c_missed,
@@ -348,7 +409,7 @@ mod tests {
     #[test]
     fn floor_where_growth_stops() {
         let tau = 65e-12;
-        let mut points: Vec<(f64, f64)> = (0..12).map(|j| magnitude(1 + j)).map(|m| (m, -tau * m.ln())).collect();
+        let mut points: Vec<(f64, f64)> = magnitudes().into_iter().take(12).map(|m| (m.0, -tau * m.0.ln())).collect();
         assert_eq!(repeatability_floor(&points).unwrap(), points.last().unwrap().0);
         // a bent top, as near nominal, is passed over
         points[0].1 = points[1].1 - 0.2 * tau;
@@ -363,6 +424,46 @@ mod tests {
         points.reverse();
         assert_eq!(repeatability_floor(&points).unwrap(), expected);
         assert!(repeatability_floor(&points[..3]).is_err());
+    }
+
+    /// A latch's nominal run of rising D: Q crosses 150 ps after the data edge, 1 ns before closing.
+    fn transparent(first: Option<f64>, last: Option<f64>) -> Transient {
+        Transient { captured: true, q_at_capture: 1.2, q_end: 1.2, t_q: None, t_res: None, q_at_data: Some(0.0), t_first: first, t_last: last }
+    }
+
+    #[test]
+    fn latch_nominal_is_the_one_crossing_before_the_closing_edge() {
+        let data = -1e-9;
+        let crossing = data + 150e-12;
+        let nominal = transparent(Some(crossing), Some(crossing));
+        assert!((latch_nominal(&nominal, Edge::Rise, 1.2, data).unwrap() - 150e-12).abs() < 1e-18);
+
+        // a second crossing, a crossing after the closing edge, none at all
+        let twice = transparent(Some(crossing), Some(crossing + 300e-12));
+        assert!(latch_nominal(&twice, Edge::Rise, 1.2, data).unwrap_err().to_string().contains("more than once"));
+        let late = Transient { t_q: Some(5e-12), ..transparent(Some(5e-12), Some(5e-12)) };
+        assert!(latch_nominal(&late, Edge::Rise, 1.2, data).unwrap_err().to_string().contains("after the closing edge"));
+        let none = transparent(None, None);
+        assert!(latch_nominal(&none, Edge::Rise, 1.2, data).unwrap_err().to_string().contains("never crossed"));
+
+        // Q not at the old level when D moves, or not holding the new one at the end
+        let started = Transient { q_at_data: Some(1.2), ..nominal.clone() };
+        assert!(latch_nominal(&started, Edge::Rise, 1.2, data).is_err());
+        assert!(latch_nominal(&Transient { q_at_data: None, ..nominal.clone() }, Edge::Rise, 1.2, data).is_err());
+        assert!(latch_nominal(&Transient { q_end: 0.0, captured: false, ..nominal.clone() }, Edge::Rise, 1.2, data).is_err());
+
+        // the same run read as falling D has Q starting at the wrong level
+        assert!(latch_nominal(&nominal, Edge::Fall, 1.2, data).is_err());
+        let falling = Transient { q_at_capture: 0.0, q_end: 0.0, captured: true, q_at_data: Some(1.2), ..nominal };
+        assert!((latch_nominal(&falling, Edge::Fall, 1.2, data).unwrap() - 150e-12).abs() < 1e-18);
+    }
+
+    #[test]
+    fn flipflop_nominal_needs_the_crossing_after_the_capture_event() {
+        let run = Transient { captured: true, q_at_capture: 0.0, q_end: 1.2, t_q: Some(200e-12), t_res: Some(150e-12), q_at_data: None, t_first: None, t_last: None };
+        assert_eq!(flipflop_nominal(&run, Edge::Rise, 1.2).unwrap(), 200e-12);
+        assert!(flipflop_nominal(&Transient { t_q: None, ..run.clone() }, Edge::Rise, 1.2).is_err());
+        assert!(flipflop_nominal(&run, Edge::Fall, 1.2).is_err());
     }
 
     #[test]

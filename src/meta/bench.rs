@@ -8,6 +8,8 @@ use anyhow::{bail, Result};
 
 pub const TEMPLATE: &str = include_str!("../../templates/meta.sp");
 pub const POINT: &str = include_str!("../../templates/meta_point.ctl");
+/// Q's crossings after the data edge, for a latch's transparent D to Q delay
+pub const TRANSPARENT: &str = include_str!("../../templates/meta_transparent.ctl");
 pub const BISECT: &str = include_str!("../../templates/meta_bisect.ctl");
 
 /// reset released
@@ -22,8 +24,11 @@ pub const T_CAPTURE: f64 = 2.0e-9;
 pub const WINDOW: f64 = 4.0e-9;
 /// data settled this long before the capture event for the nominal t_CQ
 pub const NOMINAL_LEAD: f64 = 1.0e-9;
-/// tran step, which ngspice also takes as the largest internal step
-pub const TSTEP: &str = "5p";
+/// tran step, which ngspice also takes as the largest internal step. With 5 ps,
+/// sg13g2_dllrq_1 at typ showed an island of runs near 2e-14 s that resolved to
+/// the wrong side or jumped by up to 170 ps from their neighbours, where 1 ps
+/// gives an even 45 ps a third of a decade down to 1e-23 s.
+pub const TSTEP: &str = "1p";
 
 #[derive(Debug, Clone)]
 pub struct MetaBench<'a> {
@@ -38,14 +43,22 @@ pub struct MetaBench<'a> {
 /// The bench of one task. Clock and data ramps take the first slew of the kit's delay index.
 pub fn meta_bench<'a>(task: &Task<'a>) -> Result<MetaBench<'a>> {
     let (cell, corner) = (task.cell, task.corner);
-    if cell.kind != Kind::Flipflop {
-        bail!("{}: the latch measurement is not built yet", cell.name);
-    }
     let ramp = full_ramp(corner, corner.header.delay_index.0[0], true);
     let stimulus = build_stimulus(cell, task.edge, true)?;
+    let clock: Vec<(f64, bool)> = stimulus.changes_of(&cell.clock).iter().map(|c| Ok((event_time(c)?, c.high))).collect::<Result<_>>()?;
+    let capture = capture_time(&clock, cell.clock_rises());
+    if capture != Some(T_CAPTURE) {
+        bail!("{}: the last {} clock edge is at {capture:?} s, not at the capture event {T_CAPTURE:e} s", cell.name, cell.capture);
+    }
     let mut bench = MetaBench { task: task.clone(), ramp, stimulus, sources: String::new() };
     bench.sources = bench.render_sources()?;
     Ok(bench)
+}
+
+/// The capture event among a clock's changes (time, level after): its last edge
+/// to the capturing level, which for a latch is the closing edge.
+pub fn capture_time(changes: &[(f64, bool)], rises: bool) -> Option<f64> {
+    changes.iter().filter(|(_, high)| *high == rises).map(|(time, _)| *time).reduce(f64::max)
 }
 
 /// Time of the 50 % point of a change. The control script places the data edge.
@@ -79,6 +92,16 @@ impl MetaBench<'_> {
             Edge::Rise => (0.0, self.task.corner.vdd()),
             Edge::Fall => (self.task.corner.vdd(), 0.0),
         }
+    }
+
+    /// Time of the data edge's input-threshold crossing for a ramp centred on `centre`.
+    pub fn data_crossing(&self, centre: f64) -> f64 {
+        let header = &self.task.corner.header;
+        let share = match self.task.edge {
+            Edge::Rise => header.input_threshold_pct_rise / 100.0,
+            Edge::Fall => 1.0 - header.input_threshold_pct_fall / 100.0,
+        };
+        centre + (share - 0.5) * self.ramp
     }
 
     /// +1 when storage[0] above storage[1] means the new data is held.
@@ -173,6 +196,11 @@ impl MetaBench<'_> {
         values.insert("delta".into(), num(delta));
         values.insert("t1".into(), num(base + delta - half));
         values.insert("t2".into(), num(base + delta + half));
+        let transparent = match self.task.cell.kind {
+            Kind::Latch => render(TRANSPARENT, &values)?,
+            Kind::Flipflop => String::new(),
+        };
+        values.insert("transparent".into(), transparent);
         render(POINT, &values)
     }
 
@@ -266,7 +294,39 @@ mod tests {
         cell.start.rise = vec![Step::Capture, Step::Capture];
         let err = meta_bench(&Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 6e-15 }).unwrap_err();
         assert!(err.to_string().contains("two changes of CLK"), "{err}");
-        cell.kind = Kind::Latch;
-        assert!(meta_bench(&Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 6e-15 }).is_err());
+    }
+
+    #[test]
+    fn the_capture_event_is_the_last_edge_to_the_capturing_level() {
+        // sg13g2_dlhq_1 closes on GATE falling, sg13g2_dllrq_1 on GATE_N rising
+        let dlhq = [(T_FIRST, false), (T_REOPEN, true), (T_CAPTURE, false)];
+        let dllrq = [(T_FIRST, true), (T_REOPEN, false), (T_CAPTURE, true)];
+        for (changes, rises) in [(dlhq, false), (dllrq, true)] {
+            assert_eq!(capture_time(&changes, rises), Some(T_CAPTURE));
+            let mut reversed = changes;
+            reversed.reverse();
+            assert_eq!(capture_time(&reversed, rises), Some(T_CAPTURE));
+            // the opening edge is never taken
+            assert_eq!(capture_time(&changes[..2], rises), Some(T_FIRST));
+        }
+        assert_eq!(capture_time(&[(T_REOPEN, true)], false), None);
+    }
+
+    #[test]
+    fn latches_close_at_the_capture_event() {
+        let kit = Kit::open(None, KIT_NAME).expect("kit");
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cells = load_cells(root, &kit, &["sg13g2_dlhq_1".into(), "sg13g2_dllrq_1".into()]).unwrap();
+        let (corners, _) = load_corners(root, &kit, &["typ".into()]).unwrap();
+        for cell in &cells {
+            let bench = meta_bench(&Task { cell, corner: &corners[0], edge: Edge::Fall, temp: 25.0, cload: 9e-15 }).unwrap();
+            let clock = bench.sources.lines().next().unwrap().to_string();
+            let last = clock.trim_end_matches(')').split_whitespace().last().unwrap().to_string();
+            let closed = if cell.clock_rises() { "1.2e0" } else { "0e0" };
+            assert_eq!(last, closed, "{}: {clock}", cell.name);
+            let point = bench.point(0, T_CAPTURE - 50e-12, -1e-12).unwrap();
+            assert!(point.contains("p0_tfirst") && point.contains("CROSS=1 FROM="), "{point}");
+        }
+
     }
 }

@@ -1,7 +1,7 @@
 //! Hand calculations and second simulations against the committed table.
 
-use super::analysis::{read_transient, Transient};
-use super::bench::{meta_bench, T_CAPTURE};
+use super::analysis::{latch_nominal, read_transient, Transient};
+use super::bench::{meta_bench, NOMINAL_LEAD, T_CAPTURE};
 use super::Task;
 use crate::cell::{load_cells, Edge};
 use crate::corner::load_corners;
@@ -15,10 +15,14 @@ pub(crate) fn root() -> PathBuf {
 }
 
 pub(crate) fn written(edge: &str) -> Row {
+    written_row("sg13g2_dfrbp_1", edge)
+}
+
+pub(crate) fn written_row(cell: &str, edge: &str) -> Row {
     let rows = table::read_rows(&root().join("results/metastability.csv")).expect("committed table");
     rows.into_iter()
-        .find(|r| r.cell == "sg13g2_dfrbp_1" && r.corner == "typ" && r.edge == edge)
-        .expect("dfrbp_1 typ row")
+        .find(|r| r.cell == cell && r.corner == "typ" && r.edge == edge)
+        .unwrap_or_else(|| panic!("{cell} typ {edge} row"))
 }
 
 /// Runs the given offsets from the written balance point in one session.
@@ -45,11 +49,11 @@ fn tau_is_the_slope_between_two_direct_runs() {
 
 #[test]
 fn t_w_is_the_sum_of_the_side_windows_from_written_c() {
-    for edge in ["rise", "fall"] {
-        let row = written(edge);
+    for (cell, edge) in [("sg13g2_dfrbp_1", "rise"), ("sg13g2_dfrbp_1", "fall"), ("sg13g2_dlhq_1", "fall")] {
+        let row = written_row(cell, edge);
         let side = |c: Option<f64>| c.map_or(0.0, |c| ((c - row.tcq_nom) / row.tau).exp());
         let hand = side(row.c_captured) + side(row.c_missed);
-        assert!(((hand - row.t_w) / hand).abs() < 1e-9, "{edge}: {hand:e} against {:e}", row.t_w);
+        assert!(((hand - row.t_w) / hand).abs() < 1e-9, "{cell} {edge}: {hand:e} against {:e}", row.t_w);
     }
 }
 
@@ -81,4 +85,81 @@ fn falling_data_captured_ten_picoseconds_early_takes_q_from_1_to_0() {
     let run = &runs[0];
     assert!(run.q_at_capture > 0.9 * row.vdd, "Q starts at {} V", run.q_at_capture);
     assert!(run.t_q.is_some() && run.q_end < 0.1 * row.vdd);
+}
+
+/// One latch run of falling D at the written balance point's nominal lead: Q
+/// follows D while the latch is open and nothing moves after the closing edge.
+#[test]
+fn latch_nominal_crosses_once_before_the_closing_edge() {
+    let row = written_row("sg13g2_dlhq_1", "fall");
+    let base = T_CAPTURE - row.t_b;
+    let runs = direct(&row, "latch_nominal", &[T_CAPTURE - NOMINAL_LEAD - base]);
+    let run = &runs[0];
+    let (first, last) = (run.t_first.expect("a crossing"), run.t_last.expect("a crossing"));
+    assert_eq!(first, last, "one crossing only");
+    assert!(first < -0.5e-9 && run.t_q.is_none(), "Q crossed at {first:e} s from the closing edge");
+    // 50 % thresholds: the data edge's crossing is its centre
+    let t_dq = latch_nominal(run, Edge::Fall, row.vdd, -NOMINAL_LEAD).unwrap();
+    assert!((t_dq - row.tcq_nom).abs() < 0.01e-12, "t_DQ {t_dq:e} s against the written {:e} s", row.tcq_nom);
+}
+
+/// Close to balance on the captured side, Q of sg13g2_dlhq_1 resolves after the
+/// closing edge, and t_CQ counts from that edge.
+#[test]
+fn latch_resolves_after_the_closing_edge_near_balance() {
+    let row = written_row("sg13g2_dlhq_1", "fall");
+    let delta = -1e-16;
+    let runs = direct(&row, "latch_near_balance", &[delta]);
+    let run = &runs[0];
+    let t_q = run.t_q.expect("a crossing after the closing edge");
+    assert!(run.captured && run.t_first.is_some_and(|t| t > 0.0), "{run:?}");
+    let predicted = row.c_captured.unwrap() - row.tau * delta.abs().ln();
+    assert!((t_q - predicted).abs() < 0.05 * t_q, "t_CQ {t_q:e} s against the written line {predicted:e} s");
+}
+
+/// A plain deck written out here, not by the bench: sg13g2_dlhq_1 open with D high,
+/// GATE falling at 2 ns, D falling 1 ps either side of the written balance point.
+fn plain_latch_deck(row: &Row, lead: f64) -> String {
+    let half = 31e-12 / 2.0;
+    let (gate, data) = (2e-9, 2e-9 - lead);
+    format!(
+        "* plain balance check of sg13g2_dlhq_1
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.temp 25
+.options reltol=1e-5
+Vvdd VDD 0 1.2
+Vvss VSS 0 0
+Vgate GATE 0 PWL(0 1.2 {g1:e} 1.2 {g2:e} 0)
+Vd D 0 PWL(0 1.2 {d1:e} 1.2 {d2:e} 0)
+X1 Q D GATE VDD VSS sg13g2_dlhq_1
+C1 Q 0 {load:e}
+.control
+set num_threads=1
+tran 1p 6n
+meas tran held FIND v(x1.qint_b) AT=5.9n
+echo \"held = $&held\"
+echo \"session_done = 1\"
+.endc
+.end
+",
+        g1 = gate - half,
+        g2 = gate + half,
+        d1 = data - half,
+        d2 = data + half,
+        load = row.cload
+    )
+}
+
+#[test]
+fn plain_latch_deck_splits_one_picosecond_either_side_of_t_b() {
+    let row = written_row("sg13g2_dlhq_1", "fall");
+    let kit = Kit::open(None, KIT_NAME).expect("kit");
+    // qint_b ends high when the falling D was captured
+    for (lead, captured) in [(row.t_b + 1e-12, true), (row.t_b - 1e-12, false)] {
+        let name = format!("plain_latch_{}", if captured { "early" } else { "late" });
+        let session = Session::new(&root().join("build/runs/tests"), &name, plain_latch_deck(&row, lead));
+        let held = session.run(&kit).expect("ngspice run").get("held").unwrap();
+        assert_eq!(held > row.vdd / 2.0, captured, "D leading GATE by {lead:e} s left qint_b at {held} V");
+    }
 }

@@ -1,6 +1,6 @@
 # cell-resolution-fit
 
-`resfit` measures how fast the flip-flops and latches of the IHP SG13G2 standard cells resolve a metastable state, and writes what it measures in the forms a timing team already reads. For each cell, corner and data edge it finds the balance point t_b, sweeps the data edge around it, and fits the resolution time constant τ and the metastability window T_W. It also measures the clock-to-Q delay and transition tables, the setup and hold tables by the pushout criterion and the input pin capacitances for the Liberty, and writes T_MW, the sum of setup and hold, beside T_W. signoff/pending lists everything not built yet. Every figure comes from our own ngspice runs on the kit's transistor netlists with the kit's device models, read where the ihp-sg13g2 kit is installed ($PDK_ROOT, by default /opt/pdk). The results are Liberty files that OpenSTA and Yosys read, a metastability table, per-corner reports and SVG plots.
+`resfit` measures how fast the flip-flops and latches of the IHP SG13G2 standard cells resolve a metastable state, and writes what it measures in the forms a timing team already reads. For each cell, corner and data edge it finds the balance point t_b, sweeps the data edge around it, and fits the resolution time constant τ and the metastability window T_W. It also measures the delay and transition tables (clock to Q for the flip-flops, the opening edge and D to Q for the latches), the setup and hold tables and the input pin capacitances for the Liberty, and writes T_MW, the sum of setup and hold, beside T_W. signoff/pending lists everything not built yet. Every figure comes from our own ngspice runs on the kit's transistor netlists with the kit's device models, read where the ihp-sg13g2 kit is installed ($PDK_ROOT, by default /opt/pdk). The results are Liberty files that OpenSTA and Yosys read, a metastability table, per-corner reports and SVG plots.
 
 The measurement method, and where it departs from the architecture, is described in doc/method.md. The findings of the design reviews, with what covers each, are listed in doc/design_review.rst.
 
@@ -36,7 +36,7 @@ CI runs `.ci/run`. It calls `bash ci/test`, characterises the CI sample (ci/samp
 |---|---|
 | `resfit characterise --run ci/sample.toml [-j N]` | characterises the CI sample into build/sample/ (table, Liberty, report) and build/plots/ |
 | `resfit characterise --run ci/release.toml --publish` | release run into build/lib/, then copies the table to results/, the Liberty to liberty/CORNER/ and the reports to reports/ |
-| `resfit characterise --run ci/sample.toml --metastability-only` | pin capacitance and metastability alone, with no delay arcs and no Liberty (the planted-fault runs use it) |
+| `resfit characterise --run ci/fault.toml --metastability-only` | pin capacitance and metastability alone, with no delay arcs and no Liberty (the planted-fault runs use it; a run configuration may narrow the data edges with `edges`) |
 | `resfit verify --table build/sample/metastability.csv --liberty build/sample` | held-out gate: direct transients at offsets never used in the fit, against the prediction from the written table; setup and hold gate: fresh searches between the grid points of each written library, against its bilinear lookup, within 2 ps |
 | `resfit verify ... --only heldout` | one gate alone (`heldout` or `between`) |
 | `resfit characterise ... --guesses liberty [--keep-index]` | starts every setup and hold search from the committed library's value, and with `--keep-index` keeps its index instead of probing for one; CI uses both to save runs, and the values it lands on are the same |
@@ -49,7 +49,7 @@ CI runs `.ci/run`. It calls `bash ci/test`, characterises the CI sample (ci/samp
 | File | Contents |
 |---|---|
 | liberty/CORNER/CELL.lib | one library per cell and corner, generated, with the run id |
-| results/metastability.csv | t_b, repeatability floor, t_CQ,nom, τ, c, T_W, t_setup, t_hold, T_MW, fit region and residuals per cell, corner, temperature and edge, with the run id |
+| results/metastability.csv | t_b, repeatability floor, the nominal (t_CQ for a flip-flop, the transparent t_DQ for a latch), τ, c, T_W, t_setup, t_hold, T_MW, fit region and residuals per cell, corner, temperature and edge, with the run id |
 | reports/CORNER.md | per-corner tables, naming the run that made them |
 | build/plots/*.svg | t_CQ against offset with the fit, and a residual histogram |
 
@@ -79,7 +79,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 An accuracy gate never stands on the pending list, and CI fails if one does. A key counts as a gate when its check is signoff's `reference` or `arcs`, or when any part of it is `heldout`, `setup_hold`, `timed_paths`, `device_tables` or `loop_tau`. Those names are kept for the gates.
 
-Two planted faults under tests/faults (τ fitted against log10 of the offset, and every window written 1000 times too large) are applied by signoff to a copy of the project. Each must make tests/faults/heldout.sh, which measures the sample's metastability afresh and runs the held-out gate alone, fail with "held-out gate failed".
+Two planted faults under tests/faults (τ fitted against log10 of the offset, and every window written 1000 times too large) are applied by signoff to a copy of the project. Each must make tests/faults/heldout.sh, which measures the metastability of sg13g2_dfrbp_1's rising data edge afresh (ci/fault.toml) and runs the held-out gate alone, fail with "held-out gate failed".
 
 The files signoff/*.limits.toml are exact copies of the locked limits and are never edited here. `signoff lock` compares them.
 

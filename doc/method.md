@@ -1,6 +1,6 @@
 # Metastability measurement
 
-We find the balance point of a flip-flop's data edge, sweep the edge on both sides of it, and fit the time the cell takes to resolve against the log of the offset. τ comes from the storage nodes of the master loop, and each side's window comes from Q's last crossing. Today this is built for sg13g2_dfrbp_1 at typ. The figures live in reports/ and results/metastability.csv with the run id that made them.
+We find the balance point of a flip-flop's or a latch's data edge, sweep the edge on both sides of it, and fit the time the cell takes to resolve against the log of the offset. τ comes from the storage nodes of the regenerative loop, and each side's window comes from Q's last crossing. Today this is built for sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 at typ. The figures live in reports/ and results/metastability.csv with the run id that made them.
 
 A run (`run`) resolves every cell against the kit once (`cell`, `corner`), measures the input pin capacitances (`capacitance`), the delay arcs (`delay`) and the setup and hold arcs (`constraint`), and hands every cell, corner, temperature and data edge to the metastability measurement (`meta`) as one task. The written files come from `table`, `liberty`, `plot` and `report`, and our two gates (`verify`) read only those files.
 
@@ -16,7 +16,7 @@ The testbench (`meta::bench`, templates/meta.sp) drives the clock and data pins 
 | measured capture | 2.0 |
 | end of the transient | 6.0 |
 
-Cells with a reset get a reset pulse first, and every edge starts with an earlier capture of the old data, so Q always starts opposite to the new data. Metastability runs use reltol 1e-5 and a 5 ps largest step.
+Cells with a reset get a reset pulse first, and every edge starts with an earlier capture of the old data, so Q always starts opposite to the new data. Metastability runs use reltol 1e-5 and a 1 ps largest step. With a 5 ps step, a probe on sg13g2_dllrq_1 at typ (run 1be04d98550a+dirty-latch-2026-12-20) had runs near 2e-14 s that resolved to the wrong side or jumped by up to 170 ps from their neighbours, because the step sequence there changes with the offset. With 1 ps every third of a decade added an even 45 ps down to 1e-23 s (run 1be04d98550a+dirty-dllrq-2026-12-20), at about three times the cost of a run.
 
 The data edge is a PWL source whose corner times are set with `alter @vdata[pwl]` from numbers printed at full double precision. We never move it through a `.param`, because ngspice substitutes a parameter into the netlist with six significant digits. We also avoid the source's `td`. A positive `td` adds a breakpoint near t = 0, which changes every later time step and moved the numerical balance point by several femtoseconds in a probe.
 
@@ -24,7 +24,7 @@ The data edge is a PWL source whose corner times are set with `alter @vdata[pwl]
 
 The offset of the data edge is bisected 50 times inside one ngspice session (`meta`, templates/meta_bisect.ctl), from a 1.3 ns bracket to about 1.2e-24 s. A trial counts as captured when the two storage nodes (net4 and net6 for sg13g2_dfrbp_1) end the window apart in the sense of the new data. The bracket ends are simulated first, and a bracket that does not straddle balance fails the run.
 
-From the balance point we then sweep the offset δ on both sides, three magnitudes per decade from 4.6e-11 s down to 1e-23 s (`sweep`). Every third magnitude is set aside before anything is fitted, and only `resfit verify` uses those offsets. Each run records Q's last 50 percent crossing after the capture event (t_CQ, absent when Q never crosses) and the time at which the storage nodes are half the supply apart (t_res).
+From the balance point we then sweep the offset δ on both sides (`sweep`), three magnitudes per decade from 4.6e-11 s down to 1e-20 s, ten per decade down to 1e-22 s and three per decade down to 1e-23 s. The dense stretch covers the two decades above ten times the deepest offset, where every floor measured so far lies and where the late returns of Q begin on some sides. Without it, the late returns of a latch's rising edge fitted over 4 offsets, whose range held 2 set-aside offsets, too few to judge. Every third magnitude is set aside before anything is fitted, and only `resfit verify` uses those offsets. Each run records Q's last 50 percent crossing after the capture event (t_CQ, absent when Q never crosses) and the time at which the storage nodes are half the supply apart (t_res).
 
 The repeatability floor is read from the captured side (`meta::analysis`). Going down in |δ|, t_res must grow between neighbours by at least half the median growth, and the floor is the smallest magnitude reached before that first fails. A run that resolves to the wrong side of balance lifts the floor above its offset. Nothing below ten times the floor is fitted or judged.
 
@@ -35,6 +35,16 @@ The repeatability floor is read from the captured side (`meta::analysis`). Going
 Each side's window comes from Q's last crossing. With τ held, we fit t_CQ = c − τ ln(|δ| / 1 s) over the longest run of late points (pushed out by more than 20 percent of the nominal t_CQ) whose local slope stays within 10 percent of the loop's. The window is W = exp((c − t_CQ,nom) / τ), referred to the nominal t_CQ taken with data settled 1 ns before the capture event, and T_W is the sum of the two sides' windows. A side with no late Q event has no window. A side whose late events are too few to fit is written as unmodelled below the nearest offset above them that shows none. Predictions from such a row hold only for t_CQ short of those events.
 
 This departs from the architecture in three places. The architecture ends the fit where t_CQ comes within 20 percent of nominal, which left 10.5 ps of residual RMS from the curvature near nominal in a probe on sg13g2_dfrbp_1. It fits τ to Q itself, where the falling edge bends away from a straight line. And it doubles the captured side's window to stand in for the missed side, which we now sweep.
+
+## Latches
+
+A latch captures on its closing edge (GATE falling on sg13g2_dlhq_1, GATE_N rising on sg13g2_dllrq_1), so that edge is the capture event of the bench, and the latch is open from 0.9 ns until it. With data settled 1 ns before the closing edge, Q follows D about 0.2 ns after D and nothing moves after the edge. The nominal of a latch is therefore the transparent D to Q delay t_DQ, as in the Korean study's section III, where t_DQ = t_CQ + t_DC. The nominal run must show exactly one Q crossing after the data edge, before the closing edge, and t_DQ runs from the data edge's 50 percent point to that crossing (templates/meta_transparent.ctl). A run with no crossing, a second one, or one after the closing edge fails with its run folder named.
+
+Everything after the nominal works as for a flip-flop. The balance point is found against the closing edge, and t_CQ counts from that edge to Q's last crossing after it, so a run whose Q crossed before the edge has no t_CQ and never enters a fit. A late point is one pushed out by more than 20 percent of t_DQ, and the windows are referred to t_DQ, W = exp((c − t_DQ) / τ). The written prediction t_DQ + τ ln(W / |δ|) is then the same line as c − τ ln|δ|, so the held-out gate applies unchanged. The table's `nominal` column says which delay a row holds.
+
+On the rising data edge of both latches Q leaves the loop. The output inverter's threshold lies away from the loop's balance level, and while the loop hangs Q drifts across 50 percent on its own, a fixed time after the closing edge. The captured side's late crossings then bend away from τ and stay unmodelled, and the missed side shows Q's late return once the loop resolves back. The corner report gives the figures.
+
+A row whose fit regions hold fewer set-aside offsets than the gate judges (three) is left out of results/metastability.csv, listed in the corner report with its τ and fit regions, and its key (plan:meta:CELL/CORNER/EDGE/TEMPC, also in left_out.txt of the run's output) must stand on signoff/pending. CI fails otherwise.
 
 ## Held-out gate
 
