@@ -1,11 +1,11 @@
 //! Input pin capacitance as charge over swing.
 
 use crate::arc::PinCap;
-use crate::cell::{Cell, Edge};
+use crate::cell::{Cell, Edge, Kind};
 use crate::corner::Corner;
 use crate::deck::{self, num, stem};
 use crate::session::{Output, Session};
-use crate::stimulus::{build_stimulus, full_ramp};
+use crate::stimulus::{build_stimulus, closed_latch, full_ramp};
 use anyhow::{ensure, Result};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -34,11 +34,15 @@ pub struct CapSession {
 
 pub fn cap_session(cell: &Cell, corner: &Corner, runs: &Path) -> Result<CapSession> {
     let header = &corner.header;
-    // After the rising-data start sequence Q = 0, D = 0, the clock is idle and any
-    // reset is released. Clocking D = 0 in or asserting the reset leaves the stored
-    // state alone there, and D moves the master while its clock leaves it open, so
-    // every pin sees its own load and nothing else switches.
-    let plan = build_stimulus(cell, Edge::Rise, false)?;
+    // After the rising-data start sequence Q = 0, D = 0 and any reset is released.
+    // A flip-flop's clock is idle, so clocking D = 0 in or asserting the reset leaves
+    // the stored state alone, and D moves only the master, which is not Q. A latch
+    // left open would pass D to Q, so it is closed first; its clock's own toggle then
+    // opens it with D at the stored level, and Q stays.
+    let plan = match cell.kind {
+        Kind::Flipflop => build_stimulus(cell, Edge::Rise, false)?,
+        Kind::Latch => closed_latch(cell, Edge::Rise)?,
+    };
     let quiet = plan.final_levels();
     let ramp = full_ramp(corner, header.delay_index.0[0], true);
     let slot = ramp + SETTLE;
@@ -120,6 +124,83 @@ impl CapSession {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::load_cells;
+    use crate::cell::tests::dfrbp_cell;
+    use crate::corner::load_corners;
+    use crate::corner::tests::typ_corner;
+    use crate::kit::Kit;
+    use crate::stimulus::tests::{dlhq_cell, dllrq_cell};
+
+    #[test]
+    fn a_latch_toggles_its_pins_closed_and_a_flip_flop_idle() {
+        let corner = typ_corner();
+        let runs = Path::new("runs");
+        let first = |cell: &Cell| cap_session(cell, &corner, runs).unwrap().pins;
+        let pins = |list: &[(&str, bool)]| list.iter().map(|(p, r)| (p.to_string(), *r)).collect::<Vec<_>>();
+        // a latch clock's first toggle opens it
+        assert_eq!(first(&dlhq_cell()), pins(&[("D", true), ("GATE", true)]));
+        assert_eq!(first(&dllrq_cell()), pins(&[("D", true), ("GATE_N", false), ("RESET_B", false)]));
+        assert_eq!(first(&dfrbp_cell()), pins(&[("CLK", true), ("D", true), ("RESET_B", false)]));
+
+        // GATE falls in the third 2.031 ns slot, before the toggles, and D is still until its own
+        let deck = cap_session(&dlhq_cell(), &corner, runs).unwrap().session.deck;
+        let gate = deck.lines().find(|l| l.starts_with("VGATE ")).unwrap();
+        assert!(gate.contains(" 6.093e-9 {vdd} 6.124000000000001e-9 0 8.124e-9 0 8.155000000000001e-9 {on_gate*vdd} "), "{gate}");
+        let data = deck.lines().find(|l| l.starts_with("VD ")).unwrap();
+        assert!(data.starts_with("VD D 0 PWL(0 0 8.124e-9 0 "), "{data}");
+    }
+
+    /// The cap session of one cell at typ with Q's extremes over each pin's toggles,
+    /// returning the capacitances and Q's lowest and highest voltage for each pin.
+    fn caps_and_q(kit: &Kit, cell: &Cell, corner: &Corner, dir: &Path) -> (BTreeMap<String, PinCap>, BTreeMap<String, (f64, f64)>) {
+        let mut cap = cap_session(cell, corner, dir).unwrap();
+        let mut deck = cap.session.deck.clone();
+        for pin in cell.inputs() {
+            let name = stem(&pin.name);
+            let last = format!("echo \"{name}_charge_second = $&second\"\n");
+            let word = |measure: &str, key: &str| -> String {
+                let line = deck.lines().find(|l| l.starts_with(&format!("meas tran {measure} integ i(V{})", pin.name))).unwrap();
+                line.split_whitespace().find(|w| w.starts_with(key)).unwrap().to_string()
+            };
+            let (from, to) = (word("m_first", "from="), word("m_second", "to="));
+            let extra = format!(
+                "meas tran q_low min v(Q_0) {from} {to}\nmeas tran q_high max v(Q_0) {from} {to}\necho \"{name}_q_low = $&q_low\"\necho \"{name}_q_high = $&q_high\"\n"
+            );
+            deck = deck.replacen(&last, &format!("{last}{extra}"), 1);
+        }
+        cap.session.deck = deck;
+        let output = cap.session.run(kit).unwrap();
+        let caps = cap.read_caps(corner, &output).unwrap();
+        let q = cell.inputs().map(|p| {
+            let name = stem(&p.name);
+            (p.name.clone(), (output.get(&format!("{name}_q_low")).unwrap(), output.get(&format!("{name}_q_high")).unwrap()))
+        });
+        (caps, q.collect())
+    }
+
+    #[test]
+    fn no_latch_pin_moves_q_while_it_toggles() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let kit = Kit::open(None, crate::kit::KIT_NAME).expect("the kit must be installed for this test");
+        let cells = load_cells(root, &kit, &["sg13g2_dlhq_1".into(), "sg13g2_dllrq_1".into()]).unwrap();
+        let (corners, _) = load_corners(root, &kit, &["typ".into()]).unwrap();
+        let corner = &corners[0];
+        let dir = tempfile::tempdir().unwrap();
+        let quiet = 0.05 * corner.vdd();
+        for cell in &cells {
+            let (caps, q) = caps_and_q(&kit, cell, corner, dir.path());
+            for (pin, (low, high)) in &q {
+                assert!(*low > -quiet && *high < quiet, "{} {pin}: Q between {low} and {high} V", cell.name);
+                assert!(caps[pin].rise > 0.0 && caps[pin].fall > 0.0);
+            }
+        }
+
+        // the same bench with the latch left open passes D to Q
+        let mut open = cells[0].clone();
+        open.kind = Kind::Flipflop;
+        let (_, q) = caps_and_q(&kit, &open, corner, &dir.path().join("open"));
+        assert!(q["D"].1 > 0.9 * corner.vdd(), "{q:?}");
+    }
 
     #[test]
     fn charge_over_swing_matches_hand_calculation() {

@@ -299,6 +299,7 @@ pub(crate) mod tests {
     use crate::arc::Quantity;
     use crate::cell::tests::dfrbp_cell;
     use crate::corner::tests::typ_header;
+    use crate::stimulus::tests::{dlhq_cell, dllrq_cell};
 
     const DELAY_TABLES: [Quantity; 4] = [Quantity::CellRise, Quantity::RiseTransition, Quantity::CellFall, Quantity::FallTransition];
 
@@ -463,6 +464,77 @@ pub(crate) mod tests {
         swapped.related_edge = None;
         arcs.push(swapped);
         assert!(format!("{:#}", write(&pin_caps(), &arcs).unwrap_err()).contains("needs the edge of CLK"));
+    }
+
+    /// The opening arc from GATE_N falling and the D to Q arc of a dllrq-like latch,
+    /// on two indexes of the same size.
+    fn latch_arcs() -> Vec<Arc> {
+        let mut opening = delay_arc(0, "Q");
+        opening.related_pin = "GATE_N".into();
+        opening.related_edge = Some(Edge::Fall);
+        let mut transparent = delay_arc(1, "Q");
+        transparent.related_pin = "D".into();
+        transparent.related_edge = None;
+        transparent.timing_sense = Some("positive_unate");
+        transparent.index_1 = vec![0.02, 0.3];
+        vec![opening, transparent]
+    }
+
+    fn write_latch(cell: &Cell, arcs: &[Arc]) -> Result<String> {
+        let mut caps = BTreeMap::new();
+        caps.insert(cell.clock.clone(), PinCap { rise: 0.0021, fall: 0.0023 });
+        caps.insert("D".to_string(), PinCap { rise: 0.0015, fall: 0.0016 });
+        caps.insert("RESET_B".to_string(), PinCap { rise: 0.0011, fall: 0.0012 });
+        let header = typ_header();
+        write_library(&LibraryInput { header: &header, corner: "typ", cell, caps: &caps, arcs, run_id: "0123456789ab-sample-RUNDATE", config: "ci/sample.toml" })
+    }
+
+    /// The text of the timing group of `pin` related to `related`.
+    fn timing_text<'t>(text: &'t str, pin: &str, related: &str) -> &'t str {
+        let body = &text[text.find(&format!("pin ({pin}) {{")).unwrap()..];
+        let start = body.find(&format!("related_pin : \"{related}\";")).unwrap();
+        let body = &body[start..];
+        &body[..body.find("\n      }\n").unwrap()]
+    }
+
+    #[test]
+    fn latch_writes_its_enable_and_both_delay_arcs() {
+        let cell = dllrq_cell();
+        let text = write_latch(&cell, &latch_arcs()).unwrap();
+        assert!(text.contains("    latch (IQ,IQN) {\n      enable : \"!GATE_N\";\n      data_in : \"D\";\n      clear : \"!RESET_B\";\n    }\n"), "{text}");
+        assert!(!text.contains("ff ("));
+        assert!(text.contains("    pin (GATE_N) {\n      direction : input;\n      clock : true;\n      capacitance : 0.0022;\n"));
+        assert_eq!(text.matches("clock : true;").count(), 1);
+        assert!(text.contains("    pin (Q) {\n      direction : output;\n      function : \"IQ\";\n"));
+
+        let opening = timing_text(&text, "Q", "GATE_N");
+        assert!(opening.contains("timing_sense : non_unate;\n        timing_type : falling_edge;\n        cell_rise (resfit_delay_2x3) {"), "{opening}");
+        let transparent = timing_text(&text, "Q", "D");
+        assert!(transparent.contains("timing_sense : positive_unate;\n        timing_type : combinational;\n        cell_rise (resfit_delay_2x3_1) {"), "{transparent}");
+        assert!(!transparent.contains("edge"), "{transparent}");
+        assert!(text.contains("  lu_table_template (resfit_delay_2x3_1) {\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"0.02, 0.3\");\n"));
+        assert!(transparent.contains(&format!("\"{}\"", list(&[code(1, 3, 1, 0), code(1, 3, 1, 1), code(1, 3, 1, 2)]).unwrap())), "{transparent}");
+
+        // each input's largest transition is its own arc's
+        let pin_text = |pin: &str| {
+            let body = &text[text.find(&format!("pin ({pin}) {{")).unwrap()..];
+            body[..body.find("\n    }\n").unwrap()].to_string()
+        };
+        assert!(pin_text("GATE_N").contains("max_transition : 0.1;"));
+        assert!(pin_text("D").contains("max_transition : 0.3;"));
+        assert!(!pin_text("RESET_B").contains("max_transition"));
+    }
+
+    #[test]
+    fn latch_open_while_high_times_the_rising_gate() {
+        let cell = dlhq_cell();
+        let mut arcs = latch_arcs();
+        arcs[0].related_pin = "GATE".into();
+        arcs[0].related_edge = Some(Edge::Rise);
+        let text = write_latch(&cell, &arcs).unwrap();
+        assert!(text.contains("    latch (IQ,IQN) {\n      enable : \"GATE\";\n      data_in : \"D\";\n    }\n"), "{text}");
+        assert!(timing_text(&text, "Q", "GATE").contains("timing_type : rising_edge;"));
+        assert!(!text.contains("RESET_B"));
     }
 
     #[test]

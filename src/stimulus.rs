@@ -1,8 +1,8 @@
 //! Input waveforms shared by every testbench.
 
-use crate::cell::{Cell, Edge, Step};
+use crate::cell::{Cell, Edge, Kind, Step};
 use crate::corner::Corner;
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, ensure, Result};
 use std::collections::BTreeMap;
 
 /// What one input change does in the sequence.
@@ -17,6 +17,8 @@ pub enum Event {
     Data,
     /// the capture that the bench measures
     Measured,
+    /// the latch opening that the bench measures
+    Opening,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -30,7 +32,7 @@ pub struct Change {
 pub struct Stimulus {
     pub initial: BTreeMap<String, bool>,
     pub changes: BTreeMap<String, Vec<Change>>,
-    /// slot of the measured capture edge, if there is one
+    /// slot of the edge that the bench times, if there is one
     pub measured: Option<usize>,
     pub slots: usize,
 }
@@ -109,7 +111,53 @@ pub fn build_stimulus(cell: &Cell, edge: Edge, capture: bool) -> Result<Stimulus
     Ok(Stimulus { initial, changes, measured, slots: slot + 1 })
 }
 
+/// The edge that a latch's delay bench times.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum LatchArc {
+    /// the latch opens with the new data waiting at D
+    Opening,
+    /// D moves while the latch is open
+    Transparent,
+}
+
+/// The starting sequence of `edge` from cells.toml, which leaves the latch open with Q
+/// at the old data, and then the latch closed on that data.
+pub fn closed_latch(cell: &Cell, edge: Edge) -> Result<Stimulus> {
+    let mut plan = open_latch(cell, edge)?;
+    plan.push(&cell.clock, cell.clock_rises(), Event::Capture);
+    Ok(plan)
+}
+
+/// The input sequence of one latch delay arc for `edge` data. Both start from the
+/// open latch with Q at the old data. The opening arc then closes the latch, moves D
+/// and times the opening edge; the transparent arc times D moving while open.
+pub fn latch_stimulus(cell: &Cell, edge: Edge, arc: LatchArc) -> Result<Stimulus> {
+    let new_data = edge == Edge::Rise;
+    let mut plan = match arc {
+        LatchArc::Opening => closed_latch(cell, edge)?,
+        LatchArc::Transparent => open_latch(cell, edge)?,
+    };
+    plan.push(&cell.data, new_data, Event::Data);
+    if arc == LatchArc::Opening {
+        plan.push(&cell.clock, !cell.clock_rises(), Event::Opening);
+    }
+    plan.measured = Some(plan.slots - 1);
+    Ok(plan)
+}
+
+fn open_latch(cell: &Cell, edge: Edge) -> Result<Stimulus> {
+    ensure!(cell.kind == Kind::Latch, "{} is not a latch, so it has no latch arcs", cell.name);
+    ensure!(!cell.start_sequence(edge).is_empty(), "{}: the latch has no start sequence for {edge} data in cells.toml", cell.name);
+    build_stimulus(cell, edge, false)
+}
+
 impl Stimulus {
+    /// Adds one change in a slot of its own after every other.
+    fn push(&mut self, pin: &str, high: bool, event: Event) {
+        self.changes.entry(pin.to_string()).or_default().push(Change { slot: self.slots, high, event });
+        self.slots += 1;
+    }
+
     /// Level of every input once the sequence is over.
     pub fn final_levels(&self) -> BTreeMap<String, bool> {
         let mut levels = self.initial.clone();
@@ -147,9 +195,37 @@ impl Stimulus {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
-    use crate::cell::tests::dfrbp_cell;
+    use crate::cell::tests::{dfrbp_cell, port_list};
+    use crate::cell::{read_cell_specs, resolve_cell};
+    use std::collections::BTreeSet;
+    use std::path::Path;
+
+    /// A latch of cells.toml resolved against its kit ports, without reading the kit.
+    pub(crate) fn latch_cell(name: &str, ports: &[&str]) -> Cell {
+        let specs = read_cell_specs(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
+        let spec = specs.into_iter().find(|c| c.name == name).unwrap();
+        let nodes: BTreeSet<String> = ["qint", "qint_b"].iter().map(|n| n.to_string()).collect();
+        resolve_cell(spec, port_list(ports), &nodes, 20.0).unwrap()
+    }
+
+    pub(crate) fn dlhq_cell() -> Cell {
+        latch_cell("sg13g2_dlhq_1", &["Q", "D", "GATE", "VDD", "VSS"])
+    }
+
+    pub(crate) fn dllrq_cell() -> Cell {
+        latch_cell("sg13g2_dllrq_1", &["Q", "D", "GATE_N", "RESET_B", "VDD", "VSS"])
+    }
+
+    fn changes(plan: &Stimulus, pin: &str) -> Vec<(usize, bool, Event)> {
+        plan.changes_of(pin).iter().map(|c| (c.slot, c.high, c.event)).collect()
+    }
+
+    /// Level of `pin` while the change in `slot` is made.
+    fn level_at(plan: &Stimulus, pin: &str, slot: usize) -> bool {
+        plan.changes_of(pin).iter().rfind(|c| c.slot < slot).map_or(plan.initial[pin], |c| c.high)
+    }
 
     #[test]
     fn start_sequences_put_q_opposite_to_the_new_data() {
@@ -200,5 +276,91 @@ mod tests {
         assert_eq!(plan.pwl_points("CLK", &level, &mut ramp).unwrap().join(" "), "0 0 s2 0 e2 V s3 V e3 0 s5 0 e5 V");
         assert_eq!(plan.pwl_points("RESET_B", &level, &mut ramp).unwrap().join(" "), "0 0 s1 0 e1 V");
         assert!(plan.pwl_points("SCD", &level, &mut ramp).is_err());
+    }
+
+    #[test]
+    fn dlhq_opening_arc_moves_d_while_closed_and_times_gate_rising() {
+        let cell = dlhq_cell();
+        for (edge, old) in [(Edge::Rise, false), (Edge::Fall, true)] {
+            let plan = latch_stimulus(&cell, edge, LatchArc::Opening).unwrap();
+            assert_eq!(plan.initial.len(), 2);
+            assert_eq!((plan.initial["GATE"], plan.initial["D"]), (true, old), "open from the start on the old data");
+            assert_eq!(
+                changes(&plan, "GATE"),
+                [(1, false, Event::Capture), (2, true, Event::Reopen), (3, false, Event::Capture), (5, true, Event::Opening)]
+            );
+            assert_eq!(changes(&plan, "D"), [(4, !old, Event::Data)]);
+            assert!(!level_at(&plan, "GATE", 4), "D moves while GATE is low");
+            assert_eq!((plan.measured, plan.slots), (Some(5), 6));
+        }
+    }
+
+    #[test]
+    fn dlhq_transparent_arc_moves_d_while_open() {
+        let cell = dlhq_cell();
+        for (edge, old) in [(Edge::Rise, false), (Edge::Fall, true)] {
+            let plan = latch_stimulus(&cell, edge, LatchArc::Transparent).unwrap();
+            assert_eq!((plan.initial["GATE"], plan.initial["D"]), (true, old));
+            assert_eq!(changes(&plan, "GATE"), [(1, false, Event::Capture), (2, true, Event::Reopen)]);
+            assert_eq!(changes(&plan, "D"), [(3, !old, Event::Data)]);
+            assert!(level_at(&plan, "GATE", 3), "D moves while GATE is high");
+            assert_eq!((plan.measured, plan.slots), (Some(3), 4));
+        }
+    }
+
+    #[test]
+    fn dllrq_opening_arc_resets_first_and_times_gate_n_falling() {
+        let cell = dllrq_cell();
+        for (edge, old) in [(Edge::Rise, false), (Edge::Fall, true)] {
+            let plan = latch_stimulus(&cell, edge, LatchArc::Opening).unwrap();
+            assert_eq!((plan.initial["RESET_B"], plan.initial["GATE_N"], plan.initial["D"]), (false, false, old), "reset asserted from the start");
+            assert_eq!(changes(&plan, "RESET_B"), [(1, true, Event::ResetReleased)]);
+            assert_eq!(
+                changes(&plan, "GATE_N"),
+                [(2, true, Event::Capture), (3, false, Event::Reopen), (4, true, Event::Capture), (6, false, Event::Opening)]
+            );
+            assert_eq!(changes(&plan, "D"), [(5, !old, Event::Data)]);
+            assert!(level_at(&plan, "GATE_N", 5), "D moves while GATE_N is high");
+            assert_eq!((plan.measured, plan.slots), (Some(6), 7));
+        }
+    }
+
+    #[test]
+    fn dllrq_transparent_arc_moves_d_while_open() {
+        let cell = dllrq_cell();
+        for (edge, old) in [(Edge::Rise, false), (Edge::Fall, true)] {
+            let plan = latch_stimulus(&cell, edge, LatchArc::Transparent).unwrap();
+            assert_eq!((plan.initial["RESET_B"], plan.initial["GATE_N"], plan.initial["D"]), (false, false, old));
+            assert_eq!(changes(&plan, "RESET_B"), [(1, true, Event::ResetReleased)]);
+            assert_eq!(changes(&plan, "GATE_N"), [(2, true, Event::Capture), (3, false, Event::Reopen)]);
+            assert_eq!(changes(&plan, "D"), [(4, !old, Event::Data)]);
+            assert!(!level_at(&plan, "GATE_N", 4), "D moves while GATE_N is low");
+            assert_eq!((plan.measured, plan.slots), (Some(4), 5));
+        }
+    }
+
+    #[test]
+    fn a_closed_latch_ends_with_its_clock_at_the_closing_level() {
+        let dlhq = closed_latch(&dlhq_cell(), Edge::Rise).unwrap();
+        assert_eq!(dlhq.measured, None);
+        assert_eq!(dlhq.final_levels(), [("D", false), ("GATE", false)].iter().map(|(p, l)| (p.to_string(), *l)).collect());
+        let dllrq = closed_latch(&dllrq_cell(), Edge::Rise).unwrap();
+        assert_eq!(changes(&dllrq, "GATE_N").last(), Some(&(4, true, Event::Capture)));
+        assert_eq!(dllrq.final_levels(), [("D", false), ("GATE_N", true), ("RESET_B", true)].iter().map(|(p, l)| (p.to_string(), *l)).collect());
+    }
+
+    #[test]
+    fn a_flip_flop_or_a_latch_without_a_start_sequence_has_no_latch_arc() {
+        for arc in [LatchArc::Opening, LatchArc::Transparent] {
+            let err = latch_stimulus(&dfrbp_cell(), Edge::Rise, arc).unwrap_err();
+            assert!(err.to_string().contains("not a latch"), "{err}");
+        }
+        assert!(closed_latch(&dfrbp_cell(), Edge::Rise).is_err());
+        let mut cell = dlhq_cell();
+        cell.start.fall.clear();
+        latch_stimulus(&cell, Edge::Rise, LatchArc::Opening).unwrap();
+        let err = latch_stimulus(&cell, Edge::Fall, LatchArc::Transparent).unwrap_err();
+        assert!(err.to_string().contains("no start sequence for fall data"), "{err}");
+        assert!(closed_latch(&cell, Edge::Fall).is_err());
     }
 }

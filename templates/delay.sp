@@ -1,4 +1,4 @@
-* resfit clock to output delay and transition testbench: {{cell}} at corner {{corner}}
+* resfit {{title}} testbench: {{cell}} at corner {{corner}}
 .lib cornerMOSlv.lib {{section}}
 .include sg13g2_stdcell.spice
 
