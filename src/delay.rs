@@ -19,16 +19,12 @@ const DELAY_TEMPLATE: &str = include_str!("../templates/delay.sp");
 /// about 1 ns after the slowest clock ramp at 0.3 pF on slow_hot.
 const SETTLE: f64 = 2e-9;
 
-/// Largest time step of a delay run. Against 1 ps steps at reltol 1e-5 on sg13g2_dfrbp_1
-/// at typ it kept delays within 0.6 ps, and transitions within 0.4 ps at 1 fF and
-/// 0.3 percent at 0.3 pF.
-const MAX_STEP: f64 = 1e-10;
-
-/// Largest time step of a latch delay run. Against 1 ps steps on sg13g2_dlhq_1 at typ
-/// it kept delays within 0.3 ps and transitions within 0.75 ps, where 100 ps steps
-/// left transitions up to 6 ps (3 percent) off at the middle loads. It costs about
-/// twice the run time on the slowest clock ramp.
-const LATCH_MAX_STEP: f64 = 2e-11;
+/// Largest time step of a delay run. Against runs with 1 ps steps at typ, 100 ps
+/// steps left transitions up to 6 ps (3 percent) off at the middle loads on
+/// sg13g2_dlhq_1 and up to 3.97 ps off on sg13g2_dfrbp_1. With 20 ps steps delays
+/// stay within 0.3 ps and transitions within 0.75 ps on both cells, at about twice
+/// the run time on the slowest clock ramp.
+const MAX_STEP: f64 = 2e-11;
 
 /// What one delay bench times.
 #[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
@@ -87,16 +83,8 @@ impl Bench {
         }
     }
 
-    fn max_step(self) -> f64 {
-        match self {
-            Bench::Capture => MAX_STEP,
-            Bench::Latch(_) => LATCH_MAX_STEP,
-        }
-    }
-
     // The flip-flop keeps the title, measure and folder names it had before the
     // latch arcs, so its decks and run folders are unchanged.
-
     fn title(self) -> &'static str {
         match self {
             Bench::Capture => "clock to output delay and transition",
@@ -209,7 +197,7 @@ fn delay_session(cell: &Cell, corner: &Corner, bench: Bench, edge: Edge, name: &
             num(pinramp),
             num(slot),
             num(load),
-            num(bench.max_step()),
+            num(MAX_STEP),
             num(stop)
         ));
         points.push_str(&format!(

@@ -60,7 +60,7 @@ The search (`constraint::search`) runs inside one ngspice process kept open in p
 
 Both arcs start on the kit's 4 by 4 constraint index. One point of each table is searched first without a guess. Every other point starts from its measured neighbours, interpolated between two where it can be, else the nearest on one side. Each round probes the open intervals of each axis halfway along both outer lines of the other axis, for both data edges. A midpoint that linear interpolation misses by more than 1 ps joins the index, because along two axes the errors add up to the 2 ps allowed between grid points. Its halves are probed in the next round. The report of each corner lists the index each arc ends with, why each point was added, and the runs and core-seconds of each arc.
 
-Constraint runs use reltol 3e-4 with the delay runs' other settings (chgtol=1e-18, trtol=3, 100 ps largest step). At the delay runs' default reltol, a probe on sg13g2_dfrbp_1 at typ found the setup of both data edges at the first grid point 0.10 and 0.11 ps from a run at reltol 1e-5 with 1 ps steps, too close to the 0.1 ps allowed. On every characterisation the first grid point of the rising setup table is searched to 0.01 ps at the constraint settings and at the tight ones, and the run fails if the two differ by more than 0.1 ps.
+Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 100 ps largest step. At the default reltol, a probe on sg13g2_dfrbp_1 at typ found the setup of both data edges at the first grid point 0.10 and 0.11 ps from a run at reltol 1e-5 with 1 ps steps, too close to the 0.1 ps allowed. On every characterisation the first grid point of the rising setup table is searched to 0.01 ps at the constraint settings and at the tight ones, and the run fails if the two differ by more than 0.1 ps.
 
 `resfit reference` puts signoff's median against the kit's tables into the corner report, with our value and the kit's at the kit's first constraint index point and the pushout that our bench measures with the data edge at the kit's value.
 
