@@ -20,8 +20,10 @@ pub const T_FIRST: f64 = 0.6e-9;
 pub const T_REOPEN: f64 = 0.9e-9;
 /// the measured capture event
 pub const T_CAPTURE: f64 = 2.0e-9;
-/// simulated time after the capture event
-pub const WINDOW: f64 = 4.0e-9;
+/// Simulated time after the capture event. The slowest resolution seen, at 1e-23 s
+/// on sg13g2_dfrbp_1 at typ, came 2.03 ns after the event, and a run whose storage
+/// nodes are still unresolved at the end fails.
+pub const WINDOW: f64 = 3.0e-9;
 /// data settled this long before the capture event for the nominal t_CQ
 pub const NOMINAL_LEAD: f64 = 1.0e-9;
 /// tran step, which ngspice also takes as the largest internal step. With 5 ps,

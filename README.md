@@ -79,7 +79,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 An accuracy gate never stands on the pending list, and CI fails if one does. A key counts as a gate when its check is signoff's `reference` or `arcs`, or when any part of it is `heldout`, `setup_hold`, `timed_paths`, `device_tables` or `loop_tau`. Those names are kept for the gates.
 
-Two planted faults under tests/faults (τ fitted against log10 of the offset, and every window written 1000 times too large) are applied by signoff to a copy of the project. Each must make tests/faults/heldout.sh, which measures the metastability of sg13g2_dfrbp_1's rising data edge afresh (ci/fault.toml) and runs the held-out gate alone, fail with "held-out gate failed".
+Two planted faults under tests/faults (τ fitted against log10 of the offset, and every window written 1000 times too large) are applied by signoff to a copy of the project. Each must make tests/faults/heldout.sh, which measures the metastability of sg13g2_dlhq_1's falling data edge afresh (ci/fault.toml) and runs the held-out gate alone, fail with "held-out gate failed".
 
 The files signoff/*.limits.toml are exact copies of the locked limits and are never edited here. `signoff lock` compares them.
 

@@ -14,7 +14,7 @@ The testbench (`meta::bench`, templates/meta.sp) drives the clock and data pins 
 | earlier capture of the old data | 0.6 |
 | clock back at its idle level | 0.9 |
 | measured capture | 2.0 |
-| end of the transient | 6.0 |
+| end of the transient | 5.0 |
 
 Cells with a reset get a reset pulse first, and every edge starts with an earlier capture of the old data, so Q always starts opposite to the new data. Metastability runs use reltol 1e-5 and a 1 ps largest step. With a 5 ps step, a probe on sg13g2_dllrq_1 at typ (run 1be04d98550a+dirty-latch-2026-12-20) had runs near 2e-14 s that resolved to the wrong side or jumped by up to 170 ps from their neighbours, because the step sequence there changes with the offset. With 1 ps every third of a decade added an even 45 ps down to 1e-23 s (run 1be04d98550a+dirty-dllrq-2026-12-20), at about three times the cost of a run.
 
