@@ -1,6 +1,6 @@
 //! The held-out gate, which judges the written table alone.
 
-use crate::cell::{load_cells, Edge, Kind};
+use crate::cell::{load_cells, Edge};
 use crate::constraint::gate::{judge_between, measure_between, read_library_file, BetweenPoint};
 use crate::corner::load_corners;
 use crate::kit::Kit;
@@ -180,9 +180,6 @@ pub fn between_gate(root: &Path, kit: &Kit, table_path: &Path, liberty: &Path, j
         let cells = load_cells(root, kit, std::slice::from_ref(cell_name))?;
         let (corners, _) = load_corners(root, kit, std::slice::from_ref(corner_name))?;
         let (cell, corner) = (&cells[0], &corners[0]);
-        if cell.kind != Kind::Flipflop {
-            bail!("{}: setup and hold of latches are not judged yet", cell.name);
-        }
         let path = liberty.join(corner_name).join(format!("{cell_name}.lib"));
         let library = read_library_file(&path)?;
         ensure!(

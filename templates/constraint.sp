@@ -12,6 +12,6 @@ Vvss VSS 0 0
 .control
 set num_threads=1
 set csnumprec=15
-save v({{q}})
+save {{saves}}
 .endc
 .end

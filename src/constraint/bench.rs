@@ -1,6 +1,6 @@
 //! The setup and hold testbench.
 
-use super::search::Trial;
+use super::search::{PushoutSearch, Trial};
 use crate::arc::Role;
 use crate::cell::{Cell, Edge, Kind};
 use crate::corner::Corner;
@@ -12,6 +12,7 @@ use anyhow::{anyhow, bail, ensure, Result};
 
 const TEMPLATE: &str = include_str!("../../templates/constraint.sp");
 const TRIAL: &str = include_str!("../../templates/constraint_trial.ctl");
+const LATCH_HOLD: &str = include_str!("../../templates/constraint_latch_hold.ctl");
 
 /// quiet time after the start sequence before any data ramp
 const QUIET: f64 = 0.3e-9;
@@ -24,6 +25,20 @@ const AFTER: f64 = 1.5e-9;
 /// Q's final level is read this long before the run ends, because a FIND at the
 /// stop time itself can fall outside the simulated interval.
 const END_MARGIN: f64 = 1e-12;
+/// Largest disturbance of a latch's stored value on hold, as a share of the supply.
+pub const DISTURBANCE: f64 = 0.1;
+
+/// What one run of a bench measures.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Figure {
+    /// from the clock's threshold crossing to Q's
+    ClockToQ,
+    /// from D's threshold crossing to Q's, on a latch's setup
+    DataToQ,
+    /// largest move of Q and of each storage node from its level at the start of
+    /// the swept D ramp, on a latch's hold, V
+    Disturbance,
+}
 
 /// Simulator settings of the constraint runs.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -93,7 +108,9 @@ fn threshold_fraction(corner: &Corner, rising: bool) -> f64 {
 /// The bench of one arc and data edge. Setup moves D to the edge's level before
 /// the capture, with Q starting opposite to it. Hold captures the old level, D
 /// having settled there beforehand with Q opposite, and then moves D to the
-/// edge's level after the capture.
+/// edge's level after the capture. On a latch the capture is the closing edge:
+/// setup moves D while the latch is open, and on hold Q has followed the old
+/// level before the latch closes.
 #[derive(Debug, Clone)]
 pub struct ConstraintBench<'a> {
     cell: &'a Cell,
@@ -105,12 +122,12 @@ pub struct ConstraintBench<'a> {
     tolerance: Tolerance,
     stimulus: Stimulus,
     fast_ramp: f64,
-    /// Q ends high when it makes the capture
-    q_rises: bool,
+    /// Q's level once the capture is made
+    q_high: bool,
+    figure: Figure,
 }
 
 pub fn constraint_bench<'a>(cell: &'a Cell, corner: &'a Corner, role: Role, edge: Edge, load: f64, tolerance: Tolerance) -> Result<ConstraintBench<'a>> {
-    ensure!(cell.kind == Kind::Flipflop, "{}: the latch constraint bench is not built yet", cell.name);
     let captured = match role {
         Role::Setup => edge,
         Role::Hold => edge.opposite(),
@@ -118,6 +135,11 @@ pub fn constraint_bench<'a>(cell: &'a Cell, corner: &'a Corner, role: Role, edge
     };
     let stimulus = build_stimulus(cell, captured, true)?;
     let output = cell.outputs().find(|p| p.name == cell.output).ok_or_else(|| anyhow!("{}: no output {}", cell.name, cell.output))?;
+    let figure = match (cell.kind, role) {
+        (Kind::Flipflop, _) => Figure::ClockToQ,
+        (Kind::Latch, Role::Setup) => Figure::DataToQ,
+        (Kind::Latch, _) => Figure::Disturbance,
+    };
     Ok(ConstraintBench {
         cell,
         corner,
@@ -128,7 +150,8 @@ pub fn constraint_bench<'a>(cell: &'a Cell, corner: &'a Corner, role: Role, edge
         tolerance,
         stimulus,
         fast_ramp: full_ramp(corner, corner.header.delay_index.0[0], true),
-        q_rises: (captured == Edge::Rise) != output.inverted,
+        q_high: (captured == Edge::Rise) != output.inverted,
+        figure,
     })
 }
 
@@ -155,12 +178,49 @@ impl ConstraintBench<'_> {
         Timeline { clock_ramp, data_ramp, capture, clock_cross, stop, data_fraction, floor, settled }
     }
 
-    /// Times of the nominal run of a clock slew. Its data slew is always the first of
-    /// the kit's constraint index, so that every session finds the same nominal
-    /// clock to Q, whichever points it holds. Where t_CQ bends slowly near the 10 %
-    /// point, a nominal a few femtoseconds apart moved the answer by up to 0.8 ps.
-    pub fn nominal_timeline(&self, clock_slew: f64) -> Timeline {
-        self.timeline(self.corner.header.constraint_index.0[0], clock_slew)
+    /// Times of the nominal run of a point. Its data slew is the first of the kit's
+    /// constraint index, so that every session finds the same nominal clock to Q,
+    /// whichever points it holds. Where t_CQ bends slowly near the 10 % point, a
+    /// nominal a few femtoseconds apart moved the answer by up to 0.8 ps. A latch's
+    /// D to Q depends on D's own slew, so its setup takes the point's own times.
+    pub fn nominal_timeline(&self, data_slew: f64, clock_slew: f64) -> Timeline {
+        match self.figure {
+            Figure::DataToQ => self.timeline(data_slew, clock_slew),
+            _ => self.timeline(self.corner.header.constraint_index.0[0], clock_slew),
+        }
+    }
+
+    pub fn figure(&self) -> Figure {
+        self.figure
+    }
+
+    /// The search of one point from its nominal run: the pushout of the nominal
+    /// delay, or on a latch's hold the disturbance limit.
+    pub fn search(&self, nominal: Trial, line: &Timeline, prediction: Option<(f64, f64)>, resolution: f64) -> Result<PushoutSearch> {
+        match self.figure {
+            Figure::Disturbance => {
+                let limit = DISTURBANCE * self.corner.vdd();
+                PushoutSearch::within(nominal, (limit, limit), line.floor, prediction, resolution)
+            }
+            _ => PushoutSearch::begin(nominal, line.floor, prediction, resolution),
+        }
+    }
+
+    /// Start of the disturbance watch on a latch's hold: the swept D ramp's start,
+    /// or for the nominal, whose ramp starts as the run stops, END_MARGIN before the
+    /// stop. The watch runs to the end of the run with no TO, because the last time
+    /// point can lie a rounding past the stop time, and MIN and MAX over a window
+    /// without a time point print 0.
+    fn watch_start(&self, line: &Timeline, offset: f64) -> f64 {
+        self.swept_start(line, offset).min(line.stop - END_MARGIN)
+    }
+
+    /// Start of the swept D ramp, s.
+    fn swept_start(&self, line: &Timeline, offset: f64) -> f64 {
+        match self.role {
+            Role::Setup => line.clock_cross - offset - line.data_fraction * line.data_ramp,
+            _ => line.clock_cross + offset - line.data_fraction * line.data_ramp,
+        }
     }
 
     /// Start of the ramp of one input change, s.
@@ -171,7 +231,7 @@ impl ConstraintBench<'_> {
             Event::Reopen => T_REOPEN,
             Event::Measured => line.capture,
             Event::Data => match self.role {
-                Role::Setup => line.clock_cross - offset - line.data_fraction * line.data_ramp,
+                Role::Setup => self.swept_start(line, offset),
                 _ => self.settled_end(line) - line.data_ramp,
             },
             other => bail!("the constraint bench has no time for {other:?} in slot {}", change.slot),
@@ -204,7 +264,7 @@ impl ConstraintBench<'_> {
             let mut points = self.stimulus.pwl_points(&pin.name, &level, &mut ramp)?;
             if pin.name == self.cell.data && self.role == Role::Hold {
                 // the swept return to the edge's level after the capture
-                let start = line.clock_cross + offset - line.data_fraction * line.data_ramp;
+                let start = self.swept_start(line, offset);
                 ensure!(start >= self.settled_end(line), "hold offset {offset:e} s reaches into the settled data ramp");
                 points.push(format!("{} {}", num(start), level(self.edge != Edge::Rise)));
                 points.push(format!("{} {}", num(start + line.data_ramp), level(self.edge == Edge::Rise)));
@@ -216,6 +276,11 @@ impl ConstraintBench<'_> {
 
     fn q_node(&self) -> String {
         output_node(&self.cell.output, 0)
+    }
+
+    /// The storage nodes inside instance X0, as ngspice names them.
+    fn storage_nodes(&self) -> [String; 2] {
+        self.cell.storage.clone().map(|node| format!("x0.{}", node.to_lowercase()))
     }
 
     pub fn constraint_deck(&self, first: &Timeline) -> Result<String> {
@@ -231,7 +296,11 @@ impl ConstraintBench<'_> {
         vars.insert("load".into(), num(self.load));
         vars.insert("sources".into(), sources);
         vars.insert("instances".into(), deck::instances(self.cell, &[Some(self.cell.output.as_str())]));
-        vars.insert("q".into(), self.q_node());
+        let mut saves = vec![format!("v({})", self.q_node())];
+        if self.figure == Figure::Disturbance {
+            saves.extend(self.storage_nodes().iter().map(|node| format!("v({node})")));
+        }
+        vars.insert("saves".into(), saves.join(" "));
         render(TEMPLATE, &vars)
     }
 
@@ -253,46 +322,112 @@ impl ConstraintBench<'_> {
                 alters.push(format!("alter @v{}[pwl] = [ {points} ]", pin.to_lowercase()));
             }
         }
+        let tend = line.stop - END_MARGIN;
+        if self.figure == Figure::Disturbance {
+            let [first, second] = self.storage_nodes();
+            return render(
+                LATCH_HOLD,
+                &deck::vars(&[
+                    ("alters", alters.join("\n")),
+                    ("tstep", num(self.tolerance.step())),
+                    ("tstop", num(line.stop)),
+                    ("tstart", num(self.watch_start(line, offset))),
+                    ("q", self.q_node()),
+                    ("first", first),
+                    ("second", second),
+                ]),
+            );
+        }
         let header = &self.corner.header;
-        let vth = self.threshold(if self.q_rises { header.output_threshold_pct_rise } else { header.output_threshold_pct_fall });
-        let captured = if self.q_rises { format!("m_qend > {}", num(vth)) } else { format!("m_qend < {}", num(vth)) };
+        let vth = self.threshold(if self.q_high { header.output_threshold_pct_rise } else { header.output_threshold_pct_fall });
+        let captured = if self.q_high { format!("m_qend > {}", num(vth)) } else { format!("m_qend < {}", num(vth)) };
+        // a latch's Q has followed D before the closing edge, so its old level is read where D starts to move
+        let tcap = match self.figure {
+            Figure::DataToQ => self.swept_start(line, offset),
+            _ => line.capture,
+        };
         render(
             TRIAL,
             &deck::vars(&[
                 ("alters", alters.join("\n")),
                 ("tstep", num(self.tolerance.step())),
                 ("tstop", num(line.stop)),
-                ("tend", num(line.stop - END_MARGIN)),
+                ("tend", num(tend)),
                 ("q", self.q_node()),
-                ("tcap", num(line.capture)),
+                ("tcap", num(tcap)),
                 ("captured", captured),
                 ("vth", num(vth)),
             ]),
         )
     }
 
-    /// Clock to Q of one run, none when Q did not end on the captured side.
+    /// The figure of one run: clock to Q or D to Q, none when Q did not end on the
+    /// captured side, or the disturbance of a latch's hold.
     pub fn read_trial(&self, line: &Timeline, offset: f64, output: &Output) -> Result<Trial> {
+        if self.figure == Figure::Disturbance {
+            return self.read_disturbance(line, offset, output);
+        }
         let vth = self.threshold(50.0);
-        let start = output.get("qcap")?;
+        let start = printed(output, "qcap", offset)?;
+        let (reference, event) = match self.figure {
+            Figure::DataToQ => (line.clock_cross - offset, "the start of the swept D ramp"),
+            _ => (line.clock_cross, "the capture event"),
+        };
         ensure!(
-            (start > vth) != self.q_rises,
-            "Q is at {start:.3} V at the capture event, on the side it is to be captured to (offset {offset:e} s)"
+            (start > vth) != self.q_high,
+            "Q is at {start:.3} V at {event}, on the side it is to be captured to (offset {offset:e} s)"
         );
-        let end = output.get("qend")?;
-        let captured = (end > vth) == self.q_rises;
-        let clock_to_q = match (captured, output.values.get("tq")) {
+        let end = printed(output, "qend", offset)?;
+        let captured = (end > vth) == self.q_high;
+        let crossing = output.values.contains_key("tq").then(|| printed(output, "tq", offset)).transpose()?;
+        let measured = match (captured, crossing) {
             (true, Some(crossing)) => {
-                let delay = crossing - line.clock_cross;
-                ensure!(delay > 0.0, "Q crossed {delay:e} s before the clock (offset {offset:e} s)");
+                let delay = crossing - reference;
+                let from = if self.figure == Figure::DataToQ { "D" } else { "the clock" };
+                ensure!(delay > 0.0, "Q crossed {delay:e} s before {from} (offset {offset:e} s)");
                 Some(delay)
             }
             (true, None) => bail!("Q ended captured but no crossing was printed (offset {offset:e} s)"),
             (false, Some(_)) => bail!("a crossing was printed for a run that did not capture (offset {offset:e} s)"),
             (false, None) => None,
         };
-        Ok(Trial { offset, clock_to_q })
+        Ok(Trial { offset, measured })
     }
+
+    /// Largest move of Q and of either storage node from its own level at the start
+    /// of the swept D ramp, V. Q must hold the captured level there.
+    fn read_disturbance(&self, line: &Timeline, offset: f64, output: &Output) -> Result<Trial> {
+        // echoed times carry seven digits
+        let watch = printed(output, "watch", offset)?;
+        let slack = 1e-6 * line.stop;
+        ensure!(
+            watch >= self.watch_start(line, offset) - slack && watch <= line.stop + slack,
+            "Q's greatest level after the swept D ramp starts is placed at {watch:e} s, outside the watch from {:e} s to the stop (offset {offset:e} s)",
+            self.watch_start(line, offset)
+        );
+        let vth = self.threshold(50.0);
+        let start = printed(output, "q_start", offset)?;
+        ensure!(
+            (start > vth) == self.q_high,
+            "Q is at {start:.3} V at the start of the swept D ramp, not at the level it holds (offset {offset:e} s)"
+        );
+        let mut worst: f64 = 0.0;
+        let [first, second] = &self.cell.storage;
+        for (key, node) in [("q", &self.cell.output), ("first", first), ("second", second)] {
+            let start = printed(output, &format!("{key}_start"), offset)?;
+            let (least, most) = (printed(output, &format!("{key}_min"), offset)?, printed(output, &format!("{key}_max"), offset)?);
+            ensure!(least <= most, "the least level {least} V of {node} lies above its greatest {most} V (offset {offset:e} s)");
+            worst = worst.max((most - start).max(start - least));
+        }
+        Ok(Trial { offset, measured: Some(worst) })
+    }
+}
+
+/// One printed result of a run, which must be there and finite.
+fn printed(output: &Output, key: &str, offset: f64) -> Result<f64> {
+    let value = output.get(key).map_err(|e| anyhow!("{e} (offset {offset:e} s)"))?;
+    ensure!(value.is_finite(), "result '{key}' is {value} (offset {offset:e} s)");
+    Ok(value)
 }
 
 #[cfg(test)]
@@ -348,8 +483,8 @@ mod tests {
         let after = line.clock_cross + 200e-12;
 
         let trial = bench.read_trial(&line, 100e-12, &output(&[("qcap", 0.0), ("qend", 1.2), ("tq", after)])).unwrap();
-        assert!((trial.clock_to_q.unwrap() - 200e-12).abs() < 1e-18);
-        assert_eq!(bench.read_trial(&line, 100e-12, &output(&[("qcap", 0.0), ("qend", 0.0)])).unwrap().clock_to_q, None);
+        assert!((trial.measured.unwrap() - 200e-12).abs() < 1e-18);
+        assert_eq!(bench.read_trial(&line, 100e-12, &output(&[("qcap", 0.0), ("qend", 0.0)])).unwrap().measured, None);
         // Q already captured, a missing or stray crossing, a missing level
         assert!(bench.read_trial(&line, 100e-12, &output(&[("qcap", 1.2), ("qend", 1.2), ("tq", after)])).is_err());
         assert!(bench.read_trial(&line, 100e-12, &output(&[("qcap", 0.0), ("qend", 1.2)])).is_err());
@@ -362,10 +497,256 @@ mod tests {
     fn hold_captures_the_old_level_and_watches_q_move_to_it() {
         let (cell, corner) = (dfrbp_cell(), typ_corner());
         let bench = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap();
-        assert!(!bench.q_rises, "hold of rising D captures the low level, so Q falls");
+        assert!(!bench.q_high, "hold of rising D captures the low level, so Q falls");
         let line = bench.timeline(0.0186, 0.0186);
         let script = bench.trial(&line, 0.0).unwrap();
         assert!(script.contains("if m_qend < 6e-1"), "{script}");
         assert!(constraint_bench(&cell, &corner, Role::Recovery, Edge::Rise, 8e-15, Tolerance::Constraint).is_err());
+    }
+
+    fn latch(name: &str, ports: &[&str]) -> Cell {
+        let specs = crate::cell::read_cell_specs(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
+        let spec = specs.into_iter().find(|c| c.name == name).unwrap();
+        let nodes = ["qint", "qint_b"].iter().map(|n| n.to_string()).collect();
+        crate::cell::resolve_cell(spec, crate::cell::tests::port_list(ports), &nodes, 30.8448).unwrap()
+    }
+
+    /// sg13g2_dlhq_1 and sg13g2_dllrq_1 resolved against their kit ports, without reading the kit.
+    pub(crate) fn latches() -> [Cell; 2] {
+        [latch("sg13g2_dlhq_1", &["Q", "D", "GATE", "VDD", "VSS"]), latch("sg13g2_dllrq_1", &["Q", "D", "GATE_N", "RESET_B", "VDD", "VSS"])]
+    }
+
+    /// Corner times of one pin's PWL source, with the level at each.
+    fn corners_of(bench: &ConstraintBench, line: &Timeline, offset: f64, pin: &str) -> Vec<(f64, f64)> {
+        let waves = bench.waveforms(line, offset).unwrap();
+        let text = &waves.iter().find(|(p, _)| p == pin).unwrap().1;
+        let numbers: Vec<f64> = text.split(' ').map(|t| t.parse().unwrap()).collect();
+        numbers.chunks(2).map(|pair| (pair[0], pair[1])).collect()
+    }
+
+    /// Every ramp of every input, as (pin, start, end).
+    fn ramps(bench: &ConstraintBench, line: &Timeline, offset: f64) -> Vec<(String, f64, f64)> {
+        let mut ramps = Vec::new();
+        for pin in bench.cell.inputs() {
+            let corners = corners_of(bench, line, offset, &pin.name);
+            for pair in corners.windows(2) {
+                if pair[0].1 != pair[1].1 {
+                    ramps.push((pin.name.clone(), pair[0].0, pair[1].0));
+                }
+            }
+        }
+        ramps
+    }
+
+    /// Level of a pin between two of its corners, V.
+    fn level_at(corners: &[(f64, f64)], time: f64) -> f64 {
+        let after = corners.iter().position(|(t, _)| *t > time).unwrap_or(corners.len());
+        let (t0, v0) = corners[after - 1];
+        match corners.get(after) {
+            Some((t1, v1)) => v0 + (v1 - v0) * (time - t0) / (t1 - t0),
+            None => v0,
+        }
+    }
+
+    fn assert_apart(ramps: &[(String, f64, f64)], what: &str) {
+        for (i, a) in ramps.iter().enumerate() {
+            for b in &ramps[i + 1..] {
+                assert!(a.2 <= b.1 || b.2 <= a.1, "{what}: ramps {a:?} and {b:?} overlap");
+            }
+        }
+    }
+
+    #[test]
+    fn latch_setup_moves_d_while_the_latch_is_open() {
+        let corner = typ_corner();
+        for cell in latches() {
+            let open_level = if cell.clock_rises() { 0.0 } else { corner.vdd() };
+            for edge in [Edge::Rise, Edge::Fall] {
+                let bench = constraint_bench(&cell, &corner, Role::Setup, edge, 9e-15, Tolerance::Constraint).unwrap();
+                assert_eq!(bench.figure, Figure::DataToQ);
+                for (data_slew, clock_slew) in [(0.0186, 0.0186), (2.5074, 0.0186), (0.0186, 2.5074), (2.5074, 2.5074)] {
+                    let line = bench.timeline(data_slew, clock_slew);
+                    assert_eq!(bench.nominal_timeline(data_slew, clock_slew), line, "a latch's setup takes its own nominal");
+                    let what = format!("{} {edge} at {data_slew}, {clock_slew}", cell.name);
+                    let reopened = T_REOPEN + bench.fast_ramp;
+                    // D's ramp lies where the latch is open, from the settled offset down to one ending at the clock ramp
+                    let touching = line.clock_cross - line.capture + (1.0 - line.data_fraction) * line.data_ramp;
+                    for offset in [line.settled, (line.settled + touching) / 2.0, touching] {
+                        let clock = corners_of(&bench, &line, offset, &cell.clock);
+                        let data = corners_of(&bench, &line, offset, "D");
+                        let (start, end) = (data[data.len() - 2].0, data[data.len() - 1].0);
+                        assert!(start >= reopened && end <= line.capture + 1e-18, "{what} at {offset:e}: D ramp {start:e} to {end:e}");
+                        assert!(clock.iter().all(|(t, _)| *t <= start || *t >= end), "{what}: the clock moves during D's ramp");
+                        assert_eq!(level_at(&clock, (start + end) / 2.0), open_level, "{what}: the latch is closed");
+                        assert!((line.clock_cross - offset - (start + line.data_fraction * (end - start))).abs() < 1e-18, "{what}: D crosses at the offset");
+                    }
+                    // D moves after the closing ramp at the floor, and every ramp stands apart at both ends
+                    let data = corners_of(&bench, &line, line.floor, "D");
+                    assert!((data[data.len() - 2].0 - (line.capture + line.clock_ramp + CLEAR)).abs() < 1e-18, "{what}");
+                    for offset in [line.floor, line.settled] {
+                        assert_apart(&ramps(&bench, &line, offset), &what);
+                    }
+                    assert!(bench.trial(&line, line.floor - 1e-12).is_err(), "{what}");
+                    assert!(bench.trial(&line, line.settled + 1e-12).is_err(), "{what}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn latch_hold_sweeps_d_after_the_settled_old_level() {
+        let corner = typ_corner();
+        for cell in latches() {
+            let open_level = if cell.clock_rises() { 0.0 } else { corner.vdd() };
+            for edge in [Edge::Rise, Edge::Fall] {
+                let bench = constraint_bench(&cell, &corner, Role::Hold, edge, 9e-15, Tolerance::Constraint).unwrap();
+                assert_eq!(bench.figure, Figure::Disturbance);
+                let old = if edge == Edge::Rise { 0.0 } else { corner.vdd() };
+                for (data_slew, clock_slew) in [(0.0186, 0.0186), (2.5074, 0.0186), (0.0186, 2.5074), (2.5074, 2.5074)] {
+                    let line = bench.timeline(data_slew, clock_slew);
+                    let what = format!("{} {edge} at {data_slew}, {clock_slew}", cell.name);
+                    let reopened = T_REOPEN + bench.fast_ramp;
+                    for offset in [line.floor, 0.0, line.settled] {
+                        let clock = corners_of(&bench, &line, offset, &cell.clock);
+                        let data = corners_of(&bench, &line, offset, "D");
+                        let n = data.len();
+                        // the old level's ramp, while open, then SETTLED before the closing ramp and the swept ramp
+                        let (old_start, old_end) = (data[n - 4].0, data[n - 3].0);
+                        let (swept_start, swept_end) = (data[n - 2].0, data[n - 1].0);
+                        assert_eq!((data[n - 3].1, data[n - 2].1), (old, old), "{what}");
+                        assert!(old_start >= reopened && level_at(&clock, old_start) == open_level, "{what}: the old level moves while the latch is closed");
+                        assert!(old_end + SETTLED <= line.capture + 1e-18, "{what}: the old level has not settled before the latch closes");
+                        assert!(swept_start - old_end >= SETTLED - 1e-18, "{what} at {offset:e}: the swept ramp starts {:e} s after the old level", swept_start - old_end);
+                        assert!((line.clock_cross + offset - (swept_start + line.data_fraction * (swept_end - swept_start))).abs() < 1e-18, "{what}");
+                    }
+                    let floor = corners_of(&bench, &line, line.floor, "D");
+                    assert!((floor[floor.len() - 1].0 - (line.capture - CLEAR)).abs() < 1e-18, "{what}: the floor's ramp ends CLEAR before the clock ramp");
+                    let settled = corners_of(&bench, &line, line.settled, "D");
+                    assert!((settled[settled.len() - 2].0 - line.stop).abs() < 1e-18, "{what}: the nominal's ramp starts as the run stops");
+                    for offset in [line.floor, line.settled] {
+                        assert_apart(&ramps(&bench, &line, offset), &what);
+                    }
+                    assert!(bench.trial(&line, line.floor - 1e-12).is_err(), "{what}");
+                    assert!(bench.trial(&line, line.settled + 1e-12).is_err(), "{what}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn latch_setup_reads_d_to_q_from_d_crossing() {
+        let corner = typ_corner();
+        let [dlhq, _] = latches();
+        let bench = constraint_bench(&dlhq, &corner, Role::Setup, Edge::Rise, 9e-15, Tolerance::Constraint).unwrap();
+        let line = bench.timeline(0.0186, 0.0186);
+        let offset = 150e-12;
+        let script = bench.trial(&line, offset).unwrap();
+        let swept = line.clock_cross - offset - line.data_fraction * line.data_ramp;
+        assert!(script.contains(&format!("FIND v(Q_0) AT={}", num(swept))) && script.contains("alter @vgate[pwl]"), "{script}");
+        assert!(bench.constraint_deck(&line).unwrap().contains("save v(Q_0)\n"));
+
+        // D crosses at clock_cross - offset, so Q 120 ps after that reads 120 ps
+        let crossing = line.clock_cross - offset + 120e-12;
+        let trial = bench.read_trial(&line, offset, &output(&[("qcap", 0.0), ("qend", 1.2), ("tq", crossing)])).unwrap();
+        assert!((trial.measured.unwrap() - 120e-12).abs() < 1e-18, "{trial:?}");
+        assert_eq!(bench.read_trial(&line, offset, &output(&[("qcap", 0.0), ("qend", 0.0)])).unwrap().measured, None);
+
+        // Q not at the old level where D starts, a stray or missing crossing, a missing or garbled level
+        let err = bench.read_trial(&line, offset, &output(&[("qcap", 0.7), ("qend", 1.2), ("tq", crossing)])).unwrap_err().to_string();
+        assert!(err.contains("start of the swept D ramp"), "{err}");
+        assert!(bench.read_trial(&line, offset, &output(&[("qcap", 0.0), ("qend", 0.0), ("tq", crossing)])).unwrap_err().to_string().contains("did not capture"));
+        assert!(bench.read_trial(&line, offset, &output(&[("qcap", 0.0), ("qend", 1.2)])).is_err());
+        assert!(bench.read_trial(&line, offset, &output(&[("qcap", 0.0), ("tq", crossing)])).is_err());
+        assert!(bench.read_trial(&line, offset, &output(&[("qend", 1.2), ("tq", crossing)])).is_err());
+        assert!(bench.read_trial(&line, offset, &output(&[("qcap", f64::NAN), ("qend", 1.2), ("tq", crossing)])).is_err());
+        assert!(bench.read_trial(&line, offset, &output(&[("qcap", 0.0), ("qend", 1.2), ("tq", f64::NAN)])).is_err());
+        // Q crossing before D did
+        assert!(bench.read_trial(&line, offset, &output(&[("qcap", 0.0), ("qend", 1.2), ("tq", line.clock_cross - offset - 1e-12)])).is_err());
+
+        // a falling D on GATE_N: Q starts high and ends low
+        let [_, dllrq] = latches();
+        let bench = constraint_bench(&dllrq, &corner, Role::Setup, Edge::Fall, 9e-15, Tolerance::Constraint).unwrap();
+        let line = bench.timeline(0.0186, 0.0186);
+        let crossing = line.clock_cross - offset + 90e-12;
+        let trial = bench.read_trial(&line, offset, &output(&[("qcap", 1.2), ("qend", 0.0), ("tq", crossing)])).unwrap();
+        assert!((trial.measured.unwrap() - 90e-12).abs() < 1e-18, "{trial:?}");
+        assert!(bench.read_trial(&line, offset, &output(&[("qcap", 0.0), ("qend", 0.0), ("tq", crossing)])).is_err());
+    }
+
+    /// Results of a latch hold run: Q held low at 0 V, the first storage node low
+    /// and the second high, each with its least and greatest level after the start.
+    fn hold_output(q: (f64, f64), first: (f64, f64), second: (f64, f64)) -> Output {
+        output(&[
+            ("watch", 3.9e-9),
+            ("q_start", 0.0),
+            ("q_min", q.0),
+            ("q_max", q.1),
+            ("first_start", 0.0),
+            ("first_min", first.0),
+            ("first_max", first.1),
+            ("second_start", 1.2),
+            ("second_min", second.0),
+            ("second_max", second.1),
+        ])
+    }
+
+    #[test]
+    fn latch_hold_disturbance_is_the_largest_move_and_limited_to_a_tenth_of_the_supply() {
+        let corner = typ_corner();
+        let [dlhq, _] = latches();
+        let bench = constraint_bench(&dlhq, &corner, Role::Hold, Edge::Rise, 9e-15, Tolerance::Constraint).unwrap();
+        assert!(!bench.q_high, "hold of rising D keeps Q at the low level");
+        let line = bench.timeline(0.0186, 0.0186);
+        assert!(bench.constraint_deck(&line).unwrap().contains("save v(Q_0) v(x0.qint) v(x0.qint_b)\n"));
+        let script = bench.trial(&line, 20e-12).unwrap();
+        let swept = line.clock_cross + 20e-12 - line.data_fraction * line.data_ramp;
+        assert!(script.contains(&format!("MAX v(x0.qint_b) FROM={}\n", num(swept))), "{script}");
+        let nominal = bench.trial(&line, line.settled).unwrap();
+        assert!(nominal.contains(&format!("FIND v(Q_0) AT={}", num(line.stop - END_MARGIN))), "{nominal}");
+
+        let read = |output: &Output| bench.read_trial(&line, 20e-12, output).map(|t| t.measured.unwrap());
+        let quiet = (0.0, 0.0);
+        // the largest of Q and the storage nodes, up or down, in either place
+        let q_most = read(&hold_output((-0.01, 0.09), (0.0, 0.03), (1.15, 1.2))).unwrap();
+        assert!((q_most - 0.09).abs() < 1e-12, "{q_most}");
+        let second_most = read(&hold_output((-0.01, 0.03), (0.0, 0.05), (1.11, 1.2))).unwrap();
+        assert!((second_most - 0.09).abs() < 1e-12, "{second_most}");
+        let first_most = read(&hold_output(quiet, (-0.07, 0.02), (1.19, 1.2))).unwrap();
+        assert!((first_most - 0.07).abs() < 1e-12, "{first_most}");
+
+        let nominal = Trial { offset: line.settled, measured: Some(read(&hold_output(quiet, quiet, (1.2, 1.2))).unwrap()) };
+        let search = bench.search(nominal, &line, None, 1e-13).unwrap();
+        let just_under = read(&hold_output(quiet, (0.0, 0.1199), (1.2, 1.2))).unwrap();
+        let just_past = read(&hold_output(quiet, (0.0, 0.1201), (1.2, 1.2))).unwrap();
+        assert!(search.passes(Some(just_under)) && !search.passes(Some(just_past)), "{just_under} {just_past}");
+        let just_past = read(&hold_output((0.0, 0.1201), quiet, (1.2, 1.2))).unwrap();
+        assert!(!search.passes(Some(just_past)));
+
+        // Q not at its held level, a missing node, a garbled window
+        let mut moved = hold_output(quiet, quiet, (1.2, 1.2));
+        moved.values.insert("q_start".into(), 0.9);
+        assert!(bench.read_trial(&line, 20e-12, &moved).unwrap_err().to_string().contains("not at the level it holds"));
+        // a watch that held no time point, where MIN and MAX print 0 at time 0
+        let mut empty = hold_output(quiet, quiet, (1.2, 1.2));
+        empty.values.insert("watch".into(), 0.0);
+        assert!(bench.read_trial(&line, 20e-12, &empty).unwrap_err().to_string().contains("outside the watch"));
+        let mut missing = hold_output(quiet, quiet, (1.2, 1.2));
+        missing.values.remove("second_max");
+        assert!(bench.read_trial(&line, 20e-12, &missing).unwrap_err().to_string().contains("second_max"));
+        assert!(read(&hold_output(quiet, (0.2, 0.1), (1.2, 1.2))).unwrap_err().to_string().contains("qint"));
+        assert!(read(&hold_output(quiet, (0.0, f64::NAN), (1.2, 1.2))).is_err());
+    }
+
+    #[test]
+    fn a_flip_flop_keeps_the_nominal_of_the_first_data_slew() {
+        let (cell, corner) = (dfrbp_cell(), typ_corner());
+        for role in [Role::Setup, Role::Hold] {
+            let bench = constraint_bench(&cell, &corner, role, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap();
+            assert_eq!(bench.figure, Figure::ClockToQ);
+            assert_eq!(bench.nominal_timeline(2.5074, 0.5), bench.timeline(0.0186, 0.5));
+        }
+        let [dlhq, _] = latches();
+        let hold = constraint_bench(&dlhq, &corner, Role::Hold, Edge::Fall, 8e-15, Tolerance::Constraint).unwrap();
+        assert_eq!(hold.nominal_timeline(2.5074, 0.5), hold.timeline(0.0186, 0.5));
     }
 }

@@ -1,9 +1,9 @@
 //! Setup and hold between the grid points of a written library.
 
 use super::bench::ConstraintPoint;
-use super::{point_key, run_points, ConstraintPoints, Found, EDGES};
+use super::{point_key, run_points, timing_type, ConstraintPoints, Found, EDGES};
 use crate::arc::{Quantity, Role};
-use crate::cell::{Cell, Edge};
+use crate::cell::Cell;
 use crate::constraint::bench::Tolerance;
 use crate::constraint::search::RESOLUTION;
 use crate::corner::Corner;
@@ -22,6 +22,8 @@ pub const BETWEEN_BOUND: f64 = 2e-12;
 #[derive(Debug, Clone, PartialEq)]
 pub struct BetweenPoint {
     pub label: String,
+    pub pin: String,
+    pub related_pin: String,
     pub timing_type: String,
     pub quantity: String,
     pub data_slew: f64,
@@ -40,10 +42,12 @@ impl fmt::Display for BetweenPoint {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         write!(
             f,
-            "{} {} at D {} and CLK {} ({}): fresh search {:.3} ps, table {:.3} ps, {:.3} ps apart",
+            "{} {} at {} {} and {} {} ({}): fresh search {:.3} ps, table {:.3} ps, {:.3} ps apart",
             self.timing_type,
             self.quantity,
+            self.pin,
             number(self.data_slew).map_err(|_| fmt::Error)?,
+            self.related_pin,
             number(self.clock_slew).map_err(|_| fmt::Error)?,
             self.label,
             self.measured * 1e12,
@@ -62,7 +66,7 @@ pub fn between_slews(index_1: &[f64], index_2: &[f64]) -> Result<Vec<(f64, f64, 
     let last = |index: &[f64]| midpoint(index[index.len() - 2], index[index.len() - 1]);
     Ok(vec![
         (last(index_1), index_2[0], "last D interval"),
-        (index_1[0], last(index_2), "last CLK interval"),
+        (index_1[0], last(index_2), "last clock interval"),
         (first(index_1), first(index_2), "first intervals of both"),
         (last(index_1), last(index_2), "last intervals of both"),
     ])
@@ -85,17 +89,13 @@ pub fn judge_between(points: &[BetweenPoint]) -> Result<usize> {
 }
 
 /// Fresh searches at the points between the grid of every setup and hold table of
-/// a written flip-flop library, each starting from the table's own value.
+/// a written flip-flop or latch library, each starting from the table's own value.
 pub fn measure_between(kit: &Kit, cell: &Cell, corner: &Corner, library: &WrittenLibrary, load: f64, runs_dir: &Path, jobs: usize) -> Result<Vec<BetweenPoint>> {
     let mut wanted = Vec::new();
     let mut guesses = ConstraintPoints::default();
     let mut labels = Vec::new();
     for role in [Role::Setup, Role::Hold] {
-        let timing_type = match role {
-            Role::Setup => "setup_rising",
-            _ => "hold_rising",
-        };
-        ensure!(cell.capture == Edge::Rise, "{}: only rising-edge flip-flops are judged", cell.name);
+        let timing_type = timing_type(cell, role)?;
         for edge in EDGES {
             let quantity = Quantity::constraint_of(edge).liberty_name();
             let table = library.constraint(&cell.data, &cell.clock, timing_type, quantity)?;
@@ -115,6 +115,8 @@ pub fn measure_between(kit: &Kit, cell: &Cell, corner: &Corner, library: &Writte
         .zip(labels)
         .map(|((point, found), (label, timing_type, quantity, table))| BetweenPoint {
             label: label.to_string(),
+            pin: cell.data.clone(),
+            related_pin: cell.clock.clone(),
             timing_type: timing_type.to_string(),
             quantity: quantity.to_string(),
             data_slew: point.data_slew,
@@ -140,7 +142,9 @@ mod tests {
     fn between(table: f64, measured: f64) -> BetweenPoint {
         BetweenPoint {
             label: "last D interval".into(),
-            timing_type: "setup_rising".into(),
+            pin: "D".into(),
+            related_pin: "GATE".into(),
+            timing_type: "setup_falling".into(),
             quantity: "rise_constraint".into(),
             data_slew: 1.885,
             clock_slew: 0.0186,
@@ -154,7 +158,7 @@ mod tests {
         judge_between(&[between(450.0 * PS, 451.999 * PS)]).unwrap();
         judge_between(&[between(450.0 * PS, 448.001 * PS)]).unwrap();
         let err = judge_between(&[between(450.0 * PS, 452.001 * PS)]).unwrap_err().to_string();
-        assert!(err.contains("over 2 ps") && err.contains("last D interval"), "{err}");
+        assert!(err.contains("over 2 ps") && err.contains("last D interval") && err.contains("at D 1.885 and GATE 0.0186"), "{err}");
         assert!(judge_between(&[between(450.0 * PS, 447.999 * PS)]).is_err());
     }
 
@@ -178,7 +182,7 @@ mod tests {
         let slews = between_slews(&index, &index).unwrap();
         assert_eq!(slews[0].0, (1.263 + 2.5074) / 2.0);
         assert_eq!(slews[0].1, 0.0186);
-        assert_eq!(slews[1], (0.0186, (1.263 + 2.5074) / 2.0, "last CLK interval"));
+        assert_eq!(slews[1], (0.0186, (1.263 + 2.5074) / 2.0, "last clock interval"));
         assert_eq!(slews[2].0, (0.0186 + 0.51636) / 2.0);
         assert_eq!(slews[3].1, (1.263 + 2.5074) / 2.0);
         for (data, clock, _) in &slews[2..] {

@@ -1,4 +1,4 @@
-//! Setup and hold tables of the flip-flops by the pushout criterion.
+//! Setup and hold tables of the flip-flops and latches.
 
 pub mod bench;
 pub mod gate;
@@ -15,9 +15,9 @@ use crate::liberty::number;
 use crate::lookup::{bilinear, WrittenLibrary};
 use crate::pool::{self, Budget};
 use crate::session::Live;
-use anyhow::{anyhow, ensure, Result};
-use bench::{constraint_bench, ConstraintBench, ConstraintPoint, Timeline, Tolerance};
-use search::{Next, PushoutSearch, RESOLUTION};
+use anyhow::{anyhow, ensure, Context, Result};
+use bench::{constraint_bench, ConstraintBench, ConstraintPoint, Figure, Timeline, Tolerance};
+use search::{Next, RESOLUTION};
 use std::collections::BTreeMap;
 use std::fs;
 use std::io::Write;
@@ -148,27 +148,29 @@ fn extrapolate(done: &[(ConstraintPoint, Found)], point: &ConstraintPoint, time:
 /// Searches every point of one batch in one ngspice process, and writes each run
 /// to trials.csv in its run folder.
 fn search_batch(kit: &Kit, batch: &Batch, runs_dir: &Path, time: f64) -> Result<Vec<Found>> {
+    let dir = runs_dir.join(&batch.name);
+    search_in(kit, batch, &dir, time).with_context(|| format!("run folder {}", dir.display()))
+}
+
+fn search_in(kit: &Kit, batch: &Batch, dir: &Path, time: f64) -> Result<Vec<Found>> {
     let (first, _) = &batch.points[0];
     let bench = &batch.bench;
-    let dir = runs_dir.join(&batch.name);
-    let nominal_line = bench.nominal_timeline(first.clock_slew);
-    let mut live = Live::start(kit, &dir, &bench.constraint_deck(&nominal_line)?)?;
+    let mut live = Live::start(kit, dir, &bench.constraint_deck(&bench.nominal_timeline(first.data_slew, first.clock_slew))?)?;
     let mut trace = fs::File::create(dir.join("trials.csv"))?;
-    writeln!(trace, "data_slew,clock_slew,offset_s,clock_to_q_s")?;
+    writeln!(trace, "data_slew,clock_slew,offset_s,{}", figure_column(bench.figure()))?;
     let mut done: Vec<(ConstraintPoint, Found)> = Vec::new();
-    let mut nominal: Option<f64> = None;
+    // one nominal run serves every point of the batch with the same nominal times
+    let mut nominal: Option<(Timeline, f64)> = None;
     for (point, prediction) in &batch.points {
-        // one nominal run serves the batch, whose points share the clock slew
-        let runs_before = match nominal {
-            Some(_) => 1,
-            None => 0,
-        };
-        let clock_to_q = match nominal {
-            Some(value) => value,
-            None => {
+        let nominal_line = bench.nominal_timeline(point.data_slew, point.clock_slew);
+        let (value, runs_before) = match &nominal {
+            Some((line, value)) if *line == nominal_line => (*value, 1),
+            _ => {
                 let output = live.ask(&bench.trial(&nominal_line, nominal_line.settled)?)?;
                 let first = bench.read_trial(&nominal_line, nominal_line.settled, &output)?;
-                *nominal.insert(first.clock_to_q.ok_or_else(|| anyhow!("the nominal run made no capture"))?)
+                let value = first.measured.ok_or_else(|| anyhow!("the nominal run made no capture"))?;
+                nominal = Some((nominal_line, value));
+                (value, 0)
             }
         };
         let line = bench.timeline(point.data_slew, point.clock_slew);
@@ -176,23 +178,31 @@ fn search_batch(kit: &Kit, batch: &Batch, runs_dir: &Path, time: f64) -> Result<
             let output = live.ask(&bench.trial(&line, offset)?)?;
             bench.read_trial(&line, offset, &output)
         };
-        let settled = search::Trial { offset: line.settled, clock_to_q: Some(clock_to_q) };
+        let settled = search::Trial { offset: line.settled, measured: Some(value) };
         let guess = prediction.or_else(|| extrapolate(&done, point, time));
-        let mut search = PushoutSearch::begin(settled, line.floor, guess, batch.resolution)?;
-        let value = loop {
+        let mut search = bench.search(settled, &line, guess, batch.resolution)?;
+        let found = loop {
             match search.next()? {
                 Next::Found(offset) => break offset,
                 Next::Run(offset) => search.observe(run(offset)?)?,
             }
         };
         for trial in &search.trials {
-            let clock_to_q = trial.clock_to_q.map_or("none".to_string(), |t| format!("{t:e}"));
-            writeln!(trace, "{},{},{:e},{clock_to_q}", point.data_slew, point.clock_slew, trial.offset)?;
+            let measured = trial.measured.map_or("none".to_string(), |t| format!("{t:e}"));
+            writeln!(trace, "{},{},{:e},{measured}", point.data_slew, point.clock_slew, trial.offset)?;
         }
-        let found = Found { value, runs: search.trials.len() - runs_before, nominal: clock_to_q };
-        done.push((*point, found));
+        done.push((*point, Found { value: found, runs: search.trials.len() - runs_before, nominal: value }));
     }
     Ok(done.into_iter().map(|(_, found)| found).collect())
+}
+
+/// Column name of a bench's figure in trials.csv.
+fn figure_column(figure: Figure) -> &'static str {
+    match figure {
+        Figure::ClockToQ => "clock_to_q_s",
+        Figure::DataToQ => "data_to_q_s",
+        Figure::Disturbance => "disturbance_v",
+    }
 }
 
 /// Runs every point, one session for each arc, edge and clock slew, of BATCH_POINTS points at most.
@@ -240,20 +250,22 @@ fn run_points(
     Ok(wanted.iter().map(|p| points.found(p).expect("every wanted point was searched")).collect())
 }
 
-/// Nominal clock to Q and clock to Q at one offset for each point, s, each point in
-/// a session of its own; none where the run at the offset makes no capture.
+/// The nominal figure and the figure at one offset for each point (clock to Q, or
+/// on a latch D to Q or the disturbance), each point in a session of its own; none
+/// where the run at the offset makes no capture.
 pub fn clock_to_q_at(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, offsets: &[(ConstraintPoint, f64)], runs_dir: &Path, jobs: usize) -> Result<Vec<(f64, Option<f64>)>> {
     let results = pool::run_each(offsets, jobs, &format!("{} at offsets", corner.name), |(point, offset)| {
         let bench = constraint_bench(cell, corner, point.role, point.edge, load, Tolerance::Constraint)?;
-        let (nominal_line, line) = (bench.nominal_timeline(point.clock_slew), bench.timeline(point.data_slew, point.clock_slew));
+        let (nominal_line, line) = (bench.nominal_timeline(point.data_slew, point.clock_slew), bench.timeline(point.data_slew, point.clock_slew));
         let name = format!("offset_{}_{}_{}_{}", cell.name, corner.name, format!("{:?}", point.role).to_lowercase(), point.edge);
-        let mut live = Live::start(kit, &runs_dir.join(name), &bench.constraint_deck(&nominal_line)?)?;
+        let dir = runs_dir.join(name);
+        let mut live = Live::start(kit, &dir, &bench.constraint_deck(&nominal_line)?)?;
         let mut run = |line: &Timeline, offset: f64| -> Result<search::Trial> {
             let output = live.ask(&bench.trial(line, offset)?)?;
-            bench.read_trial(line, offset, &output)
+            bench.read_trial(line, offset, &output).with_context(|| format!("run folder {}", dir.display()))
         };
-        let nominal = run(&nominal_line, nominal_line.settled)?.clock_to_q.ok_or_else(|| anyhow!("the nominal run made no capture"))?;
-        Ok((nominal, run(&line, *offset)?.clock_to_q))
+        let nominal = run(&nominal_line, nominal_line.settled)?.measured.ok_or_else(|| anyhow!("the nominal run made no capture; run folder {}", dir.display()))?;
+        Ok((nominal, run(&line, *offset)?.measured))
     })?;
     Ok(results.into_iter().map(|(value, _)| value).collect())
 }
@@ -330,6 +342,12 @@ struct Grid {
     open_clock: Vec<(f64, f64)>,
 }
 
+/// Liberty timing_type of an arc of D against the capturing edge: setup_rising on a
+/// flip-flop or GATE_N, setup_falling on GATE.
+pub fn timing_type(cell: &Cell, role: Role) -> Result<&'static str> {
+    Arc { pin: cell.data.clone(), related_pin: cell.clock.clone(), role, related_edge: Some(cell.capture), timing_sense: None, index_1: vec![], index_2: vec![], tables: vec![] }.timing_type()
+}
+
 /// Setup and hold of D against the capturing clock edge, for both edges of D. Each
 /// arc starts on the kit's constraint index. Every open interval of each axis is
 /// probed halfway along both outer lines of the other axis, and where linear
@@ -340,7 +358,7 @@ pub fn prior_tables(cell: &Cell, corner: &Corner, library: &WrittenLibrary) -> R
     ensure!(library.cell == cell.name && library.corner == corner.name, "the earlier library holds {} at {}, not {} at {}", library.cell, library.corner, cell.name, corner.name);
     let mut prior = Prior::new();
     for role in ROLES {
-        let timing_type = Arc { pin: cell.data.clone(), related_pin: cell.clock.clone(), role, related_edge: Some(cell.capture), timing_sense: None, index_1: vec![], index_2: vec![], tables: vec![] }.timing_type()?;
+        let timing_type = timing_type(cell, role)?;
         for edge in EDGES {
             let table = library.constraint(&cell.data, &cell.clock, timing_type, Quantity::constraint_of(edge).liberty_name())?;
             let values = table.values.iter().map(|row| row.iter().map(|v| v * corner.time).collect()).collect();

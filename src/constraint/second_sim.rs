@@ -1,5 +1,12 @@
 //! The written T_MW against a hand sum, and setup and hold against a plain deck.
 
+use super::bench::{ConstraintPoint, Tolerance};
+use super::search::RESOLUTION;
+use super::{run_points, ConstraintPoints};
+use crate::arc::Role;
+use crate::cell::{load_cells, Edge};
+use crate::corner::load_corners;
+use crate::kit::{Kit, KIT_NAME};
 use crate::meta::second_sim::{root, written};
 use crate::session::tests::plain_ngspice;
 
@@ -111,4 +118,134 @@ fn hold_holds_at_its_written_value_and_not_thirty_percent_short_of_it() {
     let (nominal, at, short, _) = plain_run("plain_hold", &plain_constraint_deck(true, false, [1e-9, hold, early], row.cload));
     assert!(at <= 1.1 * nominal + 0.5e-12, "at t_hold {hold:e} s: clock to Q {at:e} s against nominal {nominal:e} s");
     assert!(short.is_none_or(|t| t > 1.1 * nominal), "at {early:e} s: clock to Q {short:?} against nominal {nominal:e} s");
+}
+
+/// Load of the latch checks, F, about four times sg13g2_dlhq_1's D capacitance.
+const LATCH_LOAD: f64 = 9e-15;
+
+/// One point of sg13g2_dlhq_1 at typ at the first slews of the index, searched by resfit, s.
+fn dlhq_search(role: Role, edge: Edge, tolerance: Tolerance, name: &str) -> f64 {
+    let kit = Kit::open(None, KIT_NAME).expect("kit");
+    let cells = load_cells(&root(), &kit, &["sg13g2_dlhq_1".to_string()]).expect("cell");
+    let (corners, _) = load_corners(&root(), &kit, &["typ".to_string()]).expect("corner");
+    let point = ConstraintPoint { role, edge, data_slew: 0.0186, clock_slew: 0.0186 };
+    let mut points = ConstraintPoints::default();
+    let runs = root().join("build/runs/tests").join(name);
+    let found = run_points(&kit, &cells[0], &corners[0], LATCH_LOAD, (tolerance, RESOLUTION), &[point], &mut points, "check", &runs, 1).expect("search");
+    found[0].value
+}
+
+/// sg13g2_dlhq_1 with GATE open from the start and falling at 3 ns, and one
+/// instance for each D waveform. Ramps of 31 ps are 18.6 ps from 20 to 80 %.
+fn plain_latch_deck(title: &str, data: &[String], measures: &str) -> String {
+    let capture = 3e-9;
+    let mut sources = String::new();
+    for (number, points) in data.iter().enumerate() {
+        let n = number + 1;
+        sources.push_str(&format!("Vd{n} D{n} 0 PWL({points})\nX{n} Q{n} D{n} GATE VDD VSS sg13g2_dlhq_1\nC{n} Q{n} 0 {LATCH_LOAD:e}\n"));
+    }
+    format!(
+        "* {title}
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.temp 25
+.options reltol=1e-4
+Vvdd VDD 0 1.2
+Vvss VSS 0 0
+Vgate GATE 0 PWL(0 1.2 {capture:e} 1.2 {:e} 0)
+{sources}.control
+set num_threads=1
+set csnumprec=15
+tran 1p 5n
+{measures}.endc
+.end
+",
+        capture + 31e-12
+    )
+}
+
+/// The value printed as `key = value`, if any.
+fn printed(log: &str, key: &str) -> Option<f64> {
+    log.lines().find_map(|l| l.strip_prefix(&format!("{key} = ")).map(|v| v.trim().parse::<f64>().expect("a number")))
+}
+
+#[test]
+fn latch_setup_holds_at_its_found_value_in_a_plain_deck_and_not_three_picoseconds_short() {
+    let setup = dlhq_search(Role::Setup, Edge::Rise, Tolerance::Constraint, "latch_setup_search");
+    let (ramp, gate_mid) = (31e-12, 3e-9 + 31e-12 / 2.0);
+    // D rises from 0 with its 50 % point `offset` before GATE's; settled ends 1 ns before GATE starts to fall
+    let offsets = [1e-9 + ramp, setup, setup - 3e-12];
+    let starts: Vec<f64> = offsets.iter().map(|offset| gate_mid - offset - ramp / 2.0).collect();
+    let data: Vec<String> = starts.iter().map(|start| format!("0 0 {start:e} 0 {:e} 1.2", start + ramp)).collect();
+    let mut measures = String::new();
+    for n in 1..=3 {
+        measures.push_str(&format!("meas tran m_end{n} find v(q{n}) at=4.99n\necho \"end{n} = $&m_end{n}\"\nif m_end{n} > 0.6\n  meas tran m_q{n} when v(q{n})=0.6 cross=last\n  echo \"q{n} = $&m_q{n}\"\nend\n"));
+    }
+    let kit = Kit::open(None, KIT_NAME).expect("kit");
+    let log = plain_ngspice(&kit, &root().join("build/runs/tests/plain_latch_setup"), &plain_latch_deck("plain setup check of sg13g2_dlhq_1", &data, &measures));
+    let data_to_q = |n: usize| printed(&log, &format!("q{n}")).map(|t| t - (gate_mid - offsets[n - 1]));
+    let nominal = data_to_q(1).expect("the settled run follows D");
+    let at = data_to_q(2).expect("Q follows D at the found setup");
+    let short = data_to_q(3);
+    // the found setup is the least passing offset to 0.1 ps; the plain deck may differ by a few tenths
+    assert!(at <= 1.1 * nominal + 0.5e-12, "at setup {setup:e} s: D to Q {at:e} s against nominal {nominal:e} s");
+    assert!(short.is_none_or(|t| t > 1.1 * nominal), "3 ps short of setup: D to Q {short:?} against nominal {nominal:e} s");
+    assert!(setup > 0.0 && setup < 1e-9, "setup {setup:e} s");
+}
+
+/// Disturbance of the plain deck at hold + 0.5 ps, hold - 3 ps and hold, V, with
+/// D high before it falls `offset` after GATE's 50 % point. D is high from the
+/// operating point on, or rises from 0 at `rises` where one is given.
+fn plain_hold(hold: f64, rises: Option<f64>, name: &str) -> [f64; 3] {
+    let (ramp, gate_mid) = (31e-12, 3e-9 + 31e-12 / 2.0);
+    let offsets = [hold + 0.5e-12, hold - 3e-12, hold];
+    let starts: Vec<f64> = offsets.iter().map(|offset| gate_mid + offset - ramp / 2.0).collect();
+    let old = match rises {
+        Some(t) => format!("0 0 {t:e} 0 {:e} 1.2", t + ramp),
+        None => "0 1.2".to_string(),
+    };
+    let data: Vec<String> = starts.iter().map(|start| format!("{old} {start:e} 1.2 {:e} 0", start + ramp)).collect();
+    let mut measures = String::new();
+    for (n, start) in (1..=3).zip(&starts) {
+        for node in [format!("q{n}"), format!("x{n}.qint"), format!("x{n}.qint_b")] {
+            let key = node.replace('.', "_");
+            measures.push_str(&format!(
+                "meas tran m_{key}_at find v({node}) at={start:e}\nmeas tran m_{key}_max max v({node}) from={start:e} to=5n\nmeas tran m_{key}_min min v({node}) from={start:e} to=5n\necho \"{key}_at = $&m_{key}_at\"\necho \"{key}_max = $&m_{key}_max\"\necho \"{key}_min = $&m_{key}_min\"\n"
+            ));
+        }
+    }
+    let kit = Kit::open(None, KIT_NAME).expect("kit");
+    let log = plain_ngspice(&kit, &root().join("build/runs/tests").join(name), &plain_latch_deck("plain hold check of sg13g2_dlhq_1", &data, &measures));
+    let q_start = printed(&log, "q1_at").expect("Q at the start of the ramp");
+    assert!(q_start > 1.1, "Q holds the high level where D starts to fall: {q_start} V");
+    [1, 2, 3].map(|n| {
+        let mut worst: f64 = 0.0;
+        for key in [format!("q{n}"), format!("x{n}_qint"), format!("x{n}_qint_b")] {
+            let value = |part: &str| printed(&log, &format!("{key}_{part}")).unwrap_or_else(|| panic!("{key}_{part} missing"));
+            worst = worst.max(value("max") - value("at")).max(value("at") - value("min"));
+        }
+        worst
+    })
+}
+
+// The found hold is the least passing lattice point of resfit's runs, and a plain
+// deck's own time steps may move that boundary by a few tenths of a picosecond,
+// so the plain deck is judged half a picosecond past it.
+
+#[test]
+fn latch_hold_holds_half_a_picosecond_past_its_found_value_with_d_settled_from_the_operating_point() {
+    let hold = dlhq_search(Role::Hold, Edge::Fall, Tolerance::Constraint, "latch_hold_search");
+    let [past, short, at] = plain_hold(hold, None, "plain_latch_hold");
+    assert!(past <= 0.12, "0.5 ps past hold {hold:e} s: disturbance {past} V (at the found hold {at} V)");
+    assert!(short > 0.12, "3 ps short of hold {hold:e} s: disturbance {short} V");
+    assert!(hold.abs() < 1e-9, "hold {hold:e} s");
+}
+
+#[test]
+fn latch_hold_holds_half_a_picosecond_past_its_found_value_with_d_moved_to_the_old_level_beforehand() {
+    let hold = dlhq_search(Role::Hold, Edge::Fall, Tolerance::Constraint, "latch_hold_search_moved");
+    // D reaches the old level about as long before GATE falls as on resfit's bench
+    let [past, short, at] = plain_hold(hold, Some(1.869e-9), "plain_latch_hold_moved");
+    assert!(past <= 0.12, "0.5 ps past hold {hold:e} s: disturbance {past} V (at the found hold {at} V)");
+    assert!(short > 0.12, "3 ps short of hold {hold:e} s: disturbance {short} V");
 }
