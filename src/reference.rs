@@ -2,7 +2,8 @@
 
 use crate::cell::load_cells;
 use crate::constraint::bench::ConstraintPoint;
-use crate::constraint::clock_to_q_at;
+use crate::constraint::bench::{constraint_bench, Figure, Tolerance};
+use crate::constraint::{clock_to_q_at, timing_type};
 use crate::constraint::gate::read_library_file;
 use crate::constraint::{EDGES, ROLES};
 use crate::corner::load_corners;
@@ -62,13 +63,20 @@ pub fn replace_section(report: &str, section: &str) -> String {
     format!("{head}{}\n\n{tail}", section.trim_end())
 }
 
+/// What our bench sees with the data edge at the kit's value.
+enum Seen {
+    /// clock to Q (or a latch's D to Q) over nominal, less one; none without a capture
+    Pushout(Option<f64>),
+    /// a latch's hold: the largest disturbance as a share of the supply
+    Disturbance(Option<f64>),
+}
+
 /// One row of the comparison at the kit's first index point.
 struct KitPoint {
     table: String,
     kit: f64,
     ours: f64,
-    /// clock to Q at the kit's value over nominal, less one; none without a capture
-    pushout: Option<f64>,
+    seen: Seen,
 }
 
 /// Writes the kit median figures of signoff's log and a comparison at the kit's
@@ -100,10 +108,7 @@ pub fn record_reference(root: &Path, kit: &Kit, log: &Path, liberty: &Path, tabl
 
         let mut compared = Vec::new();
         for role in ROLES {
-            let timing_type = match role {
-                crate::arc::Role::Setup => "setup_rising",
-                _ => "hold_rising",
-            };
+            let timing_type = timing_type(cell, role)?;
             for edge in EDGES {
                 let quantity = crate::arc::Quantity::constraint_of(edge).liberty_name();
                 let theirs = read_kit_constraint(&kit_text, cell_name, &cell.data, &cell.clock, timing_type, quantity)?;
@@ -117,11 +122,15 @@ pub fn record_reference(root: &Path, kit: &Kit, log: &Path, liberty: &Path, tabl
         }
         let offsets: Vec<(ConstraintPoint, f64)> = compared.iter().map(|(_, point, kit_value, _)| (*point, *kit_value)).collect();
         let measured = clock_to_q_at(kit, cell, corner, *load, &offsets, &root.join("build/runs/reference"), jobs)?;
-        let points: Vec<KitPoint> = compared
-            .into_iter()
-            .zip(measured)
-            .map(|((table, _, kit_value, ours), (nominal, at))| KitPoint { table, kit: kit_value, ours, pushout: at.map(|t| t / nominal - 1.0) })
-            .collect();
+        let mut points = Vec::new();
+        for ((table, point, kit_value, ours), (nominal, at)) in compared.into_iter().zip(measured) {
+            let figure = constraint_bench(cell, corner, point.role, point.edge, *load, Tolerance::Constraint)?.figure();
+            let seen = match figure {
+                Figure::Disturbance => Seen::Disturbance(at.map(|v| v / corner.vdd())),
+                _ => Seen::Pushout(at.map(|t| t / nominal - 1.0)),
+            };
+            points.push(KitPoint { table, kit: kit_value, ours, seen });
+        }
 
         let section = sections.entry(corner_name.clone()).or_insert_with(|| median_text(&figures, corner_name, &configuration));
         kit_table(section, cell_name, &run_id, &points);
@@ -149,24 +158,28 @@ fn median_text(figures: &BTreeMap<String, f64>, corner: &str, configuration: &st
             let _ = write!(text, "no median figure of the {corner} corner on record.");
         }
     }
-    text.push_str(" Below, our table is read at the kit's first constraint index point, and our bench is run once with the data edge at the kit's value, which gives the pushout that the kit's figure stands for under our definition.\n\n");
+    text.push_str(" Below, our table is read at the kit's first constraint index point, and our bench is run once with the data edge at the kit's value, which gives the pushout that the kit's figure stands for under our definition (for a latch's hold, the disturbance).\n\n");
     text
 }
 
 fn kit_table(text: &mut String, cell: &str, run_id: &str, points: &[KitPoint]) {
     let _ = writeln!(text, "{cell}, libraries of run `{run_id}`:\n");
-    text.push_str("| Table | Kit (ps) | Ours (ps) | Ours less kit (ps) | Pushout at the kit's value |\n|---|---:|---:|---:|---:|\n");
+    text.push_str("| Table | Kit (ps) | Ours (ps) | Ours less kit (ps) | Our bench at the kit's value |\n|---|---:|---:|---:|---:|\n");
     for point in points {
-        let pushout = point.pushout.map_or("no capture".to_string(), |p| format!("{:.1} %", p * 100.0));
-        let _ = writeln!(text, "| {} | {:.2} | {:.2} | {:+.2} | {pushout} |", point.table, point.kit * 1e12, point.ours * 1e12, (point.ours - point.kit) * 1e12);
+        let seen = match point.seen {
+            Seen::Pushout(pushout) => pushout.map_or("no capture".to_string(), |p| format!("{:.1} % pushout", p * 100.0)),
+            Seen::Disturbance(share) => share.map_or("not read".to_string(), |d| format!("{:.1} % of the supply disturbed", d * 100.0)),
+        };
+        let _ = writeln!(text, "| {} | {:.2} | {:.2} | {:+.2} | {seen} |", point.table, point.kit * 1e12, point.ours * 1e12, (point.ours - point.kit) * 1e12);
     }
     text.push('\n');
-    let pushouts: Vec<f64> = points.iter().filter_map(|p| p.pushout).collect();
-    if pushouts.len() == points.len() && !pushouts.is_empty() {
+    let judged: Vec<&KitPoint> = points.iter().filter(|p| matches!(p.seen, Seen::Pushout(_))).collect();
+    let pushouts: Vec<f64> = judged.iter().filter_map(|p| if let Seen::Pushout(Some(value)) = p.seen { Some(value) } else { None }).collect();
+    if pushouts.len() == judged.len() && !pushouts.is_empty() {
         let least = pushouts.iter().copied().fold(f64::INFINITY, f64::min);
         let most = pushouts.iter().copied().fold(f64::NEG_INFINITY, f64::max);
         let side = if least > 0.1 { "looser than" } else if most < 0.1 { "tighter than" } else { "on both sides of" };
-        let _ = writeln!(text, "At the kit's values our bench measures {:.1} to {:.1} % pushout, so the kit's tables stand for a criterion {side} our 10 %.\n", least * 100.0, most * 100.0);
+        let _ = writeln!(text, "At the kit's values our bench measures {:.1} to {:.1} % pushout on the pushout arcs, so the kit's tables stand for a criterion {side} our 10 %.\n", least * 100.0, most * 100.0);
     }
 }
 

@@ -183,7 +183,7 @@ pub fn heldout_gate(root: &Path, kit: &Kit, table_path: &Path, jobs: usize) -> R
     Ok(())
 }
 
-/// Fresh setup and hold searches between the grid points of every flip-flop library
+/// Fresh setup and hold searches between the grid points of every library
 /// that the table names, against bilinear interpolation of the written tables.
 pub fn between_gate(root: &Path, kit: &Kit, table_path: &Path, liberty: &Path, jobs: usize) -> Result<()> {
     let rows = table::read_rows(table_path)?;

@@ -25,6 +25,8 @@ const AFTER: f64 = 1.5e-9;
 /// Q's final level is read this long before the run ends, because a FIND at the
 /// stop time itself can fall outside the simulated interval.
 const END_MARGIN: f64 = 1e-12;
+/// D pin of the reference latch on a hold run
+const REFERENCE_DATA: &str = "D_twin";
 /// Largest disturbance of a latch's stored value on hold, as a share of the supply.
 pub const DISTURBANCE: f64 = 0.1;
 
@@ -253,6 +255,11 @@ impl ConstraintBench<'_> {
 
     /// PWL points of every input at one offset, by pin.
     fn waveforms(&self, line: &Timeline, offset: f64) -> Result<Vec<(String, String)>> {
+        self.waveforms_of(line, offset, true)
+    }
+
+    /// PWL points of every input, with or without the hold bench's swept change of D.
+    fn waveforms_of(&self, line: &Timeline, offset: f64, swept: bool) -> Result<Vec<(String, String)>> {
         let vdd = self.corner.vdd();
         let level = |high: bool| if high { num(vdd) } else { "0".to_string() };
         let mut waves = Vec::new();
@@ -262,7 +269,7 @@ impl ConstraintBench<'_> {
                 Ok((num(start), num(start + self.ramp_of(&pin.name, change, line))))
             };
             let mut points = self.stimulus.pwl_points(&pin.name, &level, &mut ramp)?;
-            if pin.name == self.cell.data && self.role == Role::Hold {
+            if pin.name == self.cell.data && self.role == Role::Hold && swept {
                 // the swept return to the edge's level after the capture
                 let start = self.swept_start(line, offset);
                 ensure!(start >= self.settled_end(line), "hold offset {offset:e} s reaches into the settled data ramp");
@@ -278,9 +285,45 @@ impl ConstraintBench<'_> {
         output_node(&self.cell.output, 0)
     }
 
-    /// The storage nodes inside instance X0, as ngspice names them.
-    fn storage_nodes(&self) -> [String; 2] {
-        self.cell.storage.clone().map(|node| format!("x0.{}", node.to_lowercase()))
+    /// The storage nodes inside instance X`number`, as ngspice names them.
+    fn storage_nodes(&self, number: usize) -> [String; 2] {
+        self.cell.storage.clone().map(|node| format!("x{number}.{}", node.to_lowercase()))
+    }
+
+    /// PWL points of the reference latch's D on a hold run: the old level, settled as
+    /// on the bench, and never the swept change.
+    fn reference_data(&self, line: &Timeline) -> Result<String> {
+        let waves = self.waveforms_of(line, line.settled, false)?;
+        let (_, points) = waves.into_iter().find(|(pin, _)| *pin == self.cell.data).ok_or_else(|| anyhow!("{}: no data pin {}", self.cell.name, self.cell.data))?;
+        Ok(points)
+    }
+
+    /// A second latch, X1 with its own Q load, whose D stays at the old level. The
+    /// closing edge kicks qint past the supply and it settles for about 100 ps even
+    /// when D never moves, so a hold run measures each node against this twin, which
+    /// sees the same clock and the same time steps, instead of against its own level.
+    fn reference_instance(&self, line: &Timeline) -> Result<String> {
+        let ports: Vec<String> = self
+            .cell
+            .ports
+            .iter()
+            .map(|port| {
+                if *port == self.cell.data {
+                    REFERENCE_DATA.to_string()
+                } else if self.cell.outputs().any(|p| p.name == *port) {
+                    output_node(port, 1)
+                } else {
+                    port.clone()
+                }
+            })
+            .collect();
+        Ok(format!(
+            "V{REFERENCE_DATA} {REFERENCE_DATA} 0 PWL({})\nX1 {} {}\nCload1 {} 0 {{load}}\n",
+            self.reference_data(line)?,
+            ports.join(" "),
+            self.cell.name,
+            output_node(&self.cell.output, 1)
+        ))
     }
 
     pub fn constraint_deck(&self, first: &Timeline) -> Result<String> {
@@ -295,11 +338,16 @@ impl ConstraintBench<'_> {
         vars.insert("options".into(), self.tolerance.options().to_string());
         vars.insert("load".into(), num(self.load));
         vars.insert("sources".into(), sources);
-        vars.insert("instances".into(), deck::instances(self.cell, &[Some(self.cell.output.as_str())]));
+        let mut instances = deck::instances(self.cell, &[Some(self.cell.output.as_str())]);
         let mut saves = vec![format!("v({})", self.q_node())];
         if self.figure == Figure::Disturbance {
-            saves.extend(self.storage_nodes().iter().map(|node| format!("v({node})")));
+            instances.push_str(&self.reference_instance(first)?);
+            for number in 0..2 {
+                saves.push(format!("v({})", output_node(&self.cell.output, number)));
+                saves.extend(self.storage_nodes(number).iter().map(|node| format!("v({node})")));
+            }
         }
+        vars.insert("instances".into(), instances);
         vars.insert("saves".into(), saves.join(" "));
         render(TEMPLATE, &vars)
     }
@@ -324,7 +372,8 @@ impl ConstraintBench<'_> {
         }
         let tend = line.stop - END_MARGIN;
         if self.figure == Figure::Disturbance {
-            let [first, second] = self.storage_nodes();
+            alters.push(format!("alter @v{}[pwl] = [ {} ]", REFERENCE_DATA.to_lowercase(), self.reference_data(line)?));
+            let ([first, second], [first_twin, second_twin]) = (self.storage_nodes(0), self.storage_nodes(1));
             return render(
                 LATCH_HOLD,
                 &deck::vars(&[
@@ -333,8 +382,11 @@ impl ConstraintBench<'_> {
                     ("tstop", num(line.stop)),
                     ("tstart", num(self.watch_start(line, offset))),
                     ("q", self.q_node()),
+                    ("q_twin", output_node(&self.cell.output, 1)),
                     ("first", first),
+                    ("first_twin", first_twin),
                     ("second", second),
+                    ("second_twin", second_twin),
                 ]),
             );
         }
@@ -394,8 +446,9 @@ impl ConstraintBench<'_> {
         Ok(Trial { offset, measured })
     }
 
-    /// Largest move of Q and of either storage node from its own level at the start
-    /// of the swept D ramp, V. Q must hold the captured level there.
+    /// Largest difference of Q and of either storage node from its twin in the
+    /// reference latch, from the start of the swept D ramp on, V. Q must hold the
+    /// captured level there.
     fn read_disturbance(&self, line: &Timeline, offset: f64, output: &Output) -> Result<Trial> {
         // echoed times carry seven digits
         let watch = printed(output, "watch", offset)?;
@@ -414,10 +467,9 @@ impl ConstraintBench<'_> {
         let mut worst: f64 = 0.0;
         let [first, second] = &self.cell.storage;
         for (key, node) in [("q", &self.cell.output), ("first", first), ("second", second)] {
-            let start = printed(output, &format!("{key}_start"), offset)?;
             let (least, most) = (printed(output, &format!("{key}_min"), offset)?, printed(output, &format!("{key}_max"), offset)?);
-            ensure!(least <= most, "the least level {least} V of {node} lies above its greatest {most} V (offset {offset:e} s)");
-            worst = worst.max((most - start).max(start - least));
+            ensure!(least <= most, "the least difference {least} V of {node} from its twin lies above the greatest {most} V (offset {offset:e} s)");
+            worst = worst.max(most.abs()).max(least.abs());
         }
         Ok(Trial { offset, measured: Some(worst) })
     }
@@ -673,68 +725,74 @@ mod tests {
         assert!(bench.read_trial(&line, offset, &output(&[("qcap", 0.0), ("qend", 0.0), ("tq", crossing)])).is_err());
     }
 
-    /// Results of a latch hold run: Q held low at 0 V, the first storage node low
-    /// and the second high, each with its least and greatest level after the start.
+    /// Results of a latch hold run with Q held low at 0 V: the least and greatest
+    /// difference of Q and of each storage node from its twin after the start.
     fn hold_output(q: (f64, f64), first: (f64, f64), second: (f64, f64)) -> Output {
         output(&[
             ("watch", 3.9e-9),
             ("q_start", 0.0),
             ("q_min", q.0),
             ("q_max", q.1),
-            ("first_start", 0.0),
             ("first_min", first.0),
             ("first_max", first.1),
-            ("second_start", 1.2),
             ("second_min", second.0),
             ("second_max", second.1),
         ])
     }
 
     #[test]
-    fn latch_hold_disturbance_is_the_largest_move_and_limited_to_a_tenth_of_the_supply() {
+    fn latch_hold_disturbance_is_the_largest_difference_from_the_twin_and_limited_to_a_tenth_of_the_supply() {
         let corner = typ_corner();
         let [dlhq, _] = latches();
         let bench = constraint_bench(&dlhq, &corner, Role::Hold, Edge::Rise, 9e-15, Tolerance::Constraint).unwrap();
         assert!(!bench.q_high, "hold of rising D keeps Q at the low level");
         let line = bench.timeline(0.0186, 0.0186);
-        assert!(bench.constraint_deck(&line).unwrap().contains("save v(Q_0) v(x0.qint) v(x0.qint_b)\n"));
+        let deck = bench.constraint_deck(&line).unwrap();
+        assert!(deck.contains("save v(Q_0) v(Q_0) v(x0.qint) v(x0.qint_b) v(Q_1) v(x1.qint) v(x1.qint_b)\n"), "{deck}");
+        assert!(deck.contains("X1 Q_1 D_twin GATE VDD VSS sg13g2_dlhq_1\nCload1 Q_1 0 {load}\n"), "{deck}");
+        // the twin's D settles at the old level and never takes the swept change
         let script = bench.trial(&line, 20e-12).unwrap();
         let swept = line.clock_cross + 20e-12 - line.data_fraction * line.data_ramp;
-        assert!(script.contains(&format!("MAX v(x0.qint_b) FROM={}\n", num(swept))), "{script}");
+        let twin = script.lines().find(|l| l.starts_with("alter @vd_twin[pwl]")).expect("twin's D").to_string();
+        let data = script.lines().find(|l| l.starts_with("alter @vd[pwl]")).expect("D").to_string();
+        assert!(data.contains(&num(swept)) && !twin.contains(&num(swept)), "{data}\n{twin}");
+        assert_eq!(data.split_whitespace().count(), twin.split_whitespace().count() + 4, "{data}\n{twin}");
+        assert!(script.contains(&format!("MAX d_second FROM={}\n", num(swept))), "{script}");
+        assert!(script.contains("let d_first = v(x0.qint) - v(x1.qint)"), "{script}");
         let nominal = bench.trial(&line, line.settled).unwrap();
         assert!(nominal.contains(&format!("FIND v(Q_0) AT={}", num(line.stop - END_MARGIN))), "{nominal}");
 
         let read = |output: &Output| bench.read_trial(&line, 20e-12, output).map(|t| t.measured.unwrap());
         let quiet = (0.0, 0.0);
         // the largest of Q and the storage nodes, up or down, in either place
-        let q_most = read(&hold_output((-0.01, 0.09), (0.0, 0.03), (1.15, 1.2))).unwrap();
+        let q_most = read(&hold_output((-0.01, 0.09), (0.0, 0.03), (-0.05, 0.0))).unwrap();
         assert!((q_most - 0.09).abs() < 1e-12, "{q_most}");
-        let second_most = read(&hold_output((-0.01, 0.03), (0.0, 0.05), (1.11, 1.2))).unwrap();
+        let second_most = read(&hold_output((-0.01, 0.03), (0.0, 0.05), (-0.09, 0.0))).unwrap();
         assert!((second_most - 0.09).abs() < 1e-12, "{second_most}");
-        let first_most = read(&hold_output(quiet, (-0.07, 0.02), (1.19, 1.2))).unwrap();
+        let first_most = read(&hold_output(quiet, (-0.07, 0.02), (-0.01, 0.0))).unwrap();
         assert!((first_most - 0.07).abs() < 1e-12, "{first_most}");
 
-        let nominal = Trial { offset: line.settled, measured: Some(read(&hold_output(quiet, quiet, (1.2, 1.2))).unwrap()) };
+        let nominal = Trial { offset: line.settled, measured: Some(read(&hold_output(quiet, quiet, quiet)).unwrap()) };
         let search = bench.search(nominal, &line, None, 1e-13).unwrap();
-        let just_under = read(&hold_output(quiet, (0.0, 0.1199), (1.2, 1.2))).unwrap();
-        let just_past = read(&hold_output(quiet, (0.0, 0.1201), (1.2, 1.2))).unwrap();
+        let just_under = read(&hold_output(quiet, (0.0, 0.1199), quiet)).unwrap();
+        let just_past = read(&hold_output(quiet, (0.0, 0.1201), quiet)).unwrap();
         assert!(search.passes(Some(just_under)) && !search.passes(Some(just_past)), "{just_under} {just_past}");
-        let just_past = read(&hold_output((0.0, 0.1201), quiet, (1.2, 1.2))).unwrap();
+        let just_past = read(&hold_output((-0.1201, 0.0), quiet, quiet)).unwrap();
         assert!(!search.passes(Some(just_past)));
 
         // Q not at its held level, a missing node, a garbled window
-        let mut moved = hold_output(quiet, quiet, (1.2, 1.2));
+        let mut moved = hold_output(quiet, quiet, quiet);
         moved.values.insert("q_start".into(), 0.9);
         assert!(bench.read_trial(&line, 20e-12, &moved).unwrap_err().to_string().contains("not at the level it holds"));
         // a watch that held no time point, where MIN and MAX print 0 at time 0
-        let mut empty = hold_output(quiet, quiet, (1.2, 1.2));
+        let mut empty = hold_output(quiet, quiet, quiet);
         empty.values.insert("watch".into(), 0.0);
         assert!(bench.read_trial(&line, 20e-12, &empty).unwrap_err().to_string().contains("outside the watch"));
-        let mut missing = hold_output(quiet, quiet, (1.2, 1.2));
+        let mut missing = hold_output(quiet, quiet, quiet);
         missing.values.remove("second_max");
         assert!(bench.read_trial(&line, 20e-12, &missing).unwrap_err().to_string().contains("second_max"));
-        assert!(read(&hold_output(quiet, (0.2, 0.1), (1.2, 1.2))).unwrap_err().to_string().contains("qint"));
-        assert!(read(&hold_output(quiet, (0.0, f64::NAN), (1.2, 1.2))).is_err());
+        assert!(read(&hold_output(quiet, (0.2, 0.1), quiet)).unwrap_err().to_string().contains("qint"));
+        assert!(read(&hold_output(quiet, (0.0, f64::NAN), quiet)).is_err());
     }
 
     #[test]

@@ -348,11 +348,6 @@ pub fn timing_type(cell: &Cell, role: Role) -> Result<&'static str> {
     Arc { pin: cell.data.clone(), related_pin: cell.clock.clone(), role, related_edge: Some(cell.capture), timing_sense: None, index_1: vec![], index_2: vec![], tables: vec![] }.timing_type()
 }
 
-/// Setup and hold of D against the capturing clock edge, for both edges of D. Each
-/// arc starts on the kit's constraint index. Every open interval of each axis is
-/// probed halfway along both outer lines of the other axis, and where linear
-/// interpolation misses the probe by more than AXIS_BOUND the midpoint joins the
-/// index and its halves are probed in turn.
 /// The setup and hold tables of an earlier library of the same cell and corner, s.
 pub fn prior_tables(cell: &Cell, corner: &Corner, library: &WrittenLibrary) -> Result<Prior> {
     ensure!(library.cell == cell.name && library.corner == corner.name, "the earlier library holds {} at {}, not {} at {}", library.cell, library.corner, cell.name, corner.name);
@@ -387,6 +382,11 @@ fn earlier_index(prior: &Prior, role: Role) -> Result<(Vec<f64>, Vec<f64>)> {
 }
 
 #[allow(clippy::too_many_arguments)]
+/// Setup and hold of D against the capturing clock edge, for both edges of D. Each
+/// arc starts on the kit's constraint index. Every open interval of each axis is
+/// probed halfway along both outer lines of the other axis, and where linear
+/// interpolation misses the probe by more than AXIS_BOUND the midpoint joins the
+/// index and its halves are probed in turn.
 pub fn measure_constraint_arcs(
     kit: &Kit,
     cell: &Cell,

@@ -195,7 +195,8 @@ fn latch_setup_holds_at_its_found_value_in_a_plain_deck_and_not_three_picosecond
 
 /// Disturbance of the plain deck at hold + 0.5 ps, hold - 3 ps and hold, V, with
 /// D high before it falls `offset` after GATE's 50 % point. D is high from the
-/// operating point on, or rises from 0 at `rises` where one is given.
+/// operating point on, or rises from 0 at `rises` where one is given. A fourth
+/// instance keeps D at the old level, and each node is measured against it.
 fn plain_hold(hold: f64, rises: Option<f64>, name: &str) -> [f64; 3] {
     let (ramp, gate_mid) = (31e-12, 3e-9 + 31e-12 / 2.0);
     let offsets = [hold + 0.5e-12, hold - 3e-12, hold];
@@ -204,13 +205,15 @@ fn plain_hold(hold: f64, rises: Option<f64>, name: &str) -> [f64; 3] {
         Some(t) => format!("0 0 {t:e} 0 {:e} 1.2", t + ramp),
         None => "0 1.2".to_string(),
     };
-    let data: Vec<String> = starts.iter().map(|start| format!("{old} {start:e} 1.2 {:e} 0", start + ramp)).collect();
+    let mut data: Vec<String> = starts.iter().map(|start| format!("{old} {start:e} 1.2 {:e} 0", start + ramp)).collect();
+    data.push(old.clone());
     let mut measures = String::new();
     for (n, start) in (1..=3).zip(&starts) {
-        for node in [format!("q{n}"), format!("x{n}.qint"), format!("x{n}.qint_b")] {
+        measures.push_str(&format!("meas tran m_q{n}_at find v(q{n}) at={start:e}\necho \"q{n}_at = $&m_q{n}_at\"\n"));
+        for (node, twin) in [(format!("q{n}"), "q4".to_string()), (format!("x{n}.qint"), "x4.qint".to_string()), (format!("x{n}.qint_b"), "x4.qint_b".to_string())] {
             let key = node.replace('.', "_");
             measures.push_str(&format!(
-                "meas tran m_{key}_at find v({node}) at={start:e}\nmeas tran m_{key}_max max v({node}) from={start:e} to=5n\nmeas tran m_{key}_min min v({node}) from={start:e} to=5n\necho \"{key}_at = $&m_{key}_at\"\necho \"{key}_max = $&m_{key}_max\"\necho \"{key}_min = $&m_{key}_min\"\n"
+                "let d_{key} = v({node}) - v({twin})\nmeas tran m_{key}_max max d_{key} from={start:e} to=5n\nmeas tran m_{key}_min min d_{key} from={start:e} to=5n\necho \"{key}_max = $&m_{key}_max\"\necho \"{key}_min = $&m_{key}_min\"\n"
             ));
         }
     }
@@ -222,7 +225,7 @@ fn plain_hold(hold: f64, rises: Option<f64>, name: &str) -> [f64; 3] {
         let mut worst: f64 = 0.0;
         for key in [format!("q{n}"), format!("x{n}_qint"), format!("x{n}_qint_b")] {
             let value = |part: &str| printed(&log, &format!("{key}_{part}")).unwrap_or_else(|| panic!("{key}_{part} missing"));
-            worst = worst.max(value("max") - value("at")).max(value("at") - value("min"));
+            worst = worst.max(value("max").abs()).max(value("min").abs());
         }
         worst
     })
