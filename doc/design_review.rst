@@ -76,7 +76,7 @@ The findings of "Design review of the architecture, first round", in its numberi
 Second review
 -------------
 
-The cases of "Cases from a second review of the plan", in its numbering. Case 2 was checked by probe runs and held, and case 5 is built for the flip-flops. The others belong to parts that are not built yet, so their rules stand in the reasons of their pending rows.
+The cases of "Cases from a second review of the plan", in its numbering. Case 2 was checked by probe runs and held, and case 5 is built for the flip-flops and the latches. The others belong to parts that are not built yet, so their rules stand in the reasons of their pending rows.
 
 .. list-table::
    :header-rows: 1
@@ -110,5 +110,5 @@ The cases of "Cases from a second review of the plan", in its numbering. Case 2 
    * - 5
      - The hold criterion watches a delay that a hold failure does not change. A flip-flop that captures the old value correctly moves nothing, and a latch's old data reached Q long before the closing edge, so "no change" passes down to the search limit.
      - high
-     - A flip-flop's hold bench starts with Q opposite to the old data and applies the pushout criterion to that capture. The latch's rule is not built yet (``plan:arc:hold_criterion``): it must keep the old value on Q and its storage nodes within a stated disturbance limit.
-     - ``constraint::second_sim::hold_holds_at_its_written_value_and_not_thirty_percent_short_of_it`` on sg13g2_dfrbp_1 at typ, and signoff's arcs check at a grid point.
+     - A flip-flop's hold bench starts with Q opposite to the old data and applies the pushout criterion to that capture. A latch's hold keeps Q and both storage nodes within 10 percent of the supply of a twin latch in the same deck whose D never moves, so that the closing edge's own kick on the storage nodes is not counted.
+     - ``constraint::second_sim::hold_holds_at_its_written_value_and_not_thirty_percent_short_of_it`` on sg13g2_dfrbp_1 at typ, the two ``latch_hold_holds_half_a_picosecond_past_its_found_value`` plain decks on sg13g2_dlhq_1 (with the old level settled from the operating point and moved there beforehand), and signoff's arcs check at a grid point.

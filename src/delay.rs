@@ -787,7 +787,7 @@ echo \"plain_fall_transition = $&plain_fall_transition\"
     }
 
     /// The whole delay measurement of both latches at typ, with the library that
-    /// OpenSTA reads. It takes minutes, so it runs by hand:
+    /// OpenSTA reads. It takes minutes and stays out of the default test run:
     /// cargo test --release latch_delay_arcs_at_typ -- --ignored --nocapture
     #[test]
     #[ignore]

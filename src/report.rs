@@ -87,9 +87,9 @@ pub fn corner_report(corner: &str, rows: &[Row], left_out: &[LeftOut], budget: &
         );
         if rows.iter().any(|row| row.nominal == "t_DQ") {
             text.push_str(
-                "\nA latch captures on its closing edge, and with data settled 1 ns earlier Q has followed D long before \
+                "A latch captures on its closing edge, and with data settled 1 ns earlier Q has followed D long before \
                  that edge. Its nominal is therefore the transparent D to Q delay t_DQ, and its windows fit t_CQ from the \
-                 closing edge only at offsets where Q resolves after that edge.\n",
+                 closing edge only at offsets where Q resolves after that edge.\n\n",
             );
         }
         text.push_str("## Results\n\n");
@@ -299,7 +299,7 @@ fn constraint_section(text: &mut String, summary: &ConstraintSummary) -> Result<
     let (default, tight) = summary.tolerance;
     let _ = writeln!(
         text,
-        "Constraint runs use reltol 3e-4 with the delay runs' other settings. At the {}, searched to 0.01 ps, they give {:.3} ps against {:.3} ps with reltol 1e-5 and 1 ps steps, {:.3} ps apart.\n",
+        "Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 100 ps largest step. At the {}, searched to 0.01 ps, they give {:.3} ps against {:.3} ps with reltol 1e-5 and 1 ps steps, {:.3} ps apart.\n",
         summary.tolerance_point,
         default * PS,
         tight * PS,

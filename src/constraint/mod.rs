@@ -381,12 +381,12 @@ fn earlier_index(prior: &Prior, role: Role) -> Result<(Vec<f64>, Vec<f64>)> {
     Ok((rise.0.clone(), rise.1.clone()))
 }
 
-#[allow(clippy::too_many_arguments)]
 /// Setup and hold of D against the capturing clock edge, for both edges of D. Each
 /// arc starts on the kit's constraint index. Every open interval of each axis is
 /// probed halfway along both outer lines of the other axis, and where linear
 /// interpolation misses the probe by more than AXIS_BOUND the midpoint joins the
 /// index and its halves are probed in turn.
+#[allow(clippy::too_many_arguments)]
 pub fn measure_constraint_arcs(
     kit: &Kit,
     cell: &Cell,

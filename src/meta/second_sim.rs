@@ -118,7 +118,10 @@ fn latch_resolves_after_the_closing_edge_near_balance() {
 }
 
 /// A plain deck written out here, not by the bench: sg13g2_dlhq_1 open with D high,
-/// GATE falling at 2 ns, D falling 1 ps either side of the written balance point.
+/// closed and opened again at 0.6 and 0.9 ns as on the bench, GATE falling at 2 ns,
+/// D falling 1 ps either side of the written balance point. Without the earlier
+/// close the keeper's stack nodes keep their operating-point levels, and D leading
+/// by t_b - 1 ps was still captured.
 fn plain_latch_deck(row: &Row, lead: f64) -> String {
     let half = 31e-12 / 2.0;
     let (gate, data) = (2e-9, 2e-9 - lead);
@@ -130,7 +133,7 @@ fn plain_latch_deck(row: &Row, lead: f64) -> String {
 .options reltol=1e-5
 Vvdd VDD 0 1.2
 Vvss VSS 0 0
-Vgate GATE 0 PWL(0 1.2 {g1:e} 1.2 {g2:e} 0)
+Vgate GATE 0 PWL(0 1.2 {c1:e} 1.2 {c2:e} 0 {o1:e} 0 {o2:e} 1.2 {g1:e} 1.2 {g2:e} 0)
 Vd D 0 PWL(0 1.2 {d1:e} 1.2 {d2:e} 0)
 X1 Q D GATE VDD VSS sg13g2_dlhq_1
 C1 Q 0 {load:e}
@@ -143,6 +146,10 @@ echo \"session_done = 1\"
 .endc
 .end
 ",
+        c1 = 0.6e-9 - half,
+        c2 = 0.6e-9 + half,
+        o1 = 0.9e-9 - half,
+        o2 = 0.9e-9 + half,
         g1 = gate - half,
         g2 = gate + half,
         d1 = data - half,

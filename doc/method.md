@@ -52,7 +52,7 @@ A row whose fit regions hold fewer set-aside offsets than the gate judges (three
 
 ## Setup and hold
 
-Setup is the least time t_DC from the data edge's 50 percent point to the clock's at which clock to Q stays within 10 percent of its nominal value. Hold is the least time from the clock's 50 percent point to the next data edge at which the capture of the old level is pushed out by no more than 10 percent. Both are measured for each data edge, rising D as `rise_constraint` and falling D as `fall_constraint` of `setup_rising` and `hold_rising` on D, related to CLK. Q starts opposite to the level being captured, so every capture moves Q and the pushout is seen on that transition. Q is loaded as on the metastability bench.
+Setup of a flip-flop is the least time t_DC from the data edge's 50 percent point to the clock's at which clock to Q stays within 10 percent of its nominal value. Hold is the least time from the clock's 50 percent point to the next data edge at which the capture of the old level is pushed out by no more than 10 percent. Both are measured for each data edge, rising D as `rise_constraint` and falling D as `fall_constraint` of `setup_rising` and `hold_rising` on D, related to CLK. Latches follow at the end of this section. Q starts opposite to the level being captured, so every capture moves Q and the pushout is seen on that transition. Q is loaded as on the metastability bench.
 
 The bench (`constraint::bench`, templates/constraint.sp) takes its input sequence from `stimulus` like the others. The start sequence runs at the metastability bench's fixed times with fast ramps, and the data and measured clock ramps then take the table point's slews. For hold, the old level settles first and the swept edge to the new level follows the clock. Each offset's range is the bench's own: at its least the data ramp clears the clock ramp by 0.1 ns on the wrong side, and at its largest the data has settled 1 ns before the clock ramp starts (setup) or moves only after the run ends (hold). The run at the largest offset is the nominal.
 
@@ -62,10 +62,12 @@ Both arcs start on the kit's 4 by 4 constraint index. One point of each table is
 
 Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 100 ps largest step. At the default reltol, a probe on sg13g2_dfrbp_1 at typ found the setup of both data edges at the first grid point 0.10 and 0.11 ps from a run at reltol 1e-5 with 1 ps steps, too close to the 0.1 ps allowed. On every characterisation the first grid point of the rising setup table is searched to 0.01 ps at the constraint settings and at the tight ones, and the run fails if the two differ by more than 0.1 ps.
 
+A latch closes on GATE falling (sg13g2_dlhq_1) or GATE_N rising (sg13g2_dllrq_1), and its arcs are `setup_falling` and `hold_falling` on GATE, or `setup_rising` and `hold_rising` on GATE_N. Its setup applies the pushout criterion to the transparent D to Q delay t_DQ, measured from D's threshold crossing. D moves while the latch is open, Q starts at the old level where the swept D ramp starts, and the nominal is t_DQ with D settled 1 ns before the closing edge at the point's own D slew, because t_DQ depends on it. Pushout has no meaning for a latch's hold, since Q reached the old level long before the closing edge. Hold is the least time after the closing edge that D must keep the old level so that Q and both storage nodes stay within 10 percent of the supply of a twin latch in the same deck, whose D never moves. The twin sees the same clock and the same time steps. Measured against its own level instead, a node counted the closing edge's own kick (qint rises to about 1.3 V and settles over some 100 ps with D quiet), which gave holds that did not fall steadily with the offset and depended on how long D had been at the old level. The search is the same lattice search with the disturbance in place of clock to Q.
+
 `resfit reference` puts signoff's median against the kit's tables into the corner report, with our value and the kit's at the kit's first constraint index point and the pushout that our bench measures with the data edge at the kit's value.
 
 T_MW = t_setup + t_hold is written beside T_W for each data edge, at the metastability bench's slew on both D and CLK, as in the Korean study's equation 1. Those points are searched with the tables. Rows at temperatures other than the corner's own carry no T_MW yet.
 
 ## Setup and hold gate
 
-`resfit verify --liberty DIR` reads each flip-flop library that the table names (DIR/CORNER/CELL.lib), and for both arcs and both data edges searches afresh at four points between the grid: the middle of the last D interval on the first CLK slew, the first D slew in the middle of the last CLK interval, and the middles of the first and of the last intervals of both axes. Each search starts from the table's bilinear value, as OpenSTA looks it up (`lookup`), and every point must lie within 2 ps of it.
+`resfit verify --liberty DIR` reads each library that the table names (DIR/CORNER/CELL.lib), and for both arcs and both data edges searches afresh at four points between the grid: the middle of the last D interval on the first CLK slew, the first D slew in the middle of the last CLK interval, and the middles of the first and of the last intervals of both axes. Each search starts from the table's bilinear value, as OpenSTA looks it up (`lookup`), and every point must lie within 2 ps of it.
