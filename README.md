@@ -81,6 +81,8 @@ An accuracy gate never stands on the pending list, and CI fails if one does. A k
 
 Two planted faults under tests/faults (τ fitted against log10 of the offset, and every window written 1000 times too large) are applied by signoff to a copy of the project. Each must make tests/faults/heldout.sh, which measures the metastability of sg13g2_dlhq_1's falling data edge afresh (ci/fault.toml) and runs the held-out gate alone, fail with "held-out gate failed".
 
+Both configurations declare that our holds follow our own definition (`[models] differs`). A latch's hold keeps Q and both storage nodes within 10 % of the supply of a twin latch whose D never moves, which is stricter than signoff's own hold (no glitch on Q, under 1 % push-out). signoff then checks that every hold is long enough, and no longer flags one as too long. Our setup and hold gate and the plain decks of `constraint::second_sim` judge the holds against our definition.
+
 The files signoff/*.limits.toml are exact copies of the locked limits and are never edited here. `signoff lock` compares them.
 
 ## Crates
