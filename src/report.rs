@@ -44,6 +44,8 @@ pub struct ConstraintSummary {
 #[derive(Debug, Clone)]
 pub struct LeftOut {
     pub row: Row,
+    /// the side whose stated range holds too few held-out offsets
+    pub side: Side,
     pub judgeable: usize,
 }
 
@@ -203,11 +205,11 @@ fn left_out_section(text: &mut String, left_out: &[LeftOut]) {
     }
     text.push_str(
         "## Rows left out of the table\n\nThese rows were measured but are not written to results/metastability.csv, \
-         because their fit regions hold fewer held-out offsets than the held-out gate judges (three). Each stands on \
-         the pending list by name until it can be judged.\n\n",
+         because a side's stated range holds fewer held-out offsets than the held-out gate judges on each side (three). \
+         Each stands on the pending list by name until it can be judged.\n\n",
     );
-    text.push_str("| Cell | Temp (C) | Data edge | τ, storage nodes (ps) | Fit region, captured (s) | Fit region, missed (s) | Unmodelled late Q (s) | Fit points | Held-out offsets in the fit regions |\n");
-    text.push_str("|---|---:|---|---:|---|---|---|---:|---:|\n");
+    text.push_str("| Cell | Temp (C) | Data edge | τ, storage nodes (ps) | Fit region, captured (s) | Fit region, missed (s) | Unmodelled late Q (s) | Fit points | Held-out offsets in the range |\n");
+    text.push_str("|---|---:|---|---:|---|---|---|---:|---|\n");
     for entry in left_out {
         let row = &entry.row;
         let _ = writeln!(
@@ -221,7 +223,7 @@ fn left_out_section(text: &mut String, left_out: &[LeftOut]) {
             region_cell(row, Side::Missed),
             unmodelled_cell(row),
             row.fit_points,
-            entry.judgeable
+            format!("{}, {}", entry.judgeable, entry.side.name())
         );
     }
     text.push('\n');

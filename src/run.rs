@@ -181,10 +181,13 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
         sweep_plot(&stem.with_extension("tcq.svg"), &row, &points)?;
         residual_histogram(&stem.with_extension("residuals.svg"), &row, &points)?;
         print_row(&row);
-        let judgeable = verify::judgeable(&row);
-        if judgeable < verify::MIN_JUDGED {
-            println!("  left out of the table: its fit regions hold {judgeable} held-out offsets, fewer than the {} the gate judges", verify::MIN_JUDGED);
-            left_out.push(LeftOut { row, judgeable });
+        if let Some((side, judgeable)) = verify::fewest_judgeable(&row).filter(|(_, count)| *count < verify::MIN_JUDGED) {
+            println!(
+                "  left out of the table: its {} side's stated range holds {judgeable} held-out offsets, fewer than the {} the gate judges",
+                side.name(),
+                verify::MIN_JUDGED
+            );
+            left_out.push(LeftOut { row, side, judgeable });
             continue;
         }
         rows.push(row);

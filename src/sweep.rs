@@ -19,6 +19,13 @@ impl Side {
             Side::Missed
         }
     }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Side::Captured => "captured",
+            Side::Missed => "missed",
+        }
+    }
 }
 
 /// the fit region starts this many times above the floor

@@ -73,20 +73,52 @@ pub fn judge(row: &Row, delta: f64, t_q: Option<f64>) -> Result<Outcome> {
     }
 }
 
-/// Held-out offsets of the sweep schedule that the gate would judge on a row: above
-/// ten times the floor, on a side with a window and inside its fit region. It reads
-/// the schedule alone, never a held-out result.
-pub fn judgeable(row: &Row) -> usize {
-    sweep_offsets()
-        .into_iter()
-        .filter(|(delta, held)| {
-            let side = Side::of(*delta);
-            *held
-                && delta.abs() >= FLOOR_MARGIN * row.floor
-                && predict_tcq(row, side, *delta).is_some()
-                && row.fit_region(side).is_some_and(|(low, high)| delta.abs() >= low && delta.abs() <= high)
+/// Held-out offsets of the sweep schedule that the gate would judge on each side
+/// with a window: above ten times the floor and inside the side's stated range.
+/// It reads the schedule alone, never a held-out result.
+pub fn judgeable(row: &Row) -> Vec<(Side, usize)> {
+    windowed_sides(row)
+        .map(|side| {
+            let count = sweep_offsets()
+                .into_iter()
+                .filter(|(delta, held)| *held && Side::of(*delta) == side && delta.abs() >= FLOOR_MARGIN * row.floor && in_region(row, side, *delta))
+                .count();
+            (side, count)
         })
-        .count()
+        .collect()
+}
+
+/// The side with the fewest judgeable held-out offsets, the captured side on a tie.
+pub fn fewest_judgeable(row: &Row) -> Option<(Side, usize)> {
+    judgeable(row).into_iter().reduce(|fewest, next| if next.1 < fewest.1 { next } else { fewest })
+}
+
+fn windowed_sides(row: &Row) -> impl Iterator<Item = Side> + '_ {
+    [Side::Captured, Side::Missed].into_iter().filter(|side| predict_tcq(row, *side, 1.0).is_some())
+}
+
+fn in_region(row: &Row, side: Side, delta: f64) -> bool {
+    row.fit_region(side).is_some_and(|(low, high)| delta.abs() >= low && delta.abs() <= high)
+}
+
+/// Every side with a window needs MIN_JUDGED judged points inside its stated range.
+pub fn enough_judged(row: &Row, held: &[f64], outcomes: &[Outcome]) -> Result<()> {
+    ensure!(held.len() == outcomes.len(), "{} held-out offsets but {} outcomes", held.len(), outcomes.len());
+    for side in windowed_sides(row) {
+        let judged = held
+            .iter()
+            .zip(outcomes)
+            .filter(|(delta, outcome)| Side::of(**delta) == side && matches!(outcome, Outcome::Judged { .. }))
+            .count();
+        if judged < MIN_JUDGED {
+            let region = row.fit_region(side).map_or("none".to_string(), |(low, high)| format!("{low:.3e} to {high:.3e} s"));
+            bail!(
+                "only {judged} held-out points lie in the {} side's stated range ({region}), fewer than the {MIN_JUDGED} the gate judges",
+                side.name()
+            );
+        }
+    }
+    Ok(())
 }
 
 /// The worst judged point as (index, error/bound). It fails when none was judged.
@@ -156,9 +188,8 @@ pub fn heldout_gate(root: &Path, kit: &Kit, table_path: &Path, jobs: usize) -> R
                 for line in lines {
                     println!("  {line}");
                 }
-                let judged = outcomes.iter().filter(|o| matches!(o, Outcome::Judged { .. })).count();
-                if judged < MIN_JUDGED {
-                    failures.push(format!("{label}: only {judged} held-out points lie in the fit region"));
+                if let Err(err) = enough_judged(row, &held, &outcomes) {
+                    failures.push(format!("{label}: {err}"));
                     continue;
                 }
                 let (index, ratio) = worst(&outcomes)?;
@@ -282,20 +313,76 @@ mod tests {
     }
 
     #[test]
-    fn judgeable_counts_held_out_offsets_inside_the_fit_region() {
+    fn judgeable_counts_held_out_offsets_inside_the_stated_range() {
         // held out: 2.154 times 1e-13, 1e-14, 1e-15 and 1e-16 s lie in 1e-16 to 1e-12 s
         let mut r = gate_row();
-        assert_eq!(judgeable(&r), 4);
+        assert_eq!(judgeable(&r), vec![(Side::Captured, 4)]);
         // just past the lowest one, then the floor taking another
         r.fit_captured_min = Some(2.16e-16);
-        assert_eq!(judgeable(&r), 3);
+        assert_eq!(judgeable(&r), vec![(Side::Captured, 3)]);
         r.floor = 2.16e-16;
-        assert_eq!(judgeable(&r), 2);
-        // a side with no window judges nothing
+        assert_eq!(judgeable(&r), vec![(Side::Captured, 2)]);
+        // a side with no window has nothing to judge
         let mut r = gate_row();
         r.c_captured = None;
         r.w_captured = 0.0;
-        assert_eq!(judgeable(&r), 0);
+        assert!(judgeable(&r).is_empty() && fewest_judgeable(&r).is_none());
+    }
+
+    /// The gate row with a missed-side window over 1e-21 to `top` s as well.
+    fn two_sided(top: f64) -> Row {
+        let mut r = gate_row();
+        r.floor = 1e-23;
+        r.c_missed = Some(r.tcq_nom + r.tau * 1e-13f64.ln());
+        r.w_missed = 1e-13;
+        r.t_w = r.w_captured + r.w_missed;
+        r.fit_missed_min = Some(1e-21);
+        r.fit_missed_max = Some(top);
+        r
+    }
+
+    #[test]
+    fn the_side_with_fewest_judgeable_offsets_is_named_in_either_order() {
+        // below 5e-21 s the missed side holds 3.162e-21 and 1.585e-21 s, the captured side four
+        let r = two_sided(5e-21);
+        assert_eq!(judgeable(&r), vec![(Side::Captured, 4), (Side::Missed, 2)]);
+        assert_eq!(fewest_judgeable(&r), Some((Side::Missed, 2)));
+        let r = two_sided(1e-12);
+        assert_eq!(judgeable(&r), vec![(Side::Captured, 4), (Side::Missed, 11)]);
+        assert_eq!(fewest_judgeable(&r), Some((Side::Captured, 4)));
+    }
+
+    /// Outcomes at `held` offsets: judged inside each side's range, else outside it.
+    fn outcomes_for(row: &Row, held: &[f64]) -> Vec<Outcome> {
+        held.iter()
+            .map(|delta| {
+                if in_region(row, Side::of(*delta), *delta) {
+                    Outcome::Judged { predicted: 3e-10, measured: 3e-10, error: 0.0, bound: 1.5e-11 }
+                } else {
+                    Outcome::OutsideRegion
+                }
+            })
+            .collect()
+    }
+
+    #[test]
+    fn a_range_with_fewer_than_three_judged_points_fails_the_gate_by_name() {
+        let held = [-2.154e-13, -2.154e-14, -2.154e-15, 2.154e-20, 3.162e-21, 1.585e-21];
+        // three judged on each side passes
+        let r = two_sided(5e-21);
+        let mut widened = r.clone();
+        widened.fit_missed_max = Some(3e-20);
+        assert!(enough_judged(&widened, &held, &outcomes_for(&widened, &held)).is_ok());
+        // two on the missed side fail, though the row holds five in all
+        let err = enough_judged(&r, &held, &outcomes_for(&r, &held)).unwrap_err().to_string();
+        assert!(err.contains("only 2 held-out points lie in the missed side's stated range (1.000e-21 to 5.000e-21 s)"), "{err}");
+        // the same with the captured side short
+        let mut short = widened.clone();
+        short.fit_captured_max = Some(1e-13);
+        let err = enough_judged(&short, &held, &outcomes_for(&short, &held)).unwrap_err().to_string();
+        assert!(err.contains("only 2 held-out points lie in the captured side's"), "{err}");
+        // outcomes that do not match the offsets
+        assert!(enough_judged(&widened, &held[..5], &outcomes_for(&widened, &held)).is_err());
     }
 
     #[test]

@@ -7,6 +7,7 @@ use crate::fit::{self, Sample};
 use crate::session::Output;
 use crate::sweep::{magnitudes, sweep_offsets, Side, FLOOR_MARGIN, PUSHOUT_END};
 use crate::table::{Row, SweepPoint};
+use crate::verify;
 use anyhow::{anyhow, bail, Context, Result};
 
 /// Below this offset the storage nodes cannot have resolved before the capture event.
@@ -67,6 +68,27 @@ pub fn linear_run(points: &[(f64, f64)], reference: f64) -> Vec<usize> {
         return Vec::new();
     }
     order[best.0..=best.1].to_vec()
+}
+
+/// The points of one side's stated range, deepest first. The window is fitted with
+/// τ held, and the range ends below the first point, going up from the deepest, whose
+/// own residual misses the held-out bound. The shorter range is fitted again until
+/// every point inside meets the bound, so no offset inside is known to miss it. Near
+/// nominal the line under-predicts t_CQ, and the bound is tightest there.
+pub fn stated_range(points: &[Sample], tau: f64) -> Result<Vec<Sample>> {
+    let mut kept = points.to_vec();
+    kept.sort_by(|a, b| a.delta.abs().total_cmp(&b.delta.abs()));
+    loop {
+        if kept.len() < fit::MIN_SIDE_POINTS {
+            return Ok(kept);
+        }
+        let fitted = fit::intercepts(&kept, tau)?;
+        let miss = kept.iter().zip(&fitted.residuals).position(|(point, residual)| !(residual.abs() <= verify::bound(point.t)));
+        match miss {
+            Some(index) => kept.truncate(index),
+            None => return Ok(kept),
+        }
+    }
 }
 
 /// What one direct transient gave.
@@ -268,8 +290,19 @@ pub fn analyse_sweep(task: &Task, balance: f64, output: &Output, run_id: &str, q
         if candidates.is_empty() {
             continue;
         }
-        let run = linear_run(&candidates, loop_slope);
-        if run.len() < fit::MIN_SIDE_POINTS {
+        let mut run: Vec<Sample> = linear_run(&candidates, loop_slope).into_iter().map(|i| Sample { delta: candidates[i].0, side, t: candidates[i].1 }).collect();
+        run.sort_by(|a, b| a.delta.abs().total_cmp(&b.delta.abs()));
+        let range = if run.len() < fit::MIN_SIDE_POINTS { run.clone() } else { stated_range(&run, tau)? };
+        if range.len() < run.len() {
+            let top = range.last().map_or("none".to_string(), |p| format!("{:e} s", p.delta.abs()));
+            println!(
+                "  {}: the {} side's range ends at {top}, below {:e} s, where the fitted line misses the held-out bound",
+                task.tag(),
+                side.name(),
+                run[range.len()].delta.abs()
+            );
+        }
+        if range.len() < fit::MIN_SIDE_POINTS {
             // Too few to fit. The side's late events stay unmodelled below
             // the nearest offset above them that shows none.
             let deepest = candidates.iter().map(|c| c.0.abs()).fold(0.0, f64::max);
@@ -286,7 +319,7 @@ pub fn analyse_sweep(task: &Task, balance: f64, output: &Output, run_id: &str, q
             unmodelled.push((side, clear));
             continue;
         }
-        samples.extend(run.into_iter().map(|i| Sample { delta: candidates[i].0, side, t: candidates[i].1 }));
+        samples.extend(range);
     }
     let fitted = fit::intercepts(&samples, tau)?;
     let unmodelled_below = |side: Side| unmodelled.iter().find(|u| u.0 == side).map(|u| u.1);
@@ -388,6 +421,57 @@ mod tests {
         let run = linear_run(&points, 60e-12);
         assert_eq!(run.len(), 5);
         assert!(!run.contains(&5));
+    }
+
+    /// Six captured-side points on t = c − τ ln|δ| from 1e-18 to 1e-13 s, the top one
+    /// moved later by the share `past` of the held-out bound, as its own residual.
+    fn bent_top(past: f64) -> Vec<Sample> {
+        let (tau, n) = (60e-12, 6.0);
+        let magnitudes = [1e-18, 1e-17, 1e-16, 1e-15, 1e-14, 1e-13];
+        let c = 300e-12 + tau * 1e-13f64.ln();
+        let mut points: Vec<Sample> = magnitudes.iter().map(|&m| Sample { delta: -m, side: Side::Captured, t: c - tau * m.ln() }).collect();
+        // the fit with τ held takes 1/n of the move into c, so the residual is (n − 1)/n of it
+        let share = verify::BOUND_PCT / 100.0 * past;
+        let moved = share * 300e-12 / ((n - 1.0) / n - share);
+        points[5].t += moved;
+        points
+    }
+
+    #[test]
+    fn a_range_ends_below_a_top_point_just_past_the_bound_in_either_order() {
+        let tau = 60e-12;
+        for past in [1.001, 0.999] {
+            for reversed in [false, true] {
+                let mut points = bent_top(past);
+                if reversed {
+                    points.reverse();
+                }
+                let kept = stated_range(&points, tau).unwrap();
+                let top = kept.iter().map(|p| p.delta.abs()).fold(0.0, f64::max);
+                let expected = if past > 1.0 { 1e-14 } else { 1e-13 };
+                assert_eq!(top, expected, "past {past}, reversed {reversed}");
+                assert_eq!(kept.len(), if past > 1.0 { 5 } else { 6 });
+                // every kept point meets the bound on the refitted line
+                let fitted = fit::intercepts(&kept, tau).unwrap();
+                assert!(kept.iter().zip(&fitted.residuals).all(|(p, r)| r.abs() <= verify::bound(p.t)));
+            }
+        }
+    }
+
+    #[test]
+    fn a_range_refits_until_every_point_inside_meets_the_bound() {
+        // Top two later by 40 and 30 ps: on the first line only the top misses (28.3 ps
+        // against 17.0), and on the refitted line the second does (24.0 against 23.4).
+        let tau = 60e-12;
+        let mut points = bent_top(0.0);
+        points[5].t += 40e-12;
+        points[4].t += 30e-12;
+        let kept = stated_range(&points, tau).unwrap();
+        assert_eq!(kept.iter().map(|p| p.delta.abs()).fold(0.0, f64::max), 1e-15);
+        // too few left is returned as it is, a garbled point fails
+        assert_eq!(stated_range(&points[..2], tau).unwrap().len(), 2);
+        points[2].t = f64::NAN;
+        assert!(stated_range(&points, tau).is_err());
     }
 
     #[test]

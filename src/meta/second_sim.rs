@@ -170,3 +170,63 @@ fn plain_latch_deck_splits_one_picosecond_either_side_of_t_b() {
         assert_eq!(held > row.vdd / 2.0, captured, "D leading GATE by {lead:e} s left qint_b at {held} V");
     }
 }
+
+/// Offsets of the random draw at review (seed 20261220) that missed the bound inside
+/// a stated range, and the range tops of the same rows, at typ.
+const DRAWN: [(&str, &str, f64); 5] = [
+    ("sg13g2_dfrbp_1", "rise", -4.59e-13),
+    ("sg13g2_dfrbp_1", "rise", -4.641588833612772e-13),
+    ("sg13g2_dlhq_1", "fall", -5.56e-13),
+    ("sg13g2_dlhq_1", "fall", -1e-12),
+    ("sg13g2_dllrq_1", "fall", -4.641588833612772e-13),
+];
+
+/// The key of a drawn point on signoff/pending.
+fn draw_key(cell: &str, edge: &str, delta: f64) -> String {
+    format!("draw:meta:{cell}/typ/{edge}/{delta:.3e}")
+}
+
+/// Keys of signoff/pending, each with its reason.
+pub(crate) fn pending_rows() -> Vec<(String, String)> {
+    let text = std::fs::read_to_string(root().join("signoff/pending")).expect("signoff/pending");
+    text.lines()
+        .filter(|line| !line.trim().is_empty() && !line.trim_start().starts_with('#'))
+        .map(|line| {
+            let (key, reason) = line.split_once(char::is_whitespace).unwrap_or((line, ""));
+            (key.to_string(), reason.trim().to_string())
+        })
+        .collect()
+}
+
+/// A drawn point inside a stated range that misses the bound must stand on
+/// signoff/pending under its draw key, and one that meets it or lies outside every
+/// range must not.
+#[test]
+fn drawn_points_inside_a_stated_range_meet_the_bound_or_stand_on_the_pending_list() {
+    let pending = pending_rows();
+    let mut wrong = Vec::new();
+    for (cell, edge) in [("sg13g2_dfrbp_1", "rise"), ("sg13g2_dlhq_1", "fall"), ("sg13g2_dllrq_1", "fall")] {
+        let row = written_row(cell, edge);
+        let deltas: Vec<f64> = DRAWN.iter().filter(|d| d.0 == cell && d.1 == edge).map(|d| d.2).collect();
+        let runs = direct(&row, &format!("drawn_{cell}_{edge}"), &deltas);
+        for (delta, run) in deltas.iter().zip(&runs) {
+            let key = draw_key(cell, edge, *delta);
+            let listed = pending.iter().any(|(k, _)| *k == key);
+            let outcome = crate::verify::judge(&row, *delta, run.t_q).expect("a judgeable run");
+            let missed = match outcome {
+                crate::verify::Outcome::Judged { measured, predicted, error, bound } => {
+                    println!("{key}: measured {:.1} ps, predicted {:.1} ps, {:.2} of the bound", measured * 1e12, predicted * 1e12, error / bound);
+                    error > bound
+                }
+                other => {
+                    println!("{key}: {other:?}");
+                    false
+                }
+            };
+            if missed != listed {
+                wrong.push(format!("{key} {} the bound but {} on signoff/pending", if missed { "misses" } else { "meets" }, if listed { "stands" } else { "is not" }));
+            }
+        }
+    }
+    assert!(wrong.is_empty(), "{}", wrong.join("\n"));
+}
