@@ -112,3 +112,43 @@ The cases of "Cases from a second review of the plan", in its numbering. Case 2 
      - high
      - A flip-flop's hold bench starts with Q opposite to the old data and applies the pushout criterion to that capture. A latch's hold keeps Q and both storage nodes within 10 percent of the supply of a twin latch in the same deck whose D never moves, so that the closing edge's own kick on the storage nodes is not counted.
      - ``constraint::second_sim::hold_holds_at_its_written_value_and_not_thirty_percent_short_of_it`` on sg13g2_dfrbp_1 at typ, the two ``latch_hold_holds_half_a_picosecond_past_its_found_value`` plain decks on sg13g2_dlhq_1 (with the old level settled from the operating point and moved there beforehand), and signoff's arcs check at a grid point.
+
+Third review
+------------
+
+The findings of "Design review of the CI budget and the device half", in its numbering. The device half and the budget levers are not built yet, so most of these rules stand in the reasons of their pending rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 17
+     - A constraint run stopped once Q has settled passes failing latch holds. On sg13g2_dlhq_1 at typ, D moving 120 ps before the kit's hold reaches Q some 56 ps after the closing edge, so the hold comes out short by up to the D to Q delay.
+     - high
+     - No constraint run is stopped early today. Every run simulates 1.5 ns past the measured clock ramp, and a latch's hold watches Q and both storage nodes against the twin to the end of the run. Runs that end at their verdict are not built yet (``plan:budget:early_stop``), and will stop only after the last input edge plus the slowest input-to-Q delay plus ten τ, with the first entry of each table line searched again at full length.
+     - ``constraint::bench::tests::latch_hold_disturbance_is_the_largest_difference_from_the_twin_and_limited_to_a_tenth_of_the_supply`` (the watch has no end time), and the two ``latch_hold_holds_half_a_picosecond_past_its_found_value`` plain decks, which run 2 ns past the closing edge.
+   * - 18
+     - The device tables do not reach the biases of the loops they serve. The slave pass gate of sg13g2_dfrbp_1 sits at V_SB of about 0.6 V, the off input pass gate at V_GS = −V_b, and a width stepped with ``alter`` keeps the junction area of the first expansion.
+     - high
+     - Not built yet (``plan:device:tables``). V_SB will run from 0 to the supply and V_GS from −V_DD, and every W and L will be its own instance of the kit's subcircuit in one deck.
+     - The device-table gate at a pass-gate and an off-switch bias, and c_jd at an unseen width against a fresh instance, once built.
+   * - 19
+     - The budget cannot reach its own target and leaves out the device half. By the plan's rows a cell and corner costs 3671 core-seconds in CI, and granting every lever its probe gain still leaves about 517 s on two cores before any setup or hold run.
+     - medium
+     - The budget counts only measured figures. reports/ci.md holds the wall time of every CI stage on two cores with the commit that was timed. The profile of a run (start-up sequence, measured event, tail) and the levers chosen by it are not built yet (``plan:budget:profile``), nor are the rows of the device sweep, its gate and the keeper fault (``plan:device:tables``, ``plan:fault:keeper_length``).
+     - reports/ci.md, timed under ``taskset -c 0,1`` with each issue that adds to CI.
+   * - 20
+     - Linear interpolation misses by 30 to 50 percent below threshold, along V_DS in the first interval and along temperature.
+     - medium
+     - Not built yet (``plan:device:tables``). Below threshold, i_d and g_m will be interpolated as logarithms against 1/T, and the low V_DS intervals will interpolate i_d / (1 − e^{−V_DS/U_T}) and g_ds · e^{V_DS/U_T} on 10 mV steps.
+     - The device-table gate at a subthreshold point in the first V_DS interval and at one between two grid temperatures, once built.
+   * - 21
+     - A keeper fault that moves the prediction by 20 percent can still pass a 10 percent gate when the clean error is −9 percent, and doubling a clocked or reset device of the stack moves τ by only a few percent.
+     - medium
+     - Not built yet (``plan:fault:keeper_length``). The fault will double XN6, the keeper pull-down gated by net4, the loop check will start its two release transients either side of the predicted balance voltage, and the clean error will be printed beside the faulty one.
+     - The keeper_length fault, failing on a value with its margin printed, once built.

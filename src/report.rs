@@ -84,7 +84,9 @@ pub fn corner_report(corner: &str, rows: &[Row], left_out: &[LeftOut], budget: &
              point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each \
              side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the \
              longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to the nominal. T_W is \
-             the sum of the two windows. A flip-flop's nominal is t_CQ with data settled 1 ns before the capture event.\n",
+             the sum of the two windows. A flip-flop's nominal is t_CQ with data settled 1 ns before the capture event. \
+             Each side's stated range ends below the first fitted offset, going up from the deepest, whose residual misses \
+             the held-out bound (5 % or 2 ps), and the row claims nothing outside it.\n",
             supplies.join(", ")
         );
         if rows.iter().any(|row| row.nominal == "t_DQ") {
@@ -112,7 +114,7 @@ fn results_table(text: &mut String, rows: &[&Row]) {
 
     text.push_str(
         "| Cell | Temp (C) | Data edge | t_b (ps) | Floor (s) | Nominal (ps) | τ, storage nodes (ps) | τ, Q crossings (ps) \
-         | W captured (s) | W missed (s) | T_W (s) | Fit region, captured (s) | Fit region, missed (s) | Unmodelled late Q (s) | Fit points | Residual RMS (ps) ",
+         | W captured (s) | W missed (s) | T_W (s) | Stated range, captured (s) | Stated range, missed (s) | Unmodelled late Q (s) | Fit points | Residual RMS (ps) ",
     );
     if measured {
         text.push_str("| t_setup (ps) | t_hold (ps) | T_MW (ps) ");
@@ -208,7 +210,7 @@ fn left_out_section(text: &mut String, left_out: &[LeftOut]) {
          because a side's stated range holds fewer held-out offsets than the held-out gate judges on each side (three). \
          Each stands on the pending list by name until it can be judged.\n\n",
     );
-    text.push_str("| Cell | Temp (C) | Data edge | τ, storage nodes (ps) | Fit region, captured (s) | Fit region, missed (s) | Unmodelled late Q (s) | Fit points | Held-out offsets in the range |\n");
+    text.push_str("| Cell | Temp (C) | Data edge | τ, storage nodes (ps) | Stated range, captured (s) | Stated range, missed (s) | Unmodelled late Q (s) | Fit points | Held-out offsets in the range |\n");
     text.push_str("|---|---:|---|---:|---|---|---|---:|---|\n");
     for entry in left_out {
         let row = &entry.row;

@@ -49,7 +49,7 @@ CI runs `.ci/run`. It calls `bash ci/test`, characterises the CI sample (ci/samp
 | File | Contents |
 |---|---|
 | liberty/CORNER/CELL.lib | one library per cell and corner, generated, with the run id |
-| results/metastability.csv | t_b, repeatability floor, the nominal (t_CQ for a flip-flop, the transparent t_DQ for a latch), τ, c, T_W, t_setup, t_hold, T_MW, fit region and residuals per cell, corner, temperature and edge, with the run id |
+| results/metastability.csv | t_b, repeatability floor, the nominal (t_CQ for a flip-flop, the transparent t_DQ for a latch), τ, c, T_W, t_setup, t_hold, T_MW, the stated range of each side and the residuals per cell, corner, temperature and edge, with the run id |
 | reports/CORNER.md | per-corner tables, naming the run that made them |
 | build/plots/*.svg | t_CQ against offset with the fit, and a residual histogram |
 

@@ -34,6 +34,8 @@ The repeatability floor is read from the captured side (`meta::analysis`). Going
 
 Each side's window comes from Q's last crossing. With τ held, we fit t_CQ = c − τ ln(|δ| / 1 s) over the longest run of late points (pushed out by more than 20 percent of the nominal t_CQ) whose local slope stays within 10 percent of the loop's. The window is W = exp((c − t_CQ,nom) / τ), referred to the nominal t_CQ taken with data settled 1 ns before the capture event, and T_W is the sum of the two sides' windows. A side with no late Q event has no window. A side whose late events are too few to fit is written as unmodelled below the nearest offset above them that shows none. Predictions from such a row hold only for t_CQ short of those events.
 
+The |δ| range of the fitted points is the row's stated range, and the row claims nothing outside it. Near the top of a range the local slope still passes, but t_CQ bends away from the line towards its nominal, and there the held-out bound (5 percent of t_CQ) is at its tightest. So a range ends below the first fitted offset, going up from the deepest, whose own residual misses the held-out bound, and the shorter range is fitted again until every offset inside meets it (`meta::analysis::stated_range`). No offset inside a stated range is then known to miss. Before this rule, the ranges of sg13g2_dfrbp_1 rise and sg13g2_dllrq_1 fall ended at 4.64e-13 s and that of sg13g2_dlhq_1 fall at 1e-12 s, where the line came out 14 to 18 ps early, 1.06 to 1.50 times the bound (the test `drawn_points_inside_a_stated_range_meet_the_bound_or_stand_on_the_pending_list`). Those top offsets were fitted ones, so the held-out gate, which runs only set-aside offsets, could not see them.
+
 This departs from the architecture in three places. The architecture ends the fit where t_CQ comes within 20 percent of nominal, which left 10.5 ps of residual RMS from the curvature near nominal in a probe on sg13g2_dfrbp_1. It fits τ to Q itself, where the falling edge bends away from a straight line. And it doubles the captured side's window to stand in for the missed side, which we now sweep.
 
 ## Latches
@@ -44,11 +46,11 @@ Everything after the nominal works as for a flip-flop. The balance point is foun
 
 On the rising data edge of both latches Q leaves the loop. The output inverter's threshold lies away from the loop's balance level, and while the loop hangs Q drifts across 50 percent on its own, a fixed time after the closing edge. The captured side's late crossings then bend away from τ and stay unmodelled, and the missed side shows Q's late return once the loop resolves back. The corner report gives the figures.
 
-A row whose fit regions hold fewer set-aside offsets than the gate judges (three) is left out of results/metastability.csv, listed in the corner report with its τ and fit regions, and its key (plan:meta:CELL/CORNER/EDGE/TEMPC, also in left_out.txt of the run's output) must stand on signoff/pending. CI fails otherwise.
+A row with a side whose stated range holds fewer set-aside offsets than the gate judges on each side (three) is left out of results/metastability.csv, listed in the corner report with its τ and fit regions, and its key (plan:meta:CELL/CORNER/EDGE/TEMPC, also in left_out.txt of the run's output) must stand on signoff/pending. CI fails otherwise.
 
 ## Held-out gate
 
-`resfit verify` (`verify`) reads only results/metastability.csv, or the table it is given, runs direct transients at the set-aside offsets from the written balance point, and compares Q's last crossing with t_CQ,nom + τ ln(W_side / |δ|). Every judged point must lie within 5 percent or 2 ps, whichever is larger, and each row needs at least three judged points. A point outside its side's fit region is printed and not judged. On a side without a window, a late Q event fails unless the row marks that range unmodelled.
+`resfit verify` (`verify`) reads only results/metastability.csv, or the table it is given, runs direct transients at the set-aside offsets from the written balance point, and compares Q's last crossing with t_CQ,nom + τ ln(W_side / |δ|). Every judged point must lie within 5 percent or 2 ps, whichever is larger, and every side with a window needs at least three judged points inside its stated range. A point outside its side's stated range is printed and not judged. On a side without a window, a late Q event fails unless the row marks that range unmodelled.
 
 ## Setup and hold
 
