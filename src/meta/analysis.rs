@@ -293,12 +293,21 @@ pub fn analyse_sweep(task: &Task, balance: f64, output: &Output, run_id: &str, q
         let mut run: Vec<Sample> = linear_run(&candidates, loop_slope).into_iter().map(|i| Sample { delta: candidates[i].0, side, t: candidates[i].1 }).collect();
         run.sort_by(|a, b| a.delta.abs().total_cmp(&b.delta.abs()));
         let range = if run.len() < fit::MIN_SIDE_POINTS { run.clone() } else { stated_range(&run, tau)? };
+        if run.len() >= fit::MIN_SIDE_POINTS && range.len() < fit::MIN_SIDE_POINTS {
+            bail!(
+                "the {} side's fitted line misses the held-out bound at its deepest offsets, so it holds in no range of {} offsets (τ {:.2} ps, {} late points in a row)",
+                side.name(),
+                fit::MIN_SIDE_POINTS,
+                tau * 1e12,
+                run.len()
+            );
+        }
         if range.len() < run.len() {
-            let top = range.last().map_or("none".to_string(), |p| format!("{:e} s", p.delta.abs()));
             println!(
-                "  {}: the {} side's range ends at {top}, below {:e} s, where the fitted line misses the held-out bound",
+                "  {}: the {} side's range ends at {:e} s, below {:e} s, where the fitted line misses the held-out bound",
                 task.tag(),
                 side.name(),
+                range.last().expect("a range of three or more").delta.abs(),
                 run[range.len()].delta.abs()
             );
         }
@@ -468,6 +477,8 @@ mod tests {
         points[4].t += 30e-12;
         let kept = stated_range(&points, tau).unwrap();
         assert_eq!(kept.iter().map(|p| p.delta.abs()).fold(0.0, f64::max), 1e-15);
+        // a τ fitted against log10 leaves no offset inside the bound at the deep end
+        assert!(stated_range(&bent_top(0.0), tau * 10f64.ln()).unwrap().is_empty());
         // too few left is returned as it is, a garbled point fails
         assert_eq!(stated_range(&points[..2], tau).unwrap().len(), 2);
         points[2].t = f64::NAN;

@@ -79,7 +79,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 An accuracy gate never stands on the pending list, and CI fails if one does. A key counts as a gate when its check is signoff's `reference` or `arcs`, or when any part of it is `heldout`, `setup_hold`, `timed_paths`, `device_tables` or `loop_tau`. Those names are kept for the gates.
 
-Two planted faults under tests/faults (τ fitted against log10 of the offset, and every window written 1000 times too large) are applied by signoff to a copy of the project. Each must make tests/faults/heldout.sh, which measures the metastability of sg13g2_dlhq_1's falling data edge afresh (ci/fault.toml) and runs the held-out gate alone, fail with "held-out gate failed".
+Two planted faults under tests/faults (τ fitted against log10 of the offset, and every window written 1000 times too large) are applied by signoff to a copy of the project. Each must make tests/faults/heldout.sh fail, which measures the metastability of sg13g2_dlhq_1's falling data edge afresh (ci/fault.toml) and runs the held-out gate alone. The wrong τ is caught before the table is written, because the window's line then misses the held-out bound at the deepest fitted offsets and no range can be stated ("misses the held-out bound at its deepest offsets"). The wrong windows reach the table and fail the held-out gate ("held-out gate failed").
 
 Both configurations declare that our holds follow our own definition (`[models] differs`). A latch's hold keeps Q and both storage nodes within 10 % of the supply of a twin latch whose D never moves, which is stricter than signoff's own hold (no glitch on Q, under 1 % push-out). signoff then checks that every hold is long enough, and no longer flags one as too long. Our setup and hold gate and the plain decks of `constraint::second_sim` judge the holds against our definition.
 
