@@ -5,6 +5,8 @@ pub mod gate;
 pub mod search;
 #[cfg(test)]
 mod second_sim;
+#[cfg(test)]
+mod latch_history;
 
 use crate::arc::{Arc, Quantity, Role};
 use crate::cell::{Cell, Edge};
