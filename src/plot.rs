@@ -48,7 +48,7 @@ pub fn sweep_plot(path: &Path, row: &Row, points: &[SweepPoint]) -> Result<()> {
         label(row)
     );
 
-    // fitted lines over the fit region
+    // fitted lines over the stated range
     let lines: Vec<(Side, [(f64, f64); 2])> = [(Side::Captured, row.c_captured), (Side::Missed, row.c_missed)]
         .into_iter()
         .filter_map(|(side, intercept)| {
@@ -92,13 +92,13 @@ pub fn sweep_plot(path: &Path, row: &Row, points: &[SweepPoint]) -> Result<()> {
     let of_class =
         |class: Class| -> Vec<(f64, f64)> { drawn.iter().filter(|p| p.2 == class).map(|p| (p.0, p.1)).collect() };
 
-    // outside the fit region, faint
+    // outside the stated range, faint
     let outside = of_class(Class::Outside);
     if !outside.is_empty() {
         let faint = NOMINAL.mix(0.35);
         chart
             .draw_series(outside.iter().map(|&at| Circle::new(at, 3, faint.filled())))?
-            .label("outside fit region")
+            .label("outside the stated range")
             .legend(move |at| Circle::new(at, 3, faint.filled()));
     }
 

@@ -40,7 +40,7 @@ pub struct ConstraintSummary {
     pub kept_index: bool,
 }
 
-/// A row whose fit regions hold too few held-out offsets for the gate to judge it.
+/// A row with a stated range that holds too few held-out offsets for the gate to judge it.
 #[derive(Debug, Clone)]
 pub struct LeftOut {
     pub row: Row,

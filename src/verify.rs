@@ -274,7 +274,7 @@ fn judge_row(row: &Row, held: &[f64], output: &Output) -> Result<(Vec<Outcome>, 
                 Some(t) => format!("δ = {delta:+.3e} s: no window on this side, Q settles at {:.3} ps", t * 1e12),
                 None => format!("δ = {delta:+.3e} s: no window on this side, Q does not cross"),
             },
-            Outcome::OutsideRegion => format!("δ = {delta:+.3e} s: outside the fit region, not judged"),
+            Outcome::OutsideRegion => format!("δ = {delta:+.3e} s: outside the stated range, not judged"),
             Outcome::Unmodelled => format!("δ = {delta:+.3e} s: in the range the row marks unmodelled, not judged"),
             Outcome::BelowFloor => format!("δ = {delta:+.3e} s: below ten times the floor, not judged"),
         });
