@@ -303,7 +303,7 @@ fn constraint_section(text: &mut String, summary: &ConstraintSummary) -> Result<
     let (default, tight) = summary.tolerance;
     let _ = writeln!(
         text,
-        "Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 100 ps largest step. At the {}, searched to 0.01 ps, they give {:.3} ps against {:.3} ps with reltol 1e-5 and 1 ps steps, {:.3} ps apart.\n",
+        "Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest step. At the {}, searched to 0.01 ps, they give {:.3} ps against {:.3} ps with reltol 1e-5 and 1 ps steps, {:.3} ps apart.\n",
         summary.tolerance_point,
         default * PS,
         tight * PS,

@@ -45,10 +45,15 @@ pub enum Figure {
 /// Simulator settings of the constraint runs.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Tolerance {
-    /// The delay runs' settings with reltol 3e-4. At the delay runs' default reltol,
+    /// reltol 3e-4 with a 20 ps largest step. At the delay runs' default reltol,
     /// setup of either edge at the first grid point missed a tight run by 0.10 to
     /// 0.11 ps in a probe on sg13g2_dfrbp_1 at typ, where 3e-4 came within 0.03 ps
-    /// at about 1.4 times the cost.
+    /// at about 1.4 times the cost. The step matters on slow D ramps, which the input
+    /// stage follows with too few steps before the clock edge (Db stood 1.5 mV off).
+    /// With 100 ps, holds at D slews from 0.52 to 2.51 ns on CLK slews up to 0.053 ns
+    /// came out 0.14 to 0.80 ps later than tight runs on the same cell, and 20 ps
+    /// brought them within 0.12 ps at about 1.3 times the run time. With 2.51 ns on
+    /// both pins 0.16 to 0.22 ps remain.
     Constraint,
     /// the metastability runs' tolerance with 1 ps steps
     Tight,
@@ -64,7 +69,7 @@ impl Tolerance {
 
     fn step(self) -> f64 {
         match self {
-            Tolerance::Constraint => 1e-10,
+            Tolerance::Constraint => 2e-11,
             Tolerance::Tight => 1e-12,
         }
     }
@@ -183,8 +188,11 @@ impl ConstraintBench<'_> {
     /// Times of the nominal run of a point. Its data slew is the first of the kit's
     /// constraint index, so that every session finds the same nominal clock to Q,
     /// whichever points it holds. Where t_CQ bends slowly near the 10 % point, a
-    /// nominal a few femtoseconds apart moved the answer by up to 0.8 ps. A latch's
-    /// D to Q depends on D's own slew, so its setup takes the point's own times.
+    /// nominal a few femtoseconds apart moved the answer by up to 0.8 ps. On
+    /// sg13g2_dfrbp_1 at typ the nominal on a point's own times at D slews of 2.2 and
+    /// 2.5 ns came out 0.13 ps shorter, which would move those holds 1.0 to 1.1 ps
+    /// later. A latch's D to Q depends on D's own slew, so its setup takes the
+    /// point's own times.
     pub fn nominal_timeline(&self, data_slew: f64, clock_slew: f64) -> Timeline {
         match self.figure {
             Figure::DataToQ => self.timeline(data_slew, clock_slew),
@@ -806,5 +814,29 @@ mod tests {
         let [dlhq, _] = latches();
         let hold = constraint_bench(&dlhq, &corner, Role::Hold, Edge::Fall, 8e-15, Tolerance::Constraint).unwrap();
         assert_eq!(hold.nominal_timeline(2.5074, 0.5), hold.timeline(0.0186, 0.5));
+    }
+
+    /// Largest step of the transient in one run's commands, s.
+    fn tran_step(script: &str) -> f64 {
+        let line = script.lines().find_map(|l| l.strip_prefix("tran ")).expect("a tran line");
+        line.split_whitespace().next().expect("a step").parse().expect("a number")
+    }
+
+    #[test]
+    fn constraint_runs_step_twenty_picoseconds_at_every_data_slew() {
+        let (dfrbp, corner) = (dfrbp_cell(), typ_corner());
+        let [dlhq, _] = latches();
+        for (tolerance, largest) in [(Tolerance::Constraint, 20e-12), (Tolerance::Tight, 1e-12)] {
+            for (cell, role) in [(&dfrbp, Role::Setup), (&dfrbp, Role::Hold), (&dlhq, Role::Setup), (&dlhq, Role::Hold)] {
+                let bench = constraint_bench(cell, &corner, role, Edge::Rise, 8e-15, tolerance).unwrap();
+                for data_slew in [0.0186, 2.5074] {
+                    let line = bench.timeline(data_slew, 0.04971);
+                    for offset in [line.floor / 2.0, line.settled] {
+                        let step = tran_step(&bench.trial(&line, offset).unwrap());
+                        assert_eq!(step, largest, "{} {role:?} {tolerance:?} at D {data_slew}, offset {offset:e}", cell.name);
+                    }
+                }
+            }
+        }
     }
 }

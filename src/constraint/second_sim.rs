@@ -7,8 +7,10 @@ use crate::arc::Role;
 use crate::cell::{load_cells, Edge};
 use crate::corner::load_corners;
 use crate::kit::{Kit, KIT_NAME};
+use crate::lookup::read_written_library;
 use crate::meta::second_sim::{root, written};
 use crate::session::tests::plain_ngspice;
+use std::fs;
 
 #[test]
 fn t_mw_is_the_sum_of_the_written_setup_and_hold() {
@@ -251,4 +253,151 @@ fn latch_hold_holds_half_a_picosecond_past_its_found_value_with_d_moved_to_the_o
     let [past, short, at] = plain_hold(hold, Some(1.869e-9), "plain_latch_hold_moved");
     assert!(past <= 0.12, "0.5 ps past hold {hold:e} s: disturbance {past} V (at the found hold {at} V)");
     assert!(short > 0.12, "3 ps short of hold {hold:e} s: disturbance {short} V");
+}
+
+/// One grid point of the committed hold_rising table of sg13g2_dfrbp_1 at typ, s.
+fn written_hold(quantity: &str, data_slew: f64, clock_slew: f64) -> f64 {
+    let path = root().join("liberty/typ/sg13g2_dfrbp_1.lib");
+    let text = fs::read_to_string(&path).expect("committed library");
+    assert!(text.contains("time_unit : \"1ns\";"), "{} does not give its times in ns", path.display());
+    let library = read_written_library(&text).expect("library");
+    let table = library.constraint("D", "CLK", "hold_rising", quantity).expect("hold table");
+    let row = table.index_1.iter().position(|d| *d == data_slew).unwrap_or_else(|| panic!("D slew {data_slew} is not on the hold index"));
+    let column = table.index_2.iter().position(|c| *c == clock_slew).unwrap_or_else(|| panic!("CLK slew {clock_slew} is not on the hold index"));
+    table.values[row][column] * 1e-9
+}
+
+/// Hold of rising D on sg13g2_dfrbp_1 at typ at one pair of slews, bisected inside
+/// one ngspice run. The deck repeats the hold bench's sequence and times: reset
+/// released at 0.2 ns, Q set high by a capture at 0.6 ns, CLK low again at 0.9 ns,
+/// D falling to the old level from 1.231 ns over its own ramp, the measured capture
+/// 1.1 ns after two data ramps, and the stop 1.5 ns after the clock ramp. The
+/// nominal takes the same sequence at the kit's first data slew, with D rising as
+/// the run stops. The offsets `low` and `high` are run first and must fail and
+/// pass, then the bracket is halved `halvings` times.
+fn plain_hold_bisection(data_slew: f64, clock_slew: f64, (low, high): (f64, f64), halvings: usize, load: f64) -> String {
+    let full = |slew: f64| slew * 1e-9 / 0.6;
+    let (data_ramp, clock_ramp, fast) = (full(data_slew), full(clock_slew), full(0.0186));
+    // start of the clock ramp, its 50 % point and the stop, for data ramps of `ramp`
+    let times = |ramp: f64| {
+        let capture = 1.231e-9 + 2.0 * ramp + 1.1e-9;
+        (capture, capture + clock_ramp / 2.0, capture + clock_ramp + 1.5e-9)
+    };
+    let clock = |capture: f64| format!("0 0 0.6n 0 0.631n 1.2 0.9n 1.2 0.931n 0 {capture:e} 0 {:e} 1.2", capture + clock_ramp);
+    let old = |ramp: f64| format!("0 1.2 1.231n 1.2 {:e} 0", 1.231e-9 + ramp);
+    let (nominal_capture, nominal_cross, nominal_stop) = times(fast);
+    let (capture, cross, stop) = times(data_ramp);
+
+    // one run with D crossing 0.6 V `offset` after CLK does, which sets `pass`
+    let run = |offset: &str| {
+        format!(
+            "destroy all
+let start = {cross:e} + {offset} - {:e}
+let finish = start + {data_ramp:e}
+alter @vd[pwl] = [ {} $&start 0 $&finish 1.2 ]
+tran 10p {stop:e}
+meas tran m_end find v(q) at={:e}
+let tcq = 0
+let pass = 0
+if m_end < 0.6
+  meas tran m_tq when v(q)=0.6 cross=last
+  let tcq = m_tq - {cross:e}
+  if tcq <= $limit
+    let pass = 1
+  end
+end
+echo \"run = {offset} $&tcq $&pass\"
+",
+            data_ramp / 2.0,
+            old(data_ramp),
+            stop - 1e-12
+        )
+    };
+    format!(
+        "* plain hold of rising D on sg13g2_dfrbp_1, D {data_slew} ns and CLK {clock_slew} ns from 20 to 80 %
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.temp 25
+.options reltol=1e-4 chgtol=1e-18 trtol=3
+Vvdd VDD 0 1.2
+Vvss VSS 0 0
+Vreset RESET_B 0 PWL(0 0 0.2n 0 0.231n 1.2)
+Vclk CLK 0 PWL({})
+Vd D 0 PWL({} {nominal_stop:e} 0 {:e} 1.2)
+X1 Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_1
+Cq Q 0 {load:e}
+* Q_N unloaded, as on the bench
+.control
+set num_threads=1
+set csnumprec=15
+save v(q)
+tran 10p {nominal_stop:e}
+meas tran m_end find v(q) at={:e}
+meas tran m_tq when v(q)=0.6 cross=last
+let nominal = m_tq - {nominal_cross:e}
+echo \"nominal_end = $&m_end\"
+echo \"nominal = $&nominal\"
+let limit = 1.1 * nominal
+set limit = \"$&limit\"
+alter @vclk[pwl] = [ {} ]
+set low = {low:e}
+set high = {high:e}
+{}echo \"low_passes = $&pass\"
+{}echo \"high_passes = $&pass\"
+repeat {halvings}
+let mid = ($low + $high) / 2
+set mid = \"$&mid\"
+{}if pass = 1
+  set high = \"$mid\"
+else
+  set low = \"$mid\"
+end
+end
+echo \"low = $low\"
+echo \"high = $high\"
+.endc
+.end
+",
+        clock(nominal_capture),
+        old(fast),
+        nominal_stop + fast,
+        nominal_stop - 1e-12,
+        clock(capture),
+        run("$low"),
+        run("$high"),
+        run("$mid"),
+    )
+}
+
+// At the point below, reltol 1e-4 with 10 ps steps gave this deck the same passing
+// end as reltol 1e-5 with 1 ps steps (-266.15 ps), in about a fifth of the time.
+
+#[test]
+fn hold_at_slow_data_lies_within_half_a_picosecond_of_the_written_value_in_a_plain_deck() {
+    let (data_slew, clock_slew) = (2.1963, 0.04971);
+    let hold = written_hold("rise_constraint", data_slew, clock_slew);
+    let deck = plain_hold_bisection(data_slew, clock_slew, (hold - 3e-12, hold + 3e-12), 6, written("rise").cload);
+    let kit = Kit::open(None, KIT_NAME).expect("kit");
+    let log = plain_ngspice(&kit, &root().join("build/runs/tests/plain_hold_slow_data"), &deck);
+
+    assert!(printed(&log, "nominal_end").expect("Q at the end of the nominal run") < 0.6, "the nominal run did not capture the low level");
+    let nominal = printed(&log, "nominal").expect("nominal clock to Q");
+    let runs: Vec<Vec<f64>> = log
+        .lines()
+        .filter_map(|l| l.strip_prefix("run = "))
+        .map(|l| l.split_whitespace().map(|v| v.parse::<f64>().expect("a number")).collect())
+        .collect();
+    assert!(runs.len() == 8 && runs.iter().all(|r| r.len() == 3), "two ends and six halvings expected: {runs:?}");
+    assert_eq!(printed(&log, "low_passes"), Some(0.0), "3 ps short of the written hold {hold:e} s passes (nominal {nominal:e} s)");
+    assert_eq!(printed(&log, "high_passes"), Some(1.0), "3 ps past the written hold {hold:e} s fails (nominal {nominal:e} s)");
+    let (low, high) = (printed(&log, "low").expect("failing end"), printed(&log, "high").expect("passing end"));
+    assert!(high > low && high - low <= 0.1e-12, "bracket {low:e} to {high:e} s");
+    assert!(
+        (high - hold).abs() <= 0.5e-12,
+        "plain deck: hold {:.2} ps (nominal {:.3} ps), written {:.2} ps, {:.2} ps apart",
+        high * 1e12,
+        nominal * 1e12,
+        hold * 1e12,
+        (high - hold) * 1e12
+    );
 }
