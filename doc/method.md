@@ -62,7 +62,29 @@ The search (`constraint::search`) runs inside one ngspice process kept open in p
 
 Both arcs start on the kit's 4 by 4 constraint index. One point of each table is searched first without a guess. Every other point starts from its measured neighbours, interpolated between two where it can be, else the nearest on one side. Each round probes the open intervals of each axis halfway along both outer lines of the other axis, for both data edges. A midpoint that linear interpolation misses by more than 1 ps joins the index, because along two axes the errors add up to the 2 ps allowed between grid points. Its halves are probed in the next round. The report of each corner lists the index each arc ends with, why each point was added, and the runs and core-seconds of each arc.
 
-Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 100 ps largest step. At the default reltol, a probe on sg13g2_dfrbp_1 at typ found the setup of both data edges at the first grid point 0.10 and 0.11 ps from a run at reltol 1e-5 with 1 ps steps, too close to the 0.1 ps allowed. On every characterisation the first grid point of the rising setup table is searched to 0.01 ps at the constraint settings and at the tight ones, and the run fails if the two differ by more than 0.1 ps.
+Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest step. At the default reltol, a probe on sg13g2_dfrbp_1 at typ found the setup of both data edges at the first grid point 0.10 and 0.11 ps from a run at reltol 1e-5 with 1 ps steps, too close to the 0.1 ps allowed. On every characterisation the first grid point of the rising setup table is searched to 0.01 ps at the constraint settings and at the tight ones, and the run fails if the two differ by more than 0.1 ps.
+
+### Hold at slow data slews
+
+With a slow D ramp the hold of a flip-flop sits where t_CQ grows only slowly with the offset. On sg13g2_dfrbp_1 at typ, at D slews of 2.2 and 2.5 ns and CLK slews near 0.05 ns, t_CQ moves 0.13 to 0.15 ps per ps of offset near the 10 percent limit (0.154 at D 2.36 ns, falling D), so 1 fs of t_CQ or of its nominal moves the hold by about 7.6 fs. A second bench at review asked for 2.2 to 2.45 ps more hold than written at the four grid points around D 2.36 ns, CLK 0.053 ns (rising D), and 2.1 ps more than the bilinear value at D 2.36286, CLK 0.05267 ns (falling D).
+
+Part of that was ours to fix. With a 100 ps largest step the input stage lagged the slow D ramp by 1.5 mV at the clock edge, t_CQ moved by about 0.1 ps, and the holds at D slews from 0.52 to 2.51 ns came out 0.14 to 0.80 ps later than in tight runs. Constraint runs now take a 20 ps step, which brings them within 0.12 ps of tight runs on CLK slews up to 0.053 ns (0.16 to 0.22 ps with 2.51 ns on both pins, which stands on signoff/pending under plan:check:default_tolerance). The test `constraint::second_sim::hold_at_slow_data_lies_within_half_a_picosecond_of_the_written_value_in_a_plain_deck` bisects a deck written out in full at D 2.1963, CLK 0.04971 ns and must land within 0.5 ps of the written value.
+
+The rest of the difference comes from the bench and not from the numbers. Our bench moves D to the old level over the point's own ramp so that it settles 1.1 ns before the clock, and takes the nominal on the timeline of the kit's first data slew. Both choices move the hold through net9, the node between XN5 and XN6 in the master's feedback stack, which floats while CLK and net4 are low. D's move to the old level leaves net9 at about −0.2 V (+0.046 V at the operating point), and when the clock rises net9 shares its charge with net6, which sets how far the late D pushes the capture out. The figures below come from our own search (`constraint::run_points`) and a plain deck written out in full, at the four grid points with CLK 0.04971 ns, rising D.
+
+| Bench | Hold at D 2.1963 ns (ps) | Hold at D 2.5074 ns (ps) | Nominal t_CQ (ps) |
+|---|---:|---:|---:|
+| Written by run cf3171f4f252 (100 ps step) | −265.4 | −275.9 | 190.821 |
+| Our bench, tight runs | −266.2 | −276.8 | 190.791 |
+| Our bench, 20 ps step | −266.2 | −276.7 | 190.822 |
+| Nominal on the point's own timeline, tight | −265.2 | −275.7 | 190.662 |
+| Q_N loaded like Q (6.886 fF), tight | −267.6 | −278.3 | 186.469 |
+| No reset pulse, tight | −266.2 | −276.8 | 190.791 |
+| Start from the operating point, tight | −280.7 | −291.7 | 190.032 |
+| Old level by a fast edge 4.7 ns before the clock, nominal on the point's own timeline, tight | −263.4 | −273.5 | 190.72 |
+
+The last bench is the kind that reproduces the review's figures: it lands 2.0 and 2.4 ps later than the written values, and at the falling point off the grid 2.2 ps past the bilinear value. Its nominal alone accounts for about 1 ps (a nominal 0.13 ps shorter moves the hold 1.0 to 1.1 ps later), and D settling long before the clock for the rest. Starting from the operating point moves the hold 14.5 ps the other way, and forcing net9 alone back to its bench level gives back 13.7 ps of that. So our hold is the hold under the bench's own history, not the worst over every history of D, and a bench whose D settled long before the clock asks for up to 3.3 ps more at these slews once our step is fixed. Which history the library's hold should stand for is not decided yet (signoff/pending, plan:constraint:hold_history).
+
 
 A latch closes on GATE falling (sg13g2_dlhq_1) or GATE_N rising (sg13g2_dllrq_1), and its arcs are `setup_falling` and `hold_falling` on GATE, or `setup_rising` and `hold_rising` on GATE_N. Its setup applies the pushout criterion to the transparent D to Q delay t_DQ, measured from D's threshold crossing. D moves while the latch is open, Q starts at the old level where the swept D ramp starts, and the nominal is t_DQ with D settled 1 ns before the closing edge at the point's own D slew, because t_DQ depends on it. Pushout has no meaning for a latch's hold, since Q reached the old level long before the closing edge. Hold is the least time after the closing edge that D must keep the old level so that Q and both storage nodes stay within 10 percent of the supply of a twin latch in the same deck, whose D never moves. The twin sees the same clock and the same time steps. Measured against its own level instead, a node counted the closing edge's own kick (qint rises to about 1.3 V and settles over some 100 ps with D quiet), which gave holds that did not fall steadily with the offset and depended on how long D had been at the old level. The search is the same lattice search with the disturbance in place of clock to Q.
 
