@@ -138,7 +138,7 @@ The findings of "Design review of the CI budget and the device half", in its num
      - Not built yet (``plan:device:tables``). V_SB will run from 0 to the supply and V_GS from −V_DD, and every W and L will be its own instance of the kit's subcircuit in one deck.
      - The device-table gate at a pass-gate and an off-switch bias, and c_jd at an unseen width against a fresh instance, once built.
    * - 19
-     - The budget cannot reach its own target and leaves out the device half. By the plan's rows a cell and corner costs 3671 core-seconds in CI, and granting every lever its probe gain still leaves about 517 s on two cores before any setup or hold run.
+     - The budget cannot reach its own target and leaves out the device half. By the rows of the architecture's Budgets section a cell and corner costs 3671 core-seconds in CI, and granting every lever its probe gain still leaves about 517 s on two cores before any setup or hold run.
      - medium
      - The budget counts only measured figures. reports/ci.md holds the wall time of every CI stage on two cores with the commit that was timed. The profile of a run (start-up sequence, measured event, tail) and the levers chosen by it are not built yet (``plan:budget:profile``), nor are the rows of the device sweep, its gate and the keeper fault (``plan:device:tables``, ``plan:fault:keeper_length``).
      - reports/ci.md, timed under ``taskset -c 0,1`` with each issue that adds to CI.

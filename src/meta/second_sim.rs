@@ -192,7 +192,7 @@ pub(crate) fn pending_rows() -> Vec<(String, String)> {
     text.lines()
         .filter(|line| !line.trim().is_empty() && !line.trim_start().starts_with('#'))
         .map(|line| {
-            let (key, reason) = line.split_once(char::is_whitespace).unwrap_or((line, ""));
+            let (key, reason) = line.split_once(char::is_whitespace).unwrap_or_else(|| panic!("signoff/pending row without a reason: {line}"));
             (key.to_string(), reason.trim().to_string())
         })
         .collect()
