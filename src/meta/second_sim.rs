@@ -213,18 +213,18 @@ fn drawn_points_inside_a_stated_range_meet_the_bound_or_stand_on_the_pending_lis
             let key = draw_key(cell, edge, *delta);
             let listed = pending.iter().any(|(k, _)| *k == key);
             let outcome = crate::verify::judge(&row, *delta, run.t_q).expect("a judgeable run");
-            let missed = match outcome {
+            let (missed, state) = match outcome {
                 crate::verify::Outcome::Judged { measured, predicted, error, bound } => {
                     println!("{key}: measured {:.1} ps, predicted {:.1} ps, {:.2} of the bound", measured * 1e12, predicted * 1e12, error / bound);
-                    error > bound
+                    (error > bound, if error > bound { "misses the bound" } else { "meets the bound" })
                 }
                 other => {
                     println!("{key}: {other:?}");
-                    false
+                    (false, "is not judged")
                 }
             };
             if missed != listed {
-                wrong.push(format!("{key} {} the bound but {} on signoff/pending", if missed { "misses" } else { "meets" }, if listed { "stands" } else { "is not" }));
+                wrong.push(format!("{key} {state} but {} on signoff/pending", if listed { "stands" } else { "is not" }));
             }
         }
     }

@@ -76,7 +76,7 @@ The rest of the difference comes from the bench and not from the numbers. Our be
 |---|---:|---:|---:|
 | Written by run cf3171f4f252 (100 ps step) | −265.4 | −275.9 | 190.821 |
 | Our bench, tight runs | −266.2 | −276.8 | 190.791 |
-| Our bench, 20 ps step | −266.2 | −276.7 | 190.822 |
+| Written by run 18896ead70bf (20 ps step) | −266.2 | −276.7 | 190.822 |
 | Nominal on the point's own timeline, tight | −265.2 | −275.7 | 190.662 |
 | Q_N loaded like Q (6.886 fF), tight | −267.6 | −278.3 | 186.469 |
 | No reset pulse, tight | −266.2 | −276.8 | 190.791 |
