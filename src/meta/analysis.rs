@@ -292,7 +292,7 @@ pub fn analyse_sweep(task: &Task, balance: f64, output: &Output, run_id: &str, q
         }
         let mut run: Vec<Sample> = linear_run(&candidates, loop_slope).into_iter().map(|i| Sample { delta: candidates[i].0, side, t: candidates[i].1 }).collect();
         run.sort_by(|a, b| a.delta.abs().total_cmp(&b.delta.abs()));
-        let range = if run.len() < fit::MIN_SIDE_POINTS { run.clone() } else { stated_range(&run, tau)? };
+        let range = stated_range(&run, tau)?;
         if run.len() >= fit::MIN_SIDE_POINTS && range.len() < fit::MIN_SIDE_POINTS {
             bail!(
                 "the {} side's fitted line misses the held-out bound at its deepest offsets, so it holds in no range of {} offsets (τ {:.2} ps, {} late points in a row)",
