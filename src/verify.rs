@@ -26,11 +26,15 @@ pub fn bound(measured: f64) -> f64 {
 
 /// The written prediction: t_CQ(δ) = t_CQ,nom + τ ln(W_side / |δ|).
 pub fn predict_tcq(row: &Row, side: Side, delta: f64) -> Option<f64> {
-    let window = match side {
+    let window = side_window(row, side);
+    (window > 0.0).then(|| row.tcq_nom + row.tau * (window / delta.abs()).ln())
+}
+
+fn side_window(row: &Row, side: Side) -> f64 {
+    match side {
         Side::Captured => row.w_captured,
         Side::Missed => row.w_missed,
-    };
-    (window > 0.0).then(|| row.tcq_nom + row.tau * (window / delta.abs()).ln())
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -94,7 +98,7 @@ pub fn fewest_judgeable(row: &Row) -> Option<(Side, usize)> {
 }
 
 fn windowed_sides(row: &Row) -> impl Iterator<Item = Side> + '_ {
-    [Side::Captured, Side::Missed].into_iter().filter(|side| predict_tcq(row, *side, 1.0).is_some())
+    [Side::Captured, Side::Missed].into_iter().filter(|side| side_window(row, *side) > 0.0)
 }
 
 fn in_region(row: &Row, side: Side, delta: f64) -> bool {
