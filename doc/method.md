@@ -90,16 +90,16 @@ A latch closes on GATE falling (sg13g2_dlhq_1) or GATE_N rising (sg13g2_dllrq_1)
 
 ### Latch hold and the start sequence
 
-On the hold bench D takes the old level about 1.1 ns before the swept edge arrives, after the earlier close and reopen of the start sequence. A bench that starts the latch from its operating point with D already at the old level finds holds 2.1 to 2.9 ps earlier. We measured the holds at the first index point (both slews 0.0186 ns, typ) three ways with the test `constraint::latch_history::latch_hold_history`, which stays out of the default run (`cargo test --release latch_hold_history -- --ignored --nocapture`, 67 s on two cores, at commit 0d05d1e).
+On the hold bench D takes the old level about 1.1 ns before the swept edge arrives, after the earlier close and reopen of the start sequence. A bench that starts the latch from its operating point with D already at the old level finds holds 2.1 to 2.9 ps earlier. We measured the holds at the first index point (both slews 0.0186 ns, typ) three ways with the test `constraint::latch_history::latch_hold_history`, which stays out of the default run (`cargo test --release latch_hold_history -- --ignored --nocapture`, about a minute on two cores). The table is its run at commit 17cf859, with the 20 ps step. An earlier run at commit 0d05d1e, with 100 ps steps, gave the same holds but for the twin started from the operating point, 0.1 ps later on the falling edge of sg13g2_dlhq_1 and the rising edge of sg13g2_dllrq_1.
 
 | Latch | D edge | Written (ps) | No close and reopen (ps) | D at the old level from the operating point (ps) | Twin from the operating point (ps) | Disturbance slope (V/ps) |
 |---|---|---:|---:|---:|---:|---:|
 | sg13g2_dlhq_1 | rise | −32.2 | −32.2 | −35.0 | −32.2 | −0.011 |
-| sg13g2_dlhq_1 | fall | −4.2 | −4.2 | −7.1 | −2.1 | −0.017 |
-| sg13g2_dllrq_1 | rise | −15.1 | −15.1 | −17.2 | −13.3 | −0.017 |
+| sg13g2_dlhq_1 | fall | −4.2 | −4.2 | −7.1 | −2.2 | −0.017 |
+| sg13g2_dllrq_1 | rise | −15.1 | −15.1 | −17.2 | −13.4 | −0.017 |
 | sg13g2_dllrq_1 | fall | −37.6 | −37.6 | −39.8 | −37.6 | −0.016 |
 
-The close and reopen leave nothing behind. When the swept edge arrives, Q, qint and qint_b of the latch and of its twin agree within 0.2 mV and sit at their final levels, and dropping the close and reopen (and the reset pulse of sg13g2_dllrq_1) moves no hold by 0.1 ps. What moves the hold is D's own earlier move. The inner node of the input stage that the old level reaches last (net4 and net7 on sg13g2_dlhq_1, net59 and net61 on sg13g2_dllrq_1) floats once its stage is off, and 1.1 ns after D moved it is still about 0.23 V from its operating-point level, drifting at 0.04 V/ns (0.415 V against 0.189 V for rising D, 0.797 V against 1.031 V for falling D). That node lies 0.23 V closer to the new level, so the new D reaches qint sooner while the pass device turns off. Forcing that node alone to its bench level in the operating-point deck gives back 2.0 to 2.4 ps of the shift, and forcing the feedback stage's inner node gives back none. The disturbance falls only 0.011 to 0.019 V per ps near the limit, so 0.03 to 0.05 V more of it is worth 2 to 3 ps. A twin started from the operating point while the latch under test keeps the start sequence counts the different closing kick on qint as disturbance, which moves the hold by up to 2.1 ps the other way.
+The close and reopen leave nothing behind. When the swept edge arrives, Q, qint and qint_b of the latch and of its twin agree within 0.2 mV and sit at their final levels, and dropping the close and reopen (and the reset pulse of sg13g2_dllrq_1) moves no hold by 0.1 ps. What moves the hold is D's own earlier move. The inner node of the input stage that the old level reaches last (net4 and net7 on sg13g2_dlhq_1, net59 and net61 on sg13g2_dllrq_1) floats once its stage is off, and 1.1 ns after D moved it is still about 0.23 V from its operating-point level, drifting at 0.04 V/ns (0.415 V against 0.189 V for rising D, 0.797 V against 1.031 V for falling D). That node lies 0.23 V closer to the new level, so the new D reaches qint sooner while the pass device turns off. Forcing that node alone to its bench level in the operating-point deck gives back 2.0 to 2.4 ps of the shift, and forcing the feedback stage's inner node gives back none. The disturbance falls only 0.011 to 0.019 V per ps near the limit, so 0.03 to 0.05 V more of it is worth 2 to 3 ps. A twin started from the operating point while the latch under test keeps the start sequence counts the different closing kick on qint as disturbance, which moves the hold by up to 2.0 ps the other way.
 
 The written holds keep the bench's start sequence, which every bench of the cell shares and in which D has moved shortly before the closing edge, as it does in use. With that history the hold is the later of the two by 2.1 to 2.9 ps, so the written value is the safer one for timing.
 
