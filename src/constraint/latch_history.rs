@@ -1,9 +1,9 @@
 //! How the start sequence of the hold bench moves a latch's hold at the first index point.
 
 use super::bench::{constraint_bench, ConstraintBench, ConstraintPoint, Timeline, Tolerance};
-use super::gate::read_library_file;
 use super::search::{Next, Trial, RESOLUTION};
-use super::{clock_to_q_at, prior_tables, run_points, ConstraintPoints, EDGES};
+use super::second_sim::written_constraint;
+use super::{clock_to_q_at, run_points, ConstraintPoints, EDGES};
 use crate::arc::Role;
 use crate::cell::{load_cells, Cell, Edge};
 use crate::corner::{load_corners, Corner};
@@ -332,16 +332,7 @@ fn latch_hold_history() {
     // written holds and Q loads
     let mut written = Vec::new();
     for cell in &cells {
-        let library = read_library_file(&root().join(format!("liberty/typ/{}.lib", cell.name))).expect("written library");
-        let prior = prior_tables(cell, corner, &library).expect("written tables");
-        let holds: Vec<f64> = EDGES
-            .iter()
-            .map(|edge| {
-                let (index_1, index_2, values) = &prior[&(Role::Hold, *edge)];
-                let at = |index: &[f64]| index.iter().position(|slew| *slew == SLEW).expect("the first slew of the kit's index");
-                values[at(index_1)][at(index_2)]
-            })
-            .collect();
+        let holds: Vec<f64> = EDGES.iter().map(|edge| written_constraint(&cell.name, Role::Hold, *edge, SLEW, SLEW)).collect();
         let load = written_row(&cell.name, "rise").cload;
         written.push((holds, load));
     }

@@ -2,15 +2,14 @@
 
 use super::bench::{ConstraintPoint, Tolerance};
 use super::search::RESOLUTION;
-use super::{run_points, ConstraintPoints};
+use super::gate::read_library_file;
+use super::{prior_tables, run_points, ConstraintPoints};
 use crate::arc::Role;
 use crate::cell::{load_cells, Edge};
 use crate::corner::load_corners;
 use crate::kit::{Kit, KIT_NAME};
-use crate::lookup::read_written_library;
 use crate::meta::second_sim::{root, written};
 use crate::session::tests::plain_ngspice;
-use std::fs;
 
 #[test]
 fn t_mw_is_the_sum_of_the_written_setup_and_hold() {
@@ -255,16 +254,17 @@ fn latch_hold_holds_half_a_picosecond_past_its_found_value_with_d_moved_to_the_o
     assert!(short > 0.12, "3 ps short of hold {hold:e} s: disturbance {short} V");
 }
 
-/// One grid point of the committed hold_rising table of sg13g2_dfrbp_1 at typ, s.
-fn written_hold(quantity: &str, data_slew: f64, clock_slew: f64) -> f64 {
-    let path = root().join("liberty/typ/sg13g2_dfrbp_1.lib");
-    let text = fs::read_to_string(&path).expect("committed library");
-    assert!(text.contains("time_unit : \"1ns\";"), "{} does not give its times in ns", path.display());
-    let library = read_written_library(&text).expect("library");
-    let table = library.constraint("D", "CLK", "hold_rising", quantity).expect("hold table");
-    let row = table.index_1.iter().position(|d| *d == data_slew).unwrap_or_else(|| panic!("D slew {data_slew} is not on the hold index"));
-    let column = table.index_2.iter().position(|c| *c == clock_slew).unwrap_or_else(|| panic!("CLK slew {clock_slew} is not on the hold index"));
-    table.values[row][column] * 1e-9
+/// One grid point of a committed constraint table at typ, s.
+pub(super) fn written_constraint(cell: &str, role: Role, edge: Edge, data_slew: f64, clock_slew: f64) -> f64 {
+    let kit = Kit::open(None, KIT_NAME).expect("kit");
+    let cells = load_cells(&root(), &kit, &[cell.to_string()]).expect("cell");
+    let (corners, _) = load_corners(&root(), &kit, &["typ".to_string()]).expect("corner");
+    let library = read_library_file(&root().join(format!("liberty/typ/{cell}.lib"))).expect("committed library");
+    let prior = prior_tables(&cells[0], &corners[0], &library).expect("written tables");
+    let (index_1, index_2, values) = &prior[&(role, edge)];
+    let row = index_1.iter().position(|d| *d == data_slew).unwrap_or_else(|| panic!("D slew {data_slew} is not on the {role:?} index of {cell}"));
+    let column = index_2.iter().position(|c| *c == clock_slew).unwrap_or_else(|| panic!("clock slew {clock_slew} is not on the {role:?} index of {cell}"));
+    values[row][column]
 }
 
 /// Hold of rising D on sg13g2_dfrbp_1 at typ at one pair of slews, bisected inside
@@ -375,7 +375,7 @@ echo \"high = $high\"
 #[test]
 fn hold_at_slow_data_lies_within_half_a_picosecond_of_the_written_value_in_a_plain_deck() {
     let (data_slew, clock_slew) = (2.1963, 0.04971);
-    let hold = written_hold("rise_constraint", data_slew, clock_slew);
+    let hold = written_constraint("sg13g2_dfrbp_1", Role::Hold, Edge::Rise, data_slew, clock_slew);
     let deck = plain_hold_bisection(data_slew, clock_slew, (hold - 3e-12, hold + 3e-12), 6, written("rise").cload);
     let kit = Kit::open(None, KIT_NAME).expect("kit");
     let log = plain_ngspice(&kit, &root().join("build/runs/tests/plain_hold_slow_data"), &deck);
