@@ -6,7 +6,7 @@ use crate::corner::load_corners;
 use crate::kit::Kit;
 use crate::meta::analysis::read_transient;
 use crate::meta::bench::{meta_bench, T_CAPTURE};
-use crate::meta::Task;
+use crate::meta::{Task, MARGIN_NOMINALS};
 use crate::pool;
 use crate::session::{Output, Session};
 use crate::sweep::{sweep_offsets, Side, FLOOR_MARGIN, PUSHOUT_END};
@@ -175,7 +175,7 @@ pub fn heldout_gate(root: &Path, kit: &Kit, table_path: &Path, jobs: usize) -> R
         let cell = cells.iter().find(|c| c.name == row.cell).expect("loaded above");
         let corner = corners.iter().find(|c| c.name == row.corner).expect("loaded above");
         let edge: Edge = row.edge.parse()?;
-        let bench = meta_bench(&Task { cell, corner, edge, temp: row.temp_c, cload: row.cload })?;
+        let bench = meta_bench(&Task { cell, corner, edge, temp: row.temp_c, cload: row.cload })?.stopping(MARGIN_NOMINALS * row.tcq_nom);
         let script = bench.points_script(0, T_CAPTURE - row.t_b, &held)?;
         let name = format!("{}_{}_{}C_{}_verify", row.cell, row.corner, row.temp_c, row.edge);
         sessions.push(Session::new(&root.join("build/runs/verify"), &name, bench.deck(&script)?));

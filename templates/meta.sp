@@ -10,6 +10,8 @@ Vvss VSS 0 0
 Vdata {{data}} 0 PWL(0 {{d_old}} {{t1}} {{d_old}} {{t2}} {{d_new}})
 Xdut {{ports}} {{cell}}
 Cload {{output}} 0 {{cload}}
+* time in ns as a node voltage, for the stop conditions
+Vtimer timer 0 PWL(0 0 1e-6 1e3)
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * A latch passes D while open, so Q may cross before the closing edge.
 meas tran m_qdat FIND v({{q}}) AT={{t1}}
-meas tran m_qlo MIN v({{q}}) FROM={{t1}} TO={{tstop}}
-meas tran m_qhi MAX v({{q}}) FROM={{t1}} TO={{tstop}}
+meas tran m_qlo MIN v({{q}}) FROM={{t1}}
+meas tran m_qhi MAX v({{q}}) FROM={{t1}}
 echo "p{{i}}_qdat = $&m_qdat"
 if m_qlo < {{vth}}
   if m_qhi > {{vth}}

@@ -208,17 +208,23 @@ pub fn latch_nominal(nominal: &Transient, edge: Edge, vdd: f64, data: f64) -> Re
     Ok(delay)
 }
 
+/// The nominal of a task from its nominal run: t_CQ of a flip-flop, t_DQ of a latch.
+pub fn nominal_delay(task: &Task, nominal: &Transient) -> Result<f64> {
+    let vdd = task.corner.vdd();
+    match task.cell.kind {
+        Kind::Flipflop => flipflop_nominal(nominal, task.edge, vdd),
+        Kind::Latch => {
+            let data = meta_bench(task)?.data_crossing(T_CAPTURE - NOMINAL_LEAD) - T_CAPTURE;
+            latch_nominal(nominal, task.edge, vdd, data)
+        }
+    }
+}
+
 /// Turns one task's sweep output into its table row and points.
 pub fn analyse_sweep(task: &Task, balance: f64, output: &Output, run_id: &str, qualified: &[f64; 2]) -> Result<(Row, Vec<SweepPoint>)> {
     let vdd = task.corner.vdd();
     let nominal = read_transient(output, 0, vdd)?;
-    let tcq_nom = match task.cell.kind {
-        Kind::Flipflop => flipflop_nominal(&nominal, task.edge, vdd)?,
-        Kind::Latch => {
-            let data = meta_bench(task)?.data_crossing(T_CAPTURE - NOMINAL_LEAD) - T_CAPTURE;
-            latch_nominal(&nominal, task.edge, vdd, data)?
-        }
-    };
+    let tcq_nom = nominal_delay(task, &nominal)?;
 
     // Runs that resolve to the wrong side lie below the floor. They keep no
     // times and lift the floor above themselves.

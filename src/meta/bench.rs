@@ -4,12 +4,13 @@ use super::Task;
 use crate::cell::{Edge, Kind};
 use crate::deck::{num, render, vars, Vars};
 use crate::stimulus::{build_stimulus, full_ramp, Change, Event, Stimulus};
-use anyhow::{bail, Result};
+use anyhow::{anyhow, bail, Result};
 
 pub const TEMPLATE: &str = include_str!("../../templates/meta.sp");
 pub const POINT: &str = include_str!("../../templates/meta_point.ctl");
 /// Q's crossings after the data edge, for a latch's transparent D to Q delay
 pub const TRANSPARENT: &str = include_str!("../../templates/meta_transparent.ctl");
+#[cfg(test)]
 pub const BISECT: &str = include_str!("../../templates/meta_bisect.ctl");
 
 /// reset released
@@ -40,6 +41,8 @@ pub struct MetaBench<'a> {
     stimulus: Stimulus,
     /// clock and tied-pin sources, rendered once
     sources: String,
+    /// runs stop at their verdict this long after the later ramp
+    margin: Option<f64>,
 }
 
 /// The bench of one task. Clock and data ramps take the first slew of the kit's delay index.
@@ -52,7 +55,7 @@ pub fn meta_bench<'a>(task: &Task<'a>) -> Result<MetaBench<'a>> {
     if capture != Some(T_CAPTURE) {
         bail!("{}: the last {} clock edge is at {capture:?} s, not at the capture event {T_CAPTURE:e} s", cell.name, cell.capture);
     }
-    let mut bench = MetaBench { task: task.clone(), ramp, stimulus, sources: String::new() };
+    let mut bench = MetaBench { task: task.clone(), ramp, stimulus, sources: String::new(), margin: None };
     bench.sources = bench.render_sources()?;
     Ok(bench)
 }
@@ -74,7 +77,7 @@ fn event_time(change: &Change) -> Result<f64> {
     }
 }
 
-impl MetaBench<'_> {
+impl<'a> MetaBench<'a> {
     pub fn t_stop(&self) -> f64 {
         T_CAPTURE + WINDOW
     }
@@ -87,6 +90,11 @@ impl MetaBench<'_> {
             bail!("output thresholds differ for rise and fall; the last-crossing measure needs one level");
         }
         Ok(self.task.corner.vdd() * header.output_threshold_pct_rise / 100.0)
+    }
+
+    /// Half the supply, where the storage nodes count as resolved.
+    pub fn vhalf(&self) -> f64 {
+        self.task.corner.vdd() / 2.0
     }
 
     fn levels(&self) -> (f64, f64) {
@@ -198,12 +206,56 @@ impl MetaBench<'_> {
         values.insert("delta".into(), num(delta));
         values.insert("t1".into(), num(base + delta - half));
         values.insert("t2".into(), num(base + delta + half));
+        values.insert("stops".into(), self.stops(base + delta + half)?);
         let transparent = match self.task.cell.kind {
             Kind::Latch => render(TRANSPARENT, &values)?,
             Kind::Flipflop => String::new(),
         };
         values.insert("transparent".into(), transparent);
         render(POINT, &values)
+    }
+
+    /// The same bench with runs that stop at their verdict, `margin` after the later
+    /// of the data and clock ramps.
+    pub fn stopping(&self, margin: f64) -> MetaBench<'a> {
+        MetaBench { margin: Some(margin), ..self.clone() }
+    }
+
+    /// Two `stop` commands, one for each state the loop can resolve to: both storage
+    /// nodes and Q within 10 % of the rails of that state, once the data ramp (ending
+    /// at `data_end`) and the clock ramp are over and the margin has passed. Q must
+    /// reach its rail, because on the falling missed side it returns only after the
+    /// loop has resolved. Without a margin the run keeps its full length.
+    ///
+    /// A `stop when time` condition sets an ngspice breakpoint, and a breakpoint where
+    /// the sources have none moves the run's time steps and with them the balance point
+    /// (a run at 1e-20 s from balance resolved 7 ps earlier with one at 2.3 ns). The
+    /// condition therefore reads the timer node, which adds no breakpoint and left
+    /// every resolution time unchanged in all seven digits.
+    pub fn stops(&self, data_end: f64) -> Result<String> {
+        let Some(margin) = self.margin else { return Ok(String::new()) };
+        let cell = self.task.cell;
+        let output = cell.outputs().find(|p| p.name == cell.output).ok_or_else(|| anyhow!("{}: no output {}", cell.name, cell.output))?;
+        let vdd = self.task.corner.vdd();
+        let (high, low) = (num(0.9 * vdd), num(0.1 * vdd));
+        let clock_end = T_CAPTURE + self.ramp / 2.0;
+        let after = data_end.max(clock_end) + margin;
+        let [s1, s2] = [&cell.storage[0], &cell.storage[1]].map(|node| format!("v(xdut.{})", node.to_ascii_lowercase()));
+        let q = format!("v({})", cell.output.to_ascii_lowercase());
+        let mut lines = Vec::new();
+        for first_high in [true, false] {
+            let (first, second) = if first_high { (">", "<") } else { ("<", ">") };
+            let level = |sense: &str| if sense == ">" { high.clone() } else { low.clone() };
+            let q_sense = if first_high != output.inverted { ">" } else { "<" };
+            lines.push(format!(
+                "stop when v(timer) > {} when {s1} {first} {} when {s2} {second} {} when {q} {q_sense} {}",
+                num(after * 1e9),
+                level(first),
+                level(second),
+                level(q_sense)
+            ));
+        }
+        Ok(lines.join("\n"))
     }
 
     /// Control lines for direct transients at `deltas`, numbered from `first`.
@@ -216,6 +268,7 @@ impl MetaBench<'_> {
     }
 
     /// Bisection of the offset between `lo` (captured) and `hi` (missed), relative to `base`.
+    #[cfg(test)]
     pub fn bisect(&self, base: f64, lo: f64, hi: f64, halvings: usize) -> Result<String> {
         let mut values = self.common()?;
         values.insert("base".into(), num(base));
@@ -235,6 +288,7 @@ mod tests {
     use crate::corner::load_corners;
     use crate::corner::tests::typ_corner;
     use crate::kit::{Kit, KIT_NAME};
+    use crate::session::Output;
 
     fn corner_times(script: &str) -> (f64, f64) {
         let line = script.lines().find(|l| l.starts_with("alter @vdata[pwl]")).expect("alter line");
@@ -260,6 +314,69 @@ mod tests {
         assert_eq!(late_2, base + 1e-17 + half);
         assert!(((late_1 - early_1) - 2e-17).abs() < 1e-22);
         assert!(((late_2 - early_2) - 2e-17).abs() < 1e-22);
+    }
+
+    /// A deck whose storage nodes and Q are canned PWL sources inside a stand-in
+    /// for sg13g2_dfrbp_1, run with the bench's own control lines for one point.
+    fn canned_run(bench: &MetaBench, base: f64, delta: f64, waves: [&str; 3], name: &str) -> Output {
+        let kit = Kit::open(None, KIT_NAME).expect("kit");
+        let [first, second, q] = waves;
+        let deck = format!(
+            "* canned loop with the stop lines of the metastability bench\n\
+             {}\n\
+             Vdata D 0 PWL(0 1.2 1n 1.2)\n\
+             Vtimer timer 0 PWL(0 0 1e-6 1e3)\n\
+             Xdut Q D CLK canned\n\
+             .subckt canned q d clk\n\
+             Vfirst net4 0 PWL({first})\n\
+             Vsecond net6 0 PWL({second})\n\
+             Vq q 0 PWL({q})\n\
+             .ends\n\
+             .control\nset csnumprec=15\n{}echo \"session_done = 1\"\n.endc\n.end\n",
+            bench.sources.lines().next().unwrap(),
+            bench.point(0, base, delta).unwrap()
+        );
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let log = crate::session::tests::plain_ngspice(&kit, &root.join("build/runs/tests").join(name), &deck);
+        crate::session::parse_log(&log).unwrap_or_else(|e| panic!("{e:#}\n{log}"))
+    }
+
+    #[test]
+    fn the_stop_waits_for_q_to_return_after_the_loop_resolves() {
+        // falling D on the missed side: the loop resolves to the old, high state 1.3 ns
+        // after the capture event while Q, which drifted low, returns only at 1.566 ns
+        let cell = dfrbp_cell();
+        let corner = typ_corner();
+        let bench = meta_bench(&Task { cell: &cell, corner: &corner, edge: Edge::Fall, temp: 25.0, cload: 6e-15 }).unwrap().stopping(354e-12);
+        let base = T_CAPTURE - 97.29e-12;
+        let at = |t: f64| num(T_CAPTURE + t);
+        let first = format!("0 1.2 {} 0.62 {} 0.6 {} 1.2", at(0.05e-9), at(1.25e-9), at(1.35e-9));
+        let second = format!("0 0 {} 0.58 {} 0.6 {} 0", at(0.05e-9), at(1.25e-9), at(1.35e-9));
+        let returning = format!("0 1.2 {} 1.2 {} 0.05 {} 0.05 {} 1.2", at(0.1e-9), at(0.5e-9), at(1.53e-9), at(1.6e-9));
+        let out = canned_run(&bench, base, 2e-21, [&first, &second, &returning], "canned_missed_fall");
+        let (t_end, t_q) = (out.get("p0_tend").unwrap() - T_CAPTURE, out.get("p0_tq").unwrap() - T_CAPTURE);
+        assert!((t_q - (1.53e-9 + 0.07e-9 * 0.55 / 1.15)).abs() < 1e-13, "Q returned at {t_q:e} s");
+        // the run ends once Q is within 10 % of the supply of its rail, and not before
+        let within = 1.53e-9 + 0.07e-9 * (1.08 - 0.05) / 1.15;
+        assert!(t_end >= within && t_end < within + 5e-12, "run ended at {t_end:e} s");
+
+        // Q that never returns holds the run to its end
+        let stays = format!("0 1.2 {} 1.2 {} 0.05", at(0.1e-9), at(0.5e-9));
+        let out = canned_run(&bench, base, 2e-21, [&first, &second, &stays], "canned_missed_fall_no_return");
+        assert!((out.get("p0_tend").unwrap() - bench.t_stop()).abs() < 1e-12);
+        assert!(out.get("p0_tq").unwrap() - T_CAPTURE < 0.5e-9, "only the drift crosses");
+
+        // every node at the old rails from the start: the run ends just past the margin
+        let (high, low) = ("0 1.2".to_string(), "0 0".to_string());
+        let out = canned_run(&bench, base, 2e-21, [&high, &low, &high], "canned_missed_fall_at_rest");
+        let after = T_CAPTURE + bench.ramp / 2.0 + 354e-12;
+        let t_end = out.get("p0_tend").unwrap();
+        assert!(t_end > after && t_end < after + 2e-12, "run ended at {t_end:e} s");
+
+        // the same bench without a margin keeps the full length
+        let full = meta_bench(&Task { cell: &cell, corner: &corner, edge: Edge::Fall, temp: 25.0, cload: 6e-15 }).unwrap();
+        let out = canned_run(&full, base, 2e-21, [&high, &low, &high], "canned_missed_fall_full");
+        assert!((out.get("p0_tend").unwrap() - full.t_stop()).abs() < 1e-12);
     }
 
     #[test]

@@ -1,6 +1,7 @@
 //! The metastability measurement.
 
 pub mod analysis;
+pub mod balance;
 pub mod bench;
 #[cfg(test)]
 pub(crate) mod second_sim;
@@ -10,19 +11,20 @@ use crate::cell::{Cell, Edge};
 use crate::corner::Corner;
 use crate::kit::Kit;
 use crate::pool::{self, Budget, Timed};
-use crate::session::{Output, Session};
-use crate::sweep::sweep_offsets;
+use crate::session::{Live, Output, Session};
+use crate::sweep::{deepest, sweep_offsets};
 use crate::table::{Row, SweepPoint};
-use analysis::analyse_sweep;
-use anyhow::{bail, Context, Result};
+use analysis::{analyse_sweep, nominal_delay, read_transient};
+use anyhow::{bail, ensure, Context, Result};
+use balance::{BalanceSearch, Next, Outcome};
 use bench::{meta_bench, NOMINAL_LEAD, T_CAPTURE};
 use std::collections::BTreeMap;
+use std::fs;
+use std::io::Write;
 use std::path::Path;
 
-/// bracket of the first bisection, relative to the capture event
+/// bracket of the balance search, relative to the capture event
 pub const BRACKET: (f64, f64) = (-0.8e-9, 0.5e-9);
-/// 1.3 ns halved 50 times is about 1.2e-24 s, a few ulps of a 2 ns time
-pub const HALVINGS: usize = 50;
 /// points per sweep session
 const CHUNK: usize = 8;
 /// Q load as a multiple of the cell's own D capacitance
@@ -53,6 +55,73 @@ pub fn q_load(cell: &Cell, corner: &Corner, caps: &BTreeMap<String, PinCap>) -> 
     Ok(LOAD_FACTOR * (d_cap.rise + d_cap.fall) / 2.0 * corner.farad)
 }
 
+/// Runs stop this many nominal delays after the later of the data and clock
+/// ramps at the earliest: by one the edge has reached Q, and the loop has had as
+/// long again to move. On sg13g2_dlhq_1 at falling D the storage nodes still sat
+/// at the old rails when the closing ramp ended, 38 ps after the data ramp, on
+/// runs that went on to capture.
+pub const MARGIN_NOMINALS: f64 = 2.0;
+
+/// A task's balance point relative to the capture event, found by the guarded
+/// search in one ngspice session, with the runs it took and the stop margin. The
+/// nominal run comes first at full length and sets the margin. The search stops
+/// at a quarter of the least floor the sweep can show, and the two ends of its
+/// last bracket are run again at full length and must keep their verdicts. Every
+/// trial goes to trials.csv.
+pub fn find_balance(kit: &Kit, task: &Task, dir: &Path) -> Result<(f64, usize, f64)> {
+    let full = meta_bench(task)?;
+    let mut live = Live::start(kit, dir, &full.deck("")?)?;
+    let mut trace = fs::File::create(dir.join("trials.csv"))?;
+    writeln!(trace, "offset_s,captured,t_res_s,t_end_s,width_s")?;
+    let vdd = task.corner.vdd();
+
+    // nominal, full length
+    let output = live.ask(&full.point(0, T_CAPTURE, -NOMINAL_LEAD)?)?;
+    let nominal = nominal_delay(task, &read_transient(&output, 0, vdd)?)?;
+    let margin = MARGIN_NOMINALS * nominal;
+    let bench = full.stopping(margin);
+
+    let mut search = BalanceSearch::new(BRACKET.0, BRACKET.1, deepest() / 4.0)?;
+    let balance = loop {
+        match search.next()? {
+            Next::Found(balance) => break balance,
+            Next::Run(offset) => {
+                let index = search.trials.len() + 1;
+                let output = live.ask(&bench.point(index, T_CAPTURE, offset)?)?;
+                let outcome = read_outcome(&output, index, full.vhalf())?;
+                search.observe(offset, outcome)?;
+                let t_res = outcome.t_res.map_or("none".to_string(), |t| format!("{t:e}"));
+                writeln!(trace, "{offset:e},{},{t_res},{:e},{:e}", outcome.captured, outcome.t_end, search.width())?;
+            }
+        }
+    };
+
+    // last bracket at full length
+    let (lo, hi) = search.bracket();
+    let runs = search.trials.len() + 3;
+    for (index, offset, captured) in [(runs - 2, lo, true), (runs - 1, hi, false)] {
+        let output = live.ask(&full.point(index, T_CAPTURE, offset)?)?;
+        let outcome = read_outcome(&output, index, full.vhalf())?;
+        ensure!(
+            outcome.captured == captured,
+            "the run at {offset:e} s from the capture event was {} at full length and {} when stopped at its verdict",
+            if outcome.captured { "captured" } else { "missed" },
+            if captured { "captured" } else { "missed" }
+        );
+    }
+    Ok((balance, runs, margin))
+}
+
+/// What a balance trial showed, with times from the capture event.
+fn read_outcome(output: &Output, index: usize, vhalf: f64) -> Result<Outcome> {
+    let key = |name: &str| format!("p{index}_{name}");
+    let dend = output.get(&key("dend"))?;
+    let t_end = output.get(&key("tend"))? - T_CAPTURE;
+    ensure!(t_end > 0.0, "balance trial {index} ended {t_end:e} s after the capture event");
+    let t_res = output.values.get(&key("tres")).map(|t| t - T_CAPTURE);
+    Ok(Outcome { captured: dend > 0.0, t_res, resolved: dend.abs() >= vhalf, t_end })
+}
+
 /// Rows and sweep points of every task, in task order, with the runs each step took.
 pub struct Metastability {
     pub results: Vec<(Row, Vec<SweepPoint>)>,
@@ -63,34 +132,18 @@ pub struct Metastability {
 /// Balance points of every task in one batch of sessions, then their sweeps in another.
 pub fn measure_metastability(kit: &Kit, tasks: &[Task], runs_dir: &Path, jobs: usize, run_id: &str, qualified: &[f64; 2]) -> Result<Metastability> {
     // balance points
-    let mut sessions = Vec::new();
-    for task in tasks {
-        let bench = meta_bench(task)?;
-        let script = bench.bisect(T_CAPTURE, BRACKET.0, BRACKET.1, HALVINGS)?;
-        sessions.push(Session::new(runs_dir, &format!("{}_balance", task.tag()), bench.deck(&script)?));
-    }
-    let balance = pool::run_all(kit, &sessions, jobs, "balance")?;
-    let mut balances = Vec::new();
-    for ((task, timed), session) in tasks.iter().zip(&balance).zip(&sessions) {
-        let at = |r: Result<f64>| r.with_context(|| format!("run folder {}", session.dir.display()));
-        let (lo_end, hi_end) = (at(timed.output.get("bracket_lo"))?, at(timed.output.get("bracket_hi"))?);
-        if lo_end <= 0.0 || hi_end >= 0.0 {
-            bail!(
-                "{}: the bracket does not straddle balance (storage difference {lo_end:.3} V early, {hi_end:.3} V late); run folder {}",
-                task.tag(),
-                session.dir.display()
-            );
-        }
-        let lo = at(timed.output.get("balance_lo"))?;
-        let hi = at(timed.output.get("balance_hi"))?;
-        balances.push((lo + hi) / 2.0);
-    }
+    let found = pool::run_each(tasks, jobs, "balance", |task| {
+        let dir = runs_dir.join(format!("{}_balance", task.tag()));
+        find_balance(kit, task, &dir).with_context(|| format!("{}: run folder {}", task.tag(), dir.display()))
+    })?;
+    let balances: Vec<f64> = found.iter().map(|((balance, _, _), _)| *balance).collect();
 
     // offset sweep and nominal, in chunks
     let mut sessions = Vec::new();
     let mut owners = Vec::new();
     for (index, task) in tasks.iter().enumerate() {
-        let bench = meta_bench(task)?;
+        let ((_, _, margin), _) = found[index];
+        let bench = meta_bench(task)?.stopping(margin);
         let base = T_CAPTURE + balances[index];
         let mut points: Vec<(f64, bool)> = vec![(T_CAPTURE - NOMINAL_LEAD - base, false)];
         points.extend(sweep_offsets());
@@ -105,9 +158,9 @@ pub fn measure_metastability(kit: &Kit, tasks: &[Task], runs_dir: &Path, jobs: u
 
     let mut budget_balance = Budget { step: "balance point".into(), runs: 0, core_seconds: 0.0 };
     let mut budget_sweep = Budget { step: "offset sweep and nominal".into(), runs: 0, core_seconds: 0.0 };
-    for timed in &balance {
-        budget_balance.runs += HALVINGS + 2;
-        budget_balance.core_seconds += timed.seconds;
+    for ((_, runs, _), seconds) in &found {
+        budget_balance.runs += runs;
+        budget_balance.core_seconds += seconds;
     }
     let mut results = Vec::new();
     for (index, task) in tasks.iter().enumerate() {

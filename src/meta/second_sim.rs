@@ -230,3 +230,45 @@ fn drawn_points_inside_a_stated_range_meet_the_bound_or_stand_on_the_pending_lis
     }
     assert!(wrong.is_empty(), "{}", wrong.join("\n"));
 }
+
+/// The guarded search against 50 halvings of the same bracket with full-length runs,
+/// on both sample cells and data edges at typ, each within the row's floor. It takes
+/// about four minutes on four cores, so it stays outside the default run:
+/// `cargo test --release guarded_balance -- --ignored --nocapture`.
+#[test]
+#[ignore]
+fn guarded_balance_lands_within_the_floor_of_fifty_halvings() {
+    use super::{find_balance, BRACKET};
+    use crate::pool;
+
+    let kit = Kit::open(None, KIT_NAME).expect("kit");
+    let names = ["sg13g2_dfrbp_1".to_string(), "sg13g2_dlhq_1".to_string()];
+    let cells = load_cells(&root(), &kit, &names).expect("cells");
+    let (corners, _) = load_corners(&root(), &kit, &["typ".to_string()]).expect("corner");
+    let mut cases = Vec::new();
+    for cell in &cells {
+        for edge in ["rise", "fall"] {
+            let row = written_row(&cell.name, edge);
+            cases.push((Task { cell, corner: &corners[0], edge: edge.parse().unwrap(), temp: row.temp_c, cload: row.cload }, row));
+        }
+    }
+    let results = pool::run_each(&cases, 4, "balance check", |(task, _)| {
+        let dir = root().join("build/runs/tests").join(format!("{}_guarded", task.tag()));
+        let (guarded, runs, _) = find_balance(&kit, task, &dir)?;
+        let bench = meta_bench(task)?;
+        let script = bench.bisect(T_CAPTURE, BRACKET.0, BRACKET.1, 50)?;
+        let output = Session::new(&root().join("build/runs/tests"), &format!("{}_halvings", task.tag()), bench.deck(&script)?).run(&kit)?;
+        let halved = (output.get("balance_lo")? + output.get("balance_hi")?) / 2.0;
+        Ok((guarded, runs, halved))
+    })
+    .expect("both searches");
+    let mut misses = Vec::new();
+    for ((task, row), ((guarded, runs, halved), _)) in cases.iter().zip(&results) {
+        let gap = (guarded - halved).abs();
+        println!("{}: guarded {guarded:e} s in {runs} runs, 50 halvings {halved:e} s in 52, apart {gap:e} s, floor {:e} s", task.tag(), row.floor);
+        if gap > row.floor {
+            misses.push(task.tag());
+        }
+    }
+    assert!(misses.is_empty(), "apart by more than the floor: {misses:?}");
+}
