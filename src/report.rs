@@ -1,7 +1,7 @@
 //! Short per-corner reports in Markdown.
 
 use crate::liberty::number;
-use anyhow::Result;
+use anyhow::{anyhow, ensure, Result};
 use crate::pool::Budget;
 use crate::sweep::{deepest, Side};
 use crate::table::Row;
@@ -56,7 +56,55 @@ impl LeftOut {
     }
 }
 
-pub fn corner_report(corner: &str, rows: &[Row], left_out: &[LeftOut], budget: &[Budget], constraints: &[ConstraintSummary], run_id: &str) -> Result<String> {
+/// The budget of the report that a published one replaces, for the comparison.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Previous {
+    pub run_id: String,
+    pub budget: Vec<Budget>,
+}
+
+/// Reads the run id and the budget of a published corner report. Of a comparison
+/// table the last two columns are that run's own.
+pub fn read_previous(text: &str) -> Result<Previous> {
+    let run_id = text
+        .split_once("run `")
+        .and_then(|(_, rest)| rest.split_once('`'))
+        .map(|(id, _)| id.to_string())
+        .filter(|id| !id.is_empty() && !id.contains(char::is_whitespace))
+        .ok_or_else(|| anyhow!("the published report names no run"))?;
+    let (_, section) = text.split_once("\n## Budget\n").ok_or_else(|| anyhow!("the published report has no Budget section"))?;
+    let mut budget = Vec::new();
+    let mut header = false;
+    for line in section.lines() {
+        if line.starts_with("## ") {
+            break;
+        }
+        if !line.starts_with('|') {
+            continue;
+        }
+        if line.starts_with("| Step |") || line.starts_with("|---") {
+            header = true;
+            continue;
+        }
+        let cells: Vec<&str> = line.trim_matches('|').split('|').map(str::trim).collect();
+        ensure!(header && cells.len() >= 3, "garbled budget line in the published report: {line}");
+        if cells[0] == "Total" {
+            continue;
+        }
+        let [runs, core_seconds] = [cells[cells.len() - 2], cells[cells.len() - 1]];
+        // a step of the run before that this one did not take
+        if runs == "–" && core_seconds == "–" {
+            continue;
+        }
+        let runs: usize = runs.parse().map_err(|_| anyhow!("garbled run count in the published report: {line}"))?;
+        let core_seconds: f64 = core_seconds.parse().map_err(|_| anyhow!("garbled core-seconds in the published report: {line}"))?;
+        budget.push(Budget { step: cells[0].to_string(), runs, core_seconds });
+    }
+    ensure!(!budget.is_empty(), "the published report's Budget section holds no step");
+    Ok(Previous { run_id, budget })
+}
+
+pub fn corner_report(corner: &str, rows: &[Row], left_out: &[LeftOut], budget: &[Budget], constraints: &[ConstraintSummary], run_id: &str, previous: Option<&Previous>) -> Result<String> {
     let mut rows: Vec<&Row> = rows.iter().filter(|row| row.corner == corner).collect();
     rows.sort_by(|a, b| {
         a.cell
@@ -105,7 +153,7 @@ pub fn corner_report(corner: &str, rows: &[Row], left_out: &[LeftOut], budget: &
     for summary in constraints {
         constraint_section(&mut text, summary)?;
     }
-    budget_table(&mut text, budget);
+    budget_table(&mut text, budget, previous);
     Ok(text)
 }
 
@@ -312,20 +360,37 @@ fn constraint_section(text: &mut String, summary: &ConstraintSummary) -> Result<
     Ok(())
 }
 
-fn budget_table(text: &mut String, budget: &[Budget]) {
+fn budget_table(text: &mut String, budget: &[Budget], previous: Option<&Previous>) {
     text.push_str("## Budget\n\n");
     if budget.is_empty() {
         text.push_str("No ngspice runs were counted for this corner.\n");
         return;
     }
-
-    text.push_str("| Step | ngspice runs | Core-seconds |\n|---|---:|---:|\n");
-    for step in budget {
-        let _ = writeln!(text, "| {} | {} | {:.1} |", step.step, step.runs, step.core_seconds);
-    }
     let runs: usize = budget.iter().map(|step| step.runs).sum();
     let core_seconds: f64 = budget.iter().map(|step| step.core_seconds).sum();
-    let _ = writeln!(text, "| Total | {runs} | {core_seconds:.1} |");
+
+    let Some(previous) = previous else {
+        text.push_str("| Step | ngspice runs | Core-seconds |\n|---|---:|---:|\n");
+        for step in budget {
+            let _ = writeln!(text, "| {} | {} | {:.1} |", step.step, step.runs, step.core_seconds);
+        }
+        let _ = writeln!(text, "| Total | {runs} | {core_seconds:.1} |");
+        return;
+    };
+
+    let _ = writeln!(text, "The first two columns are those of run `{}`, whose report this one replaced.\n", previous.run_id);
+    text.push_str("| Step | ngspice runs before | Core-seconds before | ngspice runs | Core-seconds |\n|---|---:|---:|---:|---:|\n");
+    let figures = |step: Option<&Budget>| step.map_or(("–".to_string(), "–".to_string()), |s| (s.runs.to_string(), format!("{:.1}", s.core_seconds)));
+    let mut names: Vec<&str> = budget.iter().map(|s| s.step.as_str()).collect();
+    names.extend(previous.budget.iter().map(|s| s.step.as_str()).filter(|name| !budget.iter().any(|s| s.step == *name)));
+    for name in names {
+        let (before_runs, before_seconds) = figures(previous.budget.iter().find(|s| s.step == name));
+        let (now_runs, now_seconds) = figures(budget.iter().find(|s| s.step == name));
+        let _ = writeln!(text, "| {name} | {before_runs} | {before_seconds} | {now_runs} | {now_seconds} |");
+    }
+    let before_runs: usize = previous.budget.iter().map(|s| s.runs).sum();
+    let before_seconds: f64 = previous.budget.iter().map(|s| s.core_seconds).sum();
+    let _ = writeln!(text, "| Total | {before_runs} | {before_seconds:.1} | {runs} | {core_seconds:.1} |");
 }
 
 fn constraints_measured(rows: &[&Row]) -> bool {
@@ -368,13 +433,54 @@ mod tests {
     }
 
     #[test]
+    fn a_published_budget_reads_back_and_compares_step_by_step() {
+        let rows = vec![sample_row("sg13g2_dfrbp_1", 25.0, "rise")];
+        let first = corner_report("typ", &rows, &[], &budget(), &[], "0123456789ab-release-2025-01-01", None).unwrap();
+        let previous = read_previous(&first).unwrap();
+        assert_eq!(previous, Previous { run_id: "0123456789ab-release-2025-01-01".into(), budget: budget() });
+
+        // a step dropped and a step added, each with a dash on the other side
+        let mut now = budget();
+        now[1] = Budget { step: "restart check".into(), runs: 7, core_seconds: 3.25 };
+        now[0].runs = 30;
+        let second = corner_report("typ", &rows, &[], &now, &[], "fedcba987654-release-2025-02-01", Some(&previous)).unwrap();
+        assert!(second.contains("| balance point | 48 | 75.5 | 30 | 75.5 |"), "{second}");
+        assert!(second.contains("| restart check | – | – | 7 | 3.2 |") || second.contains("| restart check | – | – | 7 | 3.3 |"), "{second}");
+        assert!(second.contains("| offset sweep | 40 | 62.0 | – | – |"), "{second}");
+        assert!(second.contains("| Total | 88 | 137.5 | 37 | 78.8 |"), "{second}");
+        // the comparison itself reads back as the newer run's budget
+        let again = read_previous(&second).unwrap();
+        assert_eq!(again.run_id, "fedcba987654-release-2025-02-01");
+        assert_eq!(again.budget.iter().map(|s| s.runs).collect::<Vec<_>>(), [30, 7]);
+    }
+
+    #[test]
+    fn the_committed_typ_report_reads_back() {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let previous = read_previous(&std::fs::read_to_string(root.join("reports/typ.md")).unwrap()).unwrap();
+        assert!(previous.budget.iter().any(|s| s.step == "balance point"), "{previous:?}");
+    }
+
+    #[test]
+    fn a_published_report_without_a_run_or_a_readable_budget_fails() {
+        let rows = vec![sample_row("sg13g2_dfrbp_1", 25.0, "rise")];
+        let good = corner_report("typ", &rows, &[], &budget(), &[], "0123456789ab-release-2025-01-01", None).unwrap();
+        assert!(read_previous(&good.replace("run `0123456789ab-release-2025-01-01`", "run")).is_err());
+        assert!(read_previous(&good.replace("## Budget", "## Costs")).unwrap_err().to_string().contains("no Budget"));
+        assert!(read_previous(&good.replace("| 48 | 75.5 |", "| 4x8 | 75.5 |")).unwrap_err().to_string().contains("garbled"));
+        assert!(read_previous(&good.replace("| 48 | 75.5 |", "| 48 | 7.5.5 |")).unwrap_err().to_string().contains("garbled"));
+        let empty = corner_report("typ", &rows, &[], &[], &[], "0123456789ab-release-2025-01-01", None).unwrap();
+        assert!(read_previous(&empty).is_err());
+    }
+
+    #[test]
     fn names_run_and_every_row() {
         let rows = vec![
             sample_row("sg13g2_dfrbp_1", 25.0, "rise"),
             sample_row("sg13g2_dfrbp_1", 25.0, "fall"),
             sample_row("sg13g2_dlhq_1", 150.0, "rise"),
         ];
-        let report = corner_report("typ", &rows, &[], &budget(), &[], "0123456789ab-sample-2025-01-01").unwrap();
+        let report = corner_report("typ", &rows, &[], &budget(), &[], "0123456789ab-sample-2025-01-01", None).unwrap();
         assert!(report.contains("run `0123456789ab-sample-2025-01-01`"));
         for row in &rows {
             line_of(&report, &row.cell, &row.temp_c.to_string(), &row.edge);
@@ -388,7 +494,7 @@ mod tests {
             sample_row("sg13g2_dfrbp_1", 25.0, "rise"),
             sample_row("sg13g2_dfrbp_1", -55.0, "rise"),
         ];
-        let report = corner_report("typ", &rows, &[], &[], &[], "run").unwrap();
+        let report = corner_report("typ", &rows, &[], &[], &[], "run", None).unwrap();
 
         let nominal = line_of(&report, "sg13g2_dfrbp_1", "25", "rise");
         assert!(nominal.contains("| 41.23 |"), "{nominal}");
@@ -403,7 +509,7 @@ mod tests {
     fn other_corners_left_out() {
         let mut slow = sample_row("sg13g2_dfrbp_2", 125.0, "fall");
         slow.corner = "slow_hot".to_string();
-        let report = corner_report("typ", &[sample_row("sg13g2_dfrbp_1", 25.0, "rise"), slow], &[], &[], &[], "run").unwrap();
+        let report = corner_report("typ", &[sample_row("sg13g2_dfrbp_1", 25.0, "rise"), slow], &[], &[], &[], "run", None).unwrap();
         assert!(!report.contains("sg13g2_dfrbp_2"));
         assert!(report.contains("Setup, hold and T_MW will be added"));
     }
@@ -412,7 +518,7 @@ mod tests {
     fn constraint_columns_once_measured() {
         let mut measured = sample_row("sg13g2_dfrbp_1", 25.0, "rise");
         measured.t_setup = Some(45.67e-12);
-        let report = corner_report("typ", &[measured, sample_row("sg13g2_dfrbp_1", 25.0, "fall")], &[], &[], &[], "run").unwrap();
+        let report = corner_report("typ", &[measured, sample_row("sg13g2_dfrbp_1", 25.0, "fall")], &[], &[], &[], "run", None).unwrap();
         assert!(report.contains("| t_setup (ps) | t_hold (ps) | T_MW (ps) |"));
         let line = line_of(&report, "sg13g2_dfrbp_1", "25", "rise");
         assert!(line.contains("| 45.67 | not measured | not measured | no |"), "{line}");

@@ -13,7 +13,7 @@ use crate::liberty::{write_library, LibraryInput};
 use crate::meta::{measure_metastability, q_load, Task};
 use crate::plot::{residual_histogram, sweep_plot};
 use crate::pool::{self, Budget};
-use crate::report::{corner_report, ArcSummary, ConstraintSummary, LeftOut};
+use crate::report::{corner_report, read_previous, ArcSummary, ConstraintSummary, LeftOut};
 use crate::runid;
 use crate::session::Session;
 use crate::table::{write_points, write_rows, Row};
@@ -235,7 +235,13 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
             .filter_map(|u| u.constraints.as_ref().map(|found| constraint_summary(u.cell, u.corner, found, options)))
             .collect::<Result<_>>()?;
         let corner_left: Vec<LeftOut> = left_out.iter().filter(|l| l.row.corner == corner.name).cloned().collect();
-        let text = corner_report(&corner.name, &corner_rows, &corner_left, &budget, &summaries, &run_id)?;
+        // a release compares its budget with the one of the report it replaces
+        let published = root.join("reports").join(format!("{}.md", corner.name));
+        let previous = match options.publish && published.exists() {
+            true => Some(read_previous(&fs::read_to_string(&published)?).with_context(|| format!("reading the budget of {}", published.display()))?),
+            false => None,
+        };
+        let text = corner_report(&corner.name, &corner_rows, &corner_left, &budget, &summaries, &run_id, previous.as_ref())?;
         let path = out.join("reports").join(format!("{}.md", corner.name));
         write_text(&path, &text)?;
         written.push((path, root.join("reports").join(format!("{}.md", corner.name))));

@@ -14,15 +14,26 @@ The testbench (`meta::bench`, templates/meta.sp) drives the clock and data pins 
 | earlier capture of the old data | 0.6 |
 | clock back at its idle level | 0.9 |
 | measured capture | 2.0 |
-| end of the transient | 5.0 |
+| end of the transient, at the latest | 5.0 |
 
 Cells with a reset get a reset pulse first, and every edge starts with an earlier capture of the old data, so Q always starts opposite to the new data. Metastability runs use reltol 1e-5 and a 1 ps largest step. With a 5 ps step, a probe on sg13g2_dllrq_1 at typ (run 1be04d98550a+dirty-latch-2026-12-20) had runs near 2e-14 s that resolved to the wrong side or jumped by up to 170 ps from their neighbours, because the step sequence there changes with the offset. With 1 ps every third of a decade added an even 45 ps down to 1e-23 s (run 1be04d98550a+dirty-dllrq-2026-12-20), at about three times the cost of a run.
+
+A run ends at its verdict. Once the later of the data and clock ramps is over and a margin of twice the task's nominal delay has passed, ngspice stops the run as soon as both storage nodes and Q sit within 10 percent of the supply of the rails of one state (two `stop` commands, one for each state). Q must reach its rail, because on the falling missed side of sg13g2_dfrbp_1 it returns only after the loop has resolved, and the test `meta::bench::tests::the_stop_waits_for_q_to_return_after_the_loop_resolves` runs the bench's own stop lines on canned waveforms of that case. The margin is there because on sg13g2_dlhq_1 at falling D the storage nodes still sat at the old rails when the closing ramp ended, 38 ps after the data ramp, on runs that went on to capture, and a search that stopped them there (a probe at commit 8d895c6 before the margin was added) settled 3.4 ps early. The time condition reads a timer node (`Vtimer`, one volt per nanosecond) and not ngspice's `time`, because `stop when time` sets a breakpoint, which moves the run's time steps: with one at 2.3 ns a run 1e-20 s from balance resolved 7 ps earlier. With the timer every resolution time stayed the same in all seven printed digits. The held-out gate takes the same margin from the row's nominal, and the nominal itself and the last bracket of each balance search run at full length.
 
 The data edge is a PWL source whose corner times are set with `alter @vdata[pwl]` from numbers printed at full double precision. We never move it through a `.param`, because ngspice substitutes a parameter into the netlist with six significant digits. We also avoid the source's `td`. A positive `td` adds a breakpoint near t = 0, which changes every later time step and moved the numerical balance point by several femtoseconds in a probe.
 
 ## Balance point and floor
 
-The offset of the data edge is bisected 50 times inside one ngspice session (`meta`, templates/meta_bisect.ctl), from a 1.3 ns bracket to about 1.2e-24 s. A trial counts as captured when the two storage nodes (net4 and net6 for sg13g2_dfrbp_1) end the window apart in the sense of the new data. The bracket ends are simulated first, and a bracket that does not straddle balance fails the run.
+The balance point is found by a guarded search inside one ngspice session (`meta::balance`, `meta::find_balance`). A trial counts as captured when the two storage nodes (net4 and net6 for sg13g2_dfrbp_1) end the run apart in the sense of the new data. The session first runs the nominal at full length, which sets the stop margin below, then both ends of a 1.3 ns bracket, and a bracket that does not straddle balance fails the run. While either side lacks two trials with a storage-node resolution time, the bracket is halved. After that each side's last two trials are taken to follow t_res = c − τ ln|δ − t_b| with their own intercept and one τ, and t_b is solved from them. The trial goes a tenth of the nearer end's distance past that estimate towards the farther end, and ten times further for every placed trial in a row that landed on the nearer side, so that the far end is replaced. Any placed trial that has not halved the bracket by itself is followed by a halving, so the bracket at least halves every second trial. The search stops when the bracket is a quarter of the deepest sweep offset (2.5e-24 s), and both ends of the last bracket are run again at full length and must keep their verdicts. Every trial goes to trials.csv in the session's folder.
+
+On both sample cells at typ the search took 30 to 40 runs an edge, against 52 for the 50 halvings it replaced, and landed within the floor of their answer (the ignored test `meta::second_sim::guarded_balance_lands_within_the_floor_of_fifty_halvings`, about three minutes on four cores).
+
+| Cell | Data edge | Runs | Apart from 50 halvings (s) | Floor (s) |
+|---|---|---:|---:|---:|
+| sg13g2_dfrbp_1 | rise | 35 | 1.6e-23 | 2.2e-23 |
+| sg13g2_dfrbp_1 | fall | 30 | 4.7e-24 | 1.0e-23 |
+| sg13g2_dlhq_1 | rise | 34 | 2.2e-24 | 1.0e-23 |
+| sg13g2_dlhq_1 | fall | 40 | 7.8e-25 | 2.2e-23 |
 
 From the balance point we then sweep the offset δ on both sides (`sweep`), three magnitudes per decade from 4.6e-11 s down to 1e-20 s, ten per decade down to 1e-22 s and three per decade down to 1e-23 s. The dense stretch covers the two decades above ten times the deepest offset, where every floor measured so far lies and where the late returns of Q begin on some sides. Without it, the late returns of a latch's rising edge fitted over 4 offsets, whose range held 2 set-aside offsets, too few to judge. Every third magnitude is set aside before anything is fitted, and only `resfit verify` uses those offsets. Each run records Q's last 50 percent crossing after the capture event (t_CQ, absent when Q never crosses) and the time at which the storage nodes are half the supply apart (t_res).
 
