@@ -12,6 +12,7 @@ mod lookup;
 mod meta;
 mod plot;
 mod pool;
+mod profile;
 mod reference;
 mod report;
 mod run;
@@ -78,6 +79,12 @@ enum Command {
         #[arg(long, default_value = "reports")]
         reports: PathBuf,
     },
+    /// Splits one run of each kind into start-up sequence, measured event and tail
+    Profile {
+        /// run configuration, whose cells are taken at their corners
+        #[arg(long)]
+        run: PathBuf,
+    },
     /// Held-out offsets against the written table, and setup and hold between the grid points of the written libraries
     Verify {
         /// metastability table to judge
@@ -117,6 +124,7 @@ fn dispatch(cli: Cli) -> Result<()> {
             run::characterise(&root, &kit, &run::Options { run, publish, liberty: !metastability_only, guesses, keep_index, jobs })
         }
         Command::Reference { log, liberty, table, reports } => reference::record_reference(&root, &kit, &log, &liberty, &table, &reports, jobs),
+        Command::Profile { run } => profile::profile(&root, &kit, &run, jobs),
         Command::Verify { table, liberty, only } => {
             let heldout = if only != Some(Gate::Between) { verify::heldout_gate(&root, &kit, &table, jobs) } else { Ok(()) };
             let between = if only != Some(Gate::Heldout) { verify::between_gate(&root, &kit, &table, &liberty, jobs) } else { Ok(()) };

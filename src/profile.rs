@@ -1,0 +1,740 @@
+//! Where the time of one run of each kind goes: start-up sequence, measured event and tail.
+
+use crate::arc::Role;
+use crate::cell::{load_cells, Cell, Edge, Kind};
+use crate::constraint::bench::{constraint_bench, ConstraintBench, Timeline, Tolerance};
+use crate::corner::{load_corners, Corner};
+use crate::deck::{self, num, output_node, render};
+use crate::kit::Kit;
+use crate::meta::bench::{meta_bench, T_CAPTURE};
+use crate::meta::{Task, BRACKET};
+use crate::pool;
+use crate::run::read_run_config;
+use crate::runid;
+use crate::session::{Live, Output};
+use crate::stimulus::{build_stimulus, full_ramp, latch_stimulus, Change, LatchArc, Stimulus};
+use crate::table::{read_rows, Row};
+use anyhow::{anyhow, bail, ensure, Context, Result};
+use std::fs;
+use std::io::Write;
+use std::path::Path;
+use std::time::Instant;
+
+const DELAY_TEMPLATE: &str = include_str!("../templates/delay.sp");
+
+/// Time after each clock ramp of a delay run, and its largest step, as the delay stage has them.
+const DELAY_SETTLE: f64 = 2e-9;
+const DELAY_STEP: f64 = 2e-11;
+
+/// runs at each stop time, of which the median is taken
+pub const REPEATS: usize = 3;
+/// offset of the sweep point from the committed balance point, s
+pub const SWEEP_OFFSET: f64 = -1e-18;
+/// Q has settled once it stays within this share of the supply of the rail it ends at
+pub const SETTLE_BAND: f64 = 0.1;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum RunKind {
+    Delay,
+    Setup,
+    Hold,
+    LatchSetup,
+    LatchHold,
+    Balance,
+    SweepPoint,
+}
+
+impl RunKind {
+    fn label(self) -> &'static str {
+        match self {
+            RunKind::Delay => "delay",
+            RunKind::Setup => "setup",
+            RunKind::Hold => "hold",
+            RunKind::LatchSetup => "latch setup",
+            RunKind::LatchHold => "latch hold",
+            RunKind::Balance => "metastability balance trial",
+            RunKind::SweepPoint => "sweep point",
+        }
+    }
+
+    fn folder(self) -> String {
+        self.label().replace(' ', "_")
+    }
+
+    fn of(cell: &Cell) -> Vec<RunKind> {
+        let constraints = match cell.kind {
+            Kind::Flipflop => [RunKind::Setup, RunKind::Hold],
+            Kind::Latch => [RunKind::LatchSetup, RunKind::LatchHold],
+        };
+        let mut kinds = vec![RunKind::Delay];
+        kinds.extend(constraints);
+        kinds.extend([RunKind::Balance, RunKind::SweepPoint]);
+        kinds
+    }
+}
+
+/// One input ramp of a run, s.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Ramp {
+    pub node: String,
+    pub start: f64,
+    pub end: f64,
+}
+
+/// How the full run of a kind is read, to be sure it is a real trial.
+enum Check<'a> {
+    Constraint(ConstraintBench<'a>, Timeline, f64),
+    Result(&'static str),
+    /// Q must move after the data does
+    Moves,
+}
+
+/// One run as the product renders it, with what the split needs to know of it.
+struct Prepared<'a> {
+    kind: RunKind,
+    cell: &'a Cell,
+    condition: String,
+    deck: String,
+    script: String,
+    ramps: Vec<Ramp>,
+    q: String,
+    vdd: f64,
+    check: Check<'a>,
+}
+
+/// Median seconds of each part and the accepted time points in it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Split {
+    pub total: f64,
+    pub parts: [f64; 3],
+    pub points: [usize; 3],
+}
+
+struct Profiled {
+    kind: RunKind,
+    cell: String,
+    condition: String,
+    stops: [f64; 3],
+    split: Split,
+}
+
+pub fn profile(root: &Path, kit: &Kit, run: &Path, jobs: usize) -> Result<()> {
+    let config = read_run_config(run)?;
+    let Some(config_name) = run.file_stem().and_then(|s| s.to_str()).map(str::to_string) else {
+        bail!("run configuration {} has no file name", run.display());
+    };
+    let cells = load_cells(root, kit, &config.cells)?;
+    let (corners, _) = load_corners(root, kit, &config.corners)?;
+    let run_id = runid::make(root, &config_name)?;
+    let rows = read_rows(&root.join("results/metastability.csv"))?;
+    let runs_dir = root.join("build/runs").join(&config_name).join("profile");
+    println!("run id {run_id}");
+
+    let mut prepared = Vec::new();
+    for corner in &corners {
+        for cell in &cells {
+            let row = committed_row(&rows, cell, corner)?;
+            for kind in RunKind::of(cell) {
+                let run = prepare(kind, cell, corner, row).with_context(|| format!("{} of {} at {}", kind.label(), cell.name, corner.name))?;
+                prepared.push(run);
+            }
+        }
+    }
+
+    let results = pool::run_each(&prepared, jobs, "profile", |run| {
+        let dir = runs_dir.join(format!("{}_{}", run.kind.folder(), run.cell.name));
+        profile_run(kit, run, &dir).with_context(|| format!("{} of {}; run folder {}", run.kind.label(), run.cell.name, dir.display()))
+    })?;
+    let profiled: Vec<Profiled> = results.into_iter().map(|(run, _)| run).collect();
+
+    let corner_names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
+    let text = report(&run_id, &corner_names, &profiled);
+    println!("\n{text}");
+    let path = root.join(&config.out).join("reports/profile.md");
+    fs::create_dir_all(path.parent().expect("a report folder"))?;
+    let temporary = path.with_extension("md.tmp");
+    fs::write(&temporary, &text)?;
+    fs::rename(&temporary, &path)?;
+    println!("wrote {}", path.display());
+    Ok(())
+}
+
+/// The committed metastability row of rising D at the corner's own temperature.
+fn committed_row<'r>(rows: &'r [Row], cell: &Cell, corner: &Corner) -> Result<&'r Row> {
+    let found: Vec<&Row> = rows
+        .iter()
+        .filter(|r| r.cell == cell.name && r.corner == corner.name && r.edge == Edge::Rise.to_string() && r.temp_c == corner.temp())
+        .collect();
+    match found.as_slice() {
+        [row] => Ok(row),
+        [] => bail!("results/metastability.csv has no row of {} at {}, {} C, rising D", cell.name, corner.name, corner.temp()),
+        _ => bail!("results/metastability.csv has {} rows of {} at {}, {} C, rising D", found.len(), cell.name, corner.name, corner.temp()),
+    }
+}
+
+fn prepare<'a>(kind: RunKind, cell: &'a Cell, corner: &'a Corner, row: &Row) -> Result<Prepared<'a>> {
+    match kind {
+        RunKind::Delay => prepare_delay(cell, corner),
+        RunKind::Setup | RunKind::LatchSetup => {
+            let offset = row.t_setup.ok_or_else(|| anyhow!("the committed row holds no t_setup"))?;
+            prepare_constraint(kind, Role::Setup, offset, cell, corner, row.cload)
+        }
+        RunKind::Hold | RunKind::LatchHold => {
+            let offset = row.t_hold.ok_or_else(|| anyhow!("the committed row holds no t_hold"))?;
+            prepare_constraint(kind, Role::Hold, offset, cell, corner, row.cload)
+        }
+        RunKind::Balance => {
+            let offset = (BRACKET.0 + BRACKET.1) / 2.0;
+            let condition = format!("D {} ps, offset {} ps from the capture event", picoseconds(first_slew(corner)), picoseconds(offset));
+            prepare_meta(kind, cell, corner, row.cload, T_CAPTURE, offset, condition)
+        }
+        RunKind::SweepPoint => {
+            let base = T_CAPTURE - row.t_b;
+            let condition = format!("D {} ps, δ = {SWEEP_OFFSET:e} s from t_b = {} ps", picoseconds(first_slew(corner)), picoseconds(row.t_b));
+            prepare_meta(kind, cell, corner, row.cload, base, SWEEP_OFFSET, condition)
+        }
+    }
+}
+
+fn first_slew(corner: &Corner) -> f64 {
+    corner.header.delay_index.0[0] * corner.time
+}
+
+fn picoseconds(seconds: f64) -> String {
+    format!("{:.1}", seconds * 1e12)
+}
+
+/// The constraint bench at the metastability bench's slews, at the committed value.
+fn prepare_constraint<'a>(kind: RunKind, role: Role, offset: f64, cell: &'a Cell, corner: &'a Corner, load: f64) -> Result<Prepared<'a>> {
+    let bench = constraint_bench(cell, corner, role, Edge::Rise, load, Tolerance::Constraint)?;
+    let slew = corner.header.delay_index.0[0];
+    let line = bench.timeline(slew, slew);
+    let deck = bench.constraint_deck(&bench.nominal_timeline(slew, slew))?;
+    let script = bench.trial(&line, offset)?;
+    let ramps = pwl_ramps(&deck, &script)?;
+    let condition = format!("D and {} {} ps, offset {} ps", cell.clock, picoseconds(first_slew(corner)), picoseconds(offset));
+    Ok(Prepared {
+        kind,
+        cell,
+        condition,
+        deck,
+        script,
+        ramps,
+        q: output_node(&cell.output, 0),
+        vdd: corner.vdd(),
+        check: Check::Constraint(bench, line, offset),
+    })
+}
+
+fn prepare_meta<'a>(kind: RunKind, cell: &'a Cell, corner: &'a Corner, cload: f64, base: f64, delta: f64, condition: String) -> Result<Prepared<'a>> {
+    let task = Task { cell, corner, edge: Edge::Rise, temp: corner.temp(), cload };
+    let bench = meta_bench(&task)?;
+    let deck = bench.deck("")?;
+    let script = bench.point(0, base, delta)?;
+    let ramps = pwl_ramps(&deck, &script)?;
+    Ok(Prepared { kind, cell, condition, deck, script, ramps, q: cell.output.clone(), vdd: corner.vdd(), check: Check::Result("p0_dend") })
+}
+
+/// The delay stage's run at the first slew and load of the kit's delay index: clock to
+/// Q of a flip-flop, or the opening edge of a latch. The stage renders it in a
+/// function of its own, so the deck is rendered here again from the same template,
+/// stimulus and slot times.
+fn prepare_delay<'a>(cell: &'a Cell, corner: &'a Corner) -> Result<Prepared<'a>> {
+    let header = &corner.header;
+    let (plan, title, rises): (Stimulus, &str, bool) = match cell.kind {
+        Kind::Flipflop => (build_stimulus(cell, Edge::Rise, true)?, "clock to output delay and transition", cell.clock_rises()),
+        Kind::Latch => (latch_stimulus(cell, Edge::Rise, LatchArc::Opening)?, "latch opening delay and transition", !cell.clock_rises()),
+    };
+    let slew = header.delay_index.0[0];
+    let load = header.delay_index.1[0] * corner.farad;
+    let ramp = full_ramp(corner, slew, rises);
+    let pinramp = full_ramp(corner, slew, true);
+    let slot = ramp.max(pinramp) + DELAY_SETTLE;
+
+    // sources in the stage's slot notation, with each ramp's times kept
+    let mut sources = String::new();
+    let mut ramps = Vec::new();
+    let level = |high: bool| if high { "{vdd}".to_string() } else { "0".to_string() };
+    for pin in cell.inputs() {
+        let (width, seconds) = if pin.name == cell.clock { ("ramp", ramp) } else { ("pinramp", pinramp) };
+        let mut edge = |change: &Change| {
+            let start = change.slot as f64 * slot;
+            ramps.push(Ramp { node: pin.name.clone(), start, end: start + seconds });
+            Ok((format!("{{{}*slot}}", change.slot), format!("{{{}*slot+{width}}}", change.slot)))
+        };
+        let points = plan.pwl_points(&pin.name, &level, &mut edge)?;
+        sources.push_str(&format!("V{} {} 0 PWL({})\n", pin.name, pin.name, points.join(" ")));
+    }
+    let outputs: Vec<String> = cell.outputs().map(|p| p.name.clone()).collect();
+    let loaded: Vec<Option<&str>> = outputs.iter().map(|p| Some(p.as_str())).collect();
+    let number = outputs.iter().position(|p| *p == cell.output).ok_or_else(|| anyhow!("{}: no output {}", cell.name, cell.output))?;
+
+    let mut vars = deck::corner_vars(cell, corner);
+    vars.insert("title".into(), title.into());
+    vars.insert("ramp".into(), num(ramp));
+    vars.insert("pinramp".into(), num(pinramp));
+    vars.insert("slot".into(), num(slot));
+    vars.insert("load".into(), num(load));
+    vars.insert("sources".into(), sources);
+    vars.insert("instances".into(), deck::instances(cell, &loaded));
+    vars.insert("points".into(), String::new());
+    let deck = render(DELAY_TEMPLATE, &vars)?;
+    let script = format!(
+        "alterparam ramp = {}\nalterparam pinramp = {}\nalterparam slot = {}\nalterparam load = {}\nreset\ntran {} {}\n",
+        num(ramp),
+        num(pinramp),
+        num(slot),
+        num(load),
+        num(DELAY_STEP),
+        num(plan.slots as f64 * slot)
+    );
+    let condition = format!("{} {} ps, load {:.2} fF", cell.clock, picoseconds(first_slew(corner)), load * 1e15);
+    Ok(Prepared {
+        kind: RunKind::Delay,
+        cell,
+        condition,
+        deck,
+        script,
+        ramps,
+        q: output_node(&cell.output, number),
+        vdd: corner.vdd(),
+        check: Check::Moves,
+    })
+}
+
+/// Ramps of every PWL source of a deck, the script's `alter` lines taking the place
+/// of the deck's points. Sources in other forms are left out.
+pub fn pwl_ramps(deck: &str, script: &str) -> Result<Vec<Ramp>> {
+    let mut sources: Vec<(String, String, String)> = Vec::new();
+    for line in deck.lines() {
+        let Some((head, rest)) = line.split_once("PWL(") else { continue };
+        let words: Vec<&str> = head.split_whitespace().collect();
+        let Some(name) = words.first().filter(|w| w.len() > 1 && w.starts_with(['V', 'v'])) else { continue };
+        ensure!(words.len() == 3, "garbled source line: {line}");
+        let points = rest.strip_suffix(')').ok_or_else(|| anyhow!("garbled source line: {line}"))?;
+        sources.push((name[1..].to_ascii_lowercase(), words[1].to_string(), points.to_string()));
+    }
+    for line in script.lines().filter(|l| l.starts_with("alter @v")) {
+        let garbled = || anyhow!("garbled alter line: {line}");
+        let (name, rest) = line["alter @v".len()..].split_once("[pwl]").ok_or_else(garbled)?;
+        let points = rest.trim().strip_prefix('=').and_then(|p| p.trim().strip_prefix('[')).and_then(|p| p.trim().strip_suffix(']')).ok_or_else(garbled)?;
+        let source = sources.iter_mut().find(|(n, _, _)| *n == name.to_ascii_lowercase()).ok_or_else(|| anyhow!("alter of a source the deck does not hold: {line}"))?;
+        source.2 = points.to_string();
+    }
+
+    let mut ramps = Vec::new();
+    for (name, node, points) in &sources {
+        let values: Vec<f64> = points
+            .split_whitespace()
+            .map(|w| w.parse::<f64>().map_err(|_| anyhow!("source V{name}: garbled PWL number '{w}'")))
+            .collect::<Result<_>>()?;
+        ensure!(!values.is_empty() && values.len().is_multiple_of(2), "source V{name}: a PWL needs time and value pairs");
+        for pair in values.chunks(2).collect::<Vec<_>>().windows(2) {
+            let ((t0, v0), (t1, v1)) = ((pair[0][0], pair[0][1]), (pair[1][0], pair[1][1]));
+            ensure!(t1 >= t0, "source V{name}: PWL times go back from {t0:e} to {t1:e} s");
+            if v1 != v0 {
+                ramps.push(Ramp { node: node.clone(), start: t0, end: t1 });
+            }
+        }
+    }
+    Ok(ramps)
+}
+
+/// The end of the start-up sequence and of the last input ramp, s. The start-up ends
+/// where any input but the clock, reset and tied pins first moves, and no ramp of those
+/// may be under way there.
+pub fn part_times(ramps: &[Ramp], cell: &Cell, stop: f64) -> Result<(f64, f64)> {
+    let starts_up = |node: &str| node == cell.clock || cell.reset.as_ref().is_some_and(|r| r.pin == node) || cell.tied.contains_key(node);
+    let start_up = ramps.iter().filter(|r| !starts_up(&r.node)).map(|r| r.start).reduce(f64::min).ok_or_else(|| anyhow!("no data ramp in the run"))?;
+    if let Some(busy) = ramps.iter().find(|r| starts_up(&r.node) && r.start < start_up && r.end > start_up) {
+        bail!("{} is still ramping ({:e} to {:e} s) where the data first moves at {start_up:e} s", busy.node, busy.start, busy.end);
+    }
+    let last = ramps.iter().map(|r| r.end).fold(f64::NEG_INFINITY, f64::max);
+    ensure!(last < stop, "an input ramp ends at {last:e} s, not before the stop at {stop:e} s");
+    ensure!(start_up > 0.0, "the data moves at {start_up:e} s, before any start-up sequence");
+    Ok((start_up, last))
+}
+
+/// A number as a SPICE line gives it, with an optional scale letter.
+fn spice_number(word: &str) -> Result<f64> {
+    let lower = word.to_ascii_lowercase();
+    let scales = [("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("g", 1e9), ("t", 1e12)];
+    for (suffix, scale) in scales {
+        if let Some(value) = lower.strip_suffix(suffix) {
+            if let Ok(value) = value.parse::<f64>() {
+                return Ok(value * scale);
+            }
+        }
+    }
+    lower.parse::<f64>().map_err(|_| anyhow!("garbled number '{word}'"))
+}
+
+/// The step and stop of the one `tran` line of a script, with its line number.
+pub fn tran_line(script: &str) -> Result<(usize, f64, f64)> {
+    let found: Vec<(usize, &str)> = script.lines().enumerate().filter(|(_, l)| l.trim_start().to_ascii_lowercase().starts_with("tran ")).collect();
+    let [(number, line)] = found.as_slice() else {
+        bail!("the script holds {} tran lines, not exactly one", found.len());
+    };
+    let words: Vec<&str> = line.split_whitespace().collect();
+    ensure!(words.len() >= 3, "garbled tran line: {line}");
+    let (step, stop) = (spice_number(words[1])?, spice_number(words[2])?);
+    ensure!(step > 0.0 && stop > step, "garbled tran line: {line}");
+    Ok((*number, step, stop))
+}
+
+/// The script up to its `tran` line, with that line stopping at `stop`. Without a
+/// largest step, ngspice steps at most a fiftieth of the stop time, so a stop that
+/// would shrink the product's step fails.
+pub fn stopped_at(script: &str, stop: f64) -> Result<String> {
+    let (number, step, _) = tran_line(script)?;
+    ensure!(stop >= 50.0 * step, "a stop at {stop:e} s would shrink the largest step below {step:e} s");
+    let mut lines: Vec<String> = script.lines().take(number + 1).map(str::to_string).collect();
+    let mut words: Vec<String> = lines[number].split_whitespace().map(str::to_string).collect();
+    words[2] = num(stop);
+    lines[number] = words.join(" ");
+    Ok(lines.join("\n") + "\n")
+}
+
+fn median(values: &[f64]) -> f64 {
+    let mut sorted = values.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    sorted[sorted.len() / 2]
+}
+
+/// Parts of a run from the seconds and time points of the runs stopped at the end of
+/// each part, REPEATS runs each. Every part must be positive or zero, and the time
+/// points of the repeats of one stop must agree.
+pub fn split(seconds: &[Vec<f64>], points: &[Vec<f64>]) -> Result<Split> {
+    ensure!(seconds.len() == 3 && points.len() == 3, "three stop times are needed, not {} and {}", seconds.len(), points.len());
+    let mut ends = [0.0; 3];
+    let mut counts = [0usize; 3];
+    for stop in 0..3 {
+        ensure!(seconds[stop].len() == REPEATS, "stop {}: {} timed runs, not {REPEATS}", stop + 1, seconds[stop].len());
+        ensure!(points[stop].len() == REPEATS, "stop {}: {} time point counts, not {REPEATS}", stop + 1, points[stop].len());
+        ensure!(seconds[stop].iter().all(|s| s.is_finite() && *s > 0.0), "stop {}: a run time is missing or not positive: {:?}", stop + 1, seconds[stop]);
+        let first = points[stop][0];
+        ensure!(first.is_finite() && first >= 1.0 && first.fract() == 0.0, "stop {}: garbled time point count {first}", stop + 1);
+        ensure!(points[stop].iter().all(|p| *p == first), "stop {}: the repeats took different time points: {:?}", stop + 1, points[stop]);
+        ends[stop] = median(&seconds[stop]);
+        counts[stop] = first as usize;
+    }
+    let parts = [ends[0], ends[1] - ends[0], ends[2] - ends[1]];
+    if let Some(part) = parts.iter().position(|p| *p < 0.0) {
+        bail!("part {} comes out negative ({:.3} s) from the medians {ends:?}", part + 1, parts[part]);
+    }
+    ensure!(counts[1] >= counts[0] && counts[2] >= counts[1], "time points fall from one stop to the next: {counts:?}");
+    Ok(Split { total: ends[2], parts, points: [counts[0], counts[1] - counts[0], counts[2] - counts[1]] })
+}
+
+/// When Q last enters the band around the rail it ends at, after `from`; none when it
+/// never leaves that band after `from`. Reads the plot of the last run.
+fn q_settles(live: &mut Live, q: &str, vdd: f64, from: f64) -> Result<Option<f64>> {
+    let end = live.ask(&format!("let profile_last = length(time) - 1\nlet profile_q = v({q})[profile_last]\necho \"profile_q = $&profile_q\""))?.get("profile_q")?;
+    let rail = if end > vdd / 2.0 { vdd } else { 0.0 };
+    let band = SETTLE_BAND * vdd;
+    ensure!((end - rail).abs() <= band, "Q ends the run at {end:.3} V, not within {band:.3} V of a rail");
+    let most = live
+        .ask(&format!(
+            "let profile_deviation = abs(v({q}) - {})\nmeas tran profile_most MAX profile_deviation FROM={}\necho \"profile_most = $&profile_most\"",
+            num(rail),
+            num(from)
+        ))?
+        .get("profile_most")?;
+    if most <= band {
+        return Ok(None);
+    }
+    let settled = live
+        .ask(&format!("meas tran profile_settled WHEN profile_deviation={} CROSS=LAST\necho \"profile_settled = $&profile_settled\"", num(band)))?
+        .get("profile_settled")?;
+    ensure!(settled >= from, "Q last settles at {settled:e} s, before the start-up ends at {from:e} s");
+    Ok(Some(settled))
+}
+
+fn check_full_run(check: &Check, output: &Output, settled: Option<f64>) -> Result<()> {
+    match check {
+        Check::Constraint(bench, line, offset) => bench.read_trial(line, *offset, output).map(|_| ()),
+        Check::Result(key) => output.get(key).map(|_| ()),
+        Check::Moves => settled.map(|_| ()).ok_or_else(|| anyhow!("Q never left its rail after the data moved")),
+    }
+}
+
+/// A script without its comment lines. In pipe mode ngspice echoes every line it
+/// reads, so a comment that mentions a failure would fail the batch.
+fn commands(script: &str) -> String {
+    script.lines().filter(|l| !l.trim_start().starts_with('*')).map(|l| format!("{l}\n")).collect()
+}
+
+/// The ngspice process whose working folder is `dir`. Every session has a folder of
+/// its own, so exactly one must be found.
+fn ngspice_pid(dir: &Path) -> Result<u32> {
+    let dir = dir.canonicalize()?;
+    let mut found = Vec::new();
+    for entry in fs::read_dir("/proc")?.flatten() {
+        let Some(pid) = entry.file_name().to_str().and_then(|n| n.parse::<u32>().ok()) else { continue };
+        let comm = fs::read_to_string(entry.path().join("comm")).unwrap_or_default();
+        if comm.trim() == "ngspice" && fs::read_link(entry.path().join("cwd")).is_ok_and(|cwd| cwd == dir) {
+            found.push(pid);
+        }
+    }
+    match found.as_slice() {
+        [pid] => Ok(*pid),
+        _ => bail!("{} ngspice processes run in {}, not exactly one", found.len(), dir.display()),
+    }
+}
+
+/// CPU seconds of a process so far, from the scheduler's nanosecond count. The machine
+/// is shared, so wall time (which ngspice's own `rusage time` also gives) moves with
+/// the load of other jobs by more than a tail is long.
+fn cpu_seconds(pid: u32) -> Result<f64> {
+    let path = format!("/proc/{pid}/schedstat");
+    let text = fs::read_to_string(&path).with_context(|| format!("reading {path}"))?;
+    let nanoseconds: u64 = text.split_whitespace().next().and_then(|w| w.parse().ok()).ok_or_else(|| anyhow!("garbled {path}: {text}"))?;
+    Ok(nanoseconds as f64 * 1e-9)
+}
+
+fn profile_run(kit: &Kit, run: &Prepared, dir: &Path) -> Result<Profiled> {
+    let mut live = Live::start(kit, dir, &run.deck)?;
+    let (_, _, stop) = tran_line(&run.script)?;
+
+    // the product's full run, read as the product reads it
+    let output = live.ask(&commands(&format!("destroy all\n{}", run.script)))?;
+    let (start_up, last_ramp) = part_times(&run.ramps, run.cell, stop)?;
+    let settled = q_settles(&mut live, &run.q, run.vdd, start_up)?;
+    check_full_run(&run.check, &output, settled)?;
+    let event = settled.map_or(last_ramp, |s| s.max(last_ramp));
+    ensure!(event < stop, "Q settles at {event:e} s, not before the stop at {stop:e} s");
+    let stops = [start_up, event, stop];
+
+    // timed runs, the stops taken in turn
+    let scripts: Vec<String> = stops.iter().map(|s| stopped_at(&run.script, *s)).collect::<Result<_>>()?;
+    let pid = ngspice_pid(dir)?;
+    let mut trace = fs::File::create(dir.join("profile.csv"))?;
+    writeln!(trace, "repeat,stop_s,cpu_seconds,wall_seconds,time_points")?;
+    let mut seconds = vec![Vec::new(); 3];
+    let mut points = vec![Vec::new(); 3];
+    for repeat in 0..REPEATS {
+        for (part, script) in scripts.iter().enumerate() {
+            let (cpu, wall) = (cpu_seconds(pid)?, Instant::now());
+            live.ask(&commands(&format!("destroy all\n{script}")))?;
+            let (cpu, wall) = (cpu_seconds(pid)? - cpu, wall.elapsed().as_secs_f64());
+            let count = live.ask("let profile_points = length(time)\necho \"profile_points = $&profile_points\"")?.get("profile_points")?;
+            writeln!(trace, "{repeat},{:e},{cpu:.4},{wall:.4},{count}", stops[part])?;
+            seconds[part].push(cpu);
+            points[part].push(count);
+        }
+    }
+    let split = split(&seconds, &points)?;
+    Ok(Profiled { kind: run.kind, cell: run.cell.name.clone(), condition: run.condition.clone(), stops, split })
+}
+
+fn report(run_id: &str, corners: &[&str], profiled: &[Profiled]) -> String {
+    let mut text = String::from("# Run profile\n\n");
+    text.push_str(
+        "Each row is one ngspice run of its kind, with the product's deck, commands, step and tolerances. \
+         In one ngspice session we run it three times with the stop time at the end of each part and take the median CPU time of the ngspice process, \
+         and the parts are the differences. The start-up sequence (reset, earlier capture and reopen) ends where D first moves. \
+         The measured event ends when the last input ramp has ended and Q stays within 10 percent of the supply of the rail it ends at, \
+         and the tail is the rest of the run. Time points are the accepted time points of each part. \
+         The setup and hold runs sit at the committed t_setup and t_hold of the metastability table at that bench's slews, \
+         the balance trial at the first midpoint of the bisection and the sweep point 1e-18 s ahead of the committed balance point.\n\n",
+    );
+    text.push_str(&format!("Run {run_id}, corner {}, rising D.\n\n", corners.join(", ")));
+    text.push_str("| Kind | Cell | Slews and offset | Total, s | Start-up, s | Event, s | Tail, s | Parts end at, ns | Time points (start-up / event / tail) |\n");
+    text.push_str("|---|---|---|---|---|---|---|---|---|\n");
+    for run in profiled {
+        let [start_up, event, tail] = run.split.parts;
+        let [a, b, c] = run.split.points;
+        text.push_str(&format!(
+            "| {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.3} / {:.3} / {:.3} | {a} / {b} / {c} |\n",
+            run.kind.label(),
+            run.cell,
+            run.condition,
+            run.split.total,
+            start_up,
+            event,
+            tail,
+            run.stops[0] * 1e9,
+            run.stops[1] * 1e9,
+            run.stops[2] * 1e9,
+        ));
+    }
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::tests::dfrbp_cell;
+    use crate::corner::tests::typ_corner;
+    use crate::stimulus::tests::dlhq_cell;
+
+    fn repeats(values: [f64; 3]) -> Vec<Vec<f64>> {
+        values.iter().map(|v| vec![*v; REPEATS]).collect()
+    }
+
+    #[test]
+    fn parts_add_up_to_the_total() {
+        let seconds = vec![vec![0.37, 0.36, 0.35], vec![0.60, 0.57, 0.58], vec![0.83, 0.85, 0.84]];
+        let split = split(&seconds, &repeats([400.0, 700.0, 760.0])).unwrap();
+        assert!((split.parts.iter().sum::<f64>() - split.total).abs() < 1e-12, "{split:?}");
+        assert!((split.total - 0.84).abs() < 1e-12 && (split.parts[0] - 0.36).abs() < 1e-12, "{split:?}");
+        assert_eq!(split.points, [400, 300, 60]);
+    }
+
+    #[test]
+    fn a_part_just_below_zero_fails() {
+        // an empty event passes, one a microsecond short fails
+        assert_eq!(split(&repeats([0.5, 0.5, 0.8]), &repeats([10.0, 10.0, 20.0])).unwrap().parts[1], 0.0);
+        let err = split(&repeats([0.5, 0.499999, 0.8]), &repeats([10.0, 10.0, 20.0])).unwrap_err();
+        assert!(err.to_string().contains("part 2 comes out negative"), "{err}");
+        assert!(split(&repeats([0.5, 0.8, 0.799999]), &repeats([10.0, 10.0, 20.0])).is_err());
+        assert!(split(&repeats([0.5, 0.8, 0.8]), &repeats([10.0, 20.0, 19.0])).unwrap_err().to_string().contains("time points fall"));
+    }
+
+    #[test]
+    fn a_missing_or_garbled_time_fails() {
+        let points = repeats([10.0, 20.0, 30.0]);
+        let mut seconds = repeats([0.3, 0.6, 0.9]);
+        seconds[1].pop();
+        assert!(split(&seconds, &points).unwrap_err().to_string().contains("2 timed runs"));
+        let mut seconds = repeats([0.3, 0.6, 0.9]);
+        seconds[2].push(0.9);
+        assert!(split(&seconds, &points).is_err());
+        let mut seconds = repeats([0.3, 0.6, 0.9]);
+        seconds[0][1] = f64::NAN;
+        assert!(split(&seconds, &points).unwrap_err().to_string().contains("missing"));
+        assert!(split(&repeats([0.3, 0.6, 0.9])[..2], &points[..2]).is_err());
+        assert!(split(&repeats([0.0, 0.6, 0.9]), &points).is_err());
+
+        // time points that are missing, not whole, or differ between repeats
+        let mut short = points.clone();
+        short[0].pop();
+        assert!(split(&repeats([0.3, 0.6, 0.9]), &short).is_err());
+        assert!(split(&repeats([0.3, 0.6, 0.9]), &repeats([10.5, 20.0, 30.0])).unwrap_err().to_string().contains("garbled"));
+        let mut differing = points.clone();
+        differing[2][1] = 31.0;
+        assert!(split(&repeats([0.3, 0.6, 0.9]), &differing).unwrap_err().to_string().contains("different time points"));
+    }
+
+    /// The lines of two scripts that differ, by line number.
+    fn changed(before: &str, after: &str) -> Vec<usize> {
+        before.lines().zip(after.lines()).enumerate().filter(|(_, (a, b))| a != b).map(|(n, _)| n).collect()
+    }
+
+    #[test]
+    fn the_stop_time_replaces_exactly_one_tran_line() {
+        let (cell, corner) = (dfrbp_cell(), typ_corner());
+        let bench = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 7e-15, Tolerance::Constraint).unwrap();
+        let line = bench.timeline(0.0186, 0.0186);
+        let script = bench.trial(&line, -44e-12).unwrap();
+        let (number, step, stop) = tran_line(&script).unwrap();
+        assert_eq!(step, 2e-11);
+
+        let early = stopped_at(&script, 1.2e-9).unwrap();
+        assert_eq!(changed(&script, &early), [number]);
+        assert_eq!(early.lines().count(), number + 1, "the measures after the tran line are left out");
+        assert_eq!(early.lines().last().unwrap(), format!("tran {} {}", num(step), num(1.2e-9)));
+        assert_eq!(tran_line(&early).unwrap().2, 1.2e-9);
+        // the full stop keeps the rendered line
+        assert_eq!(changed(&script, &stopped_at(&script, stop).unwrap()), Vec::<usize>::new());
+
+        // a metastability point steps 1 ps
+        let task = Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 7e-15 };
+        let point = meta_bench(&task).unwrap().point(0, T_CAPTURE - 94e-12, SWEEP_OFFSET).unwrap();
+        let (number, step, _) = tran_line(&point).unwrap();
+        assert_eq!(step, 1e-12);
+        assert_eq!(changed(&point, &stopped_at(&point, 1.9e-9).unwrap()), [number]);
+    }
+
+    #[test]
+    fn comment_lines_stay_out_of_the_pipe() {
+        let (cell, corner) = (dfrbp_cell(), typ_corner());
+        let task = Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 7e-15 };
+        let point = meta_bench(&task).unwrap().point(0, T_CAPTURE - 94e-12, SWEEP_OFFSET).unwrap();
+        assert!(point.contains("failed to find"));
+        let sent = commands(&point);
+        assert!(!sent.contains("failed") && !sent.lines().any(|l| l.starts_with('*')), "{sent}");
+        assert_eq!(sent.lines().count(), point.lines().filter(|l| !l.starts_with('*')).count());
+    }
+
+    #[test]
+    fn a_script_without_or_with_two_tran_lines_fails() {
+        let one = "destroy all\nalter @vclk[pwl] = [ 0 0 1e-9 1.2 ]\ntran 2e-11 3e-9\nmeas tran m_qcap FIND v(Q_0) AT=2e-9\n";
+        assert!(stopped_at(one, 2e-9).is_ok());
+        let none = one.replace("tran 2e-11 3e-9\n", "");
+        assert!(stopped_at(&none, 2e-9).unwrap_err().to_string().contains("0 tran lines"));
+        let two = format!("{one}tran 2e-11 4e-9\n");
+        assert!(stopped_at(&two, 2e-9).unwrap_err().to_string().contains("2 tran lines"));
+        assert!(stopped_at("tran 2e-11\n", 2e-9).is_err());
+        assert!(stopped_at("tran 2e-11 3x-9\n", 2e-9).is_err());
+    }
+
+    #[test]
+    fn a_stop_just_short_of_fifty_steps_fails() {
+        let script = "tran 20p 3n\n";
+        assert!(stopped_at(script, 1e-9).is_ok());
+        assert!(stopped_at(script, 0.999e-9).unwrap_err().to_string().contains("shrink"));
+    }
+
+    #[test]
+    fn ramps_follow_the_alters_and_the_start_up_ends_where_d_moves() {
+        let (cell, corner) = (dfrbp_cell(), typ_corner());
+        let task = Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 7e-15 };
+        let bench = meta_bench(&task).unwrap();
+        let base = T_CAPTURE - 94e-12;
+        let (deck, script) = (bench.deck("").unwrap(), bench.point(0, base, SWEEP_OFFSET).unwrap());
+        let ramps = pwl_ramps(&deck, &script).unwrap();
+        let data: Vec<&Ramp> = ramps.iter().filter(|r| r.node == "D").collect();
+        let half = 31e-12 / 2.0;
+        assert_eq!(data.len(), 1);
+        assert!((data[0].start - (base + SWEEP_OFFSET - half)).abs() < 1e-21, "{data:?}");
+        assert_eq!(ramps.iter().filter(|r| r.node == "CLK").count(), 3);
+        assert_eq!(ramps.iter().filter(|r| r.node == "RESET_B").count(), 1);
+
+        let (start_up, last) = part_times(&ramps, &cell, T_CAPTURE + 3e-9).unwrap();
+        assert_eq!(start_up, data[0].start);
+        assert!((last - (T_CAPTURE + half)).abs() < 1e-21);
+        // a stop inside the last ramp, no data ramp, a clock ramp under way as D moves
+        assert!(part_times(&ramps, &cell, T_CAPTURE).is_err());
+        let clock_only: Vec<Ramp> = ramps.iter().filter(|r| r.node != "D").cloned().collect();
+        assert!(part_times(&clock_only, &cell, 5e-9).unwrap_err().to_string().contains("no data ramp"));
+        let mut busy = ramps.clone();
+        busy.push(Ramp { node: "CLK".into(), start: start_up - 1e-12, end: start_up + 1e-12 });
+        assert!(part_times(&busy, &cell, 5e-9).unwrap_err().to_string().contains("still ramping"));
+        let mut touching = ramps.clone();
+        touching.push(Ramp { node: "CLK".into(), start: start_up - 2e-12, end: start_up });
+        assert!(part_times(&touching, &cell, 5e-9).is_ok());
+    }
+
+    #[test]
+    fn the_latch_hold_twin_counts_as_data() {
+        let (cell, corner) = (dlhq_cell(), typ_corner());
+        let bench = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 1.1e-14, Tolerance::Constraint).unwrap();
+        let line = bench.timeline(0.0186, 0.0186);
+        let (deck, script) = (bench.constraint_deck(&line).unwrap(), bench.trial(&line, -32e-12).unwrap());
+        let ramps = pwl_ramps(&deck, &script).unwrap();
+        let twin: Vec<&Ramp> = ramps.iter().filter(|r| r.node == "D_twin").collect();
+        let data: Vec<&Ramp> = ramps.iter().filter(|r| r.node == "D").collect();
+        assert_eq!((twin.len(), data.len()), (1, 2), "{ramps:?}");
+        assert_eq!(twin[0], &Ramp { node: "D_twin".into(), ..data[0].clone() });
+        // D returns 32 ps ahead of the closing edge, so the closing ramp ends last
+        let closing = ramps.iter().filter(|r| r.node == "GATE").map(|r| r.end).fold(0.0, f64::max);
+        assert!(data[1].end < closing);
+        let (start_up, last) = part_times(&ramps, &cell, tran_line(&script).unwrap().2).unwrap();
+        assert_eq!((start_up, last), (data[0].start, closing));
+    }
+
+    #[test]
+    fn garbled_sources_and_alters_fail() {
+        let deck = "Vclk CLK 0 PWL(0 0 1e-9 1.2)\nVdata D 0 PWL(0 0 2e-9 1.2)\n";
+        assert_eq!(pwl_ramps(deck, "").unwrap().len(), 2);
+        assert!(pwl_ramps("Vclk CLK 0 PWL(0 0 1e-9)\n", "").is_err());
+        assert!(pwl_ramps("Vclk CLK 0 PWL(0 0 1x-9 1.2)\n", "").is_err());
+        assert!(pwl_ramps("Vclk CLK 0 PWL(0 0 1e-9 1.2\n", "").is_err());
+        assert!(pwl_ramps("Vclk CLK 0 PWL(2e-9 0 1e-9 1.2)\n", "").is_err());
+        assert!(pwl_ramps(deck, "alter @vother[pwl] = [ 0 0 1e-9 1.2 ]\n").unwrap_err().to_string().contains("does not hold"));
+        assert!(pwl_ramps(deck, "alter @vdata[pwl] = 0 0 1e-9 1.2\n").is_err());
+        let moved = pwl_ramps(deck, "alter @vdata[pwl] = [ 0 0 3e-9 0 3.1e-9 1.2 ]\n").unwrap();
+        assert_eq!(moved[1], Ramp { node: "D".into(), start: 3e-9, end: 3.1e-9 });
+    }
+}
