@@ -26,7 +26,7 @@ const DELAY_TEMPLATE: &str = include_str!("../templates/delay.sp");
 const DELAY_SETTLE: f64 = 2e-9;
 const DELAY_STEP: f64 = 2e-11;
 
-/// runs at each stop time, of which the median is taken
+/// timed runs of each kind, of which the median of each part is taken
 pub const REPEATS: usize = 3;
 /// offset of the sweep point from the committed balance point, s
 pub const SWEEP_OFFSET: f64 = -1e-18;
@@ -185,7 +185,7 @@ fn prepare<'a>(kind: RunKind, cell: &'a Cell, corner: &'a Corner, row: &Row) -> 
         }
         RunKind::Balance => {
             let offset = (BRACKET.0 + BRACKET.1) / 2.0;
-            let condition = format!("D {} ps, offset {} ps from the capture event", picoseconds(first_slew(corner)), picoseconds(offset));
+            let condition = format!("D {} ps, offset {} ps from the capture event, full length", picoseconds(first_slew(corner)), picoseconds(offset));
             prepare_meta(kind, cell, corner, row.cload, T_CAPTURE, offset, condition)
         }
         RunKind::SweepPoint => {
@@ -231,7 +231,7 @@ fn prepare_meta<'a>(kind: RunKind, cell: &'a Cell, corner: &'a Corner, cload: f6
     let bench = meta_bench(&task)?;
     let deck = bench.deck("")?;
     let script = bench.point(0, base, delta)?;
-    let ramps = pwl_ramps(&deck, &script)?;
+    let ramps = input_ramps(cell, &deck, &script)?;
     Ok(Prepared { kind, cell, condition, deck, script, ramps, q: cell.output.clone(), vdd: corner.vdd(), check: Check::Result("p0_dend") })
 }
 
@@ -300,6 +300,14 @@ fn prepare_delay<'a>(cell: &'a Cell, corner: &'a Corner) -> Result<Prepared<'a>>
         vdd: corner.vdd(),
         check: Check::Moves,
     })
+}
+
+/// Ramps of the cell's own inputs. The metastability bench also drives a timer node
+/// for its stop conditions, which ramps over the whole run and is no input.
+pub fn input_ramps(cell: &Cell, deck: &str, script: &str) -> Result<Vec<Ramp>> {
+    let mut ramps = pwl_ramps(deck, script)?;
+    ramps.retain(|r| cell.inputs().any(|pin| pin.name == r.node));
+    Ok(ramps)
 }
 
 /// Ramps of every PWL source of a deck, the script's `alter` lines taking the place
@@ -382,17 +390,57 @@ pub fn tran_line(script: &str) -> Result<(usize, f64, f64)> {
     Ok((*number, step, stop))
 }
 
-/// The script up to its `tran` line, with that line stopping at `stop`. Without a
-/// largest step, ngspice steps at most a fiftieth of the stop time, so a stop that
-/// would shrink the product's step fails.
-pub fn stopped_at(script: &str, stop: f64) -> Result<String> {
-    let (number, step, _) = tran_line(script)?;
-    ensure!(stop >= 50.0 * step, "a stop at {stop:e} s would shrink the largest step below {step:e} s");
-    let mut lines: Vec<String> = script.lines().take(number + 1).map(str::to_string).collect();
-    let mut words: Vec<String> = lines[number].split_whitespace().map(str::to_string).collect();
-    words[2] = num(stop);
-    lines[number] = words.join(" ");
+/// The script up to and including its `tran` line, with a `stop when time > T` line
+/// for the end of the start-up and of the event placed just before `tran`. The
+/// measures after `tran` are left out.
+pub fn with_stops(script: &str, stops: [f64; 2]) -> Result<String> {
+    let (number, _, end) = tran_line(script)?;
+    let [start_up, event] = stops;
+    ensure!(
+        start_up > 0.0 && event > start_up && end > event,
+        "stops at {start_up:e} and {event:e} s do not rise within the run, which ends at {end:e} s"
+    );
+    let mut lines: Vec<String> = script.lines().take(number).map(str::to_string).collect();
+    lines.extend(stops.iter().map(|t| format!("stop when time > {}", num(*t))));
+    lines.extend(script.lines().nth(number).map(str::to_string));
     Ok(lines.join("\n") + "\n")
+}
+
+/// The number and time of the stop that ngspice reports met in a batch, none when
+/// it reports none.
+pub fn met_stop(text: &str) -> Result<Option<(usize, f64)>> {
+    let met: Vec<&str> = text.lines().filter(|l| l.contains("condition met")).collect();
+    let line = match met.as_slice() {
+        [] => return Ok(None),
+        [line] => line.trim(),
+        _ => bail!("{} stops were met in one batch", met.len()),
+    };
+    let garbled = || anyhow!("garbled stop line: {line}");
+    let (number, condition) = line.split_once(": condition met: stop").ok_or_else(garbled)?;
+    let (_, time) = condition.split_once("when time >").ok_or_else(garbled)?;
+    let number = number.trim().parse::<usize>().map_err(|_| garbled())?;
+    let time = time.trim().parse::<f64>().map_err(|_| garbled())?;
+    ensure!(time.is_finite(), "garbled stop line: {line}");
+    Ok(Some((number, time)))
+}
+
+/// What one timed run shows at a stop or at its end.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Reading {
+    /// CPU seconds of the ngspice process so far
+    pub cpu: f64,
+    /// accepted time points of the run so far
+    pub points: f64,
+    /// the last time point, s
+    pub time: f64,
+}
+
+/// One timed run: the process's CPU seconds before it, then a reading at each stop
+/// and at the end.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Repeat {
+    pub start: f64,
+    pub readings: Vec<Reading>,
 }
 
 fn median(values: &[f64]) -> f64 {
@@ -401,29 +449,51 @@ fn median(values: &[f64]) -> f64 {
     sorted[sorted.len() / 2]
 }
 
-/// Parts of a run from the seconds and time points of the runs stopped at the end of
-/// each part, REPEATS runs each. Every part must be positive or zero, and the time
-/// points of the repeats of one stop must agree.
-pub fn split(seconds: &[Vec<f64>], points: &[Vec<f64>]) -> Result<Split> {
-    ensure!(seconds.len() == 3 && points.len() == 3, "three stop times are needed, not {} and {}", seconds.len(), points.len());
-    let mut ends = [0.0; 3];
-    let mut counts = [0usize; 3];
-    for stop in 0..3 {
-        ensure!(seconds[stop].len() == REPEATS, "stop {}: {} timed runs, not {REPEATS}", stop + 1, seconds[stop].len());
-        ensure!(points[stop].len() == REPEATS, "stop {}: {} time point counts, not {REPEATS}", stop + 1, points[stop].len());
-        ensure!(seconds[stop].iter().all(|s| s.is_finite() && *s > 0.0), "stop {}: a run time is missing or not positive: {:?}", stop + 1, seconds[stop]);
-        let first = points[stop][0];
-        ensure!(first.is_finite() && first >= 1.0 && first.fract() == 0.0, "stop {}: garbled time point count {first}", stop + 1);
-        ensure!(points[stop].iter().all(|p| *p == first), "stop {}: the repeats took different time points: {:?}", stop + 1, points[stop]);
-        ends[stop] = median(&seconds[stop]);
-        counts[stop] = first as usize;
+/// Parts of a run from the cumulative readings of REPEATS timed runs, which pause
+/// at `ends[0]` and `ends[1]` and end at `ends[2]` with a largest step of `step`.
+/// A pause must stand on the first time point past its stop, and every repeat must
+/// take the same time points. Each part is the median over the repeats, and the
+/// total is their sum.
+pub fn split(repeats: &[Repeat], ends: [f64; 3], step: f64) -> Result<Split> {
+    ensure!(repeats.len() == REPEATS, "{} timed runs, not {REPEATS}", repeats.len());
+    let mut seconds = vec![Vec::new(); 3];
+    let mut counts: Option<[f64; 3]> = None;
+    for (number, repeat) in repeats.iter().enumerate() {
+        let run = number + 1;
+        let [first, second, last] = repeat.readings.as_slice() else {
+            bail!("timed run {run}: {} readings, not 3", repeat.readings.len());
+        };
+        ensure!(repeat.start.is_finite() && repeat.start >= 0.0, "timed run {run}: garbled CPU time {} before the run", repeat.start);
+
+        let (mut cpu, mut points) = (repeat.start, 0.0_f64);
+        for (part, (reading, end)) in [first, second, last].into_iter().zip(ends).enumerate() {
+            let at = format!("timed run {run}, reading {}", part + 1);
+            ensure!(reading.cpu.is_finite() && reading.cpu >= cpu, "{at}: CPU time {} s is missing or goes back from {cpu} s", reading.cpu);
+            ensure!(
+                reading.points.is_finite() && reading.points.fract() == 0.0 && reading.points >= points.max(1.0),
+                "{at}: garbled time point count {} after {points}",
+                reading.points
+            );
+            let placed = if part < 2 {
+                reading.time >= end && reading.time <= end + step * (1.0 + 1e-6)
+            } else {
+                (reading.time - end).abs() <= 1e-9 * end
+            };
+            ensure!(placed, "{at}: the run stands at {:e} s, not on the first time point past {end:e} s", reading.time);
+            seconds[part].push(reading.cpu - cpu);
+            (cpu, points) = (reading.cpu, reading.points);
+        }
+
+        let taken = [first.points, second.points, last.points];
+        match counts {
+            None => counts = Some(taken),
+            Some(counts) => ensure!(counts == taken, "timed run {run} took {taken:?} time points where the first took {counts:?}"),
+        }
     }
-    let parts = [ends[0], ends[1] - ends[0], ends[2] - ends[1]];
-    if let Some(part) = parts.iter().position(|p| *p < 0.0) {
-        bail!("part {} comes out negative ({:.3} s) from the medians {ends:?}", part + 1, parts[part]);
-    }
-    ensure!(counts[1] >= counts[0] && counts[2] >= counts[1], "time points fall from one stop to the next: {counts:?}");
-    Ok(Split { total: ends[2], parts, points: [counts[0], counts[1] - counts[0], counts[2] - counts[1]] })
+
+    let parts = [median(&seconds[0]), median(&seconds[1]), median(&seconds[2])];
+    let [a, b, c] = counts.expect("three repeats").map(|n| n as usize);
+    Ok(Split { total: parts.iter().sum(), parts, points: [a, b - a, c - b] })
 }
 
 /// When Q last enters the band around the rail it ends at, after `from`; none when it
@@ -482,6 +552,10 @@ fn ngspice_pid(dir: &Path) -> Result<u32> {
     }
 }
 
+/// Accepted time points and the last time point of the run so far, which can be
+/// read while the run is paused.
+const READOUT: &str = "let profile_last = length(time) - 1\nlet profile_points = length(time)\nlet profile_time = time[profile_last]\necho \"profile_points = $&profile_points\"\necho \"profile_time = $&profile_time\"\n";
+
 /// CPU seconds of a process so far, from the scheduler's nanosecond count. The machine
 /// is shared, so wall time (which ngspice's own `rusage time` also gives) moves with
 /// the load of other jobs by more than a tail is long.
@@ -494,7 +568,7 @@ fn cpu_seconds(pid: u32) -> Result<f64> {
 
 fn profile_run(kit: &Kit, run: &Prepared, dir: &Path) -> Result<Profiled> {
     let mut live = Live::start(kit, dir, &run.deck)?;
-    let (_, _, stop) = tran_line(&run.script)?;
+    let (_, step, stop) = tran_line(&run.script)?;
 
     // the product's full run, read as the product reads it
     let output = live.ask(&commands(&format!("destroy all\n{}", run.script)))?;
@@ -505,25 +579,40 @@ fn profile_run(kit: &Kit, run: &Prepared, dir: &Path) -> Result<Profiled> {
     ensure!(event < stop, "Q settles at {event:e} s, not before the stop at {stop:e} s");
     let stops = [start_up, event, stop];
 
-    // timed runs, the stops taken in turn
-    let scripts: Vec<String> = stops.iter().map(|s| stopped_at(&run.script, *s)).collect::<Result<_>>()?;
+    // timed runs, each split at its two stops
+    let stopped = commands(&format!("destroy all\nreset\ndelete all\n{}", with_stops(&run.script, [start_up, event])?));
     let pid = ngspice_pid(dir)?;
     let mut trace = fs::File::create(dir.join("profile.csv"))?;
-    writeln!(trace, "repeat,stop_s,cpu_seconds,wall_seconds,time_points")?;
-    let mut seconds = vec![Vec::new(); 3];
-    let mut points = vec![Vec::new(); 3];
+    writeln!(trace, "repeat,reading,time_s,time_points,cpu_seconds,wall_seconds")?;
+    let mut repeats = Vec::new();
     for repeat in 0..REPEATS {
-        for (part, script) in scripts.iter().enumerate() {
-            let (cpu, wall) = (cpu_seconds(pid)?, Instant::now());
-            live.ask(&commands(&format!("destroy all\n{script}")))?;
-            let (cpu, wall) = (cpu_seconds(pid)? - cpu, wall.elapsed().as_secs_f64());
-            let count = live.ask("let profile_points = length(time)\necho \"profile_points = $&profile_points\"")?.get("profile_points")?;
-            writeln!(trace, "{repeat},{:e},{cpu:.4},{wall:.4},{count}", stops[part])?;
-            seconds[part].push(cpu);
-            points[part].push(count);
+        let (start, clock) = (cpu_seconds(pid)?, Instant::now());
+        writeln!(trace, "{repeat},start,0,0,{start:.4},0")?;
+        let mut readings = Vec::new();
+        let mut batch = stopped.clone();
+        for (part, end) in stops.iter().enumerate() {
+            let (output, text) = live.ask_text(&format!("{batch}{READOUT}"))?;
+            let cpu = cpu_seconds(pid)?;
+            let wall = clock.elapsed().as_secs_f64();
+            let reading = Reading { cpu, points: output.get("profile_points")?, time: output.get("profile_time")? };
+            writeln!(trace, "{repeat},{},{:e},{},{cpu:.4},{wall:.4}", part + 1, reading.time, reading.points)?;
+            readings.push(reading);
+
+            // a met stop fires again on the next step unless it is deleted
+            let met = met_stop(&text)?;
+            batch = match (part, met) {
+                (2, None) => String::new(),
+                (2, Some((_, time))) => bail!("timed run {}: the stop at {time:e} s was met after the last resume", repeat + 1),
+                (_, None) => bail!("timed run {}: no stop was met on the way to {end:e} s", repeat + 1),
+                (_, Some((number, time))) => {
+                    ensure!((time - end).abs() <= 1e-5 * end, "timed run {}: the stop at {time:e} s was met where the one at {end:e} s was due", repeat + 1);
+                    format!("delete {number}\nresume\n")
+                }
+            };
         }
+        repeats.push(Repeat { start, readings });
     }
-    let split = split(&seconds, &points)?;
+    let split = split(&repeats, stops, step)?;
     Ok(Profiled { kind: run.kind, cell: run.cell.name.clone(), condition: run.condition.clone(), stops, split })
 }
 
@@ -531,12 +620,18 @@ fn report(run_id: &str, corners: &[&str], profiled: &[Profiled]) -> String {
     let mut text = String::from("# Run profile\n\n");
     text.push_str(
         "Each row is one ngspice run of its kind, with the product's deck, commands, step and tolerances. \
-         In one ngspice session we run it three times with the stop time at the end of each part and take the median CPU time of the ngspice process, \
-         and the parts are the differences. The start-up sequence (reset, earlier capture and reopen) ends where D first moves. \
+         The start-up sequence (reset, earlier capture and reopen) ends where D first moves. \
          The measured event ends when the last input ramp has ended and Q stays within 10 percent of the supply of the rail it ends at, \
-         and the tail is the rest of the run. Time points are the accepted time points of each part. \
-         The setup and hold runs sit at the committed t_setup and t_hold of the metastability table at that bench's slews, \
-         the balance trial at the first midpoint of the bisection and the sweep point 1e-18 s ahead of the committed balance point.\n\n",
+         and the tail is the rest of the run.\n\n\
+         In one ngspice session we run it once in full and read it as the product does, and then time it three times. \
+         Each timed run is given a `stop when time` breakpoint at the end of the start-up and of the event, \
+         so it pauses twice and is resumed, and the CPU time of the ngspice process and the accepted time points are read at each pause and at the end. \
+         A part is the difference of two readings of the same run, and each column holds the median over the three runs, with the total as their sum. \
+         The two breakpoints move the time steps of the timed runs slightly from those of the product's run, which does not matter for a profile. \
+         Wall time is logged beside the CPU time in profile.csv of each run folder.\n\n\
+         The setup and hold runs sit at the committed t_setup and t_hold of the metastability table at that bench's slews. \
+         The balance trial sits at the first halving of the guarded search and runs at full length, where the search itself stops its trials at their verdict. \
+         The sweep point sits 1e-18 s ahead of the committed balance point.\n\n",
     );
     text.push_str(&format!("Run {run_id}, corner {}, rising D.\n\n", corners.join(", ")));
     text.push_str("| Kind | Cell | Slews and offset | Total, s | Start-up, s | Event, s | Tail, s | Parts end at, ns | Time points (start-up / event / tail) |\n");
@@ -545,7 +640,7 @@ fn report(run_id: &str, corners: &[&str], profiled: &[Profiled]) -> String {
         let [start_up, event, tail] = run.split.parts;
         let [a, b, c] = run.split.points;
         text.push_str(&format!(
-            "| {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.3} / {:.3} / {:.3} | {a} / {b} / {c} |\n",
+            "| {} | {} | {} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} / {:.3} / {:.3} | {a} / {b} / {c} |\n",
             run.kind.label(),
             run.cell,
             run.condition,
@@ -568,82 +663,162 @@ mod tests {
     use crate::corner::tests::typ_corner;
     use crate::stimulus::tests::dlhq_cell;
 
-    fn repeats(values: [f64; 3]) -> Vec<Vec<f64>> {
-        values.iter().map(|v| vec![*v; REPEATS]).collect()
+    const ENDS: [f64; 3] = [1.9e-9, 2.3e-9, 5e-9];
+    const STEP: f64 = 1e-12;
+
+    /// Cumulative readings of timed runs with the given parts in CPU seconds, each
+    /// pause one step past its stop.
+    fn timed(parts: &[[f64; 3]], points: [f64; 3]) -> Vec<Repeat> {
+        let times = [ENDS[0] + STEP, ENDS[1] + STEP, ENDS[2]];
+        parts
+            .iter()
+            .enumerate()
+            .map(|(number, part)| {
+                let start = 10.0 * number as f64;
+                let mut cpu = start;
+                let readings = (0..3)
+                    .map(|k| {
+                        cpu += part[k];
+                        Reading { cpu, points: points[k], time: times[k] }
+                    })
+                    .collect();
+                Repeat { start, readings }
+            })
+            .collect()
+    }
+
+    fn even() -> Vec<Repeat> {
+        timed(&[[0.36, 0.22, 0.04]; REPEATS], [400.0, 700.0, 760.0])
     }
 
     #[test]
     fn parts_add_up_to_the_total() {
-        let seconds = vec![vec![0.37, 0.36, 0.35], vec![0.60, 0.57, 0.58], vec![0.83, 0.85, 0.84]];
-        let split = split(&seconds, &repeats([400.0, 700.0, 760.0])).unwrap();
+        let split = split(&even(), ENDS, STEP).unwrap();
         assert!((split.parts.iter().sum::<f64>() - split.total).abs() < 1e-12, "{split:?}");
-        assert!((split.total - 0.84).abs() < 1e-12 && (split.parts[0] - 0.36).abs() < 1e-12, "{split:?}");
+        assert!((split.total - 0.62).abs() < 1e-12 && (split.parts[2] - 0.04).abs() < 1e-12, "{split:?}");
         assert_eq!(split.points, [400, 300, 60]);
     }
 
     #[test]
-    fn a_part_just_below_zero_fails() {
-        // an empty event passes, one a microsecond short fails
-        assert_eq!(split(&repeats([0.5, 0.5, 0.8]), &repeats([10.0, 10.0, 20.0])).unwrap().parts[1], 0.0);
-        let err = split(&repeats([0.5, 0.499999, 0.8]), &repeats([10.0, 10.0, 20.0])).unwrap_err();
-        assert!(err.to_string().contains("part 2 comes out negative"), "{err}");
-        assert!(split(&repeats([0.5, 0.8, 0.799999]), &repeats([10.0, 10.0, 20.0])).is_err());
-        assert!(split(&repeats([0.5, 0.8, 0.8]), &repeats([10.0, 20.0, 19.0])).unwrap_err().to_string().contains("time points fall"));
+    fn unequal_repeats_take_the_median_of_each_part() {
+        let repeats = timed(&[[0.30, 0.50, 0.05], [0.40, 0.45, 0.08], [0.35, 0.60, 0.02]], [400.0, 700.0, 760.0]);
+        let medians = split(&repeats, ENDS, STEP).unwrap();
+        for (part, want) in medians.parts.iter().zip([0.35, 0.50, 0.05]) {
+            assert!((part - want).abs() < 1e-12, "{medians:?}");
+        }
+        // the median total run (0.85 s) is not the sum of the medians
+        assert!((medians.total - 0.90).abs() < 1e-12, "{medians:?}");
+        // an empty part passes
+        assert_eq!(split(&timed(&[[0.3, 0.0, 0.1]; REPEATS], [10.0, 10.0, 20.0]), ENDS, STEP).unwrap().parts[1], 0.0);
     }
 
     #[test]
-    fn a_missing_or_garbled_time_fails() {
-        let points = repeats([10.0, 20.0, 30.0]);
-        let mut seconds = repeats([0.3, 0.6, 0.9]);
-        seconds[1].pop();
-        assert!(split(&seconds, &points).unwrap_err().to_string().contains("2 timed runs"));
-        let mut seconds = repeats([0.3, 0.6, 0.9]);
-        seconds[2].push(0.9);
-        assert!(split(&seconds, &points).is_err());
-        let mut seconds = repeats([0.3, 0.6, 0.9]);
-        seconds[0][1] = f64::NAN;
-        assert!(split(&seconds, &points).unwrap_err().to_string().contains("missing"));
-        assert!(split(&repeats([0.3, 0.6, 0.9])[..2], &points[..2]).is_err());
-        assert!(split(&repeats([0.0, 0.6, 0.9]), &points).is_err());
+    fn a_reading_between_stops_fails() {
+        let place = |reading: usize, time: f64| {
+            let mut repeats = even();
+            repeats[1].readings[reading].time = time;
+            split(&repeats, ENDS, STEP)
+        };
 
-        // time points that are missing, not whole, or differ between repeats
-        let mut short = points.clone();
-        short[0].pop();
-        assert!(split(&repeats([0.3, 0.6, 0.9]), &short).is_err());
-        assert!(split(&repeats([0.3, 0.6, 0.9]), &repeats([10.5, 20.0, 30.0])).unwrap_err().to_string().contains("garbled"));
-        let mut differing = points.clone();
-        differing[2][1] = 31.0;
-        assert!(split(&repeats([0.3, 0.6, 0.9]), &differing).unwrap_err().to_string().contains("different time points"));
-    }
+        // a pause stands on the stop or at most one step past it
+        assert!(place(0, ENDS[0]).is_ok());
+        assert!(place(0, ENDS[0] + STEP).is_ok());
+        let err = place(0, ENDS[0] + 1.001 * STEP).unwrap_err();
+        assert!(err.to_string().contains("not on the first time point past"), "{err}");
+        assert!(place(0, ENDS[0] * (1.0 - 1e-9)).is_err());
+        assert!(place(1, ENDS[1] + 1.001 * STEP).is_err());
+        assert!(place(1, ENDS[0] + STEP).is_err());
 
-    /// The lines of two scripts that differ, by line number.
-    fn changed(before: &str, after: &str) -> Vec<usize> {
-        before.lines().zip(after.lines()).enumerate().filter(|(_, (a, b))| a != b).map(|(n, _)| n).collect()
+        // the last reading stands on the end of the run
+        assert!(place(2, ENDS[2] * (1.0 - 0.5e-9)).is_ok());
+        assert!(place(2, ENDS[2] * (1.0 - 2e-9)).is_err());
+        assert!(place(2, ENDS[1] + STEP).is_err());
     }
 
     #[test]
-    fn the_stop_time_replaces_exactly_one_tran_line() {
+    fn a_missing_or_garbled_reading_fails() {
+        let fails = |change: &dyn Fn(&mut Vec<Repeat>), word: &str| {
+            let mut repeats = even();
+            change(&mut repeats);
+            let err = split(&repeats, ENDS, STEP).unwrap_err();
+            assert!(err.to_string().contains(word), "{word}: {err}");
+        };
+        fails(&|r| r.truncate(2), "2 timed runs");
+        fails(&|r| r.push(r[0].clone()), "4 timed runs");
+        fails(&|r| r[1].readings.truncate(2), "2 readings");
+        fails(&|r| r[1].readings.extend_from_within(2..), "4 readings");
+        fails(&|r| r[2].start = f64::NAN, "garbled CPU time");
+        fails(&|r| r[0].readings[1].cpu = f64::NAN, "missing");
+        fails(&|r| r[0].readings[2].cpu = r[0].readings[1].cpu - 1e-6, "goes back");
+        fails(&|r| r[0].readings[0].cpu = r[0].start - 1e-6, "goes back");
+        fails(&|r| r[1].readings[0].points = 400.5, "garbled time point count");
+        fails(&|r| r[1].readings[0].points = 0.0, "garbled time point count");
+        fails(&|r| r[1].readings[2].points = 699.0, "garbled time point count");
+        fails(&|r| r[1].readings[0].time = f64::NAN, "not on the first time point");
+        fails(&|r| r[2].readings[1].points = 701.0, "where the first took");
+    }
+
+    #[test]
+    fn a_met_stop_gives_its_number_and_time() {
+        let text = "tran simulation interrupted\n3 : condition met: stop  when time > 1.92346e-09\ndoAnalyses: Too many iterations without convergence\n";
+        assert_eq!(met_stop(text).unwrap(), Some((3, 1.92346e-9)));
+        assert_eq!(met_stop("10: condition met: stop  when time > 2.424e-09\n").unwrap(), Some((10, 2.424e-9)));
+        assert_eq!(met_stop("No. of Data Rows : 514\n").unwrap(), None);
+        let twice = format!("{text}4 : condition met: stop  when time > 2e-09\n");
+        assert!(met_stop(&twice).unwrap_err().to_string().contains("2 stops"));
+        assert!(met_stop("x : condition met: stop  when time > 1e-09\n").unwrap_err().to_string().contains("garbled"));
+        assert!(met_stop(": condition met: stop  when time > 1e-09\n").is_err());
+        assert!(met_stop("3 : condition met: stop  when v(q) > 0.6\n").is_err());
+        assert!(met_stop("3 : condition met: stop  when time > 1x-09\n").is_err());
+        assert!(met_stop("3 : condition met: stop  when time > \n").is_err());
+    }
+
+    /// `stopped` must be `script` up to its tran line with the two stop lines just before it.
+    fn check_stops(script: &str, stopped: &str, stops: [f64; 2]) {
+        let (number, _, _) = tran_line(script).unwrap();
+        let lines: Vec<&str> = stopped.lines().collect();
+        let sent: Vec<&str> = script.lines().take(number + 1).collect();
+        assert_eq!(lines.len(), number + 3, "{stopped}");
+        assert_eq!(lines[..number], sent[..number]);
+        assert_eq!(lines[number], format!("stop when time > {}", num(stops[0])));
+        assert_eq!(lines[number + 1], format!("stop when time > {}", num(stops[1])));
+        assert_eq!(lines[number + 2], sent[number], "the tran line comes last and nothing follows it");
+    }
+
+    #[test]
+    fn two_stops_go_just_before_the_one_tran_line() {
         let (cell, corner) = (dfrbp_cell(), typ_corner());
         let bench = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 7e-15, Tolerance::Constraint).unwrap();
         let line = bench.timeline(0.0186, 0.0186);
-        let script = bench.trial(&line, -44e-12).unwrap();
-        let (number, step, stop) = tran_line(&script).unwrap();
+        let trial = bench.trial(&line, -44e-12).unwrap();
+        let (_, step, _) = tran_line(&trial).unwrap();
         assert_eq!(step, 2e-11);
+        let stops = [1.2e-9, 2.1e-9];
+        check_stops(&trial, &with_stops(&trial, stops).unwrap(), stops);
+        assert!(trial.contains("meas tran") && !with_stops(&trial, stops).unwrap().contains("meas"));
 
-        let early = stopped_at(&script, 1.2e-9).unwrap();
-        assert_eq!(changed(&script, &early), [number]);
-        assert_eq!(early.lines().count(), number + 1, "the measures after the tran line are left out");
-        assert_eq!(early.lines().last().unwrap(), format!("tran {} {}", num(step), num(1.2e-9)));
-        assert_eq!(tran_line(&early).unwrap().2, 1.2e-9);
-        // the full stop keeps the rendered line
-        assert_eq!(changed(&script, &stopped_at(&script, stop).unwrap()), Vec::<usize>::new());
-
-        // a metastability point steps 1 ps
+        // a metastability point at full length steps 1 ps and has no stops of its own
         let task = Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 7e-15 };
         let point = meta_bench(&task).unwrap().point(0, T_CAPTURE - 94e-12, SWEEP_OFFSET).unwrap();
-        let (number, step, _) = tran_line(&point).unwrap();
+        let (_, step, _) = tran_line(&point).unwrap();
         assert_eq!(step, 1e-12);
-        assert_eq!(changed(&point, &stopped_at(&point, 1.9e-9).unwrap()), [number]);
+        assert!(!point.contains("stop when"), "{point}");
+        let stops = [1.9e-9, 2.4e-9];
+        let stopped = with_stops(&point, stops).unwrap();
+        check_stops(&point, &stopped, stops);
+        assert!(stopped.starts_with("* point 0") && stopped.lines().nth(1) == Some("reset"), "{stopped}");
+        assert_eq!(stopped.lines().filter(|l| l.starts_with("stop when")).count(), 2);
+    }
+
+    #[test]
+    fn stops_must_rise_within_the_run() {
+        let script = "alter @vclk[pwl] = [ 0 0 1e-9 1.2 ]\ntran 2e-11 3e-9\n";
+        assert!(with_stops(script, [1e-12, 2.999e-9]).is_ok());
+        assert!(with_stops(script, [0.0, 2e-9]).unwrap_err().to_string().contains("do not rise"));
+        assert!(with_stops(script, [1e-9, 1e-9]).is_err());
+        assert!(with_stops(script, [2e-9, 1e-9]).is_err());
+        assert!(with_stops(script, [1e-9, 3e-9]).is_err());
+        assert!(with_stops(script, [1e-9, f64::NAN]).is_err());
     }
 
     #[test]
@@ -651,29 +826,55 @@ mod tests {
         let (cell, corner) = (dfrbp_cell(), typ_corner());
         let task = Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 7e-15 };
         let point = meta_bench(&task).unwrap().point(0, T_CAPTURE - 94e-12, SWEEP_OFFSET).unwrap();
-        assert!(point.contains("failed to find"));
+        assert!(point.lines().filter(|l| l.starts_with('*')).count() >= 3, "{point}");
         let sent = commands(&point);
-        assert!(!sent.contains("failed") && !sent.lines().any(|l| l.starts_with('*')), "{sent}");
+        assert!(!sent.lines().any(|l| l.trim_start().starts_with('*')), "{sent}");
         assert_eq!(sent.lines().count(), point.lines().filter(|l| !l.starts_with('*')).count());
+        // ngspice echoes what it reads, and a comment naming a failure would fail the batch
+        assert_eq!(commands("* the measure failed here\n  * and here\ntran 1p 5n\n"), "tran 1p 5n\n");
     }
 
     #[test]
     fn a_script_without_or_with_two_tran_lines_fails() {
         let one = "destroy all\nalter @vclk[pwl] = [ 0 0 1e-9 1.2 ]\ntran 2e-11 3e-9\nmeas tran m_qcap FIND v(Q_0) AT=2e-9\n";
-        assert!(stopped_at(one, 2e-9).is_ok());
+        let stops = [1e-9, 2e-9];
+        assert!(with_stops(one, stops).is_ok());
         let none = one.replace("tran 2e-11 3e-9\n", "");
-        assert!(stopped_at(&none, 2e-9).unwrap_err().to_string().contains("0 tran lines"));
+        assert!(with_stops(&none, stops).unwrap_err().to_string().contains("0 tran lines"));
         let two = format!("{one}tran 2e-11 4e-9\n");
-        assert!(stopped_at(&two, 2e-9).unwrap_err().to_string().contains("2 tran lines"));
-        assert!(stopped_at("tran 2e-11\n", 2e-9).is_err());
-        assert!(stopped_at("tran 2e-11 3x-9\n", 2e-9).is_err());
+        assert!(with_stops(&two, stops).unwrap_err().to_string().contains("2 tran lines"));
+        assert!(with_stops("tran 2e-11\n", stops).is_err());
+        assert!(with_stops("tran 2e-11 3x-9\n", stops).is_err());
     }
 
     #[test]
-    fn a_stop_just_short_of_fifty_steps_fails() {
-        let script = "tran 20p 3n\n";
-        assert!(stopped_at(script, 1e-9).is_ok());
-        assert!(stopped_at(script, 0.999e-9).unwrap_err().to_string().contains("shrink"));
+    fn a_paused_run_resumes_at_each_stop_in_pipe_mode() {
+        let kit = Kit::open(None, crate::kit::KIT_NAME).expect("the kit must be installed for this test");
+        let dir = tempfile::tempdir().unwrap();
+        let deck = "* pause check\nV1 a 0 PWL(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n.control\nset csnumprec=15\n.endc\n.end\n";
+        let mut live = Live::start(&kit, &dir.path().join("pause"), deck).unwrap();
+        let full = live.ask(&format!("tran 10p 5n\n{READOUT}")).unwrap().get("profile_points").unwrap();
+
+        // twice, to show that reset and delete all clear the last repeat's stops
+        let stops = [1e-9, 2e-9];
+        let stopped = format!("destroy all\nreset\ndelete all\n{}", with_stops("tran 10p 5n\n", stops).unwrap());
+        for _ in 0..2 {
+            let mut batch = stopped.clone();
+            let mut counts = Vec::new();
+            for (part, end) in [stops[0], stops[1], 5e-9].into_iter().enumerate() {
+                let (output, text) = live.ask_text(&format!("{batch}{READOUT}")).unwrap();
+                let time = output.get("profile_time").unwrap();
+                counts.push(output.get("profile_points").unwrap());
+                match met_stop(&text).unwrap() {
+                    Some((number, at)) => {
+                        assert!(part < 2 && at == end && time > end && time <= end + 10e-12, "{part}: {at:e}, {time:e}\n{text}");
+                        batch = format!("delete {number}\nresume\n");
+                    }
+                    None => assert!(part == 2 && time == end, "{text}"),
+                }
+            }
+            assert!(counts[0] < counts[1] && counts[1] < counts[2] && counts[2] >= full, "{counts:?} against {full}");
+        }
     }
 
     #[test]
@@ -683,7 +884,14 @@ mod tests {
         let bench = meta_bench(&task).unwrap();
         let base = T_CAPTURE - 94e-12;
         let (deck, script) = (bench.deck("").unwrap(), bench.point(0, base, SWEEP_OFFSET).unwrap());
-        let ramps = pwl_ramps(&deck, &script).unwrap();
+
+        // the timer ramps over the whole run and is no input
+        let every = pwl_ramps(&deck, &script).unwrap();
+        assert_eq!(every.iter().filter(|r| r.node == "timer").count(), 1, "{every:?}");
+        assert!(part_times(&every, &cell, T_CAPTURE + 3e-9).is_err());
+        let ramps = input_ramps(&cell, &deck, &script).unwrap();
+        assert_eq!(ramps.len(), every.len() - 1);
+
         let data: Vec<&Ramp> = ramps.iter().filter(|r| r.node == "D").collect();
         let half = 31e-12 / 2.0;
         assert_eq!(data.len(), 1);

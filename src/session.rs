@@ -151,6 +151,12 @@ impl Live {
     /// Runs `commands` and returns the results they echo. Any ngspice error,
     /// failed measure or early exit fails the batch and names the run folder.
     pub fn ask(&mut self, commands: &str) -> Result<Output> {
+        self.ask_text(commands).map(|(output, _)| output)
+    }
+
+    /// As `ask`, with everything ngspice printed for the batch: its standard output,
+    /// then its errors.
+    pub fn ask_text(&mut self, commands: &str) -> Result<(Output, String)> {
         self.batches += 1;
         let marker = format!("batch_done = {}", self.batches);
         let folder = self.dir.display().to_string();
@@ -178,7 +184,9 @@ impl Live {
         if let Some(line) = errors.lines().find(|l| is_failure(l)) {
             bail!("ngspice reported a failure: {}; run folder {folder}", line.trim());
         }
-        parse_lines(&text).with_context(|| format!("run folder {folder}"))
+        let output = parse_lines(&text).with_context(|| format!("run folder {folder}"))?;
+        text.push_str(&errors);
+        Ok((output, text))
     }
 }
 

@@ -40,7 +40,7 @@ CI runs `.ci/run`. It calls `bash ci/test`, characterises the CI sample (ci/samp
 | `resfit verify --table build/sample/metastability.csv --liberty build/sample` | held-out gate: direct transients at offsets never used in the fit, against the prediction from the written table; setup and hold gate: fresh searches between the grid points of each written library, against its bilinear lookup, within 2 ps |
 | `resfit verify ... --only heldout` | one gate alone (`heldout` or `between`) |
 | `resfit characterise ... --guesses liberty [--keep-index]` | starts every setup and hold search from the committed library's value, and with `--keep-index` keeps its index instead of probing for one; CI uses both to save runs, and the values it lands on are the same |
-| `resfit profile --run ci/sample.toml [-j N]` | splits one run of each kind (delay, setup, hold, metastability balance trial and sweep point) of each cell into start-up sequence, measured event and tail, in CPU seconds and time points, and writes OUT/reports/profile.md |
+| `resfit profile --run ci/sample.toml [-j N]` | splits one run of each kind (delay, setup, hold, metastability balance trial and sweep point) of each cell into start-up sequence, measured event and tail, in CPU seconds and time points, and writes OUT/reports/profile.md. Each timed run pauses at a breakpoint at the end of the start-up and of the event, so its parts come from the same run |
 | `resfit reference --log build/ci/signoff-resolution.log` | writes signoff's kit medians into the corner reports, with our tables and the pushout our bench measures at the kit's values at the kit's first constraint point |
 
 `-j` defaults to one worker per available core. Every ngspice session runs on one thread.
