@@ -22,6 +22,8 @@ pub struct WrittenLibrary {
     pub cell: String,
     pub corner: String,
     pub constraints: Vec<ConstraintTable>,
+    /// cell_rise and cell_fall tables in the same form, indexed by input transition and load
+    pub delays: Vec<ConstraintTable>,
 }
 
 impl WrittenLibrary {
@@ -420,6 +422,7 @@ pub fn read_written_library(text: &str) -> Result<WrittenLibrary> {
     let cell = single_group(library.body(), "cell", &owner)?;
     let cell_name = cell.argument()?.to_string();
     let mut constraints = Vec::new();
+    let mut delays = Vec::new();
     for pin in groups(cell.body(), "pin") {
         let pin_name = pin.argument()?;
         for timing in groups(pin.body(), "timing") {
@@ -434,11 +437,12 @@ pub fn read_written_library(text: &str) -> Result<WrittenLibrary> {
                 let template = templates.get(template).ok_or_else(|| anyhow!("line {}: {label} names unknown template {template}", table.line))?;
                 let (index_1, index_2, values) = read_table_group(table, &label, template, false)?;
 
-                // delay and pulse-width tables checked only
-                if timing_type == "min_pulse_width" || !CONSTRAINT_TABLES.contains(&table.name.as_str()) {
+                // transition and pulse-width tables checked only
+                let delay = table.name == "cell_rise" || table.name == "cell_fall";
+                if timing_type == "min_pulse_width" || !(delay || CONSTRAINT_TABLES.contains(&table.name.as_str())) {
                     continue;
                 }
-                constraints.push(ConstraintTable {
+                if delay { &mut delays } else { &mut constraints }.push(ConstraintTable {
                     pin: pin_name.to_string(),
                     related_pin: related_pin.to_string(),
                     timing_type: timing_type.to_string(),
@@ -450,7 +454,7 @@ pub fn read_written_library(text: &str) -> Result<WrittenLibrary> {
             }
         }
     }
-    Ok(WrittenLibrary { cell: cell_name, corner, constraints })
+    Ok(WrittenLibrary { cell: cell_name, corner, constraints, delays })
 }
 
 /// Start, line number and name of each `cell (name) {` heading that stands on a line of its own.

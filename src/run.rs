@@ -3,7 +3,7 @@
 use crate::arc::{Arc, PinCap, Role};
 use crate::capacitance::{cap_session, CapSession};
 use crate::cell::{load_cells, Cell, Edge, Kind};
-use crate::constraint::bench::ConstraintPoint;
+use crate::constraint::bench::{ConstraintPoint, Verdict};
 use crate::constraint::gate::read_library_file;
 use crate::constraint::{measure_constraint_arcs, prior_tables, ConstraintArcs, Earlier, EDGES, ROLES};
 use crate::corner::{load_corners, Corner};
@@ -126,8 +126,22 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
             unit.budget.runs += budget.runs;
             unit.budget.core_seconds += budget.core_seconds;
         }
+    }
 
-        // setup and hold, with the metastability bench's slews as extra points for T_MW
+    // metastability of every temperature and data edge
+    let mut tasks = Vec::new();
+    for unit in &units {
+        let cload = q_load(unit.cell, unit.corner, &unit.caps)?;
+        for temp in &unit.temps {
+            for edge in config.edges.iter().copied() {
+                tasks.push(Task { cell: unit.cell, corner: unit.corner, edge, temp: *temp, cload });
+            }
+        }
+    }
+    let meta = measure_metastability(kit, &tasks, &runs_dir, options.jobs, &run_id, &sweep.qualified)?;
+
+    // setup and hold, with the metastability bench's slews as extra points for T_MW
+    if options.liberty {
         for unit in units.iter_mut() {
             let slew = unit.corner.header.delay_index.0[0];
             let extra = mw_points(slew);
@@ -145,24 +159,14 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
                 None if options.keep_index => bail!("keeping the index needs the earlier libraries (--guesses)"),
                 None => Earlier::None,
             };
-            let found = measure_constraint_arcs(kit, unit.cell, unit.corner, load, &extra, earlier, &runs_dir.join("constraints"), options.jobs)
+            let tau = largest_tau(&tasks, &meta.results, unit.cell, unit.corner)?;
+            let verdict = Verdict::from_arcs(tau, &unit.arcs).with_context(|| format!("the verdict of {} at {}", unit.cell.name, unit.corner.name))?;
+            let found = measure_constraint_arcs(kit, unit.cell, unit.corner, load, &extra, earlier, Some(&verdict), &runs_dir.join("constraints"), options.jobs)
                 .with_context(|| format!("setup and hold of {} at {}", unit.cell.name, unit.corner.name))?;
             unit.arcs.extend(found.arcs.iter().cloned());
             unit.constraints = Some(found);
         }
     }
-
-    // metastability of every temperature and data edge
-    let mut tasks = Vec::new();
-    for unit in &units {
-        let cload = q_load(unit.cell, unit.corner, &unit.caps)?;
-        for temp in &unit.temps {
-            for edge in config.edges.iter().copied() {
-                tasks.push(Task { cell: unit.cell, corner: unit.corner, edge, temp: *temp, cload });
-            }
-        }
-    }
-    let meta = measure_metastability(kit, &tasks, &runs_dir, options.jobs, &run_id, &sweep.qualified)?;
 
     // sweep points and plots
     let plots = root.join("build/plots");
@@ -251,6 +255,17 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
         }
     }
     Ok(())
+}
+
+/// The largest storage-node τ of a cell at its corner's own temperature, over the data edges, s.
+fn largest_tau(tasks: &[Task], results: &[(Row, Vec<crate::table::SweepPoint>)], cell: &Cell, corner: &Corner) -> Result<f64> {
+    tasks
+        .iter()
+        .zip(results)
+        .filter(|(task, _)| task.cell.name == cell.name && task.corner.name == corner.name && task.temp == corner.temp())
+        .map(|(_, (row, _))| row.tau)
+        .reduce(f64::max)
+        .ok_or_else(|| anyhow!("{} at {}: no metastability row at the corner's temperature gives τ", cell.name, corner.name))
 }
 
 /// Setup and hold of both data edges at the metastability bench's slew on both pins.

@@ -117,6 +117,8 @@ pub struct Live {
     log: fs::File,
     errors: fs::File,
     batches: usize,
+    /// what the last batch printed, results and all
+    last: String,
 }
 
 impl Live {
@@ -145,7 +147,7 @@ impl Live {
         let output = BufReader::new(child.stdout.take().ok_or_else(|| anyhow!("ngspice has no output pipe"))?);
         let log = fs::File::create(dir.join("ngspice.log"))?;
         let errors = fs::File::open(dir.join("ngspice.err"))?;
-        Ok(Live { dir: dir.to_path_buf(), child, input, output, log, errors, batches: 0 })
+        Ok(Live { dir: dir.to_path_buf(), child, input, output, log, errors, batches: 0, last: String::new() })
     }
 
     /// Runs `commands` and returns the results they echo. Any ngspice error,
@@ -178,8 +180,34 @@ impl Live {
         if let Some(line) = errors.lines().find(|l| is_failure(l)) {
             bail!("ngspice reported a failure: {}; run folder {folder}", line.trim());
         }
-        parse_lines(&text).with_context(|| format!("run folder {folder}"))
+        if let Some(line) = unasked_stop(&text, &errors) {
+            bail!("ngspice ended an analysis early without a stop condition: {}; run folder {folder}", line.trim());
+        }
+        let output = parse_lines(&text).with_context(|| format!("run folder {folder}"))?;
+        self.last = text;
+        Ok(output)
     }
+
+    /// Everything the last batch printed on its standard output.
+    pub fn last_text(&self) -> &str {
+        &self.last
+    }
+}
+
+/// A line that tells of an analysis cut short, unless a `stop` condition of the
+/// batch was met. After such a stop ngspice-45 reports the interruption in the
+/// words of a failed analysis ("doAnalyses: pause requested", "Too many iterations
+/// without convergence", "tran simulation interrupted"), so those lines pass
+/// only beside the "condition met" line that caused them.
+fn unasked_stop<'a>(text: &'a str, errors: &'a str) -> Option<&'a str> {
+    let met = text.lines().chain(errors.lines()).any(|l| l.contains("condition met: stop"));
+    if met {
+        return None;
+    }
+    text.lines().chain(errors.lines()).find(|l| {
+        let lower = l.to_ascii_lowercase();
+        lower.contains("interrupted") || lower.contains("doanalyses") || lower.contains("too many iterations") || lower.contains("pause requested")
+    })
 }
 
 impl Drop for Live {
@@ -281,6 +309,18 @@ pub(crate) mod tests {
         let log = "tcq = 3.2e-10\nError: measure  tq  when(WHEN) : out of interval\n meas tran tq when v(q)=0.6 cross=last failed!\nsession_done = 1\n";
         let err = parse_log(log).unwrap_err();
         assert!(err.to_string().contains("ngspice reported a failure"), "{err}");
+    }
+
+    #[test]
+    fn an_interrupted_analysis_passes_only_beside_a_stop_condition_met() {
+        let stopped = "6 : condition met: stop  when time > 1.6e-09 when v(q_0) > 1.08\ndoAnalyses: pause requested\n\ntran simulation interrupted\n";
+        assert_eq!(unasked_stop("qend = 1.2\n", stopped), None);
+        assert_eq!(unasked_stop(stopped, ""), None);
+        for line in ["tran simulation interrupted", "doAnalyses: Too many iterations without convergence", "doAnalyses: pause requested"] {
+            assert_eq!(unasked_stop("qend = 1.2\n", line), Some(line), "{line}");
+            assert_eq!(unasked_stop(line, ""), Some(line), "{line}");
+        }
+        assert_eq!(unasked_stop("qend = 1.2\n", "Note: Starting dynamic gmin stepping\n"), None);
     }
 
     #[test]

@@ -9,6 +9,7 @@ Vvdd VDD 0 {{vdd}}
 Vvss VSS 0 0
 {{sources}}
 {{instances}}
+{{initial}}
 .control
 set num_threads=1
 set csnumprec=15

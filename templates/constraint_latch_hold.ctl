@@ -1,6 +1,10 @@
 destroy all
+delete all
+save {{saves}}
+{{stops}}
 {{alters}}
 tran {{tstep}} {{tstop}}
+let m_tend = time[length(time) - 1]
 * each node against its twin in the latch whose D never moves
 let d_q = v({{q}}) - v({{q_twin}})
 let d_first = v({{first}}) - v({{first_twin}})
@@ -13,6 +17,7 @@ meas tran m_first_min MIN d_first FROM={{tstart}}
 meas tran m_first_max MAX d_first FROM={{tstart}}
 meas tran m_second_min MIN d_second FROM={{tstart}}
 meas tran m_second_max MAX d_second FROM={{tstart}}
+echo "tend = $&m_tend"
 echo "watch = $&m_watch"
 echo "q_start = $&m_q_start"
 echo "q_min = $&m_q_min"

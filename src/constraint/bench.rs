@@ -1,14 +1,16 @@
 //! The setup and hold testbench.
 
 use super::search::{PushoutSearch, Trial};
-use crate::arc::Role;
+use crate::arc::{Arc, Quantity, Role};
 use crate::cell::{Cell, Edge, Kind};
 use crate::corner::Corner;
 use crate::deck::{self, num, output_node, render};
+use crate::lookup::bilinear;
 use crate::meta::bench::{T_FIRST, T_REOPEN, T_RESET};
 use crate::session::Output;
 use crate::stimulus::{build_stimulus, full_ramp, Change, Event, Stimulus};
 use anyhow::{anyhow, bail, ensure, Result};
+use std::collections::BTreeMap;
 
 const TEMPLATE: &str = include_str!("../../templates/constraint.sp");
 const TRIAL: &str = include_str!("../../templates/constraint_trial.ctl");
@@ -29,6 +31,19 @@ const END_MARGIN: f64 = 1e-12;
 const REFERENCE_DATA: &str = "D_twin";
 /// Largest disturbance of a latch's stored value on hold, as a share of the supply.
 pub const DISTURBANCE: f64 = 0.1;
+/// A run may end this many τ after its last input edge has reached Q.
+const SETTLE_TAUS: f64 = 10.0;
+/// Share of the supply from a rail within which a node counts as settled.
+const RAIL_MARGIN: f64 = 0.1;
+/// Start-up state written by the session's first transient
+pub const STATE_FILE: &str = "state.txt";
+/// Deck of the restarted circuit
+pub const RESTART_DECK: &str = "restart.sp";
+/// A node of the restarted circuit must start within this share of its saved
+/// voltage, and within ABSOLUTE_START of it near 0 V. The Initial Transient Solution
+/// prints six digits.
+const RELATIVE_START: f64 = 1e-5;
+const ABSOLUTE_START: f64 = 1e-9;
 
 /// What one run of a bench measures.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -75,6 +90,130 @@ impl Tolerance {
     }
 }
 
+/// One delay table: input transition and load in the header's units, and the delay.
+pub type DelayTable = (Vec<f64>, Vec<f64>, Vec<Vec<f64>>);
+
+/// What a run needs to end at its verdict: the cell's largest storage-node τ at the
+/// corner temperature, s, and the cell_rise and cell_fall tables of its delay arcs.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Verdict {
+    tau: f64,
+    delays: Vec<DelayTable>,
+}
+
+impl Verdict {
+    pub fn new(tau: f64, delays: Vec<DelayTable>) -> Result<Verdict> {
+        ensure!(tau.is_finite() && tau > 0.0, "τ {tau:e} s cannot end a run");
+        ensure!(!delays.is_empty(), "no delay table to bound the input-to-Q delay");
+        Ok(Verdict { tau, delays })
+    }
+
+    /// From the delay arcs of the delay stage.
+    pub fn from_arcs(tau: f64, arcs: &[Arc]) -> Result<Verdict> {
+        let mut delays = Vec::new();
+        for arc in arcs.iter().filter(|a| a.role == Role::Delay) {
+            for quantity in [Quantity::CellRise, Quantity::CellFall] {
+                if let Some(values) = arc.table(quantity) {
+                    delays.push((arc.index_1.clone(), arc.index_2.clone(), values.clone()));
+                }
+            }
+        }
+        Verdict::new(tau, delays)
+    }
+
+    /// The slowest input-to-Q delay of the cell at one input slew, s.
+    fn slowest(&self, corner: &Corner, slew: f64, load: f64) -> Result<f64> {
+        let mut slowest = f64::NEG_INFINITY;
+        for (slews, loads, values) in &self.delays {
+            let delay = bilinear(slews, loads, values, slew, load / corner.farad)?;
+            ensure!(delay.is_finite() && delay > 0.0, "the delay table gives {delay} at slew {slew} and load {load:e} F");
+            slowest = slowest.max(delay * corner.time);
+        }
+        Ok(slowest)
+    }
+}
+
+/// Node voltages of a session's start-up at the quiet time, by ngspice's node name.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Settled {
+    pub nodes: BTreeMap<String, f64>,
+}
+
+/// The last row of a `wrdata` file written with `wr_vecnames` and `wr_singlescale`,
+/// which must lie at `time`. Branch currents are left out, and so are the nodes
+/// inside the PSP instances (named with '#'), which the operating point of the
+/// restarted circuit sets from the nodes around them.
+pub fn read_settled(text: &str, time: f64) -> Result<Settled> {
+    let mut lines = text.lines().filter(|l| !l.trim().is_empty());
+    let names: Vec<&str> = lines.next().ok_or_else(|| anyhow!("the start-up state is empty"))?.split_whitespace().collect();
+    ensure!(names.first() == Some(&"time"), "the start-up state does not begin with the time column");
+    let last = lines.last().ok_or_else(|| anyhow!("the start-up state holds no row"))?;
+    let values: Vec<f64> = last
+        .split_whitespace()
+        .map(|v| v.parse::<f64>().map_err(|_| anyhow!("garbled value '{v}' in the start-up state")))
+        .collect::<Result<_>>()?;
+    ensure!(values.len() == names.len(), "the start-up state's last row holds {} values for {} names", values.len(), names.len());
+    ensure!((values[0] - time).abs() <= 1e-6 * time, "the start-up state ends at {:e} s, not at the quiet time {time:e} s", values[0]);
+    let mut nodes = BTreeMap::new();
+    for (name, value) in names.iter().zip(&values).skip(1) {
+        if name.contains('#') || *name == "time" {
+            continue;
+        }
+        ensure!(value.is_finite(), "node {name} is {value} in the start-up state");
+        ensure!(nodes.insert(name.to_string(), *value).is_none(), "node {name} is given twice in the start-up state");
+    }
+    ensure!(!nodes.is_empty(), "the start-up state holds no node voltage");
+    Ok(Settled { nodes })
+}
+
+/// Every node of the restarted circuit's Initial Transient Solution has a saved
+/// voltage and starts at it, and every saved voltage names one of those nodes.
+pub fn check_restart(printed: &str, settled: &Settled) -> Result<()> {
+    let table = printed.split("Initial Transient Solution").nth(1).ok_or_else(|| anyhow!("the restarted run printed no Initial Transient Solution"))?;
+    let rows = || table.lines().skip_while(|l| !l.trim_start().starts_with("Node")).skip(2);
+    let mut seen = 0;
+    for row in rows() {
+        let fields: Vec<&str> = row.split_whitespace().collect();
+        let [name, value] = fields[..] else { break };
+        if name.ends_with("#branch") {
+            continue;
+        }
+        let value: f64 = value.parse().map_err(|_| anyhow!("garbled initial voltage '{row}'"))?;
+        let Some(saved) = settled.nodes.get(name) else { bail!("node {name} of the restarted circuit has no saved voltage") };
+        ensure!(
+            (value - saved).abs() <= RELATIVE_START * saved.abs() + ABSOLUTE_START,
+            "node {name} of the restarted circuit starts at {value} V, not at its saved {saved} V"
+        );
+        seen += 1;
+    }
+    ensure!(seen > 0, "the restarted run's Initial Transient Solution lists no node");
+    let listed: Vec<&str> = rows().map_while(|l| l.split_whitespace().next()).collect();
+    if let Some(name) = settled.nodes.keys().find(|n| !listed.contains(&n.as_str())) {
+        bail!("the saved voltage of {name} names no node of the restarted circuit");
+    }
+    Ok(())
+}
+
+/// PWL points of one input from `shift` on, moved to start at zero. Every input
+/// must be at rest there, so the level at zero is the last one reached.
+fn shifted(points: &str, shift: f64) -> Result<String> {
+    if shift == 0.0 {
+        return Ok(points.to_string());
+    }
+    let numbers: Vec<&str> = points.split_whitespace().collect();
+    ensure!(numbers.len() % 2 == 0 && !numbers.is_empty(), "PWL points '{points}' do not come in pairs");
+    let pairs: Vec<(f64, &str)> = numbers.chunks(2).map(|p| Ok((p[0].parse::<f64>()?, p[1]))).collect::<Result<_, std::num::ParseFloatError>>()?;
+    let close = 1e-12 * shift;
+    let at_rest = pairs.iter().rposition(|(t, _)| *t <= shift + close).expect("every waveform starts at zero");
+    if let Some((next, level)) = pairs.get(at_rest + 1) {
+        let (time, rest) = pairs[at_rest];
+        ensure!(*level == rest || (time - shift).abs() <= close, "an input ramps from {time:e} to {next:e} s across the quiet time {shift:e} s");
+    }
+    let mut moved = vec![format!("0 {}", pairs[at_rest].1)];
+    moved.extend(pairs[at_rest + 1..].iter().map(|(t, level)| format!("{} {level}", num(t - shift))));
+    Ok(moved.join(" "))
+}
+
 /// One point of a constraint table: the arc, the edge of D and both slews in the header's time unit.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct ConstraintPoint {
@@ -87,6 +226,8 @@ pub struct ConstraintPoint {
 /// Times of one point's runs, s.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Timeline {
+    data_slew: f64,
+    clock_slew: f64,
     clock_ramp: f64,
     data_ramp: f64,
     /// start of the measured clock ramp
@@ -132,6 +273,10 @@ pub struct ConstraintBench<'a> {
     /// Q's level once the capture is made
     q_high: bool,
     figure: Figure,
+    /// runs start from the state saved at the quiet time instead of from time zero
+    restart: bool,
+    /// what lets a run end at its verdict; without it every run keeps its full length
+    verdict: Option<&'a Verdict>,
 }
 
 pub fn constraint_bench<'a>(cell: &'a Cell, corner: &'a Corner, role: Role, edge: Edge, load: f64, tolerance: Tolerance) -> Result<ConstraintBench<'a>> {
@@ -159,10 +304,31 @@ pub fn constraint_bench<'a>(cell: &'a Cell, corner: &'a Corner, role: Role, edge
         fast_ramp: full_ramp(corner, corner.header.delay_index.0[0], true),
         q_high: (captured == Edge::Rise) != output.inverted,
         figure,
+        restart: false,
+        verdict: None,
     })
 }
 
-impl ConstraintBench<'_> {
+impl Timeline {
+    /// Slews of D and the clock in the header's time unit.
+    pub fn slews(&self) -> (f64, f64) {
+        (self.data_slew, self.clock_slew)
+    }
+
+    /// The capture event's threshold crossing, s.
+    #[cfg(test)]
+    pub fn clock_cross(&self) -> f64 {
+        self.clock_cross
+    }
+
+    /// End of a full-length run, s.
+    #[cfg(test)]
+    pub fn stop(&self) -> f64 {
+        self.stop
+    }
+}
+
+impl<'a> ConstraintBench<'a> {
     /// Times of the runs at one pair of slews, given in the header's time unit.
     pub fn timeline(&self, data_slew: f64, clock_slew: f64) -> Timeline {
         let data_rises = self.edge == Edge::Rise;
@@ -182,7 +348,7 @@ impl ConstraintBench<'_> {
             // data ramp ends CLEAR before the clock ramp, or starts when the run stops
             _ => (-(CLEAR + (1.0 - data_fraction) * data_ramp + clock_fraction * clock_ramp), stop - clock_cross + data_fraction * data_ramp),
         };
-        Timeline { clock_ramp, data_ramp, capture, clock_cross, stop, data_fraction, floor, settled }
+        Timeline { data_slew, clock_slew, clock_ramp, data_ramp, capture, clock_cross, stop, data_fraction, floor, settled }
     }
 
     /// Times of the nominal run of a point. Its data slew is the first of the kit's
@@ -310,7 +476,7 @@ impl ConstraintBench<'_> {
     /// closing edge kicks qint past the supply and it settles for about 100 ps even
     /// when D never moves, so a hold run measures each node against this twin, which
     /// sees the same clock and the same time steps, instead of against its own level.
-    fn reference_instance(&self, line: &Timeline) -> Result<String> {
+    fn reference_instance(&self, line: &Timeline, shift: f64) -> Result<String> {
         let ports: Vec<String> = self
             .cell
             .ports
@@ -327,17 +493,34 @@ impl ConstraintBench<'_> {
             .collect();
         Ok(format!(
             "V{REFERENCE_DATA} {REFERENCE_DATA} 0 PWL({})\nX1 {} {}\nCload1 {} 0 {{load}}\n",
-            self.reference_data(line)?,
+            shifted(&self.reference_data(line)?, shift)?,
             ports.join(" "),
             self.cell.name,
             output_node(&self.cell.output, 1)
         ))
     }
 
+    /// The deck of a session, with the waveforms of its first point.
     pub fn constraint_deck(&self, first: &Timeline) -> Result<String> {
+        self.deck_from(first, 0.0, String::new())
+    }
+
+    /// The deck of the restarted circuit: the same circuit and first point, every
+    /// waveform moved to start at the quiet time, and every node held at its saved
+    /// voltage for the operating point.
+    pub fn restart_deck(&self, first: &Timeline, settled: &Settled) -> Result<String> {
+        // We hold the nodes with `.ic` and no `uic`, so that the operating point also
+        // sets the PSP instances' own nodes. On a hold of sg13g2_dfrbp_1 at typ this
+        // met the full run's clock to Q within 8 fs (16 fs at worst) over a session's
+        // 26 runs, where `uic` left a bias of -7 fs (23 fs at worst).
+        let initial: String = settled.nodes.iter().map(|(node, value)| format!(".ic v({node})={value:e}\n")).collect();
+        self.deck_from(first, self.quiet(), initial)
+    }
+
+    fn deck_from(&self, first: &Timeline, shift: f64, initial: String) -> Result<String> {
         let mut sources = String::new();
         for (pin, points) in self.waveforms(first, first.settled)? {
-            sources.push_str(&format!("V{pin} {pin} 0 PWL({points})\n"));
+            sources.push_str(&format!("V{pin} {pin} 0 PWL({})\n", shifted(&points, shift)?));
         }
         let mut vars = deck::corner_vars(self.cell, self.corner);
         vars.insert("temp".into(), num(self.temp));
@@ -347,21 +530,116 @@ impl ConstraintBench<'_> {
         vars.insert("load".into(), num(self.load));
         vars.insert("sources".into(), sources);
         let mut instances = deck::instances(self.cell, &[Some(self.cell.output.as_str())]);
-        let mut saves = vec![format!("v({})", self.q_node())];
         if self.figure == Figure::Disturbance {
-            instances.push_str(&self.reference_instance(first)?);
-            for number in 0..2 {
-                saves.push(format!("v({})", output_node(&self.cell.output, number)));
-                saves.extend(self.storage_nodes(number).iter().map(|node| format!("v({node})")));
-            }
+            instances.push_str(&self.reference_instance(first, shift)?);
         }
         vars.insert("instances".into(), instances);
-        vars.insert("saves".into(), saves.join(" "));
+        vars.insert("initial".into(), initial);
+        vars.insert("saves".into(), self.saves());
         render(TEMPLATE, &vars)
+    }
+
+    /// Vectors kept by every run: Q and the storage nodes, and on a latch's hold the
+    /// twin's too. They are given in lower case, because a `save` typed at the prompt
+    /// keeps its case and then matches no node.
+    fn saves(&self) -> String {
+        let mut saves = vec![format!("v({})", self.q_node())];
+        let instances = if self.figure == Figure::Disturbance { 2 } else { 1 };
+        for number in 0..instances {
+            if number > 0 {
+                saves.push(format!("v({})", output_node(&self.cell.output, number)));
+            }
+            saves.extend(self.storage_nodes(number).iter().map(|node| format!("v({node})")));
+        }
+        saves.join(" ").to_lowercase()
     }
 
     fn threshold(&self, pct: f64) -> f64 {
         self.corner.vdd() * pct / 100.0
+    }
+
+    /// The same bench with every run started from the state saved at the quiet time.
+    pub fn restarted(mut self) -> Self {
+        self.restart = true;
+        self
+    }
+
+    /// The same bench with runs that end at their verdict.
+    pub fn ending(mut self, verdict: &'a Verdict) -> Self {
+        self.verdict = Some(verdict);
+        self
+    }
+
+    pub fn restarts(&self) -> bool {
+        self.restart
+    }
+
+    /// The quiet time after the start sequence, s. Every run of the bench has the
+    /// same inputs up to here, whatever its slews and offset.
+    pub fn quiet(&self) -> f64 {
+        T_REOPEN + self.fast_ramp + QUIET
+    }
+
+    /// Time that the runs' own clock is behind the bench's, s.
+    fn shift(&self) -> f64 {
+        if self.restart {
+            self.quiet()
+        } else {
+            0.0
+        }
+    }
+
+    /// Commands of the start-up run, which writes every vector at the quiet time to STATE_FILE.
+    pub fn startup(&self) -> String {
+        let quiet = self.quiet();
+        format!(
+            "destroy all\ndelete all\ntran {} {} {}\nset wr_vecnames\nset wr_singlescale\nset numdgt=17\nwrdata {STATE_FILE} all\ndestroy all",
+            num(self.tolerance.step()),
+            num(quiet),
+            num(quiet - QUIET / 2.0)
+        )
+    }
+
+    /// The earliest time at which a run at `offset` may end, s on the bench's clock:
+    /// after its last input edge, the cell's slowest input-to-Q delay at that edge's
+    /// slew, and ten τ. None where the bench has no verdict.
+    pub fn earliest_end(&self, line: &Timeline, offset: f64) -> Result<Option<f64>> {
+        let Some(verdict) = self.verdict else { return Ok(None) };
+        let clock_end = line.capture + line.clock_ramp;
+        let data_end = self.swept_start(line, offset) + line.data_ramp;
+        let (end, slew) = if data_end > clock_end { (data_end, line.data_slew) } else { (clock_end, line.clock_slew) };
+        Ok(Some(end + verdict.slowest(self.corner, slew, self.load)? + SETTLE_TAUS * verdict.tau))
+    }
+
+    /// One `stop` for each state of the cell, each met only when Q and both storage
+    /// nodes lie within RAIL_MARGIN of its rails past the earliest end.
+    fn stops(&self, line: &Timeline, offset: f64) -> Result<String> {
+        let Some(earliest) = self.earliest_end(line, offset)? else { return Ok(String::new()) };
+        if earliest >= line.stop - END_MARGIN {
+            return Ok(String::new());
+        }
+        let vdd = self.corner.vdd();
+        let output = self.cell.outputs().find(|p| p.name == self.cell.output).ok_or_else(|| anyhow!("{}: no output {}", self.cell.name, self.cell.output))?;
+        let near = |node: &str, high: bool| {
+            let node = node.to_lowercase();
+            if high {
+                format!("when v({node}) > {}", num((1.0 - RAIL_MARGIN) * vdd))
+            } else {
+                format!("when v({node}) < {}", num(RAIL_MARGIN * vdd))
+            }
+        };
+        let [first, second] = self.storage_nodes(0);
+        let mut lines = Vec::new();
+        for data_high in [true, false] {
+            lines.push(format!(
+                "stop when time > {} {} {} {}",
+                num(earliest - self.shift()),
+                near(&self.q_node(), data_high != output.inverted),
+                near(&first, data_high),
+                near(&second, !data_high)
+            ));
+        }
+        Ok(lines.join("\n"))
     }
 
     /// Commands of one run at `offset`.
@@ -372,31 +650,29 @@ impl ConstraintBench<'_> {
             line.floor,
             line.settled
         );
+        let shift = self.shift();
         let mut alters = Vec::new();
         for (pin, points) in self.waveforms(line, offset)? {
             if pin == self.cell.clock || pin == self.cell.data {
-                alters.push(format!("alter @v{}[pwl] = [ {points} ]", pin.to_lowercase()));
+                alters.push(format!("alter @v{}[pwl] = [ {} ]", pin.to_lowercase(), shifted(&points, shift)?));
             }
         }
-        let tend = line.stop - END_MARGIN;
+        let common = [("saves", self.saves()), ("stops", self.stops(line, offset)?), ("tstep", num(self.tolerance.step())), ("tstop", num(line.stop - shift))];
         if self.figure == Figure::Disturbance {
-            alters.push(format!("alter @v{}[pwl] = [ {} ]", REFERENCE_DATA.to_lowercase(), self.reference_data(line)?));
+            alters.push(format!("alter @v{}[pwl] = [ {} ]", REFERENCE_DATA.to_lowercase(), shifted(&self.reference_data(line)?, shift)?));
             let ([first, second], [first_twin, second_twin]) = (self.storage_nodes(0), self.storage_nodes(1));
-            return render(
-                LATCH_HOLD,
-                &deck::vars(&[
-                    ("alters", alters.join("\n")),
-                    ("tstep", num(self.tolerance.step())),
-                    ("tstop", num(line.stop)),
-                    ("tstart", num(self.watch_start(line, offset))),
-                    ("q", self.q_node()),
-                    ("q_twin", output_node(&self.cell.output, 1)),
-                    ("first", first),
-                    ("first_twin", first_twin),
-                    ("second", second),
-                    ("second_twin", second_twin),
-                ]),
-            );
+            let mut vars = deck::vars(&common);
+            vars.extend(deck::vars(&[
+                ("alters", alters.join("\n")),
+                ("tstart", num(self.watch_start(line, offset) - shift)),
+                ("q", self.q_node()),
+                ("q_twin", output_node(&self.cell.output, 1)),
+                ("first", first),
+                ("first_twin", first_twin),
+                ("second", second),
+                ("second_twin", second_twin),
+            ]));
+            return render(LATCH_HOLD, &vars);
         }
         let header = &self.corner.header;
         let vth = self.threshold(if self.q_high { header.output_threshold_pct_rise } else { header.output_threshold_pct_fall });
@@ -406,24 +682,46 @@ impl ConstraintBench<'_> {
             Figure::DataToQ => self.swept_start(line, offset),
             _ => line.capture,
         };
-        render(
-            TRIAL,
-            &deck::vars(&[
-                ("alters", alters.join("\n")),
-                ("tstep", num(self.tolerance.step())),
-                ("tstop", num(line.stop)),
-                ("tend", num(tend)),
-                ("q", self.q_node()),
-                ("tcap", num(tcap)),
-                ("captured", captured),
-                ("vth", num(vth)),
-            ]),
-        )
+        let mut vars = deck::vars(&common);
+        vars.extend(deck::vars(&[
+            ("alters", alters.join("\n")),
+            ("q", self.q_node()),
+            ("tcap", num(tcap - shift)),
+            ("captured", captured),
+            ("vth", num(vth)),
+        ]));
+        render(TRIAL, &vars)
+    }
+
+    /// Where a run ended, s on the bench's clock. It must lie between the earliest
+    /// end and the bench's stop time.
+    pub fn run_end(&self, line: &Timeline, offset: f64, output: &Output) -> Result<f64> {
+        let end = printed(output, "tend", offset)? + self.shift();
+        let slack = 1e-6 * line.stop;
+        let earliest = self.earliest_end(line, offset)?.unwrap_or(line.stop).min(line.stop);
+        ensure!(
+            end >= earliest - slack && end <= line.stop + slack,
+            "the run ended at {end:e} s, outside {earliest:e} to {:e} s (offset {offset:e} s)",
+            line.stop
+        );
+        Ok(end)
+    }
+
+    /// A run's results with its times moved back onto the bench's clock.
+    fn on_bench_clock(&self, output: &Output) -> Output {
+        let mut moved = output.clone();
+        for key in ["tq", "watch"] {
+            if let Some(value) = moved.values.get_mut(key) {
+                *value += self.shift();
+            }
+        }
+        moved
     }
 
     /// The figure of one run: clock to Q or D to Q, none when Q did not end on the
     /// captured side, or the disturbance of a latch's hold.
     pub fn read_trial(&self, line: &Timeline, offset: f64, output: &Output) -> Result<Trial> {
+        let output = &self.on_bench_clock(output);
         if self.figure == Figure::Disturbance {
             return self.read_disturbance(line, offset, output);
         }
@@ -703,7 +1001,7 @@ mod tests {
         let script = bench.trial(&line, offset).unwrap();
         let swept = line.clock_cross - offset - line.data_fraction * line.data_ramp;
         assert!(script.contains(&format!("FIND v(Q_0) AT={}", num(swept))) && script.contains("alter @vgate[pwl]"), "{script}");
-        assert!(bench.constraint_deck(&line).unwrap().contains("save v(Q_0)\n"));
+        assert!(bench.constraint_deck(&line).unwrap().contains("save v(q_0) v(x0.qint) v(x0.qint_b)\n"));
 
         // D crosses at clock_cross - offset, so Q 120 ps after that reads 120 ps
         let crossing = line.clock_cross - offset + 120e-12;
@@ -756,7 +1054,7 @@ mod tests {
         assert!(!bench.q_high, "hold of rising D keeps Q at the low level");
         let line = bench.timeline(0.0186, 0.0186);
         let deck = bench.constraint_deck(&line).unwrap();
-        assert!(deck.contains("save v(Q_0) v(Q_0) v(x0.qint) v(x0.qint_b) v(Q_1) v(x1.qint) v(x1.qint_b)\n"), "{deck}");
+        assert!(deck.contains("save v(q_0) v(x0.qint) v(x0.qint_b) v(q_1) v(x1.qint) v(x1.qint_b)\n"), "{deck}");
         assert!(deck.contains("X1 Q_1 D_twin GATE VDD VSS sg13g2_dlhq_1\nCload1 Q_1 0 {load}\n"), "{deck}");
         // the twin's D settles at the old level and never takes the swept change
         let script = bench.trial(&line, 20e-12).unwrap();
@@ -838,5 +1136,135 @@ mod tests {
                 }
             }
         }
+    }
+
+    const STATE: &str = " time                     clk                      n.x0.xn0.nsg13_lv_nmos#GP q_0                      x0.net4                  vvdd#branch              time\n 1.0e-09 0.0 1.1 1.0e-03 1.2 -3.0e-06 1.0e-09\n 1.231e-09 0.0 1.1 2.0e-03 1.19 -4.0e-06 1.231e-09\n";
+
+    #[test]
+    fn the_settled_state_is_the_last_row_of_every_circuit_node() {
+        let settled = read_settled(STATE, 1.231e-9).unwrap();
+        let nodes: Vec<(&str, f64)> = settled.nodes.iter().map(|(n, v)| (n.as_str(), *v)).collect();
+        assert_eq!(nodes, [("clk", 0.0), ("q_0", 2e-3), ("x0.net4", 1.19)]);
+        // a state that ends before the quiet time, a garbled or short row, no rows
+        assert!(read_settled(STATE, 1.232e-9).unwrap_err().to_string().contains("not at the quiet time"));
+        assert!(read_settled(&STATE.replace("1.19", "1.1x"), 1.231e-9).unwrap_err().to_string().contains("garbled"));
+        assert!(read_settled(&STATE.replace(" -4.0e-06", ""), 1.231e-9).unwrap_err().to_string().contains("values for"));
+        assert!(read_settled(STATE.lines().next().unwrap(), 1.231e-9).is_err());
+        assert!(read_settled("", 1.231e-9).is_err());
+    }
+
+    /// An Initial Transient Solution as ngspice prints it, with x0.net4 at `net4`.
+    fn printout(net4: &str) -> String {
+        format!(
+            "Initial Transient Solution\n--------------------------\n\nNode                                   Voltage\n----                                   -------\nclk                                          0\nq_0                                      0.002\nx0.net4                              {net4}\nvvdd#branch                       -3.78578e-10\n\n Reference value :  0.00000e+00\n"
+        )
+    }
+
+    #[test]
+    fn every_listed_node_starts_at_its_saved_voltage() {
+        let settled = read_settled(STATE, 1.231e-9).unwrap();
+        check_restart(&printout("1.19"), &settled).unwrap();
+        // 1e-5 of 1.19 V and 1 nV: just inside and just past
+        check_restart(&printout("1.190011"), &settled).unwrap();
+        let err = check_restart(&printout("1.190012"), &settled).unwrap_err().to_string();
+        assert!(err.contains("x0.net4") && err.contains("not at its saved"), "{err}");
+        assert!(check_restart(&printout("1.1x"), &settled).unwrap_err().to_string().contains("garbled"));
+        // a listed node without a saved voltage, a saved voltage of no listed node, no printout
+        let mut short = settled.clone();
+        short.nodes.remove("q_0");
+        assert!(check_restart(&printout("1.19"), &short).unwrap_err().to_string().contains("node q_0 of the restarted circuit has no saved voltage"));
+        let mut long = settled.clone();
+        long.nodes.insert("x0.net9".into(), 0.1);
+        assert!(check_restart(&printout("1.19"), &long).unwrap_err().to_string().contains("x0.net9 names no node"));
+        assert!(check_restart("tran simulation done\n", &settled).unwrap_err().to_string().contains("no Initial Transient Solution"));
+        assert!(check_restart("Initial Transient Solution\n\nNode Voltage\n---- -------\n\n", &settled).unwrap_err().to_string().contains("lists no node"));
+    }
+
+    #[test]
+    fn waveforms_move_to_the_quiet_time_and_no_ramp_may_cross_it() {
+        assert_eq!(shifted("0 0 1e-9 0 1.031e-9 1.2", 0.0).unwrap(), "0 0 1e-9 0 1.031e-9 1.2");
+        assert_eq!(shifted("0 0 2e-10 0 2.31e-10 1.2", 1.231e-9).unwrap(), "0 1.2");
+        let moved = shifted("0 1.2 1.231e-9 1.2 1.262e-9 0 3e-9 0 3.031e-9 1.2", 1.231e-9).unwrap();
+        assert_eq!(moved, format!("0 1.2 {} 0 {} 0 {} 1.2", num(1.262e-9 - 1.231e-9), num(3e-9 - 1.231e-9), num(3.031e-9 - 1.231e-9)));
+        assert!(shifted("0 0 1.2e-9 0 1.24e-9 1.2", 1.231e-9).unwrap_err().to_string().contains("across the quiet time"));
+        assert!(shifted("0 0 1.2e-9", 1.231e-9).is_err());
+    }
+
+    /// A verdict with τ and one flat delay table, s.
+    fn flat_verdict(tau: f64, delay: f64) -> Verdict {
+        let corner = typ_corner();
+        let (slews, loads) = corner.header.delay_index.clone();
+        let values = vec![vec![delay / corner.time; loads.len()]; slews.len()];
+        Verdict::new(tau, vec![(slews, loads, values)]).unwrap()
+    }
+
+    #[test]
+    fn a_verdict_needs_a_positive_tau_and_a_delay_table() {
+        let table = || vec![(vec![0.01, 1.0], vec![0.001, 0.3], vec![vec![0.1, 0.2], vec![0.3, 0.4]])];
+        assert!(Verdict::new(20e-12, table()).is_ok());
+        assert!(Verdict::new(0.0, table()).is_err());
+        assert!(Verdict::new(f64::NAN, table()).is_err());
+        assert!(Verdict::new(20e-12, Vec::new()).is_err());
+        let garbled = vec![(vec![0.01, 1.0], vec![0.001, 0.3], vec![vec![0.1, f64::NAN], vec![0.3, 0.4]])];
+        let verdict = Verdict::new(20e-12, garbled).unwrap();
+        assert!(verdict.slowest(&typ_corner(), 0.5, 8e-15).is_err());
+    }
+
+    #[test]
+    fn runs_may_end_ten_tau_after_the_last_edge_has_reached_q() {
+        let (cell, corner) = (dfrbp_cell(), typ_corner());
+        let verdict = flat_verdict(25e-12, 300e-12);
+        let setup = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap().ending(&verdict);
+        let line = setup.timeline(0.0186, 0.0186);
+        // D before the clock: the clock ramp is the last edge
+        let earliest = setup.earliest_end(&line, 100e-12).unwrap().unwrap();
+        assert!((earliest - (line.capture + line.clock_ramp + 300e-12 + 250e-12)).abs() < 1e-18, "{earliest:e}");
+        let stops = setup.trial(&line, 100e-12).unwrap();
+        let stop_lines: Vec<&str> = stops.lines().filter(|l| l.starts_with("stop ")).collect();
+        assert_eq!(
+            stop_lines,
+            [
+                format!("stop when time > {} when v(q_0) > 1.08e0 when v(x0.net4) > 1.08e0 when v(x0.net6) < 1.2e-1", num(earliest)),
+                format!("stop when time > {} when v(q_0) < 1.2e-1 when v(x0.net4) < 1.2e-1 when v(x0.net6) > 1.08e0", num(earliest)),
+            ]
+        );
+        // D after the clock, at the floor: its ramp is the last edge
+        let late = setup.earliest_end(&line, line.floor).unwrap().unwrap();
+        let data_end = line.clock_cross - line.floor - line.data_fraction * line.data_ramp + line.data_ramp;
+        assert!((late - (data_end + 550e-12)).abs() < 1e-18);
+
+        // a hold whose swept ramp starts as the run stops keeps its full length
+        let hold = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap().ending(&verdict);
+        let line = hold.timeline(0.0186, 0.0186);
+        assert!(!hold.trial(&line, line.settled).unwrap().contains("stop when"));
+        assert!(hold.trial(&line, 0.0).unwrap().contains("stop when"));
+        // without a verdict no run ends early
+        let plain = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap();
+        assert!(!plain.trial(&line, 0.0).unwrap().contains("stop when"));
+    }
+
+    #[test]
+    fn a_run_must_end_between_its_earliest_end_and_the_stop_time() {
+        let (cell, corner) = (dfrbp_cell(), typ_corner());
+        let verdict = flat_verdict(25e-12, 300e-12);
+        let bench = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap().ending(&verdict).restarted();
+        let line = bench.timeline(0.0186, 0.0186);
+        let earliest = bench.earliest_end(&line, 100e-12).unwrap().unwrap();
+        let slack = 1e-6 * line.stop;
+        let ended = |end: f64| bench.run_end(&line, 100e-12, &output(&[("tend", end - bench.quiet())]));
+        assert!((ended(earliest + 1e-12).unwrap() - earliest - 1e-12).abs() < 1e-18);
+        assert!(ended(earliest - 1.01 * slack).unwrap_err().to_string().contains("outside"));
+        assert!(ended(earliest - 0.99 * slack).is_ok());
+        assert!(ended(line.stop + 1.01 * slack).is_err());
+        assert!(ended(line.stop + 0.99 * slack).is_ok());
+        assert!(bench.run_end(&line, 100e-12, &output(&[])).is_err());
+        assert!(bench.run_end(&line, 100e-12, &output(&[("tend", f64::NAN)])).is_err());
+
+        // a restarted run's times are read back on the bench's clock
+        let script = bench.trial(&line, 100e-12).unwrap();
+        assert!(script.contains(&format!("tran 2e-11 {}", num(line.stop - bench.quiet()))), "{script}");
+        let after = line.clock_cross + 200e-12;
+        let trial = bench.read_trial(&line, 100e-12, &output(&[("qcap", 0.0), ("qend", 1.2), ("tq", after - bench.quiet())])).unwrap();
+        assert!((trial.measured.unwrap() - 200e-12).abs() < 1e-18, "{trial:?}");
     }
 }

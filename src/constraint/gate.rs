@@ -1,7 +1,7 @@
 //! Setup and hold between the grid points of a written library.
 
 use super::bench::ConstraintPoint;
-use super::{point_key, run_points, timing_type, ConstraintPoints, Found, EDGES};
+use super::{point_key, run_points, timing_type, ConstraintPoints, Found, Settings, EDGES};
 use crate::arc::{Quantity, Role};
 use crate::cell::Cell;
 use crate::constraint::bench::Tolerance;
@@ -108,7 +108,7 @@ pub fn measure_between(kit: &Kit, cell: &Cell, corner: &Corner, library: &Writte
             }
         }
     }
-    let found = run_points(kit, cell, corner, load, (Tolerance::Constraint, RESOLUTION), &wanted, &mut guesses, "between", runs_dir, jobs)?;
+    let found = run_points(kit, cell, corner, load, Settings::restarted(Tolerance::Constraint, RESOLUTION, None), &wanted, &mut guesses, "between", runs_dir, jobs)?;
     Ok(wanted
         .iter()
         .zip(found)

@@ -3,7 +3,7 @@
 use super::bench::{constraint_bench, ConstraintBench, ConstraintPoint, Timeline, Tolerance};
 use super::search::{Next, Trial, RESOLUTION};
 use super::second_sim::written_constraint;
-use super::{clock_to_q_at, run_points, ConstraintPoints, EDGES};
+use super::{clock_to_q_at, run_points, ConstraintPoints, Settings, EDGES};
 use crate::arc::Role;
 use crate::cell::{load_cells, Cell, Edge};
 use crate::corner::{load_corners, Corner};
@@ -303,7 +303,7 @@ struct Row {
 fn bench_holds(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, step: &str, runs: &Path) -> Vec<(f64, f64)> {
     let points: Vec<ConstraintPoint> = EDGES.iter().map(|edge| ConstraintPoint { role: Role::Hold, edge: *edge, data_slew: SLEW, clock_slew: SLEW }).collect();
     let mut found = ConstraintPoints::default();
-    let holds = run_points(kit, cell, corner, load, (Tolerance::Constraint, RESOLUTION), &points, &mut found, step, runs, JOBS).expect("bench search");
+    let holds = run_points(kit, cell, corner, load, Settings::full(Tolerance::Constraint, RESOLUTION), &points, &mut found, step, runs, JOBS).expect("bench search");
     let mut sides = Vec::new();
     for (side, shift) in [("below", -SLOPE_STEP), ("above", SLOPE_STEP)] {
         let offsets: Vec<(ConstraintPoint, f64)> = points.iter().zip(&holds).map(|(point, found)| (*point, found.value + shift)).collect();

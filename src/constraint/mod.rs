@@ -7,6 +7,8 @@ pub mod search;
 mod second_sim;
 #[cfg(test)]
 mod latch_history;
+#[cfg(test)]
+mod restart;
 
 use crate::arc::{Arc, Quantity, Role};
 use crate::cell::{Cell, Edge};
@@ -18,7 +20,7 @@ use crate::lookup::{bilinear, WrittenLibrary};
 use crate::pool::{self, Budget};
 use crate::session::Live;
 use anyhow::{anyhow, ensure, Context, Result};
-use bench::{constraint_bench, ConstraintBench, ConstraintPoint, Figure, Timeline, Tolerance};
+use bench::{check_restart, constraint_bench, read_settled, ConstraintBench, ConstraintPoint, Figure, Settled, Timeline, Tolerance, Verdict, RESTART_DECK, STATE_FILE};
 use search::{Next, RESOLUTION};
 use std::collections::BTreeMap;
 use std::fs;
@@ -69,6 +71,8 @@ const BATCH_POINTS: usize = 6;
 #[derive(Debug, Default)]
 pub struct ConstraintPoints {
     values: BTreeMap<PointKey, Found>,
+    /// values of the same points from another search, taken as close guesses
+    repeats: BTreeMap<PointKey, f64>,
     prior: Prior,
     pub runs: BTreeMap<Role, usize>,
     pub core_seconds: BTreeMap<Role, f64>,
@@ -88,6 +92,9 @@ impl ConstraintPoints {
     fn neighbours(&self, point: &ConstraintPoint, time: f64) -> Option<(f64, f64)> {
         if let Some(found) = self.found(point) {
             return Some((found.value, RESOLUTION * 10.0));
+        }
+        if let Some(value) = self.repeats.get(&point_key(point)) {
+            return Some((*value, PRIOR_SPREAD));
         }
         if let Some((index_1, index_2, values)) = self.prior.get(&(point.role, point.edge)) {
             let on_grid = index_1.contains(&point.data_slew) && index_2.contains(&point.clock_slew);
@@ -147,8 +154,50 @@ fn extrapolate(done: &[(ConstraintPoint, Found)], point: &ConstraintPoint, time:
     }
 }
 
-/// Searches every point of one batch in one ngspice process, and writes each run
-/// to trials.csv in its run folder.
+/// One ngspice process that runs a bench's trials and writes each to trials.csv.
+/// A restarting bench first runs the start-up to the quiet time, saves every node
+/// voltage there and loads the restarted circuit in the same process.
+struct Runner<'r, 'a> {
+    live: Live,
+    bench: &'r ConstraintBench<'a>,
+    settled: Option<Settled>,
+    trace: fs::File,
+}
+
+impl<'r, 'a> Runner<'r, 'a> {
+    fn start(kit: &Kit, dir: &Path, bench: &'r ConstraintBench<'a>, first: &Timeline) -> Result<Self> {
+        let mut live = Live::start(kit, dir, &bench.constraint_deck(first)?)?;
+        let settled = if bench.restarts() {
+            live.ask(&bench.startup())?;
+            let path = dir.join(STATE_FILE);
+            let text = fs::read_to_string(&path).with_context(|| format!("reading the start-up state {}", path.display()))?;
+            let settled = read_settled(&text, bench.quiet()).with_context(|| format!("start-up state {}", path.display()))?;
+            fs::write(dir.join(RESTART_DECK), bench.restart_deck(first, &settled)?)?;
+            live.ask(&format!("source {RESTART_DECK}"))?;
+            Some(settled)
+        } else {
+            None
+        };
+        let mut trace = fs::File::create(dir.join("trials.csv"))?;
+        writeln!(trace, "data_slew,clock_slew,offset_s,{},end_s", figure_column(bench.figure()))?;
+        Ok(Runner { live, bench, settled, trace })
+    }
+
+    fn run(&mut self, line: &Timeline, offset: f64) -> Result<search::Trial> {
+        let output = self.live.ask(&self.bench.trial(line, offset)?)?;
+        if let Some(settled) = &self.settled {
+            check_restart(self.live.last_text(), settled).with_context(|| format!("restarted run at offset {offset:e} s"))?;
+        }
+        let trial = self.bench.read_trial(line, offset, &output)?;
+        let end = self.bench.run_end(line, offset, &output)?;
+        let measured = trial.measured.map_or("none".to_string(), |t| format!("{t:e}"));
+        let (data_slew, clock_slew) = line.slews();
+        writeln!(self.trace, "{data_slew},{clock_slew},{offset:e},{measured},{end:e}")?;
+        Ok(trial)
+    }
+}
+
+/// Searches every point of one batch in one ngspice process.
 fn search_batch(kit: &Kit, batch: &Batch, runs_dir: &Path, time: f64) -> Result<Vec<Found>> {
     let dir = runs_dir.join(&batch.name);
     search_in(kit, batch, &dir, time).with_context(|| format!("run folder {}", dir.display()))
@@ -157,9 +206,7 @@ fn search_batch(kit: &Kit, batch: &Batch, runs_dir: &Path, time: f64) -> Result<
 fn search_in(kit: &Kit, batch: &Batch, dir: &Path, time: f64) -> Result<Vec<Found>> {
     let (first, _) = &batch.points[0];
     let bench = &batch.bench;
-    let mut live = Live::start(kit, dir, &bench.constraint_deck(&bench.nominal_timeline(first.data_slew, first.clock_slew))?)?;
-    let mut trace = fs::File::create(dir.join("trials.csv"))?;
-    writeln!(trace, "data_slew,clock_slew,offset_s,{}", figure_column(bench.figure()))?;
+    let mut runner = Runner::start(kit, dir, bench, &bench.nominal_timeline(first.data_slew, first.clock_slew))?;
     let mut done: Vec<(ConstraintPoint, Found)> = Vec::new();
     // one nominal run serves every point of the batch with the same nominal times
     let mut nominal: Option<(Timeline, f64)> = None;
@@ -168,31 +215,22 @@ fn search_in(kit: &Kit, batch: &Batch, dir: &Path, time: f64) -> Result<Vec<Foun
         let (value, runs_before) = match &nominal {
             Some((line, value)) if *line == nominal_line => (*value, 1),
             _ => {
-                let output = live.ask(&bench.trial(&nominal_line, nominal_line.settled)?)?;
-                let first = bench.read_trial(&nominal_line, nominal_line.settled, &output)?;
+                let first = runner.run(&nominal_line, nominal_line.settled)?;
                 let value = first.measured.ok_or_else(|| anyhow!("the nominal run made no capture"))?;
                 nominal = Some((nominal_line, value));
                 (value, 0)
             }
         };
         let line = bench.timeline(point.data_slew, point.clock_slew);
-        let mut run = |offset: f64| -> Result<search::Trial> {
-            let output = live.ask(&bench.trial(&line, offset)?)?;
-            bench.read_trial(&line, offset, &output)
-        };
         let settled = search::Trial { offset: line.settled, measured: Some(value) };
         let guess = prediction.or_else(|| extrapolate(&done, point, time));
         let mut search = bench.search(settled, &line, guess, batch.resolution)?;
         let found = loop {
             match search.next()? {
                 Next::Found(offset) => break offset,
-                Next::Run(offset) => search.observe(run(offset)?)?,
+                Next::Run(offset) => search.observe(runner.run(&line, offset)?)?,
             }
         };
-        for trial in &search.trials {
-            let measured = trial.measured.map_or("none".to_string(), |t| format!("{t:e}"));
-            writeln!(trace, "{},{},{:e},{measured}", point.data_slew, point.clock_slew, trial.offset)?;
-        }
         done.push((*point, Found { value: found, runs: search.trials.len() - runs_before, nominal: value }));
     }
     Ok(done.into_iter().map(|(_, found)| found).collect())
@@ -207,6 +245,29 @@ fn figure_column(figure: Figure) -> &'static str {
     }
 }
 
+/// How the runs of a search are made.
+#[derive(Debug, Clone, Copy)]
+pub struct Settings<'v> {
+    pub tolerance: Tolerance,
+    pub resolution: f64,
+    /// every run starts from the state saved at the quiet time
+    pub restart: bool,
+    /// where given, runs end at their verdict
+    pub verdict: Option<&'v Verdict>,
+}
+
+impl<'v> Settings<'v> {
+    /// Runs from time zero to the bench's stop time.
+    pub fn full(tolerance: Tolerance, resolution: f64) -> Self {
+        Settings { tolerance, resolution, restart: false, verdict: None }
+    }
+
+    /// Runs from the settled state, ending at their verdict where one is given.
+    pub fn restarted(tolerance: Tolerance, resolution: f64, verdict: Option<&'v Verdict>) -> Self {
+        Settings { tolerance, resolution, restart: true, verdict }
+    }
+}
+
 /// Runs every point, one session for each arc, edge and clock slew, of BATCH_POINTS points at most.
 #[allow(clippy::too_many_arguments)]
 fn run_points(
@@ -214,7 +275,7 @@ fn run_points(
     cell: &Cell,
     corner: &Corner,
     load: f64,
-    (tolerance, resolution): (Tolerance, f64),
+    settings: Settings,
     wanted: &[ConstraintPoint],
     points: &mut ConstraintPoints,
     step: &str,
@@ -230,9 +291,16 @@ fn run_points(
         group.sort_by(|a, b| a.data_slew.total_cmp(&b.data_slew));
         for chunk in group.chunks(BATCH_POINTS) {
             let number = batches.len();
+            let mut bench = constraint_bench(cell, corner, role, edge, load, settings.tolerance)?;
+            if settings.restart {
+                bench = bench.restarted();
+            }
+            if let Some(verdict) = settings.verdict {
+                bench = bench.ending(verdict);
+            }
             batches.push(Batch {
-                bench: constraint_bench(cell, corner, role, edge, load, tolerance)?,
-                resolution,
+                bench,
+                resolution: settings.resolution,
                 name: format!("constraint_{}_{}_{step}_{}_{edge}_{number}", cell.name, corner.name, format!("{role:?}").to_lowercase()),
                 points: chunk.iter().map(|p| (*p, points.neighbours(p, corner.time))).collect(),
             });
@@ -324,6 +392,24 @@ pub fn constraint_tables(mut by_edge: Vec<(Edge, Vec<Vec<f64>>)>) -> Vec<(Quanti
     by_edge.into_iter().map(|(edge, table)| (Quantity::constraint_of(edge), table)).collect()
 }
 
+/// A search of restarted runs that end at their verdict must give the lattice point
+/// of full-length runs.
+pub fn same_lattice_point(point: &ConstraintPoint, restarted: f64, full: f64) -> Result<()> {
+    ensure!(restarted.is_finite() && full.is_finite(), "{:?} of D {} has no finite value to check ({restarted:e} and {full:e} s)", point.role, point.edge);
+    let step = |value: f64| (value / RESOLUTION).round() as i64;
+    ensure!(
+        step(restarted) == step(full),
+        "{:?} of D {} at D slew {} and clock slew {}: restarted runs give {:.1} ps and full-length runs {:.1} ps",
+        point.role,
+        point.edge,
+        point.data_slew,
+        point.clock_slew,
+        restarted * 1e12,
+        full * 1e12
+    );
+    Ok(())
+}
+
 /// The constraint settings serve only where they meet a tight run.
 pub fn tolerance_agrees(default: f64, tight: f64) -> Result<()> {
     ensure!(
@@ -396,6 +482,7 @@ pub fn measure_constraint_arcs(
     load: f64,
     extra: &[ConstraintPoint],
     earlier: Earlier,
+    verdict: Option<&Verdict>,
     runs_dir: &Path,
     jobs: usize,
 ) -> Result<ConstraintArcs> {
@@ -426,7 +513,7 @@ pub fn measure_constraint_arcs(
     let mut added = Vec::new();
     let mut worst_miss: BTreeMap<Role, Option<f64>> = ROLES.iter().map(|r| (*r, (!kept).then_some(0.0))).collect();
     let run = |wanted: &[ConstraintPoint], points: &mut ConstraintPoints, step: &str| {
-        run_points(kit, cell, corner, load, (Tolerance::Constraint, RESOLUTION), wanted, points, step, runs_dir, jobs)
+        run_points(kit, cell, corner, load, Settings::restarted(Tolerance::Constraint, RESOLUTION, verdict), wanted, points, step, runs_dir, jobs)
     };
 
     // one point of each table first, so that every other search starts from a guess
@@ -523,9 +610,25 @@ pub fn measure_constraint_arcs(
     check.values.insert(point_key(&point), points.found(&point).expect("seeded"));
     let mut tight_points = ConstraintPoints::default();
     tight_points.values.insert(point_key(&point), points.found(&point).expect("seeded"));
-    let default = run_points(kit, cell, corner, load, (Tolerance::Constraint, fine), &[point], &mut check, "default", runs_dir, jobs)?[0];
-    let tight = run_points(kit, cell, corner, load, (Tolerance::Tight, fine), &[point], &mut tight_points, "tight", runs_dir, jobs)?[0];
+    let default = run_points(kit, cell, corner, load, Settings::restarted(Tolerance::Constraint, fine, verdict), &[point], &mut check, "default", runs_dir, jobs)?[0];
+    let tight = run_points(kit, cell, corner, load, Settings::restarted(Tolerance::Tight, fine, None), &[point], &mut tight_points, "tight", runs_dir, jobs)?[0];
     tolerance_agrees(default.value, tight.value).map_err(|e| anyhow!("{} at {}: {e}", cell.name, corner.name))?;
+
+    // the first entry of every table line again, from time zero and to the full stop time
+    let mut lines = Vec::new();
+    for (role, grid) in &grids {
+        for edge in EDGES {
+            lines.extend(grid.clock.iter().map(|c| ConstraintPoint { role: *role, edge, data_slew: grid.data[0], clock_slew: *c }));
+        }
+    }
+    let mut full = ConstraintPoints::default();
+    for point in &lines {
+        full.repeats.insert(point_key(point), points.found(point).expect("every grid point was searched").value);
+    }
+    let full_found = run_points(kit, cell, corner, load, Settings::full(Tolerance::Constraint, RESOLUTION), &lines, &mut full, "full", runs_dir, jobs)?;
+    for (point, found) in lines.iter().zip(&full_found) {
+        same_lattice_point(point, points.found(point).expect("searched").value, found.value).map_err(|e| anyhow!("{} at {}: {e}", cell.name, corner.name))?;
+    }
 
     // tables in the header's time unit
     let mut arcs = Vec::new();
@@ -551,6 +654,11 @@ pub fn measure_constraint_arcs(
         step: format!("tolerance check, {}", cell.name),
         runs: check.runs.values().sum::<usize>() + tight_points.runs.values().sum::<usize>(),
         core_seconds: check.core_seconds.values().sum::<f64>() + tight_points.core_seconds.values().sum::<f64>(),
+    });
+    budgets.push(Budget {
+        step: format!("full-length check, {}", cell.name),
+        runs: full.runs.values().sum(),
+        core_seconds: full.core_seconds.values().sum(),
     });
     let tolerance = ToleranceCheck { point, default, tight };
     Ok(ConstraintArcs { arcs, points, added, worst_miss, tolerance, budgets })
@@ -613,6 +721,17 @@ mod tests {
         prior.insert((Role::Hold, Edge::Fall), table(vec![0.1, 0.9]));
         assert_eq!(earlier_index(&prior, Role::Hold).unwrap(), (vec![0.1, 0.5], vec![0.1, 0.9]));
         assert!(earlier_index(&prior, Role::Setup).is_err());
+    }
+
+    #[test]
+    fn the_full_length_check_needs_the_same_lattice_point() {
+        let point = setup_point(Edge::Fall, 0.0186, 0.51636);
+        same_lattice_point(&point, 118.3 * PS, 118.3 * PS).unwrap();
+        same_lattice_point(&point, 118.3 * PS, 118.30000001 * PS).unwrap();
+        let err = same_lattice_point(&point, 118.3 * PS, 118.4 * PS).unwrap_err().to_string();
+        assert!(err.contains("Setup of D fall at D slew 0.0186 and clock slew 0.51636") && err.contains("118.3 ps") && err.contains("118.4 ps"), "{err}");
+        assert!(same_lattice_point(&point, 118.4 * PS, 118.3 * PS).is_err());
+        assert!(same_lattice_point(&point, f64::NAN, 118.3 * PS).is_err());
     }
 
     #[test]

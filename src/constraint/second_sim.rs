@@ -3,7 +3,7 @@
 use super::bench::{ConstraintPoint, Tolerance};
 use super::search::RESOLUTION;
 use super::gate::read_library_file;
-use super::{prior_tables, run_points, ConstraintPoints};
+use super::{prior_tables, run_points, ConstraintPoints, Settings};
 use crate::arc::Role;
 use crate::cell::{load_cells, Edge};
 use crate::corner::load_corners;
@@ -132,7 +132,7 @@ fn dlhq_search(role: Role, edge: Edge, tolerance: Tolerance, name: &str) -> f64 
     let point = ConstraintPoint { role, edge, data_slew: 0.0186, clock_slew: 0.0186 };
     let mut points = ConstraintPoints::default();
     let runs = root().join("build/runs/tests").join(name);
-    let found = run_points(&kit, &cells[0], &corners[0], LATCH_LOAD, (tolerance, RESOLUTION), &[point], &mut points, "check", &runs, 1).expect("search");
+    let found = run_points(&kit, &cells[0], &corners[0], LATCH_LOAD, Settings::restarted(tolerance, RESOLUTION, None), &[point], &mut points, "check", &runs, 1).expect("search");
     found[0].value
 }
 
