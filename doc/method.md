@@ -2,7 +2,7 @@
 
 We find the balance point of a flip-flop's or a latch's data edge, sweep the edge on both sides of it, and fit the time the cell takes to resolve against the log of the offset. τ comes from the storage nodes of the regenerative loop, and each side's window comes from Q's last crossing. Today this is built for sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 at typ. The figures live in reports/ and results/metastability.csv with the run id that made them.
 
-A run (`run`) resolves every cell against the kit once (`cell`, `corner`), measures the input pin capacitances (`capacitance`), the delay arcs (`delay`) and the setup and hold arcs (`constraint`), and hands every cell, corner, temperature and data edge to the metastability measurement (`meta`) as one task. The written files come from `table`, `liberty`, `plot` and `report`, and our two gates (`verify`) read only those files.
+A run (`run`) resolves every cell against the kit once (`cell`, `corner`), measures the input pin capacitances (`capacitance`) and the delay arcs (`delay`), hands every cell, corner, temperature and data edge to the metastability measurement (`meta`) as one task, and then measures the setup and hold arcs (`constraint`). The constraint runs come last because they end once their verdict is settled, which needs τ from the metastability measurement and the delay arcs. The written files come from `table`, `liberty`, `plot` and `report`, and our two gates (`verify`) read only those files.
 
 ## Bench
 
@@ -63,6 +63,16 @@ The search (`constraint::search`) runs inside one ngspice process kept open in p
 Both arcs start on the kit's 4 by 4 constraint index. One point of each table is searched first without a guess. Every other point starts from its measured neighbours, interpolated between two where it can be, else the nearest on one side. Each round probes the open intervals of each axis halfway along both outer lines of the other axis, for both data edges. A midpoint that linear interpolation misses by more than 1 ps joins the index, because along two axes the errors add up to the 2 ps allowed between grid points. Its halves are probed in the next round. The report of each corner lists the index each arc ends with, why each point was added, and the runs and core-seconds of each arc.
 
 Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest step. At the default reltol, a probe on sg13g2_dfrbp_1 at typ found the setup of both data edges at the first grid point 0.10 and 0.11 ps from a run at reltol 1e-5 with 1 ps steps, too close to the 0.1 ps allowed. On every characterisation the first grid point of the rising setup table is searched to 0.01 ps at the constraint settings and at the tight ones, and the run fails if the two differ by more than 0.1 ps.
+
+### Restarted runs and early ends
+
+Every constraint bench has the same inputs up to its quiet time t_q, 0.3 ns after the start sequence's reopening ramp (1.231 ns at typ), whatever the slews and the offset. On the hold bench the settled data ramp starts exactly there. Each session therefore runs the start-up once, a transient to t_q, and writes every vector at t_q with `wrdata` (`set wr_vecnames`, `set wr_singlescale`, `set numdgt=17`). It then writes restart.sp into its run folder, the same circuit with every waveform moved back by t_q and an `.ic` on every circuit node, the inner nodes of the kit's subcircuit included (x0.net9, x0.qint), and loads it into the same process with `source`. Every run of the session starts from there. The result times that a run prints are moved forward by t_q when they are read, so the search sees the bench's own clock.
+
+The nodes are held with `.ic` and without `uic`. ngspice then solves an operating point with those nodes held, which also sets the nodes inside the PSP instances (named with `#`). Given an `.ic`, those inner nodes are reported as non-existent and ignored. On a hold session of sg13g2_dfrbp_1 at typ (falling D, CLK 0.0186 ns, 26 runs over D slews from 0.516 to 2.507 ns), the restarted runs met the full runs' clock to Q within 8 fs, 16 fs at worst. With `uic` on the same `.ic` lines they were biased by about −7 fs, 23 fs at worst. A node left out would be a wrong answer rather than a small error, because the history of a floating node such as net9 moves the hold by picoseconds (see below). Every restarted run therefore reads its own Initial Transient Solution, and the run fails, naming the node, where a listed node has no saved voltage, where a saved voltage names no listed node, or where a node starts more than 1e-5 of its value plus 1 nV from the saved voltage.
+
+A run may end before its stop time once its verdict is settled (finding 17). Its last input edge is the end of the later of the measured clock ramp and the swept data ramp. After that edge plus the cell's slowest input-to-Q delay at that edge's slew and the bench's load (from the delay arcs of the same run), plus ten τ (the largest storage-node τ of the cell at the corner's temperature), the run stops at the first time point where Q and both storage nodes lie within 10 percent of the rails of one state. The first storage node of cells.toml follows D, the second is its complement, and Q follows D or its complement as the output says. There is one `stop` for each state, and its `when` clauses must all hold. Q's final level is then the last point of the run rather than a value at the stop time. After a stop, ngspice reports the interruption as if an analysis had failed ("doAnalyses: pause requested", "tran simulation interrupted"), so `session::Live` lets such lines pass only in a batch that also printed "condition met". The twin of a latch's hold needs no condition of its own, because its D never moves. The time condition is what keeps a late disturbance in the run: on sg13g2_dlhq_1, D 120 ps before the closing edge reaches Q about 56 ps after it, long after Q has settled at its old level (the test `constraint::restart::a_latch_hold_disturbed_after_the_closing_edge_is_judged_failing_with_runs_ending_at_their_verdict`).
+
+The runs of the between-grid gate, of the tight half of the tolerance check and of the second simulations also start from the saved state, but they have no verdict and keep their full length. On every characterisation, the first entry of each table line (each arc, data edge and clock slew, at the lowest data slew) is searched again with runs from time zero to the full stop time, starting from the value just found, and must land on the same lattice point. A mismatch fails the run and names the point. The corner report's budget lists these runs as the full-length check.
 
 ### Hold at slow data slews
 
