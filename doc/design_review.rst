@@ -130,8 +130,8 @@ The findings of "Design review of the CI budget and the device half", in its num
    * - 17
      - A constraint run stopped once Q has settled passes failing latch holds. On sg13g2_dlhq_1 at typ, D moving 120 ps before the kit's hold reaches Q some 56 ps after the closing edge, so the hold comes out short by up to the D to Q delay.
      - high
-     - No constraint run is stopped early today. Every run simulates 1.5 ns past the measured clock ramp, and a latch's hold watches Q and both storage nodes against the twin to the end of the run. Runs that end at their verdict are not built yet (``plan:budget:early_stop``), and will stop only after the last input edge plus the slowest input-to-Q delay plus ten τ, with the first entry of each table line searched again at full length.
-     - ``constraint::bench::tests::latch_hold_disturbance_is_the_largest_difference_from_the_twin_and_limited_to_a_tenth_of_the_supply`` (the watch has no end time), and the two ``latch_hold_holds_half_a_picosecond_past_its_found_value`` plain decks, which run 2 ns past the closing edge.
+     - A constraint run stops only after the end of its later input ramp, plus the cell's slowest input-to-Q delay at that ramp's slew and the bench's load, plus ten times the cell's largest storage-node τ, and only once Q and both storage nodes lie within 10 percent of the rails of one state. A latch's hold watches Q and both storage nodes against the twin to the last point of the run. On every characterisation the first entry of each table line is searched again with full-length runs and must land on the same lattice point. Metastability runs do not end early yet (``plan:budget:early_stop``).
+     - ``constraint::restart::a_latch_hold_disturbed_after_the_closing_edge_is_judged_failing_with_runs_ending_at_their_verdict`` (stand-in waveforms, disturbance 56 ps after the closing edge), ``constraint::bench::tests::runs_may_end_ten_tau_after_the_last_edge_has_reached_q``, ``constraint::restart::restarted_searches_that_end_at_their_verdict_land_on_the_full_length_lattice_points`` and the full-length check of every characterisation, and the two ``latch_hold_holds_half_a_picosecond_past_its_found_value`` plain decks, which run 2 ns past the closing edge.
    * - 18
      - The device tables do not reach the biases of the loops they serve. The slave pass gate of sg13g2_dfrbp_1 sits at V_SB of about 0.6 V, the off input pass gate at V_GS = −V_b, and a width stepped with ``alter`` keeps the junction area of the first expansion.
      - high

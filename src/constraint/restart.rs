@@ -60,10 +60,9 @@ fn a_run_restarted_from_the_settled_state_lands_on_the_full_runs_lattice_point()
 }
 
 /// Every bench of both sample cells at typ, both data edges, at the first slews and
-/// at the slowest data slew. It takes about a minute on two cores, so it is ignored
-/// by default; run it with `cargo test --release -- --ignored`.
+/// at the slowest data slew, each search started from the committed value. It takes
+/// about 26 s on two cores.
 #[test]
-#[ignore]
 fn restarted_searches_that_end_at_their_verdict_land_on_the_full_length_lattice_points() {
     for name in ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"] {
         let mut cell = sample(name);

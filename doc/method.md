@@ -72,7 +72,7 @@ The nodes are held with `.ic` and without `uic`. ngspice then solves an operatin
 
 A run may end before its stop time once its verdict is settled (finding 17). Its last input edge is the end of the later of the measured clock ramp and the swept data ramp. After that edge plus the cell's slowest input-to-Q delay at that edge's slew and the bench's load (from the delay arcs of the same run), plus ten τ (the largest storage-node τ of the cell at the corner's temperature), the run stops at the first time point where Q and both storage nodes lie within 10 percent of the rails of one state. The first storage node of cells.toml follows D, the second is its complement, and Q follows D or its complement as the output says. There is one `stop` for each state, and its `when` clauses must all hold. Q's final level is then the last point of the run rather than a value at the stop time. After a stop, ngspice reports the interruption as if an analysis had failed ("doAnalyses: pause requested", "tran simulation interrupted"), so `session::Live` lets such lines pass only in a batch that also printed "condition met". The twin of a latch's hold needs no condition of its own, because its D never moves. The time condition is what keeps a late disturbance in the run: on sg13g2_dlhq_1, D 120 ps before the closing edge reaches Q about 56 ps after it, long after Q has settled at its old level (the test `constraint::restart::a_latch_hold_disturbed_after_the_closing_edge_is_judged_failing_with_runs_ending_at_their_verdict`).
 
-The runs of the between-grid gate, of the tight half of the tolerance check and of the second simulations also start from the saved state, but they have no verdict and keep their full length. On every characterisation, the first entry of each table line (each arc, data edge and clock slew, at the lowest data slew) is searched again with runs from time zero to the full stop time, starting from the value just found, and must land on the same lattice point. A mismatch fails the run and names the point. The corner report's budget lists these runs as the full-length check.
+The runs of the between-grid gate, of the tight half of the tolerance check and of the second simulations also start from the saved state, but they have no verdict and keep their full length. On every characterisation, the first entry of each table line (each arc, data edge and clock slew, at the lowest data slew) is searched again with runs from time zero to the full stop time, starting from the value just found, and must land on the same lattice point. A mismatch fails the run and names the point. The corner report's budget lists these runs as the full-length check. Note that the check can fail where the limit passes within the runs' own numerical noise of a lattice point. On sg13g2_dlhq_1 at typ (rising D, both slews 0.0186 ns) D to Q at the setup offset of 99.8 ps came out 217.793 ps in the full run and 217.810 ps in the restarted one, against a limit of 217.7945 ps, so the two searches end one lattice step apart. A breakpoint added at t_q to the full run without changing its waveform moved the same figure by 6 fs.
 
 ### Hold at slow data slews
 
