@@ -9,6 +9,8 @@ Vvdd VDD 0 {{vdd}}
 Vvss VSS 0 0
 {{sources}}
 {{instances}}
+* time in ns as a node voltage, for the stop conditions
+Vtimer timer 0 PWL(0 0 1e-6 1e3)
 {{initial}}
 .control
 set num_threads=1

@@ -143,6 +143,10 @@ pub struct Settled {
 /// which must lie at `time`. Branch currents are left out, and so are the nodes
 /// inside the PSP instances (named with '#'), which the operating point of the
 /// restarted circuit sets from the nodes around them.
+/// Node of the stop conditions' timer. It counts from the start of each run, a
+/// restarted one included, so it keeps no saved voltage.
+const TIMER: &str = "timer";
+
 pub fn read_settled(text: &str, time: f64) -> Result<Settled> {
     let mut lines = text.lines().filter(|l| !l.trim().is_empty());
     let names: Vec<&str> = lines.next().ok_or_else(|| anyhow!("the start-up state is empty"))?.split_whitespace().collect();
@@ -156,7 +160,7 @@ pub fn read_settled(text: &str, time: f64) -> Result<Settled> {
     ensure!((values[0] - time).abs() <= 1e-6 * time, "the start-up state ends at {:e} s, not at the quiet time {time:e} s", values[0]);
     let mut nodes = BTreeMap::new();
     for (name, value) in names.iter().zip(&values).skip(1) {
-        if name.contains('#') || *name == "time" {
+        if name.contains('#') || *name == "time" || *name == TIMER {
             continue;
         }
         ensure!(value.is_finite(), "node {name} is {value} in the start-up state");
@@ -175,7 +179,7 @@ pub fn check_restart(printed: &str, settled: &Settled) -> Result<()> {
     for row in rows() {
         let fields: Vec<&str> = row.split_whitespace().collect();
         let [name, value] = fields[..] else { break };
-        if name.ends_with("#branch") {
+        if name.ends_with("#branch") || name == TIMER {
             continue;
         }
         let value: f64 = value.parse().map_err(|_| anyhow!("garbled initial voltage '{row}'"))?;
@@ -543,7 +547,7 @@ impl<'a> ConstraintBench<'a> {
     /// twin's too. They are given in lower case, because a `save` typed at the prompt
     /// keeps its case and then matches no node.
     fn saves(&self) -> String {
-        let mut saves = vec![format!("v({})", self.q_node())];
+        let mut saves = vec![format!("v({})", self.q_node()), "v(timer)".to_string()];
         let instances = if self.figure == Figure::Disturbance { 2 } else { 1 };
         for number in 0..instances {
             if number > 0 {
@@ -632,8 +636,8 @@ impl<'a> ConstraintBench<'a> {
         let mut lines = Vec::new();
         for data_high in [true, false] {
             lines.push(format!(
-                "stop when time > {} {} {} {}",
-                num(earliest - self.shift()),
+                "stop when v(timer) > {} {} {} {}",
+                num((earliest - self.shift()) * 1e9),
                 near(&self.q_node(), data_high != output.inverted),
                 near(&first, data_high),
                 near(&second, !data_high)
@@ -1001,7 +1005,7 @@ mod tests {
         let script = bench.trial(&line, offset).unwrap();
         let swept = line.clock_cross - offset - line.data_fraction * line.data_ramp;
         assert!(script.contains(&format!("FIND v(Q_0) AT={}", num(swept))) && script.contains("alter @vgate[pwl]"), "{script}");
-        assert!(bench.constraint_deck(&line).unwrap().contains("save v(q_0) v(x0.qint) v(x0.qint_b)\n"));
+        assert!(bench.constraint_deck(&line).unwrap().contains("save v(q_0) v(timer) v(x0.qint) v(x0.qint_b)\n"));
 
         // D crosses at clock_cross - offset, so Q 120 ps after that reads 120 ps
         let crossing = line.clock_cross - offset + 120e-12;
@@ -1054,7 +1058,7 @@ mod tests {
         assert!(!bench.q_high, "hold of rising D keeps Q at the low level");
         let line = bench.timeline(0.0186, 0.0186);
         let deck = bench.constraint_deck(&line).unwrap();
-        assert!(deck.contains("save v(q_0) v(x0.qint) v(x0.qint_b) v(q_1) v(x1.qint) v(x1.qint_b)\n"), "{deck}");
+        assert!(deck.contains("save v(q_0) v(timer) v(x0.qint) v(x0.qint_b) v(q_1) v(x1.qint) v(x1.qint_b)\n"), "{deck}");
         assert!(deck.contains("X1 Q_1 D_twin GATE VDD VSS sg13g2_dlhq_1\nCload1 Q_1 0 {load}\n"), "{deck}");
         // the twin's D settles at the old level and never takes the swept change
         let script = bench.trial(&line, 20e-12).unwrap();
@@ -1224,8 +1228,8 @@ mod tests {
         assert_eq!(
             stop_lines,
             [
-                format!("stop when time > {} when v(q_0) > 1.08e0 when v(x0.net4) > 1.08e0 when v(x0.net6) < 1.2e-1", num(earliest)),
-                format!("stop when time > {} when v(q_0) < 1.2e-1 when v(x0.net4) < 1.2e-1 when v(x0.net6) > 1.08e0", num(earliest)),
+                format!("stop when v(timer) > {} when v(q_0) > 1.08e0 when v(x0.net4) > 1.08e0 when v(x0.net6) < 1.2e-1", num(earliest * 1e9)),
+                format!("stop when v(timer) > {} when v(q_0) < 1.2e-1 when v(x0.net4) < 1.2e-1 when v(x0.net6) > 1.08e0", num(earliest * 1e9)),
             ]
         );
         // D after the clock, at the floor: its ramp is the last edge

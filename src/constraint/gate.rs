@@ -108,7 +108,7 @@ pub fn measure_between(kit: &Kit, cell: &Cell, corner: &Corner, library: &Writte
             }
         }
     }
-    let found = run_points(kit, cell, corner, load, Settings::restarted(Tolerance::Constraint, RESOLUTION, None), &wanted, &mut guesses, "between", runs_dir, jobs)?;
+    let found = run_points(kit, cell, corner, load, Settings::full(Tolerance::Constraint, RESOLUTION), &wanted, &mut guesses, "between", runs_dir, jobs)?;
     Ok(wanted
         .iter()
         .zip(found)

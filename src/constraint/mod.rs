@@ -262,7 +262,13 @@ impl<'v> Settings<'v> {
         Settings { tolerance, resolution, restart: false, verdict: None }
     }
 
+    /// Runs from time zero that end at their verdict where one is given.
+    pub fn early(tolerance: Tolerance, resolution: f64, verdict: Option<&'v Verdict>) -> Self {
+        Settings { tolerance, resolution, restart: false, verdict }
+    }
+
     /// Runs from the settled state, ending at their verdict where one is given.
+    #[cfg(test)]
     pub fn restarted(tolerance: Tolerance, resolution: f64, verdict: Option<&'v Verdict>) -> Self {
         Settings { tolerance, resolution, restart: true, verdict }
     }
@@ -392,19 +398,19 @@ pub fn constraint_tables(mut by_edge: Vec<(Edge, Vec<Vec<f64>>)>) -> Vec<(Quanti
     by_edge.into_iter().map(|(edge, table)| (Quantity::constraint_of(edge), table)).collect()
 }
 
-/// A search of restarted runs that end at their verdict must give the lattice point
-/// of full-length runs.
-pub fn same_lattice_point(point: &ConstraintPoint, restarted: f64, full: f64) -> Result<()> {
-    ensure!(restarted.is_finite() && full.is_finite(), "{:?} of D {} has no finite value to check ({restarted:e} and {full:e} s)", point.role, point.edge);
+/// A search of shortened runs (ended at their verdict, or restarted from the settled
+/// state) must give the lattice point of full-length runs.
+pub fn same_lattice_point(point: &ConstraintPoint, shortened: f64, full: f64) -> Result<()> {
+    ensure!(shortened.is_finite() && full.is_finite(), "{:?} of D {} has no finite value to check ({shortened:e} and {full:e} s)", point.role, point.edge);
     let step = |value: f64| (value / RESOLUTION).round() as i64;
     ensure!(
-        step(restarted) == step(full),
-        "{:?} of D {} at D slew {} and clock slew {}: restarted runs give {:.1} ps and full-length runs {:.1} ps",
+        step(shortened) == step(full),
+        "{:?} of D {} at D slew {} and clock slew {}: shortened runs give {:.1} ps and full-length runs {:.1} ps",
         point.role,
         point.edge,
         point.data_slew,
         point.clock_slew,
-        restarted * 1e12,
+        shortened * 1e12,
         full * 1e12
     );
     Ok(())
@@ -513,7 +519,7 @@ pub fn measure_constraint_arcs(
     let mut added = Vec::new();
     let mut worst_miss: BTreeMap<Role, Option<f64>> = ROLES.iter().map(|r| (*r, (!kept).then_some(0.0))).collect();
     let run = |wanted: &[ConstraintPoint], points: &mut ConstraintPoints, step: &str| {
-        run_points(kit, cell, corner, load, Settings::restarted(Tolerance::Constraint, RESOLUTION, verdict), wanted, points, step, runs_dir, jobs)
+        run_points(kit, cell, corner, load, Settings::early(Tolerance::Constraint, RESOLUTION, verdict), wanted, points, step, runs_dir, jobs)
     };
 
     // one point of each table first, so that every other search starts from a guess
@@ -610,8 +616,8 @@ pub fn measure_constraint_arcs(
     check.values.insert(point_key(&point), points.found(&point).expect("seeded"));
     let mut tight_points = ConstraintPoints::default();
     tight_points.values.insert(point_key(&point), points.found(&point).expect("seeded"));
-    let default = run_points(kit, cell, corner, load, Settings::restarted(Tolerance::Constraint, fine, verdict), &[point], &mut check, "default", runs_dir, jobs)?[0];
-    let tight = run_points(kit, cell, corner, load, Settings::restarted(Tolerance::Tight, fine, None), &[point], &mut tight_points, "tight", runs_dir, jobs)?[0];
+    let default = run_points(kit, cell, corner, load, Settings::early(Tolerance::Constraint, fine, verdict), &[point], &mut check, "default", runs_dir, jobs)?[0];
+    let tight = run_points(kit, cell, corner, load, Settings::early(Tolerance::Tight, fine, None), &[point], &mut tight_points, "tight", runs_dir, jobs)?[0];
     tolerance_agrees(default.value, tight.value).map_err(|e| anyhow!("{} at {}: {e}", cell.name, corner.name))?;
 
     // the first entry of every table line again, from time zero and to the full stop time

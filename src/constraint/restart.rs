@@ -40,30 +40,37 @@ fn runs_dir(name: &str) -> PathBuf {
     root().join("build/runs/tests").join(name)
 }
 
-/// Searches `points` both ways from the committed values and returns both answers, s.
-fn both_ways(sample: &mut Sample, points: &[ConstraintPoint], early: bool, name: &str) -> Vec<(f64, f64)> {
-    let verdict = early.then_some(&sample.verdict);
+/// Searches `points` from the committed values with the given settings, s.
+fn search(sample: &mut Sample, points: &[ConstraintPoint], settings: Settings, step: &str, name: &str) -> Vec<f64> {
     let Sample { kit, cell, corner, load, guesses, .. } = sample;
-    let mut restarted_points = ConstraintPoints { prior: guesses.prior.clone(), ..Default::default() };
-    let mut full_points = ConstraintPoints { prior: guesses.prior.clone(), ..Default::default() };
-    let restarted = run_points(kit, cell, corner, *load, Settings::restarted(Tolerance::Constraint, RESOLUTION, verdict), points, &mut restarted_points, "restarted", &runs_dir(name), 2).expect("restarted search");
-    let full = run_points(kit, cell, corner, *load, Settings::full(Tolerance::Constraint, RESOLUTION), points, &mut full_points, "full", &runs_dir(name), 2).expect("full-length search");
-    restarted.iter().zip(&full).map(|(r, f)| (r.value, f.value)).collect()
+    let mut found = ConstraintPoints { prior: guesses.prior.clone(), ..Default::default() };
+    run_points(kit, cell, corner, *load, settings, points, &mut found, step, &runs_dir(name), 2).expect("search").iter().map(|f| f.value).collect()
+}
+
+/// Key of a point on signoff/pending where restarted runs miss the full-length lattice point.
+fn restart_key(cell: &str, point: &ConstraintPoint) -> String {
+    format!("restart:constraint:{cell}/typ/{}/{}/{}/{}", format!("{:?}", point.role).to_lowercase(), point.edge, point.data_slew, point.clock_slew)
 }
 
 #[test]
 fn a_run_restarted_from_the_settled_state_lands_on_the_full_runs_lattice_point() {
     let mut dfrbp = sample("sg13g2_dfrbp_1");
     let point = ConstraintPoint { role: Role::Hold, edge: crate::cell::Edge::Rise, data_slew: 0.0186, clock_slew: 0.0186 };
-    let [(restarted, full)] = both_ways(&mut dfrbp, &[point], false, "restart_hold")[..] else { panic!("one point") };
-    same_lattice_point(&point, restarted, full).unwrap();
+    let restarted = search(&mut dfrbp, &[point], Settings::restarted(Tolerance::Constraint, RESOLUTION, None), "restarted", "restart_hold");
+    let full = search(&mut dfrbp, &[point], Settings::full(Tolerance::Constraint, RESOLUTION), "full", "restart_hold");
+    same_lattice_point(&point, restarted[0], full[0]).unwrap();
 }
 
-/// Every bench of both sample cells at typ, both data edges, at the first slews and
-/// at the slowest data slew, each search started from the committed value. It takes
-/// about 26 s on two cores.
+/// Every bench of both sample cells at typ, both data edges, at the first slews and at
+/// the slowest data slew, each search started from the committed value. Runs that end
+/// at their verdict must land on the full-length lattice point. Restarted runs must
+/// too, or stand on signoff/pending under their restart key, and a listed point that
+/// no longer misses fails. It takes about 45 s on two cores.
 #[test]
-fn restarted_searches_that_end_at_their_verdict_land_on_the_full_length_lattice_points() {
+fn shortened_searches_land_on_the_full_length_lattice_points_or_stand_on_the_pending_list() {
+    let pending: Vec<String> = crate::meta::second_sim::pending_rows().into_iter().map(|(key, _)| key).filter(|key| key.starts_with("restart:constraint:")).collect();
+    let mut failures = Vec::new();
+    let mut listed = Vec::new();
     for name in ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"] {
         let mut cell = sample(name);
         let mut points = Vec::new();
@@ -74,14 +81,25 @@ fn restarted_searches_that_end_at_their_verdict_land_on_the_full_length_lattice_
                 }
             }
         }
-        let found = both_ways(&mut cell, &points, true, &format!("early_{name}"));
-        let misses: Vec<String> = points
-            .iter()
-            .zip(&found)
-            .filter_map(|(point, (restarted, full))| same_lattice_point(point, *restarted, *full).err().map(|e| e.to_string()))
-            .collect();
-        assert!(misses.is_empty(), "{name}:\n{}", misses.join("\n"));
+        let verdict = cell.verdict.clone();
+        let full = search(&mut cell, &points, Settings::full(Tolerance::Constraint, RESOLUTION), "full", &format!("shortened_{name}"));
+        let early = search(&mut cell, &points, Settings::early(Tolerance::Constraint, RESOLUTION, Some(&verdict)), "early", &format!("shortened_{name}"));
+        let restarted = search(&mut cell, &points, Settings::restarted(Tolerance::Constraint, RESOLUTION, None), "restarted", &format!("shortened_{name}"));
+        for (index, point) in points.iter().enumerate() {
+            if let Err(err) = same_lattice_point(point, early[index], full[index]) {
+                failures.push(format!("{name}, ended at the verdict: {err}"));
+            }
+            let key = restart_key(name, point);
+            match (same_lattice_point(point, restarted[index], full[index]), pending.contains(&key)) {
+                (Err(err), false) => failures.push(format!("{name}, restarted: {err}, and {key} is not on signoff/pending")),
+                (Ok(()), true) => failures.push(format!("{key} stands on signoff/pending but restarted runs now land on the full-length lattice point")),
+                (Err(_), true) => listed.push(key),
+                (Ok(()), false) => {}
+            }
+        }
     }
+    println!("restarted misses on signoff/pending: {listed:?}");
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
 }
 
 #[test]
@@ -124,6 +142,7 @@ VD_twin D_twin 0 PWL(0 0 1e-9 0)
 Rgate GATE 0 1k
 Rd D 0 1k
 Rtwin D_twin 0 1k
+Vtimer timer 0 PWL(0 0 1e-6 1e3)
 X0 Q_0 hit
 X1 Q_1 quiet
 .subckt hit q

@@ -132,7 +132,7 @@ fn dlhq_search(role: Role, edge: Edge, tolerance: Tolerance, name: &str) -> f64 
     let point = ConstraintPoint { role, edge, data_slew: 0.0186, clock_slew: 0.0186 };
     let mut points = ConstraintPoints::default();
     let runs = root().join("build/runs/tests").join(name);
-    let found = run_points(&kit, &cells[0], &corners[0], LATCH_LOAD, Settings::restarted(tolerance, RESOLUTION, None), &[point], &mut points, "check", &runs, 1).expect("search");
+    let found = run_points(&kit, &cells[0], &corners[0], LATCH_LOAD, Settings::full(tolerance, RESOLUTION), &[point], &mut points, "check", &runs, 1).expect("search");
     found[0].value
 }
 

@@ -20,6 +20,8 @@ Cells with a reset get a reset pulse first, and every edge starts with an earlie
 
 A run ends at its verdict. Once the later of the data and clock ramps is over and a margin of twice the task's nominal delay has passed, ngspice stops the run as soon as both storage nodes and Q sit within 10 percent of the supply of the rails of one state (two `stop` commands, one for each state). Q must reach its rail, because on the falling missed side of sg13g2_dfrbp_1 it returns only after the loop has resolved, and the test `meta::bench::tests::the_stop_waits_for_q_to_return_after_the_loop_resolves` runs the bench's own stop lines on canned waveforms of that case. The margin is there because on sg13g2_dlhq_1 at falling D the storage nodes still sat at the old rails when the closing ramp ended, 38 ps after the data ramp, on runs that went on to capture, and a search that stopped them there (a probe at commit 8d895c6 before the margin was added) settled 3.4 ps early. The time condition reads a timer node (`Vtimer`, one volt per nanosecond) and not ngspice's `time`, because `stop when time` sets a breakpoint, which moves the run's time steps: with one at 2.3 ns a run 1e-20 s from balance resolved 7 ps earlier. With the timer every resolution time stayed the same in all seven printed digits. The held-out gate takes the same margin from the row's nominal, and the nominal itself and the last bracket of each balance search run at full length.
 
+Runs are not restarted from the node voltages at a quiet moment after the start-up sequence, although the start-up takes about 40 percent of a metastability run. In a probe with hand-written decks, restarted from the state at 1.1 ns (an `.ic` on every circuit node and an operating point with those held), the 50-halving balance point of both sample cells at typ moved by 6.5e-19 to 3.5e-17 s, four to six decades above the floor. Some nodes (net7 and net12 of sg13g2_dfrbp_1) still drift by microvolts at 1.1 ns, and the data ramp of the bench (1.2 V in 31 ps) moves a microvolt in about 2.6e-17 s, so a restart has to hold every node to far better than a microvolt. With `uic` ngspice drops the `.ic` of the PSP instances' own nodes, which then start at 0 V, and the balance point moved by 1e-14 to 6e-12 s.
+
 The data edge is a PWL source whose corner times are set with `alter @vdata[pwl]` from numbers printed at full double precision. We never move it through a `.param`, because ngspice substitutes a parameter into the netlist with six significant digits. We also avoid the source's `td`. A positive `td` adds a breakpoint near t = 0, which changes every later time step and moved the numerical balance point by several femtoseconds in a probe.
 
 ## Balance point and floor
@@ -75,15 +77,17 @@ Both arcs start on the kit's 4 by 4 constraint index. One point of each table is
 
 Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest step. At the default reltol, a probe on sg13g2_dfrbp_1 at typ found the setup of both data edges at the first grid point 0.10 and 0.11 ps from a run at reltol 1e-5 with 1 ps steps, too close to the 0.1 ps allowed. On every characterisation the first grid point of the rising setup table is searched to 0.01 ps at the constraint settings and at the tight ones, and the run fails if the two differ by more than 0.1 ps.
 
-### Restarted runs and early ends
+### Runs that end at their verdict
 
-Every constraint bench has the same inputs up to its quiet time t_q, 0.3 ns after the start sequence's reopening ramp (1.231 ns at typ), whatever the slews and the offset. On the hold bench the settled data ramp starts exactly there. Each session therefore runs the start-up once, a transient to t_q, and writes every vector at t_q with `wrdata` (`set wr_vecnames`, `set wr_singlescale`, `set numdgt=17`). It then writes restart.sp into its run folder, the same circuit with every waveform moved back by t_q and an `.ic` on every circuit node, the inner nodes of the kit's subcircuit included (x0.net9, x0.qint), and loads it into the same process with `source`. Every run of the session starts from there. The result times that a run prints are moved forward by t_q when they are read, so the search sees the bench's own clock.
+A constraint run may end before its stop time once its verdict is settled (finding 17). Its last input edge is the end of the later of the measured clock ramp and the swept data ramp. After that edge plus the cell's slowest input-to-Q delay at that edge's slew and the bench's load (from the delay arcs of the same run), plus ten τ (the largest storage-node τ of the cell at the corner's temperature), the run stops at the first time point where Q and both storage nodes lie within 10 percent of the rails of one state. The first storage node of cells.toml follows D, the second is its complement, and Q follows D or its complement as the output says. There is one `stop` for each state, and its `when` clauses must all hold. As on the metastability bench, the time condition reads the timer node, so the stop adds no breakpoint and a run is the same as a full-length one up to its end. Q's final level is then the last point of the run rather than a value at the stop time. After a stop, ngspice reports the interruption as if an analysis had failed ("doAnalyses: pause requested", "tran simulation interrupted"), so `session::Live` lets such lines pass only in a batch that also printed "condition met". The twin of a latch's hold needs no condition of its own, because its D never moves. The time condition is what keeps a late disturbance in the run: on sg13g2_dlhq_1, D 120 ps before the closing edge reaches Q about 56 ps after it, long after Q has settled at its old level (the test `constraint::restart::a_latch_hold_disturbed_after_the_closing_edge_is_judged_failing_with_runs_ending_at_their_verdict`).
 
-The nodes are held with `.ic` and without `uic`. ngspice then solves an operating point with those nodes held, which also sets the nodes inside the PSP instances (named with `#`). Given an `.ic`, those inner nodes are reported as non-existent and ignored. On a hold session of sg13g2_dfrbp_1 at typ (falling D, CLK 0.0186 ns, 26 runs over D slews from 0.516 to 2.507 ns), the restarted runs met the full runs' clock to Q within 8 fs, 16 fs at worst. With `uic` on the same `.ic` lines they were biased by about −7 fs, 23 fs at worst. A node left out would be a wrong answer rather than a small error, because the history of a floating node such as net9 moves the hold by picoseconds (see below). Every restarted run therefore reads its own Initial Transient Solution, and the run fails, naming the node, where a listed node has no saved voltage, where a saved voltage names no listed node, or where a node starts more than 1e-5 of its value plus 1 nV from the saved voltage.
+The runs of the between-grid gate, of the tight half of the tolerance check and of the second simulations have no verdict and keep their full length. On every characterisation, the first entry of each table line (each arc, data edge and clock slew, at the lowest data slew) is searched again with full-length runs, starting from the value just found, and must land on the same lattice point. A mismatch fails the run and names the point. The corner report's budget lists these runs as the full-length check.
 
-A run may end before its stop time once its verdict is settled (finding 17). Its last input edge is the end of the later of the measured clock ramp and the swept data ramp. After that edge plus the cell's slowest input-to-Q delay at that edge's slew and the bench's load (from the delay arcs of the same run), plus ten τ (the largest storage-node τ of the cell at the corner's temperature), the run stops at the first time point where Q and both storage nodes lie within 10 percent of the rails of one state. The first storage node of cells.toml follows D, the second is its complement, and Q follows D or its complement as the output says. There is one `stop` for each state, and its `when` clauses must all hold. Q's final level is then the last point of the run rather than a value at the stop time. After a stop, ngspice reports the interruption as if an analysis had failed ("doAnalyses: pause requested", "tran simulation interrupted"), so `session::Live` lets such lines pass only in a batch that also printed "condition met". The twin of a latch's hold needs no condition of its own, because its D never moves. The time condition is what keeps a late disturbance in the run: on sg13g2_dlhq_1, D 120 ps before the closing edge reaches Q about 56 ps after it, long after Q has settled at its old level (the test `constraint::restart::a_latch_hold_disturbed_after_the_closing_edge_is_judged_failing_with_runs_ending_at_their_verdict`).
+### Runs from a settled state
 
-The runs of the between-grid gate, of the tight half of the tolerance check and of the second simulations also start from the saved state, but they have no verdict and keep their full length. On every characterisation, the first entry of each table line (each arc, data edge and clock slew, at the lowest data slew) is searched again with runs from time zero to the full stop time, starting from the value just found, and must land on the same lattice point. A mismatch fails the run and names the point. The corner report's budget lists these runs as the full-length check. Note that the check can fail where the limit passes within the runs' own numerical noise of a lattice point. On sg13g2_dlhq_1 at typ (rising D, both slews 0.0186 ns) D to Q at the setup offset of 99.8 ps came out 217.793 ps in the full run and 217.810 ps in the restarted one, against a limit of 217.7945 ps, so the two searches end one lattice step apart. A breakpoint added at t_q to the full run without changing its waveform moved the same figure by 6 fs.
+Every constraint bench has the same inputs up to its quiet time t_q, 0.3 ns after the start sequence's reopening ramp (1.231 ns at typ), whatever the slews and the offset, and the start-up takes about 60 percent of a run (reports/ci.md). A restarted session runs the start-up once, a transient to t_q, writes every vector at t_q with `wrdata` (`set wr_vecnames`, `set wr_singlescale`, `set numdgt=17`), and loads restart.sp, the same circuit with every waveform moved back by t_q and an `.ic` on every circuit node, the inner nodes of the kit's subcircuit included (x0.net9, x0.qint), with `source`. The nodes are held with `.ic` and without `uic`, and ngspice then solves an operating point with those nodes held, which also sets the nodes inside the PSP instances (named with `#`). Given an `.ic`, those inner nodes are reported as non-existent and ignored. Every restarted run reads its own Initial Transient Solution and fails, naming the node, where a listed node has no saved voltage, where a saved voltage names no listed node, or where a node starts more than 1e-5 of its value plus 1 nV from the saved voltage.
+
+The characterisation does not use restarted runs, because they are not the same runs. On a hold session of sg13g2_dfrbp_1 at typ (falling D, CLK 0.0186 ns, 26 runs over D slews from 0.516 to 2.507 ns) they met the full runs' clock to Q within 8 fs, 16 fs at worst. That is enough to move a lattice point that lies within a few femtoseconds of its limit. On sg13g2_dlhq_1 at typ (rising D, both slews 0.0186 ns) D to Q at the setup offset of 99.8 ps came out 217.793 ps in the full run and 217.810 ps in the restarted one, against a limit of 217.794 ps, so the two searches end one lattice step apart. A breakpoint added at t_q to the full run without changing its waveform moved the same figure by 6 fs. The test `constraint::restart::shortened_searches_land_on_the_full_length_lattice_points_or_stand_on_the_pending_list` searches every bench of both sample cells at 16 points three ways: full length, ended at the verdict, and restarted. The runs that end at their verdict land on the full-length lattice point at all 16, and the restarted ones at 15, the other standing on signoff/pending. Restarted metastability runs moved the balance point by far more than the floor (see Balance point and floor).
 
 ### Hold at slow data slews
 
