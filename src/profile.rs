@@ -211,7 +211,7 @@ fn prepare_constraint<'a>(kind: RunKind, role: Role, offset: f64, cell: &'a Cell
     let line = bench.timeline(slew, slew);
     let deck = bench.constraint_deck(&bench.nominal_timeline(slew, slew))?;
     let script = bench.trial(&line, offset)?;
-    let ramps = pwl_ramps(&deck, &script)?;
+    let ramps = input_ramps(&deck, &script)?;
     let condition = format!("D and {} {} ps, offset {} ps", cell.clock, picoseconds(first_slew(corner)), picoseconds(offset));
     Ok(Prepared {
         kind,
@@ -231,7 +231,7 @@ fn prepare_meta<'a>(kind: RunKind, cell: &'a Cell, corner: &'a Corner, cload: f6
     let bench = meta_bench(&task)?;
     let deck = bench.deck("")?;
     let script = bench.point(0, base, delta)?;
-    let ramps = input_ramps(cell, &deck, &script)?;
+    let ramps = input_ramps(&deck, &script)?;
     Ok(Prepared { kind, cell, condition, deck, script, ramps, q: cell.output.clone(), vdd: corner.vdd(), check: Check::Result("p0_dend") })
 }
 
@@ -302,11 +302,11 @@ fn prepare_delay<'a>(cell: &'a Cell, corner: &'a Corner) -> Result<Prepared<'a>>
     })
 }
 
-/// Ramps of the cell's own inputs. The metastability bench also drives a timer node
-/// for its stop conditions, which ramps over the whole run and is no input.
-pub fn input_ramps(cell: &Cell, deck: &str, script: &str) -> Result<Vec<Ramp>> {
+/// Ramps of the inputs, a latch hold's twin included. Every bench also drives a timer
+/// node for its stop conditions, which ramps over the whole run and is no input.
+pub fn input_ramps(deck: &str, script: &str) -> Result<Vec<Ramp>> {
     let mut ramps = pwl_ramps(deck, script)?;
-    ramps.retain(|r| cell.inputs().any(|pin| pin.name == r.node));
+    ramps.retain(|r| r.node != "timer");
     Ok(ramps)
 }
 
@@ -889,7 +889,7 @@ mod tests {
         let every = pwl_ramps(&deck, &script).unwrap();
         assert_eq!(every.iter().filter(|r| r.node == "timer").count(), 1, "{every:?}");
         assert!(part_times(&every, &cell, T_CAPTURE + 3e-9).is_err());
-        let ramps = input_ramps(&cell, &deck, &script).unwrap();
+        let ramps = input_ramps(&deck, &script).unwrap();
         assert_eq!(ramps.len(), every.len() - 1);
 
         let data: Vec<&Ramp> = ramps.iter().filter(|r| r.node == "D").collect();
@@ -920,7 +920,7 @@ mod tests {
         let bench = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 1.1e-14, Tolerance::Constraint).unwrap();
         let line = bench.timeline(0.0186, 0.0186);
         let (deck, script) = (bench.constraint_deck(&line).unwrap(), bench.trial(&line, -32e-12).unwrap());
-        let ramps = pwl_ramps(&deck, &script).unwrap();
+        let ramps = input_ramps(&deck, &script).unwrap();
         let twin: Vec<&Ramp> = ramps.iter().filter(|r| r.node == "D_twin").collect();
         let data: Vec<&Ramp> = ramps.iter().filter(|r| r.node == "D").collect();
         assert_eq!((twin.len(), data.len()), (1, 2), "{ramps:?}");
