@@ -6,7 +6,7 @@ use crate::cell::{Cell, Edge, Kind};
 use crate::corner::Corner;
 use crate::deck::{self, num, output_node, render};
 use crate::lookup::bilinear;
-use crate::meta::bench::{T_FIRST, T_REOPEN, T_RESET};
+use crate::meta::bench::{LAST_STEPS, T_FIRST, T_REOPEN, T_RESET};
 use crate::session::Output;
 use crate::stimulus::{build_stimulus, full_ramp, Change, Event, Stimulus};
 use anyhow::{anyhow, bail, ensure, Result};
@@ -619,7 +619,9 @@ impl<'a> ConstraintBench<'a> {
     /// nodes lie within RAIL_MARGIN of its rails past the earliest end.
     fn stops(&self, line: &Timeline, offset: f64) -> Result<String> {
         let Some(earliest) = self.earliest_end(line, offset)? else { return Ok(String::new()) };
-        if earliest >= line.stop - END_MARGIN {
+        // no condition over the last two steps, where a met stop would cut the session's next run short
+        let last = line.stop - LAST_STEPS * self.tolerance.step();
+        if earliest >= last {
             return Ok(String::new());
         }
         let vdd = self.corner.vdd();
@@ -636,8 +638,9 @@ impl<'a> ConstraintBench<'a> {
         let mut lines = Vec::new();
         for data_high in [true, false] {
             lines.push(format!(
-                "stop when v(timer) > {} {} {} {}",
+                "stop when v(timer) > {} when v(timer) < {} {} {} {}",
                 num((earliest - self.shift()) * 1e9),
+                num((last - self.shift()) * 1e9),
                 near(&self.q_node(), data_high != output.inverted),
                 near(&first, data_high),
                 near(&second, !data_high)
@@ -1223,15 +1226,27 @@ mod tests {
         // D before the clock: the clock ramp is the last edge
         let earliest = setup.earliest_end(&line, 100e-12).unwrap().unwrap();
         assert!((earliest - (line.capture + line.clock_ramp + 300e-12 + 250e-12)).abs() < 1e-18, "{earliest:e}");
+        let last = line.stop - 2.0 * 2e-11;
         let stops = setup.trial(&line, 100e-12).unwrap();
         let stop_lines: Vec<&str> = stops.lines().filter(|l| l.starts_with("stop ")).collect();
         assert_eq!(
             stop_lines,
             [
-                format!("stop when v(timer) > {} when v(q_0) > 1.08e0 when v(x0.net4) > 1.08e0 when v(x0.net6) < 1.2e-1", num(earliest * 1e9)),
-                format!("stop when v(timer) > {} when v(q_0) < 1.2e-1 when v(x0.net4) < 1.2e-1 when v(x0.net6) > 1.08e0", num(earliest * 1e9)),
+                format!("stop when v(timer) > {} when v(timer) < {} when v(q_0) > 1.08e0 when v(x0.net4) > 1.08e0 when v(x0.net6) < 1.2e-1", num(earliest * 1e9), num(last * 1e9)),
+                format!("stop when v(timer) > {} when v(timer) < {} when v(q_0) < 1.2e-1 when v(x0.net4) < 1.2e-1 when v(x0.net6) > 1.08e0", num(earliest * 1e9), num(last * 1e9)),
             ]
         );
+
+        // an earliest end within the last two steps keeps the full length, one just before does not
+        let instant = flat_verdict(25e-12, 1e-12);
+        let short = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap().ending(&instant);
+        let room = line.stop - (line.capture + line.clock_ramp + 250e-12);
+        let reaching = flat_verdict(25e-12, room - 2.0 * 2e-11 + 1e-15);
+        let before = flat_verdict(25e-12, room - 2.0 * 2e-11 - 1e-15);
+        assert!(short.trial(&line, 100e-12).unwrap().contains("stop when"));
+        let bench = |verdict| constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap().ending(verdict).trial(&line, 100e-12).unwrap();
+        assert!(!bench(&reaching).contains("stop when"));
+        assert!(bench(&before).contains("stop when"));
         // D after the clock, at the floor: its ramp is the last edge
         let late = setup.earliest_end(&line, line.floor).unwrap().unwrap();
         let data_end = line.clock_cross - line.floor - line.data_fraction * line.data_ramp + line.data_ramp;

@@ -33,6 +33,16 @@ pub const NOMINAL_LEAD: f64 = 1.0e-9;
 /// gives an even 45 ps a third of a decade down to 1e-23 s.
 pub const TSTEP: &str = "1p";
 
+/// A stop condition met at a run's last time point leaves ngspice's pause pending,
+/// and the next run of the session then ends before its first step. So no stop
+/// condition holds over the last two steps of a run.
+pub const LAST_STEPS: f64 = 2.0;
+
+/// TSTEP in seconds.
+fn step_seconds() -> f64 {
+    1e-12
+}
+
 #[derive(Debug, Clone)]
 pub struct MetaBench<'a> {
     task: Task<'a>,
@@ -232,6 +242,8 @@ impl<'a> MetaBench<'a> {
     /// (a run at 1e-20 s from balance resolved 7 ps earlier with one at 2.3 ns). The
     /// condition therefore reads the timer node, which adds no breakpoint and left
     /// every resolution time unchanged in all seven digits.
+    ///
+    /// A run whose margin reaches into its last two steps keeps its full length.
     pub fn stops(&self, data_end: f64) -> Result<String> {
         let Some(margin) = self.margin else { return Ok(String::new()) };
         let cell = self.task.cell;
@@ -240,6 +252,10 @@ impl<'a> MetaBench<'a> {
         let (high, low) = (num(0.9 * vdd), num(0.1 * vdd));
         let clock_end = T_CAPTURE + self.ramp / 2.0;
         let after = data_end.max(clock_end) + margin;
+        let last = self.t_stop() - LAST_STEPS * step_seconds();
+        if after >= last {
+            return Ok(String::new());
+        }
         let [s1, s2] = [&cell.storage[0], &cell.storage[1]].map(|node| format!("v(xdut.{})", node.to_ascii_lowercase()));
         let q = format!("v({})", cell.output.to_ascii_lowercase());
         let mut lines = Vec::new();
@@ -248,8 +264,9 @@ impl<'a> MetaBench<'a> {
             let level = |sense: &str| if sense == ">" { high.clone() } else { low.clone() };
             let q_sense = if first_high != output.inverted { ">" } else { "<" };
             lines.push(format!(
-                "stop when v(timer) > {} when {s1} {first} {} when {s2} {second} {} when {q} {q_sense} {}",
+                "stop when v(timer) > {} when v(timer) < {} when {s1} {first} {} when {s2} {second} {} when {q} {q_sense} {}",
                 num(after * 1e9),
+                num(last * 1e9),
                 level(first),
                 level(second),
                 level(q_sense)
@@ -319,6 +336,10 @@ mod tests {
     /// A deck whose storage nodes and Q are canned PWL sources inside a stand-in
     /// for sg13g2_dfrbp_1, run with the bench's own control lines for one point.
     fn canned_run(bench: &MetaBench, base: f64, delta: f64, waves: [&str; 3], name: &str) -> Output {
+        canned_points(bench, base, &[delta], waves, name)
+    }
+
+    fn canned_points(bench: &MetaBench, base: f64, deltas: &[f64], waves: [&str; 3], name: &str) -> Output {
         let kit = Kit::open(None, KIT_NAME).expect("kit");
         let [first, second, q] = waves;
         let deck = format!(
@@ -334,7 +355,7 @@ mod tests {
              .ends\n\
              .control\nset csnumprec=15\n{}echo \"session_done = 1\"\n.endc\n.end\n",
             bench.sources.lines().next().unwrap(),
-            bench.point(0, base, delta).unwrap()
+            bench.points_script(0, base, deltas).unwrap()
         );
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
         let log = crate::session::tests::plain_ngspice(&kit, &root.join("build/runs/tests").join(name), &deck);
@@ -372,6 +393,15 @@ mod tests {
         let after = T_CAPTURE + bench.ramp / 2.0 + 354e-12;
         let t_end = out.get("p0_tend").unwrap();
         assert!(t_end > after && t_end < after + 2e-12, "run ended at {t_end:e} s");
+
+        // Q within 10 % of its rail only at the last time point: the run keeps its full
+        // length, and the next run of the session is whole
+        let late = format!("0 1.2 {} 1.2 {} 0.05 {} 0.05 {} 1.0801", at(0.1e-9), at(0.5e-9), num(bench.t_stop() - 10e-12), num(bench.t_stop()));
+        let out = canned_points(&bench, base, &[2e-21, 2e-21], [&first, &second, &late], "canned_missed_fall_last_steps");
+        for key in ["p0_tend", "p1_tend"] {
+            assert!((out.get(key).unwrap() - bench.t_stop()).abs() < 1e-12, "{key} {:e}", out.get(key).unwrap());
+        }
+        assert!(bench.stops(base + 2e-21).unwrap().contains(&format!("when v(timer) < {}", num((bench.t_stop() - 2e-12) * 1e9))));
 
         // the same bench without a margin keeps the full length
         let full = meta_bench(&Task { cell: &cell, corner: &corner, edge: Edge::Fall, temp: 25.0, cload: 6e-15 }).unwrap();
