@@ -632,9 +632,13 @@ pub fn measure_constraint_arcs(
         full.repeats.insert(point_key(point), points.found(point).expect("every grid point was searched").value);
     }
     let full_found = run_points(kit, cell, corner, load, Settings::full(Tolerance::Constraint, RESOLUTION), &lines, &mut full, "full", runs_dir, jobs)?;
-    for (point, found) in lines.iter().zip(&full_found) {
-        same_lattice_point(point, points.found(point).expect("searched").value, found.value).map_err(|e| anyhow!("{} at {}: {e}", cell.name, corner.name))?;
-    }
+    let misses: Vec<String> = lines
+        .iter()
+        .zip(&full_found)
+        .filter_map(|(point, found)| same_lattice_point(point, points.found(point).expect("searched").value, found.value).err())
+        .map(|e| e.to_string())
+        .collect();
+    ensure!(misses.is_empty(), "{} at {}: the full-length check misses at {} of {} points:\n{}", cell.name, corner.name, misses.len(), lines.len(), misses.join("\n"));
 
     // tables in the header's time unit
     let mut arcs = Vec::new();
