@@ -113,10 +113,50 @@ The cases of "Cases from a second review of the plan", in its numbering. Case 2 
      - A flip-flop's hold bench starts with Q opposite to the old data and applies the pushout criterion to that capture. A latch's hold keeps Q and both storage nodes within 10 percent of the supply of a twin latch in the same deck whose D never moves, so that the closing edge's own kick on the storage nodes is not counted.
      - ``constraint::second_sim::hold_holds_at_its_written_value_and_not_thirty_percent_short_of_it`` on sg13g2_dfrbp_1 at typ, the two ``latch_hold_holds_half_a_picosecond_past_its_found_value`` plain decks on sg13g2_dlhq_1 (with the old level settled from the operating point and moved there beforehand), and signoff's arcs check at a grid point.
 
+Review of the changed architecture
+----------------------------------
+
+The findings of "Design review of the changed architecture", in its numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 12
+     - Too few held-out points where the late returns of Q begin deep.
+     - medium
+     - The sweep takes ten magnitudes a decade over the last two decades above ten times the deepest offset, and every side with a window needs three judged points inside its stated range.
+     - ``resfit verify`` in CI and ``verify::tests``.
+   * - 13
+     - Stopping a transient at loop resolution cuts off Q's late return. On the falling missed side of sg13g2_dfrbp_1, Q returns at 1566 ps, after the loop has resolved.
+     - high
+     - A metastability run stops only once both storage nodes and Q lie within 10 percent of the rails of one state, and not before twice the nominal delay after the later of its data and clock ramps. The time condition reads a timer node, because a ``stop when time`` breakpoint moves the run's time steps.
+     - ``meta::bench::tests::the_stop_waits_for_q_to_return_after_the_loop_resolves`` (canned waveforms, Q returning 1.53 ns after the capture event), the full-length bracket ends of every balance search, and the held-out gate.
+   * - 14
+     - CI does not fit in 60 minutes with two cells at three corners.
+     - high
+     - The sample is sg13g2_dfrbp_1 at typ, and the latch and the other corners join when their measured cost fits (``sample:liberty:sg13g2_dlhq_1/typ/present``, ``plan:ci:sample``). Constraint searches in CI start from the committed values.
+     - reports/ci.md.
+   * - 15
+     - A secant on the storage-node difference cannot reach 15 runs.
+     - medium
+     - The balance search places its trials from the storage-node resolution times of the last two trials on each side, goes a little past each estimate so that the far end is replaced, halves the bracket after any placed trial that has not halved it by itself, and stops at a quarter of the deepest sweep offset. It took 30 to 40 runs an edge on both sample cells against 52.
+     - ``meta::balance::tests`` (canned response with unequal sides and a wobble) and ``meta::second_sim::guarded_balance_lands_within_the_floor_of_fifty_halvings`` (outside the default run).
+   * - 16
+     - Window ranges judged at the wrong time when S is past the clock's high phase.
+     - medium
+     - Not built yet (``plan:mtbf:slave_phase``). The master's windows will be taken at min(t_CQ,nom + S, t_high + d_Q) and the slave term judged against the slave sweep's own range.
+     - Hand calculations of a two-stage chain at 200 MHz and at 700 MHz, once built.
+
 Third review
 ------------
 
-The findings of "Design review of the CI budget and the device half", in its numbering. The device half and the budget levers are not built yet, so most of these rules stand in the reasons of their pending rows.
+The findings of "Design review of the CI budget and the device half", in its numbering. The device half is not built yet, so its rules stand in the reasons of their pending rows.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +170,8 @@ The findings of "Design review of the CI budget and the device half", in its num
    * - 17
      - A constraint run stopped once Q has settled passes failing latch holds. On sg13g2_dlhq_1 at typ, D moving 120 ps before the kit's hold reaches Q some 56 ps after the closing edge, so the hold comes out short by up to the D to Q delay.
      - high
-     - A constraint run stops only after the end of its later input ramp, plus the cell's slowest input-to-Q delay at that ramp's slew and the bench's load, plus ten times the cell's largest storage-node τ, and only once Q and both storage nodes lie within 10 percent of the rails of one state. A latch's hold watches Q and both storage nodes against the twin to the last point of the run. On every characterisation the first entry of each table line is searched again with full-length runs and must land on the same lattice point. Metastability runs do not end early yet (``plan:budget:early_stop``).
-     - ``constraint::restart::a_latch_hold_disturbed_after_the_closing_edge_is_judged_failing_with_runs_ending_at_their_verdict`` (stand-in waveforms, disturbance 56 ps after the closing edge), ``constraint::bench::tests::runs_may_end_ten_tau_after_the_last_edge_has_reached_q``, ``constraint::restart::restarted_searches_that_end_at_their_verdict_land_on_the_full_length_lattice_points`` and the full-length check of every characterisation, and the two ``latch_hold_holds_half_a_picosecond_past_its_found_value`` plain decks, which run 2 ns past the closing edge.
+     - A constraint run stops only after the end of its later input ramp, plus the cell's slowest input-to-Q delay at that ramp's slew and the bench's load, plus ten times the cell's largest storage-node τ, and only once Q and both storage nodes lie within 10 percent of the rails of one state. The time condition reads a timer node, so a stopped run is the full-length run up to its end. A latch's hold watches Q and both storage nodes against the twin to the last point of the run. On every characterisation the first entry of each table line is searched again with full-length runs and must land on the same lattice point.
+     - ``constraint::restart::a_latch_hold_disturbed_after_the_closing_edge_is_judged_failing_with_runs_ending_at_their_verdict`` (stand-in waveforms, disturbance 56 ps after the closing edge), ``constraint::bench::tests::runs_may_end_ten_tau_after_the_last_edge_has_reached_q``, ``constraint::restart::shortened_searches_land_on_the_full_length_lattice_points_or_stand_on_the_pending_list`` (16 points of both sample cells) and the full-length check of every characterisation, and the two ``latch_hold_holds_half_a_picosecond_past_its_found_value`` plain decks, which run 2 ns past the closing edge.
    * - 18
      - The device tables do not reach the biases of the loops they serve. The slave pass gate of sg13g2_dfrbp_1 sits at V_SB of about 0.6 V, the off input pass gate at V_GS = −V_b, and a width stepped with ``alter`` keeps the junction area of the first expansion.
      - high
@@ -140,8 +180,8 @@ The findings of "Design review of the CI budget and the device half", in its num
    * - 19
      - The budget cannot reach its own target and leaves out the device half. By the rows of the architecture's Budgets section a cell and corner costs 3671 core-seconds in CI, and granting every lever its probe gain still leaves about 517 s on two cores before any setup or hold run.
      - medium
-     - The budget counts only measured figures. reports/ci.md holds the wall time of every CI stage on two cores with the commit that was timed. The profile of a run (start-up sequence, measured event, tail) and the levers chosen by it are not built yet (``plan:budget:profile``), nor are the rows of the device sweep, its gate and the keeper fault (``plan:device:tables``, ``plan:fault:keeper_length``).
-     - reports/ci.md, timed under ``taskset -c 0,1`` with each issue that adds to CI.
+     - The budget counts only measured figures. ``resfit profile`` splits one run of each kind into start-up sequence, measured event and tail, and reports/ci.md holds that profile, the levers chosen by it with the runs and core-seconds of each step before and after, and the wall time of every CI stage on two cores with the commit that was timed. Runs are not restarted from a settled state, because restarted runs moved the balance point far past the floor and one latch setup by a lattice step (``plan:budget:restart``). The rows of the device sweep, its gate and the keeper fault are not built yet (``plan:device:tables``, ``plan:fault:keeper_length``).
+     - reports/ci.md, timed under ``taskset -c 0,1`` with each issue that adds to CI, and ``profile::tests``.
    * - 20
      - Linear interpolation misses by 30 to 50 percent below threshold, along V_DS in the first interval and along temperature.
      - medium
