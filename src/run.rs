@@ -361,6 +361,21 @@ mod tests {
     use super::*;
 
     #[test]
+    fn largest_tau_takes_the_greater_edge_at_the_corner_temperature_in_either_order() {
+        let (cell, corner) = (crate::cell::tests::dfrbp_cell(), crate::corner::tests::typ_corner());
+        let task = |edge, temp| Task { cell: &cell, corner: &corner, edge, temp, cload: 6e-15 };
+        let row = |tau: f64| (Row { tau, ..crate::table::tests::sample_row("sg13g2_dfrbp_1", 25.0, "rise") }, Vec::new());
+        let tasks = [task(Edge::Rise, corner.temp()), task(Edge::Fall, corner.temp()), task(Edge::Rise, 125.0)];
+        for (first, second) in [(60e-12, 66e-12), (66e-12, 60e-12)] {
+            let results = [row(first), row(second), row(90e-12)];
+            assert_eq!(largest_tau(&tasks, &results, &cell, &corner).unwrap(), 66e-12);
+        }
+        // no row at the corner's own temperature
+        let other = [task(Edge::Rise, 125.0)];
+        assert!(largest_tau(&other, &[row(90e-12)], &cell, &corner).is_err());
+    }
+
+    #[test]
     fn run_configuration_needs_a_known_temperature_list() {
         let dir = tempfile::tempdir().unwrap();
         let path = dir.path().join("sample.toml");

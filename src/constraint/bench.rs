@@ -1218,6 +1218,17 @@ mod tests {
     }
 
     #[test]
+    fn the_slowest_delay_is_the_greater_table_in_either_order() {
+        let corner = typ_corner();
+        let (slews, loads) = corner.header.delay_index.clone();
+        let flat = |delay: f64| (slews.clone(), loads.clone(), vec![vec![delay / corner.time; loads.len()]; slews.len()]);
+        for (first, second) in [(150e-12, 210e-12), (210e-12, 150e-12)] {
+            let verdict = Verdict::new(20e-12, vec![flat(first), flat(second)]).unwrap();
+            assert!((verdict.slowest(&corner, 0.0186, 8e-15).unwrap() - 210e-12).abs() < 1e-24);
+        }
+    }
+
+    #[test]
     fn runs_may_end_ten_tau_after_the_last_edge_has_reached_q() {
         let (cell, corner) = (dfrbp_cell(), typ_corner());
         let verdict = flat_verdict(25e-12, 300e-12);
