@@ -1,6 +1,6 @@
 # Metastability at typ
 
-These figures were measured by run `18896ead70bf-release-2026-12-20` with direct ngspice transients at the typ corner (1.20 V). For every cell, temperature and data edge we sweep the data-edge offset δ on both sides of the balance point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to the nominal. T_W is the sum of the two windows. A flip-flop's nominal is t_CQ with data settled 1 ns before the capture event. Each side's stated range ends below the first fitted offset, going up from the deepest, whose residual misses the held-out bound (5 % or 2 ps), and the row claims nothing outside it.
+These figures were measured by run `3c08bb94c913-release-2026-12-20` with direct ngspice transients at the typ corner (1.20 V). For every cell, temperature and data edge we sweep the data-edge offset δ on both sides of the balance point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to the nominal. T_W is the sum of the two windows. A flip-flop's nominal is t_CQ with data settled 1 ns before the capture event. Each side's stated range ends below the first fitted offset, going up from the deepest, whose residual misses the held-out bound (5 % or 2 ps), and the row claims nothing outside it.
 
 A latch captures on its closing edge, and with data settled 1 ns earlier Q has followed D long before that edge. Its nominal is therefore the transparent D to Q delay t_DQ, and its windows fit t_CQ from the closing edge only at offsets where Q resolves after that edge.
 
@@ -8,12 +8,12 @@ A latch captures on its closing edge, and with data settled 1 ns earlier Q has f
 
 | Cell | Temp (C) | Data edge | t_b (ps) | Floor (s) | Nominal (ps) | τ, storage nodes (ps) | τ, Q crossings (ps) | W captured (s) | W missed (s) | T_W (s) | Stated range, captured (s) | Stated range, missed (s) | Unmodelled late Q (s) | Fit points | Residual RMS (ps) | t_setup (ps) | t_hold (ps) | T_MW (ps) | Extrapolated |
 |---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|---:|---:|---:|---:|---:|---|
-| sg13g2_dfrbp_1 | 25 | fall | 97.2906 | 1.00e-23 | 177.20 t_CQ | 65.65 | 60.03 | 8.23e-12 | none | 8.23e-12 | 4.64e-17 to 1.00e-13 | none | missed side below 5.01e-21 | 8 | 14.639 | 118.20 | -22.50 | 95.70 | no |
-| sg13g2_dfrbp_1 | 25 | rise | 93.7121 | 2.15e-23 | 200.35 t_CQ | 65.68 | 64.83 | 6.96e-12 | none | 6.96e-12 | 5.01e-22 to 1.00e-13 | none | none | 24 | 5.729 | 118.30 | -44.30 | 74.00 | no |
-| sg13g2_dlhq_1 | 25 | fall | 37.9383 | 2.15e-23 | 173.85 t_DQ | 54.98 | 54.46 | 2.33e-12 | none | 2.33e-12 | 2.51e-22 to 1.00e-13 | none | none | 26 | 3.644 | 47.20 | -4.20 | 43.00 | no |
-| sg13g2_dlhq_1 | 25 | rise | 92.0780 | 1.00e-23 | 197.88 t_DQ | 55.07 | 59.54 | none | 5.46e-13 | 5.46e-13 | none | 3.16e-22 to 5.01e-21 | captured side below 1.00e-12 | 9 | 4.010 | 99.80 | -32.20 | 67.60 | no |
-| sg13g2_dllrq_1 | 25 | fall | 85.6980 | 1.00e-23 | 186.72 t_DQ | 59.12 | 58.60 | 1.26e-12 | none | 1.26e-12 | 1.26e-22 to 1.00e-13 | none | none | 28 | 3.556 | 94.10 | -37.60 | 56.50 | no |
-| sg13g2_dllrq_1 | 25 | rise | 75.6211 | 1.00e-23 | 214.98 t_DQ | 59.24 | 63.89 | none | 8.88e-13 | 8.88e-13 | none | 3.16e-22 to 7.94e-21 | captured side below 4.64e-12 | 10 | 4.684 | 89.10 | -15.10 | 74.00 | no |
+| sg13g2_dfrbp_1 | 25 | fall | 97.2906 | 1.00e-23 | 177.20 t_CQ | 65.65 | 60.03 | 8.24e-12 | none | 8.24e-12 | 4.64e-17 to 1.00e-13 | none | missed side below 5.01e-21 | 8 | 14.624 | 118.20 | -22.50 | 95.70 | no |
+| sg13g2_dfrbp_1 | 25 | rise | 93.7121 | 1.26e-22 | 200.35 t_CQ | 65.65 | 64.82 | 7.09e-12 | none | 7.09e-12 | 1.26e-21 to 1.00e-13 | none | none | 21 | 5.549 | 118.30 | -44.30 | 74.00 | no |
+| sg13g2_dlhq_1 | 25 | fall | 37.9383 | 1.00e-23 | 173.85 t_DQ | 55.00 | 54.49 | 2.32e-12 | none | 2.32e-12 | 1.26e-22 to 1.00e-13 | none | none | 28 | 3.600 | 47.20 | -4.20 | 43.00 | no |
+| sg13g2_dlhq_1 | 25 | rise | 92.0780 | 1.00e-23 | 197.88 t_DQ | 55.08 | 59.02 | none | 5.93e-13 | 5.93e-13 | none | 1.26e-22 to 2.00e-21 | captured side below 1.00e-12 | 9 | 3.537 | 99.80 | -32.20 | 67.60 | no |
+| sg13g2_dllrq_1 | 25 | fall | 85.6980 | 1.00e-23 | 186.72 t_DQ | 59.12 | 58.61 | 1.26e-12 | none | 1.26e-12 | 1.26e-22 to 1.00e-13 | none | none | 28 | 3.525 | 94.10 | -37.60 | 56.50 | no |
+| sg13g2_dllrq_1 | 25 | rise | 75.6211 | 1.00e-23 | 214.98 t_DQ | 59.23 | 63.67 | none | 8.74e-13 | 8.74e-13 | none | 5.01e-22 to 7.94e-21 | captured side below 4.64e-12 | 9 | 4.004 | 89.10 | -15.10 | 74.00 | no |
 
 Offsets and windows are in seconds, times in picoseconds. A floor equal to the deepest offset swept means the storage nodes still resolved cleanly there, so the floor lies at or below it. A side whose Q shows no late event has no window (none), and T_W is then the other side's window alone. Where a side shows late Q events at too few offsets above ten times the floor to fit a window, they are left unmodelled below the offset given, and predictions from the row hold only for t_CQ short of them.
 
@@ -23,8 +23,8 @@ Setup is the least data-to-clock time, and hold the least clock-to-data time, at
 
 | Arc | index_1, D transition (1ns) | index_2, CLK transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest midpoint miss left (ps) |
 |---|---|---|---:|---:|---:|---:|---:|
-| setup_rising | 0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074 | 420 | 3202 | 7.6 | 2171.5 | 1.00 |
-| hold_rising | 0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074 | 392 | 2989 | 7.6 | 2187.0 | 1.00 |
+| setup_rising | 0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074 | 420 | 3202 | 7.6 | 2672.4 | 1.00 |
+| hold_rising | 0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074 | 392 | 2989 | 7.6 | 2796.1 | 1.00 |
 
 | Arc | Axis | Added point | Reason |
 |---|---|---:|---|
@@ -78,8 +78,8 @@ Setup is the least time by which D must lead the closing edge of GATE so that th
 
 | Arc | index_1, D transition (1ns) | index_2, GATE transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest midpoint miss left (ps) |
 |---|---|---|---:|---:|---:|---:|---:|
-| setup_falling | 0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 364 | 3200 | 8.8 | 831.9 | 0.95 |
-| hold_falling | 0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 364 | 2874 | 7.9 | 1681.1 | 0.95 |
+| setup_falling | 0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 364 | 3200 | 8.8 | 902.7 | 0.95 |
+| hold_falling | 0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 364 | 2874 | 7.9 | 1885.5 | 0.95 |
 
 | Arc | Axis | Added point | Reason |
 |---|---|---:|---|
@@ -130,8 +130,8 @@ Setup is the least time by which D must lead the closing edge of GATE_N so that 
 
 | Arc | index_1, D transition (1ns) | index_2, GATE_N transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest midpoint miss left (ps) |
 |---|---|---|---:|---:|---:|---:|---:|
-| setup_rising | 0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074 | 390 | 3451 | 8.8 | 1224.3 | 0.95 |
-| hold_rising | 0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 364 | 2884 | 7.9 | 2231.2 | 0.85 |
+| setup_rising | 0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074 | 390 | 3451 | 8.8 | 959.9 | 0.95 |
+| hold_rising | 0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 364 | 2884 | 7.9 | 1818.3 | 0.85 |
 
 | Arc | Axis | Added point | Reason |
 |---|---|---:|---|
@@ -181,7 +181,7 @@ Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest s
 
 signoff's reference check of configuration resolution puts our delays and slews 1.63 % and our setup and hold 13.14 % from the kit's typ tables at the median (kit_median_error_typ_constraints_pct). Below, our table is read at the kit's first constraint index point, and our bench is run once with the data edge at the kit's value, which gives the pushout that the kit's figure stands for under our definition (for a latch's hold, the disturbance).
 
-sg13g2_dfrbp_1, libraries of run `18896ead70bf-release-2026-12-20`:
+sg13g2_dfrbp_1, libraries of run `3c08bb94c913-release-2026-12-20`:
 
 | Table | Kit (ps) | Ours (ps) | Ours less kit (ps) | Our bench at the kit's value |
 |---|---:|---:|---:|---:|
@@ -192,7 +192,7 @@ sg13g2_dfrbp_1, libraries of run `18896ead70bf-release-2026-12-20`:
 
 At the kit's values our bench measures 13.3 to 19.1 % pushout on the pushout arcs, so the kit's tables stand for a criterion looser than our 10 %.
 
-sg13g2_dlhq_1, libraries of run `18896ead70bf-release-2026-12-20`:
+sg13g2_dlhq_1, libraries of run `3c08bb94c913-release-2026-12-20`:
 
 | Table | Kit (ps) | Ours (ps) | Ours less kit (ps) | Our bench at the kit's value |
 |---|---:|---:|---:|---:|
@@ -203,7 +203,7 @@ sg13g2_dlhq_1, libraries of run `18896ead70bf-release-2026-12-20`:
 
 At the kit's values our bench measures 4.9 to 11.2 % pushout on the pushout arcs, so the kit's tables stand for a criterion on both sides of our 10 %.
 
-sg13g2_dllrq_1, libraries of run `18896ead70bf-release-2026-12-20`:
+sg13g2_dllrq_1, libraries of run `3c08bb94c913-release-2026-12-20`:
 
 | Table | Kit (ps) | Ours (ps) | Ours less kit (ps) | Our bench at the kit's value |
 |---|---:|---:|---:|---:|
@@ -216,20 +216,25 @@ At the kit's values our bench measures 12.7 to 24.9 % pushout on the pushout arc
 
 ## Budget
 
-| Step | ngspice runs | Core-seconds |
-|---|---:|---:|
-| delay arcs and pin capacitance, sg13g2_dfrbp_1 | 203 | 338.6 |
-| delay arcs and pin capacitance, sg13g2_dlhq_1 | 330 | 143.4 |
-| delay arcs and pin capacitance, sg13g2_dllrq_1 | 295 | 141.4 |
-| balance point | 312 | 640.7 |
-| offset sweep and nominal | 642 | 1342.8 |
-| setup arc, sg13g2_dfrbp_1 | 3202 | 2171.5 |
-| hold arc, sg13g2_dfrbp_1 | 2989 | 2187.0 |
-| tolerance check, sg13g2_dfrbp_1 | 9 | 10.5 |
-| setup arc, sg13g2_dlhq_1 | 3200 | 831.9 |
-| hold arc, sg13g2_dlhq_1 | 2874 | 1681.1 |
-| tolerance check, sg13g2_dlhq_1 | 8 | 5.7 |
-| setup arc, sg13g2_dllrq_1 | 3451 | 1224.3 |
-| hold arc, sg13g2_dllrq_1 | 2884 | 2231.2 |
-| tolerance check, sg13g2_dllrq_1 | 10 | 9.2 |
-| Total | 20409 | 12959.3 |
+The first two columns are those of run `18896ead70bf-release-2026-12-20`, whose report this one replaced.
+
+| Step | ngspice runs before | Core-seconds before | ngspice runs | Core-seconds |
+|---|---:|---:|---:|---:|
+| delay arcs and pin capacitance, sg13g2_dfrbp_1 | 203 | 338.6 | 203 | 392.6 |
+| delay arcs and pin capacitance, sg13g2_dlhq_1 | 330 | 143.4 | 330 | 205.8 |
+| delay arcs and pin capacitance, sg13g2_dllrq_1 | 295 | 141.4 | 295 | 201.4 |
+| balance point | 312 | 640.7 | 213 | 327.3 |
+| offset sweep and nominal | 642 | 1342.8 | 642 | 1470.5 |
+| setup arc, sg13g2_dfrbp_1 | 3202 | 2171.5 | 3202 | 2672.4 |
+| hold arc, sg13g2_dfrbp_1 | 2989 | 2187.0 | 2989 | 2796.1 |
+| tolerance check, sg13g2_dfrbp_1 | 9 | 10.5 | 9 | 17.6 |
+| full-length check, sg13g2_dfrbp_1 | – | – | 174 | 136.8 |
+| setup arc, sg13g2_dlhq_1 | 3200 | 831.9 | 3200 | 902.7 |
+| hold arc, sg13g2_dlhq_1 | 2874 | 1681.1 | 2874 | 1885.5 |
+| tolerance check, sg13g2_dlhq_1 | 8 | 5.7 | 8 | 4.9 |
+| full-length check, sg13g2_dlhq_1 | – | – | 168 | 76.6 |
+| setup arc, sg13g2_dllrq_1 | 3451 | 1224.3 | 3451 | 959.9 |
+| hold arc, sg13g2_dllrq_1 | 2884 | 2231.2 | 2884 | 1818.3 |
+| tolerance check, sg13g2_dllrq_1 | 10 | 9.2 | 10 | 10.9 |
+| full-length check, sg13g2_dllrq_1 | – | – | 174 | 105.5 |
+| Total | 20409 | 12959.3 | 20826 | 13984.7 |
