@@ -18,7 +18,7 @@ The testbench (`meta::bench`, templates/meta.sp) drives the clock and data pins 
 
 Cells with a reset get a reset pulse first, and every edge starts with an earlier capture of the old data, so Q always starts opposite to the new data. Metastability runs use reltol 1e-5 and a 1 ps largest step. With a 5 ps step, a probe on sg13g2_dllrq_1 at typ (run 1be04d98550a+dirty-latch-2026-12-20) had runs near 2e-14 s that resolved to the wrong side or jumped by up to 170 ps from their neighbours, because the step sequence there changes with the offset. With 1 ps every third of a decade added an even 45 ps down to 1e-23 s (run 1be04d98550a+dirty-dllrq-2026-12-20), at about three times the cost of a run.
 
-A run ends at its verdict. Once the later of the data and clock ramps is over and a margin of twice the task's nominal delay has passed, ngspice stops the run as soon as both storage nodes and Q sit within 10 percent of the supply of the rails of one state (two `stop` commands, one for each state). Q must reach its rail, because on the falling missed side of sg13g2_dfrbp_1 it returns only after the loop has resolved, and the test `meta::bench::tests::the_stop_waits_for_q_to_return_after_the_loop_resolves` runs the bench's own stop lines on canned waveforms of that case. The margin is there because on sg13g2_dlhq_1 at falling D the storage nodes still sat at the old rails when the closing ramp ended, 38 ps after the data ramp, on runs that went on to capture, and a search that stopped them there (a probe at commit 8d895c6 before the margin was added) settled 3.4 ps early. The time condition reads a timer node (`Vtimer`, one volt per nanosecond) and not ngspice's `time`, because `stop when time` sets a breakpoint, which moves the run's time steps: with one at 2.3 ns a run 1e-20 s from balance resolved 7 ps earlier. With the timer every resolution time stayed the same in all seven printed digits. The held-out gate takes the same margin from the row's nominal, and the nominal itself and the last bracket of each balance search run at full length.
+A run ends at its verdict. Once the later of the data and clock ramps is over and a margin of twice the task's nominal delay has passed, ngspice stops the run as soon as both storage nodes and Q sit within 10 percent of the supply of the rails of one state (two `stop` commands, one for each state). Q must reach its rail, because on the falling missed side of sg13g2_dfrbp_1 it returns only after the loop has resolved, and the test `meta::bench::tests::the_stop_waits_for_q_to_return_after_the_loop_resolves` runs the bench's own stop lines on canned waveforms of that case. The margin is there because on sg13g2_dlhq_1 at falling D the storage nodes still sat at the old rails when the closing ramp ended, 38 ps after the data ramp, on runs that went on to capture, and a search that stopped them there (a probe at commit 8d895c6 before the margin was added) settled 3.4 ps early. The time condition reads a timer node (`Vtimer`, one volt per nanosecond) and not ngspice's `time`, because `stop when time` sets a breakpoint, which moves the run's time steps: with one at 2.3 ns a run 1e-20 s from balance resolved 7 ps earlier. With the timer every resolution time stayed the same in all seven printed digits. No stop condition holds over a run's last two steps, because a condition first met at the last time point leaves ngspice's pause pending, and the session's next run then ends before its first step. The held-out gate takes the same margin from the row's nominal, and the nominal itself and the last bracket of each balance search run at full length.
 
 Runs are not restarted from the node voltages at a quiet moment after the start-up sequence, although the start-up takes about 40 percent of a metastability run. In a probe with hand-written decks, restarted from the state at 1.1 ns (an `.ic` on every circuit node and an operating point with those held), the 50-halving balance point of both sample cells at typ moved by 6.5e-19 to 3.5e-17 s, four to six decades above the floor. Some nodes (net7 and net12 of sg13g2_dfrbp_1) still drift by microvolts at 1.1 ns, and the data ramp of the bench (1.2 V in 31 ps) moves a microvolt in about 2.6e-17 s, so a restart has to hold every node to far better than a microvolt. With `uic` ngspice drops the `.ic` of the PSP instances' own nodes, which then start at 0 V, and the balance point moved by 1e-14 to 6e-12 s.
 
