@@ -4,7 +4,7 @@
 use crate::arc::{Arc, Quantity, Role};
 use crate::cell::{Cell, Edge, Kind, Pin};
 use crate::corner::Corner;
-use crate::deck::{self, num, output_node, stem};
+use crate::deck::{self, num, output_node, stem, Vars};
 use crate::kit::Kit;
 use crate::pool::{self, Budget};
 use crate::session::{Output, Session};
@@ -161,6 +161,34 @@ impl DelayPoints {
 /// and `tran`, with one cell instance for each output so that each is loaded alone.
 #[allow(clippy::too_many_arguments)]
 fn delay_session(cell: &Cell, corner: &Corner, bench: Bench, edge: Edge, name: &str, slew: f64, loads: &[f64], runs: &Path) -> Result<Session> {
+    let parts = session_parts(cell, corner, bench, edge, slew, loads)?;
+    Ok(Session::new(runs, name, parts.deck(&parts.points)?))
+}
+
+/// A rendered delay session: its netlist variables, the control lines of its loads
+/// and every input ramp, with start and end in seconds.
+pub(crate) struct SessionParts {
+    vars: Vars,
+    pub points: String,
+    pub ramps: Vec<(String, f64, f64)>,
+}
+
+impl SessionParts {
+    /// The deck with `points` as its control lines.
+    pub fn deck(&self, points: &str) -> Result<String> {
+        let mut vars = self.vars.clone();
+        vars.insert("points".into(), points.to_string());
+        deck::render(DELAY_TEMPLATE, &vars)
+    }
+}
+
+/// The first delay bench of a cell (clock to Q of a flip-flop, the opening arc of a
+/// latch) at one slew and load, for the run profile.
+pub(crate) fn first_bench(cell: &Cell, corner: &Corner, edge: Edge, slew: f64, load: f64) -> Result<SessionParts> {
+    session_parts(cell, corner, Bench::of(cell)[0], edge, slew, &[load])
+}
+
+fn session_parts(cell: &Cell, corner: &Corner, bench: Bench, edge: Edge, slew: f64, loads: &[f64]) -> Result<SessionParts> {
     let header = &corner.header;
     let outputs: Vec<&Pin> = cell.outputs().collect();
     let related = bench.related(cell);
@@ -174,10 +202,15 @@ fn delay_session(cell: &Cell, corner: &Corner, bench: Bench, edge: Edge, name: &
     let slot = ramp.max(pinramp) + SETTLE;
 
     let mut sources = String::new();
+    let mut ramps = Vec::new();
     let level = |high: bool| if high { "{vdd}".to_string() } else { "0".to_string() };
     for pin in cell.inputs() {
-        let width = if pin.name == related { "ramp" } else { "pinramp" };
-        let mut edge = |change: &Change| Ok((format!("{{{}*slot}}", change.slot), format!("{{{}*slot+{width}}}", change.slot)));
+        let (width, seconds) = if pin.name == related { ("ramp", ramp) } else { ("pinramp", pinramp) };
+        let mut edge = |change: &Change| {
+            let start = change.slot as f64 * slot;
+            ramps.push((pin.name.clone(), start, start + seconds));
+            Ok((format!("{{{}*slot}}", change.slot), format!("{{{}*slot+{width}}}", change.slot)))
+        };
         let points = plan.pwl_points(&pin.name, &level, &mut edge)?;
         sources.push_str(&format!("V{} {} 0 PWL({})\n", pin.name, pin.name, points.join(" ")));
     }
@@ -236,9 +269,7 @@ fn delay_session(cell: &Cell, corner: &Corner, bench: Bench, edge: Edge, name: &
     vars.insert("load".into(), num(loads[0] * corner.farad));
     vars.insert("sources".into(), sources);
     vars.insert("instances".into(), instances);
-    vars.insert("points".into(), points);
-    let text = deck::render(DELAY_TEMPLATE, &vars)?;
-    Ok(Session::new(runs, name, text))
+    Ok(SessionParts { vars, points, ramps })
 }
 
 fn read_delay_point(cell: &Cell, corner: &Corner, edge: Edge, column: usize, output: &Output) -> Result<DelayPoint> {

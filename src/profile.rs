@@ -4,7 +4,7 @@ use crate::arc::Role;
 use crate::cell::{load_cells, Cell, Edge, Kind};
 use crate::constraint::bench::{constraint_bench, ConstraintBench, Timeline, Tolerance};
 use crate::corner::{load_corners, Corner};
-use crate::deck::{self, num, output_node, render};
+use crate::deck::{num, output_node};
 use crate::kit::Kit;
 use crate::meta::bench::{meta_bench, T_CAPTURE};
 use crate::meta::{Task, BRACKET};
@@ -12,7 +12,7 @@ use crate::pool;
 use crate::run::read_run_config;
 use crate::runid;
 use crate::session::{Live, Output};
-use crate::stimulus::{build_stimulus, full_ramp, latch_stimulus, Change, LatchArc, Stimulus};
+use crate::delay::first_bench;
 use crate::table::{read_rows, Row};
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use std::fs;
@@ -20,11 +20,7 @@ use std::io::Write;
 use std::path::Path;
 use std::time::Instant;
 
-const DELAY_TEMPLATE: &str = include_str!("../templates/delay.sp");
 
-/// Time after each clock ramp of a delay run, and its largest step, as the delay stage has them.
-const DELAY_SETTLE: f64 = 2e-9;
-const DELAY_STEP: f64 = 2e-11;
 
 /// timed runs of each kind, of which the median of each part is taken
 pub const REPEATS: usize = 3;
@@ -241,54 +237,16 @@ fn prepare_meta<'a>(kind: RunKind, cell: &'a Cell, corner: &'a Corner, cload: f6
 /// stimulus and slot times.
 fn prepare_delay<'a>(cell: &'a Cell, corner: &'a Corner) -> Result<Prepared<'a>> {
     let header = &corner.header;
-    let (plan, title, rises): (Stimulus, &str, bool) = match cell.kind {
-        Kind::Flipflop => (build_stimulus(cell, Edge::Rise, true)?, "clock to output delay and transition", cell.clock_rises()),
-        Kind::Latch => (latch_stimulus(cell, Edge::Rise, LatchArc::Opening)?, "latch opening delay and transition", !cell.clock_rises()),
-    };
-    let slew = header.delay_index.0[0];
-    let load = header.delay_index.1[0] * corner.farad;
-    let ramp = full_ramp(corner, slew, rises);
-    let pinramp = full_ramp(corner, slew, true);
-    let slot = ramp.max(pinramp) + DELAY_SETTLE;
+    let load = header.delay_index.1[0];
+    let parts = first_bench(cell, corner, Edge::Rise, header.delay_index.0[0], load)?;
+    let deck = parts.deck("")?;
 
-    // sources in the stage's slot notation, with each ramp's times kept
-    let mut sources = String::new();
-    let mut ramps = Vec::new();
-    let level = |high: bool| if high { "{vdd}".to_string() } else { "0".to_string() };
-    for pin in cell.inputs() {
-        let (width, seconds) = if pin.name == cell.clock { ("ramp", ramp) } else { ("pinramp", pinramp) };
-        let mut edge = |change: &Change| {
-            let start = change.slot as f64 * slot;
-            ramps.push(Ramp { node: pin.name.clone(), start, end: start + seconds });
-            Ok((format!("{{{}*slot}}", change.slot), format!("{{{}*slot+{width}}}", change.slot)))
-        };
-        let points = plan.pwl_points(&pin.name, &level, &mut edge)?;
-        sources.push_str(&format!("V{} {} 0 PWL({})\n", pin.name, pin.name, points.join(" ")));
-    }
+    // the one load's commands, up to its first measure
+    let script: String = parts.points.lines().take_while(|l| !l.starts_with("meas ")).map(|l| format!("{l}\n")).collect();
+    let ramps = parts.ramps.iter().map(|(node, start, end)| Ramp { node: node.clone(), start: *start, end: *end }).collect();
     let outputs: Vec<String> = cell.outputs().map(|p| p.name.clone()).collect();
-    let loaded: Vec<Option<&str>> = outputs.iter().map(|p| Some(p.as_str())).collect();
     let number = outputs.iter().position(|p| *p == cell.output).ok_or_else(|| anyhow!("{}: no output {}", cell.name, cell.output))?;
-
-    let mut vars = deck::corner_vars(cell, corner);
-    vars.insert("title".into(), title.into());
-    vars.insert("ramp".into(), num(ramp));
-    vars.insert("pinramp".into(), num(pinramp));
-    vars.insert("slot".into(), num(slot));
-    vars.insert("load".into(), num(load));
-    vars.insert("sources".into(), sources);
-    vars.insert("instances".into(), deck::instances(cell, &loaded));
-    vars.insert("points".into(), String::new());
-    let deck = render(DELAY_TEMPLATE, &vars)?;
-    let script = format!(
-        "alterparam ramp = {}\nalterparam pinramp = {}\nalterparam slot = {}\nalterparam load = {}\nreset\ntran {} {}\n",
-        num(ramp),
-        num(pinramp),
-        num(slot),
-        num(load),
-        num(DELAY_STEP),
-        num(plan.slots as f64 * slot)
-    );
-    let condition = format!("{} {} ps, load {:.2} fF", cell.clock, picoseconds(first_slew(corner)), load * 1e15);
+    let condition = format!("{} {} ps, load {:.2} fF", cell.clock, picoseconds(first_slew(corner)), load * corner.farad * 1e15);
     Ok(Prepared {
         kind: RunKind::Delay,
         cell,
