@@ -1,4 +1,5 @@
 mod arc;
+mod cache;
 mod capacitance;
 mod cell;
 mod constraint;
@@ -63,6 +64,9 @@ enum Command {
         /// keep those libraries' setup and hold index instead of probing for it
         #[arg(long, requires = "guesses")]
         keep_index: bool,
+        /// take the log of every run whose deck, commands, kit files and ngspice are unchanged from build/cache
+        #[arg(long)]
+        reuse: bool,
     },
     /// Writes signoff's kit medians and a comparison at the kit's first constraint point into the corner reports
     Reference {
@@ -96,6 +100,9 @@ enum Command {
         /// one gate alone
         #[arg(long, value_enum)]
         only: Option<Gate>,
+        /// take the log of every run whose deck, commands, kit files and ngspice are unchanged from build/cache
+        #[arg(long)]
+        reuse: bool,
     },
 }
 
@@ -119,15 +126,21 @@ fn dispatch(cli: Cli) -> Result<()> {
     let kit = kit::Kit::open(cli.pdk_root.as_deref(), &cli.kit)?;
     let jobs = cli.jobs.unwrap_or_else(pool::default_jobs);
     let root = std::env::current_dir()?;
+    let cached = |reuse: bool| cache::RunCache::for_kit(&kit, &root.join(cache::FOLDER), reuse).and_then(cache::install);
     match cli.command {
-        Command::Characterise { run, publish, metastability_only, guesses, keep_index } => {
-            run::characterise(&root, &kit, &run::Options { run, publish, liberty: !metastability_only, guesses, keep_index, jobs })
+        Command::Characterise { run, publish, metastability_only, guesses, keep_index, reuse } => {
+            let cache = cached(reuse)?;
+            let result = run::characterise(&root, &kit, &run::Options { run, publish, liberty: !metastability_only, guesses, keep_index, jobs });
+            println!("{}", cache.summary());
+            result
         }
         Command::Reference { log, liberty, table, reports } => reference::record_reference(&root, &kit, &log, &liberty, &table, &reports, jobs),
         Command::Profile { run } => profile::profile(&root, &kit, &run, jobs),
-        Command::Verify { table, liberty, only } => {
+        Command::Verify { table, liberty, only, reuse } => {
+            let cache = cached(reuse)?;
             let heldout = if only != Some(Gate::Between) { verify::heldout_gate(&root, &kit, &table, jobs) } else { Ok(()) };
             let between = if only != Some(Gate::Heldout) { verify::between_gate(&root, &kit, &table, &liberty, jobs) } else { Ok(()) };
+            println!("{}", cache.summary());
             match (heldout, between) {
                 (Ok(()), Ok(())) => Ok(()),
                 (Err(err), Ok(())) | (Ok(()), Err(err)) => Err(err),

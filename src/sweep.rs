@@ -67,6 +67,12 @@ pub fn sweep_offsets() -> Vec<(f64, bool)> {
     offsets
 }
 
+/// Point numbers of the sweep in a session's output, from 1, with each offset.
+/// The fitted points and the set-aside points are returned apart.
+pub fn numbered_offsets(held_out: bool) -> Vec<(usize, f64)> {
+    sweep_offsets().into_iter().enumerate().filter(|(_, (_, held))| *held == held_out).map(|(index, (delta, _))| (index + 1, delta)).collect()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -81,6 +87,20 @@ mod tests {
         // 2.154e-11 s is set aside as before the dense stretch
         let all = magnitudes();
         assert!((all[1].0 - 2.154434690031884e-11).abs() < 1e-20 && all[1].1 && !all[0].1 && !all[2].1);
+    }
+
+    #[test]
+    fn numbered_offsets_split_the_sweep_and_keep_its_numbers() {
+        let (fitted, held) = (numbered_offsets(false), numbered_offsets(true));
+        assert_eq!((fitted.len(), held.len()), (70, 36));
+        let mut all: Vec<(usize, f64)> = fitted.into_iter().chain(held.iter().copied()).collect();
+        all.sort_by_key(|(number, _)| *number);
+        let offsets = sweep_offsets();
+        assert_eq!(all.len(), offsets.len());
+        for (position, (number, delta)) in all.iter().enumerate() {
+            assert_eq!((*number, *delta), (position + 1, offsets[position].0));
+        }
+        assert!(held.iter().all(|(number, _)| offsets[number - 1].1));
     }
 
     #[test]

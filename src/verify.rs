@@ -5,11 +5,10 @@ use crate::constraint::gate::{judge_between, measure_between, read_library_file,
 use crate::corner::load_corners;
 use crate::kit::Kit;
 use crate::meta::analysis::read_transient;
-use crate::meta::bench::{meta_bench, T_CAPTURE};
-use crate::meta::{Task, MARGIN_NOMINALS};
+use crate::meta::{heldout_sessions, Task};
 use crate::pool;
-use crate::session::{Output, Session};
-use crate::sweep::{sweep_offsets, Side, FLOOR_MARGIN, PUSHOUT_END};
+use crate::session::Output;
+use crate::sweep::{numbered_offsets, sweep_offsets, Side, FLOOR_MARGIN, PUSHOUT_END};
 use crate::table::{self, Row};
 use anyhow::{bail, ensure, Context, Result};
 use std::path::Path;
@@ -157,7 +156,7 @@ pub fn check_written_row(row: &Row) -> Result<()> {
 
 pub fn heldout_gate(root: &Path, kit: &Kit, table_path: &Path, jobs: usize) -> Result<()> {
     let rows = table::read_rows(table_path)?;
-    let held: Vec<f64> = sweep_offsets().into_iter().filter(|(_, held)| *held).map(|(d, _)| d).collect();
+    let held = numbered_offsets(true);
 
     // every cell and corner of the table, resolved once
     let mut cell_names: Vec<String> = rows.iter().map(|r| r.cell.clone()).collect();
@@ -169,43 +168,53 @@ pub fn heldout_gate(root: &Path, kit: &Kit, table_path: &Path, jobs: usize) -> R
     let cells = load_cells(root, kit, &cell_names)?;
     let (corners, _) = load_corners(root, kit, &corner_names)?;
 
+    // the sweep's own set-aside sessions, rendered from the written row
     let mut sessions = Vec::new();
-    for row in &rows {
+    let mut owners = Vec::new();
+    for (index, row) in rows.iter().enumerate() {
         check_written_row(row)?;
         let cell = cells.iter().find(|c| c.name == row.cell).expect("loaded above");
         let corner = corners.iter().find(|c| c.name == row.corner).expect("loaded above");
         let edge: Edge = row.edge.parse()?;
-        let bench = meta_bench(&Task { cell, corner, edge, temp: row.temp_c, cload: row.cload })?.stopping(MARGIN_NOMINALS * row.tcq_nom);
-        let script = bench.points_script(0, T_CAPTURE - row.t_b, &held)?;
-        let name = format!("{}_{}_{}C_{}_verify", row.cell, row.corner, row.temp_c, row.edge);
-        sessions.push(Session::new(&root.join("build/runs/verify"), &name, bench.deck(&script)?));
+        let task = Task { cell, corner, edge, temp: row.temp_c, cload: row.cload };
+        for session in heldout_sessions(&task, row.t_b, row.tcq_nom, &root.join("build/runs/verify"))? {
+            sessions.push(session);
+            owners.push(index);
+        }
     }
-    let results = pool::run_all(kit, &sessions, jobs, "held-out")?;
+    let timed = pool::run_all(kit, &sessions, jobs, "held-out")?;
+    let mut results = vec![Output::default(); rows.len()];
+    let mut folders = vec![Vec::new(); rows.len()];
+    for ((owner, timed), session) in owners.iter().zip(&timed).zip(&sessions) {
+        results[*owner].values.extend(timed.output.values.iter().map(|(key, value)| (key.clone(), *value)));
+        folders[*owner].push(session.dir.display().to_string());
+    }
 
     let mut failures = Vec::new();
     let mut overall: Option<(String, f64)> = None;
-    for ((row, timed), session) in rows.iter().zip(&results).zip(&sessions) {
+    let deltas: Vec<f64> = held.iter().map(|(_, delta)| *delta).collect();
+    for ((row, output), folders) in rows.iter().zip(&results).zip(&folders) {
         let label = format!("{} {} {} C D {}", row.cell, row.corner, row.temp_c, row.edge);
-        match judge_row(row, &held, &timed.output) {
+        match judge_row(row, &held, output) {
             Ok((outcomes, lines)) => {
                 println!("{label} (run id {}):", row.run_id);
                 for line in lines {
                     println!("  {line}");
                 }
-                if let Err(err) = enough_judged(row, &held, &outcomes) {
+                if let Err(err) = enough_judged(row, &deltas, &outcomes) {
                     failures.push(format!("{label}: {err}"));
                     continue;
                 }
                 let (index, ratio) = worst(&outcomes)?;
-                println!("  worst point δ = {:e} s at {:.2} of its bound", held[index], ratio);
+                println!("  worst point δ = {:e} s at {:.2} of its bound", deltas[index], ratio);
                 if overall.as_ref().is_none_or(|(_, w)| ratio > *w) {
-                    overall = Some((format!("{label} δ = {:e} s", held[index]), ratio));
+                    overall = Some((format!("{label} δ = {:e} s", deltas[index]), ratio));
                 }
                 if ratio > 1.0 {
-                    failures.push(format!("{label}: held-out error {:.2} times the bound at δ = {:e} s", ratio, held[index]));
+                    failures.push(format!("{label}: held-out error {:.2} times the bound at δ = {:e} s", ratio, deltas[index]));
                 }
             }
-            Err(err) => failures.push(format!("{label}: {err:#} (run folder {})", session.dir.display())),
+            Err(err) => failures.push(format!("{label}: {err:#} (run folders {})", folders.join(", "))),
         }
     }
     if let Some((where_, ratio)) = &overall {
@@ -254,11 +263,12 @@ pub fn between_gate(root: &Path, kit: &Kit, table_path: &Path, liberty: &Path, j
     Ok(())
 }
 
-fn judge_row(row: &Row, held: &[f64], output: &Output) -> Result<(Vec<Outcome>, Vec<String>)> {
+/// Judges the set-aside points, by their numbers in the sweep.
+fn judge_row(row: &Row, held: &[(usize, f64)], output: &Output) -> Result<(Vec<Outcome>, Vec<String>)> {
     let mut outcomes = Vec::new();
     let mut lines = Vec::new();
-    for (index, delta) in held.iter().enumerate() {
-        let transient = read_transient(output, index, row.vdd)?;
+    for (number, delta) in held {
+        let transient = read_transient(output, *number, row.vdd)?;
         let outcome = if delta.abs() < FLOOR_MARGIN * row.floor {
             Outcome::BelowFloor
         } else if transient.captured != (Side::of(*delta) == Side::Captured) {

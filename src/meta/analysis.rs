@@ -220,11 +220,10 @@ pub fn nominal_delay(task: &Task, nominal: &Transient) -> Result<f64> {
     }
 }
 
-/// Turns one task's sweep output into its table row and points.
-pub fn analyse_sweep(task: &Task, balance: f64, output: &Output, run_id: &str, qualified: &[f64; 2]) -> Result<(Row, Vec<SweepPoint>)> {
+/// Turns one task's sweep output into its table row and points. The nominal delay
+/// comes from the full-length first run of the balance search.
+pub fn analyse_sweep(task: &Task, balance: f64, tcq_nom: f64, output: &Output, run_id: &str, qualified: &[f64; 2]) -> Result<(Row, Vec<SweepPoint>)> {
     let vdd = task.corner.vdd();
-    let nominal = read_transient(output, 0, vdd)?;
-    let tcq_nom = nominal_delay(task, &nominal)?;
 
     // Runs that resolve to the wrong side lie below the floor. They keep no
     // times and lift the floor above themselves.

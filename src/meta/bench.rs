@@ -275,7 +275,17 @@ impl<'a> MetaBench<'a> {
         Ok(lines.join("\n"))
     }
 
+    /// Control lines for direct transients at the given point numbers and offsets.
+    pub fn numbered_script(&self, base: f64, points: &[(usize, f64)]) -> Result<String> {
+        let mut script = String::new();
+        for (index, delta) in points {
+            script.push_str(&self.point(*index, base, *delta)?);
+        }
+        Ok(script)
+    }
+
     /// Control lines for direct transients at `deltas`, numbered from `first`.
+    #[cfg(test)]
     pub fn points_script(&self, first: usize, base: f64, deltas: &[f64]) -> Result<String> {
         let mut script = String::new();
         for (offset, delta) in deltas.iter().enumerate() {

@@ -12,7 +12,7 @@ use crate::corner::Corner;
 use crate::kit::Kit;
 use crate::pool::{self, Budget, Timed};
 use crate::session::{Live, Output, Session};
-use crate::sweep::{deepest, sweep_offsets};
+use crate::sweep::{deepest, numbered_offsets};
 use crate::table::{Row, SweepPoint};
 use analysis::{analyse_sweep, nominal_delay, read_transient};
 use anyhow::{bail, ensure, Context, Result};
@@ -62,13 +62,29 @@ pub fn q_load(cell: &Cell, corner: &Corner, caps: &BTreeMap<String, PinCap>) -> 
 /// runs that went on to capture.
 pub const MARGIN_NOMINALS: f64 = 2.0;
 
-/// A task's balance point relative to the capture event, found by the guarded
-/// search in one ngspice session, with the runs it took and the stop margin. The
-/// nominal run comes first at full length and sets the margin. The search stops
+/// A task's balance point relative to the capture event, with the runs it took and
+/// the nominal delay of its first run.
+#[derive(Debug, Clone, Copy)]
+pub struct Balance {
+    pub offset: f64,
+    pub runs: usize,
+    /// t_CQ,nom of a flip-flop or t_DQ,nom of a latch, from a full-length run
+    pub nominal: f64,
+}
+
+impl Balance {
+    /// Stop margin of every later run of the task.
+    pub fn margin(&self) -> f64 {
+        MARGIN_NOMINALS * self.nominal
+    }
+}
+
+/// Finds the balance point by the guarded search in one ngspice session. The
+/// nominal run comes first at full length and sets the stop margin. The search stops
 /// at a quarter of the least floor the sweep can show, and the two ends of its
 /// last bracket are run again at full length and must keep their verdicts. Every
 /// trial goes to trials.csv.
-pub fn find_balance(kit: &Kit, task: &Task, dir: &Path) -> Result<(f64, usize, f64)> {
+pub fn find_balance(kit: &Kit, task: &Task, dir: &Path) -> Result<Balance> {
     let full = meta_bench(task)?;
     let mut live = Live::start(kit, dir, &full.deck("")?)?;
     let mut trace = fs::File::create(dir.join("trials.csv"))?;
@@ -78,8 +94,7 @@ pub fn find_balance(kit: &Kit, task: &Task, dir: &Path) -> Result<(f64, usize, f
     // nominal, full length
     let output = live.ask(&full.point(0, T_CAPTURE, -NOMINAL_LEAD)?)?;
     let nominal = nominal_delay(task, &read_transient(&output, 0, vdd)?)?;
-    let margin = MARGIN_NOMINALS * nominal;
-    let bench = full.stopping(margin);
+    let bench = full.stopping(MARGIN_NOMINALS * nominal);
 
     let mut search = BalanceSearch::new(BRACKET.0, BRACKET.1, deepest() / 4.0)?;
     let balance = loop {
@@ -109,7 +124,20 @@ pub fn find_balance(kit: &Kit, task: &Task, dir: &Path) -> Result<(f64, usize, f
             if captured { "captured" } else { "missed" }
         );
     }
-    Ok((balance, runs, margin))
+    Ok(Balance { offset: balance, runs, nominal })
+}
+
+/// Sessions of the sweep's set-aside offsets around the balance point `t_b` (data
+/// leading positive), CHUNK points each and numbered as in the sweep. The held-out
+/// gate renders them from the written row, so a row whose t_b, nominal and load
+/// read back exactly as measured gives the same decks as its own sweep.
+pub fn heldout_sessions(task: &Task, t_b: f64, nominal: f64, runs_dir: &Path) -> Result<Vec<Session>> {
+    let bench = meta_bench(task)?.stopping(MARGIN_NOMINALS * nominal);
+    let held = numbered_offsets(true);
+    held.chunks(CHUNK)
+        .enumerate()
+        .map(|(chunk, points)| Ok(Session::new(runs_dir, &format!("{}_heldout{chunk}", task.tag()), bench.deck(&bench.numbered_script(T_CAPTURE - t_b, points)?)?)))
+        .collect()
 }
 
 /// What a balance trial showed, with times from the capture event.
@@ -136,21 +164,21 @@ pub fn measure_metastability(kit: &Kit, tasks: &[Task], runs_dir: &Path, jobs: u
         let dir = runs_dir.join(format!("{}_balance", task.tag()));
         find_balance(kit, task, &dir).with_context(|| format!("{}: run folder {}", task.tag(), dir.display()))
     })?;
-    let balances: Vec<f64> = found.iter().map(|((balance, _, _), _)| *balance).collect();
 
-    // offset sweep and nominal, in chunks
+    // fitted offsets in chunks, then the set-aside ones as the held-out gate renders them
     let mut sessions = Vec::new();
     let mut owners = Vec::new();
     for (index, task) in tasks.iter().enumerate() {
-        let ((_, _, margin), _) = found[index];
-        let bench = meta_bench(task)?.stopping(margin);
-        let base = T_CAPTURE + balances[index];
-        let mut points: Vec<(f64, bool)> = vec![(T_CAPTURE - NOMINAL_LEAD - base, false)];
-        points.extend(sweep_offsets());
-        for (chunk_index, chunk) in points.chunks(CHUNK).enumerate() {
-            let deltas: Vec<f64> = chunk.iter().map(|(delta, _)| *delta).collect();
-            let script = bench.points_script(chunk_index * CHUNK, base, &deltas)?;
+        let (balance, _) = found[index];
+        let bench = meta_bench(task)?.stopping(balance.margin());
+        let t_b = -balance.offset;
+        for (chunk_index, chunk) in numbered_offsets(false).chunks(CHUNK).enumerate() {
+            let script = bench.numbered_script(T_CAPTURE - t_b, chunk)?;
             sessions.push(Session::new(runs_dir, &format!("{}_sweep{chunk_index}", task.tag()), bench.deck(&script)?));
+            owners.push(index);
+        }
+        for session in heldout_sessions(task, t_b, balance.nominal, runs_dir)? {
+            sessions.push(session);
             owners.push(index);
         }
     }
@@ -158,8 +186,8 @@ pub fn measure_metastability(kit: &Kit, tasks: &[Task], runs_dir: &Path, jobs: u
 
     let mut budget_balance = Budget { step: "balance point".into(), runs: 0, core_seconds: 0.0 };
     let mut budget_sweep = Budget { step: "offset sweep and nominal".into(), runs: 0, core_seconds: 0.0 };
-    for ((_, runs, _), seconds) in &found {
-        budget_balance.runs += runs;
+    for (balance, seconds) in &found {
+        budget_balance.runs += balance.runs;
         budget_balance.core_seconds += seconds;
     }
     let mut results = Vec::new();
@@ -174,9 +202,10 @@ pub fn measure_metastability(kit: &Kit, tasks: &[Task], runs_dir: &Path, jobs: u
             }
         }
         let folders: Vec<String> = outputs.iter().map(|(_, s)| s.dir.display().to_string()).collect();
-        let (row, points) = analyse_sweep(task, balances[index], &merged, run_id, qualified)
+        let (balance, _) = found[index];
+        let (row, points) = analyse_sweep(task, balance.offset, balance.nominal, &merged, run_id, qualified)
             .with_context(|| format!("{}: run folders {}", task.tag(), folders.join(", ")))?;
-        budget_sweep.runs += points.len() + 1;
+        budget_sweep.runs += points.len();
         results.push((row, points));
     }
     Ok(Metastability { results, balance: budget_balance, sweep: budget_sweep })

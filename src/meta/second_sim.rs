@@ -254,7 +254,8 @@ fn guarded_balance_lands_within_the_floor_of_fifty_halvings() {
     }
     let results = pool::run_each(&cases, 4, "balance check", |(task, _)| {
         let dir = root().join("build/runs/tests").join(format!("{}_guarded", task.tag()));
-        let (guarded, runs, _) = find_balance(&kit, task, &dir)?;
+        let found = find_balance(&kit, task, &dir)?;
+        let (guarded, runs) = (found.offset, found.runs);
         let bench = meta_bench(task)?;
         let script = bench.bisect(T_CAPTURE, BRACKET.0, BRACKET.1, 50)?;
         let output = Session::new(&root().join("build/runs/tests"), &format!("{}_halvings", task.tag()), bench.deck(&script)?).run(&kit)?;
