@@ -36,25 +36,35 @@ fn project(dir: &Path) {
     fs::write(dir.join("table.csv"), format!("{header}\n{row}\n")).unwrap();
 }
 
-/// resfit built from a copy of the sources with the patch applied. The build folder
-/// stays under cargo's own, so later runs rebuild only what the patch touches.
+/// resfit built from a copy of the sources with the patch applied. The copy's package
+/// is renamed, so that it builds beside the clean binary in cargo's own target folder
+/// and reuses every compiled crate but its own.
 fn faulty_resfit(dir: &Path) -> PathBuf {
     let copy = dir.join("faulty");
     fs::create_dir_all(&copy).unwrap();
-    for file in ["Cargo.toml", "Cargo.lock"] {
-        fs::copy(root().join(file), copy.join(file)).unwrap();
-    }
+    let manifest = fs::read_to_string(root().join("Cargo.toml")).unwrap();
+    assert!(manifest.contains("\nname = \"resfit\"\n"), "the package name line moved");
+    fs::write(copy.join("Cargo.toml"), manifest.replacen("\nname = \"resfit\"\n", "\nname = \"resfit-faulty\"\n", 1)).unwrap();
+    let lock = fs::read_to_string(root().join("Cargo.lock")).unwrap();
+    fs::write(copy.join("Cargo.lock"), lock.replacen("\nname = \"resfit\"\n", "\nname = \"resfit-faulty\"\n", 1)).unwrap();
     for folder in ["src", "templates"] {
         copy_tree(&root().join(folder), &copy.join(folder));
     }
     let patched = Command::new("patch").args(["-p1", "-i"]).arg(root().join(PATCH)).current_dir(&copy).output().expect("patch must be installed");
     assert!(patched.status.success(), "{}", String::from_utf8_lossy(&patched.stdout));
 
-    let target = Path::new(env!("CARGO_TARGET_TMPDIR")).join("faulty_copy");
+    // target/release/resfit, two folders up
+    let clean = Path::new(env!("CARGO_BIN_EXE_resfit"));
+    let target = clean.parent().and_then(Path::parent).expect("the clean binary lies in a target folder");
     let cargo = std::env::var("CARGO").unwrap_or_else(|_| "cargo".into());
-    let built = Command::new(cargo).args(["build", "--release", "--locked", "--quiet"]).env("CARGO_TARGET_DIR", &target).current_dir(&copy).output().unwrap();
+    let built = Command::new(cargo)
+        .args(["build", "--release", "--locked", "--offline", "--quiet"])
+        .env("CARGO_TARGET_DIR", target)
+        .current_dir(&copy)
+        .output()
+        .unwrap();
     assert!(built.status.success(), "{}", String::from_utf8_lossy(&built.stderr));
-    target.join("release/resfit")
+    clean.with_file_name("resfit-faulty")
 }
 
 fn verify(resfit: &Path, project: &Path, reuse: bool) -> Output {

@@ -210,3 +210,31 @@ pub fn measure_metastability(kit: &Kit, tasks: &[Task], runs_dir: &Path, jobs: u
     }
     Ok(Metastability { results, balance: budget_balance, sweep: budget_sweep })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::tests::dfrbp_cell;
+    use crate::corner::tests::typ_corner;
+
+    fn decks(task: &Task, t_b: f64, nominal: f64) -> Vec<String> {
+        heldout_sessions(task, t_b, nominal, Path::new("runs")).unwrap().into_iter().map(|s| s.deck).collect()
+    }
+
+    #[test]
+    fn set_aside_decks_follow_the_written_balance_point_and_nominal_to_the_last_bit() {
+        let (cell, corner) = (dfrbp_cell(), typ_corner());
+        let task = Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 6.886166666666667e-15 };
+        let (t_b, nominal) = (9.371209477443866e-11, 2.0035199999999985e-10);
+        let written = decks(&task, t_b, nominal);
+        assert_eq!(written.len(), 5);
+        assert_eq!(written, decks(&task, t_b, nominal));
+        // a tenth of the deepest offset, and a part in 1e9 of the nominal; one step of
+        // either double alone lies below the resolution of the times they move
+        for (other, what) in [(decks(&task, t_b + 1e-24, nominal), "t_b"), (decks(&task, t_b, nominal * (1.0 + 1e-9)), "nominal")] {
+            assert!(written.iter().zip(&other).all(|(a, b)| a != b), "{what} must change every deck");
+        }
+        let sessions = heldout_sessions(&task, t_b, nominal, Path::new("runs")).unwrap();
+        assert!(sessions[0].dir.ends_with("sg13g2_dfrbp_1_typ_25C_rise_heldout0"));
+    }
+}

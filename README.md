@@ -14,6 +14,7 @@ Each step of the data flow is one module under src/. A run reads the kit and res
 | `cell`, `corner` | cells.toml and corners.toml, resolved against the kit: ports, signal pins, tied pins, storage nodes, area, supply, temperature and units |
 | `stimulus` | the input sequence of every bench: reset, earlier capture, data change and measured capture |
 | `deck`, `session`, `pool` | template rendering, one ngspice process in its run folder, the worker pool and its run budgets |
+| `cache` | the run cache in build/cache, keyed by deck, commands and the kit's simulation inputs |
 | `capacitance`, `delay`, `constraint`, `meta` | one measurement each: input pin capacitance, clock to output tables, setup and hold tables with their refined index, and the balance point, offset sweep and fit of the metastability bench |
 | `sweep`, `fit`, `units` | the sweep offsets and sides, the least-squares fit and window, units and number formats |
 | `arc` | timing arcs as the Liberty writer takes them |
@@ -30,7 +31,7 @@ Each of these two commands does all the set-up on a fresh machine and is run fro
     bash ci/main    # main job: install, build, release characterisation published into the repository, signoff on it
     bash ci/test    # tests: install, build, cargo test --release
 
-CI runs `.ci/run`. It calls `bash ci/test`, characterises the CI sample (ci/sample.toml) afresh, runs our two gates on it and runs signoff on the sample. It prints the wall time of every stage and must end within 60 minutes on two cores.
+CI runs `.ci/run`. It calls `bash ci/test`, characterises the CI sample (ci/sample.toml: sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ) afresh, runs our two gates on it and runs signoff on the sample. It prints the wall time of every stage and must end within 60 minutes on two cores.
 
 | Command | What it does |
 |---|---|
@@ -39,6 +40,7 @@ CI runs `.ci/run`. It calls `bash ci/test`, characterises the CI sample (ci/samp
 | `resfit characterise --run ci/fault.toml --metastability-only` | pin capacitance and metastability alone, with no delay arcs and no Liberty (the planted-fault runs use it; a run configuration may narrow the data edges with `edges`) |
 | `resfit verify --table build/sample/metastability.csv --liberty build/sample` | held-out gate: direct transients at offsets never used in the fit, against the prediction from the written table; setup and hold gate: fresh searches between the grid points of each written library, against its bilinear lookup, within 2 ps |
 | `resfit verify ... --only heldout` | one gate alone (`heldout` or `between`) |
+| `resfit characterise ... --reuse`, `resfit verify ... --reuse` | takes every run whose deck, earlier commands, kit netlist, model files, .spiceinit and ngspice version are unchanged from build/cache instead of simulating it, and says how many it reused. Every run is kept there either way; CI reuses only in the gates and the planted-fault copies |
 | `resfit characterise ... --guesses liberty [--keep-index]` | starts every setup and hold search from the committed library's value, and with `--keep-index` keeps its index instead of probing for one; CI uses both to save runs, and the values it lands on are the same |
 | `resfit profile --run ci/sample.toml [-j N]` | splits one run of each kind (delay, setup, hold, metastability balance trial and sweep point) of each cell into start-up sequence, measured event and tail, in CPU seconds and time points, and writes OUT/reports/profile.md. Each timed run pauses at a breakpoint at the end of the start-up and of the event, so its parts come from the same run |
 | `resfit reference --log build/ci/signoff-resolution.log` | writes signoff's kit medians into the corner reports, with our tables and the pushout our bench measures at the kit's values at the kit's first constraint point |
@@ -80,7 +82,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 An accuracy gate never stands on the pending list, and CI fails if one does. A key counts as a gate when its check is signoff's `reference` or `arcs`, or when any part of it is `heldout`, `setup_hold`, `timed_paths`, `device_tables` or `loop_tau`. Those names are kept for the gates.
 
-Two planted faults under tests/faults (τ fitted against log10 of the offset, and every window written 1000 times too large) are applied by signoff to a copy of the project. Each must make tests/faults/heldout.sh fail, which measures the metastability of sg13g2_dlhq_1's falling data edge afresh (ci/fault.toml) and runs the held-out gate alone. The wrong τ is caught before the table is written, because the window's line then misses the held-out bound at the deepest fitted offsets and no range can be stated ("misses the held-out bound at its deepest offsets"). The wrong windows reach the table and fail the held-out gate ("held-out gate failed").
+Two planted faults under tests/faults (τ fitted against log10 of the offset, and every window written 1000 times too large) are applied by signoff to a copy of the project and its build. Each must make tests/faults/heldout.sh fail, which rebuilds `resfit`, measures the metastability of sg13g2_dlhq_1's falling data edge (ci/fault.toml, a cell and edge of the sample) with `--reuse` and runs the held-out gate alone. Neither fault changes a deck, so every run comes from the sample's build/cache. The wrong τ is caught before the table is written, because the window's line then misses the held-out bound at the deepest fitted offsets and no range can be stated ("misses the held-out bound at its deepest offsets"). The wrong windows reach the table and fail the held-out gate ("held-out gate failed").
 
 Both configurations declare that our holds follow our own definition (`[models] differs`). A latch's hold keeps Q and both storage nodes within 10 % of the supply of a twin latch whose D never moves, which is stricter than signoff's own hold (no glitch on Q, under 1 % push-out). signoff then checks that every hold is long enough, and no longer flags one as too long. Our setup and hold gate and the plain decks of `constraint::second_sim` judge the holds against our definition.
 
@@ -98,6 +100,7 @@ The files signoff/*.limits.toml are exact copies of the locked limits and are ne
 | indicatif | progress bar of sessions done and left |
 | plotters | SVG plots, with only its SVG backend |
 | chrono | the date in each run id |
+| sha2 | keys of the run cache |
 | tempfile | scratch folders in the unit tests |
 
 We tried the liberty-db crate (0.17.5) for reading the kit's Liberty headers and for writing our libraries, and do not use it. Its parser read the kit's whole typ library, but OpenSTA rejected the banner line of its written output, and without that line warned that every table had been flattened into one row. The dozen header attributes we need are read by a small parser in src/kit.rs, and src/liberty.rs writes the libraries that OpenSTA reads with no warning.

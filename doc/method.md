@@ -65,6 +65,8 @@ A row with a side whose stated range holds fewer set-aside offsets than the gate
 
 `resfit verify` (`verify`) reads only results/metastability.csv, or the table it is given, runs direct transients at the set-aside offsets from the written balance point, and compares Q's last crossing with t_CQ,nom + τ ln(W_side / |δ|). Every judged point must lie within 5 percent or 2 ps, whichever is larger, and every side with a window needs at least three judged points inside its stated range. A point outside its side's stated range is printed and not judged. On a side without a window, a late Q event fails unless the row marks that range unmodelled.
 
+The sweep runs its set-aside offsets in sessions of their own, eight points each, and the gate renders exactly those sessions again from the written row (`meta::heldout_sessions`): the balance point, the nominal that sets the stop margin, the load and the temperature. The table keeps every time at full double precision, so a row that reads back as measured gives decks identical to the sweep's, byte for byte, and with `--reuse` the gate takes their runs from the run cache below. A table whose t_b or nominal does not match the run that made it renders other decks, and those are simulated afresh. The nominal of a row is the full-length first run of its balance search, so the sweep no longer repeats it.
+
 ## Setup and hold
 
 Setup of a flip-flop is the least time t_DC from the data edge's 50 percent point to the clock's at which clock to Q stays within 10 percent of its nominal value. Hold is the least time from the clock's 50 percent point to the next data edge at which the capture of the old level is pushed out by no more than 10 percent. Both are measured for each data edge, rising D as `rise_constraint` and falling D as `fall_constraint` of `setup_rising` and `hold_rising` on D, related to CLK. Latches follow at the end of this section. Q starts opposite to the level being captured, so every capture moves Q and the pushout is seen on that transition. Q is loaded as on the metastability bench.
@@ -135,3 +137,9 @@ T_MW = t_setup + t_hold is written beside T_W for each data edge, at the metasta
 ## Setup and hold gate
 
 `resfit verify --liberty DIR` reads each library that the table names (DIR/CORNER/CELL.lib), and for both arcs and both data edges searches afresh at four points between the grid: the middle of the last D interval on the first CLK slew, the first D slew in the middle of the last CLK interval, and the middles of the first and of the last intervals of both axes. Each search starts from the table's bilinear value, as OpenSTA looks it up (`lookup`), and every point must lie within 2 ps of it.
+
+## Run cache
+
+Every ngspice run is kept in build/cache under a SHA-256 key of everything that decides its outcome: the rendered deck, and for a pipe session every batch of commands sent before the answer, together with the kit's standard-cell netlist, every file of its ngspice model and OSDI folders, the .spiceinit and the output of `ngspice --version`. Only runs that passed every check of their session are kept. With `--reuse`, `resfit characterise` and `resfit verify` take the kept log of a run whose key is found instead of starting ngspice, and parse it exactly as a fresh one. A pipe session is answered from the cache for as long as every batch before has been. At the first batch the cache does not hold, ngspice is started and first given every earlier batch of the session, so that the process has the history the kept answers had, and from then on every batch is simulated. Each command ends with a line that says how many sessions and batches were reused.
+
+A release or the CI sample never reuses. CI empties build/cache before the sample, so the held-out gate and the planted-fault copies that signoff makes from the project and its build reuse only the sample's own runs of that CI run. A fault in the fit or the table writer changes no deck, so its copy rebuilds `resfit` and analyses again without starting ngspice. A fault that changes a deck is simulated from the first run it changes. The test `a_faulty_copy_whose_patch_changes_no_deck_reuses_every_session_and_fails_on_a_value` (tests/faulty_copy.rs) builds a copy with a planted fault in the table reader and runs the held-out gate on one committed row against the clean copy's kept runs.
