@@ -184,8 +184,8 @@ pub fn measure_metastability(kit: &Kit, tasks: &[Task], runs_dir: &Path, jobs: u
     }
     let sweep = pool::run_all(kit, &sessions, jobs, "sweep")?;
 
-    let mut budget_balance = Budget { step: "balance point".into(), runs: 0, core_seconds: 0.0 };
-    let mut budget_sweep = Budget { step: "offset sweep and nominal".into(), runs: 0, core_seconds: 0.0 };
+    let mut budget_balance = Budget { step: "balance point and nominal".into(), runs: 0, core_seconds: 0.0 };
+    let mut budget_sweep = Budget { step: "offset sweep".into(), runs: 0, core_seconds: 0.0 };
     for (balance, seconds) in &found {
         budget_balance.runs += balance.runs;
         budget_balance.core_seconds += seconds;

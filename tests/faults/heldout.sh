@@ -6,6 +6,7 @@ export RUSTUP_HOME=${RUSTUP_HOME:-/root/.rustup}
 export CARGO_HOME=${CARGO_HOME:-/root/.cargo}
 export PATH="$CARGO_HOME/bin:$PATH"
 
+trap 'echo "fault check took $SECONDS s"' EXIT
 start=$SECONDS
 cargo build --release --locked --quiet
 echo "resfit rebuilt in $((SECONDS - start)) s"
