@@ -2,6 +2,7 @@
 
 pub mod bench;
 pub mod gate;
+pub mod knots;
 pub mod search;
 #[cfg(test)]
 mod second_sim;
@@ -13,7 +14,7 @@ mod restart;
 use crate::arc::{Arc, Quantity, Role};
 use crate::cell::{Cell, Edge};
 use crate::corner::Corner;
-use crate::delay::{intervals, midpoint, split};
+use crate::delay::{intervals, midpoint};
 use crate::kit::Kit;
 use crate::liberty::number;
 use crate::lookup::{bilinear, WrittenLibrary};
@@ -27,13 +28,13 @@ use std::fs;
 use std::io::Write;
 use std::path::Path;
 
-/// Largest linear interpolation error allowed halfway along one axis, s. It is
-/// half of the 2 ps between grid points, because errors along both axes add.
+/// Largest linear interpolation error allowed along one axis, s. It is half of the
+/// 2 ps between grid points, because errors along both axes add.
 pub const AXIS_BOUND: f64 = 1e-12;
+/// Halvings of each interval of the kit's index that place the probes, 16 parts.
+const PROBE_HALVINGS: usize = 4;
 /// Largest difference between the constraint settings and a tight run at the checked point, s.
 pub const TOLERANCE_BOUND: f64 = 0.1e-12;
-/// Rounds of probing and splitting before a table that still misses fails the run.
-const MAX_ROUNDS: usize = 7;
 /// Least spread of a prediction from one side, s.
 const WIDE_SPREAD: f64 = 5e-12;
 /// Spread of a one-sided prediction for each second of slew between the points.
@@ -368,28 +369,10 @@ pub struct ConstraintArcs {
     pub arcs: Vec<Arc>,
     pub points: ConstraintPoints,
     pub added: Vec<AddedPoint>,
-    /// largest midpoint miss left in the final index, s, by arc; none where the index was kept unprobed
+    /// largest probe miss left by the chosen index, s, by arc; none where the index was kept unprobed
     pub worst_miss: BTreeMap<Role, Option<f64>>,
     pub tolerance: ToleranceCheck,
     pub budgets: Vec<Budget>,
-}
-
-/// The largest miss of linear interpolation at the midpoint of the interval (a, b),
-/// over both data edges and the given lines of the other axis, with the edge and
-/// line where it falls. `value` takes the edge and (data slew, clock slew).
-fn worst_midpoint_miss(value: &dyn Fn(Edge, (f64, f64)) -> f64, (a, b): (f64, f64), lines: &[f64], along_data: bool) -> (f64, Edge, f64) {
-    let at = |x: f64, line: f64| if along_data { (x, line) } else { (line, x) };
-    let mut worst = (f64::NEG_INFINITY, Edge::Rise, f64::NAN);
-    for edge in EDGES {
-        for line in lines {
-            let middle = value(edge, at(midpoint(a, b), *line));
-            let miss = (middle - (value(edge, at(a, *line)) + value(edge, at(b, *line))) / 2.0).abs();
-            if miss > worst.0 || miss.is_nan() {
-                worst = (if miss.is_nan() { f64::INFINITY } else { miss }, edge, *line);
-            }
-        }
-    }
-    worst
 }
 
 /// The table of each data edge under its Liberty name, rise_constraint first.
@@ -428,12 +411,72 @@ pub fn tolerance_agrees(default: f64, tight: f64) -> Result<()> {
     Ok(())
 }
 
-/// Index of one arc and the intervals still to be probed.
+/// Index of one arc.
 struct Grid {
     data: Vec<f64>,
     clock: Vec<f64>,
-    open_data: Vec<(f64, f64)>,
-    open_clock: Vec<(f64, f64)>,
+}
+
+/// Probe positions of one axis, level by level: the midpoints of every interval
+/// left by the kit's index and the levels before, so the kit's points and all
+/// levels together split each interval of the kit into 2^PROBE_HALVINGS parts.
+fn probe_levels(index: &[f64]) -> Vec<Vec<f64>> {
+    let mut axis = index.to_vec();
+    let mut levels = Vec::new();
+    for _ in 0..PROBE_HALVINGS {
+        let level: Vec<f64> = intervals(&axis).into_iter().map(|(a, b)| midpoint(a, b)).collect();
+        axis.extend(&level);
+        axis.sort_by(f64::total_cmp);
+        levels.push(level);
+    }
+    levels
+}
+
+/// The kit's index and every probe position, rising.
+fn candidates(index: &[f64]) -> Vec<f64> {
+    let mut axis: Vec<f64> = index.iter().copied().chain(probe_levels(index).into_iter().flatten()).collect();
+    axis.sort_by(f64::total_cmp);
+    axis
+}
+
+/// The knots of one axis of one arc from its probes on both outer lines of the
+/// other axis and both data edges, with a reason for each knot past the kit's.
+fn choose_axis(points: &ConstraintPoints, role: Role, kit: (&[f64], &[f64]), along_data: bool, pins: (&str, &str)) -> Result<(Vec<f64>, Option<f64>, Vec<AddedPoint>)> {
+    let (index, other) = if along_data { (kit.0, kit.1) } else { (kit.1, kit.0) };
+    let (pin, other_pin) = if along_data { pins } else { (pins.1, pins.0) };
+    let positions = candidates(index);
+    let outer = [other[0], other[other.len() - 1]];
+    let labels: Vec<(Edge, f64)> = EDGES.iter().flat_map(|e| outer.iter().map(move |o| (*e, *o))).collect();
+    let lines: Vec<Vec<f64>> = labels
+        .iter()
+        .map(|(edge, line)| positions.iter().map(|x| if along_data { points.value(role, *edge, *x, *line) } else { points.value(role, *edge, *line, *x) }).collect())
+        .collect();
+    let chosen = knots::choose_knots(&positions, &lines, index, AXIS_BOUND).with_context(|| format!("{role:?} knots along {pin}"))?;
+
+    let mut added = Vec::new();
+    for (place, knot) in chosen.chosen.iter().enumerate() {
+        if index.contains(&positions[*knot]) {
+            continue;
+        }
+        let (before, after) = (chosen.chosen[place - 1], chosen.chosen[place + 1]);
+        let miss = knots::span_miss(&positions, &lines, before, after).expect("a knot past the kit's lies between two others");
+        let (edge, line) = labels[miss.line];
+        added.push(AddedPoint {
+            role,
+            axis: pin.to_string(),
+            value: positions[*knot],
+            reason: format!(
+                "without it, linear interpolation from {} to {} misses the probe at {} by {:.2} ps ({edge} constraint, {other_pin} slew {})",
+                number(positions[before])?,
+                number(positions[after])?,
+                number(positions[miss.position])?,
+                miss.value * 1e12,
+                number(line)?
+            ),
+        });
+    }
+    let knots = chosen.chosen.iter().map(|k| positions[*k]).collect();
+    Ok((knots, chosen.worst.map(|m| m.value), added))
 }
 
 /// Liberty timing_type of an arc of D against the capturing edge: setup_rising on a
@@ -476,10 +519,10 @@ fn earlier_index(prior: &Prior, role: Role) -> Result<(Vec<f64>, Vec<f64>)> {
 }
 
 /// Setup and hold of D against the capturing clock edge, for both edges of D. Each
-/// arc starts on the kit's constraint index. Every open interval of each axis is
-/// probed halfway along both outer lines of the other axis, and where linear
-/// interpolation misses the probe by more than AXIS_BOUND the midpoint joins the
-/// index and its halves are probed in turn.
+/// axis of each arc is probed at 16 steps across every interval of the kit's index,
+/// along both outer lines of the other axis, and the index holds the kit's points
+/// and the fewest probe positions between which linear interpolation meets every
+/// probe within AXIS_BOUND. A kept index is used as it is.
 #[allow(clippy::too_many_arguments)]
 pub fn measure_constraint_arcs(
     kit: &Kit,
@@ -504,9 +547,9 @@ pub fn measure_constraint_arcs(
                     kit_data.iter().all(|d| data.contains(d)) && kit_clock.iter().all(|c| clock.contains(c)),
                     "the earlier {role:?} index does not hold the kit's"
                 );
-                Grid { open_data: Vec::new(), open_clock: Vec::new(), data, clock }
+                Grid { data, clock }
             }
-            _ => Grid { open_data: intervals(&data), open_clock: intervals(&clock), data: data.clone(), clock: clock.clone() },
+            _ => Grid { data: data.clone(), clock: clock.clone() },
         };
         grids.insert(role, grid);
     }
@@ -517,9 +560,25 @@ pub fn measure_constraint_arcs(
     };
     let mut points = ConstraintPoints { prior: prior.unwrap_or_default(), ..Default::default() };
     let mut added = Vec::new();
-    let mut worst_miss: BTreeMap<Role, Option<f64>> = ROLES.iter().map(|r| (*r, (!kept).then_some(0.0))).collect();
+    let mut worst_miss: BTreeMap<Role, Option<f64>> = ROLES.iter().map(|r| (*r, None)).collect();
     let run = |wanted: &[ConstraintPoint], points: &mut ConstraintPoints, step: &str| {
         run_points(kit, cell, corner, load, Settings::early(Tolerance::Constraint, RESOLUTION, verdict), wanted, points, step, runs_dir, jobs)
+    };
+    let grid_points = |grids: &BTreeMap<Role, Grid>, points: &ConstraintPoints| -> Vec<ConstraintPoint> {
+        let mut wanted = Vec::new();
+        for (role, grid) in grids {
+            for edge in EDGES {
+                for data_slew in &grid.data {
+                    for clock_slew in &grid.clock {
+                        let point = ConstraintPoint { role: *role, edge, data_slew: *data_slew, clock_slew: *clock_slew };
+                        if points.found(&point).is_none() {
+                            wanted.push(point);
+                        }
+                    }
+                }
+            }
+        }
+        wanted
     };
 
     // one point of each table first, so that every other search starts from a guess
@@ -530,84 +589,41 @@ pub fn measure_constraint_arcs(
         .collect();
     run(&seeds, &mut points, "seed")?;
 
-    for round in 0.. {
-        // every grid point not yet measured, and the extra points
-        let mut fill: Vec<ConstraintPoint> = extra.iter().filter(|p| points.found(p).is_none()).copied().collect();
-        for (role, grid) in &grids {
-            for edge in EDGES {
-                for data_slew in &grid.data {
-                    for clock_slew in &grid.clock {
-                        let point = ConstraintPoint { role: *role, edge, data_slew: *data_slew, clock_slew: *clock_slew };
-                        if points.found(&point).is_none() {
-                            fill.push(point);
-                        }
+    if !kept {
+        // the kit's grid, then the probes level by level, each between measured neighbours
+        run(&grid_points(&grids, &points), &mut points, "kit")?;
+        let outer_data = [data[0], data[data.len() - 1]];
+        let outer_clock = [clock[0], clock[clock.len() - 1]];
+        for (level, (data_level, clock_level)) in probe_levels(&data).iter().zip(probe_levels(&clock)).enumerate() {
+            let mut probes = Vec::new();
+            for role in ROLES {
+                for edge in EDGES {
+                    for d in data_level {
+                        probes.extend(outer_clock.iter().map(|c| ConstraintPoint { role, edge, data_slew: *d, clock_slew: *c }));
+                    }
+                    for c in &clock_level {
+                        probes.extend(outer_data.iter().map(|d| ConstraintPoint { role, edge, data_slew: *d, clock_slew: *c }));
                     }
                 }
             }
+            run(&probes, &mut points, &format!("probe{}", level + 1))?;
         }
-        run(&fill, &mut points, &format!("grid{round}"))?;
-        if grids.values().all(|g| g.open_data.is_empty() && g.open_clock.is_empty()) {
-            break;
-        }
-        ensure!(round < MAX_ROUNDS, "{} at {}: linear interpolation of the constraints still misses after {MAX_ROUNDS} rounds of added points", cell.name, corner.name);
 
-        // probes halfway along the open intervals, on both outer lines of the other axis
-        let mut probes = Vec::new();
-        for (role, grid) in &grids {
-            let outer_clock = [grid.clock[0], grid.clock[grid.clock.len() - 1]];
-            let outer_data = [grid.data[0], grid.data[grid.data.len() - 1]];
-            for edge in EDGES {
-                for (a, b) in &grid.open_data {
-                    probes.extend(outer_clock.iter().map(|c| ConstraintPoint { role: *role, edge, data_slew: midpoint(*a, *b), clock_slew: *c }));
-                }
-                for (a, b) in &grid.open_clock {
-                    probes.extend(outer_data.iter().map(|d| ConstraintPoint { role: *role, edge, data_slew: *d, clock_slew: midpoint(*a, *b) }));
-                }
-            }
-        }
-        run(&probes, &mut points, &format!("probe{round}"))?;
-
-        // intervals whose midpoint misses, with the worst miss
+        // knots of each axis
         for (role, grid) in grids.iter_mut() {
-            let role = *role;
-            let value = |edge: Edge, (d, c): (f64, f64)| points.value(role, edge, d, c);
-            let lines = (
-                [grid.clock[0], grid.clock[grid.clock.len() - 1]],
-                [grid.data[0], grid.data[grid.data.len() - 1]],
-            );
-            let mut splits = (Vec::new(), Vec::new());
-            for along_data in [true, false] {
-                let (open, outer, pin, other) = if along_data {
-                    (&grid.open_data, &lines.0, &cell.data, &cell.clock)
-                } else {
-                    (&grid.open_clock, &lines.1, &cell.clock, &cell.data)
-                };
-                for (a, b) in open {
-                    let (worst, edge, line) = worst_midpoint_miss(&value, (*a, *b), outer, along_data);
-                    if worst > AXIS_BOUND {
-                        added.push(AddedPoint {
-                            role,
-                            axis: pin.clone(),
-                            value: midpoint(*a, *b),
-                            reason: format!(
-                                "midpoint of {} to {} missed linear interpolation by {:.2} ps ({edge} constraint, {other} slew {})",
-                                number(*a)?,
-                                number(*b)?,
-                                worst * 1e12,
-                                number(line)?
-                            ),
-                        });
-                        if along_data { &mut splits.0 } else { &mut splits.1 }.push((*a, *b));
-                    } else {
-                        let entry = worst_miss.get_mut(&role).expect("every role").get_or_insert(0.0);
-                        *entry = entry.max(worst);
-                    }
-                }
-            }
-            grid.open_data = split(&mut grid.data, &splits.0);
-            grid.open_clock = split(&mut grid.clock, &splits.1);
+            let pins = (cell.data.as_str(), cell.clock.as_str());
+            let (data_knots, data_miss, data_added) = choose_axis(&points, *role, (&data, &clock), true, pins)?;
+            let (clock_knots, clock_miss, clock_added) = choose_axis(&points, *role, (&data, &clock), false, pins)?;
+            *grid = Grid { data: data_knots, clock: clock_knots };
+            added.extend(data_added.into_iter().chain(clock_added));
+            worst_miss.insert(*role, Some(data_miss.unwrap_or(0.0).max(clock_miss.unwrap_or(0.0))));
         }
     }
+
+    // every grid point not yet measured, and the extra points
+    let mut fill: Vec<ConstraintPoint> = extra.iter().filter(|p| points.found(p).is_none()).copied().collect();
+    fill.extend(grid_points(&grids, &points));
+    run(&fill, &mut points, "grid")?;
 
     // constraint against tight settings at the first grid point, each searched to a tenth of the table's resolution
     let point = seeds[0];
@@ -689,35 +705,63 @@ mod tests {
         assert_eq!(constraint_tables(vec![(Edge::Fall, falling), (Edge::Rise, rising)]), expected);
     }
 
-    /// A table with one bent D axis on the rising edge: 10, 30 + bend, 50 along D.
-    fn bent(bend: f64) -> impl Fn(Edge, (f64, f64)) -> f64 {
-        move |edge: Edge, (data, clock): (f64, f64)| {
-            let base = 10.0 * PS + 40.0 * PS * data + 5.0 * PS * clock;
-            if edge == Edge::Rise && data == 0.5 {
-                base + bend
-            } else {
-                base
-            }
+    #[test]
+    fn probes_split_each_kit_interval_into_sixteen_and_hold_the_halved_index() {
+        let kit = [0.0186, 0.51636, 1.263, 2.5074];
+        let levels = probe_levels(&kit);
+        assert_eq!(levels.iter().map(Vec::len).collect::<Vec<_>>(), vec![3, 6, 12, 24]);
+        let all = candidates(&kit);
+        assert_eq!(all.len(), 49);
+        assert!(all.windows(2).all(|w| w[0] < w[1]));
+        assert!(kit.iter().all(|k| all.contains(k)));
+        for (kit_point, step) in kit.windows(2).zip(all.chunks(16)) {
+            assert!(step.iter().enumerate().all(|(i, x)| (x - (kit_point[0] + (kit_point[1] - kit_point[0]) * i as f64 / 16.0)).abs() < 1e-12), "{step:?}");
+        }
+        // the setup index that halving gave on sg13g2_dfrbp_1 at typ
+        for written in [0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.70302, 0.88968, 1.07634, 1.5741, 1.8852, 2.1963] {
+            assert!(all.iter().any(|x| (x - written).abs() < 1e-12), "{written}");
         }
     }
 
-    #[test]
-    fn a_midpoint_miss_just_past_one_picosecond_splits() {
-        let (past, edge, _) = worst_midpoint_miss(&bent(1.001 * PS), (0.0, 1.0), &[0.0, 2.0], true);
-        assert!(past > AXIS_BOUND && edge == Edge::Rise, "{past:e}");
-        let (inside, _, _) = worst_midpoint_miss(&bent(0.999 * PS), (0.0, 1.0), &[0.0, 2.0], true);
-        assert!(inside <= AXIS_BOUND && inside > 0.9 * PS, "{inside:e}");
-        let (flat, _, _) = worst_midpoint_miss(&bent(5.0 * PS), (0.0, 1.0), &[0.0, 2.0], false);
-        assert!(flat < 1e-20, "the clock axis is straight: {flat:e}");
+    /// Setup probes along both outer lines of both axes of the index (0, 0.8, 1.6)
+    /// on both data edges, straight but for one bump along D.
+    fn probed(bump: f64, at: f64, edge: Edge, clock_line: f64) -> ConstraintPoints {
+        let kit = [0.0, 0.8, 1.6];
+        let mut points = ConstraintPoints::default();
+        for e in EDGES {
+            for x in candidates(&kit) {
+                for line in [0.0, 1.6] {
+                    let value = |d: f64, c: f64| 100.0 * PS + 40.0 * PS * d + 5.0 * PS * c + if e == edge && d == at && c == clock_line { bump } else { 0.0 };
+                    store(&mut points, setup_point(e, x, line), value(x, line));
+                    store(&mut points, setup_point(e, line, x), value(line, x));
+                }
+            }
+        }
+        points
     }
 
     #[test]
-    fn worst_midpoint_miss_from_unequal_lines_in_both_orders() {
-        let value = |_: Edge, (data, clock): (f64, f64)| if data == 0.5 { clock * PS } else { 0.0 };
-        assert_eq!(worst_midpoint_miss(&value, (0.0, 1.0), &[2.0, 3.0], true).2, 3.0);
-        assert_eq!(worst_midpoint_miss(&value, (0.0, 1.0), &[3.0, 2.0], true).2, 3.0);
-        let garbled = |_: Edge, _: (f64, f64)| f64::NAN;
-        assert!(worst_midpoint_miss(&garbled, (0.0, 1.0), &[2.0], true).0 > AXIS_BOUND);
+    fn a_probe_past_the_bound_adds_its_point_with_edge_and_line() {
+        let kit = [0.0, 0.8, 1.6];
+        let pins = ("D", "CLK");
+        let points = probed(1.001 * PS, 0.4, Edge::Fall, 1.6);
+        let (knots, worst, added) = choose_axis(&points, Role::Setup, (&kit, &kit), true, pins).unwrap();
+        assert_eq!(knots, vec![0.0, 0.4, 0.8, 1.6]);
+        // the probe at 0.35 is left 7/8 of the bump off the line to the bumped knot
+        assert!((worst.unwrap() - 0.875875 * PS).abs() < 1e-18, "{worst:?}");
+        assert_eq!(added.len(), 1);
+        assert_eq!((added[0].axis.as_str(), added[0].value), ("D", 0.4));
+        let reason = &added[0].reason;
+        assert!(reason.contains("from 0 to 0.8 misses the probe at 0.4 by 1.00 ps (fall constraint, CLK slew 1.6)"), "{reason}");
+
+        // the clock axis is straight and keeps the kit's points alone
+        let (knots, worst, added) = choose_axis(&points, Role::Setup, (&kit, &kit), false, pins).unwrap();
+        assert_eq!(knots, kit.to_vec());
+        assert!(worst.unwrap() < 1e-20 && added.is_empty(), "{worst:?} {added:?}");
+
+        let (knots, worst, added) = choose_axis(&probed(0.999 * PS, 0.4, Edge::Fall, 1.6), Role::Setup, (&kit, &kit), true, pins).unwrap();
+        assert_eq!(knots, kit.to_vec());
+        assert!((worst.unwrap() - 0.999 * PS).abs() < 1e-18 && added.is_empty(), "{worst:?}");
     }
 
     #[test]
