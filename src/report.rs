@@ -20,7 +20,7 @@ pub struct ArcSummary {
     pub core_seconds: f64,
     /// table entries, both edges
     pub table_points: usize,
-    /// largest midpoint miss left in the final index, s; none where the index was kept unprobed
+    /// largest probe miss left by the chosen index, s; none where the index was kept unprobed
     pub worst_miss: Option<f64>,
 }
 
@@ -302,14 +302,20 @@ fn constraint_section(text: &mut String, summary: &ConstraintSummary) -> Result<
              10 % of its nominal value, with Q starting opposite to the level captured. ",
         );
     }
-    text.push_str(
-        "Each point is found to 0.1 ps by a bracketed regula falsi search. Both arcs start on the kit's 4 by 4 constraint \
-         index. Each interval was probed halfway along both outer lines of the other axis, and a midpoint that linear \
-         interpolation missed by more than 1 ps joined the index.\n\n",
-    );
+    text.push_str("Each point is found to 0.1 ps by a bracketed regula falsi search. ");
+    if summary.kept_index {
+        text.push_str("The index of both arcs is the earlier library's, kept as it is (`--keep-index`).\n\n");
+    } else {
+        text.push_str(
+            "Each axis of both arcs was probed at 16 steps across every interval of the kit's 4 by 4 constraint index, \
+             along both outer lines of the other axis and for both data edges. The index holds the kit's points and the \
+             fewest probed positions between which linear interpolation meets every probe within 1 ps. The runs and \
+             core-seconds of each arc include its probes.\n\n",
+        );
+    }
     let _ = writeln!(
         text,
-        "| Arc | index_1, D transition ({unit}) | index_2, {clock} transition ({unit}) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest midpoint miss left (ps) |",
+        "| Arc | index_1, D transition ({unit}) | index_2, {clock} transition ({unit}) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest probe miss left (ps) |",
         unit = summary.time_unit,
         clock = summary.clock
     );
@@ -330,17 +336,16 @@ fn constraint_section(text: &mut String, summary: &ConstraintSummary) -> Result<
     }
     text.push('\n');
     let added: Vec<(&str, &(String, f64, String))> = summary.arcs.iter().flat_map(|a| a.added.iter().map(move |p| (a.timing_type.as_str(), p))).collect();
-    if added.is_empty() {
-        text.push_str("No index point was added.\n\n");
+    if summary.kept_index {
+        text.push_str("No probe was run, so the run that derived the index gives the reasons for its points.\n\n");
+    } else if added.is_empty() {
+        text.push_str("No index point was added to the kit's.\n\n");
     } else {
-        text.push_str("| Arc | Axis | Added point | Reason |\n|---|---|---:|---|\n");
+        text.push_str("| Arc | Axis | Added point | Why it is needed |\n|---|---|---:|---|\n");
         for (arc, (axis, value, reason)) in added {
             let _ = writeln!(text, "| {arc} | {axis} | {} | {reason} |", index_list(&[*value])?);
         }
         text.push('\n');
-    }
-    if summary.kept_index {
-        text.push_str("The index is the earlier library's, kept as it is (`--keep-index`). No interval was probed in this run, so the reasons for its points are those of the run that derived it.\n\n");
     }
     if let Some(folder) = &summary.guesses {
         let _ = writeln!(
@@ -523,5 +528,42 @@ mod tests {
         let line = line_of(&report, "sg13g2_dfrbp_1", "25", "rise");
         assert!(line.contains("| 45.67 | not measured | not measured | no |"), "{line}");
         assert!(!report.contains("will be added"));
+    }
+
+    fn constraint_summary(kept_index: bool, added: Vec<(String, f64, String)>) -> ConstraintSummary {
+        let arc = ArcSummary {
+            timing_type: "setup_rising".to_string(),
+            index_1: vec![0.0186, 0.26748, 2.5074],
+            index_2: vec![0.0186, 2.5074],
+            added,
+            runs: 120,
+            core_seconds: 90.0,
+            table_points: 12,
+            worst_miss: (!kept_index).then_some(0.95e-12),
+        };
+        ConstraintSummary {
+            cell: "sg13g2_dfrbp_1".to_string(),
+            latch: false,
+            clock: "CLK".to_string(),
+            time_unit: "ns".to_string(),
+            arcs: vec![arc],
+            tolerance_point: "setup of D rise at D and CLK slews 0.0186 and 0.0186".to_string(),
+            tolerance: (118.29e-12, 118.31e-12),
+            guesses: kept_index.then(|| "liberty".to_string()),
+            kept_index,
+        }
+    }
+
+    #[test]
+    fn a_chosen_index_gives_its_probe_miss_and_reasons_and_a_kept_one_claims_no_probe() {
+        let reason = "without it, linear interpolation from 0.0186 to 0.51636 misses the probe at 0.26748 by 13.35 ps (rise constraint, CLK slew 2.5074)".to_string();
+        let chosen = corner_report("typ", &[], &[], &[], &[constraint_summary(false, vec![("D".to_string(), 0.26748, reason.clone())])], "run", None).unwrap();
+        assert!(chosen.contains("probed at 16 steps") && chosen.contains("| Largest probe miss left (ps) |"), "{chosen}");
+        assert!(chosen.contains("| 12 | 120 | 10.0 | 90.0 | 0.95 |"), "{chosen}");
+        assert!(chosen.contains(&format!("| setup_rising | D | 0.26748 | {reason} |")), "{chosen}");
+
+        let kept = corner_report("typ", &[], &[], &[], &[constraint_summary(true, vec![])], "run", None).unwrap();
+        assert!(!kept.contains("probed at") && !kept.contains("No index point was added"), "{kept}");
+        assert!(kept.contains("kept as it is") && kept.contains("| not probed |") && kept.contains("No probe was run"), "{kept}");
     }
 }
