@@ -420,23 +420,31 @@ struct Grid {
 /// Probe positions of one axis, level by level: the midpoints of every interval
 /// left by the kit's index and the levels before, so the kit's points and all
 /// levels together split each interval of the kit into 2^PROBE_HALVINGS parts.
-fn probe_levels(index: &[f64]) -> Vec<Vec<f64>> {
+fn probe_levels(index: &[f64]) -> Result<Vec<Vec<f64>>> {
     let mut axis = index.to_vec();
     let mut levels = Vec::new();
     for _ in 0..PROBE_HALVINGS {
-        let level: Vec<f64> = intervals(&axis).into_iter().map(|(a, b)| midpoint(a, b)).collect();
+        let level = intervals(&axis).into_iter().map(|(a, b)| written(midpoint(a, b))).collect::<Result<Vec<f64>>>()?;
         axis.extend(&level);
         axis.sort_by(f64::total_cmp);
         levels.push(level);
     }
-    levels
+    Ok(levels)
+}
+
+/// A slew as the Liberty index writes it. Some sixteenths of the kit's intervals
+/// need seven digits (1.651875 ns) and the Liberty writes six, so each probe is
+/// placed at the written value and the table holds the slews it was measured at.
+fn written(slew: f64) -> Result<f64> {
+    let text = number(slew)?;
+    text.parse().with_context(|| format!("slew {slew} written as {text}"))
 }
 
 /// The kit's index and every probe position, rising.
-fn candidates(index: &[f64]) -> Vec<f64> {
-    let mut axis: Vec<f64> = index.iter().copied().chain(probe_levels(index).into_iter().flatten()).collect();
+fn candidates(index: &[f64]) -> Result<Vec<f64>> {
+    let mut axis: Vec<f64> = index.iter().copied().chain(probe_levels(index)?.into_iter().flatten()).collect();
     axis.sort_by(f64::total_cmp);
-    axis
+    Ok(axis)
 }
 
 /// The knots of one axis of one arc from its probes on both outer lines of the
@@ -444,7 +452,7 @@ fn candidates(index: &[f64]) -> Vec<f64> {
 fn choose_axis(points: &ConstraintPoints, role: Role, kit: (&[f64], &[f64]), along_data: bool, pins: (&str, &str)) -> Result<(Vec<f64>, Option<f64>, Vec<AddedPoint>)> {
     let (index, other) = if along_data { (kit.0, kit.1) } else { (kit.1, kit.0) };
     let (pin, other_pin) = if along_data { pins } else { (pins.1, pins.0) };
-    let positions = candidates(index);
+    let positions = candidates(index)?;
     let outer = [other[0], other[other.len() - 1]];
     let labels: Vec<(Edge, f64)> = EDGES.iter().flat_map(|e| outer.iter().map(move |o| (*e, *o))).collect();
     let lines: Vec<Vec<f64>> = labels
@@ -594,7 +602,7 @@ pub fn measure_constraint_arcs(
         run(&grid_points(&grids, &points), &mut points, "kit")?;
         let outer_data = [data[0], data[data.len() - 1]];
         let outer_clock = [clock[0], clock[clock.len() - 1]];
-        for (level, (data_level, clock_level)) in probe_levels(&data).iter().zip(probe_levels(&clock)).enumerate() {
+        for (level, (data_level, clock_level)) in probe_levels(&data)?.iter().zip(probe_levels(&clock)?).enumerate() {
             let mut probes = Vec::new();
             for role in ROLES {
                 for edge in EDGES {
@@ -708,15 +716,19 @@ mod tests {
     #[test]
     fn probes_split_each_kit_interval_into_sixteen_and_hold_the_halved_index() {
         let kit = [0.0186, 0.51636, 1.263, 2.5074];
-        let levels = probe_levels(&kit);
+        let levels = probe_levels(&kit).unwrap();
         assert_eq!(levels.iter().map(Vec::len).collect::<Vec<_>>(), vec![3, 6, 12, 24]);
-        let all = candidates(&kit);
+        let all = candidates(&kit).unwrap();
         assert_eq!(all.len(), 49);
         assert!(all.windows(2).all(|w| w[0] < w[1]));
         assert!(kit.iter().all(|k| all.contains(k)));
         for (kit_point, step) in kit.windows(2).zip(all.chunks(16)) {
-            assert!(step.iter().enumerate().all(|(i, x)| (x - (kit_point[0] + (kit_point[1] - kit_point[0]) * i as f64 / 16.0)).abs() < 1e-12), "{step:?}");
+            assert!(step.iter().enumerate().all(|(i, x)| (x - (kit_point[0] + (kit_point[1] - kit_point[0]) * i as f64 / 16.0)).abs() <= 1e-5), "{step:?}");
         }
+
+        // every position is the one the Liberty writes, 1.651875 included
+        assert!(all.iter().all(|x| number(*x).unwrap().parse::<f64>().unwrap() == *x));
+        assert!(all.contains(&1.65187) && !all.contains(&1.651875));
         // the setup index that halving gave on sg13g2_dfrbp_1 at typ
         for written in [0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.70302, 0.88968, 1.07634, 1.5741, 1.8852, 2.1963] {
             assert!(all.iter().any(|x| (x - written).abs() < 1e-12), "{written}");
@@ -729,7 +741,7 @@ mod tests {
         let kit = [0.0, 0.8, 1.6];
         let mut points = ConstraintPoints::default();
         for e in EDGES {
-            for x in candidates(&kit) {
+            for x in candidates(&kit).unwrap() {
                 for line in [0.0, 1.6] {
                     let value = |d: f64, c: f64| 100.0 * PS + 40.0 * PS * d + 5.0 * PS * c + if e == edge && d == at && c == clock_line { bump } else { 0.0 };
                     store(&mut points, setup_point(e, x, line), value(x, line));
