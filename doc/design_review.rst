@@ -60,8 +60,8 @@ The findings of "Design review of the architecture, first round", in its numberi
    * - 9
      - The kit's 4 by 4 constraint index bends so much that bilinear midpoints miss by about 8 ps at typ and up to 18 ps at slow_hot, against a 2 ps bound.
      - high
-     - Each arc starts on the kit's index. Every open interval is probed halfway along both outer lines of the other axis, for both data edges, and a midpoint that linear interpolation misses by more than 1 ps joins the index. The report of each corner gives the index each arc ends with and why each point was added.
-     - ``resfit verify``: fresh searches at four points between the grid of every setup and hold table, against the bilinear value of the written table, within 2 ps. The refined index holds 1.8852 ns, so the review's point (1.885, 0.0186) ns is now a grid point, and the gate's point in the last D interval is (2.35185, 0.0186) ns. ``constraint::tests::a_midpoint_miss_just_past_one_picosecond_splits``.
+     - Each axis of each arc is probed at 16 steps across every interval of the kit's index, along both outer lines of the other axis and for both data edges. The index holds the kit's points and the fewest probed positions between which linear interpolation meets every probe within 1 ps. The report of each corner gives the index each arc ends with, the worst probe miss it leaves and why each added point is needed.
+     - ``resfit verify``: fresh searches at four points between the grid of every setup and hold table, against the bilinear value of the written table, within 2 ps. The index of release run 3c08bb94c913-release-2026-12-20 holds 1.8852 ns, so the review's point (1.885, 0.0186) ns is a grid point there, and the gate's point in the last D interval is (2.35185, 0.0186) ns. ``constraint::knots::tests``, ``constraint::tests::a_probe_past_the_bound_adds_its_point_with_edge_and_line``.
    * - 10
      - The run count was understated about twofold, and one session per cell and corner runs over a thousand transients in a row on one core.
      - medium

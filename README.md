@@ -14,7 +14,7 @@ Each step of the data flow is one module under src/. A run reads the kit and res
 | `cell`, `corner` | cells.toml and corners.toml, resolved against the kit: ports, signal pins, tied pins, storage nodes, area, supply, temperature and units |
 | `stimulus` | the input sequence of every bench: reset, earlier capture, data change and measured capture |
 | `deck`, `session`, `pool` | template rendering, one ngspice process in its run folder, the worker pool and its run budgets |
-| `capacitance`, `delay`, `constraint`, `meta` | one measurement each: input pin capacitance, clock to output tables, setup and hold tables with their refined index, and the balance point, offset sweep and fit of the metastability bench |
+| `capacitance`, `delay`, `constraint`, `meta` | one measurement each: input pin capacitance, clock to output tables, setup and hold tables on an index chosen by the bound, and the balance point, offset sweep and fit of the metastability bench |
 | `sweep`, `fit`, `units` | the sweep offsets and sides, the least-squares fit and window, units and number formats |
 | `arc` | timing arcs as the Liberty writer takes them |
 | `table`, `liberty`, `plot`, `report` | the written files |

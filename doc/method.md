@@ -73,7 +73,7 @@ The bench (`constraint::bench`, templates/constraint.sp) takes its input sequenc
 
 The search (`constraint::search`) runs inside one ngspice process kept open in pipe mode (`session::Live`), so that each run can follow from the last. It brackets the answer from a predicted value in steps that double, and then takes regula falsi steps with the Illinois weighting on h = exp(−(t_CQ − limit) / s) − 1, where s is the 10 percent allowed. Near balance t_CQ grows as −τ ln(x − x_b), which makes h close to linear, and a run without a capture counts as h = −1. A step halves the bracket instead whenever the bracket has not halved over two steps. Every run but the nominal is placed on a lattice of 0.1 ps, and the answer is the least passing lattice point, one step above a failing one. Any path of the search lands on the same point, so a search started from an earlier run's value (`resfit characterise --guesses`) repeats it exactly in two runs where nothing changed. CI also keeps the committed index (`--keep-index`) instead of probing for it, because the probes of the last round take about a third of the runs; the release run derives the index, and the gate judges the points between it in CI. A search that takes more than 40 runs fails. One nominal run serves each session, whose points share the clock slew. It always takes the timeline of the first data slew of the kit's index, because where t_CQ bends slowly near the 10 percent point, as for hold with slow data, a nominal a few femtoseconds apart moved the answer by up to 0.8 ps. Each session's runs are written to trials.csv in its run folder.
 
-Both arcs start on the kit's 4 by 4 constraint index. One point of each table is searched first without a guess. Every other point starts from its measured neighbours, interpolated between two where it can be, else the nearest on one side. Each round probes the open intervals of each axis halfway along both outer lines of the other axis, for both data edges. A midpoint that linear interpolation misses by more than 1 ps joins the index, because along two axes the errors add up to the 2 ps allowed between grid points. Its halves are probed in the next round. The report of each corner lists the index each arc ends with, why each point was added, and the runs and core-seconds of each arc.
+The index of each arc is chosen by the bound. One point of each table is searched first without a guess, then the kit's 4 by 4 grid. Each axis is then probed along both outer lines of the other axis, for both data edges, at the points that split every interval of the kit's index into 16 equal parts (the points that four halvings reach). The probes run in four passes, halves first, so that every point starts from its measured neighbours, interpolated between two where it can be, else the nearest on one side. For each axis `constraint::knots` then chooses the fewest of those 49 positions that hold every point of the kit's index and between which linear interpolation meets every probe, on both lines and both edges, within 1 ps. The bound is 1 ps because along two axes the errors add up to the 2 ps allowed between grid points. Among equally few positions it takes the set with the smaller worst miss, and a dynamic programme over the sorted positions finds that set exactly. The table then holds every pair of chosen D and clock slews, and the probes on its outer lines are its entries there. Where the index holds two neighbouring positions, no probe lies between them and the bound is not checked there. The report of each corner lists the index each arc ends with and the worst probe miss it leaves. For each added point it gives the miss that leaving the point out would cause, with its edge and line, and it gives the runs and core-seconds of each arc, probes included.
 
 Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest step. At the default reltol, a probe on sg13g2_dfrbp_1 at typ found the setup of both data edges at the first grid point 0.10 and 0.11 ps from a run at reltol 1e-5 with 1 ps steps, too close to the 0.1 ps allowed. On every characterisation the first grid point of the rising setup table is searched to 0.01 ps at the constraint settings and at the tight ones, and the run fails if the two differ by more than 0.1 ps.
 
