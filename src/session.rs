@@ -212,11 +212,14 @@ impl Live {
             Some(process) => process,
             None => {
                 let mut process = Process::spawn(&self.kit, &self.dir)?;
-                for earlier in std::mem::take(&mut self.unsent) {
-                    let (text, errors) = process.exchange(&earlier, &folder)?;
+                let earlier = std::mem::take(&mut self.unsent);
+                if !earlier.is_empty() {
+                    fs::write(self.dir.join(REUSED), format!("{} batches from the cache, given again at start\n", earlier.len()))?;
+                }
+                for batch in earlier {
+                    let (text, errors) = process.exchange(&batch, &folder)?;
                     judge_batch(&text, &errors).with_context(|| format!("batch given again to a started session; run folder {folder}"))?;
                 }
-                fs::write(self.dir.join(REUSED), format!("{} batches from the cache, given again at start\n", self.batches - 1))?;
                 self.process.insert(process)
             }
         };

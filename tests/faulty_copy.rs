@@ -56,7 +56,7 @@ fn faulty_resfit(dir: &Path) -> PathBuf {
     // target/release/resfit, two folders up
     let clean = Path::new(env!("CARGO_BIN_EXE_resfit"));
     let target = clean.parent().and_then(Path::parent).expect("the clean binary lies in a target folder");
-    let cargo = std::env::var("CARGO").unwrap_or_else(|_| "cargo".into());
+    let cargo = std::env::var("CARGO").expect("cargo names itself in CARGO for its tests");
     let built = Command::new(cargo)
         .args(["build", "--release", "--locked", "--offline", "--quiet"])
         .env("CARGO_TARGET_DIR", target)
