@@ -61,7 +61,7 @@ The findings of "Design review of the architecture, first round", in its numberi
      - The kit's 4 by 4 constraint index bends so much that bilinear midpoints miss by about 8 ps at typ and up to 18 ps at slow_hot, against a 2 ps bound.
      - high
      - Each axis of each arc is probed at 16 steps across every interval of the kit's index, along both outer lines of the other axis and for both data edges. The index holds the kit's points and the fewest probed positions between which linear interpolation meets every probe within 1 ps. The report of each corner gives the index each arc ends with, the worst probe miss it leaves and why each added point is needed.
-     - ``resfit verify``: fresh searches at four points between the grid of every setup and hold table, against the bilinear value of the written table, within 2 ps. The index of release run 3c08bb94c913-release-2026-12-20 holds 1.8852 ns, so the review's point (1.885, 0.0186) ns is a grid point there, and the gate's point in the last D interval is (2.35185, 0.0186) ns. ``constraint::knots::tests``, ``constraint::tests::a_probe_past_the_bound_adds_its_point_with_edge_and_line``.
+     - ``resfit verify``: fresh searches at four points between the grid of every setup and hold table, against the bilinear value of the written table, within 2 ps. The index of release run 3c08bb94c913-release-2026-12-20 holds 1.8852 ns, so the review's point (1.885, 0.0186) ns is a grid point there, and the gate's point in the last D interval is (2.35185, 0.0186) ns. The index chosen by the bound (run d5b86d885ee4-index_cmp-2026-12-20) leaves 1.8852 ns out, and (1.8852, 0.0186) ns is then a probe on the first CLK line, which linear interpolation meets within 1 ps. ``constraint::knots::tests``, ``constraint::tests::a_probe_past_the_bound_adds_its_point_with_edge_and_line``.
    * - 10
      - The run count was understated about twofold, and one session per cell and corner runs over a thousand transients in a row on one core.
      - medium
@@ -180,7 +180,7 @@ The findings of "Design review of the CI budget and the device half", in its num
    * - 19
      - The budget cannot reach its own target and leaves out the device half. By the rows of the architecture's Budgets section a cell and corner costs 3671 core-seconds in CI, and granting every lever its probe gain still leaves about 517 s on two cores before any setup or hold run.
      - medium
-     - The budget counts only measured figures. ``resfit profile`` splits one run of each kind into start-up sequence, measured event and tail, and reports/ci.md holds that profile, the levers chosen by it with the runs and core-seconds of each step before and after, and the wall time of every CI stage on two cores with the commit that was timed. Runs are not restarted from a settled state, because restarted runs moved the balance point far past the floor and one latch setup by a lattice step (``plan:budget:restart``). The rows of the device sweep, its gate and the keeper fault are not built yet (``plan:device:tables``, ``plan:fault:keeper_length``).
+     - The budget counts only measured figures. ``resfit profile`` splits one run of each kind into start-up sequence, measured event and tail, and reports/ci.md holds that profile, the levers chosen by it with the runs and core-seconds of each step before and after, and the wall time of every CI stage on two cores with the commit that was timed. Runs are not restarted from a settled state, because restarted runs moved the balance point far past the floor and one latch setup by a lattice step (``plan:budget:restart``). The setup and hold index chosen by the bound holds 676 entries of sg13g2_dfrbp_1 at typ against 812 from halving, at 6979 runs against 6191 (run d5b86d885ee4-index_cmp-2026-12-20, "Metastability measurement", section Setup and hold). The rows of the device sweep, its gate and the keeper fault are not built yet (``plan:device:tables``, ``plan:fault:keeper_length``).
      - reports/ci.md, timed under ``taskset -c 0,1`` with each issue that adds to CI, and ``profile::tests``.
    * - 20
      - Linear interpolation misses by 30 to 50 percent below threshold, along V_DS in the first interval and along temperature.
