@@ -180,8 +180,8 @@ The findings of "Design review of the CI budget and the device half", in its num
    * - 19
      - The budget cannot reach its own target and leaves out the device half. By the rows of the architecture's Budgets section a cell and corner costs 3671 core-seconds in CI, and granting every lever its probe gain still leaves about 517 s on two cores before any setup or hold run.
      - medium
-     - The budget counts only measured figures. ``resfit profile`` splits one run of each kind into start-up sequence, measured event and tail, and reports/ci.md holds that profile, the levers chosen by it with the runs and core-seconds of each step before and after, and the wall time of every CI stage on two cores with the commit that was timed. Runs are not restarted from a settled state, because restarted runs moved the balance point far past the floor and one latch setup by a lattice step (``plan:budget:restart``). The setup and hold index chosen by the bound holds 676 entries of sg13g2_dfrbp_1 at typ against 812 from halving, at 6979 runs against 6191 (run d5b86d885ee4-index_cmp-2026-12-20, "Metastability measurement", section Setup and hold). The rows of the device sweep, its gate and the keeper fault are not built yet (``plan:device:tables``, ``plan:fault:keeper_length``).
-     - reports/ci.md, timed under ``taskset -c 0,1`` with each issue that adds to CI, and ``profile::tests``.
+     - The budget counts only measured figures. ``resfit profile`` splits one run of each kind into start-up sequence, measured event and tail, and reports/ci.md holds that profile, the levers chosen by it with the runs and core-seconds of each step before and after, and the wall time of every CI stage on two cores with the commit that was timed. Runs are not restarted from a settled state, because restarted runs moved the balance point far past the floor and one latch setup by a lattice step (``plan:budget:restart``). The setup and hold index chosen by the bound holds 676 entries of sg13g2_dfrbp_1 at typ against 812 from halving, at 6979 runs against 6191 (run d5b86d885ee4-index_cmp-2026-12-20, "Metastability measurement", section Setup and hold). Every ngspice run is kept in a run cache under the hash of its deck, the commands sent before it, the kit's netlist, model files and .spiceinit and the ngspice version. The held-out gate renders the sweep's own set-aside sessions from the written row and the planted-fault copies take every run their patch leaves unchanged from the cache, so a faulty copy only rebuilds ``resfit`` and analyses again. That brought the latch back into the CI sample. The rows of the device sweep, its gate and the keeper fault are not built yet (``plan:device:tables``, ``plan:fault:keeper_length``).
+     - reports/ci.md, timed under ``taskset -c 0,1`` with each issue that adds to CI, and ``profile::tests``. The run cache: ``cache::tests``, ``session::tests::a_session_is_reused_only_for_the_same_deck_inputs_and_version``, ``session::tests::a_pipe_session_reuses_its_batches_until_one_changes_then_starts_with_their_history``, ``meta::tests::set_aside_decks_follow_the_written_balance_point_and_nominal_to_the_last_bit`` and ``a_faulty_copy_whose_patch_changes_no_deck_reuses_every_session_and_fails_on_a_value`` (tests/faulty_copy.rs).
    * - 20
      - Linear interpolation misses by 30 to 50 percent below threshold, along V_DS in the first interval and along temperature.
      - medium
