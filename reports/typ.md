@@ -1,6 +1,6 @@
 # Metastability at typ
 
-These figures were measured by run `3c08bb94c913-release-2026-12-20` with direct ngspice transients at the typ corner (1.20 V). For every cell, temperature and data edge we sweep the data-edge offset δ on both sides of the balance point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to the nominal. T_W is the sum of the two windows. A flip-flop's nominal is t_CQ with data settled 1 ns before the capture event. Each side's stated range ends below the first fitted offset, going up from the deepest, whose residual misses the held-out bound (5 % or 2 ps), and the row claims nothing outside it.
+These figures were measured by run `e46b180b27da-release-2026-12-21` with direct ngspice transients at the typ corner (1.20 V). For every cell, temperature and data edge we sweep the data-edge offset δ on both sides of the balance point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to the nominal. T_W is the sum of the two windows. A flip-flop's nominal is t_CQ with data settled 1 ns before the capture event. Each side's stated range ends below the first fitted offset, going up from the deepest, whose residual misses the held-out bound (5 % or 2 ps), and the row claims nothing outside it.
 
 A latch captures on its closing edge, and with data settled 1 ns earlier Q has followed D long before that edge. Its nominal is therefore the transparent D to Q delay t_DQ, and its windows fit t_CQ from the closing edge only at offsets where Q resolves after that edge.
 
@@ -19,169 +19,151 @@ Offsets and windows are in seconds, times in picoseconds. A floor equal to the d
 
 ## Setup and hold of sg13g2_dfrbp_1
 
-Setup is the least data-to-clock time, and hold the least clock-to-data time, at which clock to Q stays within 10 % of its nominal value, with Q starting opposite to the level captured. Each point is found to 0.1 ps by a bracketed regula falsi search. Both arcs start on the kit's 4 by 4 constraint index. Each interval was probed halfway along both outer lines of the other axis, and a midpoint that linear interpolation missed by more than 1 ps joined the index.
+Setup is the least data-to-clock time, and hold the least clock-to-data time, at which clock to Q stays within 10 % of its nominal value, with Q starting opposite to the level captured. Each point is found to 0.1 ps by a bracketed regula falsi search. Each axis of both arcs was probed at 16 steps across every interval of the kit's 4 by 4 constraint index, along both outer lines of the other axis and for both data edges. The index holds the kit's points and the fewest probed positions between which linear interpolation meets every probe within 1 ps. The runs and core-seconds of each arc include its probes.
 
-| Arc | index_1, D transition (1ns) | index_2, CLK transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest midpoint miss left (ps) |
+| Arc | index_1, D transition (1ns) | index_2, CLK transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest probe miss left (ps) |
 |---|---|---|---:|---:|---:|---:|---:|
-| setup_rising | 0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074 | 420 | 3202 | 7.6 | 2672.4 | 1.00 |
-| hold_rising | 0.0186, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.3297, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.8852, 2.5074 | 392 | 2989 | 7.6 | 2796.1 | 1.00 |
+| setup_rising | 0.0186, 0.14304, 0.23637, 0.3297, 0.42303, 0.51636, 0.656355, 0.843015, 1.02968, 1.263, 1.49633, 1.80742, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.07634, 1.263, 1.72965, 2.35185, 2.5074 | 364 | 3686 | 10.1 | 2619.0 | 1.00 |
+| hold_rising | 0.0186, 0.11193, 0.17415, 0.26748, 0.39192, 0.51636, 0.70302, 0.936345, 1.263, 1.65187, 2.04075, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.29859, 0.39192, 0.51636, 0.749685, 1.07634, 1.263, 1.80742, 2.5074 | 312 | 3293 | 10.6 | 2691.5 | 0.97 |
 
-| Arc | Axis | Added point | Reason |
+| Arc | Axis | Added point | Why it is needed |
 |---|---|---:|---|
-| setup_rising | D | 0.26748 | midpoint of 0.0186 to 0.51636 missed linear interpolation by 13.35 ps (rise constraint, CLK slew 2.5074) |
-| setup_rising | D | 0.88968 | midpoint of 0.51636 to 1.263 missed linear interpolation by 8.95 ps (fall constraint, CLK slew 0.0186) |
-| setup_rising | D | 1.8852 | midpoint of 1.263 to 2.5074 missed linear interpolation by 8.15 ps (fall constraint, CLK slew 2.5074) |
-| setup_rising | CLK | 0.26748 | midpoint of 0.0186 to 0.51636 missed linear interpolation by 21.70 ps (fall constraint, D slew 2.5074) |
-| setup_rising | CLK | 0.88968 | midpoint of 0.51636 to 1.263 missed linear interpolation by 5.40 ps (fall constraint, D slew 0.0186) |
-| setup_rising | CLK | 1.8852 | midpoint of 1.263 to 2.5074 missed linear interpolation by 4.45 ps (rise constraint, D slew 2.5074) |
-| setup_rising | D | 0.14304 | midpoint of 0.0186 to 0.26748 missed linear interpolation by 3.60 ps (rise constraint, CLK slew 2.5074) |
-| setup_rising | D | 0.39192 | midpoint of 0.26748 to 0.51636 missed linear interpolation by 3.00 ps (fall constraint, CLK slew 0.0186) |
-| setup_rising | D | 0.70302 | midpoint of 0.51636 to 0.88968 missed linear interpolation by 3.00 ps (fall constraint, CLK slew 0.0186) |
-| setup_rising | D | 1.07634 | midpoint of 0.88968 to 1.263 missed linear interpolation by 1.65 ps (fall constraint, CLK slew 2.5074) |
-| setup_rising | D | 1.5741 | midpoint of 1.263 to 1.8852 missed linear interpolation by 2.65 ps (fall constraint, CLK slew 2.5074) |
-| setup_rising | D | 2.1963 | midpoint of 1.8852 to 2.5074 missed linear interpolation by 1.60 ps (fall constraint, CLK slew 2.5074) |
-| setup_rising | CLK | 0.14304 | midpoint of 0.0186 to 0.26748 missed linear interpolation by 10.45 ps (fall constraint, D slew 2.5074) |
-| setup_rising | CLK | 0.39192 | midpoint of 0.26748 to 0.51636 missed linear interpolation by 2.15 ps (fall constraint, D slew 0.0186) |
-| setup_rising | CLK | 0.70302 | midpoint of 0.51636 to 0.88968 missed linear interpolation by 1.90 ps (rise constraint, D slew 2.5074) |
-| setup_rising | CLK | 1.07634 | midpoint of 0.88968 to 1.263 missed linear interpolation by 1.05 ps (rise constraint, D slew 2.5074) |
-| setup_rising | CLK | 1.5741 | midpoint of 1.263 to 1.8852 missed linear interpolation by 1.50 ps (rise constraint, D slew 2.5074) |
-| setup_rising | D | 0.20526 | midpoint of 0.14304 to 0.26748 missed linear interpolation by 1.05 ps (rise constraint, CLK slew 2.5074) |
-| setup_rising | CLK | 0.08082 | midpoint of 0.0186 to 0.14304 missed linear interpolation by 5.50 ps (rise constraint, D slew 0.0186) |
-| setup_rising | CLK | 0.20526 | midpoint of 0.14304 to 0.26748 missed linear interpolation by 1.70 ps (fall constraint, D slew 2.5074) |
-| setup_rising | CLK | 0.04971 | midpoint of 0.0186 to 0.08082 missed linear interpolation by 1.90 ps (rise constraint, D slew 0.0186) |
-| hold_rising | D | 0.26748 | midpoint of 0.0186 to 0.51636 missed linear interpolation by 20.05 ps (fall constraint, CLK slew 0.0186) |
-| hold_rising | D | 0.88968 | midpoint of 0.51636 to 1.263 missed linear interpolation by 7.20 ps (fall constraint, CLK slew 2.5074) |
-| hold_rising | D | 1.8852 | midpoint of 1.263 to 2.5074 missed linear interpolation by 7.00 ps (fall constraint, CLK slew 2.5074) |
-| hold_rising | CLK | 0.26748 | midpoint of 0.0186 to 0.51636 missed linear interpolation by 14.40 ps (fall constraint, D slew 0.0186) |
-| hold_rising | CLK | 0.88968 | midpoint of 0.51636 to 1.263 missed linear interpolation by 4.20 ps (fall constraint, D slew 0.0186) |
-| hold_rising | CLK | 1.8852 | midpoint of 1.263 to 2.5074 missed linear interpolation by 3.25 ps (fall constraint, D slew 0.0186) |
-| hold_rising | D | 0.14304 | midpoint of 0.0186 to 0.26748 missed linear interpolation by 7.25 ps (rise constraint, CLK slew 0.0186) |
-| hold_rising | D | 0.39192 | midpoint of 0.26748 to 0.51636 missed linear interpolation by 3.05 ps (fall constraint, CLK slew 0.0186) |
-| hold_rising | D | 0.70302 | midpoint of 0.51636 to 0.88968 missed linear interpolation by 2.45 ps (fall constraint, CLK slew 2.5074) |
-| hold_rising | D | 1.07634 | midpoint of 0.88968 to 1.263 missed linear interpolation by 1.35 ps (fall constraint, CLK slew 2.5074) |
-| hold_rising | D | 1.5741 | midpoint of 1.263 to 1.8852 missed linear interpolation by 2.20 ps (fall constraint, CLK slew 2.5074) |
-| hold_rising | D | 2.1963 | midpoint of 1.8852 to 2.5074 missed linear interpolation by 1.40 ps (fall constraint, CLK slew 2.5074) |
-| hold_rising | CLK | 0.14304 | midpoint of 0.0186 to 0.26748 missed linear interpolation by 7.05 ps (fall constraint, D slew 2.5074) |
-| hold_rising | CLK | 0.39192 | midpoint of 0.26748 to 0.51636 missed linear interpolation by 3.85 ps (rise constraint, D slew 2.5074) |
-| hold_rising | CLK | 0.70302 | midpoint of 0.51636 to 0.88968 missed linear interpolation by 1.50 ps (fall constraint, D slew 0.0186) |
-| hold_rising | D | 0.20526 | midpoint of 0.14304 to 0.26748 missed linear interpolation by 1.75 ps (fall constraint, CLK slew 0.0186) |
-| hold_rising | CLK | 0.08082 | midpoint of 0.0186 to 0.14304 missed linear interpolation by 6.50 ps (rise constraint, D slew 2.5074) |
-| hold_rising | CLK | 0.20526 | midpoint of 0.14304 to 0.26748 missed linear interpolation by 1.45 ps (fall constraint, D slew 2.5074) |
-| hold_rising | CLK | 0.3297 | midpoint of 0.26748 to 0.39192 missed linear interpolation by 1.40 ps (rise constraint, D slew 2.5074) |
-| hold_rising | CLK | 0.04971 | midpoint of 0.0186 to 0.08082 missed linear interpolation by 1.40 ps (rise constraint, D slew 2.5074) |
+| setup_rising | D | 0.14304 | without it, linear interpolation from 0.0186 to 0.23637 misses the probe at 0.14304 by 2.61 ps (rise constraint, CLK slew 2.5074) |
+| setup_rising | D | 0.23637 | without it, linear interpolation from 0.14304 to 0.3297 misses the probe at 0.23637 by 2.30 ps (rise constraint, CLK slew 2.5074) |
+| setup_rising | D | 0.3297 | without it, linear interpolation from 0.23637 to 0.42303 misses the probe at 0.3297 by 1.95 ps (rise constraint, CLK slew 0.0186) |
+| setup_rising | D | 0.42303 | without it, linear interpolation from 0.3297 to 0.51636 misses the probe at 0.42303 by 1.60 ps (fall constraint, CLK slew 0.0186) |
+| setup_rising | D | 0.656355 | without it, linear interpolation from 0.51636 to 0.843015 misses the probe at 0.656355 by 2.46 ps (fall constraint, CLK slew 0.0186) |
+| setup_rising | D | 0.843015 | without it, linear interpolation from 0.656355 to 1.02968 misses the probe at 0.843015 by 2.25 ps (fall constraint, CLK slew 2.5074) |
+| setup_rising | D | 1.02968 | without it, linear interpolation from 0.843015 to 1.263 misses the probe at 1.02968 by 2.17 ps (fall constraint, CLK slew 0.0186) |
+| setup_rising | D | 1.49633 | without it, linear interpolation from 1.263 to 1.80742 misses the probe at 1.49633 by 2.07 ps (fall constraint, CLK slew 2.5074) |
+| setup_rising | D | 1.80742 | without it, linear interpolation from 1.49633 to 2.1963 misses the probe at 1.80742 by 2.59 ps (fall constraint, CLK slew 2.5074) |
+| setup_rising | D | 2.1963 | without it, linear interpolation from 1.80742 to 2.5074 misses the probe at 2.11852 by 2.08 ps (fall constraint, CLK slew 2.5074) |
+| setup_rising | CLK | 0.04971 | without it, linear interpolation from 0.0186 to 0.08082 misses the probe at 0.04971 by 1.90 ps (rise constraint, D slew 0.0186) |
+| setup_rising | CLK | 0.08082 | without it, linear interpolation from 0.04971 to 0.14304 misses the probe at 0.08082 by 2.40 ps (rise constraint, D slew 0.0186) |
+| setup_rising | CLK | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 4.08 ps (fall constraint, D slew 2.5074) |
+| setup_rising | CLK | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 3.90 ps (fall constraint, D slew 2.5074) |
+| setup_rising | CLK | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 3.03 ps (fall constraint, D slew 2.5074) |
+| setup_rising | CLK | 0.749685 | without it, linear interpolation from 0.51636 to 1.07634 misses the probe at 0.749685 by 3.57 ps (fall constraint, D slew 0.0186) |
+| setup_rising | CLK | 1.07634 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 0.98301 by 2.01 ps (rise constraint, D slew 2.5074) |
+| setup_rising | CLK | 1.72965 | without it, linear interpolation from 1.263 to 2.35185 misses the probe at 1.80742 by 3.70 ps (rise constraint, D slew 2.5074) |
+| setup_rising | CLK | 2.35185 | without it, linear interpolation from 1.72965 to 2.5074 misses the probe at 2.11852 by 1.40 ps (fall constraint, D slew 0.0186) |
+| hold_rising | D | 0.11193 | without it, linear interpolation from 0.0186 to 0.17415 misses the probe at 0.11193 by 2.50 ps (rise constraint, CLK slew 0.0186) |
+| hold_rising | D | 0.17415 | without it, linear interpolation from 0.11193 to 0.26748 misses the probe at 0.17415 by 2.92 ps (fall constraint, CLK slew 0.0186) |
+| hold_rising | D | 0.26748 | without it, linear interpolation from 0.17415 to 0.39192 misses the probe at 0.26748 by 3.59 ps (fall constraint, CLK slew 0.0186) |
+| hold_rising | D | 0.39192 | without it, linear interpolation from 0.26748 to 0.51636 misses the probe at 0.39192 by 3.05 ps (fall constraint, CLK slew 0.0186) |
+| hold_rising | D | 0.70302 | without it, linear interpolation from 0.51636 to 0.936345 misses the probe at 0.70302 by 2.96 ps (fall constraint, CLK slew 2.5074) |
+| hold_rising | D | 0.936345 | without it, linear interpolation from 0.70302 to 1.263 misses the probe at 0.936345 by 3.43 ps (fall constraint, CLK slew 2.5074) |
+| hold_rising | D | 1.65187 | without it, linear interpolation from 1.263 to 2.04075 misses the probe at 1.5741 by 3.16 ps (fall constraint, CLK slew 2.5074) |
+| hold_rising | D | 2.04075 | without it, linear interpolation from 1.65187 to 2.5074 misses the probe at 2.04075 by 2.90 ps (fall constraint, CLK slew 2.5074) |
+| hold_rising | CLK | 0.04971 | without it, linear interpolation from 0.0186 to 0.08082 misses the probe at 0.04971 by 1.40 ps (rise constraint, D slew 2.5074) |
+| hold_rising | CLK | 0.08082 | without it, linear interpolation from 0.04971 to 0.14304 misses the probe at 0.08082 by 3.40 ps (rise constraint, D slew 2.5074) |
+| hold_rising | CLK | 0.14304 | without it, linear interpolation from 0.08082 to 0.20526 misses the probe at 0.14304 by 2.55 ps (fall constraint, D slew 2.5074) |
+| hold_rising | CLK | 0.20526 | without it, linear interpolation from 0.14304 to 0.29859 misses the probe at 0.20526 by 2.00 ps (fall constraint, D slew 2.5074) |
+| hold_rising | CLK | 0.29859 | without it, linear interpolation from 0.20526 to 0.39192 misses the probe at 0.29859 by 3.35 ps (rise constraint, D slew 2.5074) |
+| hold_rising | CLK | 0.39192 | without it, linear interpolation from 0.29859 to 0.51636 misses the probe at 0.39192 by 2.67 ps (rise constraint, D slew 2.5074) |
+| hold_rising | CLK | 0.749685 | without it, linear interpolation from 0.51636 to 1.07634 misses the probe at 0.749685 by 2.76 ps (fall constraint, D slew 0.0186) |
+| hold_rising | CLK | 1.07634 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 0.936345 by 1.53 ps (fall constraint, D slew 0.0186) |
+| hold_rising | CLK | 1.80742 | without it, linear interpolation from 1.263 to 2.5074 misses the probe at 1.8852 by 3.25 ps (fall constraint, D slew 0.0186) |
 
 Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest step. At the setup of D rise at D and CLK slews 0.0186 and 0.0186, searched to 0.01 ps, they give 118.290 ps against 118.310 ps with reltol 1e-5 and 1 ps steps, 0.020 ps apart.
 
 ## Setup and hold of sg13g2_dlhq_1
 
-Setup is the least time by which D must lead the closing edge of GATE so that the transparent D to Q delay t_DQ stays within 10 % of its value with D settled 1 ns earlier, with Q starting opposite to the new level. Hold is the least time after the closing edge that D must keep the old level so that Q and both storage nodes stay within 10 % of the supply of their levels when D starts to move. Each point is found to 0.1 ps by a bracketed regula falsi search. Both arcs start on the kit's 4 by 4 constraint index. Each interval was probed halfway along both outer lines of the other axis, and a midpoint that linear interpolation missed by more than 1 ps joined the index.
+Setup is the least time by which D must lead the closing edge of GATE so that the transparent D to Q delay t_DQ stays within 10 % of its value with D settled 1 ns earlier, with Q starting opposite to the new level. Hold is the least time after the closing edge that D must keep the old level so that Q and both storage nodes stay within 10 % of the supply of their levels when D starts to move. Each point is found to 0.1 ps by a bracketed regula falsi search. Each axis of both arcs was probed at 16 steps across every interval of the kit's 4 by 4 constraint index, along both outer lines of the other axis and for both data edges. The index holds the kit's points and the fewest probed positions between which linear interpolation meets every probe within 1 ps. The runs and core-seconds of each arc include its probes.
 
-| Arc | index_1, D transition (1ns) | index_2, GATE transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest midpoint miss left (ps) |
+| Arc | index_1, D transition (1ns) | index_2, GATE transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest probe miss left (ps) |
 |---|---|---|---:|---:|---:|---:|---:|
-| setup_falling | 0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 364 | 3200 | 8.8 | 902.7 | 0.95 |
-| hold_falling | 0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 364 | 2874 | 7.9 | 1885.5 | 0.95 |
+| setup_falling | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.65187, 2.11852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.07634, 1.263, 1.72965, 2.35185, 2.5074 | 312 | 3768 | 12.1 | 1120.1 | 1.00 |
+| hold_falling | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.65187, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.80742, 2.5074 | 288 | 3215 | 11.2 | 2139.0 | 0.99 |
 
-| Arc | Axis | Added point | Reason |
+| Arc | Axis | Added point | Why it is needed |
 |---|---|---:|---|
-| setup_falling | D | 0.26748 | midpoint of 0.0186 to 0.51636 missed linear interpolation by 17.10 ps (fall constraint, GATE slew 0.0186) |
-| setup_falling | D | 0.88968 | midpoint of 0.51636 to 1.263 missed linear interpolation by 4.80 ps (fall constraint, GATE slew 0.0186) |
-| setup_falling | D | 1.8852 | midpoint of 1.263 to 2.5074 missed linear interpolation by 4.15 ps (fall constraint, GATE slew 0.0186) |
-| setup_falling | GATE | 0.26748 | midpoint of 0.0186 to 0.51636 missed linear interpolation by 21.40 ps (fall constraint, D slew 2.5074) |
-| setup_falling | GATE | 0.88968 | midpoint of 0.51636 to 1.263 missed linear interpolation by 5.80 ps (fall constraint, D slew 2.5074) |
-| setup_falling | GATE | 1.8852 | midpoint of 1.263 to 2.5074 missed linear interpolation by 4.35 ps (fall constraint, D slew 2.5074) |
-| setup_falling | D | 0.14304 | midpoint of 0.0186 to 0.26748 missed linear interpolation by 8.40 ps (fall constraint, GATE slew 0.0186) |
-| setup_falling | D | 0.39192 | midpoint of 0.26748 to 0.51636 missed linear interpolation by 1.80 ps (fall constraint, GATE slew 0.0186) |
-| setup_falling | D | 0.70302 | midpoint of 0.51636 to 0.88968 missed linear interpolation by 1.65 ps (rise constraint, GATE slew 0.0186) |
-| setup_falling | D | 1.5741 | midpoint of 1.263 to 1.8852 missed linear interpolation by 1.35 ps (rise constraint, GATE slew 0.0186) |
-| setup_falling | GATE | 0.14304 | midpoint of 0.0186 to 0.26748 missed linear interpolation by 9.20 ps (fall constraint, D slew 2.5074) |
-| setup_falling | GATE | 0.39192 | midpoint of 0.26748 to 0.51636 missed linear interpolation by 2.50 ps (fall constraint, D slew 2.5074) |
-| setup_falling | GATE | 0.70302 | midpoint of 0.51636 to 0.88968 missed linear interpolation by 2.05 ps (fall constraint, D slew 2.5074) |
-| setup_falling | GATE | 1.5741 | midpoint of 1.263 to 1.8852 missed linear interpolation by 1.35 ps (fall constraint, D slew 2.5074) |
-| setup_falling | D | 0.08082 | midpoint of 0.0186 to 0.14304 missed linear interpolation by 3.35 ps (fall constraint, GATE slew 2.5074) |
-| setup_falling | D | 0.20526 | midpoint of 0.14304 to 0.26748 missed linear interpolation by 1.20 ps (fall constraint, GATE slew 0.0186) |
-| setup_falling | GATE | 0.08082 | midpoint of 0.0186 to 0.14304 missed linear interpolation by 5.20 ps (rise constraint, D slew 0.0186) |
-| setup_falling | GATE | 0.20526 | midpoint of 0.14304 to 0.26748 missed linear interpolation by 1.80 ps (fall constraint, D slew 2.5074) |
-| setup_falling | GATE | 0.04971 | midpoint of 0.0186 to 0.08082 missed linear interpolation by 2.20 ps (rise constraint, D slew 0.0186) |
-| hold_falling | D | 0.26748 | midpoint of 0.0186 to 0.51636 missed linear interpolation by 18.15 ps (fall constraint, GATE slew 2.5074) |
-| hold_falling | D | 0.88968 | midpoint of 0.51636 to 1.263 missed linear interpolation by 4.85 ps (rise constraint, GATE slew 2.5074) |
-| hold_falling | D | 1.8852 | midpoint of 1.263 to 2.5074 missed linear interpolation by 3.65 ps (rise constraint, GATE slew 2.5074) |
-| hold_falling | GATE | 0.26748 | midpoint of 0.0186 to 0.51636 missed linear interpolation by 18.75 ps (fall constraint, D slew 0.0186) |
-| hold_falling | GATE | 0.88968 | midpoint of 0.51636 to 1.263 missed linear interpolation by 4.90 ps (fall constraint, D slew 2.5074) |
-| hold_falling | GATE | 1.8852 | midpoint of 1.263 to 2.5074 missed linear interpolation by 3.90 ps (fall constraint, D slew 2.5074) |
-| hold_falling | D | 0.14304 | midpoint of 0.0186 to 0.26748 missed linear interpolation by 9.35 ps (fall constraint, GATE slew 0.0186) |
-| hold_falling | D | 0.39192 | midpoint of 0.26748 to 0.51636 missed linear interpolation by 1.80 ps (rise constraint, GATE slew 0.0186) |
-| hold_falling | D | 0.70302 | midpoint of 0.51636 to 0.88968 missed linear interpolation by 1.60 ps (fall constraint, GATE slew 0.0186) |
-| hold_falling | D | 1.5741 | midpoint of 1.263 to 1.8852 missed linear interpolation by 1.55 ps (rise constraint, GATE slew 2.5074) |
-| hold_falling | GATE | 0.14304 | midpoint of 0.0186 to 0.26748 missed linear interpolation by 9.05 ps (fall constraint, D slew 0.0186) |
-| hold_falling | GATE | 0.39192 | midpoint of 0.26748 to 0.51636 missed linear interpolation by 2.10 ps (fall constraint, D slew 2.5074) |
-| hold_falling | GATE | 0.70302 | midpoint of 0.51636 to 0.88968 missed linear interpolation by 1.90 ps (fall constraint, D slew 2.5074) |
-| hold_falling | GATE | 1.5741 | midpoint of 1.263 to 1.8852 missed linear interpolation by 1.30 ps (fall constraint, D slew 2.5074) |
-| hold_falling | D | 0.08082 | midpoint of 0.0186 to 0.14304 missed linear interpolation by 3.75 ps (fall constraint, GATE slew 0.0186) |
-| hold_falling | D | 0.20526 | midpoint of 0.14304 to 0.26748 missed linear interpolation by 1.30 ps (fall constraint, GATE slew 2.5074) |
-| hold_falling | GATE | 0.08082 | midpoint of 0.0186 to 0.14304 missed linear interpolation by 3.35 ps (rise constraint, D slew 0.0186) |
-| hold_falling | GATE | 0.20526 | midpoint of 0.14304 to 0.26748 missed linear interpolation by 1.30 ps (fall constraint, D slew 0.0186) |
-| hold_falling | GATE | 0.04971 | midpoint of 0.0186 to 0.08082 missed linear interpolation by 1.25 ps (rise constraint, D slew 0.0186) |
+| setup_falling | D | 0.08082 | without it, linear interpolation from 0.0186 to 0.14304 misses the probe at 0.08082 by 3.35 ps (fall constraint, GATE slew 2.5074) |
+| setup_falling | D | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 3.08 ps (fall constraint, GATE slew 0.0186) |
+| setup_falling | D | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 2.89 ps (fall constraint, GATE slew 0.0186) |
+| setup_falling | D | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 2.51 ps (fall constraint, GATE slew 0.0186) |
+| setup_falling | D | 0.749685 | without it, linear interpolation from 0.51636 to 1.02968 misses the probe at 0.749685 by 2.78 ps (fall constraint, GATE slew 0.0186) |
+| setup_falling | D | 1.02968 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 0.98301 by 1.80 ps (fall constraint, GATE slew 0.0186) |
+| setup_falling | D | 1.65187 | without it, linear interpolation from 1.263 to 2.11852 misses the probe at 1.65187 by 2.30 ps (fall constraint, GATE slew 0.0186) |
+| setup_falling | D | 2.11852 | without it, linear interpolation from 1.65187 to 2.5074 misses the probe at 2.04075 by 1.67 ps (fall constraint, GATE slew 0.0186) |
+| setup_falling | GATE | 0.04971 | without it, linear interpolation from 0.0186 to 0.08082 misses the probe at 0.04971 by 2.20 ps (rise constraint, D slew 0.0186) |
+| setup_falling | GATE | 0.08082 | without it, linear interpolation from 0.04971 to 0.14304 misses the probe at 0.08082 by 2.00 ps (rise constraint, D slew 0.0186) |
+| setup_falling | GATE | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 4.02 ps (fall constraint, D slew 2.5074) |
+| setup_falling | GATE | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 4.07 ps (fall constraint, D slew 2.5074) |
+| setup_falling | GATE | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 3.48 ps (fall constraint, D slew 2.5074) |
+| setup_falling | GATE | 0.749685 | without it, linear interpolation from 0.51636 to 1.07634 misses the probe at 0.749685 by 3.91 ps (fall constraint, D slew 2.5074) |
+| setup_falling | GATE | 1.07634 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 0.98301 by 2.12 ps (fall constraint, D slew 2.5074) |
+| setup_falling | GATE | 1.72965 | without it, linear interpolation from 1.263 to 2.35185 misses the probe at 1.72965 by 3.51 ps (fall constraint, D slew 2.5074) |
+| setup_falling | GATE | 2.35185 | without it, linear interpolation from 1.72965 to 2.5074 misses the probe at 2.11852 by 1.35 ps (fall constraint, D slew 2.5074) |
+| hold_falling | D | 0.08082 | without it, linear interpolation from 0.0186 to 0.14304 misses the probe at 0.08082 by 3.75 ps (fall constraint, GATE slew 0.0186) |
+| hold_falling | D | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 3.06 ps (fall constraint, GATE slew 2.5074) |
+| hold_falling | D | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 2.96 ps (fall constraint, GATE slew 2.5074) |
+| hold_falling | D | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 2.66 ps (rise constraint, GATE slew 0.0186) |
+| hold_falling | D | 0.749685 | without it, linear interpolation from 0.51636 to 1.02968 misses the probe at 0.749685 by 2.73 ps (rise constraint, GATE slew 2.5074) |
+| hold_falling | D | 1.02968 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 1.02968 by 1.91 ps (rise constraint, GATE slew 2.5074) |
+| hold_falling | D | 1.65187 | without it, linear interpolation from 1.263 to 2.1963 misses the probe at 1.5741 by 2.50 ps (rise constraint, GATE slew 2.5074) |
+| hold_falling | D | 2.1963 | without it, linear interpolation from 1.65187 to 2.5074 misses the probe at 1.96298 by 1.46 ps (rise constraint, GATE slew 2.5074) |
+| hold_falling | GATE | 0.04971 | without it, linear interpolation from 0.0186 to 0.08082 misses the probe at 0.04971 by 1.25 ps (rise constraint, D slew 0.0186) |
+| hold_falling | GATE | 0.08082 | without it, linear interpolation from 0.04971 to 0.14304 misses the probe at 0.08082 by 1.77 ps (fall constraint, D slew 0.0186) |
+| hold_falling | GATE | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 3.42 ps (fall constraint, D slew 0.0186) |
+| hold_falling | GATE | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 3.21 ps (fall constraint, D slew 0.0186) |
+| hold_falling | GATE | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 2.93 ps (fall constraint, D slew 2.5074) |
+| hold_falling | GATE | 0.749685 | without it, linear interpolation from 0.51636 to 1.02968 misses the probe at 0.749685 by 3.01 ps (fall constraint, D slew 2.5074) |
+| hold_falling | GATE | 1.02968 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 0.98301 by 1.86 ps (fall constraint, D slew 2.5074) |
+| hold_falling | GATE | 1.80742 | without it, linear interpolation from 1.263 to 2.5074 misses the probe at 1.80742 by 3.96 ps (fall constraint, D slew 2.5074) |
 
 Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest step. At the setup of D rise at D and GATE slews 0.0186 and 0.0186, searched to 0.01 ps, they give 99.800 ps against 99.800 ps with reltol 1e-5 and 1 ps steps, 0.000 ps apart.
 
 ## Setup and hold of sg13g2_dllrq_1
 
-Setup is the least time by which D must lead the closing edge of GATE_N so that the transparent D to Q delay t_DQ stays within 10 % of its value with D settled 1 ns earlier, with Q starting opposite to the new level. Hold is the least time after the closing edge that D must keep the old level so that Q and both storage nodes stay within 10 % of the supply of their levels when D starts to move. Each point is found to 0.1 ps by a bracketed regula falsi search. Both arcs start on the kit's 4 by 4 constraint index. Each interval was probed halfway along both outer lines of the other axis, and a midpoint that linear interpolation missed by more than 1 ps joined the index.
+Setup is the least time by which D must lead the closing edge of GATE_N so that the transparent D to Q delay t_DQ stays within 10 % of its value with D settled 1 ns earlier, with Q starting opposite to the new level. Hold is the least time after the closing edge that D must keep the old level so that Q and both storage nodes stay within 10 % of the supply of their levels when D starts to move. Each point is found to 0.1 ps by a bracketed regula falsi search. Each axis of both arcs was probed at 16 steps across every interval of the kit's 4 by 4 constraint index, along both outer lines of the other axis and for both data edges. The index holds the kit's points and the fewest probed positions between which linear interpolation meets every probe within 1 ps. The runs and core-seconds of each arc include its probes.
 
-| Arc | index_1, D transition (1ns) | index_2, GATE_N transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest midpoint miss left (ps) |
+| Arc | index_1, D transition (1ns) | index_2, GATE_N transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest probe miss left (ps) |
 |---|---|---|---:|---:|---:|---:|---:|
-| setup_rising | 0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.07634, 1.263, 1.5741, 1.8852, 2.5074 | 390 | 3451 | 8.8 | 959.9 | 0.95 |
-| hold_rising | 0.0186, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.26748, 0.39192, 0.51636, 0.70302, 0.88968, 1.263, 1.5741, 1.8852, 2.5074 | 364 | 2884 | 7.9 | 1818.3 | 0.85 |
+| setup_rising | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.72965, 2.27407, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.72965, 2.27407, 2.5074 | 312 | 3791 | 12.2 | 1348.4 | 0.90 |
+| hold_rising | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.80742, 2.5074 | 0.0186, 0.04971, 0.11193, 0.20526, 0.3297, 0.51636, 0.749685, 1.07634, 1.263, 1.80742, 2.5074 | 242 | 2971 | 12.3 | 2228.7 | 1.00 |
 
-| Arc | Axis | Added point | Reason |
+| Arc | Axis | Added point | Why it is needed |
 |---|---|---:|---|
-| setup_rising | D | 0.26748 | midpoint of 0.0186 to 0.51636 missed linear interpolation by 17.00 ps (fall constraint, GATE_N slew 0.0186) |
-| setup_rising | D | 0.88968 | midpoint of 0.51636 to 1.263 missed linear interpolation by 4.70 ps (fall constraint, GATE_N slew 0.0186) |
-| setup_rising | D | 1.8852 | midpoint of 1.263 to 2.5074 missed linear interpolation by 4.05 ps (fall constraint, GATE_N slew 0.0186) |
-| setup_rising | GATE_N | 0.26748 | midpoint of 0.0186 to 0.51636 missed linear interpolation by 21.05 ps (rise constraint, D slew 0.0186) |
-| setup_rising | GATE_N | 0.88968 | midpoint of 0.51636 to 1.263 missed linear interpolation by 5.90 ps (rise constraint, D slew 0.0186) |
-| setup_rising | GATE_N | 1.8852 | midpoint of 1.263 to 2.5074 missed linear interpolation by 4.55 ps (rise constraint, D slew 2.5074) |
-| setup_rising | D | 0.14304 | midpoint of 0.0186 to 0.26748 missed linear interpolation by 8.50 ps (fall constraint, GATE_N slew 0.0186) |
-| setup_rising | D | 0.39192 | midpoint of 0.26748 to 0.51636 missed linear interpolation by 1.80 ps (fall constraint, GATE_N slew 0.0186) |
-| setup_rising | D | 0.70302 | midpoint of 0.51636 to 0.88968 missed linear interpolation by 1.60 ps (fall constraint, GATE_N slew 0.0186) |
-| setup_rising | D | 1.5741 | midpoint of 1.263 to 1.8852 missed linear interpolation by 1.30 ps (fall constraint, GATE_N slew 0.0186) |
-| setup_rising | GATE_N | 0.14304 | midpoint of 0.0186 to 0.26748 missed linear interpolation by 10.35 ps (rise constraint, D slew 0.0186) |
-| setup_rising | GATE_N | 0.39192 | midpoint of 0.26748 to 0.51636 missed linear interpolation by 2.40 ps (rise constraint, D slew 0.0186) |
-| setup_rising | GATE_N | 0.70302 | midpoint of 0.51636 to 0.88968 missed linear interpolation by 2.10 ps (rise constraint, D slew 0.0186) |
-| setup_rising | GATE_N | 1.07634 | midpoint of 0.88968 to 1.263 missed linear interpolation by 1.00 ps (rise constraint, D slew 2.5074) |
-| setup_rising | GATE_N | 1.5741 | midpoint of 1.263 to 1.8852 missed linear interpolation by 1.55 ps (rise constraint, D slew 2.5074) |
-| setup_rising | D | 0.08082 | midpoint of 0.0186 to 0.14304 missed linear interpolation by 3.35 ps (rise constraint, GATE_N slew 2.5074) |
-| setup_rising | D | 0.20526 | midpoint of 0.14304 to 0.26748 missed linear interpolation by 1.30 ps (fall constraint, GATE_N slew 0.0186) |
-| setup_rising | GATE_N | 0.08082 | midpoint of 0.0186 to 0.14304 missed linear interpolation by 5.00 ps (fall constraint, D slew 0.0186) |
-| setup_rising | GATE_N | 0.20526 | midpoint of 0.14304 to 0.26748 missed linear interpolation by 1.45 ps (rise constraint, D slew 0.0186) |
-| setup_rising | GATE_N | 0.04971 | midpoint of 0.0186 to 0.08082 missed linear interpolation by 2.95 ps (fall constraint, D slew 0.0186) |
-| hold_rising | D | 0.26748 | midpoint of 0.0186 to 0.51636 missed linear interpolation by 18.20 ps (fall constraint, GATE_N slew 0.0186) |
-| hold_rising | D | 0.88968 | midpoint of 0.51636 to 1.263 missed linear interpolation by 4.70 ps (fall constraint, GATE_N slew 2.5074) |
-| hold_rising | D | 1.8852 | midpoint of 1.263 to 2.5074 missed linear interpolation by 3.55 ps (fall constraint, GATE_N slew 0.0186) |
-| hold_rising | GATE_N | 0.26748 | midpoint of 0.0186 to 0.51636 missed linear interpolation by 18.05 ps (rise constraint, D slew 0.0186) |
-| hold_rising | GATE_N | 0.88968 | midpoint of 0.51636 to 1.263 missed linear interpolation by 5.05 ps (rise constraint, D slew 2.5074) |
-| hold_rising | GATE_N | 1.8852 | midpoint of 1.263 to 2.5074 missed linear interpolation by 3.80 ps (rise constraint, D slew 2.5074) |
-| hold_rising | D | 0.14304 | midpoint of 0.0186 to 0.26748 missed linear interpolation by 9.35 ps (fall constraint, GATE_N slew 0.0186) |
-| hold_rising | D | 0.39192 | midpoint of 0.26748 to 0.51636 missed linear interpolation by 1.90 ps (rise constraint, GATE_N slew 2.5074) |
-| hold_rising | D | 0.70302 | midpoint of 0.51636 to 0.88968 missed linear interpolation by 1.70 ps (fall constraint, GATE_N slew 2.5074) |
-| hold_rising | D | 1.5741 | midpoint of 1.263 to 1.8852 missed linear interpolation by 1.20 ps (rise constraint, GATE_N slew 0.0186) |
-| hold_rising | GATE_N | 0.14304 | midpoint of 0.0186 to 0.26748 missed linear interpolation by 8.90 ps (rise constraint, D slew 0.0186) |
-| hold_rising | GATE_N | 0.39192 | midpoint of 0.26748 to 0.51636 missed linear interpolation by 2.00 ps (rise constraint, D slew 2.5074) |
-| hold_rising | GATE_N | 0.70302 | midpoint of 0.51636 to 0.88968 missed linear interpolation by 1.70 ps (rise constraint, D slew 2.5074) |
-| hold_rising | GATE_N | 1.5741 | midpoint of 1.263 to 1.8852 missed linear interpolation by 1.20 ps (rise constraint, D slew 0.0186) |
-| hold_rising | D | 0.08082 | midpoint of 0.0186 to 0.14304 missed linear interpolation by 3.60 ps (fall constraint, GATE_N slew 0.0186) |
-| hold_rising | D | 0.20526 | midpoint of 0.14304 to 0.26748 missed linear interpolation by 1.25 ps (rise constraint, GATE_N slew 2.5074) |
-| hold_rising | GATE_N | 0.08082 | midpoint of 0.0186 to 0.14304 missed linear interpolation by 3.45 ps (rise constraint, D slew 0.0186) |
-| hold_rising | GATE_N | 0.20526 | midpoint of 0.14304 to 0.26748 missed linear interpolation by 1.25 ps (rise constraint, D slew 0.0186) |
-| hold_rising | GATE_N | 0.04971 | midpoint of 0.0186 to 0.08082 missed linear interpolation by 1.25 ps (fall constraint, D slew 0.0186) |
+| setup_rising | D | 0.08082 | without it, linear interpolation from 0.0186 to 0.14304 misses the probe at 0.08082 by 3.35 ps (rise constraint, GATE_N slew 2.5074) |
+| setup_rising | D | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 3.02 ps (fall constraint, GATE_N slew 0.0186) |
+| setup_rising | D | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 2.80 ps (fall constraint, GATE_N slew 0.0186) |
+| setup_rising | D | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 2.53 ps (fall constraint, GATE_N slew 0.0186) |
+| setup_rising | D | 0.70302 | without it, linear interpolation from 0.51636 to 0.98301 misses the probe at 0.70302 by 2.30 ps (fall constraint, GATE_N slew 0.0186) |
+| setup_rising | D | 0.98301 | without it, linear interpolation from 0.70302 to 1.263 misses the probe at 0.98301 by 2.15 ps (fall constraint, GATE_N slew 0.0186) |
+| setup_rising | D | 1.72965 | without it, linear interpolation from 1.263 to 2.27407 misses the probe at 1.72965 by 2.88 ps (fall constraint, GATE_N slew 0.0186) |
+| setup_rising | D | 2.27407 | without it, linear interpolation from 1.72965 to 2.5074 misses the probe at 2.11852 by 1.30 ps (rise constraint, GATE_N slew 0.0186) |
+| setup_rising | GATE_N | 0.04971 | without it, linear interpolation from 0.0186 to 0.08082 misses the probe at 0.04971 by 2.95 ps (fall constraint, D slew 0.0186) |
+| setup_rising | GATE_N | 0.08082 | without it, linear interpolation from 0.04971 to 0.14304 misses the probe at 0.08082 by 2.00 ps (rise constraint, D slew 0.0186) |
+| setup_rising | GATE_N | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 3.52 ps (rise constraint, D slew 0.0186) |
+| setup_rising | GATE_N | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 3.46 ps (rise constraint, D slew 0.0186) |
+| setup_rising | GATE_N | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 3.27 ps (rise constraint, D slew 0.0186) |
+| setup_rising | GATE_N | 0.70302 | without it, linear interpolation from 0.51636 to 0.98301 misses the probe at 0.749685 by 3.05 ps (rise constraint, D slew 0.0186) |
+| setup_rising | GATE_N | 0.98301 | without it, linear interpolation from 0.70302 to 1.263 misses the probe at 0.98301 by 2.70 ps (rise constraint, D slew 2.5074) |
+| setup_rising | GATE_N | 1.72965 | without it, linear interpolation from 1.263 to 2.27407 misses the probe at 1.72965 by 3.35 ps (rise constraint, D slew 2.5074) |
+| setup_rising | GATE_N | 2.27407 | without it, linear interpolation from 1.72965 to 2.5074 misses the probe at 2.11852 by 1.45 ps (rise constraint, D slew 2.5074) |
+| hold_rising | D | 0.08082 | without it, linear interpolation from 0.0186 to 0.14304 misses the probe at 0.08082 by 3.60 ps (fall constraint, GATE_N slew 0.0186) |
+| hold_rising | D | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 3.10 ps (fall constraint, GATE_N slew 0.0186) |
+| hold_rising | D | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 2.94 ps (rise constraint, GATE_N slew 2.5074) |
+| hold_rising | D | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 2.60 ps (rise constraint, GATE_N slew 2.5074) |
+| hold_rising | D | 0.70302 | without it, linear interpolation from 0.51636 to 0.98301 misses the probe at 0.70302 by 2.36 ps (fall constraint, GATE_N slew 2.5074) |
+| hold_rising | D | 0.98301 | without it, linear interpolation from 0.70302 to 1.263 misses the probe at 0.936345 by 2.25 ps (fall constraint, GATE_N slew 2.5074) |
+| hold_rising | D | 1.80742 | without it, linear interpolation from 1.263 to 2.5074 misses the probe at 1.80742 by 3.65 ps (fall constraint, GATE_N slew 2.5074) |
+| hold_rising | GATE_N | 0.04971 | without it, linear interpolation from 0.0186 to 0.11193 misses the probe at 0.04971 by 2.07 ps (fall constraint, D slew 0.0186) |
+| hold_rising | GATE_N | 0.11193 | without it, linear interpolation from 0.04971 to 0.20526 misses the probe at 0.11193 by 4.00 ps (rise constraint, D slew 0.0186) |
+| hold_rising | GATE_N | 0.20526 | without it, linear interpolation from 0.11193 to 0.3297 misses the probe at 0.20526 by 3.67 ps (rise constraint, D slew 0.0186) |
+| hold_rising | GATE_N | 0.3297 | without it, linear interpolation from 0.20526 to 0.51636 misses the probe at 0.3297 by 3.74 ps (rise constraint, D slew 2.5074) |
+| hold_rising | GATE_N | 0.749685 | without it, linear interpolation from 0.51636 to 1.07634 misses the probe at 0.749685 by 3.32 ps (rise constraint, D slew 2.5074) |
+| hold_rising | GATE_N | 1.07634 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 0.98301 by 1.88 ps (rise constraint, D slew 2.5074) |
+| hold_rising | GATE_N | 1.80742 | without it, linear interpolation from 1.263 to 2.5074 misses the probe at 1.8852 by 3.80 ps (rise constraint, D slew 2.5074) |
 
 Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest step. At the setup of D rise at D and GATE_N slews 0.0186 and 0.0186, searched to 0.01 ps, they give 89.010 ps against 88.940 ps with reltol 1e-5 and 1 ps steps, 0.070 ps apart.
 
 ## Against the kit's tables
 
-signoff's reference check of configuration resolution puts our delays and slews 1.63 % and our setup and hold 13.14 % from the kit's typ tables at the median (kit_median_error_typ_constraints_pct). Below, our table is read at the kit's first constraint index point, and our bench is run once with the data edge at the kit's value, which gives the pushout that the kit's figure stands for under our definition (for a latch's hold, the disturbance).
+signoff's reference check of configuration resolution puts our delays and slews 1.63 % and our setup and hold 11.84 % from the kit's typ tables at the median (kit_median_error_typ_constraints_pct). Below, our table is read at the kit's first constraint index point, and our bench is run once with the data edge at the kit's value, which gives the pushout that the kit's figure stands for under our definition (for a latch's hold, the disturbance).
 
-sg13g2_dfrbp_1, libraries of run `3c08bb94c913-release-2026-12-20`:
+sg13g2_dfrbp_1, libraries of run `e46b180b27da-release-2026-12-21`:
 
 | Table | Kit (ps) | Ours (ps) | Ours less kit (ps) | Our bench at the kit's value |
 |---|---:|---:|---:|---:|
@@ -192,7 +174,7 @@ sg13g2_dfrbp_1, libraries of run `3c08bb94c913-release-2026-12-20`:
 
 At the kit's values our bench measures 13.3 to 19.1 % pushout on the pushout arcs, so the kit's tables stand for a criterion looser than our 10 %.
 
-sg13g2_dlhq_1, libraries of run `3c08bb94c913-release-2026-12-20`:
+sg13g2_dlhq_1, libraries of run `e46b180b27da-release-2026-12-21`:
 
 | Table | Kit (ps) | Ours (ps) | Ours less kit (ps) | Our bench at the kit's value |
 |---|---:|---:|---:|---:|
@@ -203,7 +185,7 @@ sg13g2_dlhq_1, libraries of run `3c08bb94c913-release-2026-12-20`:
 
 At the kit's values our bench measures 4.9 to 11.2 % pushout on the pushout arcs, so the kit's tables stand for a criterion on both sides of our 10 %.
 
-sg13g2_dllrq_1, libraries of run `3c08bb94c913-release-2026-12-20`:
+sg13g2_dllrq_1, libraries of run `e46b180b27da-release-2026-12-21`:
 
 | Table | Kit (ps) | Ours (ps) | Ours less kit (ps) | Our bench at the kit's value |
 |---|---:|---:|---:|---:|
@@ -216,25 +198,27 @@ At the kit's values our bench measures 12.7 to 24.9 % pushout on the pushout arc
 
 ## Budget
 
-The first two columns are those of run `18896ead70bf-release-2026-12-20`, whose report this one replaced.
+The first two columns are those of run `3c08bb94c913-release-2026-12-20`, whose report this one replaced.
 
 | Step | ngspice runs before | Core-seconds before | ngspice runs | Core-seconds |
 |---|---:|---:|---:|---:|
-| delay arcs and pin capacitance, sg13g2_dfrbp_1 | 203 | 338.6 | 203 | 392.6 |
-| delay arcs and pin capacitance, sg13g2_dlhq_1 | 330 | 143.4 | 330 | 205.8 |
-| delay arcs and pin capacitance, sg13g2_dllrq_1 | 295 | 141.4 | 295 | 201.4 |
-| balance point | 312 | 640.7 | 213 | 327.3 |
-| offset sweep and nominal | 642 | 1342.8 | 642 | 1470.5 |
-| setup arc, sg13g2_dfrbp_1 | 3202 | 2171.5 | 3202 | 2672.4 |
-| hold arc, sg13g2_dfrbp_1 | 2989 | 2187.0 | 2989 | 2796.1 |
-| tolerance check, sg13g2_dfrbp_1 | 9 | 10.5 | 9 | 17.6 |
-| full-length check, sg13g2_dfrbp_1 | – | – | 174 | 136.8 |
-| setup arc, sg13g2_dlhq_1 | 3200 | 831.9 | 3200 | 902.7 |
-| hold arc, sg13g2_dlhq_1 | 2874 | 1681.1 | 2874 | 1885.5 |
-| tolerance check, sg13g2_dlhq_1 | 8 | 5.7 | 8 | 4.9 |
-| full-length check, sg13g2_dlhq_1 | – | – | 168 | 76.6 |
-| setup arc, sg13g2_dllrq_1 | 3451 | 1224.3 | 3451 | 959.9 |
-| hold arc, sg13g2_dllrq_1 | 2884 | 2231.2 | 2884 | 1818.3 |
-| tolerance check, sg13g2_dllrq_1 | 10 | 9.2 | 10 | 10.9 |
-| full-length check, sg13g2_dllrq_1 | – | – | 174 | 105.5 |
-| Total | 20409 | 12959.3 | 20826 | 13984.7 |
+| delay arcs and pin capacitance, sg13g2_dfrbp_1 | 203 | 392.6 | 203 | 382.1 |
+| delay arcs and pin capacitance, sg13g2_dlhq_1 | 330 | 205.8 | 330 | 149.8 |
+| delay arcs and pin capacitance, sg13g2_dllrq_1 | 295 | 201.4 | 295 | 136.6 |
+| balance point and nominal | – | – | 213 | 274.4 |
+| offset sweep | – | – | 636 | 960.9 |
+| setup arc, sg13g2_dfrbp_1 | 3202 | 2672.4 | 3686 | 2619.0 |
+| hold arc, sg13g2_dfrbp_1 | 2989 | 2796.1 | 3293 | 2691.5 |
+| tolerance check, sg13g2_dfrbp_1 | 9 | 17.6 | 9 | 18.7 |
+| full-length check, sg13g2_dfrbp_1 | 174 | 136.8 | 156 | 115.5 |
+| setup arc, sg13g2_dlhq_1 | 3200 | 902.7 | 3768 | 1120.1 |
+| hold arc, sg13g2_dlhq_1 | 2874 | 1885.5 | 3215 | 2139.0 |
+| tolerance check, sg13g2_dlhq_1 | 8 | 4.9 | 8 | 7.1 |
+| full-length check, sg13g2_dlhq_1 | 168 | 76.6 | 150 | 78.3 |
+| setup arc, sg13g2_dllrq_1 | 3451 | 959.9 | 3791 | 1348.4 |
+| hold arc, sg13g2_dllrq_1 | 2884 | 1818.3 | 2971 | 2228.7 |
+| tolerance check, sg13g2_dllrq_1 | 10 | 10.9 | 10 | 12.1 |
+| full-length check, sg13g2_dllrq_1 | 174 | 105.5 | 144 | 91.9 |
+| balance point | 213 | 327.3 | – | – |
+| offset sweep and nominal | 642 | 1470.5 | – | – |
+| Total | 20826 | 13984.8 | 22878 | 14374.0 |
