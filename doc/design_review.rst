@@ -61,7 +61,7 @@ The findings of "Design review of the architecture, first round", in its numberi
      - The kit's 4 by 4 constraint index bends so much that bilinear midpoints miss by about 8 ps at typ and up to 18 ps at slow_hot, against a 2 ps bound.
      - high
      - Each axis of each arc is probed at 16 steps across every interval of the kit's index, along both outer lines of the other axis and for both data edges. The index holds the kit's points and the fewest probed positions between which linear interpolation meets every probe within 1 ps. The report of each corner gives the index each arc ends with, the worst probe miss it leaves and why each added point is needed.
-     - ``resfit verify``: fresh searches at four points between the grid of every setup and hold table, against the bilinear value of the written table, within 2 ps. The index of release run 3c08bb94c913-release-2026-12-20 holds 1.8852 ns, so the review's point (1.885, 0.0186) ns is a grid point there, and the gate's point in the last D interval is (2.35185, 0.0186) ns. The index chosen by the bound (run d5b86d885ee4-index_cmp-2026-12-20) leaves 1.8852 ns out, and (1.8852, 0.0186) ns is then a probe on the first CLK line, which linear interpolation meets within 1 ps. ``constraint::knots::tests``, ``constraint::tests::a_probe_past_the_bound_adds_its_point_with_edge_and_line``.
+     - ``resfit verify``: fresh searches at four points between the grid of every setup and hold table, against the bilinear value of the written table, within 2 ps. The index of release run 3c08bb94c913-release-2026-12-20 holds 1.8852 ns, so the review's point (1.885, 0.0186) ns is a grid point there, and the gate's point in the last D interval is (2.35185, 0.0186) ns. The index chosen by the bound (release run e46b180b27da-release-2026-12-21) leaves 1.8852 ns out of both arcs of sg13g2_dfrbp_1, and (1.8852, 0.0186) ns is then a probe on the first CLK line, which linear interpolation meets within 1 ps. ``constraint::knots::tests``, ``constraint::tests::a_probe_past_the_bound_adds_its_point_with_edge_and_line``.
    * - 10
      - The run count was understated about twofold, and one session per cell and corner runs over a thousand transients in a row on one core.
      - medium
