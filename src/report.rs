@@ -463,7 +463,7 @@ mod tests {
     fn the_committed_typ_report_reads_back() {
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
         let previous = read_previous(&std::fs::read_to_string(root.join("reports/typ.md")).unwrap()).unwrap();
-        assert!(previous.budget.iter().any(|s| s.step == "balance point"), "{previous:?}");
+        assert!(previous.budget.iter().any(|s| s.step == "balance point and nominal"), "{previous:?}");
     }
 
     #[test]

@@ -369,12 +369,24 @@ echo \"high = $high\"
     )
 }
 
-// At the point below, reltol 1e-4 with 10 ps steps gave this deck the same passing
-// end as reltol 1e-5 with 1 ps steps (-266.15 ps), in about a fifth of the time.
+// At D 2.1963 ns, then on the index, reltol 1e-4 with 10 ps steps gave this deck the
+// same passing end as reltol 1e-5 with 1 ps steps (-266.15 ps), in about a fifth of the time.
 
+/// The D slews of a committed constraint index at typ, ns.
+fn written_data_index(cell: &str, role: Role) -> Vec<f64> {
+    let kit = Kit::open(None, KIT_NAME).expect("kit");
+    let cells = load_cells(&root(), &kit, &[cell.to_string()]).expect("cell");
+    let (corners, _) = load_corners(&root(), &kit, &["typ".to_string()]).expect("corner");
+    let library = read_library_file(&root().join(format!("liberty/typ/{cell}.lib"))).expect("committed library");
+    prior_tables(&cells[0], &corners[0], &library).expect("written tables")[&(role, Edge::Rise)].0.clone()
+}
+
+/// At the slowest D slew inside the committed hold index, and the second CLK slew.
 #[test]
 fn hold_at_slow_data_lies_within_half_a_picosecond_of_the_written_value_in_a_plain_deck() {
-    let (data_slew, clock_slew) = (2.1963, 0.04971);
+    let index = written_data_index("sg13g2_dfrbp_1", Role::Hold);
+    let (data_slew, clock_slew) = (index[index.len() - 2], 0.04971);
+    assert!(data_slew > 2.0, "the slowest inner D slew is {data_slew} ns");
     let hold = written_constraint("sg13g2_dfrbp_1", Role::Hold, Edge::Rise, data_slew, clock_slew);
     let deck = plain_hold_bisection(data_slew, clock_slew, (hold - 3e-12, hold + 3e-12), 6, written("rise").cload);
     let kit = Kit::open(None, KIT_NAME).expect("kit");

@@ -106,7 +106,7 @@ The characterisation does not use restarted runs, because they are not the same 
 
 With a slow D ramp the hold of a flip-flop sits where t_CQ grows only slowly with the offset. On sg13g2_dfrbp_1 at typ, at D slews of 2.2 and 2.5 ns and CLK slews near 0.05 ns, t_CQ moves 0.13 to 0.15 ps per ps of offset near the 10 percent limit (0.154 at D 2.36 ns, falling D), so 1 fs of t_CQ or of its nominal moves the hold by about 7.6 fs. A second bench at review asked for 2.2 to 2.45 ps more hold than written at the four grid points around D 2.36 ns, CLK 0.053 ns (rising D), and 2.1 ps more than the bilinear value at D 2.36286, CLK 0.05267 ns (falling D).
 
-Part of that was ours to fix. With a 100 ps largest step the input stage lagged the slow D ramp by 1.5 mV at the clock edge, t_CQ moved by about 0.1 ps, and the holds at D slews from 0.52 to 2.51 ns came out 0.14 to 0.80 ps later than in tight runs. Constraint runs now take a 20 ps step, which brings them within 0.12 ps of tight runs on CLK slews up to 0.053 ns (0.16 to 0.22 ps with 2.51 ns on both pins, which stands on signoff/pending under plan:check:default_tolerance). The test `constraint::second_sim::hold_at_slow_data_lies_within_half_a_picosecond_of_the_written_value_in_a_plain_deck` bisects a deck written out in full at D 2.1963, CLK 0.04971 ns and must land within 0.5 ps of the written value.
+Part of that was ours to fix. With a 100 ps largest step the input stage lagged the slow D ramp by 1.5 mV at the clock edge, t_CQ moved by about 0.1 ps, and the holds at D slews from 0.52 to 2.51 ns came out 0.14 to 0.80 ps later than in tight runs. Constraint runs now take a 20 ps step, which brings them within 0.12 ps of tight runs on CLK slews up to 0.053 ns (0.16 to 0.22 ps with 2.51 ns on both pins, which stands on signoff/pending under plan:check:default_tolerance). The test `constraint::second_sim::hold_at_slow_data_lies_within_half_a_picosecond_of_the_written_value_in_a_plain_deck` bisects a deck written out in full at the slowest D slew inside the committed hold index (2.04075 ns in release run e46b180b27da-release-2026-12-21) and CLK 0.04971 ns, and must land within 0.5 ps of the written value.
 
 The rest of the difference comes from the bench and not from the numbers. Our bench moves D to the old level over the point's own ramp so that it settles 1.1 ns before the clock, and takes the nominal on the timeline of the kit's first data slew. Both choices move the hold through net9, the node between XN5 and XN6 in the master's feedback stack, which floats while CLK and net4 are low. D's move to the old level leaves net9 at about −0.2 V (+0.046 V at the operating point), and when the clock rises net9 shares its charge with net6, which sets how far the late D pushes the capture out. The figures below come from our own search (`constraint::run_points`) and a plain deck written out in full, at the four grid points with CLK 0.04971 ns, rising D.
 
