@@ -1,17 +1,48 @@
 # CI time on two cores
 
-`.ci/run` was timed on a clean clone of commit afa1282, pinned to two cores with `taskset -c 0,1` and started with an empty HOME. It ended green (SIGNOFF OPEN, with only pending rows open). The earlier column is the timing of commit 8d895c6, before the runs ended at their verdict and before the guarded balance search.
+`.ci/run` was timed on a clean clone of commit 6a4362d, pinned to two cores with `taskset -c 0,1` and started with an empty HOME. It ended green in 2362 s (SIGNOFF OPEN, with only pending rows open). The sample now holds sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ. Commit 6fd9e29 had the run cache and the latch in the sample but the committed halving index, and commit afa1282 was the last timing with sg13g2_dfrbp_1 alone.
 
-| Stage | 8d895c6 (s) | afa1282 (s) |
-|---|---:|---:|
-| release build | 71 | 69 |
-| unit tests | 96 | 121 |
-| sample characterisation (sg13g2_dfrbp_1 at typ, with setup and hold) | 1041 | 1063 |
-| held-out gate and setup and hold gate | 101 | 85 |
-| signoff | 532 | 400 |
-| total | 1841 | 1738 |
+| Stage | afa1282 (s) | 6fd9e29 (s) | 6a4362d (s) |
+|---|---:|---:|---:|
+| release build | 69 | 90 | 75 |
+| unit tests | 121 | 296 | 245 |
+| sample characterisation | 1063 | 1992 | 1876 |
+| held-out gate and setup and hold gate | 85 | 48 | 60 |
+| signoff | 400 | 93 | 106 |
+| total | 1738 | 2519 | 2362 |
 
-The limit is 60 minutes. The sample characterisation is the cost of one cell and corner in CI. Its ngspice sessions took 2059 core-seconds (the Budget table of build/sample/reports/typ.md, run `afa128265537-sample-2026-12-20`), so on two cores about 1030 s of the stage is ngspice and the rest, about 33 s, is analysis, plots and the written files. The gates simulate the held-out offsets of both rows and 48 setup and hold points between the grid afresh. Of the signoff stage, the planted faults took 388 s. Each of the three copies (the clean one and two faults) runs `cargo build` before it characterises sg13g2_dlhq_1's falling edge. A faulty copy of commit 3c08bb9 rebuilt in 31 s on the same two cores, so at least 62 s of the faults are rebuilds; the clean copy's build was not timed. The unit tests now hold the searches of 16 constraint points three ways on both sample cells (about 45 s on two cores) and the canned stop waveforms.
+The limit is 60 minutes and the target 45. The sample's ngspice sessions took 3623 core-seconds in 4467 runs (build/sample/reports/typ.md of run `6a4362d5c6fe-sample-2026-12-21`), against 3803 in 5161 runs with the halving index at 6fd9e29. The held-out gate now takes all 20 of its sessions from the sample's run cache, so the gate stage is the 16 setup and hold points of each cell between the grid. The unit tests hold the faulty copy of tests/faulty_copy.rs, which records five held-out sessions and builds a second `resfit` beside the first (88 s of the stage at 6a4362d, 138 s at 6fd9e29 when it still built every crate again in a folder of its own).
+
+## Planted faults
+
+signoff copies the project with its build, so each copy finds the sample's build/cache. Both faults change no deck, and each copy started no ngspice. The figures are from the signoff stage of commit 6a4362d, where the faults check took 86 s. The two faulty copies ran side by side on the two cores.
+
+| Copy | Rebuild of `resfit` (s) | Whole check (s) | Sessions reused | Pipe batches reused | Catch |
+|---|---:|---:|---:|---:|---|
+| clean | 0 | 0 | 16 of 16, then 5 of 5 | 40 of 40 | passes, worst held-out point 0.34 of its bound |
+| tau_log10 | 67 | 67 | 16 of 16 | 40 of 40 | the analysis refuses the captured side of sg13g2_dlhq_1's falling edge, whose line misses the held-out bound at its deepest offsets (τ 126.6 ps) |
+| window_times_1000 | 67 | 67 | 16 of 16, then 5 of 5 | 40 of 40 | held-out gate failed, error 16.99 times the bound at δ = −2.15e-14 s |
+
+Before the run cache each copy measured the edge afresh, and the faults took 388 s at afa1282. A faulty copy rebuilds the whole `resfit` crate, because its path differs from the build's. Release builds are now incremental, which rebuilds in place in about 3 s after a one-line patch (a probe on two cores), but that does not carry over to a copy at another path.
+
+## Constraint index
+
+The index of each setup and hold arc is now chosen by the bound (doc/method.md, section Setup and hold). The earlier index came from halving the kit's intervals (release run `3c08bb94c913-release-2026-12-20`) and the new one from release run `e46b180b27da-release-2026-12-21`. Entries are per data edge. The worst between-point error is the largest distance of `resfit verify --only between` from the table's bilinear value over both data edges. Its points are midpoints of each index's own intervals, so the two columns judge different points.
+
+| Cell | Arc | Entries before | Entries after | Worst between before (ps) | Worst between after (ps) |
+|---|---|---:|---:|---:|---:|
+| sg13g2_dfrbp_1 | setup_rising | 210 (14 by 15) | 182 (14 by 13) | 0.80 | 0.35 |
+| sg13g2_dfrbp_1 | hold_rising | 196 (14 by 14) | 156 (12 by 13) | 0.63 | 0.75 |
+| sg13g2_dlhq_1 | setup_falling | 182 (13 by 14) | 156 (12 by 13) | 0.80 | 0.35 |
+| sg13g2_dlhq_1 | hold_falling | 182 (13 by 14) | 144 (12 by 12) | 0.70 | 0.95 |
+| sg13g2_dllrq_1 | setup_rising | 195 (13 by 15) | 156 (12 by 13) | 0.80 | 0.60 |
+| sg13g2_dllrq_1 | hold_rising | 182 (13 by 14) | 121 (11 by 11) | 0.75 | 0.90 |
+
+Every table is smaller and still well inside the 2 ps gate, so the new index stays. The release pays for it with probes that do not land on the grid: its setup and hold steps took 20724 runs against 18600 with halving (reports/typ.md). CI keeps the committed index, so it gains only the smaller grid.
+
+## One more cell and corner
+
+sg13g2_dllrq_1 at typ, characterised as CI characterises the sample (`--guesses liberty --keep-index`, run `42f2785ddc92-one_more-2026-12-21`) on two pinned cores while CI ran on two others, took 712 s in 2201 runs and 1390 core-seconds, before its share of the gates and signoff. With the 2362 s above, a third cell and corner would bring CI to about 3100 s, past the 45-minute target and inside the 60-minute limit. fast_cold and slow_hot have no committed library yet, so a corner of sg13g2_dfrbp_1 there would run the release's probes as well.
 
 ## Where a run's time goes
 
@@ -39,6 +70,8 @@ A metastability run spends about 40 percent on the start-up at its 1 ps step and
 | Constraint runs end at their verdict | the tail, under 10 percent, and the part of the event after Q has settled | yes, with the full-length check of each table line's first entry |
 | Runs start from a settled state | the start-up, about 40 percent of a metastability run and 60 percent of a constraint run | no: restarted runs are not the same runs (`plan:budget:restart`) |
 | Delay runs start later | three quarters of a delay run is the start-up with its 2 ns quiet slots | not in this change |
+| Planted faults and the held-out gate reuse the sample's runs | every run of a faulty copy whose patch changes no deck, and every held-out session | yes, with the run cache (section Planted faults) |
+| Setup and hold index chosen by the bound | the grid of every table in CI | yes (section Constraint index) |
 
 Restarted from the node voltages at a quiet moment, metastability runs moved the balance point of both sample cells by 6.5e-19 to 3.5e-17 s, four to six decades above the floor, and constraint runs missed the full-length lattice point at one of 16 points (doc/method.md).
 
