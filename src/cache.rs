@@ -147,10 +147,12 @@ impl RunCache {
     }
 
     /// Keeps an answer. The entry is written beside its place and renamed, so a
-    /// reader never sees half of one.
+    /// reader never sees half of one. Two sessions can share a key (the same deck
+    /// and first batches), so every write has a partial file of its own.
     pub fn keep(&self, key: &str, answer: &Answer) -> Result<()> {
+        static WRITES: AtomicUsize = AtomicUsize::new(0);
         let path = self.path(key);
-        let partial = path.with_extension(format!("part{}", std::process::id()));
+        let partial = path.with_extension(format!("part{}_{}", std::process::id(), WRITES.fetch_add(1, Ordering::Relaxed)));
         fs::write(&partial, format!("{}\n{}{}", answer.output.len(), answer.output, answer.errors))
             .with_context(|| format!("writing {}", partial.display()))?;
         fs::rename(&partial, &path).with_context(|| format!("renaming {}", partial.display()))
@@ -263,6 +265,20 @@ mod tests {
         assert!(cache.lookup("k3").unwrap_err().to_string().contains("garbled"));
         fs::write(dir.path().join("cache/k4"), "40\nabc").unwrap();
         assert!(cache.lookup("k4").unwrap_err().to_string().contains("cut short"));
+    }
+
+    #[test]
+    fn many_writers_of_one_key_leave_one_whole_entry() {
+        let dir = tempfile::tempdir().unwrap();
+        let cache = RunCache::new(&dir.path().join("cache"), &inputs(dir.path()), "ngspice-45", true).unwrap();
+        let answer = Answer { output: "v = 1\n".repeat(2000), errors: String::new() };
+        std::thread::scope(|scope| {
+            for _ in 0..8 {
+                scope.spawn(|| cache.keep("shared", &answer).unwrap());
+            }
+        });
+        assert_eq!(cache.lookup("shared").unwrap(), Some(answer));
+        assert_eq!(fs::read_dir(dir.path().join("cache")).unwrap().count(), 1);
     }
 
     #[test]
