@@ -136,7 +136,11 @@ impl RunCache {
             return Ok(None);
         }
         let path = self.path(key);
-        let Ok(text) = fs::read_to_string(&path) else { return Ok(None) };
+        let text = match fs::read_to_string(&path) {
+            Ok(text) => text,
+            Err(err) if err.kind() == std::io::ErrorKind::NotFound => return Ok(None),
+            Err(err) => bail!("run cache entry {} cannot be read: {err}", path.display()),
+        };
         let (length, rest) = text.split_once('\n').ok_or_else(|| anyhow!("run cache entry {} is garbled", path.display()))?;
         let length: usize = length.parse().map_err(|_| anyhow!("run cache entry {} is garbled", path.display()))?;
         if rest.len() < length || !rest.is_char_boundary(length) {
@@ -265,6 +269,8 @@ mod tests {
         assert!(cache.lookup("k3").unwrap_err().to_string().contains("garbled"));
         fs::write(dir.path().join("cache/k4"), "40\nabc").unwrap();
         assert!(cache.lookup("k4").unwrap_err().to_string().contains("cut short"));
+        fs::write(dir.path().join("cache/k5"), b"3\nab\xff").unwrap();
+        assert!(cache.lookup("k5").unwrap_err().to_string().contains("cannot be read"));
     }
 
     #[test]
