@@ -60,7 +60,7 @@ fn point_key(point: &ConstraintPoint) -> PointKey {
 }
 
 /// Tables of an earlier run by arc and data edge, s, taken only as guesses.
-type Prior = BTreeMap<(Role, Edge), (Vec<f64>, Vec<f64>, Vec<Vec<f64>>)>;
+pub(crate) type Prior = BTreeMap<(Role, Edge), (Vec<f64>, Vec<f64>, Vec<Vec<f64>>)>;
 
 /// Spread of a guess read at a grid point of an earlier run's table, s. An
 /// unchanged point then takes two runs: the guess passes and one resolution

@@ -3,7 +3,7 @@
 use super::bench::{ConstraintPoint, Tolerance};
 use super::search::RESOLUTION;
 use super::gate::read_library_file;
-use super::{prior_tables, run_points, ConstraintPoints, Settings};
+use super::{prior_tables, run_points, ConstraintPoints, Prior, Settings};
 use crate::arc::Role;
 use crate::cell::{load_cells, Edge};
 use crate::corner::load_corners;
@@ -254,13 +254,18 @@ fn latch_hold_holds_half_a_picosecond_past_its_found_value_with_d_moved_to_the_o
     assert!(short > 0.12, "3 ps short of hold {hold:e} s: disturbance {short} V");
 }
 
-/// One grid point of a committed constraint table at typ, s.
-pub(super) fn written_constraint(cell: &str, role: Role, edge: Edge, data_slew: f64, clock_slew: f64) -> f64 {
+/// The committed constraint tables of a cell at typ, s.
+fn written_tables(cell: &str) -> Prior {
     let kit = Kit::open(None, KIT_NAME).expect("kit");
     let cells = load_cells(&root(), &kit, &[cell.to_string()]).expect("cell");
     let (corners, _) = load_corners(&root(), &kit, &["typ".to_string()]).expect("corner");
     let library = read_library_file(&root().join(format!("liberty/typ/{cell}.lib"))).expect("committed library");
-    let prior = prior_tables(&cells[0], &corners[0], &library).expect("written tables");
+    prior_tables(&cells[0], &corners[0], &library).expect("written tables")
+}
+
+/// One grid point of a committed constraint table at typ, s.
+pub(super) fn written_constraint(cell: &str, role: Role, edge: Edge, data_slew: f64, clock_slew: f64) -> f64 {
+    let prior = written_tables(cell);
     let (index_1, index_2, values) = &prior[&(role, edge)];
     let row = index_1.iter().position(|d| *d == data_slew).unwrap_or_else(|| panic!("D slew {data_slew} is not on the {role:?} index of {cell}"));
     let column = index_2.iter().position(|c| *c == clock_slew).unwrap_or_else(|| panic!("clock slew {clock_slew} is not on the {role:?} index of {cell}"));
@@ -372,19 +377,10 @@ echo \"high = $high\"
 // At D 2.1963 ns, then on the index, reltol 1e-4 with 10 ps steps gave this deck the
 // same passing end as reltol 1e-5 with 1 ps steps (-266.15 ps), in about a fifth of the time.
 
-/// The D slews of a committed constraint index at typ, ns.
-fn written_data_index(cell: &str, role: Role) -> Vec<f64> {
-    let kit = Kit::open(None, KIT_NAME).expect("kit");
-    let cells = load_cells(&root(), &kit, &[cell.to_string()]).expect("cell");
-    let (corners, _) = load_corners(&root(), &kit, &["typ".to_string()]).expect("corner");
-    let library = read_library_file(&root().join(format!("liberty/typ/{cell}.lib"))).expect("committed library");
-    prior_tables(&cells[0], &corners[0], &library).expect("written tables")[&(role, Edge::Rise)].0.clone()
-}
-
 /// At the slowest D slew inside the committed hold index, and the second CLK slew.
 #[test]
 fn hold_at_slow_data_lies_within_half_a_picosecond_of_the_written_value_in_a_plain_deck() {
-    let index = written_data_index("sg13g2_dfrbp_1", Role::Hold);
+    let index = written_tables("sg13g2_dfrbp_1")[&(Role::Hold, Edge::Rise)].0.clone();
     let (data_slew, clock_slew) = (index[index.len() - 2], 0.04971);
     assert!(data_slew > 2.0, "the slowest inner D slew is {data_slew} ns");
     let hold = written_constraint("sg13g2_dfrbp_1", Role::Hold, Edge::Rise, data_slew, clock_slew);
