@@ -16,7 +16,7 @@ pub enum Kind {
     Latch,
 }
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Deserialize)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Deserialize, serde::Serialize)]
 #[serde(rename_all = "lowercase")]
 pub enum Edge {
     Rise,
@@ -112,6 +112,9 @@ pub struct Cell {
     pub data: String,
     pub output: String,
     pub storage: [String; 2],
+    /// a flip-flop's slave loop, the node that follows the output first
+    #[serde(default)]
+    pub slave: Option<[String; 2]>,
     #[serde(default)]
     pub tied: BTreeMap<String, u8>,
     pub reset: Option<Reset>,
@@ -185,6 +188,10 @@ pub fn resolve_cell(mut spec: Cell, ports: Vec<String>, nodes: &BTreeSet<String>
     for node in &spec.storage {
         ensure!(nodes.contains(node), "{name}: storage node '{node}' is not in the kit netlist");
     }
+    for node in spec.slave.iter().flatten() {
+        ensure!(spec.kind == Kind::Flipflop, "{name}: a latch has no slave loop");
+        ensure!(nodes.contains(node), "{name}: slave node '{node}' is not in the kit netlist");
+    }
     for (pin, level) in &spec.tied {
         ensure!(*level <= 1, "{name}: tied level {level} of {pin} is not 0 or 1");
         if let Some(reset) = spec.reset.as_ref().filter(|r| &r.pin == pin) {
@@ -250,7 +257,7 @@ pub(crate) mod tests {
     /// sg13g2_dfrbp_1 resolved against its kit ports, without reading the kit.
     pub(crate) fn dfrbp_cell() -> Cell {
         let ports = port_list(&["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]);
-        let nodes: BTreeSet<String> = ["net4", "net6"].iter().map(|n| n.to_string()).chain(ports.iter().cloned()).collect();
+        let nodes: BTreeSet<String> = ["net4", "net6", "net5", "net2"].iter().map(|n| n.to_string()).chain(ports.iter().cloned()).collect();
         resolve_cell(dfrbp_spec(), ports, &nodes, 52.6176).unwrap()
     }
 
@@ -276,12 +283,15 @@ pub(crate) mod tests {
     #[test]
     fn resolving_refuses_a_missing_node_a_bad_tie_or_no_area() {
         let ports = port_list(&["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]);
-        let nodes: BTreeSet<String> = ["net4", "net6"].iter().map(|n| n.to_string()).collect();
+        let nodes: BTreeSet<String> = ["net4", "net6", "net5", "net2"].iter().map(|n| n.to_string()).collect();
         assert_eq!(dfrbp_cell().ports, ports);
 
         let only_one: BTreeSet<String> = ["net4".to_string()].into();
         let err = resolve_cell(dfrbp_spec(), ports.clone(), &only_one, 1.0).unwrap_err();
         assert!(err.to_string().contains("net6"), "{err}");
+        let no_slave: BTreeSet<String> = ["net4", "net6", "net5"].iter().map(|n| n.to_string()).collect();
+        let err = resolve_cell(dfrbp_spec(), ports.clone(), &no_slave, 1.0).unwrap_err();
+        assert!(err.to_string().contains("slave node 'net2'"), "{err}");
 
         let mut spec = dfrbp_spec();
         spec.tied.insert("RESET_B".into(), 0);

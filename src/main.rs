@@ -83,6 +83,18 @@ enum Command {
         #[arg(long, default_value = "reports")]
         reports: PathBuf,
     },
+    /// Measures setup and hold against the history of D at a few points of every table, and chooses each table's history
+    History {
+        /// run configuration, whose cells are taken at their corners
+        #[arg(long, default_value = "ci/release.toml")]
+        run: PathBuf,
+        /// copy the curve to results/history_curves.csv and the choice to histories.toml
+        #[arg(long)]
+        publish: bool,
+        /// take the log of every run whose deck, commands, kit files and ngspice are unchanged from build/cache
+        #[arg(long)]
+        reuse: bool,
+    },
     /// Splits one run of each kind into start-up sequence, measured event and tail
     Profile {
         /// run configuration, whose cells are taken at their corners
@@ -135,6 +147,12 @@ fn dispatch(cli: Cli) -> Result<()> {
             result
         }
         Command::Reference { log, liberty, table, reports } => reference::record_reference(&root, &kit, &log, &liberty, &table, &reports, jobs),
+        Command::History { run, publish, reuse } => {
+            let cache = cached(reuse)?;
+            let result = constraint::curve::history_run(&root, &kit, &run, publish, jobs);
+            println!("{}", cache.summary());
+            result
+        }
         Command::Profile { run } => profile::profile(&root, &kit, &run, jobs),
         Command::Verify { table, liberty, only, reuse } => {
             let cache = cached(reuse)?;

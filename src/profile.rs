@@ -3,6 +3,7 @@
 use crate::arc::Role;
 use crate::cell::{load_cells, Cell, Edge, Kind};
 use crate::constraint::bench::{constraint_bench, ConstraintBench, Timeline, Tolerance};
+use crate::constraint::history::{self, History};
 use crate::corner::{load_corners, Corner};
 use crate::deck::{num, output_node};
 use crate::kit::Kit;
@@ -131,7 +132,7 @@ pub fn profile(root: &Path, kit: &Kit, run: &Path, jobs: usize) -> Result<()> {
         for cell in &cells {
             let row = committed_row(&rows, cell, corner)?;
             for kind in RunKind::of(cell) {
-                let run = prepare(kind, cell, corner, row).with_context(|| format!("{} of {} at {}", kind.label(), cell.name, corner.name))?;
+                let run = prepare(root, kind, cell, corner, row).with_context(|| format!("{} of {} at {}", kind.label(), cell.name, corner.name))?;
                 prepared.push(run);
             }
         }
@@ -168,16 +169,16 @@ fn committed_row<'r>(rows: &'r [Row], cell: &Cell, corner: &Corner) -> Result<&'
     }
 }
 
-fn prepare<'a>(kind: RunKind, cell: &'a Cell, corner: &'a Corner, row: &Row) -> Result<Prepared<'a>> {
+fn prepare<'a>(root: &Path, kind: RunKind, cell: &'a Cell, corner: &'a Corner, row: &Row) -> Result<Prepared<'a>> {
     match kind {
         RunKind::Delay => prepare_delay(cell, corner),
         RunKind::Setup | RunKind::LatchSetup => {
             let offset = row.t_setup.ok_or_else(|| anyhow!("the committed row holds no t_setup"))?;
-            prepare_constraint(kind, Role::Setup, offset, cell, corner, row.cload)
+            prepare_constraint(kind, Role::Setup, offset, cell, corner, row.cload, first_chosen(root, cell, corner, Role::Setup)?)
         }
         RunKind::Hold | RunKind::LatchHold => {
             let offset = row.t_hold.ok_or_else(|| anyhow!("the committed row holds no t_hold"))?;
-            prepare_constraint(kind, Role::Hold, offset, cell, corner, row.cload)
+            prepare_constraint(kind, Role::Hold, offset, cell, corner, row.cload, first_chosen(root, cell, corner, Role::Hold)?)
         }
         RunKind::Balance => {
             let offset = (BRACKET.0 + BRACKET.1) / 2.0;
@@ -200,12 +201,17 @@ fn picoseconds(seconds: f64) -> String {
     format!("{:.1}", seconds * 1e12)
 }
 
+/// The first history chosen for the rising D table of one arc.
+fn first_chosen(root: &Path, cell: &Cell, corner: &Corner, role: Role) -> Result<History> {
+    Ok(history::committed(root, &cell.name, &corner.name, false)?.of(role, Edge::Rise)?[0])
+}
+
 /// The constraint bench at the metastability bench's slews, at the committed value.
-fn prepare_constraint<'a>(kind: RunKind, role: Role, offset: f64, cell: &'a Cell, corner: &'a Corner, load: f64) -> Result<Prepared<'a>> {
-    let bench = constraint_bench(cell, corner, role, Edge::Rise, load, Tolerance::Constraint)?;
+fn prepare_constraint<'a>(kind: RunKind, role: Role, offset: f64, cell: &'a Cell, corner: &'a Corner, load: f64, history: History) -> Result<Prepared<'a>> {
+    let bench = constraint_bench(cell, corner, role, Edge::Rise, load, Tolerance::Constraint, history)?;
     let slew = corner.header.delay_index.0[0];
-    let line = bench.timeline(slew, slew);
-    let deck = bench.constraint_deck(&bench.nominal_timeline(slew, slew))?;
+    let line = bench.timeline(slew, slew)?;
+    let deck = bench.constraint_deck(&bench.nominal_timeline(slew, slew)?)?;
     let script = bench.trial(&line, offset)?;
     let ramps = input_ramps(&deck, &script)?;
     let condition = format!("D and {} {} ps, offset {} ps", cell.clock, picoseconds(first_slew(corner)), picoseconds(offset));
@@ -746,8 +752,8 @@ mod tests {
     #[test]
     fn two_stops_go_just_before_the_one_tran_line() {
         let (cell, corner) = (dfrbp_cell(), typ_corner());
-        let bench = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 7e-15, Tolerance::Constraint).unwrap();
-        let line = bench.timeline(0.0186, 0.0186);
+        let bench = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 7e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
+        let line = bench.timeline(0.0186, 0.0186).unwrap();
         let trial = bench.trial(&line, -44e-12).unwrap();
         let (_, step, _) = tran_line(&trial).unwrap();
         assert_eq!(step, 2e-11);
@@ -875,8 +881,8 @@ mod tests {
     #[test]
     fn the_latch_hold_twin_counts_as_data() {
         let (cell, corner) = (dlhq_cell(), typ_corner());
-        let bench = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 1.1e-14, Tolerance::Constraint).unwrap();
-        let line = bench.timeline(0.0186, 0.0186);
+        let bench = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 1.1e-14, Tolerance::Constraint, History::shortest_fast()).unwrap();
+        let line = bench.timeline(0.0186, 0.0186).unwrap();
         let (deck, script) = (bench.constraint_deck(&line).unwrap(), bench.trial(&line, -32e-12).unwrap());
         let ramps = input_ramps(&deck, &script).unwrap();
         let twin: Vec<&Ramp> = ramps.iter().filter(|r| r.node == "D_twin").collect();

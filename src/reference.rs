@@ -3,6 +3,7 @@
 use crate::cell::load_cells;
 use crate::constraint::bench::ConstraintPoint;
 use crate::constraint::bench::{constraint_bench, Figure, Tolerance};
+use crate::constraint::history;
 use crate::constraint::{clock_to_q_at, timing_type};
 use crate::constraint::gate::read_library_file;
 use crate::constraint::{EDGES, ROLES};
@@ -120,11 +121,15 @@ pub fn record_reference(root: &Path, kit: &Kit, log: &Path, liberty: &Path, tabl
                 compared.push((format!("{timing_type} {quantity}"), point, kit_value, value));
             }
         }
-        let offsets: Vec<(ConstraintPoint, f64)> = compared.iter().map(|(_, point, kit_value, _)| (*point, *kit_value)).collect();
+        let histories = history::committed(root, cell_name, corner_name, false)?;
+        let mut offsets = Vec::new();
+        for (_, point, kit_value, _) in &compared {
+            offsets.push((*point, histories.of(point.role, point.edge)?[0], *kit_value));
+        }
         let measured = clock_to_q_at(kit, cell, corner, *load, &offsets, &root.join("build/runs/reference"), jobs)?;
         let mut points = Vec::new();
-        for ((table, point, kit_value, ours), (nominal, at)) in compared.into_iter().zip(measured) {
-            let figure = constraint_bench(cell, corner, point.role, point.edge, *load, Tolerance::Constraint)?.figure();
+        for (((table, point, kit_value, ours), (nominal, at)), (_, history, _)) in compared.into_iter().zip(measured).zip(&offsets) {
+            let figure = constraint_bench(cell, corner, point.role, point.edge, *load, Tolerance::Constraint, *history)?.figure();
             let seen = match figure {
                 Figure::Disturbance => Seen::Disturbance(at.map(|v| v / corner.vdd())),
                 _ => Seen::Pushout(at.map(|t| t / nominal - 1.0)),

@@ -5,6 +5,7 @@ use crate::capacitance::{cap_session, CapSession};
 use crate::cell::{load_cells, Cell, Edge, Kind};
 use crate::constraint::bench::{ConstraintPoint, Verdict};
 use crate::constraint::gate::read_library_file;
+use crate::constraint::history;
 use crate::constraint::{measure_constraint_arcs, prior_tables, ConstraintArcs, Earlier, EDGES, ROLES};
 use crate::corner::{load_corners, Corner};
 use crate::delay::measure_delay_arcs;
@@ -161,7 +162,8 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
             };
             let tau = largest_tau(&tasks, &meta.results, unit.cell, unit.corner)?;
             let verdict = Verdict::from_arcs(tau, &unit.arcs).with_context(|| format!("the verdict of {} at {}", unit.cell.name, unit.corner.name))?;
-            let found = measure_constraint_arcs(kit, unit.cell, unit.corner, load, &extra, earlier, Some(&verdict), &runs_dir.join("constraints"), options.jobs)
+            let histories = history::committed(root, &unit.cell.name, &unit.corner.name, false)?;
+            let found = measure_constraint_arcs(kit, unit.cell, unit.corner, load, &extra, earlier, &histories, Some(&verdict), &runs_dir.join("constraints"), options.jobs)
                 .with_context(|| format!("setup and hold of {} at {}", unit.cell.name, unit.corner.name))?;
             unit.arcs.extend(found.arcs.iter().cloned());
             unit.constraints = Some(found);

@@ -15,6 +15,10 @@ pub enum Event {
     /// the clock back at its idle level after a capture
     Reopen,
     Data,
+    /// D leaves its old level before the earlier move back (setup)
+    Away,
+    /// D's earlier move to its old level
+    Earlier,
     /// the capture that the bench measures
     Measured,
     /// the latch opening that the bench measures
@@ -52,14 +56,25 @@ pub fn full_ramp(corner: &Corner, slew: f64, rising: bool) -> f64 {
 /// The starting sequence of `edge` from cells.toml, followed by the data change and
 /// the measured capture edge when `capture` is set.
 pub fn build_stimulus(cell: &Cell, edge: Edge, capture: bool) -> Result<Stimulus> {
+    let mut plan = start_stimulus(cell, edge != Edge::Rise, cell.start_sequence(edge))?;
+    if capture {
+        plan.push(&cell.data, edge == Edge::Rise, Event::Data);
+        plan.push(&cell.clock, cell.clock_rises(), Event::Measured);
+        plan.measured = Some(plan.slots - 1);
+    }
+    Ok(plan)
+}
+
+/// Every input at its level from the operating point, with D at `data_high`, and
+/// then the steps of a start sequence.
+pub fn start_stimulus(cell: &Cell, data_high: bool, steps: &[Step]) -> Result<Stimulus> {
     let active = cell.clock_rises();
-    let new_data = edge == Edge::Rise;
     let mut initial = BTreeMap::new();
     for pin in cell.inputs() {
         let level = if pin.name == cell.clock {
             !active
         } else if pin.name == cell.data {
-            !new_data
+            data_high
         } else if let Some(value) = cell.tied.get(&pin.name) {
             *value != 0
         } else if let Some(reset) = cell.reset.as_ref().filter(|r| r.pin == pin.name) {
@@ -75,7 +90,7 @@ pub fn build_stimulus(cell: &Cell, edge: Edge, capture: bool) -> Result<Stimulus
         changes.entry(pin.to_string()).or_default().push(Change { slot, high, event });
     };
     let mut slot = 0;
-    for (number, step) in cell.start_sequence(edge).iter().enumerate() {
+    for (number, step) in steps.iter().enumerate() {
         match step {
             Step::Reset => {
                 let reset = cell.reset.as_ref().ok_or_else(|| anyhow!("{}: start sequence has a reset but the cell has none", cell.name))?;
@@ -99,16 +114,7 @@ pub fn build_stimulus(cell: &Cell, edge: Edge, capture: bool) -> Result<Stimulus
             }
         }
     }
-
-    let mut measured = None;
-    if capture {
-        slot += 1;
-        add(&cell.data, slot, new_data, Event::Data);
-        slot += 1;
-        add(&cell.clock, slot, active, Event::Measured);
-        measured = Some(slot);
-    }
-    Ok(Stimulus { initial, changes, measured, slots: slot + 1 })
+    Ok(Stimulus { initial, changes, measured: None, slots: slot + 1 })
 }
 
 /// The edge that a latch's delay bench times.
@@ -153,7 +159,7 @@ fn open_latch(cell: &Cell, edge: Edge) -> Result<Stimulus> {
 
 impl Stimulus {
     /// Adds one change in a slot of its own after every other.
-    fn push(&mut self, pin: &str, high: bool, event: Event) {
+    pub fn push(&mut self, pin: &str, high: bool, event: Event) {
         self.changes.entry(pin.to_string()).or_default().push(Change { slot: self.slots, high, event });
         self.slots += 1;
     }

@@ -249,7 +249,8 @@ pub fn between_gate(root: &Path, kit: &Kit, table_path: &Path, liberty: &Path, j
             library.cell,
             library.corner
         );
-        let points = measure_between(kit, cell, corner, &library, *load, &root.join("build/runs/verify"), jobs)?;
+        let histories = crate::constraint::history::committed(root, cell_name, corner_name, true)?;
+        let points = measure_between(kit, cell, corner, &library, *load, &histories, &root.join("build/runs/verify"), jobs)?;
         println!("{cell_name} at {corner_name}, setup and hold between the grid points:");
         for point in &points {
             println!("  {point}");

@@ -1,5 +1,6 @@
 //! The setup and hold testbench.
 
+use super::history::{Earlier, History, Quiet};
 use super::search::{PushoutSearch, Trial};
 use crate::arc::{Arc, Quantity, Role};
 use crate::cell::{Cell, Edge, Kind};
@@ -8,7 +9,8 @@ use crate::deck::{self, num, output_node, render};
 use crate::lookup::bilinear;
 use crate::meta::bench::{LAST_STEPS, T_FIRST, T_REOPEN, T_RESET};
 use crate::session::Output;
-use crate::stimulus::{build_stimulus, full_ramp, Change, Event, Stimulus};
+use crate::cell::Step;
+use crate::stimulus::{full_ramp, start_stimulus, Change, Event, Stimulus};
 use anyhow::{anyhow, bail, ensure, Result};
 use std::collections::BTreeMap;
 
@@ -22,6 +24,11 @@ const QUIET: f64 = 0.3e-9;
 pub const SETTLED: f64 = 1.0e-9;
 /// gap between a data ramp and the clock ramp at the bench's least offset
 const CLEAR: f64 = 0.1e-9;
+/// time D spends at the new level before its earlier move back (setup)
+const DWELL: f64 = 1.0e-9;
+/// At the shortest quiet time of a hold, the bench's least offset puts the swept
+/// D edge's threshold crossing this long before the clock ramp starts.
+const ROOM: f64 = 0.5e-9;
 /// simulated time after the capture ramp
 const AFTER: f64 = 1.5e-9;
 /// Q's final level is read this long before the run ends, because a FIND at the
@@ -241,6 +248,10 @@ pub struct Timeline {
     stop: f64,
     /// fraction of a data ramp before its threshold crossing, for the swept edge
     data_fraction: f64,
+    /// quiet time of D at its old level, none where D is quiet from the operating point
+    quiet: Option<f64>,
+    /// slew of D's earlier moves, in the header's time unit
+    earlier_slew: f64,
     /// the bench's least offset, where the capture must fail
     pub floor: f64,
     /// the bench's largest offset, where the data has long settled
@@ -281,15 +292,51 @@ pub struct ConstraintBench<'a> {
     restart: bool,
     /// what lets a run end at its verdict; without it every run keeps its full length
     verdict: Option<&'a Verdict>,
+    history: History,
 }
 
-pub fn constraint_bench<'a>(cell: &'a Cell, corner: &'a Corner, role: Role, edge: Edge, load: f64, tolerance: Tolerance) -> Result<ConstraintBench<'a>> {
+/// The input sequence of a setup or hold bench under `history`. D's old level is
+/// the one it leaves on the measured move (setup) or keeps through the capture
+/// (hold). Setup starts at the old level, so the start sequence captures it, and
+/// then D goes to the new level and back before the quiet time. Hold starts at the
+/// new level, so Q starts there, and D's earlier move takes it to the old level.
+/// From the operating point D never moves before the measured edges, and a
+/// flip-flop runs no start sequence.
+fn history_stimulus(cell: &Cell, role: Role, edge: Edge, history: &History) -> Result<Stimulus> {
+    ensure!(history.closes || cell.kind == Kind::Latch, "{}: a flip-flop's start sequence always captures, so its history must close it", cell.name);
+    let captured = if role == Role::Setup { edge } else { edge.opposite() };
+    let old_high = edge == Edge::Fall;
+    let operating = history.quiet == Quiet::Operating;
+    let steps: Vec<Step> = match (operating, cell.kind) {
+        (true, Kind::Flipflop) => Vec::new(),
+        _ => cell.start_sequence(captured).iter().copied().filter(|step| history.closes || *step != Step::Capture).collect(),
+    };
+    let start_high = if role == Role::Setup || operating { old_high } else { !old_high };
+    let mut plan = start_stimulus(cell, start_high, &steps)?;
+    if !operating {
+        if role == Role::Setup {
+            plan.push(&cell.data, !old_high, Event::Away);
+        }
+        plan.push(&cell.data, old_high, Event::Earlier);
+    }
+    if role == Role::Setup {
+        plan.push(&cell.data, !old_high, Event::Data);
+    }
+    plan.push(&cell.clock, cell.clock_rises(), Event::Measured);
+    plan.measured = Some(plan.slots - 1);
+    Ok(plan)
+}
+
+pub fn constraint_bench<'a>(cell: &'a Cell, corner: &'a Corner, role: Role, edge: Edge, load: f64, tolerance: Tolerance, history: History) -> Result<ConstraintBench<'a>> {
     let captured = match role {
         Role::Setup => edge,
         Role::Hold => edge.opposite(),
         other => bail!("the constraint bench measures setup and hold, not {other:?}"),
     };
-    let stimulus = build_stimulus(cell, captured, true)?;
+    let stimulus = history_stimulus(cell, role, edge, &history)?;
+    if history.quiet == Quiet::Operating && cell.kind == Kind::Flipflop {
+        ensure!(cell.slave.is_some(), "{}: D quiet from the operating point needs the slave loop's nodes in cells.toml", cell.name);
+    }
     let output = cell.outputs().find(|p| p.name == cell.output).ok_or_else(|| anyhow!("{}: no output {}", cell.name, cell.output))?;
     let figure = match (cell.kind, role) {
         (Kind::Flipflop, _) => Figure::ClockToQ,
@@ -310,6 +357,7 @@ pub fn constraint_bench<'a>(cell: &'a Cell, corner: &'a Corner, role: Role, edge
         figure,
         restart: false,
         verdict: None,
+        history,
     })
 }
 
@@ -334,40 +382,105 @@ impl Timeline {
 
 impl<'a> ConstraintBench<'a> {
     /// Times of the runs at one pair of slews, given in the header's time unit.
-    pub fn timeline(&self, data_slew: f64, clock_slew: f64) -> Timeline {
+    pub fn timeline(&self, data_slew: f64, clock_slew: f64) -> Result<Timeline> {
+        self.line(data_slew, clock_slew, data_slew)
+    }
+
+    /// Times of the nominal run of a point, under the point's own history. A
+    /// flip-flop's swept edge takes the first data slew of the kit's constraint
+    /// index, so that every session finds the same nominal clock to Q, whichever
+    /// points it holds. Where t_CQ bends slowly near the 10 % point, a nominal a few
+    /// femtoseconds apart moved the answer by up to 0.8 ps. On sg13g2_dfrbp_1 at typ
+    /// the nominal on a point's own times at D slews of 2.2 and 2.5 ns came out
+    /// 0.13 ps shorter, which would move those holds 1.0 to 1.1 ps later. A latch's
+    /// D to Q depends on D's own slew, so its setup takes the point's own times.
+    pub fn nominal_timeline(&self, data_slew: f64, clock_slew: f64) -> Result<Timeline> {
+        match self.figure {
+            Figure::DataToQ => self.timeline(data_slew, clock_slew),
+            _ => self.line(self.corner.header.constraint_index.0[0], clock_slew, data_slew),
+        }
+    }
+
+    /// The shortest quiet time the bench places at a point of D slew `own`, s. D
+    /// must have settled 1.1 ns before it moves again (setup) or before the clock
+    /// ramp (hold). A hold's swept ramp also starts no earlier than the end of D's
+    /// move to the old level, and at a slow D slew the ramp's own lead before its
+    /// threshold crossing would otherwise leave the least offset too close to the
+    /// clock for the capture to fail there.
+    pub fn shortest_quiet(&self, own: f64) -> f64 {
+        match self.role {
+            Role::Setup => SETTLED + CLEAR,
+            _ => {
+                let rises = self.edge == Edge::Rise;
+                (SETTLED + CLEAR).max(ROOM + threshold_fraction(self.corner, rises) * full_ramp(self.corner, own, rises))
+            }
+        }
+    }
+
+    /// Whether the bench's history can be placed at a point of D slew `own`.
+    pub fn places(&self, own: f64) -> bool {
+        match self.history.quiet {
+            Quiet::Time(q) => q >= self.shortest_quiet(own) * (1.0 - 1e-9),
+            _ => true,
+        }
+    }
+
+    pub fn history(&self) -> History {
+        self.history
+    }
+
+    /// The fastest slew of the kit's constraint index, of an earlier move at `Earlier::Fastest`.
+    pub fn fastest_slew(&self) -> f64 {
+        self.corner.header.constraint_index.0[0]
+    }
+
+    /// Times of runs whose swept D edge has `data_slew` under the history placed
+    /// at D slew `own`.
+    fn line(&self, data_slew: f64, clock_slew: f64, own: f64) -> Result<Timeline> {
+        ensure!(self.places(own), "the history {} cannot be placed at D slew {own}: the shortest quiet time there is {:e} s", self.history, self.shortest_quiet(own));
         let data_rises = self.edge == Edge::Rise;
         let clock_ramp = full_ramp(self.corner, clock_slew, self.cell.clock_rises());
         let data_ramp = full_ramp(self.corner, data_slew, data_rises);
         let clock_fraction = threshold_fraction(self.corner, self.cell.clock_rises());
         let data_fraction = threshold_fraction(self.corner, data_rises);
+        let quiet = match self.history.quiet {
+            Quiet::Operating => None,
+            Quiet::Shortest => Some(self.shortest_quiet(own)),
+            Quiet::Time(q) => Some(q),
+        };
+        let earlier_slew = match self.history.earlier {
+            Earlier::Fastest => self.fastest_slew(),
+            Earlier::Own => own,
+        };
+        let back = full_ramp(self.corner, earlier_slew, !data_rises);
+        let away = full_ramp(self.corner, earlier_slew, data_rises);
 
-        // room for two data ramps, each with a settled nanosecond, after the start sequence
-        let quiet = T_REOPEN + self.fast_ramp + QUIET;
-        let capture = quiet + 2.0 * data_ramp + SETTLED + CLEAR;
+        // the history's moves follow the start sequence's quiet time
+        let start = self.quiet();
+        let capture = match (quiet, self.role) {
+            (None, _) => start + SETTLED + CLEAR + data_ramp,
+            (Some(q), Role::Setup) => start + away + DWELL + back + q + SETTLED + data_ramp,
+            (Some(q), _) => start + back + q,
+        };
         let clock_cross = capture + clock_fraction * clock_ramp;
         let stop = capture + clock_ramp + AFTER;
         let (floor, settled) = match self.role {
-            // data ramp starts CLEAR after the clock ramp, or ends SETTLED before it
-            Role::Setup => (-((1.0 - clock_fraction) * clock_ramp + CLEAR + data_fraction * data_ramp), clock_fraction * clock_ramp + SETTLED + (1.0 - data_fraction) * data_ramp),
-            // data ramp ends CLEAR before the clock ramp, or starts when the run stops
-            _ => (-(CLEAR + (1.0 - data_fraction) * data_ramp + clock_fraction * clock_ramp), stop - clock_cross + data_fraction * data_ramp),
+            // data ramp starts CLEAR after the clock ramp, or ends SETTLED before it,
+            // and D's earlier move ends SETTLED before the clock's threshold crossing
+            Role::Setup => {
+                let clear = -((1.0 - clock_fraction) * clock_ramp + CLEAR + data_fraction * data_ramp);
+                let before_clock = quiet.map_or(f64::NEG_INFINITY, |q| SETTLED - q - data_fraction * data_ramp);
+                (clear.max(before_clock), clock_fraction * clock_ramp + SETTLED + (1.0 - data_fraction) * data_ramp)
+            }
+            // data ramp ends CLEAR before the clock ramp but starts after D reached the
+            // old level, or starts when the run stops
+            _ => {
+                let clear = -(CLEAR + (1.0 - data_fraction) * data_ramp + clock_fraction * clock_ramp);
+                let after_old = quiet.map_or(f64::NEG_INFINITY, |q| data_fraction * data_ramp - q - clock_fraction * clock_ramp);
+                (clear.max(after_old), stop - clock_cross + data_fraction * data_ramp)
+            }
         };
-        Timeline { data_slew, clock_slew, clock_ramp, data_ramp, capture, clock_cross, stop, data_fraction, floor, settled }
-    }
-
-    /// Times of the nominal run of a point. Its data slew is the first of the kit's
-    /// constraint index, so that every session finds the same nominal clock to Q,
-    /// whichever points it holds. Where t_CQ bends slowly near the 10 % point, a
-    /// nominal a few femtoseconds apart moved the answer by up to 0.8 ps. On
-    /// sg13g2_dfrbp_1 at typ the nominal on a point's own times at D slews of 2.2 and
-    /// 2.5 ns came out 0.13 ps shorter, which would move those holds 1.0 to 1.1 ps
-    /// later. A latch's D to Q depends on D's own slew, so its setup takes the
-    /// point's own times.
-    pub fn nominal_timeline(&self, data_slew: f64, clock_slew: f64) -> Timeline {
-        match self.figure {
-            Figure::DataToQ => self.timeline(data_slew, clock_slew),
-            _ => self.timeline(self.corner.header.constraint_index.0[0], clock_slew),
-        }
+        Ok(Timeline { data_slew, clock_slew, clock_ramp, data_ramp, capture, clock_cross, stop, data_fraction, quiet, earlier_slew, floor, settled })
     }
 
     pub fn figure(&self) -> Figure {
@@ -410,23 +523,35 @@ impl<'a> ConstraintBench<'a> {
             Event::Capture => T_FIRST,
             Event::Reopen => T_REOPEN,
             Event::Measured => line.capture,
-            Event::Data => match self.role {
-                Role::Setup => self.swept_start(line, offset),
-                _ => self.settled_end(line) - line.data_ramp,
-            },
+            Event::Data => self.swept_start(line, offset),
+            Event::Earlier => self.old_from(line, offset)? - self.earlier_ramp(line, false),
+            Event::Away => self.old_from(line, offset)? - self.earlier_ramp(line, false) - DWELL - self.earlier_ramp(line, true),
             other => bail!("the constraint bench has no time for {other:?} in slot {}", change.slot),
         })
     }
 
-    /// End of the hold bench's settled data ramp, SETTLED before the swept ramp can start.
-    fn settled_end(&self, line: &Timeline) -> f64 {
-        line.clock_cross + line.floor - line.data_fraction * line.data_ramp - SETTLED
+    /// End of D's earlier move to the old level, s: the quiet time before the swept
+    /// ramp starts (setup) or before the clock ramp starts (hold).
+    fn old_from(&self, line: &Timeline, offset: f64) -> Result<f64> {
+        let quiet = line.quiet.ok_or_else(|| anyhow!("D is quiet from the operating point, so it makes no earlier move"))?;
+        Ok(match self.role {
+            Role::Setup => self.swept_start(line, offset) - quiet,
+            _ => line.capture - quiet,
+        })
+    }
+
+    /// Full time of D's earlier move away from the old level, or back to it.
+    fn earlier_ramp(&self, line: &Timeline, away: bool) -> f64 {
+        let data_rises = self.edge == Edge::Rise;
+        full_ramp(self.corner, line.earlier_slew, if away { data_rises } else { !data_rises })
     }
 
     fn ramp_of(&self, pin: &str, change: &Change, line: &Timeline) -> f64 {
         match change.event {
             Event::Measured => line.clock_ramp,
             Event::Data if pin == self.cell.data => line.data_ramp,
+            Event::Earlier => self.earlier_ramp(line, false),
+            Event::Away => self.earlier_ramp(line, true),
             _ => self.fast_ramp,
         }
     }
@@ -450,7 +575,8 @@ impl<'a> ConstraintBench<'a> {
             if pin.name == self.cell.data && self.role == Role::Hold && swept {
                 // the swept return to the edge's level after the capture
                 let start = self.swept_start(line, offset);
-                ensure!(start >= self.settled_end(line), "hold offset {offset:e} s reaches into the settled data ramp");
+                let old = if line.quiet.is_some() { self.old_from(line, offset)? } else { 0.0 };
+                ensure!(start >= old - 1e-6 * line.stop, "hold offset {offset:e} s starts the swept ramp before D reaches the old level");
                 points.push(format!("{} {}", num(start), level(self.edge != Edge::Rise)));
                 points.push(format!("{} {}", num(start + line.data_ramp), level(self.edge == Edge::Rise)));
             }
@@ -506,7 +632,19 @@ impl<'a> ConstraintBench<'a> {
 
     /// The deck of a session, with the waveforms of its first point.
     pub fn constraint_deck(&self, first: &Timeline) -> Result<String> {
-        self.deck_from(first, 0.0, String::new())
+        self.deck_from(first, 0.0, self.initial_state()?)
+    }
+
+    /// A flip-flop whose D is quiet from the operating point gets its slave loop
+    /// from an initial condition, with Q opposite to the level captured. The master
+    /// follows D at the operating point, because the clock sits at its idle level.
+    fn initial_state(&self) -> Result<String> {
+        if self.history.quiet != Quiet::Operating || self.cell.kind != Kind::Flipflop {
+            return Ok(String::new());
+        }
+        let [follows, complement] = self.cell.slave.as_ref().ok_or_else(|| anyhow!("{}: no slave loop in cells.toml", self.cell.name))?;
+        let level = |high: bool| if high { num(self.corner.vdd()) } else { "0".to_string() };
+        Ok(format!(".ic v(x0.{})={} v(x0.{})={}\n", follows.to_lowercase(), level(!self.q_high), complement.to_lowercase(), level(self.q_high)))
     }
 
     /// The deck of the restarted circuit: the same circuit and first point, every
@@ -517,6 +655,7 @@ impl<'a> ConstraintBench<'a> {
         // sets the PSP instances' own nodes. On a hold of sg13g2_dfrbp_1 at typ this
         // met the full run's clock to Q within 8 fs (16 fs at worst) over a session's
         // 26 runs, where `uic` left a bias of -7 fs (23 fs at worst).
+        ensure!(self.initial_state()?.is_empty(), "a restarted run keeps no initial condition of its own");
         let initial: String = settled.nodes.iter().map(|(node, value)| format!(".ic v({node})={value:e}\n")).collect();
         self.deck_from(first, self.quiet(), initial)
     }
@@ -809,8 +948,8 @@ mod tests {
     fn offsets_keep_every_ramp_apart() {
         let (cell, corner) = (dfrbp_cell(), typ_corner());
         for role in [Role::Setup, Role::Hold] {
-            let bench = constraint_bench(&cell, &corner, role, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap();
-            let line = bench.timeline(2.5074, 0.0186);
+            let bench = constraint_bench(&cell, &corner, role, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
+            let line = bench.timeline(2.5074, 0.0186).unwrap();
             assert!(line.floor < 0.0 && line.settled > line.floor, "{role:?}: {line:?}");
             // the start sequence is over before any data ramp
             let quiet = T_REOPEN + bench.fast_ramp;
@@ -826,23 +965,33 @@ mod tests {
     }
 
     #[test]
-    fn setup_floor_moves_data_after_the_clock_ramp_and_hold_floor_before_it() {
+    fn setup_floor_moves_data_after_the_clock_and_hold_floor_before_it() {
         let (cell, corner) = (dfrbp_cell(), typ_corner());
-        let setup = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap();
-        let line = setup.timeline(0.0186, 0.5);
+        // with a long quiet time the setup floor's ramp starts CLEAR after the clock ramp,
+        // with the shortest CLEAR after its threshold crossing, so that D's earlier move ends
+        // SETTLED before that crossing
+        let long: History = "50ns fast".parse().unwrap();
+        let setup = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, long).unwrap();
+        let line = setup.timeline(0.0186, 0.5).unwrap();
         let data_start = line.clock_cross - line.floor - line.data_fraction * line.data_ramp;
         assert!((data_start - (line.capture + line.clock_ramp + CLEAR)).abs() < 1e-18);
-        let hold = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap();
-        let line = hold.timeline(0.0186, 0.5);
-        let data_end = line.clock_cross + line.floor + (1.0 - line.data_fraction) * line.data_ramp;
-        assert!((data_end - (line.capture - CLEAR)).abs() < 1e-18);
+        let setup = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
+        let line = setup.timeline(0.0186, 0.5).unwrap();
+        let data_start = line.clock_cross - line.floor - line.data_fraction * line.data_ramp;
+        assert!((data_start - (line.clock_cross + CLEAR)).abs() < 1e-18);
+        for history in [long, History::shortest_fast()] {
+            let hold = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint, history).unwrap();
+            let line = hold.timeline(0.0186, 0.5).unwrap();
+            let data_end = line.clock_cross + line.floor + (1.0 - line.data_fraction) * line.data_ramp;
+            assert!((data_end - (line.capture - CLEAR)).abs() < 1e-18, "{history}");
+        }
     }
 
     #[test]
     fn trial_results_read_back_or_fail() {
         let (cell, corner) = (dfrbp_cell(), typ_corner());
-        let bench = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap();
-        let line = bench.timeline(0.0186, 0.0186);
+        let bench = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
+        let line = bench.timeline(0.0186, 0.0186).unwrap();
         let script = bench.trial(&line, 100e-12).unwrap();
         assert!(script.contains("alter @vclk[pwl]") && script.contains("alter @vd[pwl]") && script.contains("if m_qend > 6e-1"), "{script}");
         let after = line.clock_cross + 200e-12;
@@ -861,12 +1010,12 @@ mod tests {
     #[test]
     fn hold_captures_the_old_level_and_watches_q_move_to_it() {
         let (cell, corner) = (dfrbp_cell(), typ_corner());
-        let bench = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap();
+        let bench = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
         assert!(!bench.q_high, "hold of rising D captures the low level, so Q falls");
-        let line = bench.timeline(0.0186, 0.0186);
+        let line = bench.timeline(0.0186, 0.0186).unwrap();
         let script = bench.trial(&line, 0.0).unwrap();
         assert!(script.contains("if m_qend < 6e-1"), "{script}");
-        assert!(constraint_bench(&cell, &corner, Role::Recovery, Edge::Rise, 8e-15, Tolerance::Constraint).is_err());
+        assert!(constraint_bench(&cell, &corner, Role::Recovery, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).is_err());
     }
 
     fn latch(name: &str, ports: &[&str]) -> Cell {
@@ -921,89 +1070,223 @@ mod tests {
         }
     }
 
+
+    const SLEWS: [(f64, f64); 4] = [(0.0186, 0.0186), (2.5074, 0.0186), (0.0186, 2.5074), (2.5074, 2.5074)];
+
+    fn histories() -> Vec<History> {
+        ["shortest fast", "shortest own", "5ns fast", "5ns own", "operating"].iter().map(|h| h.parse().unwrap()).collect()
+    }
+
+    /// The ramps of D, as (start, end, level reached).
+    fn data_ramps(bench: &ConstraintBench, line: &Timeline, offset: f64) -> Vec<(f64, f64, f64)> {
+        corners_of(bench, line, offset, "D").windows(2).filter(|w| w[0].1 != w[1].1).map(|w| (w[0].0, w[1].0, w[1].1)).collect()
+    }
+
     #[test]
-    fn latch_setup_moves_d_while_the_latch_is_open() {
+    fn hold_keeps_d_quiet_at_the_old_level_for_the_history_before_the_clock() {
         let corner = typ_corner();
-        for cell in latches() {
+        let [dlhq, dllrq] = latches();
+        for cell in [dfrbp_cell(), dlhq, dllrq] {
             let open_level = if cell.clock_rises() { 0.0 } else { corner.vdd() };
             for edge in [Edge::Rise, Edge::Fall] {
-                let bench = constraint_bench(&cell, &corner, Role::Setup, edge, 9e-15, Tolerance::Constraint).unwrap();
-                assert_eq!(bench.figure, Figure::DataToQ);
-                for (data_slew, clock_slew) in [(0.0186, 0.0186), (2.5074, 0.0186), (0.0186, 2.5074), (2.5074, 2.5074)] {
-                    let line = bench.timeline(data_slew, clock_slew);
-                    assert_eq!(bench.nominal_timeline(data_slew, clock_slew), line, "a latch's setup takes its own nominal");
-                    let what = format!("{} {edge} at {data_slew}, {clock_slew}", cell.name);
-                    let reopened = T_REOPEN + bench.fast_ramp;
-                    // D's ramp lies where the latch is open, from the settled offset down to one ending at the clock ramp
-                    let touching = line.clock_cross - line.capture + (1.0 - line.data_fraction) * line.data_ramp;
-                    for offset in [line.settled, (line.settled + touching) / 2.0, touching] {
-                        let clock = corners_of(&bench, &line, offset, &cell.clock);
-                        let data = corners_of(&bench, &line, offset, "D");
-                        let (start, end) = (data[data.len() - 2].0, data[data.len() - 1].0);
-                        assert!(start >= reopened && end <= line.capture + 1e-18, "{what} at {offset:e}: D ramp {start:e} to {end:e}");
-                        assert!(clock.iter().all(|(t, _)| *t <= start || *t >= end), "{what}: the clock moves during D's ramp");
-                        assert_eq!(level_at(&clock, (start + end) / 2.0), open_level, "{what}: the latch is closed");
-                        assert!((line.clock_cross - offset - (start + line.data_fraction * (end - start))).abs() < 1e-18, "{what}: D crosses at the offset");
+                let (old, new) = if edge == Edge::Rise { (0.0, corner.vdd()) } else { (corner.vdd(), 0.0) };
+                for history in histories() {
+                    let bench = constraint_bench(&cell, &corner, Role::Hold, edge, 9e-15, Tolerance::Constraint, history).unwrap();
+                    for (data_slew, clock_slew) in SLEWS {
+                        let what = format!("{} {edge} {history} at {data_slew}, {clock_slew}", cell.name);
+                        if !bench.places(data_slew) {
+                            assert!(bench.timeline(data_slew, clock_slew).is_err(), "{what}");
+                            continue;
+                        }
+                        let line = bench.timeline(data_slew, clock_slew).unwrap();
+                        let quiet = line.quiet;
+                        let earlier = full_ramp(&corner, line.earlier_slew, edge == Edge::Fall);
+                        for offset in [line.floor, 0.0, line.settled] {
+                            let ramps = data_ramps(&bench, &line, offset);
+                            let swept = ramps.last().unwrap();
+                            assert!((line.clock_cross + offset - (swept.0 + line.data_fraction * (swept.1 - swept.0))).abs() < 1e-18, "{what}");
+                            assert_eq!(swept.2, new, "{what}");
+                            match quiet {
+                                None => {
+                                    assert_eq!(ramps.len(), 1, "{what}: D moves before its swept ramp");
+                                    assert_eq!(corners_of(&bench, &line, offset, "D")[0].1, old, "{what}");
+                                }
+                                Some(q) => {
+                                    // the earlier move to the old level, q before the clock ramp and never before the swept ramp
+                                    assert_eq!(ramps.len(), 2, "{what}");
+                                    let (start, end, level) = ramps[0];
+                                    assert_eq!(level, old, "{what}");
+                                    assert!((end - start - earlier).abs() < 1e-18 && (line.capture - end - q).abs() < 1e-18, "{what}: {ramps:?}");
+                                    assert!(swept.0 >= end - 1e-18, "{what} at {offset:e}: the swept ramp starts before D reaches the old level");
+                                    assert!(start >= bench.quiet() - 1e-18, "{what}: D moves during the start sequence");
+                                    if cell.kind == Kind::Latch {
+                                        assert_eq!(level_at(&corners_of(&bench, &line, offset, &cell.clock), start), open_level, "{what}: the latch is closed");
+                                    }
+                                }
+                            }
+                        }
+                        // the floor's ramp ends CLEAR before the clock ramp, or starts as D reaches the old level
+                        let swept = *data_ramps(&bench, &line, line.floor).last().unwrap();
+                        let earlier_end = quiet.map(|q| line.capture - q);
+                        assert!((swept.1 - (line.capture - CLEAR)).abs() < 1e-18 || earlier_end.is_some_and(|end| (swept.0 - end).abs() < 1e-18), "{what}");
+                        let settled = *data_ramps(&bench, &line, line.settled).last().unwrap();
+                        assert!((settled.0 - line.stop).abs() < 1e-18, "{what}: the nominal's ramp starts as the run stops");
+                        assert!(bench.trial(&line, line.floor - 1e-12).is_err(), "{what}");
+                        assert!(bench.trial(&line, line.settled + 1e-12).is_err(), "{what}");
                     }
-                    // D moves after the closing ramp at the floor, and every ramp stands apart at both ends
-                    let data = corners_of(&bench, &line, line.floor, "D");
-                    assert!((data[data.len() - 2].0 - (line.capture + line.clock_ramp + CLEAR)).abs() < 1e-18, "{what}");
-                    for offset in [line.floor, line.settled] {
-                        assert_apart(&ramps(&bench, &line, offset), &what);
-                    }
-                    assert!(bench.trial(&line, line.floor - 1e-12).is_err(), "{what}");
-                    assert!(bench.trial(&line, line.settled + 1e-12).is_err(), "{what}");
                 }
             }
         }
     }
 
     #[test]
-    fn latch_hold_sweeps_d_after_the_settled_old_level() {
+    fn setup_moves_d_away_and_back_the_quiet_time_before_its_swept_edge() {
         let corner = typ_corner();
-        for cell in latches() {
+        let [dlhq, dllrq] = latches();
+        for cell in [dfrbp_cell(), dlhq, dllrq] {
             let open_level = if cell.clock_rises() { 0.0 } else { corner.vdd() };
             for edge in [Edge::Rise, Edge::Fall] {
-                let bench = constraint_bench(&cell, &corner, Role::Hold, edge, 9e-15, Tolerance::Constraint).unwrap();
-                assert_eq!(bench.figure, Figure::Disturbance);
-                let old = if edge == Edge::Rise { 0.0 } else { corner.vdd() };
-                for (data_slew, clock_slew) in [(0.0186, 0.0186), (2.5074, 0.0186), (0.0186, 2.5074), (2.5074, 2.5074)] {
-                    let line = bench.timeline(data_slew, clock_slew);
-                    let what = format!("{} {edge} at {data_slew}, {clock_slew}", cell.name);
-                    let reopened = T_REOPEN + bench.fast_ramp;
-                    for offset in [line.floor, 0.0, line.settled] {
-                        let clock = corners_of(&bench, &line, offset, &cell.clock);
-                        let data = corners_of(&bench, &line, offset, "D");
-                        let n = data.len();
-                        // the old level's ramp, while open, then SETTLED before the closing ramp and the swept ramp
-                        let (old_start, old_end) = (data[n - 4].0, data[n - 3].0);
-                        let (swept_start, swept_end) = (data[n - 2].0, data[n - 1].0);
-                        assert_eq!((data[n - 3].1, data[n - 2].1), (old, old), "{what}");
-                        assert!(old_start >= reopened && level_at(&clock, old_start) == open_level, "{what}: the old level moves while the latch is closed");
-                        assert!(old_end + SETTLED <= line.capture + 1e-18, "{what}: the old level has not settled before the latch closes");
-                        assert!(swept_start - old_end >= SETTLED - 1e-18, "{what} at {offset:e}: the swept ramp starts {:e} s after the old level", swept_start - old_end);
-                        assert!((line.clock_cross + offset - (swept_start + line.data_fraction * (swept_end - swept_start))).abs() < 1e-18, "{what}");
+                let (old, new) = if edge == Edge::Rise { (0.0, corner.vdd()) } else { (corner.vdd(), 0.0) };
+                for history in histories() {
+                    let bench = constraint_bench(&cell, &corner, Role::Setup, edge, 9e-15, Tolerance::Constraint, history).unwrap();
+                    for (data_slew, clock_slew) in SLEWS {
+                        let line = bench.timeline(data_slew, clock_slew).unwrap();
+                        let what = format!("{} {edge} {history} at {data_slew}, {clock_slew}", cell.name);
+                        let (away, back) = (full_ramp(&corner, line.earlier_slew, edge == Edge::Rise), full_ramp(&corner, line.earlier_slew, edge == Edge::Fall));
+                        for offset in [line.floor, (line.floor + line.settled) / 2.0, line.settled] {
+                            let ramps = data_ramps(&bench, &line, offset);
+                            let swept = *ramps.last().unwrap();
+                            assert_eq!(swept.2, new, "{what}");
+                            assert!((line.clock_cross - offset - (swept.0 + line.data_fraction * (swept.1 - swept.0))).abs() < 1e-18, "{what}: D crosses at the offset");
+                            assert_eq!(corners_of(&bench, &line, offset, "D")[0].1, old, "{what}");
+                            match line.quiet {
+                                None => assert_eq!(ramps.len(), 1, "{what}: D moves before its swept ramp"),
+                                Some(q) => {
+                                    assert_eq!(ramps.len(), 3, "{what}: {ramps:?}");
+                                    let ((a0, a1, to_new), (b0, b1, to_old)) = (ramps[0], ramps[1]);
+                                    assert_eq!((to_new, to_old), (new, old), "{what}");
+                                    assert!((a1 - a0 - away).abs() < 1e-18 && (b1 - b0 - back).abs() < 1e-18 && (b0 - a1 - DWELL).abs() < 1e-18, "{what}: {ramps:?}");
+                                    assert!((swept.0 - b1 - q).abs() < 1e-18, "{what}: D quiet for {:e} s, not {q:e} s", swept.0 - b1);
+                                    assert!(a0 >= bench.quiet() - 1e-18, "{what}: D moves during the start sequence");
+                                    // the earlier move is over SETTLED before the clock's threshold crossing
+                                    assert!(line.clock_cross - b1 >= SETTLED - 1e-18, "{what} at {offset:e}: D returns {:e} s before the clock", line.clock_cross - b1);
+                                    // a slow closing ramp may have begun, but not crossed its threshold
+                                    if cell.kind == Kind::Latch {
+                                        let clock = corners_of(&bench, &line, offset, &cell.clock);
+                                        assert!((level_at(&clock, a0) - open_level).abs() < corner.vdd() / 2.0, "{what}: the latch is closed");
+                                    }
+                                }
+                            }
+                        }
+                        // the swept ramp alone never meets the clock ramp at either end of the range
+                        for offset in [line.floor, line.settled] {
+                            let swept = *data_ramps(&bench, &line, offset).last().unwrap();
+                            assert!(swept.1 <= line.capture + 1e-18 || swept.0 >= line.clock_cross - 1e-18, "{what} at {offset:e}");
+                        }
+                        assert!(bench.trial(&line, line.floor - 1e-12).is_err(), "{what}");
+                        assert!(bench.trial(&line, line.settled + 1e-12).is_err(), "{what}");
                     }
-                    let floor = corners_of(&bench, &line, line.floor, "D");
-                    assert!((floor[floor.len() - 1].0 - (line.capture - CLEAR)).abs() < 1e-18, "{what}: the floor's ramp ends CLEAR before the clock ramp");
-                    let settled = corners_of(&bench, &line, line.settled, "D");
-                    assert!((settled[settled.len() - 2].0 - line.stop).abs() < 1e-18, "{what}: the nominal's ramp starts as the run stops");
-                    for offset in [line.floor, line.settled] {
-                        assert_apart(&ramps(&bench, &line, offset), &what);
-                    }
-                    assert!(bench.trial(&line, line.floor - 1e-12).is_err(), "{what}");
-                    assert!(bench.trial(&line, line.settled + 1e-12).is_err(), "{what}");
                 }
             }
         }
+    }
+
+    #[test]
+    fn the_shortest_quiet_time_grows_with_a_slow_hold_ramp_and_longer_ones_must_fit() {
+        let (cell, corner) = (dfrbp_cell(), typ_corner());
+        let two: History = "2ns fast".parse().unwrap();
+        let setup = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, two).unwrap();
+        let hold = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint, two).unwrap();
+        assert!((setup.shortest_quiet(2.5074) - 1.1e-9).abs() < 1e-18 && (hold.shortest_quiet(0.0186) - 1.1e-9).abs() < 1e-18);
+        let slow = ROOM + 0.5 * full_ramp(&corner, 2.5074, true);
+        assert!((hold.shortest_quiet(2.5074) - slow).abs() < 1e-18, "{:e}", hold.shortest_quiet(2.5074));
+        // 2 ns fits at D 0.5 ns but not at 2.5074 ns, where the least offset would come too close to the clock
+        assert!(hold.places(0.5) && hold.timeline(0.5, 0.0186).is_ok());
+        assert!(!hold.places(2.5074));
+        let err = hold.timeline(2.5074, 0.0186).unwrap_err().to_string();
+        assert!(err.contains("cannot be placed at D slew 2.5074"), "{err}");
+        assert!(setup.places(2.5074));
+    }
+
+    #[test]
+    fn a_flip_flop_quiet_from_the_operating_point_takes_its_slave_loop_from_an_initial_condition() {
+        let corner = typ_corner();
+        let cell = dfrbp_cell();
+        let operating: History = "operating".parse().unwrap();
+        // Q starts opposite to the captured level: high for a setup of falling D and a hold of rising D
+        for (role, edge, q_start) in [(Role::Setup, Edge::Rise, false), (Role::Setup, Edge::Fall, true), (Role::Hold, Edge::Rise, true), (Role::Hold, Edge::Fall, false)] {
+            let bench = constraint_bench(&cell, &corner, role, edge, 8e-15, Tolerance::Constraint, operating).unwrap();
+            let line = bench.timeline(0.0186, 0.0186).unwrap();
+            let deck = bench.constraint_deck(&line).unwrap();
+            let (follows, complement) = if q_start { ("1.2e0", "0") } else { ("0", "1.2e0") };
+            assert!(deck.contains(&format!(".ic v(x0.net5)={follows} v(x0.net2)={complement}\n")), "{role:?} {edge}:\n{deck}");
+            // no reset pulse and no earlier capture
+            let reset = corners_of(&bench, &line, 0.0, "RESET_B");
+            assert_eq!(reset, vec![(0.0, corner.vdd())], "{role:?} {edge}");
+            let clock = corners_of(&bench, &line, 0.0, "CLK");
+            assert_eq!(clock.len(), 3, "{role:?} {edge}: {clock:?}");
+            assert!(bench.restart_deck(&line, &Settled { nodes: [("x0.net9".to_string(), 0.0)].into() }).is_err());
+        }
+        // a history's start sequence keeps its reset pulse and capture, with no initial condition
+        let bench = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
+        let line = bench.timeline(0.0186, 0.0186).unwrap();
+        assert!(!bench.constraint_deck(&line).unwrap().contains(".ic"));
+        assert_eq!(corners_of(&bench, &line, 0.0, "CLK").len(), 7);
+        // a latch needs none, and a flip-flop without a slave loop fails
+        let [dlhq, _] = latches();
+        let bench = constraint_bench(&dlhq, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint, operating).unwrap();
+        assert!(!bench.constraint_deck(&bench.timeline(0.0186, 0.0186).unwrap()).unwrap().contains(".ic"));
+        let mut bare = dfrbp_cell();
+        bare.slave = None;
+        let err = constraint_bench(&bare, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint, operating).unwrap_err().to_string();
+        assert!(err.contains("slave loop"), "{err}");
+    }
+
+    #[test]
+    fn only_a_latch_may_skip_the_close_and_reopen() {
+        let corner = typ_corner();
+        let open: History = "shortest fast open".parse().unwrap();
+        let err = constraint_bench(&dfrbp_cell(), &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, open).unwrap_err().to_string();
+        assert!(err.contains("always captures"), "{err}");
+        for cell in latches() {
+            for role in [Role::Setup, Role::Hold] {
+                let closed = constraint_bench(&cell, &corner, role, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
+                let never = constraint_bench(&cell, &corner, role, Edge::Rise, 8e-15, Tolerance::Constraint, open).unwrap();
+                let clock = |bench: &ConstraintBench| corners_of(bench, &bench.timeline(0.0186, 0.0186).unwrap(), 0.0, &cell.clock).len();
+                assert_eq!((clock(&closed), clock(&never)), (7, 3), "{} {role:?}", cell.name);
+            }
+        }
+    }
+
+    #[test]
+    fn a_flip_flops_nominal_takes_the_first_data_slew_under_the_points_own_history() {
+        let (cell, corner) = (dfrbp_cell(), typ_corner());
+        for role in [Role::Setup, Role::Hold] {
+            let bench = constraint_bench(&cell, &corner, role, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
+            assert_eq!(bench.figure, Figure::ClockToQ);
+            // points with the same placed history share one nominal
+            assert_eq!(bench.nominal_timeline(0.5, 0.5).unwrap(), bench.timeline(0.0186, 0.5).unwrap());
+            let own = constraint_bench(&cell, &corner, role, Edge::Rise, 8e-15, Tolerance::Constraint, "shortest own".parse().unwrap()).unwrap();
+            let (nominal, line) = (own.nominal_timeline(2.5074, 0.5).unwrap(), own.timeline(2.5074, 0.5).unwrap());
+            assert_eq!(nominal.data_slew, 0.0186);
+            assert_eq!((nominal.quiet, nominal.earlier_slew), (line.quiet, line.earlier_slew), "{role:?}: the nominal keeps the point's history");
+            if role == Role::Hold {
+                assert_eq!(nominal.capture, line.capture, "the earlier move ends as long before the clock");
+            }
+        }
+        let [dlhq, _] = latches();
+        let hold = constraint_bench(&dlhq, &corner, Role::Hold, Edge::Fall, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
+        assert_eq!(hold.nominal_timeline(0.5, 0.5).unwrap(), hold.timeline(0.0186, 0.5).unwrap());
+        let setup = constraint_bench(&dlhq, &corner, Role::Setup, Edge::Fall, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
+        assert_eq!(setup.nominal_timeline(2.5074, 0.5).unwrap(), setup.timeline(2.5074, 0.5).unwrap(), "a latch's setup takes its own nominal");
     }
 
     #[test]
     fn latch_setup_reads_d_to_q_from_d_crossing() {
         let corner = typ_corner();
         let [dlhq, _] = latches();
-        let bench = constraint_bench(&dlhq, &corner, Role::Setup, Edge::Rise, 9e-15, Tolerance::Constraint).unwrap();
-        let line = bench.timeline(0.0186, 0.0186);
+        let bench = constraint_bench(&dlhq, &corner, Role::Setup, Edge::Rise, 9e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
+        let line = bench.timeline(0.0186, 0.0186).unwrap();
         let offset = 150e-12;
         let script = bench.trial(&line, offset).unwrap();
         let swept = line.clock_cross - offset - line.data_fraction * line.data_ramp;
@@ -1030,8 +1313,8 @@ mod tests {
 
         // a falling D on GATE_N: Q starts high and ends low
         let [_, dllrq] = latches();
-        let bench = constraint_bench(&dllrq, &corner, Role::Setup, Edge::Fall, 9e-15, Tolerance::Constraint).unwrap();
-        let line = bench.timeline(0.0186, 0.0186);
+        let bench = constraint_bench(&dllrq, &corner, Role::Setup, Edge::Fall, 9e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
+        let line = bench.timeline(0.0186, 0.0186).unwrap();
         let crossing = line.clock_cross - offset + 90e-12;
         let trial = bench.read_trial(&line, offset, &output(&[("qcap", 1.2), ("qend", 0.0), ("tq", crossing)])).unwrap();
         assert!((trial.measured.unwrap() - 90e-12).abs() < 1e-18, "{trial:?}");
@@ -1042,7 +1325,7 @@ mod tests {
     /// difference of Q and of each storage node from its twin after the start.
     fn hold_output(q: (f64, f64), first: (f64, f64), second: (f64, f64)) -> Output {
         output(&[
-            ("watch", 3.9e-9),
+            ("watch", 3.8e-9),
             ("q_start", 0.0),
             ("q_min", q.0),
             ("q_max", q.1),
@@ -1057,9 +1340,9 @@ mod tests {
     fn latch_hold_disturbance_is_the_largest_difference_from_the_twin_and_limited_to_a_tenth_of_the_supply() {
         let corner = typ_corner();
         let [dlhq, _] = latches();
-        let bench = constraint_bench(&dlhq, &corner, Role::Hold, Edge::Rise, 9e-15, Tolerance::Constraint).unwrap();
+        let bench = constraint_bench(&dlhq, &corner, Role::Hold, Edge::Rise, 9e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
         assert!(!bench.q_high, "hold of rising D keeps Q at the low level");
-        let line = bench.timeline(0.0186, 0.0186);
+        let line = bench.timeline(0.0186, 0.0186).unwrap();
         let deck = bench.constraint_deck(&line).unwrap();
         assert!(deck.contains("save v(q_0) v(timer) v(x0.qint) v(x0.qint_b) v(q_1) v(x1.qint) v(x1.qint_b)\n"), "{deck}");
         assert!(deck.contains("X1 Q_1 D_twin GATE VDD VSS sg13g2_dlhq_1\nCload1 Q_1 0 {load}\n"), "{deck}");
@@ -1108,19 +1391,6 @@ mod tests {
         assert!(read(&hold_output(quiet, (0.0, f64::NAN), quiet)).is_err());
     }
 
-    #[test]
-    fn a_flip_flop_keeps_the_nominal_of_the_first_data_slew() {
-        let (cell, corner) = (dfrbp_cell(), typ_corner());
-        for role in [Role::Setup, Role::Hold] {
-            let bench = constraint_bench(&cell, &corner, role, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap();
-            assert_eq!(bench.figure, Figure::ClockToQ);
-            assert_eq!(bench.nominal_timeline(2.5074, 0.5), bench.timeline(0.0186, 0.5));
-        }
-        let [dlhq, _] = latches();
-        let hold = constraint_bench(&dlhq, &corner, Role::Hold, Edge::Fall, 8e-15, Tolerance::Constraint).unwrap();
-        assert_eq!(hold.nominal_timeline(2.5074, 0.5), hold.timeline(0.0186, 0.5));
-    }
-
     /// Largest step of the transient in one run's commands, s.
     fn tran_step(script: &str) -> f64 {
         let line = script.lines().find_map(|l| l.strip_prefix("tran ")).expect("a tran line");
@@ -1133,9 +1403,9 @@ mod tests {
         let [dlhq, _] = latches();
         for (tolerance, largest) in [(Tolerance::Constraint, 20e-12), (Tolerance::Tight, 1e-12)] {
             for (cell, role) in [(&dfrbp, Role::Setup), (&dfrbp, Role::Hold), (&dlhq, Role::Setup), (&dlhq, Role::Hold)] {
-                let bench = constraint_bench(cell, &corner, role, Edge::Rise, 8e-15, tolerance).unwrap();
+                let bench = constraint_bench(cell, &corner, role, Edge::Rise, 8e-15, tolerance, History::shortest_fast()).unwrap();
                 for data_slew in [0.0186, 2.5074] {
-                    let line = bench.timeline(data_slew, 0.04971);
+                    let line = bench.timeline(data_slew, 0.04971).unwrap();
                     for offset in [line.floor / 2.0, line.settled] {
                         let step = tran_step(&bench.trial(&line, offset).unwrap());
                         assert_eq!(step, largest, "{} {role:?} {tolerance:?} at D {data_slew}, offset {offset:e}", cell.name);
@@ -1232,8 +1502,8 @@ mod tests {
     fn runs_may_end_ten_tau_after_the_last_edge_has_reached_q() {
         let (cell, corner) = (dfrbp_cell(), typ_corner());
         let verdict = flat_verdict(25e-12, 300e-12);
-        let setup = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap().ending(&verdict);
-        let line = setup.timeline(0.0186, 0.0186);
+        let setup = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap().ending(&verdict);
+        let line = setup.timeline(0.0186, 0.0186).unwrap();
         // D before the clock: the clock ramp is the last edge
         let earliest = setup.earliest_end(&line, 100e-12).unwrap().unwrap();
         assert!((earliest - (line.capture + line.clock_ramp + 300e-12 + 250e-12)).abs() < 1e-18, "{earliest:e}");
@@ -1250,12 +1520,12 @@ mod tests {
 
         // an earliest end within the last two steps keeps the full length, one just before does not
         let instant = flat_verdict(25e-12, 1e-12);
-        let short = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap().ending(&instant);
+        let short = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap().ending(&instant);
         let room = line.stop - (line.capture + line.clock_ramp + 250e-12);
         let reaching = flat_verdict(25e-12, room - 2.0 * 2e-11 + 1e-15);
         let before = flat_verdict(25e-12, room - 2.0 * 2e-11 - 1e-15);
         assert!(short.trial(&line, 100e-12).unwrap().contains("stop when"));
-        let bench = |verdict| constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap().ending(verdict).trial(&line, 100e-12).unwrap();
+        let bench = |verdict| constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap().ending(verdict).trial(&line, 100e-12).unwrap();
         assert!(!bench(&reaching).contains("stop when"));
         assert!(bench(&before).contains("stop when"));
         // D after the clock, at the floor: its ramp is the last edge
@@ -1264,12 +1534,12 @@ mod tests {
         assert!((late - (data_end + 550e-12)).abs() < 1e-18);
 
         // a hold whose swept ramp starts as the run stops keeps its full length
-        let hold = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap().ending(&verdict);
-        let line = hold.timeline(0.0186, 0.0186);
+        let hold = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap().ending(&verdict);
+        let line = hold.timeline(0.0186, 0.0186).unwrap();
         assert!(!hold.trial(&line, line.settled).unwrap().contains("stop when"));
         assert!(hold.trial(&line, 0.0).unwrap().contains("stop when"));
         // without a verdict no run ends early
-        let plain = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap();
+        let plain = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
         assert!(!plain.trial(&line, 0.0).unwrap().contains("stop when"));
     }
 
@@ -1277,8 +1547,8 @@ mod tests {
     fn a_run_must_end_between_its_earliest_end_and_the_stop_time() {
         let (cell, corner) = (dfrbp_cell(), typ_corner());
         let verdict = flat_verdict(25e-12, 300e-12);
-        let bench = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint).unwrap().ending(&verdict).restarted();
-        let line = bench.timeline(0.0186, 0.0186);
+        let bench = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap().ending(&verdict).restarted();
+        let line = bench.timeline(0.0186, 0.0186).unwrap();
         let earliest = bench.earliest_end(&line, 100e-12).unwrap().unwrap();
         let slack = 1e-6 * line.stop;
         let ended = |end: f64| bench.run_end(&line, 100e-12, &output(&[("tend", end - bench.quiet())]));

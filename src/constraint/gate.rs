@@ -1,7 +1,7 @@
 //! Setup and hold between the grid points of a written library.
 
 use super::bench::ConstraintPoint;
-use super::{point_key, run_points, timing_type, ConstraintPoints, Found, Settings, EDGES};
+use super::{point_key, run_points, timing_type, ConstraintPoints, Found, Histories, Settings, EDGES};
 use crate::arc::{Quantity, Role};
 use crate::cell::Cell;
 use crate::constraint::bench::Tolerance;
@@ -90,7 +90,10 @@ pub fn judge_between(points: &[BetweenPoint]) -> Result<usize> {
 
 /// Fresh searches at the points between the grid of every setup and hold table of
 /// a written flip-flop or latch library, each starting from the table's own value.
-pub fn measure_between(kit: &Kit, cell: &Cell, corner: &Corner, library: &WrittenLibrary, load: f64, runs_dir: &Path, jobs: usize) -> Result<Vec<BetweenPoint>> {
+/// Each point is searched under every history of `histories` (the chosen ones and
+/// the curve's next worst) and the more conservative value is judged.
+#[allow(clippy::too_many_arguments)]
+pub fn measure_between(kit: &Kit, cell: &Cell, corner: &Corner, library: &WrittenLibrary, load: f64, histories: &Histories, runs_dir: &Path, jobs: usize) -> Result<Vec<BetweenPoint>> {
     let mut wanted = Vec::new();
     let mut guesses = ConstraintPoints::default();
     let mut labels = Vec::new();
@@ -108,7 +111,7 @@ pub fn measure_between(kit: &Kit, cell: &Cell, corner: &Corner, library: &Writte
             }
         }
     }
-    let found = run_points(kit, cell, corner, load, Settings::full(Tolerance::Constraint, RESOLUTION), &wanted, &mut guesses, "between", runs_dir, jobs)?;
+    let found = run_points(kit, cell, corner, load, Settings::full(Tolerance::Constraint, RESOLUTION), histories, &wanted, &mut guesses, "between", runs_dir, jobs)?;
     Ok(wanted
         .iter()
         .zip(found)

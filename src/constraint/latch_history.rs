@@ -3,7 +3,8 @@
 use super::bench::{constraint_bench, ConstraintBench, ConstraintPoint, Timeline, Tolerance};
 use super::search::{Next, Trial, RESOLUTION};
 use super::second_sim::written_constraint;
-use super::{clock_to_q_at, run_points, ConstraintPoints, Settings, EDGES};
+use super::history::History;
+use super::{clock_to_q_at, run_points, ConstraintPoints, Histories, Settings, EDGES};
 use crate::arc::Role;
 use crate::cell::{load_cells, Cell, Edge};
 use crate::corner::{load_corners, Corner};
@@ -178,8 +179,8 @@ struct PlainResult {
 
 impl PlainCase<'_> {
     fn bench(&self) -> Result<(ConstraintBench<'_>, Timeline)> {
-        let bench = constraint_bench(self.cell, self.corner, Role::Hold, self.edge, self.load, Tolerance::Constraint)?;
-        let line = bench.timeline(SLEW, SLEW);
+        let bench = constraint_bench(self.cell, self.corner, Role::Hold, self.edge, self.load, Tolerance::Constraint, History::shortest_fast())?;
+        let line = bench.timeline(SLEW, SLEW).unwrap();
         Ok((bench, line))
     }
 
@@ -303,10 +304,10 @@ struct Row {
 fn bench_holds(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, step: &str, runs: &Path) -> Vec<(f64, f64)> {
     let points: Vec<ConstraintPoint> = EDGES.iter().map(|edge| ConstraintPoint { role: Role::Hold, edge: *edge, data_slew: SLEW, clock_slew: SLEW }).collect();
     let mut found = ConstraintPoints::default();
-    let holds = run_points(kit, cell, corner, load, Settings::full(Tolerance::Constraint, RESOLUTION), &points, &mut found, step, runs, JOBS).expect("bench search");
+    let holds = run_points(kit, cell, corner, load, Settings::full(Tolerance::Constraint, RESOLUTION), &Histories::uniform(History::shortest_fast()), &points, &mut found, step, runs, JOBS).expect("bench search");
     let mut sides = Vec::new();
     for (side, shift) in [("below", -SLOPE_STEP), ("above", SLOPE_STEP)] {
-        let offsets: Vec<(ConstraintPoint, f64)> = points.iter().zip(&holds).map(|(point, found)| (*point, found.value + shift)).collect();
+        let offsets: Vec<(ConstraintPoint, History, f64)> = points.iter().zip(&holds).map(|(point, found)| (*point, History::shortest_fast(), found.value + shift)).collect();
         let figures = clock_to_q_at(kit, cell, corner, load, &offsets, &runs.join(format!("{step}_{side}")), JOBS).expect("bench runs beside the hold");
         sides.push(figures.into_iter().map(|(_, figure)| figure.expect("a hold run always has a disturbance")).collect::<Vec<f64>>());
     }

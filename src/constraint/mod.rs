@@ -1,7 +1,9 @@
 //! Setup and hold tables of the flip-flops and latches.
 
 pub mod bench;
+pub mod curve;
 pub mod gate;
+pub mod history;
 pub mod knots;
 pub mod search;
 #[cfg(test)]
@@ -22,6 +24,7 @@ use crate::pool::{self, Budget};
 use crate::session::Live;
 use anyhow::{anyhow, ensure, Context, Result};
 use bench::{check_restart, constraint_bench, read_settled, ConstraintBench, ConstraintPoint, Figure, Settled, Timeline, Tolerance, Verdict, RESTART_DECK, STATE_FILE};
+use history::History;
 use search::{Next, RESOLUTION};
 use std::collections::BTreeMap;
 use std::fs;
@@ -207,12 +210,12 @@ fn search_batch(kit: &Kit, batch: &Batch, runs_dir: &Path, time: f64) -> Result<
 fn search_in(kit: &Kit, batch: &Batch, dir: &Path, time: f64) -> Result<Vec<Found>> {
     let (first, _) = &batch.points[0];
     let bench = &batch.bench;
-    let mut runner = Runner::start(kit, dir, bench, &bench.nominal_timeline(first.data_slew, first.clock_slew))?;
+    let mut runner = Runner::start(kit, dir, bench, &bench.nominal_timeline(first.data_slew, first.clock_slew)?)?;
     let mut done: Vec<(ConstraintPoint, Found)> = Vec::new();
     // one nominal run serves every point of the batch with the same nominal times
     let mut nominal: Option<(Timeline, f64)> = None;
     for (point, prediction) in &batch.points {
-        let nominal_line = bench.nominal_timeline(point.data_slew, point.clock_slew);
+        let nominal_line = bench.nominal_timeline(point.data_slew, point.clock_slew)?;
         let (value, runs_before) = match &nominal {
             Some((line, value)) if *line == nominal_line => (*value, 1),
             _ => {
@@ -222,7 +225,7 @@ fn search_in(kit: &Kit, batch: &Batch, dir: &Path, time: f64) -> Result<Vec<Foun
                 (value, 0)
             }
         };
-        let line = bench.timeline(point.data_slew, point.clock_slew);
+        let line = bench.timeline(point.data_slew, point.clock_slew)?;
         let settled = search::Trial { offset: line.settled, measured: Some(value) };
         let guess = prediction.or_else(|| extrapolate(&done, point, time));
         let mut search = bench.search(settled, &line, guess, batch.resolution)?;
@@ -275,7 +278,33 @@ impl<'v> Settings<'v> {
     }
 }
 
-/// Runs every point, one session for each arc, edge and clock slew, of BATCH_POINTS points at most.
+/// The histories of D that each table is searched under, by arc and data edge.
+/// An entry searched under two takes the more conservative value.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Histories {
+    by_table: BTreeMap<(Role, Edge), Vec<History>>,
+}
+
+impl Histories {
+    /// Every arc and data edge under one history.
+    pub fn uniform(history: History) -> Histories {
+        let by_table = ROLES.iter().flat_map(|role| EDGES.iter().map(move |edge| ((*role, *edge), vec![history]))).collect();
+        Histories { by_table }
+    }
+
+    pub fn insert(&mut self, role: Role, edge: Edge, histories: Vec<History>) -> Result<()> {
+        ensure!(!histories.is_empty(), "{role:?} of D {edge} needs a history");
+        ensure!(self.by_table.insert((role, edge), histories).is_none(), "{role:?} of D {edge} is given its histories twice");
+        Ok(())
+    }
+
+    pub fn of(&self, role: Role, edge: Edge) -> Result<&[History]> {
+        self.by_table.get(&(role, edge)).map(Vec::as_slice).ok_or_else(|| anyhow!("no history of D is chosen for {role:?} of D {edge}"))
+    }
+}
+
+/// Runs every point under each of its histories and keeps the more conservative
+/// value: the later setup or the later hold. A point's runs count every history.
 #[allow(clippy::too_many_arguments)]
 fn run_points(
     kit: &Kit,
@@ -283,22 +312,66 @@ fn run_points(
     corner: &Corner,
     load: f64,
     settings: Settings,
+    histories: &Histories,
     wanted: &[ConstraintPoint],
     points: &mut ConstraintPoints,
     step: &str,
     runs_dir: &Path,
     jobs: usize,
 ) -> Result<Vec<Found>> {
-    let mut groups: BTreeMap<(Role, Edge, u64), Vec<ConstraintPoint>> = BTreeMap::new();
+    let mut pairs = Vec::new();
     for point in wanted {
-        groups.entry((point.role, point.edge, point.clock_slew.to_bits())).or_default().push(*point);
+        pairs.extend(histories.of(point.role, point.edge)?.iter().map(|h| (*point, *h)));
+    }
+    let found = search_points(kit, cell, corner, load, settings, &pairs, points, step, runs_dir, jobs)?;
+    let mut merged: BTreeMap<PointKey, Found> = BTreeMap::new();
+    for ((point, _), found) in pairs.iter().zip(found) {
+        *points.runs.entry(point.role).or_default() += found.runs;
+        merged
+            .entry(point_key(point))
+            .and_modify(|kept| *kept = Found { runs: kept.runs + found.runs, ..more_conservative(*kept, found) })
+            .or_insert(found);
+    }
+    points.values.extend(merged);
+    Ok(wanted.iter().map(|p| points.found(p).expect("every wanted point was searched")).collect())
+}
+
+/// The later of two constraints, with its own nominal. Both setup and hold
+/// grow towards the conservative side.
+fn more_conservative(a: Found, b: Found) -> Found {
+    if b.value > a.value {
+        b
+    } else {
+        a
+    }
+}
+
+/// Searches every point under its history, one session for each arc, edge, clock
+/// slew and history, of BATCH_POINTS points at most. Guesses come from `guesses`.
+#[allow(clippy::too_many_arguments)]
+pub(crate) fn search_points(
+    kit: &Kit,
+    cell: &Cell,
+    corner: &Corner,
+    load: f64,
+    settings: Settings,
+    wanted: &[(ConstraintPoint, History)],
+    guesses: &mut ConstraintPoints,
+    step: &str,
+    runs_dir: &Path,
+    jobs: usize,
+) -> Result<Vec<Found>> {
+    type GroupKey = (Role, Edge, u64, (u8, u64, history::Earlier, bool));
+    let mut groups: BTreeMap<GroupKey, (History, Vec<ConstraintPoint>)> = BTreeMap::new();
+    for (point, history) in wanted {
+        groups.entry((point.role, point.edge, point.clock_slew.to_bits(), history.cost())).or_insert_with(|| (*history, Vec::new())).1.push(*point);
     }
     let mut batches = Vec::new();
-    for ((role, edge, _), mut group) in groups {
+    for ((role, edge, _, _), (history, mut group)) in groups {
         group.sort_by(|a, b| a.data_slew.total_cmp(&b.data_slew));
         for chunk in group.chunks(BATCH_POINTS) {
             let number = batches.len();
-            let mut bench = constraint_bench(cell, corner, role, edge, load, settings.tolerance)?;
+            let mut bench = constraint_bench(cell, corner, role, edge, load, settings.tolerance, history)?;
             if settings.restart {
                 bench = bench.restarted();
             }
@@ -309,31 +382,34 @@ fn run_points(
                 bench,
                 resolution: settings.resolution,
                 name: format!("constraint_{}_{}_{step}_{}_{edge}_{number}", cell.name, corner.name, format!("{role:?}").to_lowercase()),
-                points: chunk.iter().map(|p| (*p, points.neighbours(p, corner.time))).collect(),
+                points: chunk.iter().map(|p| (*p, guesses.neighbours(p, corner.time))).collect(),
             });
         }
     }
     let label = format!("{} {step}", corner.name);
     let results = pool::run_each(&batches, jobs, &label, |batch| search_batch(kit, batch, runs_dir, corner.time))?;
 
+    let mut by_point: BTreeMap<(PointKey, (u8, u64, history::Earlier, bool)), Found> = BTreeMap::new();
     for (batch, (values, seconds)) in batches.iter().zip(results) {
         let role = batch.points[0].0.role;
-        *points.core_seconds.entry(role).or_default() += seconds;
+        *guesses.core_seconds.entry(role).or_default() += seconds;
         for ((point, _), value) in batch.points.iter().zip(values) {
-            *points.runs.entry(role).or_default() += value.runs;
-            points.values.insert(point_key(point), value);
+            by_point.insert((point_key(point), batch.bench.history().cost()), value);
         }
     }
-    Ok(wanted.iter().map(|p| points.found(p).expect("every wanted point was searched")).collect())
+    wanted
+        .iter()
+        .map(|(point, history)| by_point.get(&(point_key(point), history.cost())).copied().ok_or_else(|| anyhow!("{point:?} under {history} was not searched")))
+        .collect()
 }
 
 /// The nominal figure and the figure at one offset for each point (clock to Q, or
 /// on a latch D to Q or the disturbance), each point in a session of its own; none
 /// where the run at the offset makes no capture.
-pub fn clock_to_q_at(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, offsets: &[(ConstraintPoint, f64)], runs_dir: &Path, jobs: usize) -> Result<Vec<(f64, Option<f64>)>> {
-    let results = pool::run_each(offsets, jobs, &format!("{} at offsets", corner.name), |(point, offset)| {
-        let bench = constraint_bench(cell, corner, point.role, point.edge, load, Tolerance::Constraint)?;
-        let (nominal_line, line) = (bench.nominal_timeline(point.data_slew, point.clock_slew), bench.timeline(point.data_slew, point.clock_slew));
+pub fn clock_to_q_at(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, offsets: &[(ConstraintPoint, History, f64)], runs_dir: &Path, jobs: usize) -> Result<Vec<(f64, Option<f64>)>> {
+    let results = pool::run_each(offsets, jobs, &format!("{} at offsets", corner.name), |(point, history, offset)| {
+        let bench = constraint_bench(cell, corner, point.role, point.edge, load, Tolerance::Constraint, *history)?;
+        let (nominal_line, line) = (bench.nominal_timeline(point.data_slew, point.clock_slew)?, bench.timeline(point.data_slew, point.clock_slew)?);
         let name = format!("offset_{}_{}_{}_{}", cell.name, corner.name, format!("{:?}", point.role).to_lowercase(), point.edge);
         let dir = runs_dir.join(name);
         let mut live = Live::start(kit, &dir, &bench.constraint_deck(&nominal_line)?)?;
@@ -539,6 +615,7 @@ pub fn measure_constraint_arcs(
     load: f64,
     extra: &[ConstraintPoint],
     earlier: Earlier,
+    histories: &Histories,
     verdict: Option<&Verdict>,
     runs_dir: &Path,
     jobs: usize,
@@ -570,7 +647,7 @@ pub fn measure_constraint_arcs(
     let mut added = Vec::new();
     let mut worst_miss: BTreeMap<Role, Option<f64>> = ROLES.iter().map(|r| (*r, None)).collect();
     let run = |wanted: &[ConstraintPoint], points: &mut ConstraintPoints, step: &str| {
-        run_points(kit, cell, corner, load, Settings::early(Tolerance::Constraint, RESOLUTION, verdict), wanted, points, step, runs_dir, jobs)
+        run_points(kit, cell, corner, load, Settings::early(Tolerance::Constraint, RESOLUTION, verdict), histories, wanted, points, step, runs_dir, jobs)
     };
     let grid_points = |grids: &BTreeMap<Role, Grid>, points: &ConstraintPoints| -> Vec<ConstraintPoint> {
         let mut wanted = Vec::new();
@@ -640,8 +717,8 @@ pub fn measure_constraint_arcs(
     check.values.insert(point_key(&point), points.found(&point).expect("seeded"));
     let mut tight_points = ConstraintPoints::default();
     tight_points.values.insert(point_key(&point), points.found(&point).expect("seeded"));
-    let default = run_points(kit, cell, corner, load, Settings::early(Tolerance::Constraint, fine, verdict), &[point], &mut check, "default", runs_dir, jobs)?[0];
-    let tight = run_points(kit, cell, corner, load, Settings::early(Tolerance::Tight, fine, None), &[point], &mut tight_points, "tight", runs_dir, jobs)?[0];
+    let default = run_points(kit, cell, corner, load, Settings::early(Tolerance::Constraint, fine, verdict), histories, &[point], &mut check, "default", runs_dir, jobs)?[0];
+    let tight = run_points(kit, cell, corner, load, Settings::early(Tolerance::Tight, fine, None), histories, &[point], &mut tight_points, "tight", runs_dir, jobs)?[0];
     tolerance_agrees(default.value, tight.value).map_err(|e| anyhow!("{} at {}: {e}", cell.name, corner.name))?;
 
     // the first entry of every table line again, from time zero and to the full stop time
@@ -655,7 +732,7 @@ pub fn measure_constraint_arcs(
     for point in &lines {
         full.repeats.insert(point_key(point), points.found(point).expect("every grid point was searched").value);
     }
-    let full_found = run_points(kit, cell, corner, load, Settings::full(Tolerance::Constraint, RESOLUTION), &lines, &mut full, "full", runs_dir, jobs)?;
+    let full_found = run_points(kit, cell, corner, load, Settings::full(Tolerance::Constraint, RESOLUTION), histories, &lines, &mut full, "full", runs_dir, jobs)?;
     let misses: Vec<String> = lines
         .iter()
         .zip(&full_found)

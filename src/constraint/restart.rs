@@ -3,7 +3,8 @@
 use super::bench::{check_restart, constraint_bench, read_settled, ConstraintPoint, Settled, Tolerance, Verdict, RESTART_DECK, STATE_FILE};
 use super::search::RESOLUTION;
 use super::gate::read_library_file;
-use super::{prior_tables, run_points, same_lattice_point, ConstraintPoints, Settings, EDGES};
+use super::history::{self, History};
+use super::{prior_tables, run_points, same_lattice_point, ConstraintPoints, Histories, Settings, EDGES};
 use crate::arc::Role;
 use crate::cell::{load_cells, Cell};
 use crate::corner::{load_corners, Corner};
@@ -21,6 +22,7 @@ struct Sample {
     load: f64,
     verdict: Verdict,
     guesses: ConstraintPoints,
+    histories: Histories,
 }
 
 fn sample(name: &str) -> Sample {
@@ -33,7 +35,8 @@ fn sample(name: &str) -> Sample {
     let delays = library.delays.iter().map(|t| (t.index_1.clone(), t.index_2.clone(), t.values.clone())).collect();
     let verdict = Verdict::new(rise.tau.max(fall.tau), delays).expect("verdict");
     let guesses = ConstraintPoints { prior: prior_tables(&cell, &corner, &library).expect("committed tables"), ..Default::default() };
-    Sample { kit, cell, corner, load: rise.cload, verdict, guesses }
+    let histories = history::committed(&root(), name, "typ", false).expect("committed histories");
+    Sample { kit, cell, corner, load: rise.cload, verdict, guesses, histories }
 }
 
 fn runs_dir(name: &str) -> PathBuf {
@@ -42,9 +45,9 @@ fn runs_dir(name: &str) -> PathBuf {
 
 /// Searches `points` from the committed values with the given settings, s.
 fn search(sample: &mut Sample, points: &[ConstraintPoint], settings: Settings, step: &str, name: &str) -> Vec<f64> {
-    let Sample { kit, cell, corner, load, guesses, .. } = sample;
+    let Sample { kit, cell, corner, load, guesses, histories, .. } = sample;
     let mut found = ConstraintPoints { prior: guesses.prior.clone(), ..Default::default() };
-    run_points(kit, cell, corner, *load, settings, points, &mut found, step, &runs_dir(name), 2).expect("search").iter().map(|f| f.value).collect()
+    run_points(kit, cell, corner, *load, settings, histories, points, &mut found, step, &runs_dir(name), 2).expect("search").iter().map(|f| f.value).collect()
 }
 
 /// Key of a point on signoff/pending where restarted runs miss the full-length lattice point.
@@ -105,8 +108,8 @@ fn shortened_searches_land_on_the_full_length_lattice_points_or_stand_on_the_pen
 #[test]
 fn a_start_up_state_with_one_node_missing_fails_naming_it() {
     let sample = sample("sg13g2_dfrbp_1");
-    let bench = constraint_bench(&sample.cell, &sample.corner, Role::Hold, crate::cell::Edge::Rise, sample.load, Tolerance::Constraint).unwrap().restarted();
-    let line = bench.nominal_timeline(0.0186, 0.0186);
+    let bench = constraint_bench(&sample.cell, &sample.corner, Role::Hold, crate::cell::Edge::Rise, sample.load, Tolerance::Constraint, History::shortest_fast()).unwrap().restarted();
+    let line = bench.nominal_timeline(0.0186, 0.0186).unwrap();
     let dir = runs_dir("restart_missing_node");
     let mut live = Live::start(&sample.kit, &dir, &bench.constraint_deck(&line).unwrap()).unwrap();
     live.ask(&bench.startup()).unwrap();
@@ -166,8 +169,8 @@ set csnumprec=15
 #[test]
 fn a_latch_hold_disturbed_after_the_closing_edge_is_judged_failing_with_runs_ending_at_their_verdict() {
     let dlhq = sample("sg13g2_dlhq_1");
-    let bench = constraint_bench(&dlhq.cell, &dlhq.corner, Role::Hold, crate::cell::Edge::Fall, dlhq.load, Tolerance::Constraint).unwrap().ending(&dlhq.verdict);
-    let line = bench.timeline(0.0186, 0.0186);
+    let bench = constraint_bench(&dlhq.cell, &dlhq.corner, Role::Hold, crate::cell::Edge::Fall, dlhq.load, Tolerance::Constraint, History::shortest_fast()).unwrap().ending(&dlhq.verdict);
+    let line = bench.timeline(0.0186, 0.0186).unwrap();
     // D crosses 120 ps before the closing edge's crossing and reaches Q 176 ps later
     let offset = -120e-12;
     let reaches_q = line.clock_cross() + offset + 176e-12;

@@ -3,6 +3,7 @@
 use super::bench::{ConstraintPoint, Tolerance};
 use super::search::RESOLUTION;
 use super::gate::read_library_file;
+use super::history;
 use super::{prior_tables, run_points, ConstraintPoints, Prior, Settings};
 use crate::arc::Role;
 use crate::cell::{load_cells, Edge};
@@ -132,7 +133,8 @@ fn dlhq_search(role: Role, edge: Edge, tolerance: Tolerance, name: &str) -> f64 
     let point = ConstraintPoint { role, edge, data_slew: 0.0186, clock_slew: 0.0186 };
     let mut points = ConstraintPoints::default();
     let runs = root().join("build/runs/tests").join(name);
-    let found = run_points(&kit, &cells[0], &corners[0], LATCH_LOAD, Settings::full(tolerance, RESOLUTION), &[point], &mut points, "check", &runs, 1).expect("search");
+    let histories = history::committed(&root(), "sg13g2_dlhq_1", "typ", false).expect("committed histories");
+    let found = run_points(&kit, &cells[0], &corners[0], LATCH_LOAD, Settings::full(tolerance, RESOLUTION), &histories, &[point], &mut points, "check", &runs, 1).expect("search");
     found[0].value
 }
 
