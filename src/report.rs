@@ -1,5 +1,6 @@
 //! Short per-corner reports in Markdown.
 
+use crate::constraint::history::{ChosenTable, CurveBudget, CurveRow, History};
 use crate::liberty::number;
 use anyhow::{anyhow, ensure, Result};
 use crate::pool::Budget;
@@ -38,6 +39,15 @@ pub struct ConstraintSummary {
     pub guesses: Option<String>,
     /// the index is the earlier libraries', kept with no probing
     pub kept_index: bool,
+    pub history: HistorySummary,
+}
+
+/// The committed curve of the history of D of one cell and corner, its choice and cost.
+#[derive(Debug, Clone, PartialEq)]
+pub struct HistorySummary {
+    pub curve: Vec<CurveRow>,
+    pub choices: Vec<ChosenTable>,
+    pub budget: CurveBudget,
 }
 
 /// A row with a stated range that holds too few held-out offsets for the gate to judge it.
@@ -347,6 +357,7 @@ fn constraint_section(text: &mut String, summary: &ConstraintSummary) -> Result<
         }
         text.push('\n');
     }
+    history_section(text, summary)?;
     if let Some(folder) = &summary.guesses {
         let _ = writeln!(
             text,
@@ -362,6 +373,85 @@ fn constraint_section(text: &mut String, summary: &ConstraintSummary) -> Result<
         tight * PS,
         (default - tight).abs() * PS
     );
+    Ok(())
+}
+
+/// The curve of each arc over the history of D, a table for each arc with a row for
+/// each history and a column for each data edge and probed point.
+fn history_section(text: &mut String, summary: &ConstraintSummary) -> Result<()> {
+    let history = &summary.history;
+    let runs: usize = summary.arcs.iter().map(|a| a.runs).sum();
+    let seconds: f64 = summary.arcs.iter().map(|a| a.core_seconds).sum();
+    let _ = writeln!(
+        text,
+        "### History of D\n\n\
+         A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the \
+         measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the \
+         point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The \
+         shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. \
+         Run `{}` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast {} point \
+         under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of \
+         histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took {} runs and \
+         {:.1} core-seconds, beside {} runs and {:.1} core-seconds for this run's setup and hold tables. Values in ps.\n",
+        history.budget.run_id, summary.clock, history.budget.runs, history.budget.core_seconds, runs, seconds
+    );
+    for role in ["setup", "hold"] {
+        let rows: Vec<&CurveRow> = history.curve.iter().filter(|r| r.role == role).collect();
+        ensure!(!rows.is_empty(), "{}: the committed curve holds no {role} rows", summary.cell);
+        let mut columns: Vec<(crate::cell::Edge, u64, u64)> = Vec::new();
+        let mut names: Vec<&str> = Vec::new();
+        for row in &rows {
+            let column = (row.edge, row.data_slew.to_bits(), row.clock_slew.to_bits());
+            if !columns.contains(&column) {
+                columns.push(column);
+            }
+            if !names.contains(&row.history.as_str()) {
+                names.push(&row.history);
+            }
+        }
+        let _ = write!(text, "| {role}, history |");
+        for (edge, data, clock) in &columns {
+            let _ = write!(text, " D {edge}, {} / {} |", number(f64::from_bits(*data))?, number(f64::from_bits(*clock))?);
+        }
+        text.push_str("\n|---|");
+        text.push_str(&"---:|".repeat(columns.len()));
+        text.push('\n');
+        for name in &names {
+            name.parse::<History>()?;
+            let mut marks = Vec::new();
+            for choice in history.choices.iter().filter(|c| c.role == role) {
+                if choice.chosen.iter().any(|c| c == name) {
+                    marks.push(format!("chosen, D {}", choice.edge));
+                } else if choice.next == *name {
+                    marks.push(format!("next, D {}", choice.edge));
+                }
+            }
+            let label = if marks.is_empty() { name.to_string() } else { format!("{name} ({})", marks.join(", ")) };
+            let _ = write!(text, "| {label} |");
+            for (edge, data, clock) in &columns {
+                let row = rows
+                    .iter()
+                    .find(|r| r.history == *name && r.edge == *edge && r.data_slew.to_bits() == *data && r.clock_slew.to_bits() == *clock)
+                    .ok_or_else(|| anyhow!("{}: the committed curve has no {role} point of {name}", summary.cell))?;
+                let _ = write!(text, " {} |", row.value_s.map_or("–".to_string(), |v| format!("{:.2}", v * PS)));
+            }
+            text.push('\n');
+        }
+        text.push('\n');
+        for choice in history.choices.iter().filter(|c| c.role == role) {
+            let (chosen, verb) = match choice.chosen.as_slice() {
+                [one] => (format!("`{one}`"), "is measured under"),
+                [one, two] => (format!("`{one}` and `{two}`, each entry the later of the two"), "is measured under both"),
+                _ => ("none".to_string(), "has"),
+            };
+            let _ = writeln!(
+                text,
+                "The {role} table of D {} {verb} {chosen}, at most {:.2} ps short of the most conservative value. The gate adds `{}`.",
+                choice.edge, choice.shortfall_ps, choice.next
+            );
+        }
+        text.push('\n');
+    }
     Ok(())
 }
 
@@ -551,7 +641,75 @@ mod tests {
             tolerance: (118.29e-12, 118.31e-12),
             guesses: kept_index.then(|| "liberty".to_string()),
             kept_index,
+            history: history_summary(),
         }
+    }
+
+    /// A canned curve of two histories at two points of each arc, rising and falling D.
+    fn history_summary() -> HistorySummary {
+        use crate::cell::Edge;
+        let mut curve = Vec::new();
+        for role in ["setup", "hold"] {
+            for edge in [Edge::Rise, Edge::Fall] {
+                for (history, shift) in [("shortest fast", 0.0), ("operating", -2.0e-12)] {
+                    for (data_slew, clock_slew, value) in [(0.0186, 0.0186, -44.3e-12), (2.24789, 0.12038, -270.0e-12)] {
+                        let placed = !(history == "operating" && data_slew > 1.0 && role == "setup");
+                        curve.push(CurveRow {
+                            cell: "sg13g2_dfrbp_1".into(),
+                            corner: "typ".into(),
+                            role: role.into(),
+                            edge,
+                            data_slew,
+                            clock_slew,
+                            history: history.into(),
+                            quiet_s: None,
+                            value_s: placed.then_some(value + shift),
+                            runs: 4,
+                            run_id: "abc-release_history-2026-12-21".into(),
+                        });
+                    }
+                }
+            }
+        }
+        let choice = |role: &str, edge: Edge, chosen: &[&str], next: &str| ChosenTable {
+            cell: "sg13g2_dfrbp_1".into(),
+            corner: "typ".into(),
+            role: role.into(),
+            edge,
+            chosen: chosen.iter().map(|c| c.to_string()).collect(),
+            next: next.into(),
+            shortfall_ps: 0.0,
+            run_id: "abc-release_history-2026-12-21".into(),
+        };
+        HistorySummary {
+            curve,
+            choices: vec![
+                choice("setup", Edge::Rise, &["shortest fast"], "operating"),
+                choice("setup", Edge::Fall, &["shortest fast"], "operating"),
+                choice("hold", Edge::Rise, &["shortest fast"], "operating"),
+                choice("hold", Edge::Fall, &["operating", "shortest fast"], "2ns own"),
+            ],
+            budget: CurveBudget { cell: "sg13g2_dfrbp_1".into(), corner: "typ".into(), runs: 321, core_seconds: 654.3, run_id: "abc-release_history-2026-12-21".into() },
+        }
+    }
+
+    #[test]
+    fn the_history_curve_gives_every_value_its_choice_and_its_cost() {
+        let report = corner_report("typ", &[], &[], &[], &[constraint_summary(false, vec![])], "run", None).unwrap();
+        assert!(report.contains("Run `abc-release_history-2026-12-21` searched") && report.contains("took 321 runs and 654.3 core-seconds, beside 120 runs and 90.0 core-seconds"), "{report}");
+        assert!(report.contains("| hold, history | D rise, 0.0186 / 0.0186 | D rise, 2.24789 / 0.12038 | D fall, 0.0186 / 0.0186 | D fall, 2.24789 / 0.12038 |"), "{report}");
+        assert!(report.contains("| shortest fast (chosen, D rise, chosen, D fall) | -44.30 | -270.00 | -44.30 | -270.00 |"), "{report}");
+        assert!(report.contains("| operating (next, D rise, next, D fall) | -46.30 | – | -46.30 | – |"), "{report}");
+        assert!(report.contains("| operating (next, D rise, chosen, D fall) | -46.30 | -272.00 | -46.30 | -272.00 |"), "{report}");
+        assert!(report.contains("The hold table of D fall is measured under both `operating` and `shortest fast`, each entry the later of the two"), "{report}");
+
+        // a curve without a point of the table fails
+        let mut summary = constraint_summary(false, vec![]);
+        summary.history.curve.retain(|r| !(r.role == "hold" && r.history == "operating" && r.edge == crate::cell::Edge::Fall && r.data_slew > 1.0));
+        assert!(corner_report("typ", &[], &[], &[], &[summary], "run", None).unwrap_err().to_string().contains("no hold point of operating"));
+        let mut summary = constraint_summary(false, vec![]);
+        summary.history.curve.retain(|r| r.role != "setup");
+        assert!(corner_report("typ", &[], &[], &[], &[summary], "run", None).is_err());
     }
 
     #[test]

@@ -14,12 +14,12 @@ use crate::liberty::{write_library, LibraryInput};
 use crate::meta::{measure_metastability, q_load, Task};
 use crate::plot::{residual_histogram, sweep_plot};
 use crate::pool::{self, Budget};
-use crate::report::{corner_report, read_previous, ArcSummary, ConstraintSummary, LeftOut};
+use crate::report::{corner_report, read_previous, ArcSummary, ConstraintSummary, HistorySummary, LeftOut};
 use crate::runid;
 use crate::session::Session;
 use crate::table::{write_points, write_rows, Row};
 use crate::verify;
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, bail, ensure, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::fs;
@@ -238,7 +238,7 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
         let summaries: Vec<ConstraintSummary> = units
             .iter()
             .filter(|u| u.corner.name == corner.name)
-            .filter_map(|u| u.constraints.as_ref().map(|found| constraint_summary(u.cell, u.corner, found, options)))
+            .filter_map(|u| u.constraints.as_ref().map(|found| constraint_summary(root, u.cell, u.corner, found, options)))
             .collect::<Result<_>>()?;
         let corner_left: Vec<LeftOut> = left_out.iter().filter(|l| l.row.corner == corner.name).cloned().collect();
         // a release compares its budget with the one of the report it replaces
@@ -296,7 +296,21 @@ fn mw_pair(found: &ConstraintArcs, edge: Edge, slew: f64) -> Result<(f64, f64)> 
     Ok((value(Role::Setup)?, value(Role::Hold)?))
 }
 
-fn constraint_summary(cell: &Cell, corner: &Corner, found: &ConstraintArcs, options: &Options) -> Result<ConstraintSummary> {
+/// The committed curve of the history of D of one cell and corner, with its choice and cost.
+fn history_summary(root: &Path, cell: &Cell, corner: &Corner) -> Result<HistorySummary> {
+    let mine = |c: &str, k: &str| c == cell.name && k == corner.name;
+    let curve: Vec<_> = history::read_curve(&root.join(history::CURVE_FILE))?.into_iter().filter(|r| mine(&r.cell, &r.corner)).collect();
+    let choice_file = root.join(history::CHOICE_FILE);
+    let choices: Vec<_> = history::read_choices(&choice_file)?.into_iter().filter(|t| mine(&t.cell, &t.corner)).collect();
+    let budget = history::read_budgets(&choice_file)?
+        .into_iter()
+        .find(|b| mine(&b.cell, &b.corner))
+        .ok_or_else(|| anyhow!("{} gives no cost of the curve of {} at {}", choice_file.display(), cell.name, corner.name))?;
+    ensure!(!curve.is_empty(), "{} holds no curve of {} at {}", history::CURVE_FILE, cell.name, corner.name);
+    Ok(HistorySummary { curve, choices, budget })
+}
+
+fn constraint_summary(root: &Path, cell: &Cell, corner: &Corner, found: &ConstraintArcs, options: &Options) -> Result<ConstraintSummary> {
     let mut arcs = Vec::new();
     for arc in &found.arcs {
         let role = arc.role;
@@ -323,6 +337,7 @@ fn constraint_summary(cell: &Cell, corner: &Corner, found: &ConstraintArcs, opti
         tolerance: (check.default.value, check.tight.value),
         guesses: options.guesses.as_ref().map(|g| g.display().to_string()),
         kept_index: options.keep_index,
+        history: history_summary(root, cell, corner)?,
     })
 }
 

@@ -218,7 +218,7 @@ pub fn history_run(root: &Path, kit: &Kit, run: &Path, publish: bool, jobs: usiz
     super::history::write_curve(&out.join("history_curves.csv"), &curve_rows)?;
     super::history::write_choices(&out.join(super::history::CHOICE_FILE), &header, &choices, &budgets)?;
     if publish {
-        for (from, to) in [(out.join("history_curves.csv"), root.join("results/history_curves.csv")), (out.join(super::history::CHOICE_FILE), root.join(super::history::CHOICE_FILE))] {
+        for (from, to) in [(out.join("history_curves.csv"), root.join(super::history::CURVE_FILE)), (out.join(super::history::CHOICE_FILE), root.join(super::history::CHOICE_FILE))] {
             let tmp = to.with_extension("tmp");
             std::fs::copy(&from, &tmp).with_context(|| format!("publishing {}", to.display()))?;
             std::fs::rename(&tmp, &to)?;

@@ -15,6 +15,8 @@ use std::str::FromStr;
 pub const CHOICE_BOUND: f64 = 0.5e-12;
 /// The committed choice, beside cells.toml
 pub const CHOICE_FILE: &str = "histories.toml";
+/// The committed curve behind it
+pub const CURVE_FILE: &str = "results/history_curves.csv";
 
 /// How long D has held its old level before the measured edge.
 #[derive(Debug, Clone, Copy, PartialEq)]

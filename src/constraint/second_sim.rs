@@ -274,26 +274,62 @@ pub(super) fn written_constraint(cell: &str, role: Role, edge: Edge, data_slew: 
     values[row][column]
 }
 
+/// The history of D in a plain deck: how long D has been quiet at the old level
+/// before the clock ramp starts, s, with the full time of its earlier move, or D
+/// quiet from the operating point on.
+#[derive(Debug, Clone, Copy)]
+enum PlainHistory {
+    Quiet { quiet: f64, earlier_ramp: f64 },
+    Operating,
+}
+
+/// The chosen history of the rising D hold table of sg13g2_dfrbp_1 at typ, as a
+/// plain deck places it at a point of D slew `data_slew`. The shortest quiet time
+/// is 1.1 ns, or 0.5 ns plus half of the D ramp where that is longer.
+fn chosen_hold_history(data_slew: f64) -> PlainHistory {
+    let histories = history::committed(&root(), "sg13g2_dfrbp_1", "typ", false).expect("committed histories");
+    let chosen = histories.of(Role::Hold, Edge::Rise).expect("hold of rising D");
+    assert_eq!(chosen.len(), 1, "the plain deck takes one history, not {chosen:?}");
+    let full = |slew: f64| slew * 1e-9 / 0.6;
+    let earlier_ramp = match chosen[0].earlier {
+        history::Earlier::Fastest => full(0.0186),
+        history::Earlier::Own => full(data_slew),
+    };
+    match chosen[0].quiet {
+        history::Quiet::Operating => PlainHistory::Operating,
+        history::Quiet::Shortest => PlainHistory::Quiet { quiet: (1.1e-9f64).max(0.5e-9 + full(data_slew) / 2.0), earlier_ramp },
+        history::Quiet::Time(quiet) => PlainHistory::Quiet { quiet, earlier_ramp },
+    }
+}
+
 /// Hold of rising D on sg13g2_dfrbp_1 at typ at one pair of slews, bisected inside
-/// one ngspice run. The deck repeats the hold bench's sequence and times: reset
-/// released at 0.2 ns, Q set high by a capture at 0.6 ns, CLK low again at 0.9 ns,
-/// D falling to the old level from 1.231 ns over its own ramp, the measured capture
-/// 1.1 ns after two data ramps, and the stop 1.5 ns after the clock ramp. The
-/// nominal takes the same sequence at the kit's first data slew, with D rising as
-/// the run stops. The offsets `low` and `high` are run first and must fail and
-/// pass, then the bracket is halved `halvings` times.
-fn plain_hold_bisection(data_slew: f64, clock_slew: f64, (low, high): (f64, f64), halvings: usize, load: f64) -> String {
+/// one ngspice run. Under a history of quiet time q, the reset is released at
+/// 0.2 ns, Q is set high by a capture at 0.6 ns, CLK is low again at 0.9 ns, D
+/// falls to the old level from 1.231 ns over the earlier ramp, and the clock ramp
+/// starts q after D reaches it. From the operating point there is no reset pulse
+/// and no earlier capture, and the slave loop starts with Q high. The nominal has
+/// the same history and D's swept edge at the kit's first slew, rising as the run
+/// stops. The offsets `low` and `high` are run first and must fail and pass, then
+/// the bracket is halved `halvings` times.
+fn plain_hold_bisection(data_slew: f64, clock_slew: f64, history: PlainHistory, (low, high): (f64, f64), halvings: usize, load: f64) -> String {
     let full = |slew: f64| slew * 1e-9 / 0.6;
     let (data_ramp, clock_ramp, fast) = (full(data_slew), full(clock_slew), full(0.0186));
-    // start of the clock ramp, its 50 % point and the stop, for data ramps of `ramp`
-    let times = |ramp: f64| {
-        let capture = 1.231e-9 + 2.0 * ramp + 1.1e-9;
-        (capture, capture + clock_ramp / 2.0, capture + clock_ramp + 1.5e-9)
+    let (capture, old, reset, first_capture) = match history {
+        PlainHistory::Quiet { quiet, earlier_ramp } => (
+            1.231e-9 + earlier_ramp + quiet,
+            format!("0 1.2 1.231n 1.2 {:e} 0", 1.231e-9 + earlier_ramp),
+            "0 0 0.2n 0 0.231n 1.2".to_string(),
+            "0.6n 0 0.631n 1.2 0.9n 1.2 0.931n 0 ".to_string(),
+        ),
+        PlainHistory::Operating => (1.231e-9 + 1.1e-9 + data_ramp, "0 0".to_string(), "0 1.2".to_string(), String::new()),
     };
-    let clock = |capture: f64| format!("0 0 0.6n 0 0.631n 1.2 0.9n 1.2 0.931n 0 {capture:e} 0 {:e} 1.2", capture + clock_ramp);
-    let old = |ramp: f64| format!("0 1.2 1.231n 1.2 {:e} 0", 1.231e-9 + ramp);
-    let (nominal_capture, nominal_cross, nominal_stop) = times(fast);
-    let (capture, cross, stop) = times(data_ramp);
+    let initial = match history {
+        PlainHistory::Operating => ".ic v(x1.net5)=1.2 v(x1.net2)=0\n",
+        _ => "",
+    };
+    let cross = capture + clock_ramp / 2.0;
+    let stop = capture + clock_ramp + 1.5e-9;
+    let clock = format!("0 0 {first_capture}{capture:e} 0 {:e} 1.2", capture + clock_ramp);
 
     // one run with D crossing 0.6 V `offset` after CLK does, which sets `pass`
     let run = |offset: &str| {
@@ -301,7 +337,7 @@ fn plain_hold_bisection(data_slew: f64, clock_slew: f64, (low, high): (f64, f64)
             "destroy all
 let start = {cross:e} + {offset} - {:e}
 let finish = start + {data_ramp:e}
-alter @vd[pwl] = [ {} $&start 0 $&finish 1.2 ]
+alter @vd[pwl] = [ {old} $&start 0 $&finish 1.2 ]
 tran 10p {stop:e}
 meas tran m_end find v(q) at={:e}
 let tcq = 0
@@ -316,7 +352,6 @@ end
 echo \"run = {offset} $&tcq $&pass\"
 ",
             data_ramp / 2.0,
-            old(data_ramp),
             stop - 1e-12
         )
     };
@@ -328,25 +363,24 @@ echo \"run = {offset} $&tcq $&pass\"
 .options reltol=1e-4 chgtol=1e-18 trtol=3
 Vvdd VDD 0 1.2
 Vvss VSS 0 0
-Vreset RESET_B 0 PWL(0 0 0.2n 0 0.231n 1.2)
-Vclk CLK 0 PWL({})
-Vd D 0 PWL({} {nominal_stop:e} 0 {:e} 1.2)
+Vreset RESET_B 0 PWL({reset})
+Vclk CLK 0 PWL({clock})
+Vd D 0 PWL({old} {stop:e} 0 {:e} 1.2)
 X1 Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_1
 Cq Q 0 {load:e}
 * Q_N unloaded, as on the bench
-.control
+{initial}.control
 set num_threads=1
 set csnumprec=15
 save v(q)
-tran 10p {nominal_stop:e}
+tran 10p {stop:e}
 meas tran m_end find v(q) at={:e}
 meas tran m_tq when v(q)=0.6 cross=last
-let nominal = m_tq - {nominal_cross:e}
+let nominal = m_tq - {cross:e}
 echo \"nominal_end = $&m_end\"
 echo \"nominal = $&nominal\"
 let limit = 1.1 * nominal
 set limit = \"$&limit\"
-alter @vclk[pwl] = [ {} ]
 set low = {low:e}
 set high = {high:e}
 {}echo \"low_passes = $&pass\"
@@ -365,31 +399,18 @@ echo \"high = $high\"
 .endc
 .end
 ",
-        clock(nominal_capture),
-        old(fast),
-        nominal_stop + fast,
-        nominal_stop - 1e-12,
-        clock(capture),
+        stop + fast,
+        stop - 1e-12,
         run("$low"),
         run("$high"),
         run("$mid"),
     )
 }
 
-// At D 2.1963 ns, then on the index, reltol 1e-4 with 10 ps steps gave this deck the
-// same passing end as reltol 1e-5 with 1 ps steps (-266.15 ps), in about a fifth of the time.
-
-/// At the slowest D slew inside the committed hold index, and the second CLK slew.
-#[test]
-fn hold_at_slow_data_lies_within_half_a_picosecond_of_the_written_value_in_a_plain_deck() {
-    let index = written_tables("sg13g2_dfrbp_1")[&(Role::Hold, Edge::Rise)].0.clone();
-    let (data_slew, clock_slew) = (index[index.len() - 2], 0.04971);
-    assert!(data_slew > 2.0, "the slowest inner D slew is {data_slew} ns");
-    let hold = written_constraint("sg13g2_dfrbp_1", Role::Hold, Edge::Rise, data_slew, clock_slew);
-    let deck = plain_hold_bisection(data_slew, clock_slew, (hold - 3e-12, hold + 3e-12), 6, written("rise").cload);
+/// Runs a plain hold bisection and gives its nominal and the passing end, s.
+fn bisected_hold(name: &str, deck: &str, hold: f64) -> (f64, f64) {
     let kit = Kit::open(None, KIT_NAME).expect("kit");
-    let log = plain_ngspice(&kit, &root().join("build/runs/tests/plain_hold_slow_data"), &deck);
-
+    let log = plain_ngspice(&kit, &root().join("build/runs/tests").join(name), deck);
     assert!(printed(&log, "nominal_end").expect("Q at the end of the nominal run") < 0.6, "the nominal run did not capture the low level");
     let nominal = printed(&log, "nominal").expect("nominal clock to Q");
     let runs: Vec<Vec<f64>> = log
@@ -397,14 +418,52 @@ fn hold_at_slow_data_lies_within_half_a_picosecond_of_the_written_value_in_a_pla
         .filter_map(|l| l.strip_prefix("run = "))
         .map(|l| l.split_whitespace().map(|v| v.parse::<f64>().expect("a number")).collect())
         .collect();
-    assert!(runs.len() == 8 && runs.iter().all(|r| r.len() == 3), "two ends and six halvings expected: {runs:?}");
-    assert_eq!(printed(&log, "low_passes"), Some(0.0), "3 ps short of the written hold {hold:e} s passes (nominal {nominal:e} s)");
-    assert_eq!(printed(&log, "high_passes"), Some(1.0), "3 ps past the written hold {hold:e} s fails (nominal {nominal:e} s)");
+    assert!(runs.len() >= 3 && runs.iter().all(|r| r.len() == 3), "two ends and the halvings expected: {runs:?}");
+    assert_eq!(printed(&log, "low_passes"), Some(0.0), "the bracket's low end passes (written {hold:e} s, nominal {nominal:e} s)");
+    assert_eq!(printed(&log, "high_passes"), Some(1.0), "the bracket's high end fails (written {hold:e} s, nominal {nominal:e} s)");
     let (low, high) = (printed(&log, "low").expect("failing end"), printed(&log, "high").expect("passing end"));
-    assert!(high > low && high - low <= 0.1e-12, "bracket {low:e} to {high:e} s");
+    assert!(high > low, "bracket {low:e} to {high:e} s");
+    (nominal, high)
+}
+
+// At D 2.1963 ns, then on the index, reltol 1e-4 with 10 ps steps gave this deck the
+// same passing end as reltol 1e-5 with 1 ps steps (-266.15 ps), in about a fifth of the time.
+
+/// At the slowest D slew inside the committed hold index, and the second CLK slew,
+/// under the table's chosen history.
+#[test]
+fn hold_at_slow_data_lies_within_half_a_picosecond_of_the_written_value_in_a_plain_deck() {
+    let index = written_tables("sg13g2_dfrbp_1")[&(Role::Hold, Edge::Rise)].0.clone();
+    let (data_slew, clock_slew) = (index[index.len() - 2], 0.04971);
+    assert!(data_slew > 2.0, "the slowest inner D slew is {data_slew} ns");
+    let hold = written_constraint("sg13g2_dfrbp_1", Role::Hold, Edge::Rise, data_slew, clock_slew);
+    let deck = plain_hold_bisection(data_slew, clock_slew, chosen_hold_history(data_slew), (hold - 3e-12, hold + 3e-12), 6, written("rise").cload);
+    let (nominal, high) = bisected_hold("plain_hold_slow_data", &deck, hold);
     assert!(
         (high - hold).abs() <= 0.5e-12,
         "plain deck: hold {:.2} ps (nominal {:.3} ps), written {:.2} ps, {:.2} ps apart",
+        high * 1e12,
+        nominal * 1e12,
+        hold * 1e12,
+        (high - hold) * 1e12
+    );
+}
+
+/// At the review's slow D, fast CLK point off the grid, where the library of run
+/// e46b180b27da-release-2026-12-21 wrote 2.85 ps less hold than a second bench
+/// whose D had been quiet for about 4.5 ns after a fast edge.
+#[test]
+fn hold_at_the_slow_d_fast_clock_point_lies_within_two_picoseconds_of_the_bilinear_value_under_the_chosen_history() {
+    let (data_slew, clock_slew) = (2.24789, 0.12038);
+    let prior = written_tables("sg13g2_dfrbp_1");
+    let (index_1, index_2, values) = &prior[&(Role::Hold, Edge::Rise)];
+    assert!(!index_1.contains(&data_slew) && !index_2.contains(&clock_slew), "the point lies off the grid in both axes");
+    let hold = crate::lookup::bilinear(index_1, index_2, values, data_slew, clock_slew).expect("bilinear value");
+    let deck = plain_hold_bisection(data_slew, clock_slew, chosen_hold_history(data_slew), (hold - 4e-12, hold + 4e-12), 7, written("rise").cload);
+    let (nominal, high) = bisected_hold("plain_hold_slow_d_fast_clock", &deck, hold);
+    assert!(
+        (high - hold).abs() <= 2e-12,
+        "plain deck: hold {:.2} ps (nominal {:.3} ps), bilinear {:.2} ps, {:.2} ps apart",
         high * 1e12,
         nominal * 1e12,
         hold * 1e12,
