@@ -8,8 +8,8 @@ pub const PUSHOUT: f64 = 0.1;
 pub const RESOLUTION: f64 = 0.1e-12;
 /// Runs one search may take, the nominal and the bracket included.
 pub const MAX_TRIALS: usize = 40;
-/// Outward steps from a predicted value before the bench's own ends are used.
-const MAX_STEPS_OUT: usize = 12;
+/// Widenings of a predicted bracket before the bench's own ends are used.
+const MAX_WIDENINGS: u32 = 12;
 
 /// One run: the offset and its measured figure (clock to Q, D to Q or the
 /// disturbance of the stored value), none when Q did not make the capture.
@@ -30,8 +30,15 @@ pub enum Next {
 /// and a passing run. A run passes when its measured figure is at most the limit,
 /// and passing is taken as monotone in x. For the pushout criterion the figure y
 /// is clock to Q (D to Q on a latch's setup) and the limit (1 + PUSHOUT) times
-/// its nominal value; a latch's hold is given its limit on the disturbance. The
-/// bracket is found by steps of doubling length from a predicted value. The inner
+/// its nominal value; a latch's hold is given its limit on the disturbance.
+///
+/// Without a prediction the bracket is the bench's floor and the settled offset.
+/// A prediction (value, spread) gives a bracket of two lattice points, k steps
+/// below the value's own point and k - 1 above it, with k the spread in steps
+/// (one at least). The upper end is run first. When it fails, the lower end
+/// cannot pass and is skipped, and the bracket moves up. When both ends pass, it
+/// moves down. Each move doubles the bracket's width, and after MAX_WIDENINGS
+/// moves the search falls back to the floor or the settled offset. The inner
 /// steps are regula falsi with the Illinois weighting on
 /// h = exp(-(y - limit) / s) - 1, with s the scale given with the limit (the
 /// pushout allowed). Near balance t_CQ grows as -τ ln(x - x_b), so h is close to
@@ -40,8 +47,8 @@ pub enum Next {
 ///
 /// Every run but the nominal lies on a lattice of RESOLUTION steps, and the
 /// answer is the least passing lattice point, one step above a failing one.
-/// Any path to it gives the same answer, so a search started from an earlier
-/// run's value repeats that value exactly.
+/// Any path to it gives the same answer. A search given an earlier run's value
+/// with a spread of one step repeats that value in two runs after the nominal.
 #[derive(Debug, Clone)]
 pub struct PushoutSearch {
     limit: f64,
@@ -56,11 +63,9 @@ pub struct PushoutSearch {
     low: Option<(f64, f64)>,
     /// passing end: offset and h
     high: (f64, f64),
-    prediction: Option<(f64, f64)>,
-    steps_down: usize,
-    steps_up: usize,
-    /// the prediction failed and no run above it has passed yet
-    climbing: bool,
+    /// lattice indices of the predicted bracket's lower and upper ends
+    ends: Option<(i64, i64)>,
+    stage: Stage,
     /// end that the last inner steps replaced (true for the passing end) and how often running
     replaced: Option<(bool, usize)>,
     widths: Vec<f64>,
@@ -96,12 +101,20 @@ impl PushoutSearch {
     fn start(nominal: Trial, (limit, scale, delay): (f64, f64, bool), floor: f64, prediction: Option<(f64, f64)>, resolution: f64) -> Result<PushoutSearch> {
         let value = nominal.measured.expect("checked by the caller");
         ensure!(floor < nominal.offset, "the bench's offsets {floor:e} to {:e} s are empty", nominal.offset);
-        let prediction = prediction
-            .filter(|(value, spread)| value.is_finite() && spread.is_finite())
-            .map(|(value, spread)| (value.clamp(floor, nominal.offset), spread.abs().max(resolution)));
         ensure!(resolution > 0.0, "search resolution {resolution:e} s is not positive");
-        let floor = above(floor, resolution) as f64 * resolution;
-        ensure!(floor < nominal.offset, "the bench's offsets hold no lattice point below {:e} s", nominal.offset);
+        let prediction = prediction.filter(|(value, spread)| value.is_finite() && spread.is_finite());
+        let (least, most) = (above(floor, resolution), below(nominal.offset, resolution));
+        ensure!(least <= most, "the bench's offsets hold no lattice point below {:e} s", nominal.offset);
+        let floor = least as f64 * resolution;
+
+        // predicted bracket
+        let ends = prediction.map(|(value, spread)| {
+            let centre = (value.clamp(floor, nominal.offset) / resolution).round() as i64;
+            let k = ((spread.abs() / resolution).round() as i64).clamp(1, most - least + 1);
+            let upper = (centre + k - 1).clamp(least, most);
+            (((centre - k).min(upper - 1)).max(least), upper)
+        });
+
         Ok(PushoutSearch {
             limit,
             resolution,
@@ -110,10 +123,8 @@ impl PushoutSearch {
             floor,
             low: None,
             high: (nominal.offset, (-(value - limit) / scale).exp() - 1.0),
-            prediction,
-            steps_down: 0,
-            steps_up: 0,
-            climbing: false,
+            ends,
+            stage: Stage::First,
             replaced: None,
             widths: Vec::new(),
             trials: vec![nominal],
@@ -146,11 +157,11 @@ impl PushoutSearch {
         // bracket
         let Some((low, low_h)) = self.low else {
             let floor = on_lattice(self.floor);
-            let k = match self.prediction {
-                None => floor,
-                Some((value, _)) if self.trials.len() == 1 => on_lattice(value),
-                Some(_) if self.steps_down >= MAX_STEPS_OUT => floor,
-                Some((_, spread)) => on_lattice(high - spread * 2f64.powi(self.steps_down as i32)),
+            let k = match (self.stage, self.ends) {
+                (Stage::First, Some((_, upper))) => upper,
+                (Stage::LowerEnd, Some((lower, _))) => lower,
+                (Stage::Down(count), Some(_)) if count <= MAX_WIDENINGS => on_lattice(high) - self.widening(count),
+                _ => floor,
             };
             return Ok(Next::Run(k.clamp(floor, below_high.max(floor)) as f64 * resolution));
         };
@@ -159,12 +170,8 @@ impl PushoutSearch {
             ensure!(on_lattice(high) as f64 * resolution == high, "no lattice offset below the settled one at {high:e} s passes");
             return Ok(Next::Found(high));
         }
-        if self.climbing && self.steps_up < MAX_STEPS_OUT {
-            let (_, spread) = self.prediction.expect("climbing needs a prediction");
-            let k = on_lattice(low + spread * 2f64.powi(self.steps_up as i32));
-            if k < most {
-                return Ok(Next::Run(k.max(least) as f64 * resolution));
-            }
+        if let Some(k) = self.reach_up() {
+            return Ok(Next::Run(k.max(least) as f64 * resolution));
         }
 
         // inner step
@@ -195,7 +202,6 @@ impl PushoutSearch {
         let passed = self.passes(trial.measured);
         let excess = trial.measured.map(|t| t - self.limit);
         let h = excess.map_or(-1.0, |e| (-e / self.scale).exp() - 1.0);
-        let first = self.trials.len() == 1;
         self.trials.push(trial);
         let (high, _) = self.high;
 
@@ -203,30 +209,37 @@ impl PushoutSearch {
             // bracket
             None => {
                 ensure!(x < high, "offset {x:e} s is not below the passing end {high:e} s");
+                let predicted = self.ends.is_some();
                 if passed {
                     ensure!(x > self.floor, "the capture passed at the bench's least offset {x:e} s, where the data moves after the clock");
                     self.high = (x, h);
-                    if !first {
-                        self.steps_down += 1;
-                    }
+                    self.stage = match self.stage {
+                        Stage::First if predicted => Stage::LowerEnd,
+                        Stage::LowerEnd => Stage::Down(1),
+                        Stage::Down(count) => Stage::Down(count + 1),
+                        stage => stage,
+                    };
                 } else {
                     self.low = Some((x, h));
-                    self.climbing = first && self.prediction.is_some();
+                    self.stage = if self.stage == Stage::First && predicted { Stage::Up(1) } else { Stage::Inside };
                 }
             }
             Some((low, _)) => {
                 ensure!(x > low && x < high, "offset {x:e} s lies outside the bracket {low:e} to {high:e} s");
-                let climbing = self.climbing && self.steps_up < MAX_STEPS_OUT;
+                let widening = self.reach_up().is_some();
                 if passed {
                     self.high = (x, h);
-                    self.climbing = false;
                 } else {
                     self.low = Some((x, h));
                 }
-                if climbing {
-                    self.steps_up += 1;
+                if widening {
+                    self.stage = match self.stage {
+                        Stage::Up(count) if !passed => Stage::Up(count + 1),
+                        _ => Stage::Inside,
+                    };
                     return Ok(());
                 }
+                self.stage = Stage::Inside;
                 self.replaced = Some(match self.replaced {
                     Some((side, count)) if side == passed => (side, count + 1),
                     _ => (passed, 1),
@@ -236,6 +249,35 @@ impl PushoutSearch {
         }
         Ok(())
     }
+
+    /// Lattice steps from the kept end to the far end of the bracket after `count` widenings.
+    fn widening(&self, count: u32) -> i64 {
+        let (lower, upper) = self.ends.expect("a widening needs a predicted bracket");
+        (upper - lower).max(1).saturating_mul(1 << count)
+    }
+
+    /// The next upper end of a bracket moving up, while it stays below the passing end.
+    fn reach_up(&self) -> Option<i64> {
+        let (Stage::Up(count), Some((low, _))) = (self.stage, self.low) else {
+            return None;
+        };
+        let k = (low / self.resolution).round() as i64 + self.widening(count);
+        (count <= MAX_WIDENINGS && k <= below(self.high.0, self.resolution)).then_some(k)
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Stage {
+    /// the floor, or the upper end of a predicted bracket
+    First,
+    /// the upper end passed, so the lower end follows
+    LowerEnd,
+    /// the bracket moves down, this widening next
+    Down(u32),
+    /// the upper end failed and the bracket moves up, this widening next
+    Up(u32),
+    /// inner steps
+    Inside,
 }
 
 /// Index of the largest lattice point strictly below `x`.
@@ -271,15 +313,28 @@ mod tests {
         (x > balance).then(|| 200.0 * PS + 8.0 * PS * (-(x - balance) / (12.0 * PS)).exp() + 6.0 * PS * (20.0 * PS / (x - balance)).ln().max(0.0))
     }
 
-    fn search_canned(curve: &dyn Fn(f64) -> Option<f64>, prediction: Option<(f64, f64)>) -> Result<(f64, usize)> {
+    fn run_search(curve: &dyn Fn(f64) -> Option<f64>, prediction: Option<(f64, f64)>) -> Result<(f64, PushoutSearch)> {
         let settled = 1200.0 * PS;
         let mut search = PushoutSearch::begin(Trial { offset: settled, measured: curve(settled) }, -300.0 * PS, prediction, RESOLUTION)?;
         loop {
             match search.next()? {
-                Next::Found(x) => return Ok((x, search.trials.len())),
+                Next::Found(x) => return Ok((x, search)),
                 Next::Run(x) => search.observe(Trial { offset: x, measured: curve(x) })?,
             }
         }
+    }
+
+    fn search_canned(curve: &dyn Fn(f64) -> Option<f64>, prediction: Option<(f64, f64)>) -> Result<(f64, usize)> {
+        run_search(curve, prediction).map(|(found, search)| (found, search.trials.len()))
+    }
+
+    fn step(offset: f64) -> i64 {
+        (offset / RESOLUTION).round() as i64
+    }
+
+    /// The run at `offset` was made and passed or failed as given.
+    fn ran(search: &PushoutSearch, offset: f64, passed: bool) -> bool {
+        search.trials.iter().any(|t| (t.offset - offset).abs() < 1e-6 * RESOLUTION && search.passes(t.measured) == passed)
     }
 
     /// The boundary of the canned curve, by plain halving to 1e-6 ps.
@@ -314,6 +369,74 @@ mod tests {
         let (_, close) = search_canned(&canned, Some((truth + 7.0 * PS, 3.0 * PS))).unwrap();
         let (_, cold) = search_canned(&canned, None).unwrap();
         assert!(near <= 7 && close <= 9 && close < cold, "runs: {near} from 0.5 ps off, {close} from 7 ps off, {cold} without a guess");
+    }
+
+    #[test]
+    fn an_answer_inside_the_predicted_bracket_takes_fewer_runs_than_a_cold_search() {
+        let (cold, search) = run_search(&canned, None).unwrap();
+        let cold_runs = search.trials.len();
+        for spread in [1.0 * PS, 2.0 * PS, 5.0 * PS] {
+            for miss in [-0.8, -0.5, -0.1, 0.0, 0.1, 0.5, 0.8] {
+                let value = cold + miss * spread;
+                let (found, search) = run_search(&canned, Some((value, spread))).unwrap();
+                let (centre, k) = ((value / RESOLUTION).round(), (spread / RESOLUTION).round());
+                let (lower, upper) = ((centre - k) * RESOLUTION, (centre + k - 1.0) * RESOLUTION);
+
+                // upper end first, and it passes while the lower end fails
+                let offsets: Vec<f64> = search.trials[1..3].iter().map(|t| t.offset).collect();
+                assert_eq!(offsets, [upper, lower], "{miss} of {spread:e}");
+                assert!(ran(&search, upper, true) && ran(&search, lower, false), "{miss} of {spread:e}: the answer lies outside the bracket");
+
+                assert_eq!(found, cold, "{miss} of {spread:e}");
+                assert!(ran(&search, found - RESOLUTION, false), "{miss} of {spread:e}: the step below the answer was not run");
+                assert!(search.trials.len() < cold_runs, "{miss} of {spread:e}: {} runs, {cold_runs} without a guess", search.trials.len());
+            }
+        }
+    }
+
+    #[test]
+    fn an_answer_just_past_the_predicted_bracket_widens_it() {
+        let (cold, _) = run_search(&canned, None).unwrap();
+        for spread in [RESOLUTION, 1.0 * PS, 2.0 * PS, 5.0 * PS] {
+            let k = (spread / RESOLUTION).round() as i64;
+            let steps = |search: &PushoutSearch| search.trials.iter().map(|t| step(t.offset)).collect::<Vec<_>>();
+
+            // one step above the upper end: the lower end is skipped and the bracket moves up
+            let upper = step(cold) - 1;
+            let (found, search) = run_search(&canned, Some(((upper - k + 1) as f64 * RESOLUTION, spread))).unwrap();
+            let runs = steps(&search);
+            assert!(runs[1] == upper && runs[2] > upper && ran(&search, cold - RESOLUTION, false), "{spread:e}: {runs:?}");
+            assert_eq!(found, cold, "{spread:e}");
+            assert!(ran(&search, found - RESOLUTION, false));
+
+            // at the lower end: both ends pass and the bracket moves down
+            let lower = step(cold);
+            let (found, search) = run_search(&canned, Some(((lower + k) as f64 * RESOLUTION, spread))).unwrap();
+            let runs = steps(&search);
+            assert!(runs[1] == lower + 2 * k - 1 && runs[2] == lower && runs[3] < lower && ran(&search, cold, true), "{spread:e}: {runs:?}");
+            assert_eq!(found, cold, "{spread:e}");
+            assert!(ran(&search, found - RESOLUTION, false));
+        }
+    }
+
+    #[test]
+    fn a_bracket_widened_to_its_limit_falls_back_to_the_floor() {
+        let (cold, _) = run_search(&canned, None).unwrap();
+        // a one-step bracket under the settled offset moves down 819 ps in twelve widenings
+        let (found, search) = run_search(&canned, Some((1200.0 * PS, RESOLUTION))).unwrap();
+        let floor = -2999;
+        let runs: Vec<i64> = search.trials.iter().map(|t| step(t.offset)).collect();
+        let last = 2 + MAX_WIDENINGS as usize;
+        assert!(runs[1..=last].windows(2).all(|w| w[1] < w[0]) && ran(&search, runs[last] as f64 * RESOLUTION, true), "{runs:?}");
+        assert_eq!(runs[last + 1], floor, "{runs:?}");
+        assert_eq!(found, cold);
+        assert!(ran(&search, found - RESOLUTION, false));
+
+        // a prediction below the floor is taken at the floor, and the bracket moves up
+        let (found, search) = run_search(&canned, Some((-500.0 * PS, 2.0 * PS))).unwrap();
+        let runs: Vec<i64> = search.trials.iter().map(|t| step(t.offset)).collect();
+        assert!(runs[1] == floor + 19 && runs[2] > runs[1], "{runs:?}");
+        assert_eq!(found, cold);
     }
 
     #[test]
@@ -381,7 +504,14 @@ mod tests {
         // 1.2 / (1 + exp(u)) = 0.12 at u = ln 9
         let truth = 40.0 * PS + 3.0 * PS * 9f64.ln();
         let least = (truth / RESOLUTION).ceil() * RESOLUTION;
-        for prediction in [None, Some((truth + 5.0 * PS, 2.0 * PS)), Some((truth - 30.0 * PS, 1.0 * PS))] {
+        // the last two miss the bracket by a step, above and below
+        for prediction in [
+            None,
+            Some((truth + 5.0 * PS, 2.0 * PS)),
+            Some((truth - 30.0 * PS, 1.0 * PS)),
+            Some((least - 2.0 * PS, 2.0 * PS)),
+            Some((least + 2.0 * PS, 2.0 * PS)),
+        ] {
             let found = search_disturbance(prediction).unwrap();
             assert!((found - least).abs() < 1e-6 * RESOLUTION, "{prediction:?}: found {found:e}, least passing {least:e}");
             assert!(disturbance(found) <= 0.12 && disturbance(found - RESOLUTION) > 0.12);
