@@ -20,9 +20,10 @@ use crate::liberty::number;
 use crate::lookup::{bilinear, WrittenLibrary};
 use crate::pool::{self, Budget};
 use crate::session::Live;
-use anyhow::{anyhow, ensure, Context, Result};
+use anyhow::{anyhow, bail, ensure, Context, Result};
 use bench::{check_restart, constraint_bench, read_settled, ConstraintBench, ConstraintPoint, Figure, Settled, Timeline, Tolerance, Verdict, RESTART_DECK, STATE_FILE};
 use search::{Next, RESOLUTION};
+use std::cmp::Ordering;
 use std::collections::BTreeMap;
 use std::fs;
 use std::io::Write;
@@ -39,6 +40,10 @@ pub const TOLERANCE_BOUND: f64 = 0.1e-12;
 const WIDE_SPREAD: f64 = 5e-12;
 /// Spread of a one-sided prediction for each second of slew between the points.
 const ONE_SIDED: f64 = 0.05;
+/// Least and largest half width of a guess extrapolated along a table line, s.
+const LINE_SPREAD: (f64, f64) = (1e-12, 5e-12);
+/// Spread of a guess at a point already found in this run, s.
+const FOUND_SPREAD: f64 = RESOLUTION * 10.0;
 
 pub const ROLES: [Role; 2] = [Role::Setup, Role::Hold];
 pub const EDGES: [Edge; 2] = [Edge::Rise, Edge::Fall];
@@ -92,7 +97,7 @@ impl ConstraintPoints {
     /// interpolated between two where it can be, else the nearest on one side.
     fn neighbours(&self, point: &ConstraintPoint, time: f64) -> Option<(f64, f64)> {
         if let Some(found) = self.found(point) {
-            return Some((found.value, RESOLUTION * 10.0));
+            return Some((found.value, FOUND_SPREAD));
         }
         if let Some(value) = self.repeats.get(&point_key(point)) {
             return Some((*value, PRIOR_SPREAD));
@@ -141,18 +146,53 @@ struct Batch<'a> {
     points: Vec<(ConstraintPoint, Option<(f64, f64)>)>,
 }
 
-/// A guess from the points already found in the same session, which share the
-/// clock slew and come in rising data slew.
-fn extrapolate(done: &[(ConstraintPoint, Found)], point: &ConstraintPoint, time: f64) -> Option<(f64, f64)> {
-    match done {
+/// The guess a search starts from. A close guess (a point already found, a repeat
+/// or a grid point of an earlier table) comes first. Next comes the line through
+/// the last two points found on the same table line in this session, then the
+/// guess from the neighbours, then the last point found on the line.
+fn starting_guess(prediction: Option<(f64, f64)>, done: &[(ConstraintPoint, Found)], point: &ConstraintPoint, time: f64) -> Result<Option<(f64, f64)>> {
+    let line: Vec<(ConstraintPoint, Found)> = done
+        .iter()
+        .filter(|(p, _)| p.role == point.role && p.edge == point.edge && p.clock_slew == point.clock_slew)
+        .copied()
+        .collect();
+    let along = extrapolate(&line, point, time)?;
+    Ok(match prediction {
+        Some(close) if close.1 <= FOUND_SPREAD.max(PRIOR_SPREAD) => Some(close),
+        _ if line.len() >= 2 => along,
+        Some(neighbours) => Some(neighbours),
+        None => along,
+    })
+}
+
+/// A guess from the points already found on the table line of `point`, in
+/// rising data slew.
+fn extrapolate(line: &[(ConstraintPoint, Found)], point: &ConstraintPoint, time: f64) -> Result<Option<(f64, f64)>> {
+    let name = |p: &ConstraintPoint| format!("{:?} of D {} at D slew {} and clock slew {}", p.role, p.edge, p.data_slew, p.clock_slew);
+    for (earlier, found) in line {
+        ensure!(
+            earlier.role == point.role && earlier.edge == point.edge && earlier.clock_slew == point.clock_slew,
+            "{} lies off the table line of {}",
+            name(earlier),
+            name(point)
+        );
+        ensure!(found.value.is_finite(), "{} was found at {} s, which cannot start a search", name(earlier), found.value);
+    }
+    let slews: Vec<f64> = line.iter().map(|(p, _)| p.data_slew).chain([point.data_slew]).collect();
+    if let Some(pair) = slews.windows(2).find(|pair| pair[0].partial_cmp(&pair[1]) != Some(Ordering::Less)) {
+        bail!("D slews along the table line of {} do not rise ({} then {})", name(point), pair[0], pair[1]);
+    }
+
+    Ok(match line {
         [] => None,
         [(last, found)] => Some((found.value, WIDE_SPREAD.max(ONE_SIDED * (point.data_slew - last.data_slew) * time))),
         [.., (first, a), (second, b)] => {
             let slope = (b.value - a.value) / (second.data_slew - first.data_slew);
             let value = b.value + slope * (point.data_slew - second.data_slew);
-            Some((value, WIDE_SPREAD.max(0.25 * (b.value - a.value).abs())))
+            let (least, largest) = LINE_SPREAD;
+            Some((value, (0.5 * (b.value - a.value).abs()).clamp(least, largest)))
         }
-    }
+    })
 }
 
 /// One ngspice process that runs a bench's trials and writes each to trials.csv.
@@ -224,7 +264,7 @@ fn search_in(kit: &Kit, batch: &Batch, dir: &Path, time: f64) -> Result<Vec<Foun
         };
         let line = bench.timeline(point.data_slew, point.clock_slew);
         let settled = search::Trial { offset: line.settled, measured: Some(value) };
-        let guess = prediction.or_else(|| extrapolate(&done, point, time));
+        let guess = starting_guess(*prediction, &done, point, time)?;
         let mut search = bench.search(settled, &line, guess, batch.resolution)?;
         let found = loop {
             match search.next()? {
@@ -837,5 +877,112 @@ mod tests {
         let (value, spread) = points.neighbours(&setup_point(Edge::Rise, 0.3, 0.5), 1e-9).unwrap();
         assert!((value - 123.5 * PS).abs() < 1e-18 && spread == 2.0 * PS, "{value:e} {spread:e}");
         assert_eq!(points.neighbours(&setup_point(Edge::Rise, 0.1, 0.1), 1e-9).unwrap().0, 100.0 * PS, "a point of this run comes first");
+    }
+
+    /// Setup points found along the rising-D line at a clock slew of 0.1, by D slew and value in ps.
+    fn line(entries: &[(f64, f64)]) -> Vec<(ConstraintPoint, Found)> {
+        entries.iter().map(|(slew, value)| (setup_point(Edge::Rise, *slew, 0.1), Found { value: value * PS, runs: 1, nominal: 200.0 * PS })).collect()
+    }
+
+    #[test]
+    fn extrapolation_is_linear_through_the_last_two_points_of_the_line() {
+        let point = setup_point(Edge::Rise, 0.7, 0.1);
+        let near = |guess: Option<(f64, f64)>, value: f64, spread: f64| {
+            let (v, s) = guess.unwrap();
+            (v - value * PS).abs() < 1e-18 && (s - spread * PS).abs() < 1e-18
+        };
+        assert_eq!(extrapolate(&[], &point, 1e-9).unwrap(), None);
+
+        // one point: its value, spread from the distance in slew but 5 ps at least
+        assert!(near(extrapolate(&line(&[(0.5, 116.0)]), &point, 1e-9).unwrap(), 116.0, 10.0));
+        assert!(near(extrapolate(&line(&[(0.65, 116.0)]), &point, 1e-9).unwrap(), 116.0, 5.0));
+
+        // two or more: the last two, with half their difference as the spread, from 1 to 5 ps
+        assert!(near(extrapolate(&line(&[(0.1, 100.0), (0.3, 110.0), (0.5, 116.0)]), &point, 1e-9).unwrap(), 122.0, 3.0));
+        assert!(near(extrapolate(&line(&[(0.3, 110.0), (0.5, 110.4)]), &point, 1e-9).unwrap(), 110.8, 1.0));
+        assert!(near(extrapolate(&line(&[(0.3, 100.0), (0.5, 130.0)]), &point, 1e-9).unwrap(), 160.0, 5.0));
+    }
+
+    #[test]
+    fn a_garbled_entry_fails_the_extrapolation() {
+        let point = setup_point(Edge::Rise, 0.7, 0.1);
+        let fails = |entries: &[(f64, f64)], text: &str| {
+            let error = extrapolate(&line(entries), &point, 1e-9).unwrap_err().to_string();
+            assert!(error.contains(text), "{entries:?}: {error}");
+        };
+        fails(&[(0.3, 110.0), (0.5, f64::NAN)], "cannot start a search");
+        fails(&[(0.5, f64::INFINITY)], "cannot start a search");
+        fails(&[(0.5, 116.0), (0.3, 110.0)], "do not rise");
+        fails(&[(0.3, 110.0), (0.3, 111.0)], "do not rise");
+        fails(&[(0.3, 110.0), (0.9, 130.0)], "do not rise");
+        fails(&[(0.3, 110.0), (f64::NAN, 130.0)], "do not rise");
+
+        let mut other = line(&[(0.3, 110.0)]);
+        other.push((setup_point(Edge::Rise, 0.5, 0.9), Found { value: 130.0 * PS, runs: 1, nominal: 200.0 * PS }));
+        assert!(extrapolate(&other, &point, 1e-9).unwrap_err().to_string().contains("off the table line"));
+
+        // a garbled entry fails even where a close prediction would serve
+        assert!(starting_guess(Some((120.0 * PS, PRIOR_SPREAD)), &line(&[(0.3, f64::NAN)]), &point, 1e-9).is_err());
+    }
+
+    #[test]
+    fn a_search_starts_from_a_close_guess_then_the_line_then_the_neighbours() {
+        let point = setup_point(Edge::Rise, 0.5, 0.1);
+        let mut done = line(&[(0.1, 100.0), (0.3, 110.0)]);
+        // a point of another line at a higher D slew is left out
+        done.push((setup_point(Edge::Rise, 0.7, 0.9), Found { value: 300.0 * PS, runs: 1, nominal: 200.0 * PS }));
+        let guess = |prediction: Option<(f64, f64)>, done: &[(ConstraintPoint, Found)]| starting_guess(prediction, done, &point, 1e-9).unwrap();
+
+        for close in [(130.0 * PS, PRIOR_SPREAD), (130.0 * PS, FOUND_SPREAD)] {
+            assert_eq!(guess(Some(close), &done), Some(close));
+        }
+        let (value, spread) = guess(Some((130.0 * PS, 2.0 * PS)), &done).unwrap();
+        assert!((value - 120.0 * PS).abs() < 1e-18 && (spread - 5.0 * PS).abs() < 1e-18, "{value:e} {spread:e}");
+
+        // one point of the line: the neighbours first, else that point
+        assert_eq!(guess(Some((130.0 * PS, 2.0 * PS)), &done[..1]), Some((130.0 * PS, 2.0 * PS)));
+        let (value, spread) = guess(None, &done[..1]).unwrap();
+        assert!((value - 100.0 * PS).abs() < 1e-18 && (spread - 20.0 * PS).abs() < 1e-18, "{value:e} {spread:e}");
+        assert_eq!(guess(None, &[]), None);
+    }
+
+    /// Clock to Q on a canned table line: the curve of the search tests, with its
+    /// balance point moving by 25 ps per ns of D slew and bending upward.
+    fn line_curve(slew: f64, x: f64) -> Option<f64> {
+        let balance = 90.0 * PS + 25.0 * PS * slew + 8.0 * PS * slew * slew;
+        (x > balance).then(|| 200.0 * PS + 8.0 * PS * (-(x - balance) / (12.0 * PS)).exp() + 6.0 * PS * (20.0 * PS / (x - balance)).ln().max(0.0))
+    }
+
+    fn search_line(slew: f64, guess: Option<(f64, f64)>) -> (f64, usize) {
+        let settled = 1200.0 * PS;
+        let nominal = search::Trial { offset: settled, measured: line_curve(slew, settled) };
+        let mut search = search::PushoutSearch::begin(nominal, -300.0 * PS, guess, RESOLUTION).unwrap();
+        loop {
+            match search.next().unwrap() {
+                Next::Found(x) => return (x, search.trials.len()),
+                Next::Run(x) => search.observe(search::Trial { offset: x, measured: line_curve(slew, x) }).unwrap(),
+            }
+        }
+    }
+
+    #[test]
+    fn searches_along_a_canned_line_start_from_the_points_found() {
+        let mut done: Vec<(ConstraintPoint, Found)> = Vec::new();
+        let (mut warm_total, mut cold_total) = (0, 0);
+        for slew in [0.02, 0.1, 0.3, 0.6, 1.0, 1.5] {
+            let point = setup_point(Edge::Rise, slew, 0.1);
+            let guess = starting_guess(None, &done, &point, 1e-9).unwrap();
+            let (found, runs) = search_line(slew, guess);
+            let (cold, cold_runs) = search_line(slew, None);
+            assert_eq!(found, cold, "D slew {slew}");
+            if done.len() >= 2 {
+                let (value, spread) = guess.unwrap();
+                assert!((value - cold).abs() < spread - RESOLUTION, "D slew {slew}: {value:e} ± {spread:e} misses {cold:e}");
+                assert!(runs < cold_runs, "D slew {slew}: {runs} runs, {cold_runs} without a guess");
+            }
+            (warm_total, cold_total) = (warm_total + runs, cold_total + cold_runs);
+            done.push((point, Found { value: found, runs, nominal: 200.0 * PS }));
+        }
+        assert!(warm_total < cold_total, "{warm_total} runs against {cold_total}");
     }
 }
