@@ -73,7 +73,7 @@ Setup of a flip-flop is the least time t_DC from the data edge's 50 percent poin
 
 The bench (`constraint::bench`, templates/constraint.sp) takes its input sequence from `stimulus` like the others. The start sequence runs at the metastability bench's fixed times with fast ramps, and the data and measured clock ramps then take the table point's slews. For hold, the old level settles first and the swept edge to the new level follows the clock. Each offset's range is the bench's own: at its least the data ramp clears the clock ramp by 0.1 ns on the wrong side, and at its largest the data has settled 1 ns before the clock ramp starts (setup) or moves only after the run ends (hold). The run at the largest offset is the nominal.
 
-The search (`constraint::search`) runs inside one ngspice process kept open in pipe mode (`session::Live`), so that each run can follow from the last. It brackets the answer from a predicted value in steps that double, and then takes regula falsi steps with the Illinois weighting on h = exp(−(t_CQ − limit) / s) − 1, where s is the 10 percent allowed. Near balance t_CQ grows as −τ ln(x − x_b), which makes h close to linear, and a run without a capture counts as h = −1. A step halves the bracket instead whenever the bracket has not halved over two steps. Every run but the nominal is placed on a lattice of 0.1 ps, and the answer is the least passing lattice point, one step above a failing one. Any path of the search lands on the same point, so a search started from an earlier run's value (`resfit characterise --guesses`) repeats it exactly in two runs where nothing changed. CI also keeps the committed index (`--keep-index`) instead of probing for it, because the probes that do not land on the grid take about a third of the runs. The release run derives the index, and the gate judges the points between it in CI. A search that takes more than 40 runs fails. One nominal run serves each session, whose points share the clock slew. It always takes the timeline of the first data slew of the kit's index, because where t_CQ bends slowly near the 10 percent point, as for hold with slow data, a nominal a few femtoseconds apart moved the answer by up to 0.8 ps. Each session's runs are written to trials.csv in its run folder.
+The search (`constraint::search`) runs inside one ngspice process kept open in pipe mode (`session::Live`), so that each run can follow from the last. It starts from a bracket around a predicted value and runs both its ends, the upper end first. The lower end is skipped when the upper end fails. A bracket that misses the answer moves up or down with its width doubled, and after twelve moves the search falls back to the bench's floor or the settled offset. Inside the bracket it takes regula falsi steps with the Illinois weighting on h = exp(−(t_CQ − limit) / s) − 1, where s is the 10 percent allowed. Near balance t_CQ grows as −τ ln(x − x_b), which makes h close to linear, and a run without a capture counts as h = −1. A step halves the bracket instead whenever the bracket has not halved over two steps. Every run but the nominal is placed on a lattice of 0.1 ps, and the answer is the least passing lattice point, one step above a failing one. Any path of the search lands on the same point, so a search started from an earlier run's value (`resfit characterise --guesses`) repeats it exactly in two runs where nothing changed. CI also keeps the committed index (`--keep-index`) instead of probing for it, because the probes that do not land on the grid take about a third of the runs. The release run derives the index, and the gate judges the points between it in CI. A search that takes more than 40 runs fails. One nominal run serves each session, whose points share the clock slew and come in rising data slew. A point's prediction is the line through the last two points found on its table line, with half their difference as the half width, held between 1 and 5 ps. A guess from a grid point of an earlier library, a repeat or a point already found comes before it, and the guess from the neighbours comes before a single earlier point. It always takes the timeline of the first data slew of the kit's index, because where t_CQ bends slowly near the 10 percent point, as for hold with slow data, a nominal a few femtoseconds apart moved the answer by up to 0.8 ps. Each session's runs are written to trials.csv in its run folder.
 
 The index of each arc is chosen by the bound. One point of each table is searched first without a guess, then the kit's 4 by 4 grid. Each axis is then probed along both outer lines of the other axis, for both data edges, at the points that split every interval of the kit's index into 16 equal parts (the points that four halvings reach). The probes run in four passes, halves first, so that every point starts from its measured neighbours, interpolated between two where it can be, else the nearest on one side. For each axis `constraint::knots` then chooses the fewest of those 49 positions that hold every point of the kit's index and between which linear interpolation meets every probe, on both lines and both edges, within 1 ps. The bound is 1 ps because along two axes the errors add up to the 2 ps allowed between grid points. Among equally few positions it takes the set with the smaller worst miss, and a dynamic programme over the sorted positions finds that set exactly. The table then holds every pair of chosen D and clock slews, and the probes on its outer lines are its entries there. Where the index holds two neighbouring positions, no probe lies between them and the bound is not checked there. The report of each corner lists the index each arc ends with and the worst probe miss it leaves. For each added point it gives the miss that leaving the point out would cause, with its edge and line, and it gives the runs and core-seconds of each arc, probes included.
 
