@@ -99,16 +99,23 @@ impl ConstraintPoints {
     /// A guess at a point from measured neighbours along either axis, with its spread:
     /// interpolated between two where it can be, else the nearest on one side.
     fn neighbours(&self, point: &ConstraintPoint, time: f64) -> Option<(f64, f64)> {
+        self.guess(point, time).map(|(guess, _)| guess)
+    }
+
+    /// The neighbours' guess, and whether it is a close one: a point already found,
+    /// a repeat, an earlier table's value or a value interpolated between two found
+    /// points of the same table line.
+    fn guess(&self, point: &ConstraintPoint, time: f64) -> Option<((f64, f64), bool)> {
         if let Some(found) = self.found(point) {
-            return Some((found.value, FOUND_SPREAD));
+            return Some(((found.value, FOUND_SPREAD), true));
         }
         if let Some(value) = self.repeats.get(&point_key(point)) {
-            return Some((*value, PRIOR_SPREAD));
+            return Some(((*value, PRIOR_SPREAD), true));
         }
         if let Some((index_1, index_2, values)) = self.prior.get(&(point.role, point.edge)) {
             let on_grid = index_1.contains(&point.data_slew) && index_2.contains(&point.clock_slew);
             if let Ok(value) = bilinear(index_1, index_2, values, point.data_slew, point.clock_slew) {
-                return Some((value, if on_grid { PRIOR_SPREAD } else { 2e-12 }));
+                return Some(((value, if on_grid { PRIOR_SPREAD } else { 2e-12 }), true));
             }
         }
         let target = |data: bool| if data { point.data_slew } else { point.clock_slew };
@@ -137,7 +144,10 @@ impl ConstraintPoints {
             (Some((x, y)), _) | (None, Some((x, y))) => Some((y, (ONE_SIDED * (target(data) - x).abs() * time).max(WIDE_SPREAD))),
             _ => None,
         };
-        between(true).or_else(|| between(false)).or_else(|| beside(true)).or_else(|| beside(false))
+        if let Some(guess) = between(true) {
+            return Some((guess, true));
+        }
+        between(false).or_else(|| beside(true)).or_else(|| beside(false)).map(|guess| (guess, false))
     }
 }
 
@@ -146,14 +156,16 @@ struct Batch<'a> {
     bench: ConstraintBench<'a>,
     resolution: f64,
     name: String,
-    points: Vec<(ConstraintPoint, Option<(f64, f64)>)>,
+    /// each point with the neighbours' guess and whether that guess is a close one
+    points: Vec<(ConstraintPoint, Option<((f64, f64), bool)>)>,
 }
 
-/// The guess a search starts from. A close guess (a point already found, a repeat
-/// or a grid point of an earlier table) comes first. Next comes the line through
-/// the last two points found on the same table line in this session, then the
-/// guess from the neighbours, then the last point found on the line.
-fn starting_guess(prediction: Option<(f64, f64)>, done: &[(ConstraintPoint, Found)], point: &ConstraintPoint, time: f64) -> Result<Option<(f64, f64)>> {
+/// The guess a search starts from. A close guess (a point already found, a repeat,
+/// an earlier table's value or one interpolated between two found points of the
+/// same table line) comes first. Next comes the line through the last two points
+/// found on the same table line in this session, then the other guesses from the
+/// neighbours, then the last point found on the line.
+fn starting_guess(prediction: Option<((f64, f64), bool)>, done: &[(ConstraintPoint, Found)], point: &ConstraintPoint, time: f64) -> Result<Option<(f64, f64)>> {
     let line: Vec<(ConstraintPoint, Found)> = done
         .iter()
         .filter(|(p, _)| p.role == point.role && p.edge == point.edge && p.clock_slew == point.clock_slew)
@@ -161,9 +173,9 @@ fn starting_guess(prediction: Option<(f64, f64)>, done: &[(ConstraintPoint, Foun
         .collect();
     let along = extrapolate(&line, point, time)?;
     Ok(match prediction {
-        Some(close) if close.1 <= FOUND_SPREAD.max(PRIOR_SPREAD) => Some(close),
+        Some((close, true)) => Some(close),
         _ if line.len() >= 2 => along,
-        Some(neighbours) => Some(neighbours),
+        Some((neighbours, false)) => Some(neighbours),
         None => along,
     })
 }
@@ -422,7 +434,7 @@ pub(crate) fn search_points(
                 bench,
                 resolution: settings.resolution,
                 name: format!("constraint_{}_{}_{step}_{}_{edge}_{number}", cell.name, corner.name, format!("{role:?}").to_lowercase()),
-                points: chunk.iter().map(|p| (*p, guesses.neighbours(p, corner.time))).collect(),
+                points: chunk.iter().map(|p| (*p, guesses.guess(p, corner.time))).collect(),
             });
         }
     }
@@ -946,6 +958,11 @@ mod tests {
         let (value, spread) = points.neighbours(&setup_point(Edge::Rise, 0.5, 0.9), 1e-9).unwrap();
         assert!((value - 140.0 * PS).abs() < 1e-18 && (spread - 40.0 * PS).abs() < 1e-18, "{value:e} {spread:e}");
         assert!(points.neighbours(&setup_point(Edge::Fall, 0.2, 0.9), 1e-9).is_none());
+        // only a value between two found points of the same table line counts as close
+        assert!(points.guess(&setup_point(Edge::Rise, 0.2, 0.1), 1e-9).unwrap().1);
+        assert!(!points.guess(&setup_point(Edge::Rise, 0.5, 0.9), 1e-9).unwrap().1);
+        store(&mut points, setup_point(Edge::Rise, 0.1, 0.9), 120.0 * PS);
+        assert!(!points.guess(&setup_point(Edge::Rise, 0.1, 0.5), 1e-9).unwrap().1, "between along the clock axis is another line");
 
         // an earlier table comes before any neighbour: its grid points closely, between them loosely
         points.prior.insert((Role::Setup, Edge::Rise), (vec![0.1, 0.5], vec![0.1, 0.9], vec![vec![101.0 * PS, 103.0 * PS], vec![141.0 * PS, 149.0 * PS]]));
@@ -999,7 +1016,7 @@ mod tests {
         assert!(extrapolate(&other, &point, 1e-9).unwrap_err().to_string().contains("off the table line"));
 
         // a garbled entry fails even where a close prediction would serve
-        assert!(starting_guess(Some((120.0 * PS, PRIOR_SPREAD)), &line(&[(0.3, f64::NAN)]), &point, 1e-9).is_err());
+        assert!(starting_guess(Some(((120.0 * PS, PRIOR_SPREAD), true)), &line(&[(0.3, f64::NAN)]), &point, 1e-9).is_err());
     }
 
     #[test]
@@ -1008,16 +1025,17 @@ mod tests {
         let mut done = line(&[(0.1, 100.0), (0.3, 110.0)]);
         // a point of another line at a higher D slew is left out
         done.push((setup_point(Edge::Rise, 0.7, 0.9), Found { value: 300.0 * PS, runs: 1, nominal: 200.0 * PS }));
-        let guess = |prediction: Option<(f64, f64)>, done: &[(ConstraintPoint, Found)]| starting_guess(prediction, done, &point, 1e-9).unwrap();
+        let guess = |prediction: Option<((f64, f64), bool)>, done: &[(ConstraintPoint, Found)]| starting_guess(prediction, done, &point, 1e-9).unwrap();
 
-        for close in [(130.0 * PS, PRIOR_SPREAD), (130.0 * PS, FOUND_SPREAD)] {
-            assert_eq!(guess(Some(close), &done), Some(close));
+        // a close guess, or one between two found points of the line, before the line's extrapolation
+        for close in [(130.0 * PS, PRIOR_SPREAD), (130.0 * PS, FOUND_SPREAD), (130.0 * PS, 2.0 * PS)] {
+            assert_eq!(guess(Some((close, true)), &done), Some(close));
         }
-        let (value, spread) = guess(Some((130.0 * PS, 2.0 * PS)), &done).unwrap();
+        let (value, spread) = guess(Some(((130.0 * PS, 2.0 * PS), false)), &done).unwrap();
         assert!((value - 120.0 * PS).abs() < 1e-18 && (spread - 5.0 * PS).abs() < 1e-18, "{value:e} {spread:e}");
 
         // one point of the line: the neighbours first, else that point
-        assert_eq!(guess(Some((130.0 * PS, 2.0 * PS)), &done[..1]), Some((130.0 * PS, 2.0 * PS)));
+        assert_eq!(guess(Some(((130.0 * PS, 2.0 * PS), false)), &done[..1]), Some((130.0 * PS, 2.0 * PS)));
         let (value, spread) = guess(None, &done[..1]).unwrap();
         assert!((value - 100.0 * PS).abs() < 1e-18 && (spread - 20.0 * PS).abs() < 1e-18, "{value:e} {spread:e}");
         assert_eq!(guess(None, &[]), None);
