@@ -401,15 +401,22 @@ impl<'a> ConstraintBench<'a> {
         }
     }
 
-    /// The shortest quiet time the bench places at a point of D slew `own`, s. D
-    /// must have settled 1.1 ns before it moves again (setup) or before the clock
-    /// ramp (hold). A hold's swept ramp also starts no earlier than the end of D's
-    /// move to the old level, and at a slow D slew the ramp's own lead before its
-    /// threshold crossing would otherwise leave the least offset too close to the
-    /// clock for the capture to fail there.
-    pub fn shortest_quiet(&self, own: f64) -> f64 {
+    /// The shortest quiet time the bench places at a point of D slew `own` and
+    /// clock slew `clock_slew`, s. D must have settled 1.1 ns before it moves again
+    /// (setup) or before the clock ramp (hold). On setup D's earlier move must also
+    /// end 1 ns before the clock's threshold crossing at the least offset, whose
+    /// swept ramp starts 0.1 ns after the clock ramp, because a flip-flop on a slow
+    /// clock ramp still captures D that moves well after that crossing (100 ps
+    /// after it on sg13g2_dfrbp_1 at typ, CLK 2.5074 ns). A hold's swept ramp
+    /// starts no earlier than the end of D's move to the old level, and at a slow
+    /// D slew the ramp's own lead before its threshold crossing would otherwise
+    /// leave the least offset too close to the clock for the capture to fail there.
+    pub fn shortest_quiet(&self, own: f64, clock_slew: f64) -> f64 {
         match self.role {
-            Role::Setup => SETTLED + CLEAR,
+            Role::Setup => {
+                let rises = self.cell.clock_rises();
+                SETTLED + CLEAR + (1.0 - threshold_fraction(self.corner, rises)) * full_ramp(self.corner, clock_slew, rises)
+            }
             _ => {
                 let rises = self.edge == Edge::Rise;
                 (SETTLED + CLEAR).max(ROOM + threshold_fraction(self.corner, rises) * full_ramp(self.corner, own, rises))
@@ -417,10 +424,10 @@ impl<'a> ConstraintBench<'a> {
         }
     }
 
-    /// Whether the bench's history can be placed at a point of D slew `own`.
-    pub fn places(&self, own: f64) -> bool {
+    /// Whether the bench's history can be placed at a point of D slew `own` and clock slew `clock_slew`.
+    pub fn places(&self, own: f64, clock_slew: f64) -> bool {
         match self.history.quiet {
-            Quiet::Time(q) => q >= self.shortest_quiet(own) * (1.0 - 1e-9),
+            Quiet::Time(q) => q >= self.shortest_quiet(own, clock_slew) * (1.0 - 1e-9),
             _ => true,
         }
     }
@@ -437,7 +444,12 @@ impl<'a> ConstraintBench<'a> {
     /// Times of runs whose swept D edge has `data_slew` under the history placed
     /// at D slew `own`.
     fn line(&self, data_slew: f64, clock_slew: f64, own: f64) -> Result<Timeline> {
-        ensure!(self.places(own), "the history {} cannot be placed at D slew {own}: the shortest quiet time there is {:e} s", self.history, self.shortest_quiet(own));
+        ensure!(
+            self.places(own, clock_slew),
+            "the history {} cannot be placed at D slew {own} and clock slew {clock_slew}: the shortest quiet time there is {:e} s",
+            self.history,
+            self.shortest_quiet(own, clock_slew)
+        );
         let data_rises = self.edge == Edge::Rise;
         let clock_ramp = full_ramp(self.corner, clock_slew, self.cell.clock_rises());
         let data_ramp = full_ramp(self.corner, data_slew, data_rises);
@@ -445,7 +457,7 @@ impl<'a> ConstraintBench<'a> {
         let data_fraction = threshold_fraction(self.corner, data_rises);
         let quiet = match self.history.quiet {
             Quiet::Operating => None,
-            Quiet::Shortest => Some(self.shortest_quiet(own)),
+            Quiet::Shortest => Some(self.shortest_quiet(own, clock_slew)),
             Quiet::Time(q) => Some(q),
         };
         let earlier_slew = match self.history.earlier {
@@ -465,13 +477,8 @@ impl<'a> ConstraintBench<'a> {
         let clock_cross = capture + clock_fraction * clock_ramp;
         let stop = capture + clock_ramp + AFTER;
         let (floor, settled) = match self.role {
-            // data ramp starts CLEAR after the clock ramp, or ends SETTLED before it,
-            // and D's earlier move ends SETTLED before the clock's threshold crossing
-            Role::Setup => {
-                let clear = -((1.0 - clock_fraction) * clock_ramp + CLEAR + data_fraction * data_ramp);
-                let before_clock = quiet.map_or(f64::NEG_INFINITY, |q| SETTLED - q - data_fraction * data_ramp);
-                (clear.max(before_clock), clock_fraction * clock_ramp + SETTLED + (1.0 - data_fraction) * data_ramp)
-            }
+            // data ramp starts CLEAR after the clock ramp, or ends SETTLED before it
+            Role::Setup => (-((1.0 - clock_fraction) * clock_ramp + CLEAR + data_fraction * data_ramp), clock_fraction * clock_ramp + SETTLED + (1.0 - data_fraction) * data_ramp),
             // data ramp ends CLEAR before the clock ramp but starts after D reached the
             // old level, or starts when the run stops
             _ => {
@@ -967,18 +974,13 @@ mod tests {
     #[test]
     fn setup_floor_moves_data_after_the_clock_and_hold_floor_before_it() {
         let (cell, corner) = (dfrbp_cell(), typ_corner());
-        // with a long quiet time the setup floor's ramp starts CLEAR after the clock ramp,
-        // with the shortest CLEAR after its threshold crossing, so that D's earlier move ends
-        // SETTLED before that crossing
         let long: History = "50ns fast".parse().unwrap();
-        let setup = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, long).unwrap();
-        let line = setup.timeline(0.0186, 0.5).unwrap();
-        let data_start = line.clock_cross - line.floor - line.data_fraction * line.data_ramp;
-        assert!((data_start - (line.capture + line.clock_ramp + CLEAR)).abs() < 1e-18);
-        let setup = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
-        let line = setup.timeline(0.0186, 0.5).unwrap();
-        let data_start = line.clock_cross - line.floor - line.data_fraction * line.data_ramp;
-        assert!((data_start - (line.clock_cross + CLEAR)).abs() < 1e-18);
+        for history in [long, History::shortest_fast()] {
+            let setup = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, history).unwrap();
+            let line = setup.timeline(0.0186, 0.5).unwrap();
+            let data_start = line.clock_cross - line.floor - line.data_fraction * line.data_ramp;
+            assert!((data_start - (line.capture + line.clock_ramp + CLEAR)).abs() < 1e-18, "{history}");
+        }
         for history in [long, History::shortest_fast()] {
             let hold = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint, history).unwrap();
             let line = hold.timeline(0.0186, 0.5).unwrap();
@@ -1094,7 +1096,7 @@ mod tests {
                     let bench = constraint_bench(&cell, &corner, Role::Hold, edge, 9e-15, Tolerance::Constraint, history).unwrap();
                     for (data_slew, clock_slew) in SLEWS {
                         let what = format!("{} {edge} {history} at {data_slew}, {clock_slew}", cell.name);
-                        if !bench.places(data_slew) {
+                        if !bench.places(data_slew, clock_slew) {
                             assert!(bench.timeline(data_slew, clock_slew).is_err(), "{what}");
                             continue;
                         }
@@ -1192,20 +1194,22 @@ mod tests {
     }
 
     #[test]
-    fn the_shortest_quiet_time_grows_with_a_slow_hold_ramp_and_longer_ones_must_fit() {
+    fn the_shortest_quiet_time_grows_with_a_slow_hold_d_ramp_or_setup_clock_ramp_and_longer_ones_must_fit() {
         let (cell, corner) = (dfrbp_cell(), typ_corner());
         let two: History = "2ns fast".parse().unwrap();
         let setup = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, two).unwrap();
         let hold = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint, two).unwrap();
-        assert!((setup.shortest_quiet(2.5074) - 1.1e-9).abs() < 1e-18 && (hold.shortest_quiet(0.0186) - 1.1e-9).abs() < 1e-18);
-        let slow = ROOM + 0.5 * full_ramp(&corner, 2.5074, true);
-        assert!((hold.shortest_quiet(2.5074) - slow).abs() < 1e-18, "{:e}", hold.shortest_quiet(2.5074));
-        // 2 ns fits at D 0.5 ns but not at 2.5074 ns, where the least offset would come too close to the clock
-        assert!(hold.places(0.5) && hold.timeline(0.5, 0.0186).is_ok());
-        assert!(!hold.places(2.5074));
+        let half_ramp = |slew: f64| 0.5 * full_ramp(&corner, slew, true);
+        assert!((hold.shortest_quiet(0.0186, 2.5074) - 1.1e-9).abs() < 1e-18);
+        assert!((hold.shortest_quiet(2.5074, 0.0186) - (ROOM + half_ramp(2.5074))).abs() < 1e-18, "{:e}", hold.shortest_quiet(2.5074, 0.0186));
+        assert!((setup.shortest_quiet(2.5074, 0.0186) - (1.1e-9 + half_ramp(0.0186))).abs() < 1e-18);
+        assert!((setup.shortest_quiet(0.0186, 2.5074) - (1.1e-9 + half_ramp(2.5074))).abs() < 1e-18);
+        // 2 ns fits where both ramps are short, not at a slow D on hold or a slow clock on setup
+        assert!(hold.places(0.5, 2.5074) && hold.timeline(0.5, 2.5074).is_ok());
+        assert!(!hold.places(2.5074, 0.0186));
         let err = hold.timeline(2.5074, 0.0186).unwrap_err().to_string();
         assert!(err.contains("cannot be placed at D slew 2.5074"), "{err}");
-        assert!(setup.places(2.5074));
+        assert!(setup.places(2.5074, 0.5) && !setup.places(0.0186, 2.5074));
     }
 
     #[test]

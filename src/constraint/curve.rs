@@ -72,11 +72,11 @@ pub fn measure_curve(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, prior: 
                 let bench = constraint_bench(cell, corner, role, edge, load, Tolerance::Constraint, *history)?;
                 for (number, (data_slew, clock_slew)) in slews_of[&role].iter().enumerate() {
                     let point = ConstraintPoint { role, edge, data_slew: *data_slew, clock_slew: *clock_slew };
-                    if !bench.places(*data_slew) {
+                    if !bench.places(*data_slew, *clock_slew) {
                         placed.insert((role, edge, number, index), None);
                         continue;
                     }
-                    let twin = wanted.iter().position(|(p, h)| *p == point && same_placement(&bench, h, history, *data_slew));
+                    let twin = wanted.iter().position(|(p, h)| *p == point && same_placement(&bench, h, history, *data_slew, *clock_slew));
                     let at = twin.unwrap_or_else(|| {
                         wanted.push((point, *history));
                         wanted.len() - 1
@@ -104,7 +104,7 @@ pub fn measure_curve(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, prior: 
                     let value = at.map(|i| found[i].value);
                     let quiet = match (at, history.quiet) {
                         (None, _) | (_, Quiet::Operating) => None,
-                        (Some(_), Quiet::Shortest) => Some(bench.shortest_quiet(*data_slew)),
+                        (Some(_), Quiet::Shortest) => Some(bench.shortest_quiet(*data_slew, *clock_slew)),
                         (Some(_), Quiet::Time(q)) => Some(q),
                     };
                     rows.push(CurveRow {
@@ -146,13 +146,13 @@ pub fn measure_curve(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, prior: 
 
 /// Two histories that place the same quiet time and earlier slew at a point, such
 /// as the fastest and the own earlier slew at the fastest D slew.
-fn same_placement(bench: &super::bench::ConstraintBench, a: &History, b: &History, own: f64) -> bool {
+fn same_placement(bench: &super::bench::ConstraintBench, a: &History, b: &History, own: f64, clock_slew: f64) -> bool {
     if a == b {
         return true;
     }
     let quiet = |h: &History| match h.quiet {
         Quiet::Operating => None,
-        Quiet::Shortest => Some(bench.shortest_quiet(own)),
+        Quiet::Shortest => Some(bench.shortest_quiet(own, clock_slew)),
         Quiet::Time(q) => Some(q),
     };
     let fastest = bench.fastest_slew();
