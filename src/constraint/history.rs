@@ -67,14 +67,21 @@ impl History {
     }
 
     /// Order of cost: D quiet from the operating point, then the shortest quiet
-    /// time, then longer ones, the fastest earlier slew before the point's own.
-    pub fn cost(&self) -> (u8, u64, Earlier, bool) {
+    /// time, then longer ones, the fastest earlier slew before the point's own. A
+    /// latch's close and reopen costs nothing, so it leaves the cost alone.
+    pub fn cost(&self) -> (u8, u64, Earlier) {
         let (rank, time) = match self.quiet {
             Quiet::Operating => (0, 0),
             Quiet::Shortest => (1, 0),
             Quiet::Time(q) => (2, q.to_bits()),
         };
-        (rank, time, self.earlier, self.closes)
+        (rank, time, self.earlier)
+    }
+
+    /// A key that tells every history apart.
+    pub fn key(&self) -> (u8, u64, Earlier, bool) {
+        let (rank, time, earlier) = self.cost();
+        (rank, time, earlier, self.closes)
     }
 
     /// The histories of the curve: the shortest quiet time and each fixed one,
@@ -183,8 +190,9 @@ pub fn choose(curve: &[(History, Vec<Probe>)]) -> Result<Choice> {
     // shortfall of one history or of the better of two, where placed everywhere
     let placed: Vec<(History, Vec<f64>)> = curve.iter().filter_map(|(h, values)| values.iter().copied().collect::<Option<Vec<f64>>>().map(|v| (*h, v))).collect();
     let shortfall = |values: &[f64]| values.iter().zip(&worst).map(|(v, w)| w - v).fold(0.0, f64::max);
+    // cheapest first, then the smaller shortfall, then the start sequence as cells.toml gives it
     let mut singles: Vec<(History, f64)> = placed.iter().map(|(h, v)| (*h, shortfall(v))).collect();
-    singles.sort_by(|a, b| a.0.cost().cmp(&b.0.cost()).then(a.1.total_cmp(&b.1)));
+    singles.sort_by(|a, b| a.0.cost().cmp(&b.0.cost()).then(a.1.total_cmp(&b.1)).then(b.0.closes.cmp(&a.0.closes)));
 
     let (chosen, short) = match singles.iter().find(|(_, s)| *s <= CHOICE_BOUND) {
         Some((history, s)) => (vec![*history], *s),
@@ -195,12 +203,12 @@ pub fn choose(curve: &[(History, Vec<Probe>)]) -> Result<Choice> {
                     let better: Vec<f64> = first.iter().zip(second).map(|(x, y)| x.max(*y)).collect();
                     let s = shortfall(&better);
                     if s <= CHOICE_BOUND {
-                        let (cheap, dear) = if a.cost() <= b.cost() { (*a, *b) } else { (*b, *a) };
+                        let (cheap, dear) = if a.key() <= b.key() { (*a, *b) } else { (*b, *a) };
                         pairs.push((cheap, dear, s));
                     }
                 }
             }
-            pairs.sort_by(|x, y| (x.1.cost(), x.0.cost()).cmp(&(y.1.cost(), y.0.cost())).then(x.2.total_cmp(&y.2)));
+            pairs.sort_by(|x, y| (x.1.cost(), x.0.cost()).cmp(&(y.1.cost(), y.0.cost())).then(x.2.total_cmp(&y.2)).then((y.0.closes && y.1.closes).cmp(&(x.0.closes && x.1.closes))));
             let (cheap, dear, s) = pairs.first().copied().ok_or_else(|| {
                 let best = singles.iter().map(|(_, s)| *s).fold(f64::INFINITY, f64::min);
                 anyhow!("no history or pair of histories lies within {} ps of the most conservative value at every probed point (the closest single one misses by {:.2} ps)", CHOICE_BOUND * 1e12, best * 1e12)
@@ -211,7 +219,7 @@ pub fn choose(curve: &[(History, Vec<Probe>)]) -> Result<Choice> {
     let next = singles
         .iter()
         .filter(|(h, _)| !chosen.contains(h))
-        .min_by(|a, b| a.1.total_cmp(&b.1).then(a.0.cost().cmp(&b.0.cost())))
+        .min_by(|a, b| a.1.total_cmp(&b.1).then(a.0.key().cmp(&b.0.key())))
         .map(|(h, _)| *h);
     Ok(Choice { chosen, next, shortfall: short })
 }
@@ -394,7 +402,12 @@ mod tests {
         let mut costs: Vec<_> = flip_flop.iter().map(History::cost).collect();
         costs.sort();
         costs.dedup();
-        assert_eq!(costs.len(), flip_flop.len(), "every history has a cost of its own");
+        assert_eq!(costs.len(), flip_flop.len(), "every history of a flip-flop has a cost of its own");
+        let mut keys: Vec<_> = History::curve(true).iter().map(History::key).collect();
+        keys.sort();
+        keys.dedup();
+        assert_eq!(keys.len(), 17, "every history has a key of its own");
+        assert_eq!("shortest fast open".parse::<History>().unwrap().cost(), History::shortest_fast().cost());
         assert!(History::new(Quiet::Operating, Earlier::Fastest, true).unwrap().cost() < History::shortest_fast().cost());
     }
 
@@ -447,6 +460,22 @@ mod tests {
         let apart = [("shortest fast", [Some(-269.0), Some(98.0), Some(-46.0)]), ("operating", [Some(-289.0), Some(100.0), Some(-46.0)]), ("2ns own", [Some(-280.0), Some(99.0), Some(-40.0)])];
         let err = choose(&curve(&apart)).unwrap_err().to_string();
         assert!(err.contains("no history or pair") && err.contains("misses by"), "{err}");
+    }
+
+    #[test]
+    fn between_equal_costs_the_smaller_shortfall_wins_then_the_closed_latch() {
+        let worst = ("5ns fast", [Some(-30.0), Some(100.0), Some(-40.0)]);
+        let closed = ("shortest fast", [Some(-30.2), Some(100.0), Some(-40.0)]);
+        let open = ("shortest fast open", [Some(-30.1), Some(100.0), Some(-40.0)]);
+        for entries in [[worst, closed, open], [open, closed, worst]] {
+            assert_eq!(choose(&curve(&entries)).unwrap().chosen, vec![named("shortest fast open")]);
+        }
+        let same = ("shortest fast open", [Some(-30.2), Some(100.0), Some(-40.0)]);
+        for entries in [[worst, closed, same], [same, worst, closed]] {
+            let choice = choose(&curve(&entries)).unwrap();
+            assert_eq!(choice.chosen, vec![named("shortest fast")]);
+            assert_eq!(choice.next, Some(named("5ns fast")));
+        }
     }
 
     #[test]

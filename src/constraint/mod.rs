@@ -416,7 +416,7 @@ pub(crate) fn search_points(
     type GroupKey = (Role, Edge, u64, (u8, u64, history::Earlier, bool));
     let mut groups: BTreeMap<GroupKey, (History, Vec<ConstraintPoint>)> = BTreeMap::new();
     for (point, history) in wanted {
-        groups.entry((point.role, point.edge, point.clock_slew.to_bits(), history.cost())).or_insert_with(|| (*history, Vec::new())).1.push(*point);
+        groups.entry((point.role, point.edge, point.clock_slew.to_bits(), history.key())).or_insert_with(|| (*history, Vec::new())).1.push(*point);
     }
     let mut batches = Vec::new();
     for ((role, edge, _, _), (history, mut group)) in groups {
@@ -446,12 +446,12 @@ pub(crate) fn search_points(
         let role = batch.points[0].0.role;
         *guesses.core_seconds.entry(role).or_default() += seconds;
         for ((point, _), value) in batch.points.iter().zip(values) {
-            by_point.insert((point_key(point), batch.bench.history().cost()), value);
+            by_point.insert((point_key(point), batch.bench.history().key()), value);
         }
     }
     wanted
         .iter()
-        .map(|(point, history)| by_point.get(&(point_key(point), history.cost())).copied().ok_or_else(|| anyhow!("{point:?} under {history} was not searched")))
+        .map(|(point, history)| by_point.get(&(point_key(point), history.key())).copied().ok_or_else(|| anyhow!("{point:?} under {history} was not searched")))
         .collect()
 }
 
