@@ -91,8 +91,9 @@ enum Command {
         /// copy the curve to results/history_curves.csv and the choice to histories.toml
         #[arg(long)]
         publish: bool,
-        /// take the log of every run whose deck, commands, kit files and ngspice are unchanged from build/cache
-        #[arg(long)]
+        /// take the log of every run whose deck, commands, kit files and ngspice are unchanged from build/cache;
+        /// a published curve gives its cost, so it is always simulated afresh
+        #[arg(long, conflicts_with = "publish")]
         reuse: bool,
     },
     /// Splits one run of each kind into start-up sequence, measured event and tail
