@@ -71,7 +71,31 @@ The sweep runs its set-aside offsets in sessions of their own, eight points each
 
 Setup of a flip-flop is the least time t_DC from the data edge's 50 percent point to the clock's at which clock to Q stays within 10 percent of its nominal value. Hold is the least time from the clock's 50 percent point to the next data edge at which the capture of the old level is pushed out by no more than 10 percent. Both are measured for each data edge, rising D as `rise_constraint` and falling D as `fall_constraint` of `setup_rising` and `hold_rising` on D, related to CLK. Latches follow at the end of this section. Q starts opposite to the level being captured, so every capture moves Q and the pushout is seen on that transition. Q is loaded as on the metastability bench.
 
-The bench (`constraint::bench`, templates/constraint.sp) takes its input sequence from `stimulus` like the others. The start sequence runs at the metastability bench's fixed times with fast ramps, and the data and measured clock ramps then take the table point's slews. For hold, the old level settles first and the swept edge to the new level follows the clock. Each offset's range is the bench's own: at its least the data ramp clears the clock ramp by 0.1 ns on the wrong side, and at its largest the data has settled 1 ns before the clock ramp starts (setup) or moves only after the run ends (hold). The run at the largest offset is the nominal.
+The bench (`constraint::bench`, templates/constraint.sp) takes its input sequence from `stimulus` like the others. The start sequence runs at the metastability bench's fixed times with fast ramps, then D makes the earlier moves of the table's history of D (below), and the swept data and measured clock ramps take the table point's slews. For hold, the old level settles first and the swept edge to the new level follows the clock. Each offset's range is the bench's own: at its least the data ramp clears the clock ramp by 0.1 ns on the wrong side, and at its largest the data has settled 1 ns before the clock ramp starts (setup) or moves only after the run ends (hold). The run at the largest offset is the nominal.
+
+### History of D
+
+The constraint depends on what D did before the measured edge. Inner nodes of the input stage float once their stage is off (net9 of sg13g2_dfrbp_1, between XN5 and XN6, and net4 and net7 of sg13g2_dlhq_1), and they keep the charge of D's earlier move for tens of nanoseconds. A synchronizer's D may be quiet for one clock period or for many, so each table is measured under the history that needs the most setup or hold, and a history is a parameter of every constraint bench (`constraint::history`). It has three parts. The quiet time q runs from the end of D's earlier move to its old level to the start of the measured D edge (setup) or of the clock ramp (hold). The earlier move takes the fastest slew of the constraint index (fast) or the point's own D slew (own). A latch's start sequence either closes and reopens it, as cells.toml gives it, or leaves it open from the operating point (open). D may also be quiet from the operating point on, with no earlier move at all (operating).
+
+The timeline as run at typ, in ns, with t_0 = 1.231 ns, 0.3 ns after the start sequence's last ramp:
+
+| Event | Setup | Hold |
+|---|---|---|
+| D at the operating point | old level | new level, so that the start sequence puts Q there |
+| reset released, earlier capture, clock at its idle level again | 0.2, 0.6 and 0.9 | 0.2, 0.6 and 0.9 |
+| D leaves the old level | q + 1 ns + two earlier ramps before the swept edge, at t_0 at the latest | – |
+| D back at the old level | q before the swept D edge starts | at t_0 plus the earlier ramp |
+| clock ramp starts | 1.1 ns plus the swept ramp after the earliest swept edge | q after D reached the old level |
+| swept D edge | at the offset | at the offset, after the clock |
+| end of the run | 1.5 ns after the clock ramp | 1.5 ns after the clock ramp |
+
+From the operating point D sits at the old level from time zero. A flip-flop then runs no start sequence, because its capture would put Q at the old level, and its slave loop (net5 and net2 in cells.toml) is set by an `.ic` with Q opposite to the level captured. The master follows D at the operating point, because the clock sits at its idle level. A latch keeps its start sequence, which moves no D.
+
+The shortest quiet time the bench places is 1.1 ns, the bench's own settling time. On hold it is at least 0.5 ns plus the swept D ramp's lead to its threshold crossing, because the swept ramp may not start before D reached the old level, and at the bench's least offset the ramp must still cross 0.5 ns ahead of the clock ramp for the capture to fail there (2.37 ns at D 2.24789 ns). On setup it is at least 1.1 ns plus the clock ramp's part after its threshold crossing, so that D's earlier move ends 1 ns before that crossing even at the least offset, whose swept ramp starts 0.1 ns after the clock ramp. A flip-flop on a slow clock ramp still captures D that moves well after the crossing: on sg13g2_dfrbp_1 at typ, falling D starting 100 ps after the crossing of a 2.5074 ns CLK was captured. A fixed quiet time shorter than a point's shortest is not placed there. Every nominal is taken under the history of its trials, with the quiet time and earlier slew of the point, and a flip-flop's nominal keeps the kit's first D slew for its swept edge only.
+
+`resfit history --run ci/release.toml --publish` measures the curve. For every arc and data edge it searches the constraint at the four corners of the kit's index and at the slow D, fast clock point (D 2.24789 ns, CLK 0.12038 ns on a flip-flop, the nearest point of the committed index on a latch) under each history it can place there: the shortest q and 2, 3, 5, 10, 20 and 50 ns, each with both earlier slews, and the operating point, and on a latch the shortest fast and operating histories left open as well. Each table then takes the history that lies within 0.5 ps of the most conservative value (the largest setup or hold) at every probed point, the cheapest to simulate where several do (the operating point, then the shortest q, then longer ones, fast before own), then the one with the smaller shortfall, then the latch closed as cells.toml gives it. Where no single history does, each entry is searched under the two that together do, and the later value is written. The gate adds the curve's next worst history, the one left with the smallest shortfall. histories.toml holds the choice of every table with the run id of its curve, and results/history_curves.csv the curve, so a characterisation or CI rebuilds the tables under the committed choice without measuring the curve again. A published curve is always simulated afresh, so that the runs and core-seconds it gives are its own.
+
+The curve of release run `d43a26273141-release_history-2026-12-21` (reports/typ.md has every value) gives one picture for all three cells. Hold grows as q shrinks and is largest after a fast earlier move, so every hold table is measured at the shortest q with a fast earlier move. On sg13g2_dfrbp_1, rising D, at D 2.24789 ns and CLK 0.12038 ns the hold is −269.6 ps there, −277.1 ps at 50 ns and −289.7 ps from the operating point. Setup is largest from the operating point, where the flip-flop's master and the latch's input stage have never seen D at the new level, so every setup table is measured from the operating point. The one exception is the falling setup of sg13g2_dllrq_1, where the latch left open lies 0.6 ps above the closed one at D 0.0186 ns, GATE_N 2.5074 ns and 1.0 ps below it at the first point, so each of its entries is the later of the two.
 
 The search (`constraint::search`) runs inside one ngspice process kept open in pipe mode (`session::Live`), so that each run can follow from the last. It starts from a bracket around a predicted value and runs both its ends, the upper end first. The lower end is skipped when the upper end fails. A bracket that misses the answer moves up or down with its width doubled, and after twelve moves the search falls back to the bench's floor or the settled offset. Inside the bracket it takes regula falsi steps with the Illinois weighting on h = exp(−(t_CQ − limit) / s) − 1, where s is the 10 percent allowed. Near balance t_CQ grows as −τ ln(x − x_b), which makes h close to linear, and a run without a capture counts as h = −1. A step halves the bracket instead whenever the bracket has not halved over two steps. Every run but the nominal is placed on a lattice of 0.1 ps, and the answer is the least passing lattice point, one step above a failing one. Any path of the search lands on the same point, so a search started from an earlier run's value (`resfit characterise --guesses`) repeats it exactly in two runs where nothing changed. CI also keeps the committed index (`--keep-index`) instead of probing for it, because the probes that do not land on the grid take about a third of the runs. The release run derives the index, and the gate judges the points between it in CI. A search that takes more than 40 runs fails. One nominal run serves each session, whose points share the clock slew and come in rising data slew. A point's prediction is the line through the last two points found on its table line, with half their difference as the half width, held between 1 and 5 ps. A guess from a grid point of an earlier library, a repeat or a point already found comes before it, and the guess from the neighbours comes before a single earlier point. It always takes the timeline of the first data slew of the kit's index, because where t_CQ bends slowly near the 10 percent point, as for hold with slow data, a nominal a few femtoseconds apart moved the answer by up to 0.8 ps. Each session's runs are written to trials.csv in its run folder.
 
@@ -121,7 +145,7 @@ The rest of the difference comes from the bench and not from the numbers. Our be
 | Start from the operating point, tight | −280.7 | −291.7 | 190.032 |
 | Old level by a fast edge 4.7 ns before the clock, nominal on the point's own timeline, tight | −263.4 | −273.5 | 190.72 |
 
-The last bench is the kind that reproduces the review's figures: it lands 2.0 and 2.4 ps later than the written values, and at the falling point off the grid 2.2 ps past the bilinear value. Its nominal alone accounts for about 1 ps (a nominal 0.13 ps shorter moves the hold 1.0 to 1.1 ps later), and D settling long before the clock for the rest. Starting from the operating point moves the hold 14.5 ps the other way, and forcing net9 alone back to its bench level gives back 13.7 ps of that. So our hold is the hold under the bench's own history, not the worst over every history of D, and a bench whose D settled long before the clock asks for up to 3.3 ps more at these slews once our step is fixed. Which history the library's hold should stand for is not decided yet (signoff/pending, plan:constraint:hold_history).
+The last bench is the kind that reproduces the review's figures: it lands 2.0 and 2.4 ps later than the written values, and at the falling point off the grid 2.2 ps past the bilinear value. Its nominal alone accounts for about 1 ps (a nominal 0.13 ps shorter moves the hold 1.0 to 1.1 ps later), and D settling long before the clock for the rest. Starting from the operating point moves the hold 14.5 ps the other way, and forcing net9 alone back to its bench level gives back 13.7 ps of that. These figures were taken on the bench before its history became a parameter, and they are why it did (History of D above). The plain-deck test now bisects under the table's chosen history.
 
 
 A latch closes on GATE falling (sg13g2_dlhq_1) or GATE_N rising (sg13g2_dllrq_1), and its arcs are `setup_falling` and `hold_falling` on GATE, or `setup_rising` and `hold_rising` on GATE_N. Its setup applies the pushout criterion to the transparent D to Q delay t_DQ, measured from D's threshold crossing. D moves while the latch is open, Q starts at the old level where the swept D ramp starts, and the nominal is t_DQ with D settled 1 ns before the closing edge at the point's own D slew, because t_DQ depends on it. Pushout has no meaning for a latch's hold, since Q reached the old level long before the closing edge. Hold is the least time after the closing edge that D must keep the old level so that Q and both storage nodes stay within 10 percent of the supply of a twin latch in the same deck, whose D never moves. The twin sees the same clock and the same time steps. Measured against its own level instead, a node counted the closing edge's own kick (qint rises to about 1.3 V and settles over some 100 ps with D quiet), which gave holds that did not fall steadily with the offset and depended on how long D had been at the old level. The search is the same lattice search with the disturbance in place of clock to Q.
@@ -139,7 +163,7 @@ On the hold bench D takes the old level about 1.1 ns before the swept edge arriv
 
 The close and reopen leave nothing behind. When the swept edge arrives, Q, qint and qint_b of the latch and of its twin agree within 0.2 mV and sit at their final levels, and dropping the close and reopen (and the reset pulse of sg13g2_dllrq_1) moves no hold by 0.1 ps. What moves the hold is D's own earlier move. The inner node of the input stage that the old level reaches last (net4 and net7 on sg13g2_dlhq_1, net59 and net61 on sg13g2_dllrq_1) floats once its stage is off, and 1.1 ns after D moved it is still about 0.23 V from its operating-point level, drifting at 0.04 V/ns (0.415 V against 0.189 V for rising D, 0.797 V against 1.031 V for falling D). That node lies 0.23 V closer to the new level, so the new D reaches qint sooner while the pass device turns off. Forcing that node alone to its bench level in the operating-point deck gives back 2.0 to 2.4 ps of the shift, and forcing the feedback stage's inner node gives back none. The disturbance falls only 0.011 to 0.019 V per ps near the limit, so 0.03 to 0.05 V more of it is worth 2 to 3 ps. A twin started from the operating point while the latch under test keeps the start sequence counts the different closing kick on qint as disturbance, which moves the hold by up to 2.0 ps the other way.
 
-The written holds keep the bench's start sequence, which every bench of the cell shares and in which D has moved shortly before the closing edge, as it does in use. With that history the hold is the later of the two by 2.1 to 2.9 ps, so the written value is the safer one for timing.
+These figures were taken on the bench before its history became a parameter. The curve of History of D measures the same effects over the quiet time, and the close and reopen still moves no latch hold by more than 0.1 ps there.
 
 `resfit reference` puts signoff's median against the kit's tables into the corner report, with our value and the kit's at the kit's first constraint index point and the pushout that our bench measures with the data edge at the kit's value.
 
