@@ -671,16 +671,7 @@ mod tests {
                 }
             }
         }
-        let choice = |role: &str, edge: Edge, chosen: &[&str], next: &str| ChosenTable {
-            cell: "sg13g2_dfrbp_1".into(),
-            corner: "typ".into(),
-            role: role.into(),
-            edge,
-            chosen: chosen.iter().map(|c| c.to_string()).collect(),
-            next: next.into(),
-            shortfall_ps: 0.0,
-            run_id: "abc-release_history-2026-12-21".into(),
-        };
+        let choice = |role: &str, edge: Edge, chosen: &[&str], next: &str| crate::constraint::history::tests::chosen_table(role, edge, chosen, next, 0.0);
         HistorySummary {
             curve,
             choices: vec![

@@ -662,7 +662,7 @@ impl<'a> ConstraintBench<'a> {
         // sets the PSP instances' own nodes. On a hold of sg13g2_dfrbp_1 at typ this
         // met the full run's clock to Q within 8 fs (16 fs at worst) over a session's
         // 26 runs, where `uic` left a bias of -7 fs (23 fs at worst).
-        ensure!(self.initial_state()?.is_empty(), "a restarted run keeps no initial condition of its own");
+        // the saved state holds the slave loop of an operating-point history too
         let initial: String = settled.nodes.iter().map(|(node, value)| format!(".ic v({node})={value:e}\n")).collect();
         self.deck_from(first, self.quiet(), initial)
     }
@@ -1229,7 +1229,8 @@ mod tests {
             assert_eq!(reset, vec![(0.0, corner.vdd())], "{role:?} {edge}");
             let clock = corners_of(&bench, &line, 0.0, "CLK");
             assert_eq!(clock.len(), 3, "{role:?} {edge}: {clock:?}");
-            assert!(bench.restart_deck(&line, &Settled { nodes: [("x0.net9".to_string(), 0.0)].into() }).is_err());
+            let restart = bench.restart_deck(&line, &Settled { nodes: [("x0.net9".to_string(), 0.0), ("x0.net5".to_string(), 1.2)].into() }).unwrap();
+            assert!(!restart.contains("v(x0.net2)") && restart.contains(".ic v(x0.net5)=1.2e0\n"), "the saved state alone sets a restarted run:\n{restart}");
         }
         // a history's start sequence keeps its reset pulse and capture, with no initial condition
         let bench = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();

@@ -62,6 +62,7 @@ impl History {
         Ok(History { quiet, earlier, closes })
     }
 
+    #[cfg(test)]
     pub fn shortest_fast() -> History {
         History { quiet: Quiet::Shortest, earlier: Earlier::Fastest, closes: true }
     }
@@ -374,8 +375,22 @@ pub fn committed(root: &Path, cell: &str, corner: &str, with_next: bool) -> Resu
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
+
+    /// The choice of one table of sg13g2_dfrbp_1 at typ.
+    pub(crate) fn chosen_table(role: &str, edge: Edge, chosen: &[&str], next: &str, shortfall_ps: f64) -> ChosenTable {
+        ChosenTable {
+            cell: "sg13g2_dfrbp_1".into(),
+            corner: "typ".into(),
+            role: role.into(),
+            edge,
+            chosen: chosen.iter().map(|c| c.to_string()).collect(),
+            next: next.into(),
+            shortfall_ps,
+            run_id: "abc-release_history-2026-12-21".into(),
+        }
+    }
 
     #[test]
     fn histories_read_back_from_their_names() {
@@ -508,16 +523,7 @@ mod tests {
     fn the_committed_choice_reads_back_and_a_garbled_one_fails() {
         let dir = tempfile::tempdir().unwrap();
         let path = dir.path().join(CHOICE_FILE);
-        let table = |role: &str, edge: Edge, chosen: &[&str], next: &str| ChosenTable {
-            cell: "sg13g2_dfrbp_1".into(),
-            corner: "typ".into(),
-            role: role.into(),
-            edge,
-            chosen: chosen.iter().map(|c| c.to_string()).collect(),
-            next: next.into(),
-            shortfall_ps: 0.1,
-            run_id: "abc-release_history-2026-12-21".into(),
-        };
+        let table = |role: &str, edge: Edge, chosen: &[&str], next: &str| chosen_table(role, edge, chosen, next, 0.1);
         let tables = vec![
             table("setup", Edge::Rise, &["shortest fast"], "operating"),
             table("setup", Edge::Fall, &["operating", "shortest fast"], "2ns own"),

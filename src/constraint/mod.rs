@@ -98,6 +98,7 @@ impl ConstraintPoints {
 
     /// A guess at a point from measured neighbours along either axis, with its spread:
     /// interpolated between two where it can be, else the nearest on one side.
+    #[cfg(test)]
     fn neighbours(&self, point: &ConstraintPoint, time: f64) -> Option<(f64, f64)> {
         self.guess(point, time).map(|(guess, _)| guess)
     }
@@ -339,6 +340,7 @@ pub struct Histories {
 
 impl Histories {
     /// Every arc and data edge under one history.
+    #[cfg(test)]
     pub fn uniform(history: History) -> Histories {
         let by_table = ROLES.iter().flat_map(|role| EDGES.iter().map(move |edge| ((*role, *edge), vec![history]))).collect();
         Histories { by_table }

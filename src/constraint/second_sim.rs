@@ -407,10 +407,13 @@ echo \"high = $high\"
     )
 }
 
-/// Runs a plain hold bisection and gives its nominal and the passing end, s.
-fn bisected_hold(name: &str, deck: &str, hold: f64) -> (f64, f64) {
+/// Bisects the plain hold deck of sg13g2_dfrbp_1 at one point under the table's
+/// chosen history, from `spread` either side of `hold`, and asks for its passing
+/// end to lie within `bound` of it.
+fn plain_hold_within(name: &str, (data_slew, clock_slew): (f64, f64), hold: f64, spread: f64, halvings: usize, bound: f64) {
+    let deck = plain_hold_bisection(data_slew, clock_slew, chosen_hold_history(data_slew), (hold - spread, hold + spread), halvings, written("rise").cload);
     let kit = Kit::open(None, KIT_NAME).expect("kit");
-    let log = plain_ngspice(&kit, &root().join("build/runs/tests").join(name), deck);
+    let log = plain_ngspice(&kit, &root().join("build/runs/tests").join(name), &deck);
     assert!(printed(&log, "nominal_end").expect("Q at the end of the nominal run") < 0.6, "the nominal run did not capture the low level");
     let nominal = printed(&log, "nominal").expect("nominal clock to Q");
     let runs: Vec<Vec<f64>> = log
@@ -418,12 +421,20 @@ fn bisected_hold(name: &str, deck: &str, hold: f64) -> (f64, f64) {
         .filter_map(|l| l.strip_prefix("run = "))
         .map(|l| l.split_whitespace().map(|v| v.parse::<f64>().expect("a number")).collect())
         .collect();
-    assert!(runs.len() >= 3 && runs.iter().all(|r| r.len() == 3), "two ends and the halvings expected: {runs:?}");
-    assert_eq!(printed(&log, "low_passes"), Some(0.0), "the bracket's low end passes (written {hold:e} s, nominal {nominal:e} s)");
-    assert_eq!(printed(&log, "high_passes"), Some(1.0), "the bracket's high end fails (written {hold:e} s, nominal {nominal:e} s)");
+    assert!(runs.len() == halvings + 2 && runs.iter().all(|r| r.len() == 3), "two ends and {halvings} halvings expected: {runs:?}");
+    assert_eq!(printed(&log, "low_passes"), Some(0.0), "{spread:e} s short of {hold:e} s passes (nominal {nominal:e} s)");
+    assert_eq!(printed(&log, "high_passes"), Some(1.0), "{spread:e} s past {hold:e} s fails (nominal {nominal:e} s)");
     let (low, high) = (printed(&log, "low").expect("failing end"), printed(&log, "high").expect("passing end"));
-    assert!(high > low, "bracket {low:e} to {high:e} s");
-    (nominal, high)
+    assert!(high > low && high - low <= 2.0 * spread / 2f64.powi(halvings as i32) * 1.001, "bracket {low:e} to {high:e} s");
+    assert!(
+        (high - hold).abs() <= bound,
+        "plain deck at D {data_slew} ns, {} {clock_slew} ns: hold {:.2} ps (nominal {:.3} ps), table {:.2} ps, {:.2} ps apart",
+        "CLK",
+        high * 1e12,
+        nominal * 1e12,
+        hold * 1e12,
+        (high - hold) * 1e12
+    );
 }
 
 // At D 2.1963 ns, then on the index, reltol 1e-4 with 10 ps steps gave this deck the
@@ -437,16 +448,7 @@ fn hold_at_slow_data_lies_within_half_a_picosecond_of_the_written_value_in_a_pla
     let (data_slew, clock_slew) = (index[index.len() - 2], 0.04971);
     assert!(data_slew > 2.0, "the slowest inner D slew is {data_slew} ns");
     let hold = written_constraint("sg13g2_dfrbp_1", Role::Hold, Edge::Rise, data_slew, clock_slew);
-    let deck = plain_hold_bisection(data_slew, clock_slew, chosen_hold_history(data_slew), (hold - 3e-12, hold + 3e-12), 6, written("rise").cload);
-    let (nominal, high) = bisected_hold("plain_hold_slow_data", &deck, hold);
-    assert!(
-        (high - hold).abs() <= 0.5e-12,
-        "plain deck: hold {:.2} ps (nominal {:.3} ps), written {:.2} ps, {:.2} ps apart",
-        high * 1e12,
-        nominal * 1e12,
-        hold * 1e12,
-        (high - hold) * 1e12
-    );
+    plain_hold_within("plain_hold_slow_data", (data_slew, clock_slew), hold, 3e-12, 6, 0.5e-12);
 }
 
 /// At the review's slow D, fast CLK point off the grid, where the library of run
@@ -459,14 +461,5 @@ fn hold_at_the_slow_d_fast_clock_point_lies_within_two_picoseconds_of_the_biline
     let (index_1, index_2, values) = &prior[&(Role::Hold, Edge::Rise)];
     assert!(!index_1.contains(&data_slew) && !index_2.contains(&clock_slew), "the point lies off the grid in both axes");
     let hold = crate::lookup::bilinear(index_1, index_2, values, data_slew, clock_slew).expect("bilinear value");
-    let deck = plain_hold_bisection(data_slew, clock_slew, chosen_hold_history(data_slew), (hold - 4e-12, hold + 4e-12), 7, written("rise").cload);
-    let (nominal, high) = bisected_hold("plain_hold_slow_d_fast_clock", &deck, hold);
-    assert!(
-        (high - hold).abs() <= 2e-12,
-        "plain deck: hold {:.2} ps (nominal {:.3} ps), bilinear {:.2} ps, {:.2} ps apart",
-        high * 1e12,
-        nominal * 1e12,
-        hold * 1e12,
-        (high - hold) * 1e12
-    );
+    plain_hold_within("plain_hold_slow_d_fast_clock", (data_slew, clock_slew), hold, 4e-12, 7, 2e-12);
 }
