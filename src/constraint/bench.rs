@@ -1133,6 +1133,7 @@ mod tests {
                         assert!((swept.1 - (line.capture - CLEAR)).abs() < 1e-18 || earlier_end.is_some_and(|end| (swept.0 - end).abs() < 1e-18), "{what}");
                         let settled = *data_ramps(&bench, &line, line.settled).last().unwrap();
                         assert!((settled.0 - line.stop).abs() < 1e-18, "{what}: the nominal's ramp starts as the run stops");
+                        assert_apart(&ramps(&bench, &line, line.settled), &what);
                         assert!(bench.trial(&line, line.floor - 1e-12).is_err(), "{what}");
                         assert!(bench.trial(&line, line.settled + 1e-12).is_err(), "{what}");
                     }
@@ -1180,6 +1181,7 @@ mod tests {
                                 }
                             }
                         }
+                        assert_apart(&ramps(&bench, &line, line.settled), &what);
                         // the swept ramp alone never meets the clock ramp at either end of the range
                         for offset in [line.floor, line.settled] {
                             let swept = *data_ramps(&bench, &line, offset).last().unwrap();
