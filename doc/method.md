@@ -124,7 +124,7 @@ The runs of the between-grid gate, of the tight half of the tolerance check and 
 
 Every constraint bench has the same inputs up to its quiet time t_q, 0.3 ns after the start sequence's reopening ramp (1.231 ns at typ), whatever the slews and the offset, and the start-up takes about 60 percent of a run (reports/ci.md). A restarted session runs the start-up once, a transient to t_q, writes every vector at t_q with `wrdata` (`set wr_vecnames`, `set wr_singlescale`, `set numdgt=17`), and loads restart.sp, the same circuit with every waveform moved back by t_q and an `.ic` on every circuit node, the inner nodes of the kit's subcircuit included (x0.net9, x0.qint), with `source`. The nodes are held with `.ic` and without `uic`, and ngspice then solves an operating point with those nodes held, which also sets the nodes inside the PSP instances (named with `#`). Given an `.ic`, those inner nodes are reported as non-existent and ignored. Every restarted run reads its own Initial Transient Solution and fails, naming the node, where a listed node has no saved voltage, where a saved voltage names no listed node, or where a node starts more than 1e-5 of its value plus 1 nV from the saved voltage.
 
-The characterisation does not use restarted runs, because they are not the same runs. On a hold session of sg13g2_dfrbp_1 at typ (falling D, CLK 0.0186 ns, 26 runs over D slews from 0.516 to 2.507 ns) they met the full runs' clock to Q within 8 fs, 16 fs at worst. That is enough to move a lattice point that lies within a few femtoseconds of its limit. On sg13g2_dlhq_1 at typ (rising D, both slews 0.0186 ns) D to Q at the setup offset of 99.8 ps came out 217.793 ps in the full run and 217.810 ps in the restarted one, against a limit of 217.794 ps, so the two searches end one lattice step apart. A breakpoint added at t_q to the full run without changing its waveform moved the same figure by 6 fs. The test `constraint::restart::shortened_searches_land_on_the_full_length_lattice_points_or_stand_on_the_pending_list` searches every bench of both sample cells at 16 points three ways: full length, ended at the verdict, and restarted. The runs that end at their verdict land on the full-length lattice point at all 16, and the restarted ones at 15, the other standing on signoff/pending. Restarted metastability runs moved the balance point by far more than the floor (see Balance point and floor).
+The characterisation does not use restarted runs, because they are not the same runs. On a hold session of sg13g2_dfrbp_1 at typ (falling D, CLK 0.0186 ns, 26 runs over D slews from 0.516 to 2.507 ns) they met the full runs' clock to Q within 8 fs, 16 fs at worst. That is enough to move a lattice point that lies within a few femtoseconds of its limit. On sg13g2_dlhq_1 at typ (rising D, both slews 0.0186 ns) D to Q at the setup offset of 99.8 ps came out 217.793 ps in the full run and 217.810 ps in the restarted one, against a limit of 217.794 ps, so the two searches end one lattice step apart. A breakpoint added at t_q to the full run without changing its waveform moved the same figure by 6 fs. The test `constraint::restart::shortened_searches_land_on_the_full_length_lattice_points_or_stand_on_the_pending_list` searches every bench of both sample cells at 16 points three ways: full length, ended at the verdict, and restarted. The runs that end at their verdict land on the full-length lattice point at all 16. Under the chosen histories of D the restarted ones miss it by one lattice step at three points of sg13g2_dfrbp_1 at D 2.5074 ns (the setup of rising D and both holds), which stand on signoff/pending, while the latch setup above now lands on it. Restarted metastability runs moved the balance point by far more than the floor (see Balance point and floor).
 
 ### Hold at slow data slews
 
