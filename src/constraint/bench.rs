@@ -29,6 +29,9 @@ const DWELL: f64 = 1.0e-9;
 /// At the shortest quiet time of a hold, the bench's least offset puts the swept
 /// D edge's threshold crossing this long before the clock ramp starts.
 const ROOM: f64 = 0.5e-9;
+/// Least time a latch's D stays at the old level before a hold's swept ramp,
+/// so that Q has followed it. sg13g2_dlhq_1's Q crosses about 0.2 ns after D.
+const LATCH_LAG: f64 = 0.3e-9;
 /// simulated time after the capture ramp
 const AFTER: f64 = 1.5e-9;
 /// Q's final level is read this long before the run ends, because a FIND at the
@@ -408,9 +411,10 @@ impl<'a> ConstraintBench<'a> {
     /// swept ramp starts 0.1 ns after the clock ramp, because a flip-flop on a slow
     /// clock ramp still captures D that moves well after that crossing (100 ps
     /// after it on sg13g2_dfrbp_1 at typ, CLK 2.5074 ns). A hold's swept ramp
-    /// starts no earlier than the end of D's move to the old level, and at a slow
-    /// D slew the ramp's own lead before its threshold crossing would otherwise
-    /// leave the least offset too close to the clock for the capture to fail there.
+    /// starts no earlier than the end of D's move to the old level, on a latch
+    /// LATCH_LAG later, and at a slow D slew the ramp's own lead before its
+    /// threshold crossing would otherwise leave the least offset too close to the
+    /// clock for the capture to fail there.
     pub fn shortest_quiet(&self, own: f64, clock_slew: f64) -> f64 {
         match self.role {
             Role::Setup => {
@@ -419,8 +423,16 @@ impl<'a> ConstraintBench<'a> {
             }
             _ => {
                 let rises = self.edge == Edge::Rise;
-                (SETTLED + CLEAR).max(ROOM + threshold_fraction(self.corner, rises) * full_ramp(self.corner, own, rises))
+                (SETTLED + CLEAR).max(ROOM + self.lag() + threshold_fraction(self.corner, rises) * full_ramp(self.corner, own, rises))
             }
+        }
+    }
+
+    /// Least time D stays at the old level before a hold's swept ramp starts.
+    fn lag(&self) -> f64 {
+        match self.cell.kind {
+            Kind::Latch => LATCH_LAG,
+            Kind::Flipflop => 0.0,
         }
     }
 
@@ -483,7 +495,7 @@ impl<'a> ConstraintBench<'a> {
             // old level, or starts when the run stops
             _ => {
                 let clear = -(CLEAR + (1.0 - data_fraction) * data_ramp + clock_fraction * clock_ramp);
-                let after_old = quiet.map_or(f64::NEG_INFINITY, |q| data_fraction * data_ramp - q - clock_fraction * clock_ramp);
+                let after_old = quiet.map_or(f64::NEG_INFINITY, |q| data_fraction * data_ramp - q - clock_fraction * clock_ramp + self.lag());
                 (clear.max(after_old), stop - clock_cross + data_fraction * data_ramp)
             }
         };
@@ -582,8 +594,8 @@ impl<'a> ConstraintBench<'a> {
             if pin.name == self.cell.data && self.role == Role::Hold && swept {
                 // the swept return to the edge's level after the capture
                 let start = self.swept_start(line, offset);
-                let old = if line.quiet.is_some() { self.old_from(line, offset)? } else { 0.0 };
-                ensure!(start >= old - 1e-6 * line.stop, "hold offset {offset:e} s starts the swept ramp before D reaches the old level");
+                let old = if line.quiet.is_some() { self.old_from(line, offset)? + self.lag() } else { 0.0 };
+                ensure!(start >= old - 1e-6 * line.stop, "hold offset {offset:e} s starts the swept ramp before D has held the old level");
                 points.push(format!("{} {}", num(start), level(self.edge != Edge::Rise)));
                 points.push(format!("{} {}", num(start + line.data_ramp), level(self.edge == Edge::Rise)));
             }
@@ -1119,7 +1131,8 @@ mod tests {
                                     let (start, end, level) = ramps[0];
                                     assert_eq!(level, old, "{what}");
                                     assert!((end - start - earlier).abs() < 1e-18 && (line.capture - end - q).abs() < 1e-18, "{what}: {ramps:?}");
-                                    assert!(swept.0 >= end - 1e-18, "{what} at {offset:e}: the swept ramp starts before D reaches the old level");
+                                    let lag = if cell.kind == Kind::Latch { LATCH_LAG } else { 0.0 };
+                                    assert!(swept.0 >= end + lag - 1e-18, "{what} at {offset:e}: the swept ramp starts {:e} s after D reached the old level", swept.0 - end);
                                     assert!(start >= bench.quiet() - 1e-18, "{what}: D moves during the start sequence");
                                     if cell.kind == Kind::Latch {
                                         assert_eq!(level_at(&corners_of(&bench, &line, offset, &cell.clock), start), open_level, "{what}: the latch is closed");
@@ -1127,9 +1140,10 @@ mod tests {
                                 }
                             }
                         }
-                        // the floor's ramp ends CLEAR before the clock ramp, or starts as D reaches the old level
+                        // the floor's ramp ends CLEAR before the clock ramp, or starts as D has held the old level long enough
                         let swept = *data_ramps(&bench, &line, line.floor).last().unwrap();
-                        let earlier_end = quiet.map(|q| line.capture - q);
+                        let lag = if cell.kind == Kind::Latch { LATCH_LAG } else { 0.0 };
+                        let earlier_end = quiet.map(|q| line.capture - q + lag);
                         assert!((swept.1 - (line.capture - CLEAR)).abs() < 1e-18 || earlier_end.is_some_and(|end| (swept.0 - end).abs() < 1e-18), "{what}");
                         let settled = *data_ramps(&bench, &line, line.settled).last().unwrap();
                         assert!((settled.0 - line.stop).abs() < 1e-18, "{what}: the nominal's ramp starts as the run stops");
@@ -1202,6 +1216,10 @@ mod tests {
         let setup = constraint_bench(&cell, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, two).unwrap();
         let hold = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint, two).unwrap();
         let half_ramp = |slew: f64| 0.5 * full_ramp(&corner, slew, true);
+        let [dlhq, _] = latches();
+        let latch = constraint_bench(&dlhq, &corner, Role::Hold, Edge::Rise, 8e-15, Tolerance::Constraint, two).unwrap();
+        assert!((latch.shortest_quiet(2.5074, 0.0186) - (ROOM + LATCH_LAG + half_ramp(2.5074))).abs() < 1e-18, "a latch's Q must follow D first");
+        assert!((latch.shortest_quiet(0.0186, 0.0186) - 1.1e-9).abs() < 1e-18);
         assert!((hold.shortest_quiet(0.0186, 2.5074) - 1.1e-9).abs() < 1e-18);
         assert!((hold.shortest_quiet(2.5074, 0.0186) - (ROOM + half_ramp(2.5074))).abs() < 1e-18, "{:e}", hold.shortest_quiet(2.5074, 0.0186));
         assert!((setup.shortest_quiet(2.5074, 0.0186) - (1.1e-9 + half_ramp(0.0186))).abs() < 1e-18);
@@ -1283,7 +1301,7 @@ mod tests {
         }
         let [dlhq, _] = latches();
         let hold = constraint_bench(&dlhq, &corner, Role::Hold, Edge::Fall, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
-        assert_eq!(hold.nominal_timeline(0.5, 0.5).unwrap(), hold.timeline(0.0186, 0.5).unwrap());
+        assert_eq!(hold.nominal_timeline(0.3, 0.5).unwrap(), hold.timeline(0.0186, 0.5).unwrap());
         let setup = constraint_bench(&dlhq, &corner, Role::Setup, Edge::Fall, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
         assert_eq!(setup.nominal_timeline(2.5074, 0.5).unwrap(), setup.timeline(2.5074, 0.5).unwrap(), "a latch's setup takes its own nominal");
     }

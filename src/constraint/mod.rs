@@ -96,27 +96,21 @@ impl ConstraintPoints {
         self.values[&(role, edge, data_slew.to_bits(), clock_slew.to_bits())].value
     }
 
-    /// A guess at a point from measured neighbours along either axis, with its spread:
-    /// interpolated between two where it can be, else the nearest on one side.
-    #[cfg(test)]
+    /// A guess at a point from its measured neighbours, with its spread: a point
+    /// already found, a repeat or an earlier table's value, else the tightest of
+    /// the interpolations between two neighbours on either axis and the step
+    /// carried over from the nearest found line, else the nearest on one side.
     fn neighbours(&self, point: &ConstraintPoint, time: f64) -> Option<(f64, f64)> {
-        self.guess(point, time).map(|(guess, _)| guess)
-    }
-
-    /// The neighbours' guess, and whether it is a close one: a point already found,
-    /// a repeat, an earlier table's value or a value interpolated between two found
-    /// points of the same table line.
-    fn guess(&self, point: &ConstraintPoint, time: f64) -> Option<((f64, f64), bool)> {
         if let Some(found) = self.found(point) {
-            return Some(((found.value, FOUND_SPREAD), true));
+            return Some((found.value, FOUND_SPREAD));
         }
         if let Some(value) = self.repeats.get(&point_key(point)) {
-            return Some(((*value, PRIOR_SPREAD), true));
+            return Some((*value, PRIOR_SPREAD));
         }
         if let Some((index_1, index_2, values)) = self.prior.get(&(point.role, point.edge)) {
             let on_grid = index_1.contains(&point.data_slew) && index_2.contains(&point.clock_slew);
             if let Ok(value) = bilinear(index_1, index_2, values, point.data_slew, point.clock_slew) {
-                return Some(((value, if on_grid { PRIOR_SPREAD } else { 2e-12 }), true));
+                return Some((value, if on_grid { PRIOR_SPREAD } else { 2e-12 }));
             }
         }
         let target = |data: bool| if data { point.data_slew } else { point.clock_slew };
@@ -141,14 +135,29 @@ impl ConstraintPoints {
             (Some((x0, y0)), Some((x1, y1))) => Some((y0 + (y1 - y0) * (target(data) - x0) / (x1 - x0), (0.1 * (y1 - y0).abs()).max(2e-12))),
             _ => None,
         };
+        let nearest = |data: bool| match along(data) {
+            (Some(below), Some(above)) => Some(if target(data) - below.0 <= above.0 - target(data) { below } else { above }),
+            (one, None) | (None, one) => one,
+        };
+        // the clock's step from the nearest found D slew of this line, carried over to
+        // the nearest found clock slew of this column: v(d, c) = v(d, c') + v(d', c) - v(d', c')
+        let carried = || {
+            let (data_near, on_line) = nearest(true)?;
+            let (clock_near, on_column) = nearest(false)?;
+            let corner = self.values.get(&(point.role, point.edge, data_near.to_bits(), clock_near.to_bits()))?.value;
+            let step = (on_line - corner).abs().min((on_column - corner).abs());
+            Some((on_column + on_line - corner, (0.1 * step).max(2e-12)))
+        };
         let beside = |data: bool| match along(data) {
             (Some((x, y)), _) | (None, Some((x, y))) => Some((y, (ONE_SIDED * (target(data) - x).abs() * time).max(WIDE_SPREAD))),
             _ => None,
         };
-        if let Some(guess) = between(true) {
-            return Some((guess, true));
-        }
-        between(false).or_else(|| beside(true)).or_else(|| beside(false)).map(|guess| (guess, false))
+        [between(true), between(false), carried()]
+            .into_iter()
+            .flatten()
+            .min_by(|a, b| a.1.total_cmp(&b.1))
+            .or_else(|| beside(true))
+            .or_else(|| beside(false))
     }
 }
 
@@ -157,27 +166,24 @@ struct Batch<'a> {
     bench: ConstraintBench<'a>,
     resolution: f64,
     name: String,
-    /// each point with the neighbours' guess and whether that guess is a close one
-    points: Vec<(ConstraintPoint, Option<((f64, f64), bool)>)>,
+    points: Vec<(ConstraintPoint, Option<(f64, f64)>)>,
 }
 
-/// The guess a search starts from. A close guess (a point already found, a repeat,
-/// an earlier table's value or one interpolated between two found points of the
-/// same table line) comes first. Next comes the line through the last two points
-/// found on the same table line in this session, then the other guesses from the
-/// neighbours, then the last point found on the line.
-fn starting_guess(prediction: Option<((f64, f64), bool)>, done: &[(ConstraintPoint, Found)], point: &ConstraintPoint, time: f64) -> Result<Option<(f64, f64)>> {
+/// The guess a search starts from: the neighbours' guess or the line through the
+/// last two points found on the same table line in this session, whichever has
+/// the smaller spread, the neighbours' on a tie. Without either, the last point
+/// found on the line.
+fn starting_guess(prediction: Option<(f64, f64)>, done: &[(ConstraintPoint, Found)], point: &ConstraintPoint, time: f64) -> Result<Option<(f64, f64)>> {
     let line: Vec<(ConstraintPoint, Found)> = done
         .iter()
         .filter(|(p, _)| p.role == point.role && p.edge == point.edge && p.clock_slew == point.clock_slew)
         .copied()
         .collect();
     let along = extrapolate(&line, point, time)?;
-    Ok(match prediction {
-        Some((close, true)) => Some(close),
-        _ if line.len() >= 2 => along,
-        Some((neighbours, false)) => Some(neighbours),
-        None => along,
+    Ok(match (prediction, along) {
+        (Some(neighbours), Some(line_guess)) if line.len() >= 2 && line_guess.1 < neighbours.1 => Some(line_guess),
+        (Some(neighbours), _) => Some(neighbours),
+        (None, along) => along,
     })
 }
 
@@ -436,7 +442,7 @@ pub(crate) fn search_points(
                 bench,
                 resolution: settings.resolution,
                 name: format!("constraint_{}_{}_{step}_{}_{edge}_{number}", cell.name, corner.name, format!("{role:?}").to_lowercase()),
-                points: chunk.iter().map(|p| (*p, guesses.guess(p, corner.time))).collect(),
+                points: chunk.iter().map(|p| (*p, guesses.neighbours(p, corner.time))).collect(),
             });
         }
     }
@@ -960,11 +966,17 @@ mod tests {
         let (value, spread) = points.neighbours(&setup_point(Edge::Rise, 0.5, 0.9), 1e-9).unwrap();
         assert!((value - 140.0 * PS).abs() < 1e-18 && (spread - 40.0 * PS).abs() < 1e-18, "{value:e} {spread:e}");
         assert!(points.neighbours(&setup_point(Edge::Fall, 0.2, 0.9), 1e-9).is_none());
-        // only a value between two found points of the same table line counts as close
-        assert!(points.guess(&setup_point(Edge::Rise, 0.2, 0.1), 1e-9).unwrap().1);
-        assert!(!points.guess(&setup_point(Edge::Rise, 0.5, 0.9), 1e-9).unwrap().1);
-        store(&mut points, setup_point(Edge::Rise, 0.1, 0.9), 120.0 * PS);
-        assert!(!points.guess(&setup_point(Edge::Rise, 0.1, 0.5), 1e-9).unwrap().1, "between along the clock axis is another line");
+
+        // the clock's step on the nearest found line carried over: 140 + (125 - 100) ps,
+        // with a tenth of the smaller step as its spread, tighter than the far interpolation
+        store(&mut points, setup_point(Edge::Rise, 0.1, 0.2), 125.0 * PS);
+        store(&mut points, setup_point(Edge::Rise, 2.5, 0.2), 900.0 * PS);
+        let (value, spread) = points.neighbours(&setup_point(Edge::Rise, 0.5, 0.2), 1e-9).unwrap();
+        assert!((value - 165.0 * PS).abs() < 1e-18 && (spread - 2.5 * PS).abs() < 1e-18, "{value:e} {spread:e}");
+        // where the interpolation along the line is tighter, it is taken
+        store(&mut points, setup_point(Edge::Rise, 0.6, 0.2), 172.0 * PS);
+        let (value, spread) = points.neighbours(&setup_point(Edge::Rise, 0.5, 0.2), 1e-9).unwrap();
+        assert!((value - 162.6 * PS).abs() < 1e-18 && (spread - 4.7 * PS).abs() < 1e-18, "{value:e} {spread:e}");
 
         // an earlier table comes before any neighbour: its grid points closely, between them loosely
         points.prior.insert((Role::Setup, Edge::Rise), (vec![0.1, 0.5], vec![0.1, 0.9], vec![vec![101.0 * PS, 103.0 * PS], vec![141.0 * PS, 149.0 * PS]]));
@@ -1018,26 +1030,26 @@ mod tests {
         assert!(extrapolate(&other, &point, 1e-9).unwrap_err().to_string().contains("off the table line"));
 
         // a garbled entry fails even where a close prediction would serve
-        assert!(starting_guess(Some(((120.0 * PS, PRIOR_SPREAD), true)), &line(&[(0.3, f64::NAN)]), &point, 1e-9).is_err());
+        assert!(starting_guess(Some((120.0 * PS, PRIOR_SPREAD)), &line(&[(0.3, f64::NAN)]), &point, 1e-9).is_err());
     }
 
     #[test]
-    fn a_search_starts_from_a_close_guess_then_the_line_then_the_neighbours() {
+    fn a_search_starts_from_the_tighter_of_the_neighbours_and_the_line() {
         let point = setup_point(Edge::Rise, 0.5, 0.1);
         let mut done = line(&[(0.1, 100.0), (0.3, 110.0)]);
         // a point of another line at a higher D slew is left out
         done.push((setup_point(Edge::Rise, 0.7, 0.9), Found { value: 300.0 * PS, runs: 1, nominal: 200.0 * PS }));
-        let guess = |prediction: Option<((f64, f64), bool)>, done: &[(ConstraintPoint, Found)]| starting_guess(prediction, done, &point, 1e-9).unwrap();
+        let guess = |prediction: Option<(f64, f64)>, done: &[(ConstraintPoint, Found)]| starting_guess(prediction, done, &point, 1e-9).unwrap();
 
-        // a close guess, or one between two found points of the line, before the line's extrapolation
-        for close in [(130.0 * PS, PRIOR_SPREAD), (130.0 * PS, FOUND_SPREAD), (130.0 * PS, 2.0 * PS)] {
-            assert_eq!(guess(Some((close, true)), &done), Some(close));
+        // the line gives 120 ps with 5 ps: a tighter guess of the neighbours wins
+        for close in [(130.0 * PS, PRIOR_SPREAD), (130.0 * PS, FOUND_SPREAD), (130.0 * PS, 2.0 * PS), (130.0 * PS, 4.9 * PS)] {
+            assert_eq!(guess(Some(close), &done), Some(close));
         }
-        let (value, spread) = guess(Some(((130.0 * PS, 2.0 * PS), false)), &done).unwrap();
+        let (value, spread) = guess(Some((130.0 * PS, 5.1 * PS)), &done).unwrap();
         assert!((value - 120.0 * PS).abs() < 1e-18 && (spread - 5.0 * PS).abs() < 1e-18, "{value:e} {spread:e}");
 
         // one point of the line: the neighbours first, else that point
-        assert_eq!(guess(Some(((130.0 * PS, 2.0 * PS), false)), &done[..1]), Some((130.0 * PS, 2.0 * PS)));
+        assert_eq!(guess(Some((130.0 * PS, 40.0 * PS)), &done[..1]), Some((130.0 * PS, 40.0 * PS)));
         let (value, spread) = guess(None, &done[..1]).unwrap();
         assert!((value - 100.0 * PS).abs() < 1e-18 && (spread - 20.0 * PS).abs() < 1e-18, "{value:e} {spread:e}");
         assert_eq!(guess(None, &[]), None);
