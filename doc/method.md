@@ -95,7 +95,7 @@ The shortest quiet time the bench places is 1.1 ns, the bench's own settling tim
 
 `resfit history --run ci/release.toml --publish` measures the curve. For every arc and data edge it searches the constraint at the four corners of the kit's index and at the slow D, fast clock point (D 2.24789 ns, CLK 0.12038 ns on a flip-flop, the nearest point of the committed index on a latch) under each history it can place there: the shortest q and 2, 3, 5, 10, 20 and 50 ns, each with both earlier slews, and the operating point, and on a latch the shortest fast and operating histories left open as well. Each table then takes the history that lies within 0.5 ps of the most conservative value (the largest setup or hold) at every probed point, the cheapest to simulate where several do (the operating point, then the shortest q, then longer ones, fast before own), then the one with the smaller shortfall, then the latch closed as cells.toml gives it. Where no single history does, each entry is searched under the two that together do, and the later value is written. The gate adds the curve's next worst history, the one left with the smallest shortfall. histories.toml holds the choice of every table with the run id of its curve, and results/history_curves.csv the curve, so a characterisation or CI rebuilds the tables under the committed choice without measuring the curve again. A published curve is always simulated afresh, so that the runs and core-seconds it gives are its own.
 
-The curve of release run `d43a26273141-release_history-2026-12-21` (reports/typ.md has every value) gives one picture for all three cells. Hold grows as q shrinks and is largest after a fast earlier move, so every hold table is measured at the shortest q with a fast earlier move. On sg13g2_dfrbp_1, rising D, at D 2.24789 ns and CLK 0.12038 ns the hold is −269.6 ps there, −277.1 ps at 50 ns and −289.7 ps from the operating point. Setup is largest from the operating point, where the flip-flop's master and the latch's input stage have never seen D at the new level, so every setup table is measured from the operating point. The one exception is the falling setup of sg13g2_dllrq_1, where the latch left open lies 0.6 ps above the closed one at D 0.0186 ns, GATE_N 2.5074 ns and 1.0 ps below it at the first point, so each of its entries is the later of the two.
+The curve of release run `cbbb187f5311-release_history-2026-12-21` (reports/typ.md has every value) gives one picture for all three cells. Hold grows as q shrinks and is largest after a fast earlier move, so every hold table is measured at the shortest q with a fast earlier move. On sg13g2_dfrbp_1, rising D, at D 2.24789 ns and CLK 0.12038 ns the hold is −269.6 ps there, −277.1 ps at 50 ns and −289.7 ps from the operating point. Setup is largest from the operating point, where the flip-flop's master and the latch's input stage have never seen D at the new level, so every setup table is measured from the operating point. The one exception is the falling setup of sg13g2_dllrq_1, where the latch left open lies 0.6 ps above the closed one at D 0.0186 ns, GATE_N 2.5074 ns and 1.0 ps below it at the first point, so each of its entries is the later of the two.
 
 The search (`constraint::search`) runs inside one ngspice process kept open in pipe mode (`session::Live`), so that each run can follow from the last. It starts from a bracket around a predicted value and runs both its ends, the upper end first. The lower end is skipped when the upper end fails. A bracket that misses the answer moves up or down with its width doubled, and after twelve moves the search falls back to the bench's floor or the settled offset. Inside the bracket it takes regula falsi steps with the Illinois weighting on h = exp(−(t_CQ − limit) / s) − 1, where s is the 10 percent allowed. Near balance t_CQ grows as −τ ln(x − x_b), which makes h close to linear, and a run without a capture counts as h = −1. A step halves the bracket instead whenever the bracket has not halved over two steps. Every run but the nominal is placed on a lattice of 0.1 ps, and the answer is the least passing lattice point, one step above a failing one. Any path of the search lands on the same point, so a search started from an earlier run's value (`resfit characterise --guesses`) repeats it exactly in two runs where nothing changed. CI also keeps the committed index (`--keep-index`) instead of probing for it, because the probes that do not land on the grid take about a third of the runs. The release run derives the index, and the gate judges the points between it in CI. A search that takes more than 40 runs fails. One nominal run serves each session, whose points share the clock slew and come in rising data slew. A point's prediction is whichever has the smaller spread of the line through the last two points found on its table line in the session (half their difference as the half width, held between 1 and 5 ps) and the guess from the neighbours. The neighbours give a point already found, a repeat or a grid point of an earlier library with a spread of 0.1 ps, else the tightest of the interpolations between two found points along either axis (a tenth of their difference, at least 2 ps) and the clock's step on the nearest found line carried over to the point's D slew (v(d, c') + v(d', c) − v(d', c') from the nearest found D slew d' of its line and clock slew c' of its column, a tenth of the smaller step, at least 2 ps), else the nearest on one side. Without either, a single earlier point of the line serves. It always takes the timeline of the first data slew of the kit's index, because where t_CQ bends slowly near the 10 percent point, as for hold with slow data, a nominal a few femtoseconds apart moved the answer by up to 0.8 ps. Each session's runs are written to trials.csv in its run folder.
 
