@@ -16,6 +16,7 @@ Each step of the data flow is one module under src/. A run reads the kit and res
 | `deck`, `session`, `pool` | template rendering, one ngspice process in its run folder, the worker pool and its run budgets |
 | `cache` | the run cache in build/cache, keyed by deck, commands and the kit's simulation inputs |
 | `capacitance`, `delay`, `constraint`, `meta` | one measurement each: input pin capacitance, clock to output tables, setup and hold tables on an index chosen by the bound, and the balance point, offset sweep and fit of the metastability bench |
+| `constraint::history`, `constraint::curve` | the history of D before a setup or hold bench's measured edges, the curve of the constraint over it and the choice of each table's history |
 | `sweep`, `fit`, `units` | the sweep offsets and sides, the least-squares fit and window, units and number formats |
 | `arc` | timing arcs as the Liberty writer takes them |
 | `table`, `liberty`, `plot`, `report` | the written files |
