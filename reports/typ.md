@@ -1,6 +1,6 @@
 # Metastability at typ
 
-These figures were measured by run `e46b180b27da-release-2026-12-21` with direct ngspice transients at the typ corner (1.20 V). For every cell, temperature and data edge we sweep the data-edge offset δ on both sides of the balance point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to the nominal. T_W is the sum of the two windows. A flip-flop's nominal is t_CQ with data settled 1 ns before the capture event. Each side's stated range ends below the first fitted offset, going up from the deepest, whose residual misses the held-out bound (5 % or 2 ps), and the row claims nothing outside it.
+These figures were measured by run `7f8c7fe0eb93-release-2026-12-21` with direct ngspice transients at the typ corner (1.20 V). For every cell, temperature and data edge we sweep the data-edge offset δ on both sides of the balance point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to the nominal. T_W is the sum of the two windows. A flip-flop's nominal is t_CQ with data settled 1 ns before the capture event. Each side's stated range ends below the first fitted offset, going up from the deepest, whose residual misses the held-out bound (5 % or 2 ps), and the row claims nothing outside it.
 
 A latch captures on its closing edge, and with data settled 1 ns earlier Q has followed D long before that edge. Its nominal is therefore the transparent D to Q delay t_DQ, and its windows fit t_CQ from the closing edge only at offsets where Q resolves after that edge.
 
@@ -8,8 +8,8 @@ A latch captures on its closing edge, and with data settled 1 ns earlier Q has f
 
 | Cell | Temp (C) | Data edge | t_b (ps) | Floor (s) | Nominal (ps) | τ, storage nodes (ps) | τ, Q crossings (ps) | W captured (s) | W missed (s) | T_W (s) | Stated range, captured (s) | Stated range, missed (s) | Unmodelled late Q (s) | Fit points | Residual RMS (ps) | t_setup (ps) | t_hold (ps) | T_MW (ps) | Extrapolated |
 |---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|---:|---:|---:|---:|---:|---|
-| sg13g2_dfrbp_1 | 25 | fall | 97.2906 | 1.00e-23 | 177.20 t_CQ | 65.65 | 60.03 | 8.24e-12 | none | 8.24e-12 | 4.64e-17 to 1.00e-13 | none | missed side below 5.01e-21 | 8 | 14.624 | 118.20 | -22.50 | 95.70 | no |
-| sg13g2_dfrbp_1 | 25 | rise | 93.7121 | 1.26e-22 | 200.35 t_CQ | 65.65 | 64.82 | 7.09e-12 | none | 7.09e-12 | 1.26e-21 to 1.00e-13 | none | none | 21 | 5.549 | 118.30 | -44.30 | 74.00 | no |
+| sg13g2_dfrbp_1 | 25 | fall | 97.2906 | 1.00e-23 | 177.20 t_CQ | 65.65 | 60.03 | 8.24e-12 | none | 8.24e-12 | 4.64e-17 to 1.00e-13 | none | missed side below 5.01e-21 | 8 | 14.624 | 116.30 | -22.50 | 93.80 | no |
+| sg13g2_dfrbp_1 | 25 | rise | 93.7121 | 1.26e-22 | 200.35 t_CQ | 65.65 | 64.82 | 7.09e-12 | none | 7.09e-12 | 1.26e-21 to 1.00e-13 | none | none | 21 | 5.549 | 117.90 | -44.30 | 73.60 | no |
 | sg13g2_dlhq_1 | 25 | fall | 37.9383 | 1.00e-23 | 173.85 t_DQ | 55.00 | 54.49 | 2.32e-12 | none | 2.32e-12 | 1.26e-22 to 1.00e-13 | none | none | 28 | 3.600 | 47.20 | -4.20 | 43.00 | no |
 | sg13g2_dlhq_1 | 25 | rise | 92.0780 | 1.00e-23 | 197.88 t_DQ | 55.08 | 59.02 | none | 5.93e-13 | 5.93e-13 | none | 1.26e-22 to 2.00e-21 | captured side below 1.00e-12 | 9 | 3.537 | 99.80 | -32.20 | 67.60 | no |
 | sg13g2_dllrq_1 | 25 | fall | 85.6980 | 1.00e-23 | 186.72 t_DQ | 59.12 | 58.61 | 1.26e-12 | none | 1.26e-12 | 1.26e-22 to 1.00e-13 | none | none | 28 | 3.525 | 94.10 | -37.60 | 56.50 | no |
@@ -23,49 +23,96 @@ Setup is the least data-to-clock time, and hold the least clock-to-data time, at
 
 | Arc | index_1, D transition (1ns) | index_2, CLK transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest probe miss left (ps) |
 |---|---|---|---:|---:|---:|---:|---:|
-| setup_rising | 0.0186, 0.14304, 0.23637, 0.3297, 0.42303, 0.51636, 0.656355, 0.843015, 1.02968, 1.263, 1.49633, 1.80742, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.07634, 1.263, 1.72965, 2.35185, 2.5074 | 364 | 3686 | 10.1 | 2619.0 | 1.00 |
-| hold_rising | 0.0186, 0.11193, 0.17415, 0.26748, 0.39192, 0.51636, 0.70302, 0.936345, 1.263, 1.65187, 2.04075, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.29859, 0.39192, 0.51636, 0.749685, 1.07634, 1.263, 1.80742, 2.5074 | 312 | 3293 | 10.6 | 2691.5 | 0.97 |
+| setup_rising | 0.0186, 0.11193, 0.20526, 0.29859, 0.39192, 0.51636, 0.656355, 0.843015, 1.02968, 1.263, 1.49633, 1.80742, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.11193, 0.17415, 0.26748, 0.39192, 0.51636, 0.70302, 0.98301, 1.263, 1.65187, 2.11852, 2.5074 | 392 | 3442 | 8.8 | 1940.8 | 0.80 |
+| hold_rising | 0.0186, 0.11193, 0.17415, 0.26748, 0.39192, 0.51636, 0.70302, 0.936345, 1.263, 1.65187, 2.04075, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.29859, 0.39192, 0.51636, 0.749685, 1.07634, 1.263, 1.80742, 2.5074 | 312 | 3452 | 11.1 | 3501.3 | 0.96 |
 
 | Arc | Axis | Added point | Why it is needed |
 |---|---|---:|---|
-| setup_rising | D | 0.14304 | without it, linear interpolation from 0.0186 to 0.23637 misses the probe at 0.14304 by 2.61 ps (rise constraint, CLK slew 2.5074) |
-| setup_rising | D | 0.23637 | without it, linear interpolation from 0.14304 to 0.3297 misses the probe at 0.23637 by 2.30 ps (rise constraint, CLK slew 2.5074) |
-| setup_rising | D | 0.3297 | without it, linear interpolation from 0.23637 to 0.42303 misses the probe at 0.3297 by 1.95 ps (rise constraint, CLK slew 0.0186) |
-| setup_rising | D | 0.42303 | without it, linear interpolation from 0.3297 to 0.51636 misses the probe at 0.42303 by 1.60 ps (fall constraint, CLK slew 0.0186) |
-| setup_rising | D | 0.656355 | without it, linear interpolation from 0.51636 to 0.843015 misses the probe at 0.656355 by 2.46 ps (fall constraint, CLK slew 0.0186) |
-| setup_rising | D | 0.843015 | without it, linear interpolation from 0.656355 to 1.02968 misses the probe at 0.843015 by 2.25 ps (fall constraint, CLK slew 2.5074) |
-| setup_rising | D | 1.02968 | without it, linear interpolation from 0.843015 to 1.263 misses the probe at 1.02968 by 2.17 ps (fall constraint, CLK slew 0.0186) |
-| setup_rising | D | 1.49633 | without it, linear interpolation from 1.263 to 1.80742 misses the probe at 1.49633 by 2.07 ps (fall constraint, CLK slew 2.5074) |
-| setup_rising | D | 1.80742 | without it, linear interpolation from 1.49633 to 2.1963 misses the probe at 1.80742 by 2.59 ps (fall constraint, CLK slew 2.5074) |
-| setup_rising | D | 2.1963 | without it, linear interpolation from 1.80742 to 2.5074 misses the probe at 2.11852 by 2.08 ps (fall constraint, CLK slew 2.5074) |
-| setup_rising | CLK | 0.04971 | without it, linear interpolation from 0.0186 to 0.08082 misses the probe at 0.04971 by 1.90 ps (rise constraint, D slew 0.0186) |
-| setup_rising | CLK | 0.08082 | without it, linear interpolation from 0.04971 to 0.14304 misses the probe at 0.08082 by 2.40 ps (rise constraint, D slew 0.0186) |
-| setup_rising | CLK | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 4.08 ps (fall constraint, D slew 2.5074) |
-| setup_rising | CLK | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 3.90 ps (fall constraint, D slew 2.5074) |
-| setup_rising | CLK | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 3.03 ps (fall constraint, D slew 2.5074) |
-| setup_rising | CLK | 0.749685 | without it, linear interpolation from 0.51636 to 1.07634 misses the probe at 0.749685 by 3.57 ps (fall constraint, D slew 0.0186) |
-| setup_rising | CLK | 1.07634 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 0.98301 by 2.01 ps (rise constraint, D slew 2.5074) |
-| setup_rising | CLK | 1.72965 | without it, linear interpolation from 1.263 to 2.35185 misses the probe at 1.80742 by 3.70 ps (rise constraint, D slew 2.5074) |
-| setup_rising | CLK | 2.35185 | without it, linear interpolation from 1.72965 to 2.5074 misses the probe at 2.11852 by 1.40 ps (fall constraint, D slew 0.0186) |
-| hold_rising | D | 0.11193 | without it, linear interpolation from 0.0186 to 0.17415 misses the probe at 0.11193 by 2.50 ps (rise constraint, CLK slew 0.0186) |
-| hold_rising | D | 0.17415 | without it, linear interpolation from 0.11193 to 0.26748 misses the probe at 0.17415 by 2.92 ps (fall constraint, CLK slew 0.0186) |
-| hold_rising | D | 0.26748 | without it, linear interpolation from 0.17415 to 0.39192 misses the probe at 0.26748 by 3.59 ps (fall constraint, CLK slew 0.0186) |
-| hold_rising | D | 0.39192 | without it, linear interpolation from 0.26748 to 0.51636 misses the probe at 0.39192 by 3.05 ps (fall constraint, CLK slew 0.0186) |
-| hold_rising | D | 0.70302 | without it, linear interpolation from 0.51636 to 0.936345 misses the probe at 0.70302 by 2.96 ps (fall constraint, CLK slew 2.5074) |
-| hold_rising | D | 0.936345 | without it, linear interpolation from 0.70302 to 1.263 misses the probe at 0.936345 by 3.43 ps (fall constraint, CLK slew 2.5074) |
-| hold_rising | D | 1.65187 | without it, linear interpolation from 1.263 to 2.04075 misses the probe at 1.5741 by 3.16 ps (fall constraint, CLK slew 2.5074) |
-| hold_rising | D | 2.04075 | without it, linear interpolation from 1.65187 to 2.5074 misses the probe at 2.04075 by 2.90 ps (fall constraint, CLK slew 2.5074) |
-| hold_rising | CLK | 0.04971 | without it, linear interpolation from 0.0186 to 0.08082 misses the probe at 0.04971 by 1.40 ps (rise constraint, D slew 2.5074) |
-| hold_rising | CLK | 0.08082 | without it, linear interpolation from 0.04971 to 0.14304 misses the probe at 0.08082 by 3.40 ps (rise constraint, D slew 2.5074) |
-| hold_rising | CLK | 0.14304 | without it, linear interpolation from 0.08082 to 0.20526 misses the probe at 0.14304 by 2.55 ps (fall constraint, D slew 2.5074) |
-| hold_rising | CLK | 0.20526 | without it, linear interpolation from 0.14304 to 0.29859 misses the probe at 0.20526 by 2.00 ps (fall constraint, D slew 2.5074) |
+| setup_rising | D | 0.11193 | without it, linear interpolation from 0.0186 to 0.20526 misses the probe at 0.11193 by 1.75 ps (rise constraint, CLK slew 2.5074) |
+| setup_rising | D | 0.20526 | without it, linear interpolation from 0.11193 to 0.29859 misses the probe at 0.20526 by 2.40 ps (rise constraint, CLK slew 2.5074) |
+| setup_rising | D | 0.29859 | without it, linear interpolation from 0.20526 to 0.39192 misses the probe at 0.29859 by 2.15 ps (rise constraint, CLK slew 0.0186) |
+| setup_rising | D | 0.39192 | without it, linear interpolation from 0.29859 to 0.51636 misses the probe at 0.42303 by 2.16 ps (fall constraint, CLK slew 0.0186) |
+| setup_rising | D | 0.656355 | without it, linear interpolation from 0.51636 to 0.843015 misses the probe at 0.656355 by 2.43 ps (fall constraint, CLK slew 0.0186) |
+| setup_rising | D | 0.843015 | without it, linear interpolation from 0.656355 to 1.02968 misses the probe at 0.843015 by 2.30 ps (fall constraint, CLK slew 0.0186) |
+| setup_rising | D | 1.02968 | without it, linear interpolation from 0.843015 to 1.263 misses the probe at 1.02968 by 2.13 ps (fall constraint, CLK slew 0.0186) |
+| setup_rising | D | 1.49633 | without it, linear interpolation from 1.263 to 1.80742 misses the probe at 1.49633 by 2.04 ps (fall constraint, CLK slew 2.5074) |
+| setup_rising | D | 1.80742 | without it, linear interpolation from 1.49633 to 2.1963 misses the probe at 1.80742 by 2.57 ps (fall constraint, CLK slew 2.5074) |
+| setup_rising | D | 2.1963 | without it, linear interpolation from 1.80742 to 2.5074 misses the probe at 2.11852 by 2.06 ps (fall constraint, CLK slew 2.5074) |
+| setup_rising | CLK | 0.04971 | without it, linear interpolation from 0.0186 to 0.08082 misses the probe at 0.04971 by 1.95 ps (rise constraint, D slew 0.0186) |
+| setup_rising | CLK | 0.08082 | without it, linear interpolation from 0.04971 to 0.11193 misses the probe at 0.08082 by 1.45 ps (rise constraint, D slew 0.0186) |
+| setup_rising | CLK | 0.11193 | without it, linear interpolation from 0.08082 to 0.17415 misses the probe at 0.11193 by 1.67 ps (fall constraint, D slew 2.5074) |
+| setup_rising | CLK | 0.17415 | without it, linear interpolation from 0.11193 to 0.26748 misses the probe at 0.17415 by 3.12 ps (fall constraint, D slew 2.5074) |
+| setup_rising | CLK | 0.26748 | without it, linear interpolation from 0.17415 to 0.39192 misses the probe at 0.26748 by 3.34 ps (fall constraint, D slew 2.5074) |
+| setup_rising | CLK | 0.39192 | without it, linear interpolation from 0.26748 to 0.51636 misses the probe at 0.39192 by 2.30 ps (fall constraint, D slew 2.5074) |
+| setup_rising | CLK | 0.70302 | without it, linear interpolation from 0.51636 to 0.98301 misses the probe at 0.749685 by 2.70 ps (rise constraint, D slew 2.5074) |
+| setup_rising | CLK | 0.98301 | without it, linear interpolation from 0.70302 to 1.263 misses the probe at 0.936345 by 2.50 ps (rise constraint, D slew 2.5074) |
+| setup_rising | CLK | 1.65187 | without it, linear interpolation from 1.263 to 2.11852 misses the probe at 1.65187 by 2.63 ps (rise constraint, D slew 2.5074) |
+| setup_rising | CLK | 2.11852 | without it, linear interpolation from 1.65187 to 2.5074 misses the probe at 2.11852 by 1.76 ps (fall constraint, D slew 0.0186) |
+| hold_rising | D | 0.11193 | without it, linear interpolation from 0.0186 to 0.17415 misses the probe at 0.11193 by 2.46 ps (rise constraint, CLK slew 0.0186) |
+| hold_rising | D | 0.17415 | without it, linear interpolation from 0.11193 to 0.26748 misses the probe at 0.17415 by 3.02 ps (fall constraint, CLK slew 0.0186) |
+| hold_rising | D | 0.26748 | without it, linear interpolation from 0.17415 to 0.39192 misses the probe at 0.26748 by 3.66 ps (fall constraint, CLK slew 0.0186) |
+| hold_rising | D | 0.39192 | without it, linear interpolation from 0.26748 to 0.51636 misses the probe at 0.39192 by 3.00 ps (fall constraint, CLK slew 0.0186) |
+| hold_rising | D | 0.70302 | without it, linear interpolation from 0.51636 to 0.936345 misses the probe at 0.70302 by 2.99 ps (fall constraint, CLK slew 2.5074) |
+| hold_rising | D | 0.936345 | without it, linear interpolation from 0.70302 to 1.263 misses the probe at 0.936345 by 3.40 ps (fall constraint, CLK slew 2.5074) |
+| hold_rising | D | 1.65187 | without it, linear interpolation from 1.263 to 2.04075 misses the probe at 1.65187 by 3.20 ps (fall constraint, CLK slew 2.5074) |
+| hold_rising | D | 2.04075 | without it, linear interpolation from 1.65187 to 2.5074 misses the probe at 2.04075 by 2.83 ps (fall constraint, CLK slew 2.5074) |
+| hold_rising | CLK | 0.04971 | without it, linear interpolation from 0.0186 to 0.08082 misses the probe at 0.04971 by 1.45 ps (rise constraint, D slew 2.5074) |
+| hold_rising | CLK | 0.08082 | without it, linear interpolation from 0.04971 to 0.14304 misses the probe at 0.08082 by 3.37 ps (rise constraint, D slew 2.5074) |
+| hold_rising | CLK | 0.14304 | without it, linear interpolation from 0.08082 to 0.20526 misses the probe at 0.14304 by 2.60 ps (fall constraint, D slew 2.5074) |
+| hold_rising | CLK | 0.20526 | without it, linear interpolation from 0.14304 to 0.29859 misses the probe at 0.20526 by 2.16 ps (fall constraint, D slew 2.5074) |
 | hold_rising | CLK | 0.29859 | without it, linear interpolation from 0.20526 to 0.39192 misses the probe at 0.29859 by 3.35 ps (rise constraint, D slew 2.5074) |
-| hold_rising | CLK | 0.39192 | without it, linear interpolation from 0.29859 to 0.51636 misses the probe at 0.39192 by 2.67 ps (rise constraint, D slew 2.5074) |
+| hold_rising | CLK | 0.39192 | without it, linear interpolation from 0.29859 to 0.51636 misses the probe at 0.39192 by 2.84 ps (rise constraint, D slew 2.5074) |
 | hold_rising | CLK | 0.749685 | without it, linear interpolation from 0.51636 to 1.07634 misses the probe at 0.749685 by 2.76 ps (fall constraint, D slew 0.0186) |
 | hold_rising | CLK | 1.07634 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 0.936345 by 1.53 ps (fall constraint, D slew 0.0186) |
 | hold_rising | CLK | 1.80742 | without it, linear interpolation from 1.263 to 2.5074 misses the probe at 1.8852 by 3.25 ps (fall constraint, D slew 0.0186) |
 
-Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest step. At the setup of D rise at D and CLK slews 0.0186 and 0.0186, searched to 0.01 ps, they give 118.290 ps against 118.310 ps with reltol 1e-5 and 1 ps steps, 0.020 ps apart.
+### History of D
+
+A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. Run `cbbb187f5311-release_history-2026-12-21` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast CLK point under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took 1442 runs and 2222.3 core-seconds, beside 6894 runs and 5442.1 core-seconds for this run's setup and hold tables. Values in ps.
+
+| setup, history | D rise, 0.0186 / 0.0186 | D rise, 0.0186 / 2.5074 | D rise, 2.5074 / 0.0186 | D rise, 2.5074 / 2.5074 | D rise, 2.24789 / 0.12038 | D fall, 0.0186 / 0.0186 | D fall, 0.0186 / 2.5074 | D fall, 2.5074 / 0.0186 | D fall, 2.5074 / 2.5074 | D fall, 2.24789 / 0.12038 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| shortest fast | 117.50 | -37.30 | 558.20 | 320.30 | 491.40 | 114.50 | -171.20 | 620.40 | 329.90 | 544.30 |
+| shortest own | 117.50 | -37.30 | 558.30 | 320.30 | 491.50 | 114.50 | -171.20 | 620.50 | 330.70 | 544.40 |
+| 2ns fast | 117.60 | – | 558.30 | – | 491.40 | 114.60 | – | 620.50 | – | 544.30 |
+| 2ns own | 117.60 | – | 558.30 | – | 491.50 | 114.60 | – | 620.50 | – | 544.40 |
+| 3ns fast | 117.60 | – | 558.30 | – | 491.50 | 114.60 | – | 620.50 | – | 544.40 |
+| 3ns own | 117.60 | – | 558.30 | – | 491.50 | 114.60 | – | 620.50 | – | 544.40 |
+| 5ns fast | 117.60 | -37.30 | 558.30 | 320.30 | 491.50 | 114.70 | -171.20 | 620.50 | 330.20 | 544.40 |
+| 5ns own | 117.60 | -37.30 | 558.30 | 320.30 | 491.50 | 114.70 | -171.20 | 620.50 | 330.90 | 544.40 |
+| 10ns fast | 117.60 | -37.30 | 558.30 | 320.30 | 491.50 | 114.90 | -171.20 | 620.50 | 330.90 | 544.40 |
+| 10ns own (next, D rise) | 117.60 | -37.30 | 558.30 | 320.40 | 491.50 | 114.90 | -171.20 | 620.60 | 331.30 | 544.40 |
+| 20ns fast | 117.60 | -37.30 | 558.30 | 320.40 | 491.50 | 115.00 | -171.00 | 620.60 | 331.60 | 544.50 |
+| 20ns own | 117.60 | -37.30 | 558.40 | 320.40 | 491.50 | 115.00 | -171.00 | 620.60 | 331.90 | 544.50 |
+| 50ns fast | 117.60 | -37.20 | 558.40 | 320.40 | 491.60 | 115.20 | -170.80 | 620.60 | 332.70 | 544.60 |
+| 50ns own (next, D fall) | 117.60 | -37.20 | 558.40 | 320.50 | 491.60 | 115.20 | -170.80 | 620.60 | 332.80 | 544.60 |
+| operating (chosen, D rise, chosen, D fall) | 117.90 | -37.10 | 558.50 | 320.70 | 491.70 | 116.30 | -169.50 | 620.90 | 335.80 | 545.00 |
+
+The setup table of D rise is measured under `operating`, at most 0.00 ps short of the most conservative value. The gate adds `10ns own`.
+The setup table of D fall is measured under `operating`, at most 0.00 ps short of the most conservative value. The gate adds `50ns own`.
+
+| hold, history | D rise, 0.0186 / 0.0186 | D rise, 0.0186 / 2.5074 | D rise, 2.5074 / 0.0186 | D rise, 2.5074 / 2.5074 | D rise, 2.24789 / 0.12038 | D fall, 0.0186 / 0.0186 | D fall, 0.0186 / 2.5074 | D fall, 2.5074 / 0.0186 | D fall, 2.5074 / 2.5074 | D fall, 2.24789 / 0.12038 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| shortest fast (chosen, D rise, chosen, D fall) | -44.30 | 65.20 | -274.90 | -263.60 | -269.60 | -22.50 | 211.60 | -324.70 | -234.90 | -321.20 |
+| shortest own | -44.30 | 65.20 | -277.50 | -264.20 | -272.30 | -22.50 | 211.60 | -327.00 | -235.90 | -323.10 |
+| 2ns fast | -44.40 | 65.10 | – | – | – | -22.60 | 211.60 | – | – | – |
+| 2ns own | -44.40 | 65.10 | – | – | – | -22.60 | 211.60 | – | – | – |
+| 3ns fast (next, D rise, next, D fall) | -44.50 | 65.00 | -275.20 | -263.60 | -269.90 | -22.70 | 211.60 | -324.90 | -235.00 | -321.60 |
+| 3ns own | -44.50 | 65.00 | -277.60 | -264.30 | -272.50 | -22.70 | 211.60 | -327.10 | -236.00 | -323.30 |
+| 5ns fast | -44.70 | 64.90 | -276.20 | -263.90 | -271.00 | -22.80 | 211.60 | -326.10 | -235.50 | -322.50 |
+| 5ns own | -44.70 | 64.90 | -278.10 | -264.40 | -273.00 | -22.80 | 211.60 | -327.70 | -236.30 | -323.80 |
+| 10ns fast | -45.00 | 64.60 | -277.80 | -264.30 | -272.80 | -23.00 | 211.60 | -327.70 | -236.20 | -323.80 |
+| 10ns own | -45.00 | 64.60 | -279.00 | -264.60 | -274.00 | -23.00 | 211.60 | -328.60 | -236.80 | -324.70 |
+| 20ns fast | -45.20 | 64.40 | -279.50 | -264.80 | -274.60 | -23.10 | 211.60 | -329.30 | -237.20 | -325.50 |
+| 20ns own | -45.20 | 64.40 | -280.20 | -265.00 | -275.30 | -23.10 | 211.60 | -329.90 | -237.50 | -325.90 |
+| 50ns fast | -45.70 | 64.00 | -281.70 | -265.50 | -277.10 | -23.40 | 211.60 | -331.50 | -238.50 | -327.30 |
+| 50ns own | -45.70 | 64.00 | -282.10 | -265.60 | -277.50 | -23.40 | 211.60 | -331.80 | -238.60 | -327.50 |
+| operating | -47.60 | 61.90 | -293.50 | -269.20 | -289.70 | -24.40 | 210.70 | -341.00 | -243.50 | -335.20 |
+
+The hold table of D rise is measured under `shortest fast`, at most 0.00 ps short of the most conservative value. The gate adds `3ns fast`.
+The hold table of D fall is measured under `shortest fast`, at most 0.00 ps short of the most conservative value. The gate adds `3ns fast`.
+
+Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest step. At the setup of D rise at D and CLK slews 0.0186 and 0.0186, searched to 0.01 ps, they give 117.810 ps against 117.830 ps with reltol 1e-5 and 1 ps steps, 0.020 ps apart.
 
 ## Setup and hold of sg13g2_dlhq_1
 
@@ -73,18 +120,18 @@ Setup is the least time by which D must lead the closing edge of GATE so that th
 
 | Arc | index_1, D transition (1ns) | index_2, GATE transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest probe miss left (ps) |
 |---|---|---|---:|---:|---:|---:|---:|
-| setup_falling | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.65187, 2.11852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.07634, 1.263, 1.72965, 2.35185, 2.5074 | 312 | 3768 | 12.1 | 1120.1 | 1.00 |
-| hold_falling | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.65187, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.80742, 2.5074 | 288 | 3215 | 11.2 | 2139.0 | 0.99 |
+| setup_falling | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.65187, 2.11852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.07634, 1.263, 1.72965, 2.35185, 2.5074 | 312 | 3664 | 11.7 | 1485.4 | 1.00 |
+| hold_falling | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.65187, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.72965, 2.27407, 2.5074 | 312 | 3360 | 10.8 | 2406.1 | 0.85 |
 
 | Arc | Axis | Added point | Why it is needed |
 |---|---|---:|---|
-| setup_falling | D | 0.08082 | without it, linear interpolation from 0.0186 to 0.14304 misses the probe at 0.08082 by 3.35 ps (fall constraint, GATE slew 2.5074) |
+| setup_falling | D | 0.08082 | without it, linear interpolation from 0.0186 to 0.14304 misses the probe at 0.08082 by 3.30 ps (fall constraint, GATE slew 2.5074) |
 | setup_falling | D | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 3.08 ps (fall constraint, GATE slew 0.0186) |
 | setup_falling | D | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 2.89 ps (fall constraint, GATE slew 0.0186) |
 | setup_falling | D | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 2.51 ps (fall constraint, GATE slew 0.0186) |
 | setup_falling | D | 0.749685 | without it, linear interpolation from 0.51636 to 1.02968 misses the probe at 0.749685 by 2.78 ps (fall constraint, GATE slew 0.0186) |
 | setup_falling | D | 1.02968 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 0.98301 by 1.80 ps (fall constraint, GATE slew 0.0186) |
-| setup_falling | D | 1.65187 | without it, linear interpolation from 1.263 to 2.11852 misses the probe at 1.65187 by 2.30 ps (fall constraint, GATE slew 0.0186) |
+| setup_falling | D | 1.65187 | without it, linear interpolation from 1.263 to 2.11852 misses the probe at 1.65187 by 2.32 ps (rise constraint, GATE slew 0.0186) |
 | setup_falling | D | 2.11852 | without it, linear interpolation from 1.65187 to 2.5074 misses the probe at 2.04075 by 1.67 ps (fall constraint, GATE slew 0.0186) |
 | setup_falling | GATE | 0.04971 | without it, linear interpolation from 0.0186 to 0.08082 misses the probe at 0.04971 by 2.20 ps (rise constraint, D slew 0.0186) |
 | setup_falling | GATE | 0.08082 | without it, linear interpolation from 0.04971 to 0.14304 misses the probe at 0.08082 by 2.00 ps (rise constraint, D slew 0.0186) |
@@ -95,22 +142,73 @@ Setup is the least time by which D must lead the closing edge of GATE so that th
 | setup_falling | GATE | 1.07634 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 0.98301 by 2.12 ps (fall constraint, D slew 2.5074) |
 | setup_falling | GATE | 1.72965 | without it, linear interpolation from 1.263 to 2.35185 misses the probe at 1.72965 by 3.51 ps (fall constraint, D slew 2.5074) |
 | setup_falling | GATE | 2.35185 | without it, linear interpolation from 1.72965 to 2.5074 misses the probe at 2.11852 by 1.35 ps (fall constraint, D slew 2.5074) |
-| hold_falling | D | 0.08082 | without it, linear interpolation from 0.0186 to 0.14304 misses the probe at 0.08082 by 3.75 ps (fall constraint, GATE slew 0.0186) |
+| hold_falling | D | 0.08082 | without it, linear interpolation from 0.0186 to 0.14304 misses the probe at 0.08082 by 3.70 ps (fall constraint, GATE slew 0.0186) |
 | hold_falling | D | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 3.06 ps (fall constraint, GATE slew 2.5074) |
-| hold_falling | D | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 2.96 ps (fall constraint, GATE slew 2.5074) |
-| hold_falling | D | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 2.66 ps (rise constraint, GATE slew 0.0186) |
-| hold_falling | D | 0.749685 | without it, linear interpolation from 0.51636 to 1.02968 misses the probe at 0.749685 by 2.73 ps (rise constraint, GATE slew 2.5074) |
-| hold_falling | D | 1.02968 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 1.02968 by 1.91 ps (rise constraint, GATE slew 2.5074) |
-| hold_falling | D | 1.65187 | without it, linear interpolation from 1.263 to 2.1963 misses the probe at 1.5741 by 2.50 ps (rise constraint, GATE slew 2.5074) |
-| hold_falling | D | 2.1963 | without it, linear interpolation from 1.65187 to 2.5074 misses the probe at 1.96298 by 1.46 ps (rise constraint, GATE slew 2.5074) |
+| hold_falling | D | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 3.03 ps (rise constraint, GATE slew 0.0186) |
+| hold_falling | D | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 2.53 ps (rise constraint, GATE slew 0.0186) |
+| hold_falling | D | 0.749685 | without it, linear interpolation from 0.51636 to 1.02968 misses the probe at 0.749685 by 2.76 ps (rise constraint, GATE slew 2.5074) |
+| hold_falling | D | 1.02968 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 0.98301 by 1.88 ps (rise constraint, GATE slew 2.5074) |
+| hold_falling | D | 1.65187 | without it, linear interpolation from 1.263 to 2.1963 misses the probe at 1.5741 by 2.37 ps (rise constraint, GATE slew 2.5074) |
+| hold_falling | D | 2.1963 | without it, linear interpolation from 1.65187 to 2.5074 misses the probe at 2.1963 by 1.45 ps (rise constraint, GATE slew 2.5074) |
 | hold_falling | GATE | 0.04971 | without it, linear interpolation from 0.0186 to 0.08082 misses the probe at 0.04971 by 1.25 ps (rise constraint, D slew 0.0186) |
 | hold_falling | GATE | 0.08082 | without it, linear interpolation from 0.04971 to 0.14304 misses the probe at 0.08082 by 1.77 ps (fall constraint, D slew 0.0186) |
 | hold_falling | GATE | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 3.42 ps (fall constraint, D slew 0.0186) |
-| hold_falling | GATE | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 3.21 ps (fall constraint, D slew 0.0186) |
-| hold_falling | GATE | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 2.93 ps (fall constraint, D slew 2.5074) |
-| hold_falling | GATE | 0.749685 | without it, linear interpolation from 0.51636 to 1.02968 misses the probe at 0.749685 by 3.01 ps (fall constraint, D slew 2.5074) |
-| hold_falling | GATE | 1.02968 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 0.98301 by 1.86 ps (fall constraint, D slew 2.5074) |
-| hold_falling | GATE | 1.80742 | without it, linear interpolation from 1.263 to 2.5074 misses the probe at 1.80742 by 3.96 ps (fall constraint, D slew 2.5074) |
+| hold_falling | GATE | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 3.20 ps (fall constraint, D slew 2.5074) |
+| hold_falling | GATE | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 2.89 ps (fall constraint, D slew 2.5074) |
+| hold_falling | GATE | 0.749685 | without it, linear interpolation from 0.51636 to 1.02968 misses the probe at 0.749685 by 2.80 ps (fall constraint, D slew 2.5074) |
+| hold_falling | GATE | 1.02968 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 1.02968 by 1.89 ps (fall constraint, D slew 2.5074) |
+| hold_falling | GATE | 1.72965 | without it, linear interpolation from 1.263 to 2.27407 misses the probe at 1.72965 by 2.91 ps (fall constraint, D slew 2.5074) |
+| hold_falling | GATE | 2.27407 | without it, linear interpolation from 1.72965 to 2.5074 misses the probe at 2.04075 by 1.26 ps (fall constraint, D slew 2.5074) |
+
+### History of D
+
+A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. Run `cbbb187f5311-release_history-2026-12-21` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast GATE point under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took 2229 runs and 1964.9 core-seconds, beside 7024 runs and 3891.5 core-seconds for this run's setup and hold tables. Values in ps.
+
+| setup, history | D rise, 0.0186 / 0.0186 | D rise, 0.0186 / 2.5074 | D rise, 2.5074 / 0.0186 | D rise, 2.5074 / 2.5074 | D rise, 2.11852 / 0.14304 | D fall, 0.0186 / 0.0186 | D fall, 0.0186 / 2.5074 | D fall, 2.5074 / 0.0186 | D fall, 2.5074 / 2.5074 | D fall, 2.11852 / 0.14304 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| shortest fast | 97.30 | 224.60 | 372.90 | 342.20 | 326.80 | 41.50 | -211.90 | 272.40 | -20.60 | 204.60 |
+| shortest own | 97.30 | 224.60 | 373.40 | 342.70 | 327.20 | 41.50 | -211.90 | 272.90 | -20.30 | 205.00 |
+| 2ns fast | 97.50 | – | 373.20 | – | 327.10 | 41.70 | – | 272.70 | – | 204.80 |
+| 2ns own | 97.50 | – | 373.60 | – | 327.40 | 41.70 | – | 273.10 | – | 205.20 |
+| 3ns fast | 97.60 | – | 373.40 | – | 327.30 | 41.90 | – | 272.90 | – | 205.10 |
+| 3ns own | 97.60 | – | 373.70 | – | 327.60 | 41.90 | – | 273.30 | – | 205.40 |
+| 5ns fast | 97.70 | 226.10 | 373.80 | 342.70 | 327.60 | 42.10 | -211.70 | 273.30 | -20.30 | 205.40 |
+| 5ns own | 97.70 | 226.10 | 374.00 | 343.20 | 327.90 | 42.10 | -211.70 | 273.60 | -20.10 | 205.70 |
+| 10ns fast | 98.00 | 228.10 | 374.30 | 343.90 | 328.20 | 42.40 | -211.40 | 273.90 | -19.80 | 206.00 |
+| 10ns own | 98.00 | 228.10 | 374.50 | 344.10 | 328.30 | 42.40 | -211.40 | 274.10 | -19.70 | 206.10 |
+| 20ns fast | 98.20 | 230.30 | 374.90 | 345.00 | 328.80 | 42.70 | -211.20 | 274.60 | -19.30 | 206.70 |
+| 20ns own | 98.20 | 230.30 | 375.00 | 345.20 | 328.80 | 42.70 | -211.20 | 274.70 | -19.20 | 206.70 |
+| 50ns fast | 98.40 | 232.60 | 375.80 | 346.60 | 329.60 | 43.10 | -210.80 | 275.60 | -18.50 | 207.60 |
+| 50ns own | 98.40 | 232.60 | 375.80 | 346.70 | 329.60 | 43.10 | -210.80 | 275.60 | -18.50 | 207.60 |
+| operating (chosen, D rise, chosen, D fall) | 99.80 | 241.80 | 379.90 | 352.50 | 332.80 | 47.20 | -208.60 | 282.70 | -14.20 | 213.60 |
+| shortest fast open | 97.30 | 224.60 | 372.90 | 342.20 | 326.80 | 41.50 | -211.90 | 272.40 | -20.60 | 204.60 |
+| operating open (next, D rise, next, D fall) | 99.40 | 241.90 | 379.10 | 352.40 | 332.50 | 45.30 | -208.70 | 280.50 | -14.60 | 211.90 |
+
+The setup table of D rise is measured under `operating`, at most 0.10 ps short of the most conservative value. The gate adds `operating open`.
+The setup table of D fall is measured under `operating`, at most 0.00 ps short of the most conservative value. The gate adds `operating open`.
+
+| hold, history | D rise, 0.0186 / 0.0186 | D rise, 0.0186 / 2.5074 | D rise, 2.5074 / 0.0186 | D rise, 2.5074 / 2.5074 | D rise, 2.1963 / 0.14304 | D fall, 0.0186 / 0.0186 | D fall, 0.0186 / 2.5074 | D fall, 2.5074 / 0.0186 | D fall, 2.5074 / 2.5074 | D fall, 2.1963 / 0.14304 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| shortest fast (chosen, D rise, next, D fall) | -32.20 | 122.00 | -261.40 | -124.00 | -224.00 | -4.20 | 259.10 | -188.30 | 80.10 | -135.30 |
+| shortest own | -32.20 | 122.00 | -262.30 | -124.60 | -224.70 | -4.20 | 259.10 | -189.00 | 79.70 | -135.90 |
+| 2ns fast | -32.50 | 121.60 | – | – | – | -4.50 | 259.00 | – | – | – |
+| 2ns own | -32.50 | 121.60 | – | – | – | -4.50 | 259.00 | – | – | – |
+| 3ns fast | -32.70 | 121.20 | -261.50 | -124.10 | -224.20 | -4.60 | 258.90 | -188.30 | 80.10 | -135.40 |
+| 3ns own | -32.70 | 121.20 | -262.40 | -124.90 | -224.90 | -4.60 | 258.90 | -189.00 | 79.70 | -136.00 |
+| 5ns fast | -32.90 | 120.80 | -262.50 | -124.80 | -225.10 | -4.90 | 258.80 | -189.10 | 79.60 | -136.20 |
+| 5ns own | -32.90 | 120.80 | -263.00 | -125.40 | -225.60 | -4.90 | 258.80 | -189.50 | 79.30 | -136.50 |
+| 10ns fast | -33.20 | 120.10 | -263.70 | -126.10 | -226.20 | -5.10 | 258.60 | -190.10 | 78.90 | -137.00 |
+| 10ns own | -33.20 | 120.10 | -264.00 | -126.50 | -226.40 | -5.10 | 258.60 | -190.20 | 78.70 | -137.20 |
+| 20ns fast | -33.50 | 119.10 | -264.80 | -127.60 | -227.20 | -5.40 | 258.40 | -191.00 | 78.10 | -137.90 |
+| 20ns own | -33.50 | 119.10 | -265.00 | -128.10 | -227.30 | -5.40 | 258.40 | -191.10 | 78.00 | -138.00 |
+| 50ns fast | -33.80 | 118.10 | -266.30 | -129.70 | -228.60 | -5.70 | 258.10 | -192.10 | 77.00 | -139.00 |
+| 50ns own | -33.80 | 118.10 | -266.30 | -129.70 | -228.70 | -5.70 | 258.10 | -192.20 | 77.00 | -139.00 |
+| operating | -35.00 | 113.70 | -271.10 | -136.80 | -233.20 | -7.10 | 256.30 | -196.80 | 71.80 | -143.40 |
+| shortest fast open (next, D rise, chosen, D fall) | -32.20 | 122.10 | -261.50 | -124.20 | -224.00 | -4.20 | 259.10 | -188.30 | 80.10 | -135.20 |
+| operating open | -35.00 | 113.70 | -271.10 | -136.80 | -233.30 | -7.10 | 256.40 | -196.80 | 71.90 | -143.50 |
+
+The hold table of D rise is measured under `shortest fast`, at most 0.10 ps short of the most conservative value. The gate adds `shortest fast open`.
+The hold table of D fall is measured under `shortest fast open`, at most 0.00 ps short of the most conservative value. The gate adds `shortest fast`.
 
 Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest step. At the setup of D rise at D and GATE slews 0.0186 and 0.0186, searched to 0.01 ps, they give 99.800 ps against 99.800 ps with reltol 1e-5 and 1 ps steps, 0.000 ps apart.
 
@@ -120,17 +218,17 @@ Setup is the least time by which D must lead the closing edge of GATE_N so that 
 
 | Arc | index_1, D transition (1ns) | index_2, GATE_N transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest probe miss left (ps) |
 |---|---|---|---:|---:|---:|---:|---:|
-| setup_rising | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.72965, 2.27407, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.72965, 2.27407, 2.5074 | 312 | 3791 | 12.2 | 1348.4 | 0.90 |
-| hold_rising | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.80742, 2.5074 | 0.0186, 0.04971, 0.11193, 0.20526, 0.3297, 0.51636, 0.749685, 1.07634, 1.263, 1.80742, 2.5074 | 242 | 2971 | 12.3 | 2228.7 | 1.00 |
+| setup_rising | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.72965, 2.27407, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.72965, 2.27407, 2.5074 | 312 | 5360 | 17.2 | 2220.0 | 0.90 |
+| hold_rising | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.72965, 2.27407, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.80742, 2.5074 | 288 | 3228 | 11.2 | 2679.8 | 1.00 |
 
 | Arc | Axis | Added point | Why it is needed |
 |---|---|---:|---|
 | setup_rising | D | 0.08082 | without it, linear interpolation from 0.0186 to 0.14304 misses the probe at 0.08082 by 3.35 ps (rise constraint, GATE_N slew 2.5074) |
 | setup_rising | D | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 3.02 ps (fall constraint, GATE_N slew 0.0186) |
-| setup_rising | D | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 2.80 ps (fall constraint, GATE_N slew 0.0186) |
-| setup_rising | D | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 2.53 ps (fall constraint, GATE_N slew 0.0186) |
+| setup_rising | D | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 2.84 ps (fall constraint, GATE_N slew 0.0186) |
+| setup_rising | D | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 2.43 ps (fall constraint, GATE_N slew 0.0186) |
 | setup_rising | D | 0.70302 | without it, linear interpolation from 0.51636 to 0.98301 misses the probe at 0.70302 by 2.30 ps (fall constraint, GATE_N slew 0.0186) |
-| setup_rising | D | 0.98301 | without it, linear interpolation from 0.70302 to 1.263 misses the probe at 0.98301 by 2.15 ps (fall constraint, GATE_N slew 0.0186) |
+| setup_rising | D | 0.98301 | without it, linear interpolation from 0.70302 to 1.263 misses the probe at 0.936345 by 2.21 ps (fall constraint, GATE_N slew 0.0186) |
 | setup_rising | D | 1.72965 | without it, linear interpolation from 1.263 to 2.27407 misses the probe at 1.72965 by 2.88 ps (fall constraint, GATE_N slew 0.0186) |
 | setup_rising | D | 2.27407 | without it, linear interpolation from 1.72965 to 2.5074 misses the probe at 2.11852 by 1.30 ps (rise constraint, GATE_N slew 0.0186) |
 | setup_rising | GATE_N | 0.04971 | without it, linear interpolation from 0.0186 to 0.08082 misses the probe at 0.04971 by 2.95 ps (fall constraint, D slew 0.0186) |
@@ -140,85 +238,98 @@ Setup is the least time by which D must lead the closing edge of GATE_N so that 
 | setup_rising | GATE_N | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 3.27 ps (rise constraint, D slew 0.0186) |
 | setup_rising | GATE_N | 0.70302 | without it, linear interpolation from 0.51636 to 0.98301 misses the probe at 0.749685 by 3.05 ps (rise constraint, D slew 0.0186) |
 | setup_rising | GATE_N | 0.98301 | without it, linear interpolation from 0.70302 to 1.263 misses the probe at 0.98301 by 2.70 ps (rise constraint, D slew 2.5074) |
-| setup_rising | GATE_N | 1.72965 | without it, linear interpolation from 1.263 to 2.27407 misses the probe at 1.72965 by 3.35 ps (rise constraint, D slew 2.5074) |
+| setup_rising | GATE_N | 1.72965 | without it, linear interpolation from 1.263 to 2.27407 misses the probe at 1.72965 by 3.31 ps (rise constraint, D slew 2.5074) |
 | setup_rising | GATE_N | 2.27407 | without it, linear interpolation from 1.72965 to 2.5074 misses the probe at 2.11852 by 1.45 ps (rise constraint, D slew 2.5074) |
-| hold_rising | D | 0.08082 | without it, linear interpolation from 0.0186 to 0.14304 misses the probe at 0.08082 by 3.60 ps (fall constraint, GATE_N slew 0.0186) |
-| hold_rising | D | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 3.10 ps (fall constraint, GATE_N slew 0.0186) |
-| hold_rising | D | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 2.94 ps (rise constraint, GATE_N slew 2.5074) |
-| hold_rising | D | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 2.60 ps (rise constraint, GATE_N slew 2.5074) |
-| hold_rising | D | 0.70302 | without it, linear interpolation from 0.51636 to 0.98301 misses the probe at 0.70302 by 2.36 ps (fall constraint, GATE_N slew 2.5074) |
-| hold_rising | D | 0.98301 | without it, linear interpolation from 0.70302 to 1.263 misses the probe at 0.936345 by 2.25 ps (fall constraint, GATE_N slew 2.5074) |
-| hold_rising | D | 1.80742 | without it, linear interpolation from 1.263 to 2.5074 misses the probe at 1.80742 by 3.65 ps (fall constraint, GATE_N slew 2.5074) |
-| hold_rising | GATE_N | 0.04971 | without it, linear interpolation from 0.0186 to 0.11193 misses the probe at 0.04971 by 2.07 ps (fall constraint, D slew 0.0186) |
-| hold_rising | GATE_N | 0.11193 | without it, linear interpolation from 0.04971 to 0.20526 misses the probe at 0.11193 by 4.00 ps (rise constraint, D slew 0.0186) |
-| hold_rising | GATE_N | 0.20526 | without it, linear interpolation from 0.11193 to 0.3297 misses the probe at 0.20526 by 3.67 ps (rise constraint, D slew 0.0186) |
-| hold_rising | GATE_N | 0.3297 | without it, linear interpolation from 0.20526 to 0.51636 misses the probe at 0.3297 by 3.74 ps (rise constraint, D slew 2.5074) |
-| hold_rising | GATE_N | 0.749685 | without it, linear interpolation from 0.51636 to 1.07634 misses the probe at 0.749685 by 3.32 ps (rise constraint, D slew 2.5074) |
-| hold_rising | GATE_N | 1.07634 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 0.98301 by 1.88 ps (rise constraint, D slew 2.5074) |
-| hold_rising | GATE_N | 1.80742 | without it, linear interpolation from 1.263 to 2.5074 misses the probe at 1.8852 by 3.80 ps (rise constraint, D slew 2.5074) |
+| hold_rising | D | 0.08082 | without it, linear interpolation from 0.0186 to 0.14304 misses the probe at 0.08082 by 3.65 ps (fall constraint, GATE_N slew 0.0186) |
+| hold_rising | D | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 3.08 ps (fall constraint, GATE_N slew 0.0186) |
+| hold_rising | D | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 2.93 ps (rise constraint, GATE_N slew 2.5074) |
+| hold_rising | D | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 2.54 ps (fall constraint, GATE_N slew 0.0186) |
+| hold_rising | D | 0.749685 | without it, linear interpolation from 0.51636 to 1.02968 misses the probe at 0.749685 by 2.75 ps (fall constraint, GATE_N slew 2.5074) |
+| hold_rising | D | 1.02968 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 0.936345 by 1.78 ps (fall constraint, GATE_N slew 2.5074) |
+| hold_rising | D | 1.72965 | without it, linear interpolation from 1.263 to 2.27407 misses the probe at 1.72965 by 2.70 ps (rise constraint, GATE_N slew 0.0186) |
+| hold_rising | D | 2.27407 | without it, linear interpolation from 1.72965 to 2.5074 misses the probe at 2.1963 by 1.28 ps (fall constraint, GATE_N slew 2.5074) |
+| hold_rising | GATE_N | 0.04971 | without it, linear interpolation from 0.0186 to 0.08082 misses the probe at 0.04971 by 1.25 ps (fall constraint, D slew 0.0186) |
+| hold_rising | GATE_N | 0.08082 | without it, linear interpolation from 0.04971 to 0.14304 misses the probe at 0.08082 by 1.90 ps (rise constraint, D slew 0.0186) |
+| hold_rising | GATE_N | 0.14304 | without it, linear interpolation from 0.08082 to 0.23637 misses the probe at 0.14304 by 2.86 ps (rise constraint, D slew 0.0186) |
+| hold_rising | GATE_N | 0.23637 | without it, linear interpolation from 0.14304 to 0.36081 misses the probe at 0.23637 by 3.03 ps (rise constraint, D slew 2.5074) |
+| hold_rising | GATE_N | 0.36081 | without it, linear interpolation from 0.23637 to 0.51636 misses the probe at 0.36081 by 2.72 ps (rise constraint, D slew 0.0186) |
+| hold_rising | GATE_N | 0.749685 | without it, linear interpolation from 0.51636 to 1.02968 misses the probe at 0.749685 by 2.92 ps (rise constraint, D slew 2.5074) |
+| hold_rising | GATE_N | 1.02968 | without it, linear interpolation from 0.749685 to 1.263 misses the probe at 1.02968 by 1.83 ps (rise constraint, D slew 2.5074) |
+| hold_rising | GATE_N | 1.80742 | without it, linear interpolation from 1.263 to 2.5074 misses the probe at 1.80742 by 3.77 ps (rise constraint, D slew 0.0186) |
+
+### History of D
+
+A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. Run `cbbb187f5311-release_history-2026-12-21` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast GATE_N point under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took 2216 runs and 2270.8 core-seconds, beside 8588 runs and 4899.9 core-seconds for this run's setup and hold tables. Values in ps.
+
+| setup, history | D rise, 0.0186 / 0.0186 | D rise, 0.0186 / 2.5074 | D rise, 2.5074 / 0.0186 | D rise, 2.5074 / 2.5074 | D rise, 2.27407 / 0.14304 | D fall, 0.0186 / 0.0186 | D fall, 0.0186 / 2.5074 | D fall, 2.5074 / 0.0186 | D fall, 2.5074 / 2.5074 | D fall, 2.27407 / 0.14304 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| shortest fast | 80.00 | -124.20 | 349.40 | 122.40 | 286.70 | 91.30 | 255.50 | 316.80 | 344.80 | 287.80 |
+| shortest own | 80.00 | -124.20 | 350.00 | 122.70 | 287.30 | 91.30 | 255.50 | 317.20 | 345.20 | 288.10 |
+| 2ns fast | 80.30 | – | 349.70 | – | 287.00 | 91.50 | – | 317.00 | – | 288.00 |
+| 2ns own | 80.30 | – | 350.20 | – | 287.50 | 91.50 | – | 317.30 | – | 288.30 |
+| 3ns fast | 80.50 | – | 350.00 | – | 287.30 | 91.60 | – | 317.20 | – | 288.20 |
+| 3ns own | 80.50 | – | 350.40 | – | 287.70 | 91.60 | – | 317.40 | – | 288.40 |
+| 5ns fast | 80.80 | -124.00 | 350.50 | 122.70 | 287.80 | 91.70 | 256.60 | 317.50 | 345.30 | 288.50 |
+| 5ns own | 80.80 | -124.00 | 350.80 | 123.00 | 288.00 | 91.70 | 256.60 | 317.70 | 345.60 | 288.60 |
+| 10ns fast | 81.30 | -123.80 | 351.20 | 123.30 | 288.50 | 91.90 | 258.40 | 317.90 | 346.10 | 288.90 |
+| 10ns own | 81.30 | -123.80 | 351.40 | 123.50 | 288.60 | 91.90 | 258.40 | 318.10 | 346.30 | 289.00 |
+| 20ns fast | 81.80 | -123.50 | 352.00 | 124.00 | 289.20 | 92.10 | 260.20 | 318.50 | 347.00 | 289.40 |
+| 20ns own | 81.80 | -123.50 | 352.10 | 124.10 | 289.30 | 92.10 | 260.20 | 318.50 | 347.10 | 289.40 |
+| 50ns fast (next, D fall) | 82.40 | -123.20 | 353.10 | 125.00 | 290.30 | 92.40 | 262.20 | 319.20 | 348.30 | 290.10 |
+| 50ns own | 82.40 | -123.20 | 353.20 | 125.00 | 290.40 | 92.40 | 262.20 | 319.20 | 348.30 | 290.10 |
+| operating (chosen, D rise, chosen, D fall) | 89.10 | -121.10 | 361.00 | 129.60 | 297.70 | 94.10 | 270.90 | 323.40 | 354.10 | 293.60 |
+| shortest fast open | 80.00 | -124.20 | 349.40 | 122.40 | 286.70 | 91.30 | 255.60 | 316.80 | 344.80 | 287.80 |
+| operating open (next, D rise, chosen, D fall) | 85.00 | -121.40 | 357.70 | 128.90 | 294.70 | 93.10 | 271.50 | 321.90 | 353.90 | 292.90 |
+
+The setup table of D rise is measured under `operating`, at most 0.00 ps short of the most conservative value. The gate adds `operating open`.
+The setup table of D fall is measured under both `operating open` and `operating`, each entry the later of the two, at most 0.00 ps short of the most conservative value. The gate adds `50ns fast`.
+
+| hold, history | D rise, 0.0186 / 0.0186 | D rise, 0.0186 / 2.5074 | D rise, 2.5074 / 0.0186 | D rise, 2.5074 / 2.5074 | D rise, 2.5074 / 0.11193 | D fall, 0.0186 / 0.0186 | D fall, 0.0186 / 2.5074 | D fall, 2.5074 / 0.0186 | D fall, 2.5074 / 2.5074 | D fall, 2.5074 / 0.11193 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| shortest fast (chosen, D rise, next, D fall) | -15.10 | 180.30 | -246.30 | -48.10 | -215.20 | -37.60 | 48.50 | -219.00 | -138.10 | -199.80 |
+| shortest own | -15.10 | 180.30 | -247.10 | -48.60 | -216.00 | -37.60 | 48.50 | -219.70 | -138.70 | -200.40 |
+| 2ns fast | -15.30 | 180.20 | – | – | – | -37.80 | 48.20 | – | – | – |
+| 2ns own | -15.30 | 180.20 | – | – | – | -37.80 | 48.20 | – | – | – |
+| 3ns fast | -15.50 | 180.10 | -246.30 | -48.20 | -215.20 | -38.00 | 47.90 | -219.00 | -138.20 | -199.80 |
+| 3ns own | -15.50 | 180.10 | -247.10 | -48.60 | -216.00 | -38.00 | 47.90 | -219.70 | -138.70 | -200.40 |
+| 5ns fast | -15.60 | 179.90 | -247.20 | -48.70 | -216.10 | -38.10 | 47.50 | -219.80 | -138.90 | -200.50 |
+| 5ns own | -15.60 | 179.90 | -247.70 | -49.20 | -216.60 | -38.10 | 47.50 | -220.20 | -139.30 | -200.90 |
+| 10ns fast | -15.90 | 179.70 | -248.30 | -49.70 | -217.20 | -38.30 | 46.90 | -220.70 | -139.90 | -201.40 |
+| 10ns own | -15.90 | 179.70 | -248.60 | -49.90 | -217.40 | -38.30 | 46.90 | -220.90 | -140.10 | -201.60 |
+| 20ns fast | -16.10 | 179.40 | -249.40 | -50.60 | -218.20 | -38.50 | 46.20 | -221.50 | -141.00 | -202.30 |
+| 20ns own | -16.10 | 179.40 | -249.50 | -50.70 | -218.40 | -38.50 | 46.20 | -221.60 | -141.10 | -202.40 |
+| 50ns fast | -16.30 | 178.90 | -250.70 | -52.00 | -219.50 | -38.80 | 45.40 | -222.60 | -142.60 | -203.40 |
+| 50ns own | -16.30 | 178.90 | -250.70 | -52.00 | -219.60 | -38.80 | 45.40 | -222.70 | -142.90 | -203.40 |
+| operating | -17.20 | 177.10 | -255.10 | -57.20 | -223.80 | -39.80 | 41.40 | -227.10 | -149.80 | -207.90 |
+| shortest fast open (next, D rise, chosen, D fall) | -15.10 | 180.30 | -246.30 | -48.10 | -215.20 | -37.60 | 48.50 | -218.90 | -138.00 | -199.70 |
+| operating open | -17.20 | 177.20 | -255.10 | -57.10 | -223.90 | -39.80 | 41.40 | -227.10 | -149.60 | -207.90 |
+
+The hold table of D rise is measured under `shortest fast`, at most 0.00 ps short of the most conservative value. The gate adds `shortest fast open`.
+The hold table of D fall is measured under `shortest fast open`, at most 0.00 ps short of the most conservative value. The gate adds `shortest fast`.
 
 Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest step. At the setup of D rise at D and GATE_N slews 0.0186 and 0.0186, searched to 0.01 ps, they give 89.010 ps against 88.940 ps with reltol 1e-5 and 1 ps steps, 0.070 ps apart.
 
-## Against the kit's tables
-
-signoff's reference check of configuration resolution puts our delays and slews 1.63 % and our setup and hold 11.84 % from the kit's typ tables at the median (kit_median_error_typ_constraints_pct). Below, our table is read at the kit's first constraint index point, and our bench is run once with the data edge at the kit's value, which gives the pushout that the kit's figure stands for under our definition (for a latch's hold, the disturbance).
-
-sg13g2_dfrbp_1, libraries of run `e46b180b27da-release-2026-12-21`:
-
-| Table | Kit (ps) | Ours (ps) | Ours less kit (ps) | Our bench at the kit's value |
-|---|---:|---:|---:|---:|
-| setup_rising rise_constraint | 112.48 | 118.30 | +5.82 | 13.3 % pushout |
-| setup_rising fall_constraint | 114.92 | 118.20 | +3.28 | 13.7 % pushout |
-| hold_rising rise_constraint | -56.24 | -44.30 | +11.94 | 19.1 % pushout |
-| hold_rising fall_constraint | -31.79 | -22.50 | +9.29 | 17.3 % pushout |
-
-At the kit's values our bench measures 13.3 to 19.1 % pushout on the pushout arcs, so the kit's tables stand for a criterion looser than our 10 %.
-
-sg13g2_dlhq_1, libraries of run `e46b180b27da-release-2026-12-21`:
-
-| Table | Kit (ps) | Ours (ps) | Ours less kit (ps) | Our bench at the kit's value |
-|---|---:|---:|---:|---:|
-| setup_falling rise_constraint | 102.70 | 99.80 | -2.90 | 4.9 % pushout |
-| setup_falling fall_constraint | 46.46 | 47.20 | +0.74 | 11.2 % pushout |
-| hold_falling rise_constraint | -95.36 | -32.20 | +63.16 | 100.0 % of the supply disturbed |
-| hold_falling fall_constraint | -36.68 | -4.20 | +32.48 | 100.0 % of the supply disturbed |
-
-At the kit's values our bench measures 4.9 to 11.2 % pushout on the pushout arcs, so the kit's tables stand for a criterion on both sides of our 10 %.
-
-sg13g2_dllrq_1, libraries of run `e46b180b27da-release-2026-12-21`:
-
-| Table | Kit (ps) | Ours (ps) | Ours less kit (ps) | Our bench at the kit's value |
-|---|---:|---:|---:|---:|
-| setup_rising rise_constraint | 80.69 | 89.10 | +8.41 | 24.9 % pushout |
-| setup_rising fall_constraint | 92.92 | 94.10 | +1.18 | 12.7 % pushout |
-| hold_rising rise_constraint | -66.02 | -15.10 | +50.92 | 78.3 % of the supply disturbed |
-| hold_rising fall_constraint | -83.14 | -37.60 | +45.54 | 100.0 % of the supply disturbed |
-
-At the kit's values our bench measures 12.7 to 24.9 % pushout on the pushout arcs, so the kit's tables stand for a criterion looser than our 10 %.
-
 ## Budget
 
-The first two columns are those of run `3c08bb94c913-release-2026-12-20`, whose report this one replaced.
+The first two columns are those of run `e46b180b27da-release-2026-12-21`, whose report this one replaced.
 
 | Step | ngspice runs before | Core-seconds before | ngspice runs | Core-seconds |
 |---|---:|---:|---:|---:|
-| delay arcs and pin capacitance, sg13g2_dfrbp_1 | 203 | 392.6 | 203 | 382.1 |
-| delay arcs and pin capacitance, sg13g2_dlhq_1 | 330 | 205.8 | 330 | 149.8 |
-| delay arcs and pin capacitance, sg13g2_dllrq_1 | 295 | 201.4 | 295 | 136.6 |
-| balance point and nominal | – | – | 213 | 274.4 |
-| offset sweep | – | – | 636 | 960.9 |
-| setup arc, sg13g2_dfrbp_1 | 3202 | 2672.4 | 3686 | 2619.0 |
-| hold arc, sg13g2_dfrbp_1 | 2989 | 2796.1 | 3293 | 2691.5 |
-| tolerance check, sg13g2_dfrbp_1 | 9 | 17.6 | 9 | 18.7 |
-| full-length check, sg13g2_dfrbp_1 | 174 | 136.8 | 156 | 115.5 |
-| setup arc, sg13g2_dlhq_1 | 3200 | 902.7 | 3768 | 1120.1 |
-| hold arc, sg13g2_dlhq_1 | 2874 | 1885.5 | 3215 | 2139.0 |
-| tolerance check, sg13g2_dlhq_1 | 8 | 4.9 | 8 | 7.1 |
-| full-length check, sg13g2_dlhq_1 | 168 | 76.6 | 150 | 78.3 |
-| setup arc, sg13g2_dllrq_1 | 3451 | 959.9 | 3791 | 1348.4 |
-| hold arc, sg13g2_dllrq_1 | 2884 | 1818.3 | 2971 | 2228.7 |
-| tolerance check, sg13g2_dllrq_1 | 10 | 10.9 | 10 | 12.1 |
-| full-length check, sg13g2_dllrq_1 | 174 | 105.5 | 144 | 91.9 |
-| balance point | 213 | 327.3 | – | – |
-| offset sweep and nominal | 642 | 1470.5 | – | – |
-| Total | 20826 | 13984.8 | 22878 | 14374.0 |
+| delay arcs and pin capacitance, sg13g2_dfrbp_1 | 203 | 382.1 | 203 | 435.9 |
+| delay arcs and pin capacitance, sg13g2_dlhq_1 | 330 | 149.8 | 330 | 192.1 |
+| delay arcs and pin capacitance, sg13g2_dllrq_1 | 295 | 136.6 | 295 | 209.5 |
+| balance point and nominal | 213 | 274.4 | 213 | 346.0 |
+| offset sweep | 636 | 960.9 | 636 | 1197.2 |
+| setup arc, sg13g2_dfrbp_1 | 3686 | 2619.0 | 3442 | 1940.8 |
+| hold arc, sg13g2_dfrbp_1 | 3293 | 2691.5 | 3452 | 3501.3 |
+| tolerance check, sg13g2_dfrbp_1 | 9 | 18.7 | 10 | 21.4 |
+| full-length check, sg13g2_dfrbp_1 | 156 | 115.5 | 162 | 130.6 |
+| setup arc, sg13g2_dlhq_1 | 3768 | 1120.1 | 3664 | 1485.4 |
+| hold arc, sg13g2_dlhq_1 | 3215 | 2139.0 | 3360 | 2406.1 |
+| tolerance check, sg13g2_dlhq_1 | 8 | 7.1 | 12 | 12.6 |
+| full-length check, sg13g2_dlhq_1 | 150 | 78.3 | 156 | 100.0 |
+| setup arc, sg13g2_dllrq_1 | 3791 | 1348.4 | 5360 | 2220.0 |
+| hold arc, sg13g2_dllrq_1 | 2971 | 2228.7 | 3228 | 2679.8 |
+| tolerance check, sg13g2_dllrq_1 | 10 | 12.1 | 11 | 13.8 |
+| full-length check, sg13g2_dllrq_1 | 144 | 91.9 | 224 | 143.9 |
+| Total | 22878 | 14374.1 | 24758 | 17036.6 |
