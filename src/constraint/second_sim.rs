@@ -426,6 +426,7 @@ fn plain_hold_within(name: &str, (data_slew, clock_slew): (f64, f64), hold: f64,
     assert_eq!(printed(&log, "high_passes"), Some(1.0), "{spread:e} s past {hold:e} s fails (nominal {nominal:e} s)");
     let (low, high) = (printed(&log, "low").expect("failing end"), printed(&log, "high").expect("passing end"));
     assert!(high > low && high - low <= 2.0 * spread / 2f64.powi(halvings as i32) * 1.001, "bracket {low:e} to {high:e} s");
+    println!("plain deck at D {data_slew} ns, CLK {clock_slew} ns: hold {:.2} ps (nominal {:.3} ps), table {:.2} ps", high * 1e12, nominal * 1e12, hold * 1e12);
     assert!(
         (high - hold).abs() <= bound,
         "plain deck at D {data_slew} ns, {} {clock_slew} ns: hold {:.2} ps (nominal {:.3} ps), table {:.2} ps, {:.2} ps apart",

@@ -97,6 +97,8 @@ The shortest quiet time the bench places is 1.1 ns, the bench's own settling tim
 
 The curve of release run `cbbb187f5311-release_history-2026-12-21` (reports/typ.md has every value) gives one picture for all three cells. Hold grows as q shrinks and is largest after a fast earlier move, so every hold table is measured at the shortest q with a fast earlier move. On sg13g2_dfrbp_1, rising D, at D 2.24789 ns and CLK 0.12038 ns the hold is −269.6 ps there, −277.1 ps at 50 ns and −289.7 ps from the operating point. Setup is largest from the operating point, where the flip-flop's master and the latch's input stage have never seen D at the new level, so every setup table is measured from the operating point. The one exception is the falling setup of sg13g2_dllrq_1, where the latch left open lies 0.6 ps above the closed one at D 0.0186 ns, GATE_N 2.5074 ns and 1.0 ps below it at the first point, so each of its entries is the later of the two.
 
+Release run `7f8c7fe0eb93-release-2026-12-21` wrote every table under its chosen history. At the review's slow D, fast CLK point, off the grid in both axes, sg13g2_dfrbp_1's hold of rising D is now −269.48 ps by bilinear lookup, and the test `constraint::second_sim::hold_at_the_slow_d_fast_clock_point_lies_within_two_picoseconds_of_the_bilinear_value_under_the_chosen_history` bisects a deck written out in full under the same history to −269.54 ps there. The library of run e46b180b27da-release-2026-12-21 gave −273.67 ps.
+
 The search (`constraint::search`) runs inside one ngspice process kept open in pipe mode (`session::Live`), so that each run can follow from the last. It starts from a bracket around a predicted value and runs both its ends, the upper end first. The lower end is skipped when the upper end fails. A bracket that misses the answer moves up or down with its width doubled, and after twelve moves the search falls back to the bench's floor or the settled offset. Inside the bracket it takes regula falsi steps with the Illinois weighting on h = exp(−(t_CQ − limit) / s) − 1, where s is the 10 percent allowed. Near balance t_CQ grows as −τ ln(x − x_b), which makes h close to linear, and a run without a capture counts as h = −1. A step halves the bracket instead whenever the bracket has not halved over two steps. Every run but the nominal is placed on a lattice of 0.1 ps, and the answer is the least passing lattice point, one step above a failing one. Any path of the search lands on the same point, so a search started from an earlier run's value (`resfit characterise --guesses`) repeats it exactly in two runs where nothing changed. CI also keeps the committed index (`--keep-index`) instead of probing for it, because the probes that do not land on the grid take about a third of the runs. The release run derives the index, and the gate judges the points between it in CI. A search that takes more than 40 runs fails. One nominal run serves each session, whose points share the clock slew and come in rising data slew. A point's prediction is whichever has the smaller spread of the line through the last two points found on its table line in the session (half their difference as the half width, held between 1 and 5 ps) and the guess from the neighbours. The neighbours give a point already found, a repeat or a grid point of an earlier library with a spread of 0.1 ps, else the tightest of the interpolations between two found points along either axis (a tenth of their difference, at least 2 ps) and the clock's step on the nearest found line carried over to the point's D slew (v(d, c') + v(d', c) − v(d', c') from the nearest found D slew d' of its line and clock slew c' of its column, a tenth of the smaller step, at least 2 ps), else the nearest on one side. Without either, a single earlier point of the line serves. It always takes the timeline of the first data slew of the kit's index, because where t_CQ bends slowly near the 10 percent point, as for hold with slow data, a nominal a few femtoseconds apart moved the answer by up to 0.8 ps. Each session's runs are written to trials.csv in its run folder.
 
 The index of each arc is chosen by the bound. One point of each table is searched first without a guess, then the kit's 4 by 4 grid. Each axis is then probed along both outer lines of the other axis, for both data edges, at the points that split every interval of the kit's index into 16 equal parts (the points that four halvings reach). The probes run in four passes, halves first, so that every point starts from its measured neighbours, interpolated between two where it can be, else the nearest on one side. For each axis `constraint::knots` then chooses the fewest of those 49 positions that hold every point of the kit's index and between which linear interpolation meets every probe, on both lines and both edges, within 1 ps. The bound is 1 ps because along two axes the errors add up to the 2 ps allowed between grid points. Among equally few positions it takes the set with the smaller worst miss, and a dynamic programme over the sorted positions finds that set exactly. The table then holds every pair of chosen D and clock slews, and the probes on its outer lines are its entries there. Where the index holds two neighbouring positions, no probe lies between them and the bound is not checked there. The report of each corner lists the index each arc ends with and the worst probe miss it leaves. For each added point it gives the miss that leaving the point out would cause, with its edge and line, and it gives the runs and core-seconds of each arc, probes included.
@@ -130,7 +132,7 @@ The characterisation does not use restarted runs, because they are not the same 
 
 With a slow D ramp the hold of a flip-flop sits where t_CQ grows only slowly with the offset. On sg13g2_dfrbp_1 at typ, at D slews of 2.2 and 2.5 ns and CLK slews near 0.05 ns, t_CQ moves 0.13 to 0.15 ps per ps of offset near the 10 percent limit (0.154 at D 2.36 ns, falling D), so 1 fs of t_CQ or of its nominal moves the hold by about 7.6 fs. A second bench at review asked for 2.2 to 2.45 ps more hold than written at the four grid points around D 2.36 ns, CLK 0.053 ns (rising D), and 2.1 ps more than the bilinear value at D 2.36286, CLK 0.05267 ns (falling D).
 
-Part of that was ours to fix. With a 100 ps largest step the input stage lagged the slow D ramp by 1.5 mV at the clock edge, t_CQ moved by about 0.1 ps, and the holds at D slews from 0.52 to 2.51 ns came out 0.14 to 0.80 ps later than in tight runs. Constraint runs now take a 20 ps step, which brings them within 0.12 ps of tight runs on CLK slews up to 0.053 ns (0.16 to 0.22 ps with 2.51 ns on both pins, which stands on signoff/pending under plan:check:default_tolerance). The test `constraint::second_sim::hold_at_slow_data_lies_within_half_a_picosecond_of_the_written_value_in_a_plain_deck` bisects a deck written out in full at the slowest D slew inside the committed hold index (2.04075 ns in release run e46b180b27da-release-2026-12-21) and CLK 0.04971 ns, and must land within 0.5 ps of the written value.
+Part of that was ours to fix. With a 100 ps largest step the input stage lagged the slow D ramp by 1.5 mV at the clock edge, t_CQ moved by about 0.1 ps, and the holds at D slews from 0.52 to 2.51 ns came out 0.14 to 0.80 ps later than in tight runs. Constraint runs now take a 20 ps step, which brings them within 0.12 ps of tight runs on CLK slews up to 0.053 ns (0.16 to 0.22 ps with 2.51 ns on both pins, which stands on signoff/pending under plan:check:default_tolerance). The test `constraint::second_sim::hold_at_slow_data_lies_within_half_a_picosecond_of_the_written_value_in_a_plain_deck` bisects a deck written out in full at the slowest D slew inside the committed hold index (2.04075 ns in release run 7f8c7fe0eb93-release-2026-12-21) and CLK 0.04971 ns under the table's chosen history, and must land within 0.5 ps of the written value (−256.39 ps against −256.30 ps written).
 
 The rest of the difference comes from the bench and not from the numbers. Our bench moves D to the old level over the point's own ramp so that it settles 1.1 ns before the clock, and takes the nominal on the timeline of the kit's first data slew. Both choices move the hold through net9, the node between XN5 and XN6 in the master's feedback stack, which floats while CLK and net4 are low. D's move to the old level leaves net9 at about −0.2 V (+0.046 V at the operating point), and when the clock rises net9 shares its charge with net6, which sets how far the late D pushes the capture out. The figures below come from our own search (`constraint::run_points`) and a plain deck written out in full, at the four grid points with CLK 0.04971 ns, rising D.
 
