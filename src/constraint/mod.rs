@@ -987,6 +987,27 @@ mod tests {
         assert_eq!(points.neighbours(&setup_point(Edge::Rise, 0.1, 0.1), 1e-9).unwrap().0, 100.0 * PS, "a point of this run comes first");
     }
 
+    #[test]
+    fn an_entry_under_two_histories_keeps_the_later_value_in_either_order() {
+        let early = Found { value: -270.0 * PS, runs: 5, nominal: 219.0 * PS };
+        let late = Found { value: -269.5 * PS, runs: 6, nominal: 219.5 * PS };
+        assert_eq!(more_conservative(early, late), late);
+        assert_eq!(more_conservative(late, early), late);
+        let setup = (Found { value: 117.9 * PS, ..early }, Found { value: 117.5 * PS, ..late });
+        assert_eq!(more_conservative(setup.0, setup.1).value, 117.9 * PS);
+        assert_eq!(more_conservative(setup.1, setup.0).value, 117.9 * PS);
+    }
+
+    #[test]
+    fn every_table_needs_its_histories_once() {
+        let mut histories = Histories::default();
+        histories.insert(Role::Hold, Edge::Rise, vec![History::shortest_fast()]).unwrap();
+        assert!(histories.insert(Role::Hold, Edge::Rise, vec![History::shortest_fast()]).unwrap_err().to_string().contains("twice"));
+        assert!(histories.insert(Role::Hold, Edge::Fall, vec![]).unwrap_err().to_string().contains("needs a history"));
+        assert!(histories.of(Role::Setup, Edge::Rise).unwrap_err().to_string().contains("no history of D"));
+        assert_eq!(Histories::uniform(History::shortest_fast()).of(Role::Setup, Edge::Fall).unwrap(), &[History::shortest_fast()]);
+    }
+
     /// Setup points found along the rising-D line at a clock slew of 0.1, by D slew and value in ps.
     fn line(entries: &[(f64, f64)]) -> Vec<(ConstraintPoint, Found)> {
         entries.iter().map(|(slew, value)| (setup_point(Edge::Rise, *slew, 0.1), Found { value: value * PS, runs: 1, nominal: 200.0 * PS })).collect()
