@@ -233,6 +233,23 @@ pub use super::history::CurveBudget;
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::tests::dfrbp_cell;
+    use crate::corner::tests::typ_corner;
+
+    #[test]
+    fn histories_that_place_the_same_quiet_time_and_slew_are_searched_once() {
+        let (cell, corner) = (dfrbp_cell(), typ_corner());
+        let history = |name: &str| name.parse::<History>().unwrap();
+        let bench = constraint_bench(&cell, &corner, Role::Hold, Edge::Rise, 7e-15, Tolerance::Constraint, history("shortest fast")).unwrap();
+        let same = |a: &str, b: &str, own: f64| same_placement(&bench, &history(a), &history(b), own, 0.0186);
+        // the own earlier slew is the fastest one at the first D slew of the index
+        assert!(same("shortest fast", "shortest own", 0.0186) && same("shortest own", "shortest fast", 0.0186));
+        assert!(!same("shortest fast", "shortest own", 2.5074) && !same("shortest own", "shortest fast", 2.5074));
+        // the shortest quiet time is 1.1 ns there, not 2 ns, and D from the operating point makes no move
+        assert!(!same("shortest fast", "2ns fast", 0.0186));
+        assert!(same("1.1ns fast", "shortest fast", 0.0186));
+        assert!(!same("operating", "shortest fast", 0.0186) && same("operating", "operating", 2.5074));
+    }
 
     #[test]
     fn the_nearest_index_point_takes_the_closer_side_and_the_lower_on_a_tie() {
