@@ -1,17 +1,36 @@
 # CI time on two cores
 
-`.ci/run` was timed on a clean clone of commit 6a4362d, pinned to two cores with `taskset -c 0,1` and started with an empty HOME. It ended green in 2362 s (SIGNOFF OPEN, with only pending rows open). The sample now holds sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ. Commit 6fd9e29 had the run cache and the latch in the sample but the committed halving index, and commit afa1282 was the last timing with sg13g2_dfrbp_1 alone.
+`.ci/run` was timed on a clean clone of commit a5b75e9, pinned to two cores with `taskset -c 0,1` and started with an empty HOME. It ended green in 2769 s (SIGNOFF OPEN, with only pending rows open, both planted faults caught). The sample holds sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ, and its setup and hold tables are now rebuilt under the chosen histories of D and judged between the grid under those and the next worst ones. Commit 6a4362d is the timing before the histories, 6fd9e29 had the run cache and the latch in the sample but the committed halving index, and afa1282 was the last timing with sg13g2_dfrbp_1 alone.
 
-| Stage | afa1282 (s) | 6fd9e29 (s) | 6a4362d (s) |
-|---|---:|---:|---:|
-| release build | 69 | 90 | 75 |
-| unit tests | 121 | 296 | 245 |
-| sample characterisation | 1063 | 1992 | 1876 |
-| held-out gate and setup and hold gate | 85 | 48 | 60 |
-| signoff | 400 | 93 | 106 |
-| total | 1738 | 2519 | 2362 |
+| Stage | afa1282 (s) | 6fd9e29 (s) | 6a4362d (s) | a5b75e9 (s) |
+|---|---:|---:|---:|---:|
+| release build | 69 | 90 | 75 | 103 |
+| unit tests | 121 | 296 | 245 | 299 |
+| sample characterisation | 1063 | 1992 | 1876 | 2127 |
+| held-out gate and setup and hold gate | 85 | 48 | 60 | 134 |
+| signoff | 400 | 93 | 106 | 106 |
+| total | 1738 | 2519 | 2362 | 2769 |
 
-The limit is 60 minutes and the target 45. The sample's ngspice sessions took 3623 core-seconds in 4467 runs (build/sample/reports/typ.md of run `6a4362d5c6fe-sample-2026-12-21`), against 3803 in 5161 runs with the halving index at 6fd9e29. The held-out gate now takes all 20 of its sessions from the sample's run cache, so the gate stage is the 16 setup and hold points of each cell between the grid. The unit tests hold the faulty copy of tests/faulty_copy.rs, which records five held-out sessions and builds a second `resfit` beside the first (88 s of the stage at 6a4362d, 138 s at 6fd9e29 when it still built every crate again in a folder of its own).
+The limit is 60 minutes and the target 45, which this run misses by 69 s. The sample's ngspice sessions took 4074 core-seconds in 4908 runs (build/sample/reports/typ.md of run `a5b75e919f76-sample-2026-12-21`), against 3623 in 4467 runs at 6a4362d. Of the 441 more runs, 56 come from the release's new setup index of sg13g2_dfrbp_1 (392 entries against 364), 12 from the full-length checks, and 310 from the nominal runs of the holds. Above a D slew of 0.72 ns on the flip-flop and 0.36 ns on the latch the shortest quiet time grows with the D ramp, so each such point takes a nominal of its own: the hold sessions ran 414 nominal runs (180 and 234) where one a session would have been 104. The gate stage doubled because each point between the grid is searched under two histories, and the next worst setup histories of sg13g2_dfrbp_1 hold D quiet for 10 and 50 ns. The unit tests gained the two plain hold decks under the chosen history and the restart test's searches under it. The held-out gate took all its sessions from the sample's run cache (worst point 0.434 of its bound), the setup and hold gate passed on 32 points (worst 0.75 ps), and signoff's rebuilt check found 0 entries differing from the committed libraries of both sample cells, with a kit median of constraints of 9.29 %.
+
+## Histories of D
+
+Every setup and hold table is now measured under the history of D that histories.toml chooses for it (doc/method.md, section History of D), and CI rebuilds the sample's tables under that choice without measuring the curve again. The curve of the three cells at typ (run `cbbb187f5311-release_history-2026-12-21`) took 5887 runs and 6458 core-seconds on eight cores in 14 minutes. It chose D quiet from the operating point for every setup table and the shortest quiet time after a fast earlier move for every hold table, except the falling setup of sg13g2_dllrq_1, whose entries are each the later of two histories. Both sample cells' histories are the cheapest of the curve to simulate. The setup and hold gate searches each point between the grid under the chosen history and the curve's next worst one, which for sg13g2_dfrbp_1's setup holds 10 and 50 ns of quiet, so the gate stage now takes the longer runs.
+
+## Warm-started searches
+
+A release search now starts from a bracket whose two ends are run, centred on the line through the last two entries found on its table line or on a guess from the neighbours, whichever is tighter, and the guess from the neighbours carries the clock's step of the nearest found line over to the point (doc/method.md, section Setup and hold). The table compares two release runs of the three cells at typ under the same chosen histories: the search before this change in a copy of commit cbbb187 with its search and guesses taken back (run `cbbb187f5311+dirty-release-2026-12-21`, not published), and the published release (run `7f8c7fe0eb93-release-2026-12-21`). Both chose the same index for every arc, and every Liberty table of the two came out the same to the last digit, so the warm start changed no answer. Runs include the probes.
+
+| Cell | Arc | Entries | Runs before | Runs an entry before | Runs after | Runs an entry after |
+|---|---|---:|---:|---:|---:|---:|
+| sg13g2_dfrbp_1 | setup_rising | 392 | 3820 | 9.7 | 3442 | 8.8 |
+| sg13g2_dfrbp_1 | hold_rising | 312 | 3539 | 11.3 | 3452 | 11.1 |
+| sg13g2_dlhq_1 | setup_falling | 312 | 3765 | 12.1 | 3664 | 11.7 |
+| sg13g2_dlhq_1 | hold_falling | 312 | 3752 | 12.0 | 3360 | 10.8 |
+| sg13g2_dllrq_1 | setup_rising | 312 | 5677 | 18.2 | 5360 | 17.2 |
+| sg13g2_dllrq_1 | hold_rising | 288 | 3579 | 12.4 | 3228 | 11.2 |
+
+The whole release took 24758 runs against 26380. The gain is all in the grid fill, where the carried step replaces an interpolation across the whole index. On sg13g2_dfrbp_1 the grid took 1339 and 1225 runs (setup, hold) against 1993 and 1567. The probes lost a little: the bracket runs both its ends where the old search ran the predicted point and then one step beside it, so with a close guess it takes about one run more (884 and 977 runs at the fourth probe level against 741 and 834). The falling setup of sg13g2_dllrq_1 is searched under two histories, which is why that arc takes 17 runs an entry. CI searches from the committed values, and with a spread of one lattice step a search still takes the nominal and two runs.
 
 ## Planted faults
 
