@@ -453,6 +453,22 @@ impl<'a> ConstraintBench<'a> {
         self.corner.header.constraint_index.0[0]
     }
 
+    /// The quiet time, s, and earlier slew that `history` places at a point of D
+    /// slew `own` and clock slew `clock_slew`; none where D is quiet from the
+    /// operating point and makes no earlier move.
+    pub fn placement(&self, history: &History, own: f64, clock_slew: f64) -> Option<(f64, f64)> {
+        let quiet = match history.quiet {
+            Quiet::Operating => return None,
+            Quiet::Shortest => self.shortest_quiet(own, clock_slew),
+            Quiet::Time(q) => q,
+        };
+        let slew = match history.earlier {
+            Earlier::Fastest => self.fastest_slew(),
+            Earlier::Own => own,
+        };
+        Some((quiet, slew))
+    }
+
     /// Times of runs whose swept D edge has `data_slew` under the history placed
     /// at D slew `own`.
     fn line(&self, data_slew: f64, clock_slew: f64, own: f64) -> Result<Timeline> {
@@ -467,15 +483,9 @@ impl<'a> ConstraintBench<'a> {
         let data_ramp = full_ramp(self.corner, data_slew, data_rises);
         let clock_fraction = threshold_fraction(self.corner, self.cell.clock_rises());
         let data_fraction = threshold_fraction(self.corner, data_rises);
-        let quiet = match self.history.quiet {
-            Quiet::Operating => None,
-            Quiet::Shortest => Some(self.shortest_quiet(own, clock_slew)),
-            Quiet::Time(q) => Some(q),
-        };
-        let earlier_slew = match self.history.earlier {
-            Earlier::Fastest => self.fastest_slew(),
-            Earlier::Own => own,
-        };
+        let placed = self.placement(&self.history, own, clock_slew);
+        let quiet = placed.map(|(q, _)| q);
+        let earlier_slew = placed.map_or(self.fastest_slew(), |(_, slew)| slew);
         let back = full_ramp(self.corner, earlier_slew, !data_rises);
         let away = full_ramp(self.corner, earlier_slew, data_rises);
 

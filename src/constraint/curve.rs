@@ -1,7 +1,7 @@
 //! The constraint against the history of D at a few points of each table, and the choice it gives.
 
 use super::bench::{constraint_bench, ConstraintPoint, Tolerance};
-use super::history::{choose, role_name, ChosenTable, CurveRow, History, Probe, Quiet};
+use super::history::{choose, role_name, ChosenTable, CurveRow, History, Probe};
 use super::search::RESOLUTION;
 use super::{search_points, ConstraintPoints, Prior, Settings, EDGES, ROLES};
 use crate::arc::Role;
@@ -102,11 +102,7 @@ pub fn measure_curve(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, prior: 
                 for (number, (data_slew, clock_slew)) in slews_of[&role].iter().enumerate() {
                     let at = placed[&(role, edge, number, index)];
                     let value = at.map(|i| found[i].value);
-                    let quiet = match (at, history.quiet) {
-                        (None, _) | (_, Quiet::Operating) => None,
-                        (Some(_), Quiet::Shortest) => Some(bench.shortest_quiet(*data_slew, *clock_slew)),
-                        (Some(_), Quiet::Time(q)) => Some(q),
-                    };
+                    let quiet = at.and(bench.placement(history, *data_slew, *clock_slew)).map(|(q, _)| q);
                     rows.push(CurveRow {
                         cell: cell.name.clone(),
                         corner: corner.name.clone(),
@@ -147,21 +143,7 @@ pub fn measure_curve(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, prior: 
 /// Two histories that place the same quiet time and earlier slew at a point, such
 /// as the fastest and the own earlier slew at the fastest D slew.
 fn same_placement(bench: &super::bench::ConstraintBench, a: &History, b: &History, own: f64, clock_slew: f64) -> bool {
-    if a == b {
-        return true;
-    }
-    let quiet = |h: &History| match h.quiet {
-        Quiet::Operating => None,
-        Quiet::Shortest => Some(bench.shortest_quiet(own, clock_slew)),
-        Quiet::Time(q) => Some(q),
-    };
-    let fastest = bench.fastest_slew();
-    let slew = |h: &History| match (h.quiet, h.earlier) {
-        (Quiet::Operating, _) => None,
-        (_, super::history::Earlier::Fastest) => Some(fastest),
-        (_, super::history::Earlier::Own) => Some(own),
-    };
-    a.closes == b.closes && quiet(a) == quiet(b) && slew(a) == slew(b)
+    a.closes == b.closes && bench.placement(a, own, clock_slew) == bench.placement(b, own, clock_slew)
 }
 
 /// Measures the curve of every cell and corner of a run configuration, chooses

@@ -429,8 +429,7 @@ fn plain_hold_within(name: &str, (data_slew, clock_slew): (f64, f64), hold: f64,
     println!("plain deck at D {data_slew} ns, CLK {clock_slew} ns: hold {:.2} ps (nominal {:.3} ps), table {:.2} ps", high * 1e12, nominal * 1e12, hold * 1e12);
     assert!(
         (high - hold).abs() <= bound,
-        "plain deck at D {data_slew} ns, {} {clock_slew} ns: hold {:.2} ps (nominal {:.3} ps), table {:.2} ps, {:.2} ps apart",
-        "CLK",
+        "plain deck at D {data_slew} ns, CLK {clock_slew} ns: hold {:.2} ps (nominal {:.3} ps), table {:.2} ps, {:.2} ps apart",
         high * 1e12,
         nominal * 1e12,
         hold * 1e12,
