@@ -14,6 +14,7 @@ mod meta;
 mod plot;
 mod pool;
 mod profile;
+mod ranges;
 mod reference;
 mod report;
 mod run;

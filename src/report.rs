@@ -4,6 +4,7 @@ use crate::constraint::history::{ChosenTable, CurveBudget, CurveRow, History};
 use crate::liberty::number;
 use anyhow::{anyhow, ensure, Result};
 use crate::pool::Budget;
+use crate::ranges::Claim;
 use crate::sweep::{deepest, Side};
 use crate::table::Row;
 use crate::units::{picoseconds, seconds, PS};
@@ -141,10 +142,12 @@ pub fn corner_report(corner: &str, rows: &[Row], left_out: &[LeftOut], budget: &
              For every cell, temperature and data edge we sweep the data-edge offset δ on both sides of the balance \
              point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each \
              side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the \
-             longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to the nominal. T_W is \
-             the sum of the two windows. A flip-flop's nominal is t_CQ with data settled 1 ns before the capture event. \
-             Each side's stated range ends below the first fitted offset, going up from the deepest, whose residual misses \
-             the held-out bound (5 % or 2 ps), and the row claims nothing outside it.\n",
+             longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to the nominal. Where \
+             Q's late events are too few in a row to fit, the window comes from the storage nodes, c = c_res + d_Q, with c_res \
+             the side's storage-node intercept and d_Q the delay from their resolution to Q's return at the deepest offsets \
+             that show it. T_W is the sum of the two windows. A flip-flop's nominal is t_CQ with data settled 1 ns before the \
+             capture event. Each side's fitted range ends below the first fitted offset, going up from the deepest, whose \
+             residual misses the held-out bound (5 % or 2 ps).\n",
             supplies.join(", ")
         );
         if rows.iter().any(|row| row.nominal == "t_DQ") {
@@ -157,6 +160,7 @@ pub fn corner_report(corner: &str, rows: &[Row], left_out: &[LeftOut], budget: &
         text.push_str("## Results\n\n");
         results_table(&mut text, &rows);
         notes(&mut text, &rows);
+        ranges_table(&mut text, &rows);
     }
     left_out_section(&mut text, left_out);
 
@@ -172,13 +176,13 @@ fn results_table(text: &mut String, rows: &[&Row]) {
 
     text.push_str(
         "| Cell | Temp (C) | Data edge | t_b (ps) | Floor (s) | Nominal (ps) | τ, storage nodes (ps) | τ, Q crossings (ps) \
-         | W captured (s) | W missed (s) | T_W (s) | Stated range, captured (s) | Stated range, missed (s) | Unmodelled late Q (s) | Fit points | Residual RMS (ps) ",
+         | W captured (s) | W missed (s) | T_W (s) | Fit points | Residual RMS (ps) ",
     );
     if measured {
         text.push_str("| t_setup (ps) | t_hold (ps) | T_MW (ps) ");
     }
     text.push_str("| Extrapolated |\n");
-    text.push_str("|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|---:|---:|");
+    text.push_str("|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|");
     if measured {
         text.push_str("---:|---:|---:|");
     }
@@ -187,7 +191,7 @@ fn results_table(text: &mut String, rows: &[&Row]) {
     for row in rows {
         let _ = write!(
             text,
-            "| {} | {} | {} | {:.4} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {:.3} ",
+            "| {} | {} | {} | {:.4} | {} | {} | {} | {} | {} | {} | {} | {} | {:.3} ",
             row.cell,
             row.temp_c,
             row.edge,
@@ -199,9 +203,6 @@ fn results_table(text: &mut String, rows: &[&Row]) {
             window_cell(row.c_captured, row.w_captured),
             window_cell(row.c_missed, row.w_missed),
             seconds(row.t_w),
-            region_cell(row, Side::Captured),
-            region_cell(row, Side::Missed),
-            unmodelled_cell(row),
             row.fit_points,
             row.residual_rms * PS,
         );
@@ -220,16 +221,64 @@ fn region_cell(row: &Row, side: Side) -> String {
     row.fit_region(side).map_or("none".to_string(), |(low, high)| format!("{} to {}", seconds(low), seconds(high)))
 }
 
-fn unmodelled_cell(row: &Row) -> String {
-    let sides: Vec<String> = [(Side::Captured, "captured"), (Side::Missed, "missed")]
-        .into_iter()
-        .filter_map(|(side, name)| row.unmodelled_below(side).map(|below| format!("{name} side below {}", seconds(below))))
+/// A side's stated ranges of t_CQ, in picoseconds from the capture event.
+fn ranges_cell(row: &Row, side: Side) -> String {
+    let items: Vec<String> = row
+        .ranges(side)
+        .0
+        .iter()
+        .map(|r| {
+            let span = if r.to.is_finite() {
+                format!("{:.1} to {:.1}", r.from * PS, r.to * PS)
+            } else {
+                format!("from {:.1}", r.from * PS)
+            };
+            match r.claim {
+                Claim::Conservative(Some(excess)) => format!("conservative {span}, line up to {:.1} later", excess * PS),
+                Claim::Conservative(None) => format!("conservative {span}, Q makes no crossing"),
+                Claim::NoEvent => format!("no late crossing {span}"),
+                claim => format!("{} {span}", claim.name()),
+            }
+        })
         .collect();
-    if sides.is_empty() {
-        "none".to_string()
-    } else {
-        sides.join(", ")
+    items.join("; ")
+}
+
+fn window_source(row: &Row, side: Side) -> String {
+    match (row.window(side) > 0.0, row.d_q(side)) {
+        (false, _) => "none".to_string(),
+        (true, None) => "Q's last crossing".to_string(),
+        (true, Some(d_q)) => format!("storage nodes, d_Q {:.2} ps", d_q * PS),
     }
+}
+
+fn ranges_table(text: &mut String, rows: &[&Row]) {
+    text.push_str(
+        "### Stated ranges\n\n\
+         Each side's window holds only inside its stated ranges of t_CQ, from the capture event (for a latch, the closing edge). \
+         A reader may take T_W at a settling time S from a row wherever t_CQ,nom + S lies in a fitted or conservative range of both sides, \
+         and beyond the last range only as an extrapolation of the loop's τ. In an unmodelled range the row gives no window, and it must not be \
+         used there. A fitted range meets the held-out bound (5 % or 2 ps); in a conservative range the line predicts later crossings than \
+         every measured one, so the window there overstates the failures; a side with no late crossing above a time has no window there.\n\n",
+    );
+    text.push_str("| Cell | Temp (C) | Data edge | Side | Window from | Fitted offsets (s) | Ranges of t_CQ (ps) |\n");
+    text.push_str("|---|---:|---|---|---|---|---|\n");
+    for row in rows {
+        for side in [Side::Captured, Side::Missed] {
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} | {} | {} | {} | {} |",
+                row.cell,
+                row.temp_c,
+                row.edge,
+                side.name(),
+                window_source(row, side),
+                region_cell(row, side),
+                ranges_cell(row, side)
+            );
+        }
+    }
+    text.push('\n');
 }
 
 fn notes(text: &mut String, rows: &[&Row]) {
@@ -244,9 +293,6 @@ fn notes(text: &mut String, rows: &[&Row]) {
         text.push_str(
             " A side whose Q shows no late event has no window (none), and T_W is then the other side's window alone.",
         );
-    }
-    if rows.iter().any(|row| row.unmodelled_captured.is_some() || row.unmodelled_missed.is_some()) {
-        text.push_str(" Where a side shows late Q events at too few offsets above ten times the floor to fit a window, they are left unmodelled below the offset given, and predictions from the row hold only for t_CQ short of them.");
     }
     if !constraints_measured(rows) {
         text.push_str(" Setup, hold and T_MW will be added with the setup and hold arcs.");
@@ -268,20 +314,21 @@ fn left_out_section(text: &mut String, left_out: &[LeftOut]) {
          because a side's stated range holds fewer held-out offsets than the held-out gate judges on each side (three). \
          Each stands on the pending list by name until it can be judged.\n\n",
     );
-    text.push_str("| Cell | Temp (C) | Data edge | τ, storage nodes (ps) | Stated range, captured (s) | Stated range, missed (s) | Unmodelled late Q (s) | Fit points | Held-out offsets in the range |\n");
-    text.push_str("|---|---:|---|---:|---|---|---|---:|---|\n");
+    text.push_str("| Cell | Temp (C) | Data edge | τ, storage nodes (ps) | Fitted offsets, captured (s) | Fitted offsets, missed (s) | Ranges of t_CQ, captured (ps) | Ranges of t_CQ, missed (ps) | Fit points | Held-out offsets in the range |\n");
+    text.push_str("|---|---:|---|---:|---|---|---|---|---:|---|\n");
     for entry in left_out {
         let row = &entry.row;
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
             row.cell,
             row.temp_c,
             row.edge,
             picoseconds(row.tau),
             region_cell(row, Side::Captured),
             region_cell(row, Side::Missed),
-            unmodelled_cell(row),
+            ranges_cell(row, Side::Captured),
+            ranges_cell(row, Side::Missed),
             row.fit_points,
             format!("{}, {}", entry.judgeable, entry.side.name())
         );
@@ -522,7 +569,11 @@ mod tests {
 
     fn line_of<'a>(report: &'a str, cell: &str, temp: &str, edge: &str) -> &'a str {
         let start = format!("| {cell} | {temp} | {edge} |");
-        let found: Vec<&str> = report.lines().filter(|line| line.starts_with(&start)).collect();
+        // the stated ranges table starts its lines the same, then names the side
+        let found: Vec<&str> = report
+            .lines()
+            .filter(|line| line.starts_with(&start) && !line[start.len()..].starts_with(" captured |") && !line[start.len()..].starts_with(" missed |"))
+            .collect();
         assert_eq!(found.len(), 1, "{start} in\n{report}");
         found[0]
     }

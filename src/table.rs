@@ -1,5 +1,6 @@
 //! results/metastability.csv and the per-run sweep points behind the plots.
 
+use crate::ranges::Ranges;
 use crate::sweep::Side;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -40,10 +41,16 @@ pub struct Row {
     pub fit_captured_max: Option<f64>,
     pub fit_missed_min: Option<f64>,
     pub fit_missed_max: Option<f64>,
-    /// on a side without a window, the |δ| below which Q makes late events
-    /// that the row does not model
-    pub unmodelled_captured: Option<f64>,
-    pub unmodelled_missed: Option<f64>,
+    /// storage-node intercept of t_res = c_res − τ ln(|δ| / 1 s) on each side
+    pub c_res_captured: Option<f64>,
+    pub c_res_missed: Option<f64>,
+    /// where a side's window comes from the storage nodes: the delay from t_res to
+    /// Q's return at the deepest offsets that show it, so c = c_res + d_Q
+    pub d_q_captured: Option<f64>,
+    pub d_q_missed: Option<f64>,
+    /// the stated ranges of t_CQ of each side
+    pub ranges_captured: Ranges,
+    pub ranges_missed: Ranges,
     pub fit_points: usize,
     pub residual_rms: f64,
     /// slope of a free fit to Q's last crossings over the same points
@@ -61,10 +68,32 @@ impl Row {
         }
     }
 
-    pub fn unmodelled_below(&self, side: Side) -> Option<f64> {
+    pub fn ranges(&self, side: Side) -> &Ranges {
         match side {
-            Side::Captured => self.unmodelled_captured,
-            Side::Missed => self.unmodelled_missed,
+            Side::Captured => &self.ranges_captured,
+            Side::Missed => &self.ranges_missed,
+        }
+    }
+
+    pub fn storage_intercept(&self, side: Side) -> Option<f64> {
+        match side {
+            Side::Captured => self.c_res_captured,
+            Side::Missed => self.c_res_missed,
+        }
+    }
+
+    /// Some where the side's window comes from the storage nodes
+    pub fn d_q(&self, side: Side) -> Option<f64> {
+        match side {
+            Side::Captured => self.d_q_captured,
+            Side::Missed => self.d_q_missed,
+        }
+    }
+
+    pub fn window(&self, side: Side) -> f64 {
+        match side {
+            Side::Captured => self.w_captured,
+            Side::Missed => self.w_missed,
         }
     }
 
@@ -162,8 +191,12 @@ pub(crate) mod tests {
             fit_captured_max: Some(1.0e-12),
             fit_missed_min: None,
             fit_missed_max: None,
-            unmodelled_captured: None,
-            unmodelled_missed: None,
+            c_res_captured: Some(60e-12 + 41.23e-12 * 1.85e-12_f64.ln()),
+            c_res_missed: Some(60e-12 + 41.23e-12 * 1.85e-12_f64.ln()),
+            d_q_captured: None,
+            d_q_missed: None,
+            ranges_captured: "fitted:1.125e-10:4.0e-10".parse().expect("canned ranges"),
+            ranges_missed: "none:1.125e-10:inf".parse().expect("canned ranges"),
             fit_points: 8,
             residual_rms: 0.052e-12,
             tau_output: 40.9e-12,

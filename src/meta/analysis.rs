@@ -8,6 +8,7 @@ use crate::session::Output;
 use crate::sweep::{magnitudes, sweep_offsets, Side, FLOOR_MARGIN, PUSHOUT_END};
 use crate::table::{Row, SweepPoint};
 use crate::verify;
+use crate::ranges;
 use anyhow::{anyhow, bail, Context, Result};
 
 /// Below this offset the storage nodes cannot have resolved before the capture event.
@@ -220,6 +221,43 @@ pub fn nominal_delay(task: &Task, nominal: &Transient) -> Result<f64> {
     }
 }
 
+/// The window of a side whose late Q events are too few in a row to fit, taken from the
+/// storage nodes: c = c_res + d_Q, with d_Q the mean delay from t_res to Q's return at
+/// the deepest MIN_SIDE_POINTS offsets that show it. Q must cross after the storage
+/// nodes there, or it does not follow the loop. The fitted points run up from the
+/// deepest offset while Q returns within the held-out bound of that line. `points` are
+/// the side's unheld points at or above ten times the floor. Returns d_Q and the fitted points.
+pub fn storage_window(points: &[&SweepPoint], c_res: Option<f64>, tau: f64, floor: f64, tcq_nom: f64) -> Result<(f64, Vec<Sample>)> {
+    let Some(c_res) = c_res else { bail!("the side's storage nodes have no intercept") };
+    let mut deepest_first: Vec<&SweepPoint> = points.to_vec();
+    deepest_first.sort_by(|a, b| a.delta.abs().total_cmp(&b.delta.abs()));
+    let returns: Vec<(f64, f64)> = deepest_first
+        .iter()
+        .filter(|p| late(p, floor, tcq_nom))
+        .filter_map(|p| p.t_res.map(|t_res| (p.delta, p.t_q.expect("late points cross") - t_res)))
+        .take(fit::MIN_SIDE_POINTS)
+        .collect();
+    if returns.len() < fit::MIN_SIDE_POINTS {
+        bail!("only {} offsets show Q's return with a storage-node resolution time", returns.len());
+    }
+    if let Some((delta, d)) = returns.iter().find(|(_, d)| !(*d > 0.0)) {
+        bail!("Q crosses {:.2} ps before the storage nodes resolve at δ = {delta:e} s, so it does not follow the loop", -d * 1e12);
+    }
+    let d_q = returns.iter().map(|r| r.1).sum::<f64>() / returns.len() as f64;
+    let mut fitted = Vec::new();
+    for point in deepest_first {
+        let predicted = c_res + d_q - tau * point.delta.abs().ln();
+        match point.t_q.filter(|_| late(point, floor, tcq_nom)) {
+            Some(t) if (t - predicted).abs() <= verify::bound(t) => fitted.push(Sample { delta: point.delta, side: point.side, t }),
+            _ => break,
+        }
+    }
+    if fitted.len() < fit::MIN_SIDE_POINTS {
+        bail!("the line from the storage nodes meets Q's return within the held-out bound at only {} offsets up from the deepest", fitted.len());
+    }
+    Ok((d_q, fitted))
+}
+
 /// Turns one task's sweep output into its table row and points. The nominal delay
 /// comes from the full-length first run of the balance search.
 pub fn analyse_sweep(task: &Task, balance: f64, tcq_nom: f64, output: &Output, run_id: &str, qualified: &[f64; 2]) -> Result<(Row, Vec<SweepPoint>)> {
@@ -280,12 +318,13 @@ pub fn analyse_sweep(task: &Task, balance: f64, tcq_nom: f64, output: &Output, r
         }
     }
     let tau = fit::fit(&storage).context("storage-node fit")?.tau;
+    let resolution = fit::intercepts(&storage, tau).context("storage-node intercepts")?;
 
     // Windows from Q's last crossing with τ held. The runs follow the loop's
     // median local slope, because they must not depend on the fit itself.
     let loop_slope = medians.iter().sum::<f64>() / medians.len() as f64;
     let mut samples = Vec::new();
-    let mut unmodelled = Vec::new();
+    let mut from_storage: Vec<(Side, f64, Vec<Sample>)> = Vec::new();
     for side in [Side::Captured, Side::Missed] {
         let candidates: Vec<(f64, f64)> = points
             .iter()
@@ -316,40 +355,82 @@ pub fn analyse_sweep(task: &Task, balance: f64, tcq_nom: f64, output: &Output, r
                 run[range.len()].delta.abs()
             );
         }
-        if range.len() < fit::MIN_SIDE_POINTS {
-            // Too few to fit. The side's late events stay unmodelled below
-            // the nearest offset above them that shows none.
-            let deepest = candidates.iter().map(|c| c.0.abs()).fold(0.0, f64::max);
-            let clear = points
-                .iter()
-                .filter(|p| p.side == side && !p.held_out && p.delta.abs() > deepest && !late(p, floor, tcq_nom))
-                .map(|p| p.delta.abs())
-                .fold(f64::INFINITY, f64::min);
-            println!(
-                "  {}: Q crosses late at {} offsets on the {side:?} side, too few in a row to fit; unmodelled below {clear:e} s",
-                task.tag(),
-                candidates.len()
-            );
-            unmodelled.push((side, clear));
+        if range.len() >= fit::MIN_SIDE_POINTS {
+            samples.extend(range);
             continue;
         }
-        samples.extend(range);
-    }
-    let fitted = fit::intercepts(&samples, tau)?;
-    let unmodelled_below = |side: Side| unmodelled.iter().find(|u| u.0 == side).map(|u| u.1);
-    let tau_output = fit::fit(&samples).context("free fit to Q's last crossings")?.tau;
-    let mut residuals = samples.iter().zip(&fitted.residuals);
-    for point in points.iter_mut() {
-        point.in_fit = samples.iter().any(|s| s.delta == point.delta);
-        if point.in_fit {
-            point.residual = residuals.next().map(|(_, r)| *r);
+        // too few in a row to fit: the window from the storage nodes
+        let judged: Vec<&SweepPoint> = points.iter().filter(|p| p.side == side && !p.held_out && p.delta.abs() >= FLOOR_MARGIN * floor).collect();
+        match storage_window(&judged, resolution.intercept(side), tau, floor, tcq_nom) {
+            Ok((d_q, fitted)) => {
+                println!(
+                    "  {}: Q crosses late at {} offsets on the {} side, too few in a row to fit; window from the storage nodes, d_Q {:.2} ps, {} offsets within the bound",
+                    task.tag(),
+                    candidates.len(),
+                    side.name(),
+                    d_q * 1e12,
+                    fitted.len()
+                );
+                from_storage.push((side, d_q, fitted));
+            }
+            Err(reason) => println!(
+                "  {}: Q crosses late at {} offsets on the {} side, too few in a row to fit, and the storage nodes give no window: {reason:#}; unmodelled up to its latest crossing",
+                task.tag(),
+                candidates.len(),
+                side.name()
+            ),
         }
     }
+    let fitted = if samples.is_empty() { None } else { Some(fit::intercepts(&samples, tau)?) };
+    let storage_side = |side: Side| from_storage.iter().find(|s| s.0 == side);
+    let intercept = |side: Side| match storage_side(side) {
+        Some((_, d_q, _)) => resolution.intercept(side).map(|c_res| c_res + d_q),
+        None => fitted.as_ref().and_then(|f| f.intercept(side)),
+    };
+    let fitted_points = |side: Side| -> Vec<Sample> {
+        match storage_side(side) {
+            Some((_, _, fitted)) => fitted.clone(),
+            None => samples.iter().filter(|s| s.side == side).copied().collect(),
+        }
+    };
+    let all_fitted: Vec<Sample> = [Side::Captured, Side::Missed].into_iter().flat_map(fitted_points).collect();
+    let tau_output = fit::fit(&all_fitted).context("free fit to Q's last crossings")?.tau;
+    for point in points.iter_mut() {
+        point.in_fit = all_fitted.iter().any(|s| s.delta == point.delta);
+        if point.in_fit {
+            let c = intercept(point.side).expect("a fitted side has an intercept");
+            point.residual = point.t_q.map(|t| t - (c - tau * point.delta.abs().ln()));
+        }
+    }
+    let residuals: Vec<f64> = points.iter().filter_map(|p| p.residual).collect();
+    let residual_rms = (residuals.iter().map(|r| r * r).sum::<f64>() / residuals.len() as f64).sqrt();
+
+    // stated ranges of t_CQ, each side placed by its own line or, without a window, by Q
+    let deepest_judged = magnitudes().into_iter().map(|m| m.0).filter(|&m| m >= FLOOR_MARGIN * floor).fold(f64::INFINITY, f64::min);
+    let mut ranges = Vec::new();
+    for side in [Side::Captured, Side::Missed] {
+        let judged: Vec<&SweepPoint> = points.iter().filter(|p| p.side == side && !p.held_out && p.delta.abs() >= FLOOR_MARGIN * floor).collect();
+        let side_ranges = match intercept(side) {
+            Some(c) => {
+                let line: Vec<ranges::Point> =
+                    judged.iter().map(|p| ranges::Point { magnitude: p.delta.abs(), predicted: c - tau * p.delta.abs().ln(), measured: p.t_q }).collect();
+                let inside: Vec<f64> = fitted_points(side).iter().map(|s| s.delta.abs()).collect();
+                ranges::windowed(&line, &inside, tcq_nom, c - tau * deepest_judged.ln())
+            }
+            None => {
+                let crossings: Vec<f64> = judged.iter().filter(|p| late(p, floor, tcq_nom)).filter_map(|p| p.t_q).collect();
+                ranges::windowless(&crossings, tcq_nom)
+            }
+        };
+        ranges.push(side_ranges.with_context(|| format!("the stated ranges of the {} side", side.name()))?);
+    }
+    let ranges_missed = ranges.pop().expect("two sides");
+    let ranges_captured = ranges.pop().expect("two sides");
 
     let w = |c: Option<f64>| c.map(|c| fit::window(c, tcq_nom, tau)).unwrap_or(0.0);
-    let (w_captured, w_missed) = (w(fitted.c_captured), w(fitted.c_missed));
+    let (w_captured, w_missed) = (w(intercept(Side::Captured)), w(intercept(Side::Missed)));
     let range = |side: Side| {
-        let magnitudes: Vec<f64> = samples.iter().filter(|s| s.side == side).map(|s| s.delta.abs()).collect();
+        let magnitudes: Vec<f64> = fitted_points(side).iter().map(|s| s.delta.abs()).collect();
         if magnitudes.is_empty() {
             (None, None)
         } else {
@@ -361,6 +442,7 @@ pub fn analyse_sweep(task: &Task, balance: f64, tcq_nom: f64, output: &Output, r
     };
     let (fit_captured_min, fit_captured_max) = range(Side::Captured);
     let (fit_missed_min, fit_missed_max) = range(Side::Missed);
+    let d_q = |side: Side| storage_side(side).map(|s| s.1);
     let row = Row {
         cell: task.cell.name.clone(),
         corner: task.corner.name.clone(),
@@ -373,8 +455,8 @@ pub fn analyse_sweep(task: &Task, balance: f64, tcq_nom: f64, output: &Output, r
         tcq_nom,
         nominal: nominal_name(task.cell.kind).into(),
         tau,
-        c_captured: fitted.c_captured,
-        c_missed: fitted.c_missed,
+        c_captured: intercept(Side::Captured),
+        c_missed: intercept(Side::Missed),
         w_captured,
         w_missed,
         t_w: w_captured + w_missed,
@@ -385,10 +467,14 @@ pub fn analyse_sweep(task: &Task, balance: f64, tcq_nom: f64, output: &Output, r
         fit_captured_max,
         fit_missed_min,
         fit_missed_max,
-        unmodelled_captured: unmodelled_below(Side::Captured),
-        unmodelled_missed: unmodelled_below(Side::Missed),
-        fit_points: samples.len(),
-        residual_rms: fitted.rms,
+        c_res_captured: resolution.c_captured,
+        c_res_missed: resolution.c_missed,
+        d_q_captured: d_q(Side::Captured),
+        d_q_missed: d_q(Side::Missed),
+        ranges_captured,
+        ranges_missed,
+        fit_points: all_fitted.len(),
+        residual_rms,
         tau_output,
         extrapolated: task.temp < qualified[0] || task.temp > qualified[1],
         run_id: run_id.to_string(),
@@ -488,6 +574,60 @@ mod tests {
         assert_eq!(stated_range(&points[..2], tau).unwrap().len(), 2);
         points[2].t = f64::NAN;
         assert!(stated_range(&points, tau).is_err());
+    }
+
+    /// Missed-side points ten a decade from 1e-20 to 1e-22 s on t_res = c_res − τ ln|δ|,
+    /// with Q returning `d_q` after t_res below 4e-21 s and not at all above.
+    fn returns(d_q: f64) -> (Vec<SweepPoint>, f64, f64) {
+        let (tau, c_res) = (65e-12, -1.5e-9);
+        let points = (0..=20)
+            .map(|k| {
+                let delta = 1e-20 * 10f64.powf(-k as f64 / 10.0);
+                let t_res = c_res - tau * delta.ln();
+                let t_q = (delta < 4e-21).then_some(t_res + d_q);
+                SweepPoint { delta, side: Side::Missed, t_q, t_res: Some(t_res), held_out: false, in_fit: false, residual: None }
+            })
+            .collect();
+        (points, tau, c_res)
+    }
+
+    #[test]
+    fn a_window_from_the_storage_nodes_against_a_hand_calculation() {
+        let (points, tau, c_res) = returns(30e-12);
+        let judged: Vec<&SweepPoint> = points.iter().collect();
+        let (d_q, fitted) = storage_window(&judged, Some(c_res), tau, 1e-23, 177e-12).unwrap();
+        assert!((d_q - 30e-12).abs() < 1e-18);
+        // every point with Q's return, 3.98e-21 s down to 1e-22 s
+        assert_eq!(fitted.len(), 17);
+        // W = exp((c_res + d_Q − t_CQ,nom)/τ) = exp((−1500 + 30 − 177)/65) = 9.900e-12 s
+        let window = fit::window(c_res + d_q, 177e-12, tau);
+        assert!((window / 9.900e-12 - 1.0).abs() < 1e-3, "{window:e}");
+
+        // Q 1 ps late only at the deepest three moves d_Q by 1 ps; one far off stops the range
+        let mut late = points.clone();
+        for point in late.iter_mut().rev().take(3) {
+            point.t_q = point.t_q.map(|t| t + 1e-12);
+        }
+        let judged: Vec<&SweepPoint> = late.iter().collect();
+        assert!((storage_window(&judged, Some(c_res), tau, 1e-23, 177e-12).unwrap().0 - 31e-12).abs() < 1e-18);
+        let mut off = points.clone();
+        off[12].t_q = off[12].t_q.map(|t| t - 200e-12);
+        let judged: Vec<&SweepPoint> = off.iter().collect();
+        assert_eq!(storage_window(&judged, Some(c_res), tau, 1e-23, 177e-12).unwrap().1.len(), 8);
+    }
+
+    #[test]
+    fn no_window_from_the_storage_nodes_where_q_leads_them_or_returns_too_rarely() {
+        let (points, tau, c_res) = returns(-30e-12);
+        let judged: Vec<&SweepPoint> = points.iter().collect();
+        let err = storage_window(&judged, Some(c_res), tau, 1e-23, 177e-12).unwrap_err().to_string();
+        assert!(err.contains("does not follow the loop"), "{err}");
+        let (points, ..) = returns(30e-12);
+        let judged: Vec<&SweepPoint> = points.iter().take(6).collect();
+        let err = storage_window(&judged, Some(c_res), tau, 1e-23, 177e-12).unwrap_err().to_string();
+        assert!(err.contains("only 2 offsets show Q's return"), "{err}");
+        let judged: Vec<&SweepPoint> = points.iter().collect();
+        assert!(storage_window(&judged, None, tau, 1e-23, 177e-12).is_err());
     }
 
     #[test]

@@ -212,9 +212,9 @@ fn drawn_points_inside_a_stated_range_meet_the_bound_or_stand_on_the_pending_lis
         for (delta, run) in deltas.iter().zip(&runs) {
             let key = draw_key(cell, edge, *delta);
             let listed = pending.iter().any(|(k, _)| *k == key);
-            let outcome = crate::verify::judge(&row, *delta, run.t_q).expect("a judgeable run");
+            let outcome = crate::verify::judge(&row, *delta, run.t_q, run.t_res).expect("a judgeable run");
             let (missed, state) = match outcome {
-                crate::verify::Outcome::Judged { measured, predicted, error, bound } => {
+                crate::verify::Outcome::Judged { measured, predicted, error, bound, .. } => {
                     println!("{key}: measured {:.1} ps, predicted {:.1} ps, {:.2} of the bound", measured * 1e12, predicted * 1e12, error / bound);
                     (error > bound, if error > bound { "misses the bound" } else { "meets the bound" })
                 }
