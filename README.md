@@ -86,7 +86,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 An accuracy gate never stands on the pending list, and CI fails if one does. A key counts as a gate when its check is signoff's `reference` or `arcs`, or when any part of it is `heldout`, `setup_hold`, `timed_paths`, `device_tables` or `loop_tau`. Those names are kept for the gates.
 
-Two planted faults under tests/faults (τ fitted against log10 of the offset, and every window written 1000 times too large) are applied by signoff to a copy of the project and its build. Each must make tests/faults/heldout.sh fail, which rebuilds `resfit`, measures the metastability of sg13g2_dlhq_1's falling data edge (ci/fault.toml, a cell and edge of the sample) with `--reuse` and runs the held-out gate alone. Neither fault changes a deck, so every run comes from the sample's build/cache. The wrong τ is caught before the table is written, because the window's line then misses the held-out bound at the deepest fitted offsets and no range can be stated ("misses the held-out bound at its deepest offsets"). The wrong windows reach the table and fail the held-out gate ("held-out gate failed").
+Three planted faults under tests/faults (τ fitted against log10 of the offset, every window written 1000 times too large, and each data edge's row written under the other edge's name) are applied by signoff to a copy of the project and its build. Each must make tests/faults/heldout.sh fail, which rebuilds `resfit`, measures the metastability of one cell and data edge of the sample with `--reuse` and runs the held-out gate alone. The first two take sg13g2_dlhq_1's falling edge (ci/fault.toml). Neither changes a deck, so every run comes from the sample's build/cache. The wrong τ is caught before the table is written, because the window's line then misses the held-out bound at the deepest fitted offsets and no range can be stated ("misses the held-out bound at its deepest offsets"). The wrong windows reach the table and fail the held-out gate ("held-out gate failed"). The swapped edges take sg13g2_dfrbp_1's rising edge (ci/fault_edges.toml), whose row then names the falling edge. The gate renders the falling edge's held-out decks at the rising edge's balance point, 3.58 ps from their own, so those sessions are simulated afresh. The runs on the captured side resolve to the missed side, and the gate fails on the balance point ("written balance point is off").
 
 Both configurations declare that our holds follow our own definition (`[models] differs`). A latch's hold keeps Q and both storage nodes within 10 % of the supply of a twin latch whose D never moves, which is stricter than signoff's own hold (no glitch on Q, under 1 % push-out). signoff then checks that every hold is long enough, and no longer flags one as too long. Our setup and hold gate and the plain decks of `constraint::second_sim` judge the holds against our definition.
 
