@@ -130,8 +130,8 @@ The findings of "Design review of the changed architecture", in its numbering.
    * - 12
      - Too few held-out points where the late returns of Q begin deep.
      - medium
-     - The sweep takes ten magnitudes a decade over the last two decades above ten times the deepest offset, and every side with a window needs three judged points inside its stated range.
-     - ``resfit verify`` in CI and ``verify::tests``.
+     - The sweep takes ten magnitudes a decade over the last two decades above ten times the deepest offset. Where Q's late returns are too few in a row to fit, the side's window comes from the storage nodes, W = exp((c_res + d_Q − t_CQ,nom)/τ), with d_Q measured at the three deepest offsets that show the return. The gate judges such a window on t_res + d_Q and on Q wherever Q returns, and every side with a window needs three judged points in its fitted ranges.
+     - ``resfit verify`` in CI, which judges five held-out points in the fitted range of the falling missed side of sg13g2_dfrbp_1 at typ. ``verify::tests::a_window_from_the_storage_nodes_is_judged_on_t_res_plus_d_q_and_on_q_by_the_worse``, ``meta::analysis::tests::a_window_from_the_storage_nodes_against_a_hand_calculation`` and ``no_window_from_the_storage_nodes_where_q_leads_them_or_returns_too_rarely``.
    * - 13
      - Stopping a transient at loop resolution cuts off Q's late return. On the falling missed side of sg13g2_dfrbp_1, Q returns at 1566 ps, after the loop has resolved.
      - high
@@ -140,8 +140,8 @@ The findings of "Design review of the changed architecture", in its numbering.
    * - 14
      - CI does not fit in 60 minutes with two cells at three corners.
      - high
-     - The sample is sg13g2_dfrbp_1 at typ, and the latch and the other corners join when their measured cost fits (``sample:liberty:sg13g2_dlhq_1/typ/present``, ``plan:ci:sample``). Constraint searches in CI start from the committed values.
-     - reports/ci.md.
+     - The sample is sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ, and the other corners join when they are characterised (``plan:ci:sample``). Constraint searches in CI start from the committed values on the committed index. Each planted fault runs one cell, corner and data edge, and reuses the sample's runs wherever its decks are unchanged.
+     - ``.ci/run`` timed under ``taskset -c 0,1`` with each issue that adds to CI, in reports/ci.md.
    * - 15
      - A secant on the storage-node difference cannot reach 15 runs.
      - medium
@@ -150,8 +150,8 @@ The findings of "Design review of the changed architecture", in its numbering.
    * - 16
      - Window ranges judged at the wrong time when S is past the clock's high phase.
      - medium
-     - Not built yet (``plan:mtbf:slave_phase``). The master's windows will be taken at min(t_CQ,nom + S, t_high + d_Q) and the slave term judged against the slave sweep's own range.
-     - Hand calculations of a two-stage chain at 200 MHz and at 700 MHz, once built.
+     - Each side's window carries its stated ranges of t_CQ in the table, the report and the plot, each fitted, conservative (with its largest excess), unmodelled or without a late event, and the held-out gate judges every point by the claim of its range. Taking the master's windows at min(t_CQ,nom + S, t_high + d_Q) and judging the slave term against the slave sweep's own range is not built yet (``plan:mtbf:slave_phase``).
+     - ``ranges::tests`` (a canned sweep with a point just inside and outside each range, conservative against unmodelled in both orders), ``verify::tests::a_conservative_range_is_judged_one_way``, and the hand calculations of a two-stage chain at 200 MHz and at 700 MHz once the calculator is built.
 
 Third review
 ------------

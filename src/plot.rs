@@ -1,10 +1,13 @@
 //! SVG plots of one metastability row.
 
+use crate::ranges::Claim;
 use crate::sweep::Side;
 use crate::table::{Row, SweepPoint};
 use crate::units::{picoseconds, seconds, PS};
 use anyhow::{ensure, Context, Result};
+use plotters::element::DashedPathElement;
 use plotters::prelude::*;
+use std::f64::consts::LN_10;
 use std::path::Path;
 
 const SIZE: (u32, u32) = (960, 600);
@@ -14,6 +17,12 @@ const CAPTURED: RGBColor = RGBColor(31, 119, 180);
 const MISSED: RGBColor = RGBColor(214, 39, 40);
 const NOMINAL: RGBColor = RGBColor(90, 90, 90);
 
+/// opacity of an unmodelled band
+const BAND_SHADE: f64 = 0.15;
+/// dash and gap of a conservative line, px
+const DASH: u32 = 10;
+const GAP: u32 = 6;
+
 #[derive(Clone, Copy, PartialEq)]
 enum Class {
     Fit(Side),
@@ -21,8 +30,24 @@ enum Class {
     Outside,
 }
 
-/// t_CQ against offset. The fitted lines are drawn from the row's written τ and intercepts,
-/// never refitted, so the plot shows what the table predicts. Every input is checked before
+/// One stretch of a side's line over a fitted or conservative range, in decades of |δ| and ps.
+struct Stretch {
+    side: Side,
+    claim: Claim,
+    ends: [(f64, f64); 2],
+}
+
+/// An unmodelled range of t_CQ, ps.
+struct Band {
+    side: Side,
+    from: f64,
+    to: f64,
+}
+
+/// t_CQ against offset, with each side's stated ranges of t_CQ. A side with a window shows
+/// its line over each fitted range (solid) and conservative range (dashed), drawn from the
+/// row's written τ and intercepts, never refitted, so the plot shows what the table predicts.
+/// Unmodelled ranges of either side are shaded bands in t_CQ. Every input is checked before
 /// the file is created, and a bad row or an empty sweep leaves no SVG behind.
 pub fn sweep_plot(path: &Path, row: &Row, points: &[SweepPoint]) -> Result<()> {
     check_plotted_row(row)?;
@@ -48,24 +73,34 @@ pub fn sweep_plot(path: &Path, row: &Row, points: &[SweepPoint]) -> Result<()> {
         label(row)
     );
 
-    // fitted lines over the stated range
-    let lines: Vec<(Side, [(f64, f64); 2])> = [(Side::Captured, row.c_captured), (Side::Missed, row.c_missed)]
-        .into_iter()
-        .filter_map(|(side, intercept)| {
-            intercept.zip(row.fit_region(side)).map(|(c, (low, high))| {
-                let at = |offset: f64| (offset.log10(), (c - row.tau * offset.ln()) * PS);
-                (side, [at(low), at(high)])
-            })
-        })
-        .collect();
+    // stated ranges, lines placed back on |δ| = exp((c - t) / τ)
+    let mut stretches = Vec::new();
+    let mut bands = Vec::new();
+    for side in [Side::Captured, Side::Missed] {
+        for range in &row.ranges(side).0 {
+            match (range.claim, row.side_intercept(side)) {
+                (Claim::Unmodelled, _) => bands.push(Band { side, from: range.from * PS, to: range.to * PS }),
+                (Claim::Fitted | Claim::Conservative(_), Some(c)) => {
+                    let at = |t: f64| ((c - t) / row.tau / LN_10, t * PS);
+                    stretches.push(Stretch { side, claim: range.claim, ends: [at(range.from), at(range.to)] });
+                }
+                _ => {}
+            }
+        }
+    }
 
     // axis ranges, in decades of |δ|
-    let offsets = drawn.iter().map(|p| p.0).chain(lines.iter().flat_map(|(_, ends)| ends.map(|end| end.0)));
+    let offsets = drawn
+        .iter()
+        .map(|p| p.0)
+        .chain(stretches.iter().flat_map(|stretch| stretch.ends.map(|end| end.0)));
     let (x_min, x_max) = span(offsets);
+    let (x_low, x_high) = ((x_min - 0.3).floor(), (x_max + 0.3).ceil());
     let times = drawn
         .iter()
         .map(|p| p.1)
-        .chain(lines.iter().flat_map(|(_, ends)| ends.map(|end| end.1)))
+        .chain(stretches.iter().flat_map(|stretch| stretch.ends.map(|end| end.1)))
+        .chain(bands.iter().flat_map(|band| [band.from, band.to]))
         .chain([row.tcq_nom * PS]);
     let (y_min, y_max) = padded(span(times), 0.06, 1.0);
 
@@ -77,10 +112,10 @@ pub fn sweep_plot(path: &Path, row: &Row, points: &[SweepPoint]) -> Result<()> {
         .margin(16)
         .x_label_area_size(44)
         .y_label_area_size(64)
-        .build_cartesian_2d((x_min - 0.3).floor()..(x_max + 0.3).ceil(), y_min..y_max)?;
+        .build_cartesian_2d(x_low..x_high, y_min..y_max)?;
     chart
         .configure_mesh()
-        .x_labels(((x_max + 0.3).ceil() - (x_min - 0.3).floor()) as usize + 1)
+        .x_labels((x_high - x_low) as usize + 1)
         .x_desc("|δ| (s)")
         .y_desc("t_CQ (ps)")
         .x_label_formatter(&|x| format!("1e{}", x.round() as i32))
@@ -89,31 +124,72 @@ pub fn sweep_plot(path: &Path, row: &Row, points: &[SweepPoint]) -> Result<()> {
         .axis_desc_style((FONT, 15))
         .draw()?;
 
+    // unmodelled bands, behind everything
+    for side in [Side::Captured, Side::Missed] {
+        let shade = side_color(side).mix(BAND_SHADE);
+        let of_side: Vec<&Band> = bands.iter().filter(|band| band.side == side).collect();
+        if !of_side.is_empty() {
+            chart
+                .draw_series(
+                    of_side
+                        .iter()
+                        .map(|band| Rectangle::new([(x_low, band.from), (x_high, band.to)], shade.filled())),
+                )?
+                .label(format!("unmodelled t_CQ, {}", side_name(side)))
+                .legend(move |(x, y)| Rectangle::new([(x - 8, y - 5), (x + 8, y + 5)], shade.filled()));
+        }
+    }
+
     let of_class =
         |class: Class| -> Vec<(f64, f64)> { drawn.iter().filter(|p| p.2 == class).map(|p| (p.0, p.1)).collect() };
 
-    // outside the stated range, faint
+    // outside the fit, faint
     let outside = of_class(Class::Outside);
     if !outside.is_empty() {
         let faint = NOMINAL.mix(0.35);
         chart
             .draw_series(outside.iter().map(|&at| Circle::new(at, 3, faint.filled())))?
-            .label("outside the stated range")
+            .label("not in the fit")
             .legend(move |at| Circle::new(at, 3, faint.filled()));
     }
 
-    // nominal and fitted lines
-    let nominal = [((x_min - 0.3).floor(), row.tcq_nom * PS), ((x_max + 0.3).ceil(), row.tcq_nom * PS)];
+    // nominal, and the lines over fitted and conservative ranges
+    let nominal = [(x_low, row.tcq_nom * PS), (x_high, row.tcq_nom * PS)];
     chart
         .draw_series(DashedLineSeries::new(nominal, 8, 5, NOMINAL.stroke_width(1)))?
         .label(format!("{},nom", row.nominal))
         .legend(|(x, y)| PathElement::new([(x - 8, y), (x + 8, y)], NOMINAL.stroke_width(1)));
-    for (side, ends) in &lines {
-        let color = side_color(*side);
-        chart
-            .draw_series(LineSeries::new(ends.to_vec(), color.stroke_width(2)))?
-            .label(format!("fit, {}", side_name(*side)))
-            .legend(move |(x, y)| PathElement::new([(x - 8, y), (x + 8, y)], color.stroke_width(2)));
+    for side in [Side::Captured, Side::Missed] {
+        let color = side_color(side);
+        let of_side = |conservative: bool| -> Vec<[(f64, f64); 2]> {
+            stretches
+                .iter()
+                .filter(|stretch| stretch.side == side && matches!(stretch.claim, Claim::Conservative(_)) == conservative)
+                .map(|stretch| stretch.ends)
+                .collect()
+        };
+        let fitted = of_side(false);
+        if !fitted.is_empty() {
+            chart
+                .draw_series(fitted.iter().map(|ends| PathElement::new(ends.to_vec(), color.stroke_width(2))))?
+                .label(format!("fitted, {}", side_name(side)))
+                .legend(move |(x, y)| PathElement::new([(x - 8, y), (x + 8, y)], color.stroke_width(2)));
+        }
+        let conservative = of_side(true);
+        if !conservative.is_empty() {
+            let mut legend = format!("conservative, {}", side_name(side));
+            if let Some(excess) = largest_excess(row, side) {
+                legend.push_str(&format!(", largest excess {} ps", picoseconds(excess)));
+            }
+            chart
+                .draw_series(
+                    conservative
+                        .iter()
+                        .map(|ends| DashedPathElement::new(ends.to_vec(), DASH, GAP, color.stroke_width(2))),
+                )?
+                .label(legend)
+                .legend(move |(x, y)| DashedPathElement::new(vec![(x - 10, y), (x + 10, y)], 4, 3, color.stroke_width(2)));
+        }
     }
 
     // fit and held-out points
@@ -144,6 +220,18 @@ pub fn sweep_plot(path: &Path, row: &Row, points: &[SweepPoint]) -> Result<()> {
         .draw()?;
     root.present().with_context(|| format!("writing {}", path.display()))?;
     Ok(())
+}
+
+/// The largest excess of the line over Q among a side's conservative ranges.
+fn largest_excess(row: &Row, side: Side) -> Option<f64> {
+    row.ranges(side)
+        .0
+        .iter()
+        .filter_map(|range| match range.claim {
+            Claim::Conservative(excess) => excess,
+            _ => None,
+        })
+        .reduce(f64::max)
 }
 
 pub fn residual_histogram(path: &Path, row: &Row, points: &[SweepPoint]) -> Result<()> {
@@ -223,6 +311,10 @@ fn check_plotted_row(row: &Row) -> Result<()> {
         if let Some(intercept) = row.side_intercept(side) {
             ensure!(intercept.is_finite(), "{name}: fit intercept is {intercept}");
         }
+        // at least one fitted range where the side has a window
+        row.ranges(side)
+            .check(row.tcq_nom, row.side_intercept(side).is_some())
+            .with_context(|| format!("{name}: the stated ranges of the {} side", side.name()))?;
     }
     Ok(())
 }
@@ -334,6 +426,7 @@ mod tests {
         row.t_w = row.w_captured + row.w_missed;
         row.fit_missed_min = Some(1.0e-15);
         row.fit_missed_max = Some(1.0e-12);
+        row.ranges_missed = "fitted:1.125e-10:3.6e-10".parse().unwrap();
         let points = sweep(&row);
 
         let sweep_path = dir.path().join("plots/sweep.svg");
@@ -372,6 +465,87 @@ mod tests {
         bad.tau = f64::NAN;
         assert!(sweep_plot(&path, &bad, &sweep(&row)).is_err());
         assert!(!path.exists());
+    }
+
+    /// Polylines in the captured side's colour at the lines' width: one per solid
+    /// line or legend sample, one per dash.
+    fn captured_strokes(svg: &str) -> usize {
+        svg.lines()
+            .filter(|line| line.contains("<polyline") && line.contains("stroke=\"#1F77B4\"") && line.contains("stroke-width=\"2\""))
+            .count()
+    }
+
+    #[test]
+    fn each_claim_marked() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut row = sample_row("sg13g2_dfrbp_1", 25.0, "fall");
+        row.ranges_captured =
+            "unmodelled:1.125e-10:1.5e-10 fitted:1.5e-10:4.0e-10 conservative:4.0e-10:5.0e-10:2.5e-11".parse().unwrap();
+        row.ranges_missed = "unmodelled:1.125e-10:2.5e-10 none:2.5e-10:inf".parse().unwrap();
+        let points = sweep(&row);
+        let path = dir.path().join("claims.svg");
+        sweep_plot(&path, &row, &points).unwrap();
+        let svg = std::fs::read_to_string(&path).unwrap();
+
+        // a shaded band for each side, and its legend
+        for color in ["#1F77B4", "#D62728"] {
+            let band = format!("opacity=\"{BAND_SHADE}\" fill=\"{color}\" stroke=\"none\"");
+            assert!(svg.lines().any(|line| line.contains("<rect") && line.contains(&band)), "no band in {color}");
+        }
+        for legend in [
+            "fitted, captured side",
+            "conservative, captured side, largest excess 25.00 ps",
+            "unmodelled t_CQ, captured side",
+            "unmodelled t_CQ, missed side",
+        ] {
+            assert!(svg.contains(legend), "no legend '{legend}'");
+        }
+
+        // the conservative line in dashes: the same span claimed fitted draws far fewer strokes
+        let mut solid = row.clone();
+        solid.ranges_captured = "unmodelled:1.125e-10:1.5e-10 fitted:1.5e-10:5.0e-10".parse().unwrap();
+        let solid_path = dir.path().join("solid.svg");
+        sweep_plot(&solid_path, &solid, &points).unwrap();
+        let solid_svg = std::fs::read_to_string(&solid_path).unwrap();
+        assert!(!solid_svg.contains("conservative"));
+        let (dashed, plain) = (captured_strokes(&svg), captured_strokes(&solid_svg));
+        assert!(dashed >= plain + 5, "{dashed} strokes with a conservative range, {plain} without");
+    }
+
+    #[test]
+    fn stated_ranges_checked_before_the_plot() {
+        let dir = tempfile::tempdir().unwrap();
+        let row = sample_row("sg13g2_dfrbp_1", 25.0, "fall");
+        let points = sweep(&row);
+        let path = dir.path().join("ranges.svg");
+
+        // a side with a window and no fitted range
+        let mut bad = row.clone();
+        bad.ranges_captured = "unmodelled:1.125e-10:1.5e-10 conservative:1.5e-10:4.0e-10".parse().unwrap();
+        let error = format!("{:#}", sweep_plot(&path, &bad, &points).unwrap_err());
+        assert!(error.contains("captured side") && error.contains("no fitted range"), "{error}");
+        assert!(!path.exists());
+
+        // just inside: one fitted range among them
+        let mut good = bad.clone();
+        good.ranges_captured =
+            "unmodelled:1.125e-10:1.5e-10 fitted:1.5e-10:1.6e-10 conservative:1.6e-10:4.0e-10".parse().unwrap();
+        sweep_plot(&path, &good, &points).unwrap();
+        std::fs::remove_file(&path).unwrap();
+
+        // no ranges, a fitted range on a side without a window, a gap
+        for (captured, missed) in [
+            ("", "none:1.125e-10:inf"),
+            ("fitted:1.125e-10:4.0e-10", "fitted:1.125e-10:4.0e-10 none:4.0e-10:inf"),
+            ("fitted:1.125e-10:2.0e-10 conservative:2.1e-10:4.0e-10", "none:1.125e-10:inf"),
+        ] {
+            let mut bad = row.clone();
+            bad.ranges_captured = captured.parse().unwrap();
+            bad.ranges_missed = missed.parse().unwrap();
+            assert!(sweep_plot(&path, &bad, &points).is_err(), "'{captured}', '{missed}'");
+            assert!(residual_histogram(&path, &bad, &points).is_err(), "'{captured}', '{missed}'");
+            assert!(!path.exists());
+        }
     }
 
     #[test]

@@ -255,11 +255,12 @@ fn window_source(row: &Row, side: Side) -> String {
 fn ranges_table(text: &mut String, rows: &[&Row]) {
     text.push_str(
         "### Stated ranges\n\n\
-         Each side's window holds only inside its stated ranges of t_CQ, from the capture event (for a latch, the closing edge). \
-         A reader may take T_W at a settling time S from a row wherever t_CQ,nom + S lies in a fitted or conservative range of both sides, \
-         and beyond the last range only as an extrapolation of the loop's τ. In an unmodelled range the row gives no window, and it must not be \
-         used there. A fitted range meets the held-out bound (5 % or 2 ps); in a conservative range the line predicts later crossings than \
-         every measured one, so the window there overstates the failures; a side with no late crossing above a time has no window there.\n\n",
+         Each side's window holds only inside its stated ranges of t_CQ, counted from the capture event (for a latch, from the closing edge). \
+         T_W at a settling time S may be taken from a row where t_CQ,nom + S lies in a fitted, conservative or no-late-crossing range on both \
+         sides, and past the last range only as an extrapolation of the loop's τ. Where it lies in an unmodelled range on either side, the row \
+         gives no T_W and must not be used. A fitted range meets the held-out bound (5 % or 2 ps). In a conservative range the line predicts \
+         later crossings than every measured one, so the window overstates the failures there. Above the start of a no-late-crossing range \
+         the side adds nothing to T_W.\n\n",
     );
     text.push_str("| Cell | Temp (C) | Data edge | Side | Window from | Fitted offsets (s) | Ranges of t_CQ (ps) |\n");
     text.push_str("|---|---:|---|---|---|---|---|\n");

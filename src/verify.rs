@@ -317,7 +317,7 @@ pub fn heldout_gate(root: &Path, kit: &Kit, table_path: &Path, jobs: usize) -> R
 /// Fresh setup and hold searches between the grid points of every library
 /// that the table names, against bilinear interpolation of the written tables.
 pub fn between_gate(root: &Path, kit: &Kit, table_path: &Path, liberty: &Path, jobs: usize) -> Result<()> {
-    let rows = table::read_rows(table_path)?;
+    let rows = read_checked(table_path)?;
     let mut pairs: Vec<(String, String, f64)> = rows.iter().map(|r| (r.cell.clone(), r.corner.clone(), r.cload)).collect();
     pairs.sort_by(|a, b| (&a.0, &a.1).cmp(&(&b.0, &b.1)));
     pairs.dedup_by(|a, b| a.0 == b.0 && a.1 == b.1);

@@ -7,6 +7,7 @@ use crate::cell::{load_cells, Edge};
 use crate::corner::load_corners;
 use crate::kit::{Kit, KIT_NAME};
 use crate::session::Session;
+use crate::sweep::Side;
 use crate::table::{self, Row};
 use std::path::PathBuf;
 
@@ -272,4 +273,204 @@ fn guarded_balance_lands_within_the_floor_of_fifty_halvings() {
         }
     }
     assert!(misses.is_empty(), "apart by more than the floor: {misses:?}");
+}
+
+/// A plain deck written out here, not by the bench: sg13g2_dfrbp_1 reset until 0.2 ns,
+/// CLK rising at 0.6 ns to capture D high, falling at 0.9 ns and rising again at
+/// 2 ns, the capture event. D falls `delta` after the written balance point, later
+/// data positive. Every time goes into the netlist at full double precision, and
+/// the control lines read the data source's corners back from the simulator.
+fn plain_missed_fall_deck(row: &Row, delta: f64) -> String {
+    let half = 31e-12 / 2.0;
+    let capture = 2e-9;
+    let balance = capture - row.t_b;
+    let data = balance + delta;
+    let clock = [0.6e-9, 0.9e-9, capture];
+    format!(
+        "* plain missed-side check of sg13g2_dfrbp_1
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.temp 25
+.options reltol=1e-5
+Vvdd VDD 0 1.2
+Vvss VSS 0 0
+Vclk CLK 0 PWL(0 0 {c1:e} 0 {c2:e} 1.2 {c3:e} 1.2 {c4:e} 0 {c5:e} 0 {c6:e} 1.2)
+Vreset RESET_B 0 PWL(0 0 {r1:e} 0 {r2:e} 1.2)
+Vd D 0 PWL(0 1.2 {d1:e} 1.2 {d2:e} 0)
+X1 Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_1
+C1 Q 0 {load:e}
+.control
+set num_threads=1
+set csnumprec=15
+tran 1p 4.2n
+let corners = @vd[pwl]
+let shift_start = (corners[2] - {b1:e}) / {delta:e}
+let shift_end = (corners[4] - {b2:e}) / {delta:e}
+let apart = v(x1.net4) - v(x1.net6)
+let last = length(time) - 1
+let apart_end = apart[last]
+let q_end = v(q)[last]
+meas tran q_capture FIND v(q) AT={capture:e}
+meas tran q_min MIN v(q) FROM={capture:e}
+meas tran t_q WHEN v(q)={vth:e} CROSS=LAST
+meas tran t_res WHEN apart={vth:e} CROSS=LAST
+echo \"shift_start = $&shift_start\"
+echo \"shift_end = $&shift_end\"
+echo \"apart_end = $&apart_end\"
+echo \"q_capture = $&q_capture\"
+echo \"q_min = $&q_min\"
+echo \"q_end = $&q_end\"
+echo \"t_q = $&t_q\"
+echo \"t_res = $&t_res\"
+echo \"session_done = 1\"
+.endc
+.end
+",
+        c1 = clock[0] - half,
+        c2 = clock[0] + half,
+        c3 = clock[1] - half,
+        c4 = clock[1] + half,
+        c5 = clock[2] - half,
+        c6 = clock[2] + half,
+        r1 = 0.2e-9 - half,
+        r2 = 0.2e-9 + half,
+        d1 = data - half,
+        d2 = data + half,
+        b1 = balance - half,
+        b2 = balance + half,
+        vth = row.vdd / 2.0,
+        load = row.cload
+    )
+}
+
+/// D falling 2e-21 s after the written balance point of sg13g2_dfrbp_1 at typ: the
+/// loop keeps the old high data, Q drifts below its threshold and returns about
+/// 1.58 ns after the capture event, on the missed side's line from the storage nodes.
+/// One run of about 4 s.
+#[test]
+fn plain_deck_two_zeptoseconds_late_returns_q_on_the_written_line() {
+    let row = written("fall");
+    let delta = 2e-21;
+    let kit = Kit::open(None, KIT_NAME).expect("kit");
+    let output = Session::new(&root().join("build/runs/tests"), "plain_missed_fall", plain_missed_fall_deck(&row, delta))
+        .run(&kit)
+        .expect("ngspice run");
+    let get = |key: &str| output.get(key).unwrap_or_else(|e| panic!("{e}"));
+
+    // the offset reached the data source
+    for key in ["shift_start", "shift_end"] {
+        assert!((get(key) - 1.0).abs() < 0.01, "{key}: the data corner sits {} δ from the balance point's", get(key));
+    }
+
+    // Q holds the old data, drifts low and comes back
+    let (vdd, vth) = (row.vdd, row.vdd / 2.0);
+    assert!(get("apart_end") > vth, "the loop did not keep the old data: net4 - net6 ends at {} V", get("apart_end"));
+    assert!(get("q_capture") > 0.9 * vdd, "Q is {} V at the capture event", get("q_capture"));
+    assert!(get("q_min") < vth && get("q_end") > 0.9 * vdd, "Q went down to {} V and ended at {} V", get("q_min"), get("q_end"));
+
+    let capture = 2e-9;
+    let (t_q, t_res) = (get("t_q") - capture, get("t_res") - capture);
+    let predicted = crate::verify::predict_tcq(&row, Side::Missed, delta).expect("a missed-side window");
+    let claim = row.ranges(Side::Missed).find(predicted).map(|r| r.claim.name());
+    let bound = crate::verify::bound(t_q);
+    println!(
+        "δ = {delta:e} s: Q down to {:.3} V and back at {:.2} ps, storage nodes resolved at {:.2} ps and {:.2} ps with d_Q, line {:.2} ps in a {} range, Q off it by {:.2} ps of a {:.2} ps bound",
+        get("q_min"),
+        t_q * 1e12,
+        t_res * 1e12,
+        (t_res + row.d_q_missed.unwrap_or(f64::NAN)) * 1e12,
+        predicted * 1e12,
+        claim.unwrap_or("no"),
+        (t_q - predicted) * 1e12,
+        bound * 1e12
+    );
+    assert!(t_q > 1.2 * row.tcq_nom, "Q returns at {:.2} ps, not late against t_CQ,nom {:.2} ps", t_q * 1e12, row.tcq_nom * 1e12);
+    assert_eq!(claim, Some("fitted"), "the line's {:.2} ps lies outside the missed side's fitted ranges {}", predicted * 1e12, row.ranges(Side::Missed));
+    assert!((t_q - predicted).abs() <= bound, "Q returns at {:.2} ps, the line gives {:.2} ps", t_q * 1e12, predicted * 1e12);
+}
+
+/// The missed side's window of falling D from its storage-node intercept and d_Q,
+/// and its line at 5e-22 s, worked out here against the written W and the gate's
+/// prediction. A factor of 2 in W moves the line by τ ln 2, some 45 ps.
+#[test]
+fn missed_fall_window_from_the_storage_nodes_by_hand() {
+    let row = written("fall");
+    let c_res = row.c_res_missed.expect("a storage-node intercept on the missed side");
+    let d_q = row.d_q_missed.expect("a missed-side window from the storage nodes");
+    let window = ((c_res + d_q - row.tcq_nom) / row.tau).exp();
+    assert!(((window - row.w_missed) / window).abs() < 1e-9, "W by hand {window:e} s against the written {:e} s", row.w_missed);
+
+    let delta = 5e-22;
+    let hand = row.tcq_nom + row.tau * (window / delta).ln();
+    let from_intercept = c_res + d_q - row.tau * delta.ln();
+    assert!((hand - from_intercept).abs() < 1e-15, "{hand:e} against {from_intercept:e}");
+    let gate = crate::verify::predict_tcq(&row, Side::Missed, delta).expect("a missed-side window");
+    let tolerance = 0.01e-12;
+    println!("W {window:e} s, t_CQ at {delta:e} s {:.3} ps by hand, {:.3} ps from the gate", hand * 1e12, gate * 1e12);
+    assert!((gate - hand).abs() < tolerance, "gate {gate:e} s against {hand:e} s by hand");
+    let halved = row.tcq_nom + row.tau * (window / 2.0 / delta).ln();
+    assert!((gate - halved).abs() > tolerance);
+}
+
+/// Offsets of our own, none of them a sweep offset, in the stretches of t_CQ where the
+/// random draw at review had its points on sg13g2_dfrbp_1 at typ: data edge, where
+/// the offsets lie and the offsets, captured side negative. Between the fitted ranges
+/// and nominal, falling D is run on both sides.
+const REVIEW_POINTS: [(&str, &str, &[f64]); 5] = [
+    ("rise", "in the fitted range", &[-4.4e-14, -5.9e-15, -7.8e-16, -1.2e-16, -1.4e-17, -1.9e-18, -2.5e-19, -3.3e-20]),
+    ("fall", "in the captured side's fitted range", &[-3.3e-14, -1.4e-14, -6.3e-15, -2.8e-15, -1.2e-15, -5.3e-16, -2.4e-16, -1.1e-16]),
+    ("rise", "between the fitted range and nominal", &[-5.4e-12, -4.3e-12, -3.9e-12]),
+    ("fall", "between the fitted ranges and nominal", &[-1.8e-11, -5.0e-12, -1.4e-12, 1.4e-12, 5.0e-12, 1.8e-11]),
+    ("fall", "below the captured side's fitted range", &[-2.7e-17, -3.4e-18, -4.3e-19, -5.6e-20, -7.2e-21, -9.2e-22, -1.2e-22]),
+];
+
+/// Direct full-length runs at the review offsets against the row's line and stated
+/// ranges. Every point in a fitted range must meet the held-out bound and every point
+/// in a conservative range must not cross later than the line plus the bound. Points
+/// in unmodelled ranges or outside every range are printed only. The 32 runs take
+/// about a minute on two threads:
+/// `cargo test --release review_offsets -- --ignored --nocapture`.
+#[test]
+#[ignore]
+fn review_offsets_meet_the_claims_of_their_ranges() {
+    use crate::ranges::Claim;
+
+    let sweep: Vec<f64> = crate::sweep::sweep_offsets().into_iter().map(|(delta, _)| delta).collect();
+    for (_, _, deltas) in REVIEW_POINTS {
+        for delta in deltas {
+            assert!(sweep.iter().all(|s| ((s - delta) / s).abs() > 0.01), "{delta:e} s lies on a sweep offset");
+        }
+    }
+    let groups: Vec<(usize, Row)> = REVIEW_POINTS.iter().enumerate().map(|(i, g)| (i, written(g.0))).collect();
+    let runs = crate::pool::run_each(&groups, 2, "review", |(index, row)| Ok(direct(row, &format!("review_{index}"), REVIEW_POINTS[*index].2))).expect("direct runs");
+
+    let mut misses = Vec::new();
+    for ((index, row), (transients, seconds)) in groups.iter().zip(&runs) {
+        let (edge, place, deltas) = REVIEW_POINTS[*index];
+        println!("{edge}, {place} ({} runs, {seconds:.0} s):", deltas.len());
+        println!("  {:>9}  {:>10}  {:>10}  {:>12}  claim", "δ/s", "t_CQ/ps", "line/ps", "error/bound");
+        for (delta, run) in deltas.iter().zip(transients) {
+            let side = Side::of(*delta);
+            if run.captured != (side == Side::Captured) {
+                misses.push(format!("{edge} δ = {delta:e} s resolved to the other side"));
+            }
+            let predicted = crate::verify::predict_tcq(row, side, *delta);
+            let claim = predicted.and_then(|t| row.ranges(side).find(t)).map(|r| r.claim);
+            let ratio = predicted.zip(run.t_q).map(|(p, m)| (m - p) / crate::verify::bound(m));
+            let show = |t: Option<f64>| t.map_or("none".to_string(), |t| format!("{:.2}", t * 1e12));
+            println!(
+                "  {delta:>9.2e}  {:>10}  {:>10}  {:>12}  {}",
+                show(run.t_q),
+                show(predicted),
+                ratio.map_or("-".to_string(), |r| format!("{r:+.3}")),
+                claim.map_or("outside", |c| c.name())
+            );
+            match claim {
+                Some(Claim::Fitted) if !ratio.is_some_and(|r| r.abs() <= 1.0) => misses.push(format!("{edge} δ = {delta:e} s misses the bound in a fitted range")),
+                Some(Claim::Conservative(_)) if ratio.is_some_and(|r| r > 1.0) => misses.push(format!("{edge} δ = {delta:e} s crosses after the line plus the bound in a conservative range")),
+                _ => {}
+            }
+        }
+    }
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
 }

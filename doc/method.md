@@ -45,9 +45,30 @@ The repeatability floor is read from the captured side (`meta::analysis`). Going
 
 τ is the common slope of t_res against ln|δ| over both sides (`fit`), taken over the longest run of offsets whose local slope stays within 10 percent of the median. The storage nodes are used because Q is a poor witness of the loop. With the master hanging, Q sits near 0 V on sg13g2_dfrbp_1. On the missed side of a rising edge Q therefore never moves, and on a falling edge Q holds at 1 until the slow slave node drifts past the output inverter's threshold and then falls on its own.
 
-Each side's window comes from Q's last crossing. With τ held, we fit t_CQ = c − τ ln(|δ| / 1 s) over the longest run of late points (pushed out by more than 20 percent of the nominal t_CQ) whose local slope stays within 10 percent of the loop's. The window is W = exp((c − t_CQ,nom) / τ), referred to the nominal t_CQ taken with data settled 1 ns before the capture event, and T_W is the sum of the two sides' windows. A side with no late Q event has no window. A side whose late events are too few to fit is written as unmodelled below the nearest offset above them that shows none. Predictions from such a row hold only for t_CQ short of those events.
+Each side's window comes from Q's last crossing. With τ held, we fit t_CQ = c − τ ln(|δ| / 1 s) over the longest run of late points (pushed out by more than 20 percent of the nominal t_CQ) whose local slope stays within 10 percent of the loop's. The window is W = exp((c − t_CQ,nom) / τ), referred to the nominal t_CQ taken with data settled 1 ns before the capture event, and T_W is the sum of the two sides' windows. A side with no late Q event has no window.
 
-The |δ| range of the fitted points is the row's stated range, and the row claims nothing outside it. Near the top of a range the local slope still passes, but t_CQ bends away from the line towards its nominal, and there the held-out bound (5 percent of t_CQ) is at its tightest. So a range ends below the first fitted offset, going up from the deepest, whose own residual misses the held-out bound, and the shorter range is fitted again until every offset inside meets it (`meta::analysis::stated_range`). No offset inside a stated range is then known to miss. Before this rule, the ranges of sg13g2_dfrbp_1 rise and sg13g2_dllrq_1 fall ended at 4.64e-13 s and that of sg13g2_dlhq_1 fall at 1e-12 s, where the line came out 14 to 18 ps early, 1.06 to 1.50 times the bound (the test `drawn_points_inside_a_stated_range_meet_the_bound_or_stand_on_the_pending_list`). Those top offsets were fitted ones, so the held-out gate, which runs only set-aside offsets, could not see them.
+Near the top of a fit the local slope still passes, but t_CQ bends away from the line towards its nominal, and there the held-out bound (5 percent of t_CQ) is at its tightest. So the fitted points end below the first one, going up from the deepest, whose own residual misses the held-out bound, and the shorter set is fitted again until every point inside meets it (`meta::analysis::stated_range`). Before this rule, the fits of sg13g2_dfrbp_1 rise and sg13g2_dllrq_1 fall ended at 4.64e-13 s and that of sg13g2_dlhq_1 fall at 1e-12 s, where the line came out 14 to 18 ps early, 1.06 to 1.50 times the bound (the test `drawn_points_inside_a_stated_range_meet_the_bound_or_stand_on_the_pending_list`). Those top offsets were fitted ones, so the held-out gate, which runs only set-aside offsets, could not see them.
+
+### Windows from the storage nodes
+
+Where a side's late events are too few in a row to fit, its window comes from the storage nodes (`meta::analysis::storage_window`). The line is t_CQ = c_res + d_Q − τ ln(|δ| / 1 s), so W = exp((c_res + d_Q − t_CQ,nom) / τ). Here c_res is the side's intercept of the storage-node resolution time at the common τ, and d_Q is the mean delay from t_res to Q's crossing at the three deepest unheld offsets, at or above ten times the floor, that show Q's return. Q must cross after the storage nodes there, or it is not following the loop and the side gets no window. The fitted points run up from the deepest offset for as long as Q's return lies within the held-out bound of the line.
+
+This is the falling missed side of sg13g2_dfrbp_1. With the master hanging, Q holds at 1 and drifts low on its own after about 1.4 ns, so Q returns only at offsets where the loop resolves after that drift, 3.98e-21 s and below. The later the loop resolves, the further Q has drifted, and the delay from t_res to the return grows from −71 ps at 3.98e-21 s to 45 ps at 1e-23 s. The local slopes of the returns therefore run from 69 to 167 ps against τ = 65.65 ps, and no three in a row follow τ within 10 percent. On the rising data edge of both latches the storage nodes give no window either, because Q crosses on its own 668 ps (sg13g2_dlhq_1) and 745 ps (sg13g2_dllrq_1) before they resolve at 1.26e-22 s.
+
+### Stated ranges
+
+Each side's window holds only in its stated ranges of t_CQ (`ranges`), which run from the nominal upwards without a gap. They are written in the table (`ranges_captured`, `ranges_missed`, as claim:from:to in seconds), printed in the corner report and drawn on the t_CQ plot. A side with a window places every offset at the time its line gives there.
+
+| Claim | Where | Held-out gate |
+|---|---|---|
+| fitted | over the side's fitted points | Q's last crossing within 5 % or 2 ps of the line; for a window from the storage nodes, t_res + d_Q as well, and Q wherever it shows its return |
+| conservative | the neighbours going out from the fitted points, as long as the line is no earlier than Q's crossing or Q makes none, with the largest excess | one-sided: Q may not cross later than the line by more than the bound |
+| unmodelled | beyond a conservative run, or next to the fitted points where Q crosses later than the line | not judged |
+| none | a side without a window, above its latest late crossing (no late crossing, so the side adds nothing to T_W) | a late crossing past the start of the range by more than the bound fails |
+
+The gap between two neighbouring offsets goes to the less certain claim. The last range of a side with a window ends at the line's time at the deepest offset at or above ten times the floor, and beyond it the row is an extrapolation of the loop's τ. A side without a window is placed by Q's own crossing times instead, unmodelled up to its latest late crossing and without a late event above it.
+
+T_W at a settling time S may be taken from a row where t_CQ,nom + S lies in a fitted, conservative or none range on both sides, and the row must not be used where it lies in an unmodelled range on either side. On the falling edge of sg13g2_dfrbp_1 at typ the captured side's late crossings stop growing at about 1398 ps, because Q has drifted low on its own. The line goes on rising, so that range is conservative, with the line up to 414 ps later than Q at the deepest offset judged. Between the fitted range and the nominal the line comes out early on every captured side with a window, and that stretch is unmodelled. The corner report gives every row's ranges.
 
 This departs from the architecture in three places. The architecture ends the fit where t_CQ comes within 20 percent of nominal, which left 10.5 ps of residual RMS from the curvature near nominal in a probe on sg13g2_dfrbp_1. It fits τ to Q itself, where the falling edge bends away from a straight line. And it doubles the captured side's window to stand in for the missed side, which we now sweep.
 
@@ -59,11 +80,11 @@ Everything after the nominal works as for a flip-flop. The balance point is foun
 
 On the rising data edge of both latches Q leaves the loop. The output inverter's threshold lies away from the loop's balance level, and while the loop hangs Q drifts across 50 percent on its own, a fixed time after the closing edge. The captured side's late crossings then bend away from τ and stay unmodelled, and the missed side shows Q's late return once the loop resolves back. The corner report gives the figures.
 
-A row with a side whose stated range holds fewer set-aside offsets than the gate judges on each side (three) is left out of results/metastability.csv, listed in the corner report with its τ and fit regions, and its key (plan:meta:CELL/CORNER/EDGE/TEMPC, also in left_out.txt of the run's output) must stand on signoff/pending. CI fails otherwise.
+A row with a side whose fitted ranges hold fewer set-aside offsets than the gate judges on each side (three) is left out of results/metastability.csv, listed in the corner report with its τ and fit regions, and its key (plan:meta:CELL/CORNER/EDGE/TEMPC, also in left_out.txt of the run's output) must stand on signoff/pending. CI fails otherwise.
 
 ## Held-out gate
 
-`resfit verify` (`verify`) reads only results/metastability.csv, or the table it is given, runs direct transients at the set-aside offsets from the written balance point, and compares Q's last crossing with t_CQ,nom + τ ln(W_side / |δ|). Every judged point must lie within 5 percent or 2 ps, whichever is larger, and every side with a window needs at least three judged points inside its stated range. A point outside its side's stated range is printed and not judged. On a side without a window, a late Q event fails unless the row marks that range unmodelled.
+`resfit verify` (`verify`) reads only results/metastability.csv, or the table it is given, checks every row's ranges before anything is simulated, runs direct transients at the set-aside offsets from the written balance point, and compares each with t_CQ,nom + τ ln(W_side / |δ|) as the claim of its range asks (Stated ranges above). Every judged point must lie within 5 percent or 2 ps, whichever is larger, and every side with a window needs at least three judged points in its fitted ranges. A point in an unmodelled range, outside every range or below ten times the floor is printed and not judged. A held-out run that resolves to the other side of the written balance point fails the row, which then names the largest such offset as the least by which the balance point is off.
 
 The sweep runs its set-aside offsets in sessions of their own, eight points each, and the gate renders exactly those sessions again from the written row (`meta::heldout_sessions`): the balance point, the nominal that sets the stop margin, the load and the temperature. The table keeps every time at full double precision, so a row that reads back as measured gives decks identical to the sweep's, byte for byte, and with `--reuse` the gate takes their runs from the run cache below. A table whose t_b or nominal does not match the run that made it renders other decks, and those are simulated afresh. The nominal of a row is the full-length first run of its balance search, so the sweep no longer repeats it.
 
