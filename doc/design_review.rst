@@ -136,7 +136,7 @@ The findings of "Design review of the changed architecture", in its numbering.
      - Stopping a transient at loop resolution cuts off Q's late return. On the falling missed side of sg13g2_dfrbp_1, Q returns at 1566 ps, after the loop has resolved.
      - high
      - A metastability run stops only once both storage nodes and Q lie within 10 percent of the rails of one state, and not before twice the nominal delay after the later of its data and clock ramps. The time condition reads a timer node, because a ``stop when time`` breakpoint moves the run's time steps.
-     - ``meta::bench::tests::the_stop_waits_for_q_to_return_after_the_loop_resolves`` (canned waveforms, Q returning 1.53 ns after the capture event), the full-length bracket ends of every balance search, and the held-out gate.
+     - ``meta::bench::tests::the_stop_waits_for_q_to_return_after_the_loop_resolves`` (canned waveforms, Q returning 1.53 ns after the capture event), the full-length bracket ends of every balance search, and the held-out gate, whose runs with the stop in place record Q's return at every judged offset of the falling missed side (1599.9 ps at 1.585e-21 s in release run d7530d896a64-release-2026-12-21). ``meta::second_sim::plain_deck_two_zeptoseconds_late_returns_q_on_the_written_line`` runs a plain deck at δ = 2e-21 s to 4.2 ns and finds Q's return at 1577.1 ps, 0.56 of the bound from the written line.
    * - 14
      - CI does not fit in 60 minutes with two cells at three corners.
      - high

@@ -221,7 +221,7 @@ pub fn check_written_row(row: &Row) -> Result<()> {
         );
         if let Some(d_q) = row.d_q(side) {
             let Some(c_res) = row.storage_intercept(side) else { bail!("{label}: the {} side has a d_Q but no storage-node intercept", side.name()) };
-            let c = row.side_intercept(side).unwrap_or(f64::NAN);
+            let Some(c) = row.side_intercept(side) else { bail!("{label}: the {} side has a d_Q but no intercept", side.name()) };
             ensure!(((c_res + d_q - c) / row.tau).abs() < 1e-9, "{label}: the {} side's intercept is not c_res + d_Q", side.name());
         }
         row.ranges(side).check(row.tcq_nom, window > 0.0).with_context(|| format!("{label}: the stated ranges of the {} side", side.name()))?;

@@ -372,15 +372,16 @@ fn plain_deck_two_zeptoseconds_late_returns_q_on_the_written_line() {
     let (t_q, t_res) = (get("t_q") - capture, get("t_res") - capture);
     let predicted = crate::verify::predict_tcq(&row, Side::Missed, delta).expect("a missed-side window");
     let claim = row.ranges(Side::Missed).find(predicted).map(|r| r.claim.name());
+    let d_q = row.d_q_missed.expect("a missed-side window from the storage nodes");
     let bound = crate::verify::bound(t_q);
     println!(
-        "δ = {delta:e} s: Q down to {:.3} V and back at {:.2} ps, storage nodes resolved at {:.2} ps and {:.2} ps with d_Q, line {:.2} ps in a {} range, Q off it by {:.2} ps of a {:.2} ps bound",
+        "δ = {delta:e} s: Q down to {:.3} V and back at {:.2} ps, storage nodes resolved at {:.2} ps and {:.2} ps with d_Q, line {:.2} ps in range {:?}, Q off it by {:.2} ps of a {:.2} ps bound",
         get("q_min"),
         t_q * 1e12,
         t_res * 1e12,
-        (t_res + row.d_q_missed.unwrap_or(f64::NAN)) * 1e12,
+        (t_res + d_q) * 1e12,
         predicted * 1e12,
-        claim.unwrap_or("no"),
+        claim,
         (t_q - predicted) * 1e12,
         bound * 1e12
     );

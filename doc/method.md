@@ -53,7 +53,7 @@ Near the top of a fit the local slope still passes, but t_CQ bends away from the
 
 Where a side's late events are too few in a row to fit, its window comes from the storage nodes (`meta::analysis::storage_window`). The line is t_CQ = c_res + d_Q − τ ln(|δ| / 1 s), so W = exp((c_res + d_Q − t_CQ,nom) / τ). Here c_res is the side's intercept of the storage-node resolution time at the common τ, and d_Q is the mean delay from t_res to Q's crossing at the three deepest unheld offsets, at or above ten times the floor, that show Q's return. Q must cross after the storage nodes there, or it is not following the loop and the side gets no window. The fitted points run up from the deepest offset for as long as Q's return lies within the held-out bound of the line.
 
-This is the falling missed side of sg13g2_dfrbp_1. With the master hanging, Q holds at 1 and drifts low on its own after about 1.4 ns, so Q returns only at offsets where the loop resolves after that drift, 3.98e-21 s and below. The later the loop resolves, the further Q has drifted, and the delay from t_res to the return grows from −71 ps at 3.98e-21 s to 45 ps at 1e-23 s. The local slopes of the returns therefore run from 69 to 167 ps against τ = 65.65 ps, and no three in a row follow τ within 10 percent. On the rising data edge of both latches the storage nodes give no window either, because Q crosses on its own 668 ps (sg13g2_dlhq_1) and 745 ps (sg13g2_dllrq_1) before they resolve at 1.26e-22 s.
+This is the falling missed side of sg13g2_dfrbp_1 (figures of release run d7530d896a64-release-2026-12-21). With the master hanging, Q holds at 1 and drifts low on its own after about 1.4 ns, so Q returns only at offsets where the loop resolves after that drift, 3.98e-21 s and below. The later the loop resolves, the further Q has drifted, and the delay from t_res to the return grows from −71 ps at 3.98e-21 s to 45 ps at 1e-23 s. The local slopes of the returns therefore run from 74 to 165 ps against τ = 65.65 ps, and no three in a row follow τ within 10 percent. d_Q is 29.25 ps. On the rising data edge of both latches the storage nodes give no window either, because Q crosses on its own 668 ps (sg13g2_dlhq_1) and 745 ps (sg13g2_dllrq_1) before they resolve at 1.26e-22 s.
 
 ### Stated ranges
 
@@ -69,6 +69,19 @@ Each side's window holds only in its stated ranges of t_CQ (`ranges`), which run
 The gap between two neighbouring offsets goes to the less certain claim. The last range of a side with a window ends at the line's time at the deepest offset at or above ten times the floor, and beyond it the row is an extrapolation of the loop's τ. A side without a window is placed by Q's own crossing times instead, unmodelled up to its latest late crossing and without a late event above it.
 
 T_W at a settling time S may be taken from a row where t_CQ,nom + S lies in a fitted, conservative or none range on both sides, and the row must not be used where it lies in an unmodelled range on either side. On the falling edge of sg13g2_dfrbp_1 at typ the captured side's late crossings stop growing at about 1398 ps, because Q has drifted low on its own. The line goes on rising, so that range is conservative, with the line up to 414 ps later than Q at the deepest offset judged. Between the fitted range and the nominal the line comes out early on every captured side with a window, and that stretch is unmodelled. The corner report gives every row's ranges.
+
+The ignored test `meta::second_sim::review_offsets_meet_the_claims_of_their_ranges` runs direct transients of sg13g2_dfrbp_1 at typ at offsets of our own choice, none of them a sweep offset, against the rows of release run d7530d896a64-release-2026-12-21 (`cargo test --release review_offsets -- --ignored --nocapture`, 32 runs in 87 s on two threads). Errors are t_CQ minus the line over the held-out bound, so a positive one means the line is early.
+
+| Data edge and stretch | Offsets (s) | Runs | Claim | Errors over the bound |
+|---|---|---:|---|---|
+| rise, captured fitted range | 3.3e-20 to 4.4e-14 | 8 | fitted | −0.05 to +0.44 |
+| fall, captured fitted range | 1.1e-16 to 3.3e-14 | 8 | fitted | −0.37 to +0.54 |
+| rise, between the fitted range and nominal | 3.9e-12 to 5.4e-12 | 3 | unmodelled | +3.18 to +3.82, line up to 51.5 ps early |
+| fall, between the fitted range and nominal, captured | 1.4e-12 to 1.8e-11 | 3 | unmodelled, or below the nominal | +2.52 to +7.45, line up to 74.7 ps early |
+| fall, between the fitted range and nominal, missed | 1.4e-12 to 1.8e-11 | 3 | conservative, or below the nominal | Q makes no crossing |
+| fall, below the captured fitted range | 1.2e-22 to 2.7e-17 | 7 | conservative | −5.98 to −0.52, line up to 417.5 ps late |
+
+Every point inside a fitted range meets the bound, and every point in a conservative range lies below the line. The misses lie where the row now writes its range as unmodelled.
 
 This departs from the architecture in three places. The architecture ends the fit where t_CQ comes within 20 percent of nominal, which left 10.5 ps of residual RMS from the curvature near nominal in a probe on sg13g2_dfrbp_1. It fits τ to Q itself, where the falling edge bends away from a straight line. And it doubles the captured side's window to stand in for the missed side, which we now sweep.
 

@@ -1,21 +1,40 @@
 # Metastability at typ
 
-These figures were measured by run `7f8c7fe0eb93-release-2026-12-21` with direct ngspice transients at the typ corner (1.20 V). For every cell, temperature and data edge we sweep the data-edge offset δ on both sides of the balance point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to the nominal. T_W is the sum of the two windows. A flip-flop's nominal is t_CQ with data settled 1 ns before the capture event. Each side's stated range ends below the first fitted offset, going up from the deepest, whose residual misses the held-out bound (5 % or 2 ps), and the row claims nothing outside it.
+These figures were measured by run `d7530d896a64-release-2026-12-21` with direct ngspice transients at the typ corner (1.20 V). For every cell, temperature and data edge we sweep the data-edge offset δ on both sides of the balance point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to the nominal. Where Q's late events are too few in a row to fit, the window comes from the storage nodes, c = c_res + d_Q, with c_res the side's storage-node intercept and d_Q the delay from their resolution to Q's return at the deepest offsets that show it. T_W is the sum of the two windows. A flip-flop's nominal is t_CQ with data settled 1 ns before the capture event. Each side's fitted range ends below the first fitted offset, going up from the deepest, whose residual misses the held-out bound (5 % or 2 ps).
 
 A latch captures on its closing edge, and with data settled 1 ns earlier Q has followed D long before that edge. Its nominal is therefore the transparent D to Q delay t_DQ, and its windows fit t_CQ from the closing edge only at offsets where Q resolves after that edge.
 
 ## Results
 
-| Cell | Temp (C) | Data edge | t_b (ps) | Floor (s) | Nominal (ps) | τ, storage nodes (ps) | τ, Q crossings (ps) | W captured (s) | W missed (s) | T_W (s) | Stated range, captured (s) | Stated range, missed (s) | Unmodelled late Q (s) | Fit points | Residual RMS (ps) | t_setup (ps) | t_hold (ps) | T_MW (ps) | Extrapolated |
-|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|---:|---:|---:|---:|---:|---|
-| sg13g2_dfrbp_1 | 25 | fall | 97.2906 | 1.00e-23 | 177.20 t_CQ | 65.65 | 60.03 | 8.24e-12 | none | 8.24e-12 | 4.64e-17 to 1.00e-13 | none | missed side below 5.01e-21 | 8 | 14.624 | 116.30 | -22.50 | 93.80 | no |
-| sg13g2_dfrbp_1 | 25 | rise | 93.7121 | 1.26e-22 | 200.35 t_CQ | 65.65 | 64.82 | 7.09e-12 | none | 7.09e-12 | 1.26e-21 to 1.00e-13 | none | none | 21 | 5.549 | 117.90 | -44.30 | 73.60 | no |
-| sg13g2_dlhq_1 | 25 | fall | 37.9383 | 1.00e-23 | 173.85 t_DQ | 55.00 | 54.49 | 2.32e-12 | none | 2.32e-12 | 1.26e-22 to 1.00e-13 | none | none | 28 | 3.600 | 47.20 | -4.20 | 43.00 | no |
-| sg13g2_dlhq_1 | 25 | rise | 92.0780 | 1.00e-23 | 197.88 t_DQ | 55.08 | 59.02 | none | 5.93e-13 | 5.93e-13 | none | 1.26e-22 to 2.00e-21 | captured side below 1.00e-12 | 9 | 3.537 | 99.80 | -32.20 | 67.60 | no |
-| sg13g2_dllrq_1 | 25 | fall | 85.6980 | 1.00e-23 | 186.72 t_DQ | 59.12 | 58.61 | 1.26e-12 | none | 1.26e-12 | 1.26e-22 to 1.00e-13 | none | none | 28 | 3.525 | 94.10 | -37.60 | 56.50 | no |
-| sg13g2_dllrq_1 | 25 | rise | 75.6211 | 1.00e-23 | 214.98 t_DQ | 59.23 | 63.67 | none | 8.74e-13 | 8.74e-13 | none | 5.01e-22 to 7.94e-21 | captured side below 4.64e-12 | 9 | 4.004 | 89.10 | -15.10 | 74.00 | no |
+| Cell | Temp (C) | Data edge | t_b (ps) | Floor (s) | Nominal (ps) | τ, storage nodes (ps) | τ, Q crossings (ps) | W captured (s) | W missed (s) | T_W (s) | Fit points | Residual RMS (ps) | t_setup (ps) | t_hold (ps) | T_MW (ps) | Extrapolated |
+|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| sg13g2_dfrbp_1 | 25 | fall | 97.2906 | 1.00e-23 | 177.20 t_CQ | 65.65 | 63.73 | 8.24e-12 | 7.17e-12 | 1.54e-11 | 18 | 21.937 | 116.30 | -22.50 | 93.80 | no |
+| sg13g2_dfrbp_1 | 25 | rise | 93.7121 | 1.26e-22 | 200.35 t_CQ | 65.65 | 64.82 | 7.09e-12 | none | 7.09e-12 | 21 | 5.549 | 117.90 | -44.30 | 73.60 | no |
+| sg13g2_dlhq_1 | 25 | fall | 37.9383 | 1.00e-23 | 173.85 t_DQ | 55.00 | 54.49 | 2.32e-12 | none | 2.32e-12 | 28 | 3.600 | 47.20 | -4.20 | 43.00 | no |
+| sg13g2_dlhq_1 | 25 | rise | 92.0780 | 1.00e-23 | 197.88 t_DQ | 55.08 | 59.02 | none | 5.93e-13 | 5.93e-13 | 9 | 3.537 | 99.80 | -32.20 | 67.60 | no |
+| sg13g2_dllrq_1 | 25 | fall | 85.6980 | 1.00e-23 | 186.72 t_DQ | 59.12 | 58.61 | 1.26e-12 | none | 1.26e-12 | 28 | 3.525 | 94.10 | -37.60 | 56.50 | no |
+| sg13g2_dllrq_1 | 25 | rise | 75.6211 | 1.00e-23 | 214.98 t_DQ | 59.23 | 63.67 | none | 8.74e-13 | 8.74e-13 | 9 | 4.004 | 89.10 | -15.10 | 74.00 | no |
 
-Offsets and windows are in seconds, times in picoseconds. A floor equal to the deepest offset swept means the storage nodes still resolved cleanly there, so the floor lies at or below it. A side whose Q shows no late event has no window (none), and T_W is then the other side's window alone. Where a side shows late Q events at too few offsets above ten times the floor to fit a window, they are left unmodelled below the offset given, and predictions from the row hold only for t_CQ short of them.
+Offsets and windows are in seconds, times in picoseconds. A floor equal to the deepest offset swept means the storage nodes still resolved cleanly there, so the floor lies at or below it. A side whose Q shows no late event has no window (none), and T_W is then the other side's window alone.
+
+### Stated ranges
+
+Each side's window holds only inside its stated ranges of t_CQ, counted from the capture event (for a latch, from the closing edge). T_W at a settling time S may be taken from a row where t_CQ,nom + S lies in a fitted, conservative or no-late-crossing range on both sides, and past the last range only as an extrapolation of the loop's τ. Where it lies in an unmodelled range on either side, the row gives no T_W and must not be used. A fitted range meets the held-out bound (5 % or 2 ps). In a conservative range the line predicts later crossings than every measured one, so the window overstates the failures there. Above the start of a no-late-crossing range the side adds nothing to T_W.
+
+| Cell | Temp (C) | Data edge | Side | Window from | Fitted offsets (s) | Ranges of t_CQ (ps) |
+|---|---:|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 25 | fall | captured | Q's last crossing | 4.64e-17 to 1.00e-13 | unmodelled 177.2 to 466.8; fitted 466.8 to 970.6; conservative 970.6 to 1827.2, line up to 414.4 later |
+| sg13g2_dfrbp_1 | 25 | fall | missed | storage nodes, d_Q 29.25 ps | 1.26e-22 to 2.51e-21 | conservative 177.2 to 1606.5, line up to 99.7 later; fitted 1606.5 to 1818.1 |
+| sg13g2_dfrbp_1 | 25 | rise | captured | Q's last crossing | 1.26e-21 to 1.00e-13 | unmodelled 200.4 to 480.1; fitted 480.1 to 1674.4 |
+| sg13g2_dfrbp_1 | 25 | rise | missed | none | none | no late crossing from 200.4 |
+| sg13g2_dlhq_1 | 25 | fall | captured | Q's last crossing | 1.26e-22 to 1.00e-13 | unmodelled 173.9 to 346.7; fitted 346.7 to 1486.4 |
+| sg13g2_dlhq_1 | 25 | fall | missed | none | none | no late crossing from 173.9 |
+| sg13g2_dlhq_1 | 25 | rise | captured | none | none | unmodelled 197.9 to 797.2; no late crossing from 797.2 |
+| sg13g2_dlhq_1 | 25 | rise | missed | Q's last crossing | 1.26e-22 to 2.00e-21 | conservative 197.9 to 1272.4, line up to 78.6 later; fitted 1272.4 to 1437.3 |
+| sg13g2_dllrq_1 | 25 | fall | captured | Q's last crossing | 1.26e-22 to 1.00e-13 | unmodelled 186.7 to 336.4; fitted 336.4 to 1561.6 |
+| sg13g2_dllrq_1 | 25 | fall | missed | none | none | no late crossing from 186.7 |
+| sg13g2_dllrq_1 | 25 | rise | captured | none | none | unmodelled 215.0 to 860.7; no late crossing from 860.7 |
+| sg13g2_dllrq_1 | 25 | rise | missed | Q's last crossing | 5.01e-22 to 7.94e-21 | conservative 215.0 to 1311.7, line up to 58.1 later; fitted 1311.7 to 1475.4; unmodelled 1475.4 to 1570.8 |
 
 ## Setup and hold of sg13g2_dfrbp_1
 
@@ -23,8 +42,8 @@ Setup is the least data-to-clock time, and hold the least clock-to-data time, at
 
 | Arc | index_1, D transition (1ns) | index_2, CLK transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest probe miss left (ps) |
 |---|---|---|---:|---:|---:|---:|---:|
-| setup_rising | 0.0186, 0.11193, 0.20526, 0.29859, 0.39192, 0.51636, 0.656355, 0.843015, 1.02968, 1.263, 1.49633, 1.80742, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.11193, 0.17415, 0.26748, 0.39192, 0.51636, 0.70302, 0.98301, 1.263, 1.65187, 2.11852, 2.5074 | 392 | 3442 | 8.8 | 1940.8 | 0.80 |
-| hold_rising | 0.0186, 0.11193, 0.17415, 0.26748, 0.39192, 0.51636, 0.70302, 0.936345, 1.263, 1.65187, 2.04075, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.29859, 0.39192, 0.51636, 0.749685, 1.07634, 1.263, 1.80742, 2.5074 | 312 | 3452 | 11.1 | 3501.3 | 0.96 |
+| setup_rising | 0.0186, 0.11193, 0.20526, 0.29859, 0.39192, 0.51636, 0.656355, 0.843015, 1.02968, 1.263, 1.49633, 1.80742, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.11193, 0.17415, 0.26748, 0.39192, 0.51636, 0.70302, 0.98301, 1.263, 1.65187, 2.11852, 2.5074 | 392 | 3442 | 8.8 | 1895.1 | 0.80 |
+| hold_rising | 0.0186, 0.11193, 0.17415, 0.26748, 0.39192, 0.51636, 0.70302, 0.936345, 1.263, 1.65187, 2.04075, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.29859, 0.39192, 0.51636, 0.749685, 1.07634, 1.263, 1.80742, 2.5074 | 312 | 3452 | 11.1 | 3694.9 | 0.96 |
 
 | Arc | Axis | Added point | Why it is needed |
 |---|---|---:|---|
@@ -68,7 +87,7 @@ Setup is the least data-to-clock time, and hold the least clock-to-data time, at
 
 ### History of D
 
-A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. Run `cbbb187f5311-release_history-2026-12-21` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast CLK point under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took 1442 runs and 2222.3 core-seconds, beside 6894 runs and 5442.1 core-seconds for this run's setup and hold tables. Values in ps.
+A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. Run `cbbb187f5311-release_history-2026-12-21` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast CLK point under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took 1442 runs and 2222.3 core-seconds, beside 6894 runs and 5590.0 core-seconds for this run's setup and hold tables. Values in ps.
 
 | setup, history | D rise, 0.0186 / 0.0186 | D rise, 0.0186 / 2.5074 | D rise, 2.5074 / 0.0186 | D rise, 2.5074 / 2.5074 | D rise, 2.24789 / 0.12038 | D fall, 0.0186 / 0.0186 | D fall, 0.0186 / 2.5074 | D fall, 2.5074 / 0.0186 | D fall, 2.5074 / 2.5074 | D fall, 2.24789 / 0.12038 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -120,8 +139,8 @@ Setup is the least time by which D must lead the closing edge of GATE so that th
 
 | Arc | index_1, D transition (1ns) | index_2, GATE transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest probe miss left (ps) |
 |---|---|---|---:|---:|---:|---:|---:|
-| setup_falling | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.65187, 2.11852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.07634, 1.263, 1.72965, 2.35185, 2.5074 | 312 | 3664 | 11.7 | 1485.4 | 1.00 |
-| hold_falling | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.65187, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.72965, 2.27407, 2.5074 | 312 | 3360 | 10.8 | 2406.1 | 0.85 |
+| setup_falling | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.65187, 2.11852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.07634, 1.263, 1.72965, 2.35185, 2.5074 | 312 | 3664 | 11.7 | 1721.9 | 1.00 |
+| hold_falling | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.65187, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.72965, 2.27407, 2.5074 | 312 | 3360 | 10.8 | 2753.1 | 0.85 |
 
 | Arc | Axis | Added point | Why it is needed |
 |---|---|---:|---|
@@ -162,7 +181,7 @@ Setup is the least time by which D must lead the closing edge of GATE so that th
 
 ### History of D
 
-A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. Run `cbbb187f5311-release_history-2026-12-21` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast GATE point under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took 2229 runs and 1964.9 core-seconds, beside 7024 runs and 3891.5 core-seconds for this run's setup and hold tables. Values in ps.
+A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. Run `cbbb187f5311-release_history-2026-12-21` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast GATE point under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took 2229 runs and 1964.9 core-seconds, beside 7024 runs and 4475.0 core-seconds for this run's setup and hold tables. Values in ps.
 
 | setup, history | D rise, 0.0186 / 0.0186 | D rise, 0.0186 / 2.5074 | D rise, 2.5074 / 0.0186 | D rise, 2.5074 / 2.5074 | D rise, 2.11852 / 0.14304 | D fall, 0.0186 / 0.0186 | D fall, 0.0186 / 2.5074 | D fall, 2.5074 / 0.0186 | D fall, 2.5074 / 2.5074 | D fall, 2.11852 / 0.14304 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -218,8 +237,8 @@ Setup is the least time by which D must lead the closing edge of GATE_N so that 
 
 | Arc | index_1, D transition (1ns) | index_2, GATE_N transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest probe miss left (ps) |
 |---|---|---|---:|---:|---:|---:|---:|
-| setup_rising | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.72965, 2.27407, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.72965, 2.27407, 2.5074 | 312 | 5360 | 17.2 | 2220.0 | 0.90 |
-| hold_rising | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.72965, 2.27407, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.80742, 2.5074 | 288 | 3228 | 11.2 | 2679.8 | 1.00 |
+| setup_rising | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.72965, 2.27407, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.72965, 2.27407, 2.5074 | 312 | 5360 | 17.2 | 2429.4 | 0.90 |
+| hold_rising | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.72965, 2.27407, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.80742, 2.5074 | 288 | 3228 | 11.2 | 2948.6 | 1.00 |
 
 | Arc | Axis | Added point | Why it is needed |
 |---|---|---:|---|
@@ -259,7 +278,7 @@ Setup is the least time by which D must lead the closing edge of GATE_N so that 
 
 ### History of D
 
-A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. Run `cbbb187f5311-release_history-2026-12-21` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast GATE_N point under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took 2216 runs and 2270.8 core-seconds, beside 8588 runs and 4899.9 core-seconds for this run's setup and hold tables. Values in ps.
+A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. Run `cbbb187f5311-release_history-2026-12-21` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast GATE_N point under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took 2216 runs and 2270.8 core-seconds, beside 8588 runs and 5378.0 core-seconds for this run's setup and hold tables. Values in ps.
 
 | setup, history | D rise, 0.0186 / 0.0186 | D rise, 0.0186 / 2.5074 | D rise, 2.5074 / 0.0186 | D rise, 2.5074 / 2.5074 | D rise, 2.27407 / 0.14304 | D fall, 0.0186 / 0.0186 | D fall, 0.0186 / 2.5074 | D fall, 2.5074 / 0.0186 | D fall, 2.5074 / 2.5074 | D fall, 2.27407 / 0.14304 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -311,25 +330,25 @@ Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest s
 
 ## Budget
 
-The first two columns are those of run `e46b180b27da-release-2026-12-21`, whose report this one replaced.
+The first two columns are those of run `7f8c7fe0eb93-release-2026-12-21`, whose report this one replaced.
 
 | Step | ngspice runs before | Core-seconds before | ngspice runs | Core-seconds |
 |---|---:|---:|---:|---:|
-| delay arcs and pin capacitance, sg13g2_dfrbp_1 | 203 | 382.1 | 203 | 435.9 |
-| delay arcs and pin capacitance, sg13g2_dlhq_1 | 330 | 149.8 | 330 | 192.1 |
-| delay arcs and pin capacitance, sg13g2_dllrq_1 | 295 | 136.6 | 295 | 209.5 |
-| balance point and nominal | 213 | 274.4 | 213 | 346.0 |
-| offset sweep | 636 | 960.9 | 636 | 1197.2 |
-| setup arc, sg13g2_dfrbp_1 | 3686 | 2619.0 | 3442 | 1940.8 |
-| hold arc, sg13g2_dfrbp_1 | 3293 | 2691.5 | 3452 | 3501.3 |
-| tolerance check, sg13g2_dfrbp_1 | 9 | 18.7 | 10 | 21.4 |
-| full-length check, sg13g2_dfrbp_1 | 156 | 115.5 | 162 | 130.6 |
-| setup arc, sg13g2_dlhq_1 | 3768 | 1120.1 | 3664 | 1485.4 |
-| hold arc, sg13g2_dlhq_1 | 3215 | 2139.0 | 3360 | 2406.1 |
-| tolerance check, sg13g2_dlhq_1 | 8 | 7.1 | 12 | 12.6 |
-| full-length check, sg13g2_dlhq_1 | 150 | 78.3 | 156 | 100.0 |
-| setup arc, sg13g2_dllrq_1 | 3791 | 1348.4 | 5360 | 2220.0 |
-| hold arc, sg13g2_dllrq_1 | 2971 | 2228.7 | 3228 | 2679.8 |
-| tolerance check, sg13g2_dllrq_1 | 10 | 12.1 | 11 | 13.8 |
-| full-length check, sg13g2_dllrq_1 | 144 | 91.9 | 224 | 143.9 |
-| Total | 22878 | 14374.1 | 24758 | 17036.6 |
+| delay arcs and pin capacitance, sg13g2_dfrbp_1 | 203 | 435.9 | 203 | 560.0 |
+| delay arcs and pin capacitance, sg13g2_dlhq_1 | 330 | 192.1 | 330 | 215.1 |
+| delay arcs and pin capacitance, sg13g2_dllrq_1 | 295 | 209.5 | 295 | 252.3 |
+| balance point and nominal | 213 | 346.0 | 213 | 463.6 |
+| offset sweep | 636 | 1197.2 | 636 | 1468.2 |
+| setup arc, sg13g2_dfrbp_1 | 3442 | 1940.8 | 3442 | 1895.1 |
+| hold arc, sg13g2_dfrbp_1 | 3452 | 3501.3 | 3452 | 3694.9 |
+| tolerance check, sg13g2_dfrbp_1 | 10 | 21.4 | 10 | 20.3 |
+| full-length check, sg13g2_dfrbp_1 | 162 | 130.6 | 162 | 195.1 |
+| setup arc, sg13g2_dlhq_1 | 3664 | 1485.4 | 3664 | 1721.9 |
+| hold arc, sg13g2_dlhq_1 | 3360 | 2406.1 | 3360 | 2753.1 |
+| tolerance check, sg13g2_dlhq_1 | 12 | 12.6 | 12 | 15.8 |
+| full-length check, sg13g2_dlhq_1 | 156 | 100.0 | 156 | 100.9 |
+| setup arc, sg13g2_dllrq_1 | 5360 | 2220.0 | 5360 | 2429.4 |
+| hold arc, sg13g2_dllrq_1 | 3228 | 2679.8 | 3228 | 2948.6 |
+| tolerance check, sg13g2_dllrq_1 | 11 | 13.8 | 11 | 15.1 |
+| full-length check, sg13g2_dllrq_1 | 224 | 143.9 | 224 | 146.9 |
+| Total | 24758 | 17036.4 | 24758 | 18896.2 |
