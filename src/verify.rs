@@ -142,7 +142,7 @@ fn in_fitted_range(row: &Row, side: Side, delta: f64) -> bool {
     predict_tcq(row, side, delta).and_then(|t| row.ranges(side).find(t)).is_some_and(|r| r.claim == Claim::Fitted)
 }
 
-fn fitted_ranges(row: &Row, side: Side) -> String {
+fn fitted_spans(row: &Row, side: Side) -> String {
     let ranges: Vec<String> = row.ranges(side).fitted().map(|r| format!("{:.2} to {:.2} ps", r.from * 1e12, r.to * 1e12)).collect();
     if ranges.is_empty() {
         "none".to_string()
@@ -164,7 +164,7 @@ pub fn enough_judged(row: &Row, held: &[f64], outcomes: &[Outcome]) -> Result<()
             bail!(
                 "only {judged} held-out points lie in the {} side's fitted range of t_CQ ({}), fewer than the {MIN_JUDGED} the gate judges",
                 side.name(),
-                fitted_ranges(row, side)
+                fitted_spans(row, side)
             );
         }
     }

@@ -221,6 +221,11 @@ pub fn nominal_delay(task: &Task, nominal: &Transient) -> Result<f64> {
     }
 }
 
+/// A side's unheld points at or above ten times the floor.
+fn judged(points: &[SweepPoint], side: Side, floor: f64) -> Vec<&SweepPoint> {
+    points.iter().filter(|p| p.side == side && !p.held_out && p.delta.abs() >= FLOOR_MARGIN * floor).collect()
+}
+
 /// The window of a side whose late Q events are too few in a row to fit, taken from the
 /// storage nodes: c = c_res + d_Q, with d_Q the mean delay from t_res to Q's return at
 /// the deepest MIN_SIDE_POINTS offsets that show it. Q must cross after the storage
@@ -360,8 +365,7 @@ pub fn analyse_sweep(task: &Task, balance: f64, tcq_nom: f64, output: &Output, r
             continue;
         }
         // too few in a row to fit: the window from the storage nodes
-        let judged: Vec<&SweepPoint> = points.iter().filter(|p| p.side == side && !p.held_out && p.delta.abs() >= FLOOR_MARGIN * floor).collect();
-        match storage_window(&judged, resolution.intercept(side), tau, floor, tcq_nom) {
+        match storage_window(&judged(&points, side, floor), resolution.intercept(side), tau, floor, tcq_nom) {
             Ok((d_q, fitted)) => {
                 println!(
                     "  {}: Q crosses late at {} offsets on the {} side, too few in a row to fit; window from the storage nodes, d_Q {:.2} ps, {} offsets within the bound",
@@ -409,7 +413,7 @@ pub fn analyse_sweep(task: &Task, balance: f64, tcq_nom: f64, output: &Output, r
     let deepest_judged = magnitudes().into_iter().map(|m| m.0).filter(|&m| m >= FLOOR_MARGIN * floor).fold(f64::INFINITY, f64::min);
     let mut ranges = Vec::new();
     for side in [Side::Captured, Side::Missed] {
-        let judged: Vec<&SweepPoint> = points.iter().filter(|p| p.side == side && !p.held_out && p.delta.abs() >= FLOOR_MARGIN * floor).collect();
+        let judged = judged(&points, side, floor);
         let side_ranges = match intercept(side) {
             Some(c) => {
                 let line: Vec<ranges::Point> =
