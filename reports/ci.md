@@ -1,17 +1,17 @@
 # CI time on two cores
 
-`.ci/run` was timed on a clean clone of commit a5b75e9, pinned to two cores with `taskset -c 0,1` and started with an empty HOME. It ended green in 2769 s (SIGNOFF OPEN, with only pending rows open, both planted faults caught). The sample holds sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ, and its setup and hold tables are now rebuilt under the chosen histories of D and judged between the grid under those and the next worst ones. Commit 6a4362d is the timing before the histories, 6fd9e29 had the run cache and the latch in the sample but the committed halving index, and afa1282 was the last timing with sg13g2_dfrbp_1 alone.
+`.ci/run` was timed on a clean clone of commit 795d6d7, pinned to two cores with `taskset -c 0,1` and started with an empty HOME. It ended green in 3451 s (SIGNOFF OPEN, with only pending rows open, all three planted faults caught). The sample holds sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ. This commit adds the stated ranges of t_CQ and the window from the storage nodes, which change no deck, and the planted fault edges_swapped, which simulates five sessions of its own. Commit a5b75e9 is the timing under the chosen histories of D, 6a4362d before them, 6fd9e29 had the run cache and the latch in the sample but the committed halving index, and afa1282 was the last timing with sg13g2_dfrbp_1 alone.
 
-| Stage | afa1282 (s) | 6fd9e29 (s) | 6a4362d (s) | a5b75e9 (s) |
-|---|---:|---:|---:|---:|
-| release build | 69 | 90 | 75 | 103 |
-| unit tests | 121 | 296 | 245 | 299 |
-| sample characterisation | 1063 | 1992 | 1876 | 2127 |
-| held-out gate and setup and hold gate | 85 | 48 | 60 | 134 |
-| signoff | 400 | 93 | 106 | 106 |
-| total | 1738 | 2519 | 2362 | 2769 |
+| Stage | afa1282 (s) | 6fd9e29 (s) | 6a4362d (s) | a5b75e9 (s) | 795d6d7 (s) |
+|---|---:|---:|---:|---:|---:|
+| release build | 69 | 90 | 75 | 103 | 147 |
+| unit tests | 121 | 296 | 245 | 299 | 343 |
+| sample characterisation | 1063 | 1992 | 1876 | 2127 | 2416 |
+| held-out gate and setup and hold gate | 85 | 48 | 60 | 134 | 197 |
+| signoff | 400 | 93 | 106 | 106 | 348 |
+| total | 1738 | 2519 | 2362 | 2769 | 3451 |
 
-The limit is 60 minutes and the target 45, which this run misses by 69 s. The sample's ngspice sessions took 4074 core-seconds in 4908 runs (build/sample/reports/typ.md of run `a5b75e919f76-sample-2026-12-21`), against 3623 in 4467 runs at 6a4362d. Of the 441 more runs, 56 come from the release's new setup index of sg13g2_dfrbp_1 (392 entries against 364), 12 from the full-length checks, and 310 from the nominal runs of the holds. Above a D slew of 0.72 ns on the flip-flop and 0.36 ns on the latch the shortest quiet time grows with the D ramp, so each such point takes a nominal of its own: the hold sessions ran 414 nominal runs (180 and 234) where one a session would have been 104. The gate stage doubled because each point between the grid is searched under two histories, and the next worst setup histories of sg13g2_dfrbp_1 hold D quiet for 10 and 50 ns. The unit tests gained the two plain hold decks under the chosen history and the restart test's searches under it. The held-out gate took all its sessions from the sample's run cache (worst point 0.434 of its bound), the setup and hold gate passed on 32 points (worst 0.75 ps), and signoff's rebuilt check found 0 entries differing from the committed libraries of both sample cells, with a kit median of constraints of 9.29 %.
+The limit is 60 minutes and the target 45. This run ends 149 s inside the limit and misses the target by 751 s, so the margin is thin. The sample took the same 4908 runs as at a5b75e9 but 4643 core-seconds against 4074 (build/sample/reports/typ.md of run `795d6d7ee049-sample-2026-12-21`), so its runs were 14 % slower on this occasion with the same decks, and the build, unit test and gate stages grew alike. The gates did the same work as before: the held-out gate took all its sessions from the sample's run cache (worst point 0.460 of its bound, on the falling missed side of sg13g2_dfrbp_1, which the gate now judges at five points), and the setup and hold gate passed on 32 points (worst 0.75 ps). The signoff stage grew by 242 s with the third planted fault (Planted faults below).
 
 ## Histories of D
 
@@ -34,15 +34,17 @@ The whole release took 24758 runs against 26380. The gain is all in the grid fil
 
 ## Planted faults
 
-signoff copies the project with its build, so each copy finds the sample's build/cache. Both faults change no deck, and each copy started no ngspice. The figures are from the signoff stage of commit 6a4362d, where the faults check took 86 s. The two faulty copies ran side by side on the two cores.
+signoff copies the project with its build, so each copy finds the sample's build/cache. The figures are from the signoff stage of commit 795d6d7, where the three faulty copies ran side by side on the two cores and the faults check took 327 s (86 s with the first two alone at 6a4362d).
 
 | Copy | Rebuild of `resfit` (s) | Whole check (s) | Sessions reused | Pipe batches reused | Catch |
 |---|---:|---:|---:|---:|---|
-| clean | 0 | 0 | 16 of 16, then 5 of 5 | 40 of 40 | passes, worst held-out point 0.34 of its bound |
-| tau_log10 | 67 | 67 | 16 of 16 | 40 of 40 | the analysis refuses the captured side of sg13g2_dlhq_1's falling edge, whose line misses the held-out bound at its deepest offsets (τ 126.6 ps) |
-| window_times_1000 | 67 | 67 | 16 of 16, then 5 of 5 | 40 of 40 | held-out gate failed, error 16.99 times the bound at δ = −2.15e-14 s |
+| clean, sg13g2_dlhq_1 fall | 1 | 1 | 16 of 16, then 5 of 5 | 40 of 40 | passes, worst held-out point 0.336 of its bound |
+| clean, sg13g2_dfrbp_1 rise | 0 | 0 | 16 of 16, then 5 of 5 | 35 of 35 | passes, worst held-out point 0.330 of its bound |
+| tau_log10 | 122 | 122 | 16 of 16 | 40 of 40 | the analysis refuses the captured side of sg13g2_dlhq_1's falling edge, whose line misses the held-out bound at its deepest offsets |
+| window_times_1000 | 120 | 120 | 16 of 16, then 5 of 5 | 40 of 40 | held-out gate failed, error 52.66 times the bound at δ = −2.15e-11 s |
+| edges_swapped | 77 | 169 | 16 of 16, then 0 of 5 | 35 of 35 | held-out gate failed, the written balance point off by more than 2.15e-12 s (12 held-out runs on the other side) |
 
-Before the run cache each copy measured the edge afresh, and the faults took 388 s at afa1282. A faulty copy rebuilds the whole `resfit` crate, because its path differs from the build's. Release builds are now incremental, which rebuilds in place in about 3 s after a one-line patch (a probe on two cores), but that does not carry over to a copy at another path.
+The first two faults change no deck and start no ngspice. edges_swapped writes the rising edge's row of sg13g2_dfrbp_1 under the falling edge's name, so the gate renders the falling edge's set-aside sessions at a balance point 3.58 ps from their own and simulates them, 92 s of its check. A faulty copy rebuilds the whole `resfit` crate, because its path differs from the build's, and three rebuilds side by side on two cores take 77 to 122 s each. Before the run cache each copy measured the edge afresh, and the faults took 388 s at afa1282.
 
 ## Constraint index
 
