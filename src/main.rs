@@ -11,6 +11,7 @@ mod kit;
 mod liberty;
 mod lookup;
 mod meta;
+mod mtbf;
 mod plot;
 mod pool;
 mod profile;
@@ -118,6 +119,24 @@ enum Command {
         #[arg(long)]
         reuse: bool,
     },
+    /// MTBF of each crossing of a chain file, or the per-corner table of the characterised flip-flops
+    Mtbf {
+        /// metastability table
+        #[arg(long, default_value = "results/metastability.csv")]
+        table: PathBuf,
+        /// chain file: one [[crossing]] for each clock-domain crossing
+        #[arg(long, required_unless_present = "report")]
+        chains: Option<PathBuf>,
+        /// required MTBF of every crossing, years; overrides the chain file's
+        #[arg(long)]
+        required_years: Option<f64>,
+        /// only these corners of the table
+        #[arg(long, value_delimiter = ',')]
+        corners: Option<Vec<String>>,
+        /// write the per-corner table of 2- and 3-stage chains to this file instead
+        #[arg(long, conflicts_with = "chains")]
+        report: Option<PathBuf>,
+    },
 }
 
 #[derive(Clone, Copy, PartialEq, Eq, clap::ValueEnum)]
@@ -137,6 +156,23 @@ fn main() {
 }
 
 fn dispatch(cli: Cli) -> Result<()> {
+    if let Command::Mtbf { table, chains, required_years, corners, report } = &cli.command {
+        let rows = table::read_rows(table)?;
+        return match (chains, report) {
+            (Some(chains), None) => {
+                let file = mtbf::read_chain_file(chains)?;
+                print!("{}", mtbf::chain_report(&rows, &file, *required_years, corners.as_deref())?);
+                Ok(())
+            }
+            (None, Some(report)) => {
+                let text = mtbf::corner_table(&rows, &format!("resfit mtbf --table {} --report {}", table.display(), report.display()))?;
+                std::fs::write(report, text)?;
+                println!("wrote {}", report.display());
+                Ok(())
+            }
+            _ => anyhow::bail!("give either --chains or --report"),
+        };
+    }
     let kit = kit::Kit::open(cli.pdk_root.as_deref(), &cli.kit)?;
     let jobs = cli.jobs.unwrap_or_else(pool::default_jobs);
     let root = std::env::current_dir()?;
@@ -167,5 +203,6 @@ fn dispatch(cli: Cli) -> Result<()> {
                 (Err(first), Err(second)) => Err(anyhow::anyhow!("{first:#}\n{second:#}")),
             }
         }
+        Command::Mtbf { .. } => anyhow::bail!("the MTBF calculator runs before the kit is opened"),
     }
 }

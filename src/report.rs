@@ -161,6 +161,7 @@ pub fn corner_report(corner: &str, rows: &[Row], left_out: &[LeftOut], budget: &
         results_table(&mut text, &rows);
         notes(&mut text, &rows);
         ranges_table(&mut text, &rows);
+        slave_table(&mut text, &rows);
     }
     left_out_section(&mut text, left_out);
 
@@ -223,8 +224,46 @@ fn region_cell(row: &Row, side: Side) -> String {
 
 /// A side's stated ranges of t_CQ, in picoseconds from the capture event.
 fn ranges_cell(row: &Row, side: Side) -> String {
-    let items: Vec<String> = row
-        .ranges(side)
+    format_ranges(row.ranges(side))
+}
+
+/// The flip-flops' slave loops, where the run measured them.
+fn slave_table(text: &mut String, rows: &[&Row]) {
+    let measured: Vec<&&Row> = rows.iter().filter(|r| r.tau_slave.is_some()).collect();
+    if measured.is_empty() {
+        return;
+    }
+    text.push_str(
+        "### Slave loop
+
+         The clock falls while the master still hangs, so that the slave loop closes on the level it was handed. The fall comes where          the master's storage-node line of the captured side reaches 1e-14 s, and ε counts from the offset at which the slave hangs.          τ_slave is the common slope of the slave's node resolution time against ln|ε| on both sides, and each side's window line comes          from Q's last crossing with τ_slave held. Ranges are of t_CQ on this bench, counted from the capture event.\n\n",
+    );
+    text.push_str("| Cell | Temp (C) | Data edge | Clock fall (ps) | t_b,slave (ps) | Floor (s) | τ_slave (ps) | Fit region (s) | Side | Ranges of t_CQ (ps) |\n");
+    text.push_str("|---|---:|---|---:|---:|---:|---:|---|---|---|\n");
+    for row in measured {
+        for side in [Side::Captured, Side::Missed] {
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} | {:.1} | {:.4} | {:.1e} | {:.2} | {:.1e} to {:.1e} | {} | {} |",
+                row.cell,
+                row.temp_c,
+                row.edge,
+                row.fall_slave.unwrap_or(f64::NAN) * PS,
+                row.t_b_slave.unwrap_or(f64::NAN) * PS,
+                row.floor_slave.unwrap_or(f64::NAN),
+                row.tau_slave.unwrap_or(f64::NAN) * PS,
+                row.fit_slave_min.unwrap_or(f64::NAN),
+                row.fit_slave_max.unwrap_or(f64::NAN),
+                side.name(),
+                row.slave_ranges(side).map_or("–".to_string(), format_ranges)
+            );
+        }
+    }
+    text.push('\n');
+}
+
+fn format_ranges(ranges: &crate::ranges::Ranges) -> String {
+    let items: Vec<String> = ranges
         .0
         .iter()
         .map(|r| {

@@ -37,6 +37,13 @@ pub struct RunConfig {
     /// data edges of the metastability sweep, both unless given
     #[serde(default = "both_edges")]
     pub edges: Vec<Edge>,
+    /// the flip-flops' slave-loop benches, measured unless set false
+    #[serde(default = "measured")]
+    pub slave_loop: bool,
+}
+
+fn measured() -> bool {
+    true
 }
 
 fn both_edges() -> Vec<Edge> {
@@ -139,7 +146,7 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
             }
         }
     }
-    let meta = measure_metastability(kit, &tasks, &runs_dir, options.jobs, &run_id, &sweep.qualified)?;
+    let meta = measure_metastability(kit, &tasks, &runs_dir, options.jobs, &run_id, &sweep.qualified, config.slave_loop)?;
 
     // setup and hold, with the metastability bench's slews as extra points for T_MW
     if options.liberty {
@@ -230,6 +237,7 @@ pub fn characterise(root: &Path, kit: &Kit, options: &Options) -> Result<()> {
         let mut budget: Vec<Budget> = units.iter().filter(|u| u.corner.name == corner.name).map(|u| u.budget.clone()).collect();
         budget.push(meta.balance.clone());
         budget.push(meta.sweep.clone());
+        budget.extend(meta.slave.clone());
         for unit in units.iter().filter(|u| u.corner.name == corner.name) {
             if let Some(found) = &unit.constraints {
                 budget.extend(found.budgets.iter().cloned());

@@ -55,6 +55,22 @@ pub struct Row {
     pub residual_rms: f64,
     /// slope of a free fit to Q's last crossings over the same points
     pub tau_output: f64,
+    /// Flip-flops: the slave loop, from a bench whose clock falls `fall_slave` after the
+    /// capture event while the master still hangs. τ from the slave's nodes, both sides.
+    pub tau_slave: Option<f64>,
+    pub fall_slave: Option<f64>,
+    /// balance point of that bench, data leading positive, as t_b
+    pub t_b_slave: Option<f64>,
+    pub floor_slave: Option<f64>,
+    /// |ε| range of the slave's τ fit, ε from the slave balance point
+    pub fit_slave_min: Option<f64>,
+    pub fit_slave_max: Option<f64>,
+    /// intercepts of Q's last crossing on that bench, t_CQ = c − τ_slave ln(|ε| / 1 s)
+    pub c_slave_captured: Option<f64>,
+    pub c_slave_missed: Option<f64>,
+    /// the stated ranges of t_CQ of each side on that bench
+    pub ranges_slave_captured: Option<Ranges>,
+    pub ranges_slave_missed: Option<Ranges>,
     pub extrapolated: bool,
     pub run_id: String,
 }
@@ -94,6 +110,20 @@ impl Row {
         match side {
             Side::Captured => self.w_captured,
             Side::Missed => self.w_missed,
+        }
+    }
+
+    pub fn slave_intercept(&self, side: Side) -> Option<f64> {
+        match side {
+            Side::Captured => self.c_slave_captured,
+            Side::Missed => self.c_slave_missed,
+        }
+    }
+
+    pub fn slave_ranges(&self, side: Side) -> Option<&Ranges> {
+        match side {
+            Side::Captured => self.ranges_slave_captured.as_ref(),
+            Side::Missed => self.ranges_slave_missed.as_ref(),
         }
     }
 
@@ -200,6 +230,16 @@ pub(crate) mod tests {
             fit_points: 8,
             residual_rms: 0.052e-12,
             tau_output: 40.9e-12,
+            tau_slave: None,
+            fall_slave: None,
+            t_b_slave: None,
+            floor_slave: None,
+            fit_slave_min: None,
+            fit_slave_max: None,
+            c_slave_captured: None,
+            c_slave_missed: None,
+            ranges_slave_captured: None,
+            ranges_slave_missed: None,
             extrapolated: !(-40.0..=125.0).contains(&temp_c),
             run_id: "0123456789ab-sample-2025-01-01".to_string(),
         }
@@ -209,7 +249,12 @@ pub(crate) mod tests {
     fn rows_read_back_and_a_garbled_or_empty_table_fails() {
         let dir = tempfile::tempdir().unwrap();
         let path = dir.path().join("metastability.csv");
-        let rows = vec![sample_row("sg13g2_dfrbp_1", 25.0, "rise"), sample_row("sg13g2_dfrbp_1", -55.0, "fall")];
+        let mut slave = sample_row("sg13g2_dfrbp_1", -55.0, "fall");
+        slave.tau_slave = Some(91.8e-12);
+        slave.c_slave_captured = Some(-2.35e-9);
+        slave.ranges_slave_captured = Some("unmodelled:5.795e-10:1.03e-9 fitted:1.03e-9:2.16e-9".parse().expect("canned ranges"));
+        slave.ranges_slave_missed = Some("none:5.795e-10:inf".parse().expect("canned ranges"));
+        let rows = vec![sample_row("sg13g2_dfrbp_1", 25.0, "rise"), slave];
         write_rows(&path, &rows).unwrap();
         assert_eq!(read_rows(&path).unwrap(), rows);
 

@@ -53,6 +53,8 @@ pub struct MetaBench<'a> {
     sources: String,
     /// runs stop at their verdict this long after the later ramp
     margin: Option<f64>,
+    /// slave-loop bench: the clock falls this long after the capture event
+    fall: Option<f64>,
 }
 
 /// The bench of one task. Clock and data ramps take the first slew of the kit's delay index.
@@ -65,7 +67,7 @@ pub fn meta_bench<'a>(task: &Task<'a>) -> Result<MetaBench<'a>> {
     if capture != Some(T_CAPTURE) {
         bail!("{}: the last {} clock edge is at {capture:?} s, not at the capture event {T_CAPTURE:e} s", cell.name, cell.capture);
     }
-    let mut bench = MetaBench { task: task.clone(), ramp, stimulus, sources: String::new(), margin: None };
+    let mut bench = MetaBench { task: task.clone(), ramp, stimulus, sources: String::new(), margin: None, fall: None };
     bench.sources = bench.render_sources()?;
     Ok(bench)
 }
@@ -89,7 +91,37 @@ fn event_time(change: &Change) -> Result<f64> {
 
 impl<'a> MetaBench<'a> {
     pub fn t_stop(&self) -> f64 {
-        T_CAPTURE + WINDOW
+        T_CAPTURE + self.fall.unwrap_or(0.0) + WINDOW
+    }
+
+    /// The slave-loop bench: the clock falls `fall` after the capture event, so that the
+    /// slave loop closes on whatever level the master hands over, and the slave's nodes
+    /// are the loop that is judged. Flip-flops with a slave loop in cells.toml only.
+    pub fn slave(&self, fall: f64) -> Result<MetaBench<'a>> {
+        let cell = self.task.cell;
+        if cell.kind != Kind::Flipflop || cell.slave.is_none() || !cell.clock_rises() {
+            bail!("{}: the slave-loop bench needs a flip-flop with its slave loop in cells.toml", cell.name);
+        }
+        if !(fall > self.ramp) {
+            bail!("{}: the clock must fall more than one ramp after the capture event, not {fall:e} s", cell.name);
+        }
+        let mut bench = MetaBench { fall: Some(fall), ..self.clone() };
+        bench.sources = bench.render_sources()?;
+        Ok(bench)
+    }
+
+    /// half the clock and data ramps' full time, s
+    pub fn half_ramp(&self) -> f64 {
+        self.ramp / 2.0
+    }
+
+    /// The loop whose nodes are judged: the storage nodes, or the slave loop's.
+    fn loop_nodes(&self) -> [String; 2] {
+        let cell = self.task.cell;
+        match (&self.fall, &cell.slave) {
+            (Some(_), Some(slave)) => slave.clone(),
+            _ => cell.storage.clone(),
+        }
     }
 
     /// Output threshold in volts; the last crossing may go either way, so
@@ -145,7 +177,12 @@ impl<'a> MetaBench<'a> {
             last = time;
             Ok((num(time - half), num(time + half)))
         };
-        let points = self.stimulus.pwl_points(pin, &level, &mut ramp)?;
+        let mut points = self.stimulus.pwl_points(pin, &level, &mut ramp)?;
+        if let (Some(fall), true) = (self.fall, pin == self.task.cell.clock) {
+            let centre = T_CAPTURE + fall;
+            points.push(format!("{} {}", num(centre - half), level(true)));
+            points.push(format!("{} {}", num(centre + half), level(false)));
+        }
         Ok(format!("PWL({})", points.join(" ")))
     }
 
@@ -187,8 +224,8 @@ impl<'a> MetaBench<'a> {
             ("tstop", num(self.t_stop())),
             ("tcap", num(T_CAPTURE)),
             ("sense", num(self.sense())),
-            ("s1", self.task.cell.storage[0].to_ascii_lowercase()),
-            ("s2", self.task.cell.storage[1].to_ascii_lowercase()),
+            ("s1", self.loop_nodes()[0].to_ascii_lowercase()),
+            ("s2", self.loop_nodes()[1].to_ascii_lowercase()),
             ("vth", num(self.vth()?)),
             ("vhalf", num(self.task.corner.vdd() / 2.0)),
             ("half_ramp", num(self.ramp / 2.0)),
@@ -250,13 +287,13 @@ impl<'a> MetaBench<'a> {
         let output = cell.outputs().find(|p| p.name == cell.output).ok_or_else(|| anyhow!("{}: no output {}", cell.name, cell.output))?;
         let vdd = self.task.corner.vdd();
         let (high, low) = (num(0.9 * vdd), num(0.1 * vdd));
-        let clock_end = T_CAPTURE + self.ramp / 2.0;
+        let clock_end = T_CAPTURE + self.fall.unwrap_or(0.0) + self.ramp / 2.0;
         let after = data_end.max(clock_end) + margin;
         let last = self.t_stop() - LAST_STEPS * step_seconds();
         if after >= last {
             return Ok(String::new());
         }
-        let [s1, s2] = [&cell.storage[0], &cell.storage[1]].map(|node| format!("v(xdut.{})", node.to_ascii_lowercase()));
+        let [s1, s2] = self.loop_nodes().map(|node| format!("v(xdut.{})", node.to_ascii_lowercase()));
         let q = format!("v({})", cell.output.to_ascii_lowercase());
         let mut lines = Vec::new();
         for first_high in [true, false] {

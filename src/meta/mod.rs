@@ -3,11 +3,12 @@
 pub mod analysis;
 pub mod balance;
 pub mod bench;
+pub mod slave;
 #[cfg(test)]
 pub(crate) mod second_sim;
 
 use crate::arc::PinCap;
-use crate::cell::{Cell, Edge};
+use crate::cell::{Cell, Edge, Kind};
 use crate::corner::Corner;
 use crate::kit::Kit;
 use crate::pool::{self, Budget, Timed};
@@ -17,7 +18,7 @@ use crate::table::{Row, SweepPoint};
 use analysis::{analyse_sweep, nominal_delay, read_transient};
 use anyhow::{bail, ensure, Context, Result};
 use balance::{BalanceSearch, Next, Outcome};
-use bench::{meta_bench, NOMINAL_LEAD, T_CAPTURE};
+use bench::{meta_bench, MetaBench, NOMINAL_LEAD, T_CAPTURE};
 use std::collections::BTreeMap;
 use std::fs;
 use std::io::Write;
@@ -96,12 +97,22 @@ pub fn find_balance(kit: &Kit, task: &Task, dir: &Path) -> Result<Balance> {
     let nominal = nominal_delay(task, &read_transient(&output, 0, vdd)?)?;
     let bench = full.stopping(MARGIN_NOMINALS * nominal);
 
-    let mut search = BalanceSearch::new(BRACKET.0, BRACKET.1, deepest() / 4.0)?;
+    let (balance, searched) = guarded_balance(&mut live, &bench, &full, BRACKET, 1, &mut trace)?;
+    let runs = searched + 1;
+    Ok(Balance { offset: balance, runs, nominal })
+}
+
+/// The guarded search between the bracket's ends (captured first, from the capture
+/// event) on `bench`, with trials numbered from `first`, then the two ends of its last
+/// bracket again on `full` at full length, which must keep their verdicts. Returns the
+/// balance offset and the runs taken.
+pub(crate) fn guarded_balance(live: &mut Live, bench: &MetaBench, full: &MetaBench, bracket: (f64, f64), first: usize, trace: &mut fs::File) -> Result<(f64, usize)> {
+    let mut search = BalanceSearch::new(bracket.0, bracket.1, deepest() / 4.0)?;
     let balance = loop {
         match search.next()? {
             Next::Found(balance) => break balance,
             Next::Run(offset) => {
-                let index = search.trials.len() + 1;
+                let index = search.trials.len() + first;
                 let output = live.ask(&bench.point(index, T_CAPTURE, offset)?)?;
                 let outcome = read_outcome(&output, index, full.vhalf())?;
                 search.observe(offset, outcome)?;
@@ -113,8 +124,8 @@ pub fn find_balance(kit: &Kit, task: &Task, dir: &Path) -> Result<Balance> {
 
     // last bracket at full length
     let (lo, hi) = search.bracket();
-    let runs = search.trials.len() + 3;
-    for (index, offset, captured) in [(runs - 2, lo, true), (runs - 1, hi, false)] {
+    let next = search.trials.len() + first;
+    for (index, offset, captured) in [(next, lo, true), (next + 1, hi, false)] {
         let output = live.ask(&full.point(index, T_CAPTURE, offset)?)?;
         let outcome = read_outcome(&output, index, full.vhalf())?;
         ensure!(
@@ -124,7 +135,7 @@ pub fn find_balance(kit: &Kit, task: &Task, dir: &Path) -> Result<Balance> {
             if captured { "captured" } else { "missed" }
         );
     }
-    Ok(Balance { offset: balance, runs, nominal })
+    Ok((balance, search.trials.len() + 2))
 }
 
 /// Sessions of the sweep's set-aside offsets around the balance point `t_b` (data
@@ -155,10 +166,12 @@ pub struct Metastability {
     pub results: Vec<(Row, Vec<SweepPoint>)>,
     pub balance: Budget,
     pub sweep: Budget,
+    /// the slave-loop benches, where the run measures them
+    pub slave: Option<Budget>,
 }
 
 /// Balance points of every task in one batch of sessions, then their sweeps in another.
-pub fn measure_metastability(kit: &Kit, tasks: &[Task], runs_dir: &Path, jobs: usize, run_id: &str, qualified: &[f64; 2]) -> Result<Metastability> {
+pub fn measure_metastability(kit: &Kit, tasks: &[Task], runs_dir: &Path, jobs: usize, run_id: &str, qualified: &[f64; 2], slave_loop: bool) -> Result<Metastability> {
     // balance points
     let found = pool::run_each(tasks, jobs, "balance", |task| {
         let dir = runs_dir.join(format!("{}_balance", task.tag()));
@@ -208,7 +221,53 @@ pub fn measure_metastability(kit: &Kit, tasks: &[Task], runs_dir: &Path, jobs: u
         budget_sweep.runs += points.len();
         results.push((row, points));
     }
-    Ok(Metastability { results, balance: budget_balance, sweep: budget_sweep })
+    let slave = if slave_loop { Some(measure_slave_loops(kit, tasks, &mut results, runs_dir, jobs)?) } else { None };
+    Ok(Metastability { results, balance: budget_balance, sweep: budget_sweep, slave })
+}
+
+/// The slave loop of every flip-flop task whose master row is written: its balance
+/// points in one batch of sessions, then their sweeps in another, written into the rows.
+fn measure_slave_loops(kit: &Kit, tasks: &[Task], results: &mut [(Row, Vec<SweepPoint>)], runs_dir: &Path, jobs: usize) -> Result<Budget> {
+    let chosen: Vec<usize> = (0..tasks.len()).filter(|&i| tasks[i].cell.kind == Kind::Flipflop && tasks[i].cell.slave.is_some()).collect();
+    let found = pool::run_each(&chosen, jobs, "slave balance", |&index| {
+        let task = &tasks[index];
+        let dir = runs_dir.join(format!("{}_slave_balance", task.tag()));
+        slave::find_balance(kit, task, &results[index].0, &dir).with_context(|| format!("{}: slave loop, run folder {}", task.tag(), dir.display()))
+    })?;
+    let mut budget = Budget { step: "slave loop".into(), runs: 0, core_seconds: 0.0 };
+    let mut sessions = Vec::new();
+    let mut owners = Vec::new();
+    for (position, &index) in chosen.iter().enumerate() {
+        let ((offset, runs), seconds) = found[position];
+        budget.runs += runs;
+        budget.core_seconds += seconds;
+        for session in slave::sweep_sessions(&tasks[index], &results[index].0, offset, runs_dir)? {
+            sessions.push(session);
+            owners.push(index);
+        }
+    }
+    let swept = pool::run_all(kit, &sessions, jobs, "slave sweep")?;
+    for (position, &index) in chosen.iter().enumerate() {
+        let task = &tasks[index];
+        let mut merged = Output::default();
+        let mut folders = Vec::new();
+        for ((owner, timed), session) in owners.iter().zip(&swept).zip(&sessions) {
+            if *owner == index {
+                budget.core_seconds += timed.seconds;
+                folders.push(session.dir.display().to_string());
+                merged.values.extend(timed.output.values.iter().map(|(k, v)| (k.clone(), *v)));
+            }
+        }
+        let row = &mut results[index].0;
+        let fall = slave::fall_time(row)?;
+        let half_ramp = meta_bench(task)?.half_ramp();
+        let (offset, _) = found[position].0;
+        let points = slave::read_points(&merged, row.vdd).with_context(|| format!("{}: run folders {}", task.tag(), folders.join(", ")))?;
+        budget.runs += points.len();
+        let fitted = slave::analyse(&points, fall, half_ramp, -offset).with_context(|| format!("{}: slave loop, run folders {}", task.tag(), folders.join(", ")))?;
+        fitted.write_into(row);
+    }
+    Ok(budget)
 }
 
 #[cfg(test)]
