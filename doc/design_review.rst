@@ -40,8 +40,8 @@ The findings of "Design review of the architecture, first round", in its numberi
    * - 5
      - The settling time of a chain left out the setup time of the middle stages and overstated the MTBF of a 3-stage chain about 39 times. At N = 1 or S ≤ 0 the formula gives figures with no meaning.
      - medium
-     - Not built yet (``plan:mtbf:calculator``). T_W is referred to the nominal t_CQ. The calculator will take S = (N − 1)(T_C − t_CQ,nom − t_setup) and reject N below 2, S ≤ 0 and f_D = 0.
-     - Hand calculations of a 2-stage and a 3-stage chain, and ``resfit mtbf`` at N = 1, S ≤ 0 and f_D = 0, once built.
+     - T_W is referred to the nominal t_CQ. ``resfit mtbf`` gives each resolving stage its own settling time, T_C − t_CQ,nom − t_setup where no settling time is given, so a 3-stage chain pays the setup of its middle stage. N below 2, S ≤ 0, f_D = 0 and a duty cycle outside (0, 1) are errors.
+     - ``mtbf::tests::two_and_three_stages_of_dfrbp_1_at_typ_by_hand`` (200 and 700 MHz at 50 % duty, and 1 GHz at 90 %, to 0.01 decades) and ``mtbf::tests::meaningless_chains_fail_with_a_clear_message``.
    * - 6
      - In sg13g2_dfrbp_1 the master loop drives net5 through the open pass gate into about 4.6 µm of gate. Lumping net5 in or leaving it out moves τ by +20 or −35 percent, past the 10 percent bound.
      - high
@@ -76,7 +76,7 @@ The findings of "Design review of the architecture, first round", in its numberi
 Second review
 -------------
 
-The cases of "Cases from a second review of the plan", in its numbering. Case 2 was checked by probe runs and held, and case 5 is built for the flip-flops and the latches. The others belong to parts that are not built yet, so their rules stand in the reasons of their pending rows.
+The cases of "Cases from a second review of the plan", in its numbering. Case 2 was checked by probe runs and held, case 5 is built for the flip-flops and the latches, and cases 1, 3 and 4 with the MTBF calculator. Case 3's settling times from OpenSTA wait for the synchronizer design (``plan:mtbf:settling_time``).
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,8 @@ The cases of "Cases from a second review of the plan", in its numbering. Case 2 
    * - 1
      - The MTBF applies the master loop's τ to the whole cycle, but once CLK falls the slave loop holds the unresolved level and its own τ governs. With a slower slave the MTBF is overstated by many decades, and every held-out offset still passes because it resolves while CLK is high.
      - high
-     - Not built yet (``plan:mtbf:slave_phase``). Clock duty becomes an input, and S/τ becomes the sum of each phase's time over its own τ.
-     - One checked case that resolves after CLK falls, once built.
+     - The slave loop has its own bench, whose clock falls while the master still hangs, and τ_slave is written beside τ. Duty is an input of the chain file. A stage's window follows the master's line up to t_high + d_Q and the slave's line after it, moved to the chain's clock by (t_high − t_fall)(1 − τ_slave/τ), so S_master/τ and S_slave/τ_slave both count. On sg13g2_dfrbp_1 at typ τ_slave is about 1.4 times τ (doc/method.md, section Slave loop).
+     - ``meta::second_sim::a_stage_resolving_after_the_clock_falls_meets_the_calculators_slave_line``: two stages of sg13g2_dfrbp_1 in a plain deck, stage 1's Q against the calculator's slave line within half of τ_slave ln 2, and stage 2 taking the new data. ``meta::second_sim::a_later_fall_meets_the_moved_slave_line`` (outside the default run) checks the move to a clock falling 300 ps later.
    * - 2
      - With the clock in its hold state the loop has one balance point, and Q's level there is not mid-rail. This held: a probe run on sg13g2_dfrbp_1 at typ, with the master loop hanging (net4 ≈ 0.59 V, net6 ≈ 0.595 V), gave net5 ≈ 0.58 V, net1 ≈ 1.06 V and Q ≈ 0 V. For rising data the late event is on the captured side and Q never crosses on the missed side. For falling data the slave node net5 comes down slowly toward the hanging level, so Q holds at 1 for a while and then falls on its own. Its last crossing on the captured side follows ln|δ| only down to about 1e-17 s and settles near 1.4 ns below about 1e-21 s. On the missed side Q then returns late, as the case predicts, but only below about 2e-21 s, where just two unheld offsets lie above ten times the floor.
      - high
@@ -100,13 +100,13 @@ The cases of "Cases from a second review of the plan", in its numbering. Case 2 
    * - 3
      - The settling time that OpenSTA reports for a crossing never reaches the calculator, which forms S from T_C, t_CQ,nom and t_setup. Extra wire and load delay between stages then leaves S unchanged, and the printed MTBF is too high.
      - medium
-     - Not built yet (``plan:mtbf:settling_time``). The chain file will carry each resolving stage's settling time, and S is their sum. The formula stays only for estimates without a netlist, labelled so.
-     - A crossing with added delay between its stages, once built.
+     - The chain file carries each resolving stage's settling time (``settling_ps``), and the formula from T_C stays only for the estimate without one, which the printout labels. The OpenSTA script that reports the settling times is not written yet (``plan:mtbf:settling_time``).
+     - ``mtbf::tests::a_settling_time_shorter_by_wire_delay_costs_its_share_of_tau_slave``: 300 ps less than the estimate at 500 MHz lowers the MTBF by 300 ps / (τ_slave ln 10) decades.
    * - 4
      - The calculator credits latch stages with whole cycles. Latches on a common GATE open and close together, and even on alternating phases a stage gets about half a cycle.
      - high
-     - Not built yet (``plan:mtbf:latch_stages``). The flip-flop formula will reject latch cells. A latch chain needs alternating phases, and each stage gets the time from its closing edge to the next stage's closing edge, limited by its hold phase.
-     - ``resfit mtbf`` on a chain of sg13g2_dlhq_1 stages, once built.
+     - A flip-flop chain rejects a latch cell. A latch chain lists each stage's transparent phase, which must alternate, and each stage gets its hold phase, the time from its closing edge to the next stage's.
+     - ``mtbf::tests::a_latch_pair_on_alternating_phases_gets_the_hold_phase_by_hand`` (sg13g2_dlhq_1 at 500 MHz and 30 % duty) and ``mtbf::tests::meaningless_chains_fail_with_a_clear_message`` (a latch in a flip-flop chain, a latch chain on one phase).
    * - 5
      - The hold criterion watches a delay that a hold failure does not change. A flip-flop that captures the old value correctly moves nothing, and a latch's old data reached Q long before the closing edge, so "no change" passes down to the search limit.
      - high
@@ -150,8 +150,8 @@ The findings of "Design review of the changed architecture", in its numbering.
    * - 16
      - Window ranges judged at the wrong time when S is past the clock's high phase.
      - medium
-     - Each side's window carries its stated ranges of t_CQ in the table, the report and the plot, each fitted, conservative (with its largest excess), unmodelled or without a late event, and the held-out gate judges every point by the claim of its range. Taking the master's windows at min(t_CQ,nom + S, t_high + d_Q) and judging the slave term against the slave sweep's own range is not built yet (``plan:mtbf:slave_phase``).
-     - ``ranges::tests`` (a canned sweep with a point just inside and outside each range, conservative against unmodelled in both orders), ``verify::tests::a_conservative_range_is_judged_one_way``, and the hand calculations of a two-stage chain at 200 MHz and at 700 MHz once the calculator is built.
+     - Each side's window carries its stated ranges of t_CQ in the table, the report and the plot, each fitted, conservative (with its largest excess), unmodelled or without a late event, and the held-out gate judges every point by the claim of its range. The calculator takes the master's windows at min(t_CQ,nom + S, t_high + d_Q), judges the slave's line against the slave sweep's own stated ranges at the bench's equivalent time, and labels each loop's extrapolation in decades of its own τ. The per-corner table in reports/mtbf.md carries these labels beside each figure.
+     - ``ranges::tests``, ``verify::tests::a_conservative_range_is_judged_one_way``, ``mtbf::tests::two_and_three_stages_of_dfrbp_1_at_typ_by_hand`` (200 and 700 MHz at 50 % duty) and ``mtbf::tests::extrapolation_is_counted_in_decades_of_the_loops_own_tau``.
 
 Third review
 ------------

@@ -165,7 +165,7 @@ fn dispatch(cli: Cli) -> Result<()> {
                 Ok(())
             }
             (None, Some(report)) => {
-                let text = mtbf::corner_table(&rows, &format!("resfit mtbf --table {} --report {}", table.display(), report.display()))?;
+                let text = mtbf::corner_table(&rows, &format!("resfit mtbf --table {} --report FILE", table.display()))?;
                 std::fs::write(report, text)?;
                 println!("wrote {}", report.display());
                 Ok(())

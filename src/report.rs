@@ -161,7 +161,7 @@ pub fn corner_report(corner: &str, rows: &[Row], left_out: &[LeftOut], budget: &
         results_table(&mut text, &rows);
         notes(&mut text, &rows);
         ranges_table(&mut text, &rows);
-        slave_table(&mut text, &rows);
+        slave_table(&mut text, &rows)?;
     }
     left_out_section(&mut text, left_out);
 
@@ -228,38 +228,45 @@ fn ranges_cell(row: &Row, side: Side) -> String {
 }
 
 /// The flip-flops' slave loops, where the run measured them.
-fn slave_table(text: &mut String, rows: &[&Row]) {
+fn slave_table(text: &mut String, rows: &[&Row]) -> Result<()> {
     let measured: Vec<&&Row> = rows.iter().filter(|r| r.tau_slave.is_some()).collect();
     if measured.is_empty() {
-        return;
+        return Ok(());
     }
     text.push_str(
-        "### Slave loop
-
-         The clock falls while the master still hangs, so that the slave loop closes on the level it was handed. The fall comes where          the master's storage-node line of the captured side reaches 1e-14 s, and ε counts from the offset at which the slave hangs.          τ_slave is the common slope of the slave's node resolution time against ln|ε| on both sides, and each side's window line comes          from Q's last crossing with τ_slave held. Ranges are of t_CQ on this bench, counted from the capture event.\n\n",
+        "### Slave loop\n\n\
+         The clock falls while the master still hangs, so that the slave loop closes on the level it was handed. The fall comes where \
+         the master's storage-node line of the captured side reaches 1e-14 s, and ε counts from the offset at which the slave hangs. \
+         τ_slave is the common slope of the slave's node resolution time against ln|ε| on both sides, and each side's window line comes \
+         from Q's last crossing with τ_slave held. Ranges are of t_CQ on this bench, counted from the capture event.\n\n",
     );
     text.push_str("| Cell | Temp (C) | Data edge | Clock fall (ps) | t_b,slave (ps) | Floor (s) | τ_slave (ps) | Fit region (s) | Side | Ranges of t_CQ (ps) |\n");
     text.push_str("|---|---:|---|---:|---:|---:|---:|---|---|---|\n");
     for row in measured {
+        let field = |value: Option<f64>, name: &str| value.ok_or_else(|| anyhow!("{} {} {}: τ_slave is written without its {name}", row.cell, row.corner, row.edge));
+        let (fall, t_b, floor) = (field(row.fall_slave, "clock fall")?, field(row.t_b_slave, "balance point")?, field(row.floor_slave, "floor")?);
+        let (tau, low, high) = (field(row.tau_slave, "τ")?, field(row.fit_slave_min, "fit region")?, field(row.fit_slave_max, "fit region")?);
         for side in [Side::Captured, Side::Missed] {
+            let ranges = row.slave_ranges(side).ok_or_else(|| anyhow!("{} {} {}: τ_slave is written without the {} side's ranges", row.cell, row.corner, row.edge, side.name()))?;
             let _ = writeln!(
                 text,
                 "| {} | {} | {} | {:.1} | {:.4} | {:.1e} | {:.2} | {:.1e} to {:.1e} | {} | {} |",
                 row.cell,
                 row.temp_c,
                 row.edge,
-                row.fall_slave.unwrap_or(f64::NAN) * PS,
-                row.t_b_slave.unwrap_or(f64::NAN) * PS,
-                row.floor_slave.unwrap_or(f64::NAN),
-                row.tau_slave.unwrap_or(f64::NAN) * PS,
-                row.fit_slave_min.unwrap_or(f64::NAN),
-                row.fit_slave_max.unwrap_or(f64::NAN),
+                fall * PS,
+                t_b * PS,
+                floor,
+                tau * PS,
+                low,
+                high,
                 side.name(),
-                row.slave_ranges(side).map_or("–".to_string(), format_ranges)
+                format_ranges(ranges)
             );
         }
     }
     text.push('\n');
+    Ok(())
 }
 
 fn format_ranges(ranges: &crate::ranges::Ranges) -> String {
@@ -638,6 +645,24 @@ mod tests {
         let again = read_previous(&second).unwrap();
         assert_eq!(again.run_id, "fedcba987654-release-2025-02-01");
         assert_eq!(again.budget.iter().map(|s| s.runs).collect::<Vec<_>>(), [30, 7]);
+    }
+
+    #[test]
+    fn a_slave_loop_shows_its_table_and_one_written_without_its_fall_fails() {
+        let mut row = sample_row("sg13g2_dfrbp_1", 25.0, "rise");
+        assert!(!corner_report("typ", &[row.clone()], &[], &budget(), &[], "0123456789ab-release-2025-01-01", None).unwrap().contains("### Slave loop"));
+        row.tau_slave = Some(91.8e-12);
+        row.t_b_slave = Some(93.7183e-12);
+        row.floor_slave = Some(4.6e-23);
+        row.fit_slave_min = Some(4.6e-22);
+        row.fit_slave_max = Some(1e-16);
+        row.ranges_slave_captured = Some("unmodelled:5.795e-10:1.03e-9 fitted:1.03e-9:2.16e-9".parse().unwrap());
+        row.ranges_slave_missed = Some("none:5.795e-10:inf".parse().unwrap());
+        let err = corner_report("typ", &[row.clone()], &[], &budget(), &[], "0123456789ab-release-2025-01-01", None).unwrap_err();
+        assert!(err.to_string().contains("without its clock fall"), "{err}");
+        row.fall_slave = Some(564e-12);
+        let report = corner_report("typ", &[row], &[], &budget(), &[], "0123456789ab-release-2025-01-01", None).unwrap();
+        assert!(report.contains("| sg13g2_dfrbp_1 | 25 | rise | 564.0 | 93.7183 | 4.6e-23 | 91.80 | 4.6e-22 to 1.0e-16 | missed | no late crossing from 579.5 |"), "{report}");
     }
 
     #[test]

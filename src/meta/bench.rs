@@ -91,7 +91,15 @@ fn event_time(change: &Change) -> Result<f64> {
 
 impl<'a> MetaBench<'a> {
     pub fn t_stop(&self) -> f64 {
-        T_CAPTURE + self.fall.unwrap_or(0.0) + WINDOW
+        self.last_clock_edge() + WINDOW
+    }
+
+    /// The capture event, or on a slave-loop bench the clock's fall after it.
+    fn last_clock_edge(&self) -> f64 {
+        match self.fall {
+            Some(fall) => T_CAPTURE + fall,
+            None => T_CAPTURE,
+        }
     }
 
     /// The slave-loop bench: the clock falls `fall` after the capture event, so that the
@@ -287,7 +295,7 @@ impl<'a> MetaBench<'a> {
         let output = cell.outputs().find(|p| p.name == cell.output).ok_or_else(|| anyhow!("{}: no output {}", cell.name, cell.output))?;
         let vdd = self.task.corner.vdd();
         let (high, low) = (num(0.9 * vdd), num(0.1 * vdd));
-        let clock_end = T_CAPTURE + self.fall.unwrap_or(0.0) + self.ramp / 2.0;
+        let clock_end = self.last_clock_edge() + self.ramp / 2.0;
         let after = data_end.max(clock_end) + margin;
         let last = self.t_stop() - LAST_STEPS * step_seconds();
         if after >= last {
@@ -490,6 +498,28 @@ mod tests {
         cell.start.rise = vec![Step::Capture, Step::Capture];
         let err = meta_bench(&Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 6e-15 }).unwrap_err();
         assert!(err.to_string().contains("two changes of CLK"), "{err}");
+    }
+
+    #[test]
+    fn the_slave_bench_falls_after_the_capture_and_judges_the_slave_loop() {
+        let (cell, corner) = (dfrbp_cell(), typ_corner());
+        let task = Task { cell: &cell, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 6e-15 };
+        let master = meta_bench(&task).unwrap();
+        let slave = master.slave(564e-12).unwrap();
+        let clock = slave.sources.lines().next().unwrap();
+        assert!(clock.ends_with("2.5485e-9 1.2e0 2.5795000000000004e-9 0e0)"), "{clock}");
+        assert!(master.sources.lines().next().unwrap().ends_with("2.0155000000000003e-9 1.2e0)"));
+        assert_eq!(slave.t_stop(), master.t_stop() + 564e-12);
+        let point = slave.stopping(400e-12).point(1, T_CAPTURE, -1e-17).unwrap();
+        assert!(point.contains("v(xdut.net5) - v(xdut.net2)") && !point.contains("net4"), "{point}");
+        // the stop waits for the fall's ramp and the margin
+        assert!(point.contains("v(timer) > 2.9795000000000003e0"), "{point}");
+        // a fall within one ramp of the capture, or a cell without a slave loop, is refused
+        assert!(master.slave(20e-12).is_err());
+        let mut bare = dfrbp_cell();
+        bare.slave = None;
+        let task = Task { cell: &bare, corner: &corner, edge: Edge::Rise, temp: 25.0, cload: 6e-15 };
+        assert!(meta_bench(&task).unwrap().slave(564e-12).unwrap_err().to_string().contains("slave loop"));
     }
 
     #[test]

@@ -11,6 +11,14 @@ use crate::sweep::Side;
 use crate::table::{self, Row};
 use std::path::PathBuf;
 
+/// Opening lines of every plain deck here: the typ models, the kit's netlist and supplies
+const PLAIN_TYP: &str = ".lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.temp 25
+.options reltol=1e-5
+Vvdd VDD 0 1.2
+Vvss VSS 0 0";
+
 pub(crate) fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
@@ -128,12 +136,7 @@ fn plain_latch_deck(row: &Row, lead: f64) -> String {
     let (gate, data) = (2e-9, 2e-9 - lead);
     format!(
         "* plain balance check of sg13g2_dlhq_1
-.lib cornerMOSlv.lib mos_tt
-.include sg13g2_stdcell.spice
-.temp 25
-.options reltol=1e-5
-Vvdd VDD 0 1.2
-Vvss VSS 0 0
+{PLAIN_TYP}
 Vgate GATE 0 PWL(0 1.2 {c1:e} 1.2 {c2:e} 0 {o1:e} 0 {o2:e} 1.2 {g1:e} 1.2 {g2:e} 0)
 Vd D 0 PWL(0 1.2 {d1:e} 1.2 {d2:e} 0)
 X1 Q D GATE VDD VSS sg13g2_dlhq_1
@@ -288,12 +291,7 @@ fn plain_missed_fall_deck(row: &Row, delta: f64) -> String {
     let clock = [0.6e-9, 0.9e-9, capture];
     format!(
         "* plain missed-side check of sg13g2_dfrbp_1
-.lib cornerMOSlv.lib mos_tt
-.include sg13g2_stdcell.spice
-.temp 25
-.options reltol=1e-5
-Vvdd VDD 0 1.2
-Vvss VSS 0 0
+{PLAIN_TYP}
 Vclk CLK 0 PWL(0 0 {c1:e} 0 {c2:e} 1.2 {c3:e} 1.2 {c4:e} 0 {c5:e} 0 {c6:e} 1.2)
 Vreset RESET_B 0 PWL(0 0 {r1:e} 0 {r2:e} 1.2)
 Vd D 0 PWL(0 1.2 {d1:e} 1.2 {d2:e} 0)
@@ -474,4 +472,186 @@ fn review_offsets_meet_the_claims_of_their_ranges() {
         }
     }
     assert!(misses.is_empty(), "{}", misses.join("\n"));
+}
+
+/// Two sg13g2_dfrbp_1 stages on one clock at typ, rising D, written here from the kit's
+/// port order. The clock rises at the capture event, falls `high` later and rises again
+/// `period` after the event, when the second stage takes the first one's Q. D rises at
+/// `data` after the start. Stage 1 keeps the row's load on Q, and stage 2's D is driven
+/// from Q1 by an ideal buffer: with stage 2's D on Q1 itself, the slave hung more than
+/// 1e-17 s from the written balance point, and a run 1e-17 s ahead of it was missed.
+fn two_stage_deck(row: &Row, data: f64, high: f64, period: f64, bisect: Option<(f64, f64, usize)>) -> String {
+    let half = 31e-12 / 2.0;
+    let capture = 2e-9;
+    let edges = [(0.6e-9, 1.2), (0.9e-9, 0.0), (capture, 1.2), (capture + high, 0.0), (capture + period, 1.2), (capture + period + high, 0.0)];
+    let mut clock = vec!["0 0".to_string()];
+    let mut level = 0.0;
+    for (time, to) in edges {
+        clock.push(format!("{:e} {level}", time - half));
+        clock.push(format!("{:e} {to}", time + half));
+        level = to;
+    }
+    let end = capture + period + high - half;
+    let before = capture + period - half;
+    let measure = format!(
+        "let apart = v(x1.net5) - v(x1.net2)
+let last = length(time) - 1
+meas tran apart_end FIND apart AT={before:e}
+let q2_end = v(q2)[last]
+meas tran q1_max MAX v(q1) FROM={capture:e} TO={before:e}
+meas tran q2_before FIND v(q2) AT={before:e}
+echo \"apart_end = $&apart_end\"
+echo \"q2_end = $&q2_end\"
+echo \"q1_max = $&q1_max\"
+echo \"q2_before = $&q2_before\"
+if q1_max > {vth:e}
+  meas tran t_q1 WHEN v(q1)={vth:e} CROSS=LAST
+  echo \"t_q1 = $&t_q1\"
+end",
+        vth = row.vdd / 2.0
+    );
+    let control = match bisect {
+        None => format!(
+            "tran 1p {end:e}
+let corners = @vd[pwl]
+let shift = corners[2] - {d1:e}
+echo \"shift = $&shift\"
+{measure}",
+            d1 = data - half
+        ),
+        Some((lo, hi, halvings)) => format!(
+            "let lo = {lo:e}
+let hi = {hi:e}
+let mid = 0
+let t1 = 0
+let t2 = 0
+repeat {halvings}
+  let mid = (lo + hi) / 2
+  let t1 = mid - {half:e}
+  let t2 = mid + {half:e}
+  alter @vd[pwl] = [ 0 0 $&t1 0 $&t2 1.2 ]
+  tran 1p {end:e}
+  let apart = v(x1.net5) - v(x1.net2)
+  meas tran apart_end FIND apart AT={before:e}
+  if apart_end > 0
+    let lo = mid
+  else
+    let hi = mid
+  end
+end
+echo \"balance_lo = $&lo\"
+echo \"balance_hi = $&hi\""
+        ),
+    };
+    format!(
+        "* two-stage chain of sg13g2_dfrbp_1, second simulation of the slave phase
+{PLAIN_TYP}
+Vclk CLK 0 PWL({clock})
+Vreset RESET_B 0 PWL(0 0 {r1:e} 0 {r2:e} 1.2)
+Vd D 0 PWL(0 0 {d1:e} 0 {d2:e} 1.2)
+X1 Q1 Q1_N CLK D RESET_B VDD VSS sg13g2_dfrbp_1
+E2 D2 0 Q1 0 1
+X2 Q2 Q2_N CLK D2 RESET_B VDD VSS sg13g2_dfrbp_1
+C1 Q1 0 {load:e}
+C2 Q2 0 {load:e}
+.control
+set num_threads=1
+set csnumprec=15
+{control}
+echo \"session_done = 1\"
+.endc
+.end
+",
+        clock = clock.join(" "),
+        r1 = 0.2e-9 - half,
+        r2 = 0.2e-9 + half,
+        d1 = data - half,
+        d2 = data + half,
+        load = row.cload
+    )
+}
+
+/// Second review, case 1: a synchronizer stage that resolves after the clock falls.
+/// Two stages of sg13g2_dfrbp_1 at typ whose clock falls where the slave bench's did
+/// and rises again 2 ns after the capture event. D rises 1e-17 s ahead of the written
+/// slave balance point, so stage 1's master hands an unresolved level to its slave,
+/// which resolves about 1.2 ns after the capture event. Q1's last crossing must lie
+/// within half of τ_slave ln 2 of the calculator's line there, which a factor of 2 in
+/// the window would pass by, and stage 2 must take the new data. D 1e-17 s behind it
+/// must leave Q1 low until stage 2 samples it, as the missed side's no-late-crossing
+/// range says. Two runs of about 8 s.
+#[test]
+fn a_stage_resolving_after_the_clock_falls_meets_the_calculators_slave_line() {
+    let row = written("rise");
+    let (fall, t_b_slave, tau_slave) = (row.fall_slave.expect("slave bench's fall"), row.t_b_slave.expect("slave balance"), row.tau_slave.expect("τ_slave"));
+    let (capture, period, epsilon) = (2e-9, 2e-9, 1e-17);
+    let kit = Kit::open(None, KIT_NAME).expect("kit");
+    let run = |name: &str, e: f64| {
+        Session::new(&root().join("build/runs/tests"), name, two_stage_deck(&row, capture - t_b_slave + e, fall, period, None)).run(&kit).expect("ngspice run")
+    };
+
+    let early = run("two_stage_captured", -epsilon);
+    let get = |key: &str| early.get(key).unwrap_or_else(|e| panic!("{e}"));
+    assert!(get("shift").abs() < epsilon / 100.0, "the data source's corner sits {:e} s from the deck's", get("shift"));
+    let t_q1 = get("t_q1") - capture;
+    let predicted = row.c_slave_captured.expect("a captured-side slave line") - tau_slave * epsilon.ln();
+    let window = crate::mtbf::side_window(&row, Side::Captured, t_q1, Some(fall)).expect("a window").ln_w.expect("a late event");
+    let bound = (tau_slave * 2f64.ln() / 2.0).max(2e-12);
+    println!(
+        "ε = -{epsilon:e} s: Q1 crosses {:.2} ps after the capture event, the slave line gives {:.2} ps ({:+.2} ps of a {:.2} ps bound); the calculator's window there {:.3e} s; Q2 {:.3} V",
+        t_q1 * 1e12,
+        predicted * 1e12,
+        (t_q1 - predicted) * 1e12,
+        bound * 1e12,
+        window.exp(),
+        get("q2_end")
+    );
+    assert!(t_q1 > fall, "Q1 crossed at {:.2} ps, before the clock fell at {:.2} ps", t_q1 * 1e12, fall * 1e12);
+    assert!((t_q1 - predicted).abs() <= bound, "Q1 at {:.2} ps, the slave line at {:.2} ps", t_q1 * 1e12, predicted * 1e12);
+    assert!((window - epsilon.ln()).abs() * tau_slave <= bound, "the calculator's window {:e} s against |ε| {epsilon:e} s", window.exp());
+    assert!(get("apart_end") > 0.6 && get("q2_end") > 1.08, "stage 1's slave or stage 2 did not keep the new data");
+    assert!(get("q2_before") < 0.12, "Q2 was {} V before its capture", get("q2_before"));
+
+    let late = run("two_stage_missed", epsilon);
+    let get = |key: &str| late.get(key).unwrap_or_else(|e| panic!("{e}"));
+    assert!(get("apart_end") < -0.6, "stage 1's slave did not keep the old data: net5 - net2 at {} V", get("apart_end"));
+    assert!(get("q1_max") < 0.6 && get("q2_end") < 0.12, "Q1 rose to {} V, Q2 ended at {} V on the missed side", get("q1_max"), get("q2_end"));
+}
+
+/// The same chain with the clock falling 300 ps later than on the slave bench, which the
+/// calculator covers by moving the slave's line by (t_high − t_fall)(1 − τ_slave/τ). The
+/// slave balance point of this clock is searched in the deck (36 halvings), and D then
+/// rises 1e-18 s ahead of it. About 40 runs, 4 minutes on one thread:
+/// `cargo test --release moved_slave_line -- --ignored --nocapture`.
+#[test]
+#[ignore]
+fn a_later_fall_meets_the_moved_slave_line() {
+    let row = written("rise");
+    let (fall, tau_slave) = (row.fall_slave.expect("slave bench's fall"), row.tau_slave.expect("τ_slave"));
+    let (capture, period, later, epsilon) = (2e-9, 2.4e-9, 300e-12, 1e-18);
+    let high = fall + later;
+    let kit = Kit::open(None, KIT_NAME).expect("kit");
+    let centre = capture - row.t_b;
+    let search = Session::new(&root().join("build/runs/tests"), "two_stage_later_balance", two_stage_deck(&row, centre, high, period, Some((centre - 1e-12, centre + 1e-12, 36))))
+        .run(&kit)
+        .expect("ngspice run");
+    let balance = (search.get("balance_lo").unwrap() + search.get("balance_hi").unwrap()) / 2.0;
+    let output = Session::new(&root().join("build/runs/tests"), "two_stage_later", two_stage_deck(&row, balance - epsilon, high, period, None)).run(&kit).expect("ngspice run");
+    let t_q1 = output.get("t_q1").unwrap() - capture;
+    let shift = later * (1.0 - tau_slave / row.tau);
+    let predicted = row.c_slave_captured.expect("a captured-side slave line") + shift - tau_slave * epsilon.ln();
+    let unmoved = predicted - shift;
+    let bound = (tau_slave * 2f64.ln() / 2.0).max(2e-12);
+    println!(
+        "fall {:.1} ps, slave balance {:.6e} s before the capture event ({:.3e} s from the master's): Q1 at {:.2} ps, the moved line {:.2} ps ({:+.2} ps of {:.2} ps), the unmoved line {:.2} ps",
+        high * 1e12,
+        capture - balance,
+        (capture - balance) - row.t_b,
+        t_q1 * 1e12,
+        predicted * 1e12,
+        (t_q1 - predicted) * 1e12,
+        bound * 1e12,
+        unmoved * 1e12
+    );
+    assert!((t_q1 - predicted).abs() <= bound, "Q1 at {:.2} ps, the moved line at {:.2} ps", t_q1 * 1e12, predicted * 1e12);
 }

@@ -23,12 +23,11 @@ use std::path::Path;
 /// The clock falls where the master's storage-node line of the captured side reaches
 /// this offset, so the master is inside its fitted range and still hangs.
 pub const DEPTH: f64 = 1e-14;
-/// half width of the slave search's bracket about the master's balance point. On
-/// sg13g2_dfrbp_1 at typ the slave hangs 6.2e-15 s from it with the clock falling 564 ps
-/// after the capture event, where net4 sits at 0.770 V against the master's 0.59 V.
+/// half width of the slave search's bracket about the master's balance point; on
+/// sg13g2_dfrbp_1 at typ the slave hangs a few fs from it
 pub const BRACKET: f64 = 1e-12;
 /// Largest offset of the slave sweep. On sg13g2_dfrbp_1 at typ Q's last crossing at 1e-15 s
-/// came 46 ps before the line through the deeper offsets, where the handed-over level is
+/// came 91 ps before the line through the deeper offsets, where the handed-over level is
 /// no longer linear in ε; the fit leaves such offsets out, and the stated ranges cover them.
 pub const TOP: f64 = 1e-15;
 
@@ -192,4 +191,97 @@ pub fn analyse(points: &[SlavePoint], fall: f64, ramp_end: f64, t_b: f64) -> Res
     let ranges_missed = side_ranges.pop().expect("two sides");
     let ranges_captured = side_ranges.pop().expect("two sides");
     Ok(SlaveLoop { tau, fall, t_b, floor, fit_min, fit_max, c_captured: intercepts[0], c_missed: intercepts[1], ranges_captured, ranges_missed })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::table::tests::sample_row;
+
+    const TAU: f64 = 90e-12;
+    const FALL: f64 = 560e-12;
+
+    /// A canned slave sweep: the slave resolves on a line of 90 ps with its own intercept
+    /// on each side, bent early at the top offsets, and below 1e-22 s the runs land at a
+    /// fixed time. Q follows the slave 20 ps later on the captured side and never crosses
+    /// on the missed side, as rising D on sg13g2_dfrbp_1.
+    fn canned() -> Vec<SlavePoint> {
+        offsets()
+            .into_iter()
+            .map(|epsilon| {
+                let m = epsilon.abs().max(1e-22);
+                let c = if epsilon < 0.0 { -2.40e-9 } else { -2.43e-9 };
+                let bend = if m > 3e-16 { -40e-12 } else { 0.0 };
+                let t_res = c - TAU * m.ln() + bend;
+                let run = Transient {
+                    captured: epsilon < 0.0,
+                    q_at_capture: 0.0,
+                    q_end: if epsilon < 0.0 { 1.2 } else { 0.0 },
+                    t_q: (epsilon < 0.0).then_some(t_res + 20e-12),
+                    t_res: Some(t_res),
+                    q_at_data: None,
+                    t_first: None,
+                    t_last: None,
+                };
+                SlavePoint { epsilon, run }
+            })
+            .collect()
+    }
+
+    #[test]
+    fn magnitudes_run_three_a_decade_from_the_top_to_the_deepest_offset() {
+        let all = magnitudes();
+        assert_eq!(all.len(), 25);
+        assert_eq!(all[0], TOP);
+        assert!((all.last().unwrap() / deepest() - 1.0).abs() < 1e-9);
+        assert_eq!(offsets().len(), 50);
+        assert!(offsets()[..25].iter().all(|e| *e < 0.0) && offsets()[25..].iter().all(|e| *e > 0.0));
+    }
+
+    #[test]
+    fn a_canned_sweep_gives_its_tau_its_intercept_and_no_missed_window() {
+        let fitted = analyse(&canned(), FALL, 15.5e-12, 93.7e-12).unwrap();
+        assert!((fitted.tau - TAU).abs() < 1e-15, "τ {:e}", fitted.tau);
+        assert!((fitted.c_captured.unwrap() - (-2.38e-9)).abs() < 1e-15, "{:?}", fitted.c_captured);
+        assert_eq!(fitted.c_missed, None);
+        let none = &fitted.ranges_missed.0;
+        assert!(none.len() == 1 && none[0].claim == crate::ranges::Claim::NoEvent && none[0].from == FALL + 15.5e-12, "{}", fitted.ranges_missed);
+        // the bent top lies outside the fit, and the floor where the runs stop growing
+        assert!(fitted.fit_max < 3e-16 && fitted.fit_min >= 10.0 * fitted.floor, "{fitted:?}");
+        assert_eq!(fitted.t_b, 93.7e-12);
+    }
+
+    #[test]
+    fn a_run_that_resolves_to_the_wrong_side_lifts_the_floor_above_it() {
+        let mut points = canned();
+        let index = points.iter().position(|p| (p.epsilon + 1e-20).abs() < 1e-25).expect("a point at -1e-20 s");
+        points[index].run.captured = false;
+        let fitted = analyse(&points, FALL, 15.5e-12, 93.7e-12).unwrap();
+        assert!(fitted.floor > 1e-20 && fitted.fit_min > 1e-19, "{fitted:?}");
+    }
+
+    #[test]
+    fn resolution_before_the_fall_or_a_missing_point_fails() {
+        // every run resolved before the clock fell: the master, not the slave
+        let err = analyse(&canned(), 3e-9, 15.5e-12, 93.7e-12).unwrap_err();
+        assert!(format!("{err:#}").contains("too few"), "{err:#}");
+        let output = Output::default();
+        assert!(read_points(&output, 1.2).is_err());
+    }
+
+    #[test]
+    fn the_fall_comes_where_the_masters_line_reaches_its_depth_and_not_before_the_nominal() {
+        let mut row = sample_row("sg13g2_dfrbp_1", 25.0, "rise");
+        row.tau = 65.65e-12;
+        row.c_res_captured = Some(-1.5526e-9);
+        let fall = fall_time(&row).unwrap();
+        assert!((fall - 564e-12).abs() < 1e-18, "{fall:e}");
+        // a nominal just past the fall, and one just short of it
+        row.tcq_nom = 564.1e-12;
+        assert!(fall_time(&row).unwrap_err().to_string().contains("before the nominal"));
+        row.tcq_nom = 563.9e-12;
+        assert!(fall_time(&row).is_ok());
+        row.c_res_captured = None;
+        assert!(fall_time(&row).is_err());
+    }
 }

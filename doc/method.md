@@ -209,6 +209,37 @@ T_MW = t_setup + t_hold is written beside T_W for each data edge, at the metasta
 
 `resfit verify --liberty DIR` reads each library that the table names (DIR/CORNER/CELL.lib), and for both arcs and both data edges searches afresh at four points between the grid: the middle of the last D interval on the first CLK slew, the first D slew in the middle of the last CLK interval, and the middles of the first and of the last intervals of both axes. Each search starts from the table's bilinear value, as OpenSTA looks it up (`lookup`), and every point must lie within 2 ps of it.
 
+## Slave loop
+
+The metastability bench holds the clock high, so its windows describe the master loop alone. A flip-flop whose master still hangs when the clock falls hands an unresolved level to its slave: the pass gate from the master (XN9 and XP9 of sg13g2_dfrbp_1) closes, the slave's feedback closes, and the slave loop (net5 and net2, `slave` in cells.toml) resolves with its own τ (`meta::slave`). The slave bench is the metastability bench with one more clock edge: the clock falls at t_fall after the capture event, where the master's storage-node line of the captured side reaches 1e-14 s, rounded to the picosecond, so that the master is inside its fitted range and far from resolved. Its runs stop as the metastability runs do, with the slave's nodes and Q at the rails of one state.
+
+The slave does not hang at the master's balance point: the level the slave needs is not the master's balance level, so the master must have left its balance by a given amount when the clock falls. The bench therefore searches its own balance point t_b,slave with the guarded search, in a bracket of ±1 ps about the master's, and sweeps ε from it, three magnitudes a decade from 1e-15 s down to the master sweep's deepest offset on both sides. τ_slave is the common slope of the slave's node resolution time against ln|ε| on both sides, over the offsets above ten times the sweep's own floor that resolve after the fall, in the longest run whose local slopes stay within 10 percent of their median. Each side's line comes from Q's last crossing after the fall with τ_slave held, and carries stated ranges of its own as the master's windows do. The table holds τ_slave, t_fall, t_b,slave, the floor, the fit region of ε, each side's intercept c_slave and the ranges.
+
+The slave loop of sg13g2_dfrbp_1 at typ (release run `74dc17a4d3a8-release-2026-12-21`, reports/typ.md, section Slave loop):
+
+| Data edge | t_fall (ps) | t_b,slave − t_b (s) | τ (ps) | τ_slave (ps) | Fit region of ε (s) | Slave line on Q |
+|---|---:|---:|---:|---:|---|---|
+| rise | 564 | 6.2e-15 | 65.65 | 91.90 | 4.6e-22 to 1.0e-15 | captured side; Q never crosses on the missed side |
+| fall | 586 | 3.6e-15 | 65.65 | 91.60 | 2.2e-22 to 4.6e-16 | missed side; on the captured side Q falls 141 ps after the clock at every ε and makes no late crossing |
+
+τ_slave is 1.4 times τ, so a picosecond of resolution after the fall is worth 1/1.4 of one before it. Its line is straight from about 2e-17 s down to the floor, and the runs at 1e-15 s resolve up to 91 ps ahead of it, where the handed-over level is no longer linear in ε. The slave bench took 165 runs and 633 core-seconds for the two edges, which is why the CI sample leaves it out (signoff/pending, plan:mtbf:slave_loop_ci).
+
+The line was checked against two plain two-stage decks (`meta::second_sim`). With the clock falling at t_fall and D 1e-17 s ahead of t_b,slave, stage 1's Q crossed 1245.30 ps after the capture event against 1240.47 ps from the line, within 4.84 ps of a bound of 31.85 ps (half of τ_slave ln 2), and stage 2 took the new data; 1e-17 s behind, Q1 stayed low. Stage 2's D hangs on Q1 through an ideal buffer there, because with stage 2's D on Q1 itself the slave hung more than 1e-17 s away from t_b,slave: the load on Q reaches the slave's node through net1, and moved the slave's balance point. With the clock falling 300 ps later, at 864 ps, a search in the same deck put the slave's balance point 4.9e-17 s from the master's, and D 1e-18 s ahead of it gave Q1 at 1332.58 ps against 1332.15 ps from the moved line; the line left at the bench's fall would have given 1452.07 ps (`a_later_fall_meets_the_moved_slave_line`, outside the default run, run once for this section).
+
+## MTBF of a synchronizer chain
+
+`resfit mtbf` (`mtbf`) reads results/metastability.csv and a chain file with one `[[crossing]]` each: name, source and destination clock in MHz, the destination clock's duty cycle, f_D in changes per microsecond, the stage count N, the cell, and optionally each resolving stage's settling time in ps (`settling_ps`) and, for a latch chain, each stage's transparent phase. tests/cases/chains.toml is an example. For each crossing and each corner and temperature of the cell it prints log10 of the MTBF in seconds and in years, the margin against the required MTBF (from `--required-years`, else the crossing's, else the file's), the label of each loop's window, and the least MTBF with the corner that gives it.
+
+    1 / MTBF = f_C f_D / 2 × Σ_edges,sides W(t_1) × Π_{i ≥ 2} W(t_CQ,nom + S_i) / W(t_CQ,nom)
+
+with t_1 = t_CQ,nom + S_1. W(t) is a side's window for Q's last crossing later than t after the capture event. Up to the handover t_h = t_high + d_Q, with d_Q = c − c_res of the side (or of the other side where this one has no window), it is the master's line e^{(c − t)/τ}. Past it, it is the slave's line moved to the chain's clock, e^{(c_slave + (t_high − t_fall)(1 − τ_slave/τ) − t)/τ_slave}. The level handed over grows as e^{t_high/τ} with the master's time high, and the slave then resolves from it with τ_slave, so a stage's exponent is S_master/τ + S_slave/τ_slave, and the slave's measured intercept carries the step between the two loops that a joined line would miss. Each resolving stage after the first multiplies by the smallest reduction W(t_CQ,nom + S_i) / W(t_CQ,nom) of any row and side with a window. The sum is taken in the log domain, so S/τ of thousands gives a finite result.
+
+Without settling times, S of each resolving stage is estimated as T − t_CQ,nom − t_setup, with t_CQ,nom of each data edge and the later t_setup of the two edges, and the printout says so. T is the clock period for a flip-flop chain. A latch chain must alternate phases, and each stage gets its hold phase, the time from its closing edge to the next stage's closing edge. N below 2, S ≤ 0, f_D = 0, f_D above the source clock, a duty cycle outside (0, 1), a latch cell in a flip-flop chain, phases given for a flip-flop, a latch chain on one phase, a garbled chain file and a cell or corner that the table lacks are errors.
+
+Each loop's window is judged against its own stated ranges: the master's at min(t_1, t_h), the slave's at t_1 − (t_high − t_fall)(1 − τ_slave/τ), the time on the slave bench whose handed-over level is the same. A time in a fitted or conservative range is modelled, one in an unmodelled range is labelled unmodelled, and one past the last range is labelled extrapolated along the fitted line, with the decades (t − t_end)/(τ ln 10) of that loop's own τ. A side in a no-late-crossing range adds nothing. reports/mtbf.md holds the per-corner table of 2- and 3-stage chains, written by `resfit mtbf --report`, and CI writes it again and fails when it differs.
+
+reports/mtbf.md gives the figures of sg13g2_dfrbp_1 at typ from release run `74dc17a4d3a8-release-2026-12-21`. Two stages meet 1000 years at 100 and 200 MHz and miss at 500 MHz and 1 GHz, and three stages miss at 1 GHz. At 200 MHz and 50 % duty the master's window is extrapolated past its deepest offset and the slave's past its own, and reports/mtbf.md gives the decades of each. Applying τ to the whole cycle of that chain (the second review's case 1) would have made its window 4.1 decades smaller and its MTBF as much larger.
+
 ## Run cache
 
 Every ngspice run is kept in build/cache under a SHA-256 key of everything that decides its outcome: the rendered deck, and for a pipe session every batch of commands sent before the answer, together with the kit's standard-cell netlist, every file of its ngspice model and OSDI folders, the .spiceinit and the output of `ngspice --version`. Only runs that passed every check of their session are kept. With `--reuse`, `resfit characterise` and `resfit verify` take the kept log of a run whose key is found instead of starting ngspice, and parse it exactly as a fresh one. A pipe session is answered from the cache for as long as every batch before has been. At the first batch the cache does not hold, ngspice is started and first given every earlier batch of the session, so that the process has the history the kept answers had, and from then on every batch is simulated. Each command ends with a line that says how many sessions and batches were reused.

@@ -1,6 +1,6 @@
 # Metastability at typ
 
-These figures were measured by run `d7530d896a64-release-2026-12-21` with direct ngspice transients at the typ corner (1.20 V). For every cell, temperature and data edge we sweep the data-edge offset δ on both sides of the balance point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to the nominal. Where Q's late events are too few in a row to fit, the window comes from the storage nodes, c = c_res + d_Q, with c_res the side's storage-node intercept and d_Q the delay from their resolution to Q's return at the deepest offsets that show it. T_W is the sum of the two windows. A flip-flop's nominal is t_CQ with data settled 1 ns before the capture event. Each side's fitted range ends below the first fitted offset, going up from the deepest, whose residual misses the held-out bound (5 % or 2 ps).
+These figures were measured by run `74dc17a4d3a8-release-2026-12-21` with direct ngspice transients at the typ corner (1.20 V). For every cell, temperature and data edge we sweep the data-edge offset δ on both sides of the balance point t_b. τ is the common slope of the storage-node resolution time against ln|δ| on both sides. Each side's window W comes from Q's last 50 % crossing, t_CQ = c − τ ln(|δ| / 1 s) with τ held, over the longest run of offsets whose local slope stays within 10 % of the loop's, and is referred to the nominal. Where Q's late events are too few in a row to fit, the window comes from the storage nodes, c = c_res + d_Q, with c_res the side's storage-node intercept and d_Q the delay from their resolution to Q's return at the deepest offsets that show it. T_W is the sum of the two windows. A flip-flop's nominal is t_CQ with data settled 1 ns before the capture event. Each side's fitted range ends below the first fitted offset, going up from the deepest, whose residual misses the held-out bound (5 % or 2 ps).
 
 A latch captures on its closing edge, and with data settled 1 ns earlier Q has followed D long before that edge. Its nominal is therefore the transparent D to Q delay t_DQ, and its windows fit t_CQ from the closing edge only at offsets where Q resolves after that edge.
 
@@ -36,14 +36,25 @@ Each side's window holds only inside its stated ranges of t_CQ, counted from the
 | sg13g2_dllrq_1 | 25 | rise | captured | none | none | unmodelled 215.0 to 860.7; no late crossing from 860.7 |
 | sg13g2_dllrq_1 | 25 | rise | missed | Q's last crossing | 5.01e-22 to 7.94e-21 | conservative 215.0 to 1311.7, line up to 58.1 later; fitted 1311.7 to 1475.4; unmodelled 1475.4 to 1570.8 |
 
+### Slave loop
+
+         The clock falls while the master still hangs, so that the slave loop closes on the level it was handed. The fall comes where          the master's storage-node line of the captured side reaches 1e-14 s, and ε counts from the offset at which the slave hangs.          τ_slave is the common slope of the slave's node resolution time against ln|ε| on both sides, and each side's window line comes          from Q's last crossing with τ_slave held. Ranges are of t_CQ on this bench, counted from the capture event.
+
+| Cell | Temp (C) | Data edge | Clock fall (ps) | t_b,slave (ps) | Floor (s) | τ_slave (ps) | Fit region (s) | Side | Ranges of t_CQ (ps) |
+|---|---:|---|---:|---:|---:|---:|---|---|---|
+| sg13g2_dfrbp_1 | 25 | fall | 586.0 | 97.2943 | 1.0e-23 | 91.60 | 2.2e-22 to 4.6e-16 | captured | unmodelled 601.5 to 726.7; no late crossing from 726.7 |
+| sg13g2_dfrbp_1 | 25 | fall | 586.0 | 97.2943 | 1.0e-23 | 91.60 | 2.2e-22 to 4.6e-16 | missed | unmodelled 601.5 to 793.2; conservative 793.2 to 1074.4, line up to 64.0 later; fitted 1074.4 to 2199.3; unmodelled 2199.3 to 2269.6 |
+| sg13g2_dfrbp_1 | 25 | rise | 564.0 | 93.7183 | 4.6e-23 | 91.90 | 4.6e-22 to 1.0e-15 | captured | unmodelled 579.5 to 817.3; conservative 817.3 to 1169.9, line up to 90.6 later; fitted 1169.9 to 2157.4 |
+| sg13g2_dfrbp_1 | 25 | rise | 564.0 | 93.7183 | 4.6e-23 | 91.90 | 4.6e-22 to 1.0e-15 | missed | no late crossing from 579.5 |
+
 ## Setup and hold of sg13g2_dfrbp_1
 
 Setup is the least data-to-clock time, and hold the least clock-to-data time, at which clock to Q stays within 10 % of its nominal value, with Q starting opposite to the level captured. Each point is found to 0.1 ps by a bracketed regula falsi search. Each axis of both arcs was probed at 16 steps across every interval of the kit's 4 by 4 constraint index, along both outer lines of the other axis and for both data edges. The index holds the kit's points and the fewest probed positions between which linear interpolation meets every probe within 1 ps. The runs and core-seconds of each arc include its probes.
 
 | Arc | index_1, D transition (1ns) | index_2, CLK transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest probe miss left (ps) |
 |---|---|---|---:|---:|---:|---:|---:|
-| setup_rising | 0.0186, 0.11193, 0.20526, 0.29859, 0.39192, 0.51636, 0.656355, 0.843015, 1.02968, 1.263, 1.49633, 1.80742, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.11193, 0.17415, 0.26748, 0.39192, 0.51636, 0.70302, 0.98301, 1.263, 1.65187, 2.11852, 2.5074 | 392 | 3442 | 8.8 | 1895.1 | 0.80 |
-| hold_rising | 0.0186, 0.11193, 0.17415, 0.26748, 0.39192, 0.51636, 0.70302, 0.936345, 1.263, 1.65187, 2.04075, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.29859, 0.39192, 0.51636, 0.749685, 1.07634, 1.263, 1.80742, 2.5074 | 312 | 3452 | 11.1 | 3694.9 | 0.96 |
+| setup_rising | 0.0186, 0.11193, 0.20526, 0.29859, 0.39192, 0.51636, 0.656355, 0.843015, 1.02968, 1.263, 1.49633, 1.80742, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.11193, 0.17415, 0.26748, 0.39192, 0.51636, 0.70302, 0.98301, 1.263, 1.65187, 2.11852, 2.5074 | 392 | 3442 | 8.8 | 2091.6 | 0.80 |
+| hold_rising | 0.0186, 0.11193, 0.17415, 0.26748, 0.39192, 0.51636, 0.70302, 0.936345, 1.263, 1.65187, 2.04075, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.20526, 0.29859, 0.39192, 0.51636, 0.749685, 1.07634, 1.263, 1.80742, 2.5074 | 312 | 3452 | 11.1 | 3751.9 | 0.96 |
 
 | Arc | Axis | Added point | Why it is needed |
 |---|---|---:|---|
@@ -87,7 +98,7 @@ Setup is the least data-to-clock time, and hold the least clock-to-data time, at
 
 ### History of D
 
-A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. Run `cbbb187f5311-release_history-2026-12-21` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast CLK point under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took 1442 runs and 2222.3 core-seconds, beside 6894 runs and 5590.0 core-seconds for this run's setup and hold tables. Values in ps.
+A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. Run `cbbb187f5311-release_history-2026-12-21` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast CLK point under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took 1442 runs and 2222.3 core-seconds, beside 6894 runs and 5843.5 core-seconds for this run's setup and hold tables. Values in ps.
 
 | setup, history | D rise, 0.0186 / 0.0186 | D rise, 0.0186 / 2.5074 | D rise, 2.5074 / 0.0186 | D rise, 2.5074 / 2.5074 | D rise, 2.24789 / 0.12038 | D fall, 0.0186 / 0.0186 | D fall, 0.0186 / 2.5074 | D fall, 2.5074 / 0.0186 | D fall, 2.5074 / 2.5074 | D fall, 2.24789 / 0.12038 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -139,8 +150,8 @@ Setup is the least time by which D must lead the closing edge of GATE so that th
 
 | Arc | index_1, D transition (1ns) | index_2, GATE transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest probe miss left (ps) |
 |---|---|---|---:|---:|---:|---:|---:|
-| setup_falling | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.65187, 2.11852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.07634, 1.263, 1.72965, 2.35185, 2.5074 | 312 | 3664 | 11.7 | 1721.9 | 1.00 |
-| hold_falling | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.65187, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.72965, 2.27407, 2.5074 | 312 | 3360 | 10.8 | 2753.1 | 0.85 |
+| setup_falling | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.65187, 2.11852, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.07634, 1.263, 1.72965, 2.35185, 2.5074 | 312 | 3664 | 11.7 | 1574.6 | 1.00 |
+| hold_falling | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.65187, 2.1963, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.72965, 2.27407, 2.5074 | 312 | 3360 | 10.8 | 2681.8 | 0.85 |
 
 | Arc | Axis | Added point | Why it is needed |
 |---|---|---:|---|
@@ -181,7 +192,7 @@ Setup is the least time by which D must lead the closing edge of GATE so that th
 
 ### History of D
 
-A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. Run `cbbb187f5311-release_history-2026-12-21` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast GATE point under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took 2229 runs and 1964.9 core-seconds, beside 7024 runs and 4475.0 core-seconds for this run's setup and hold tables. Values in ps.
+A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. Run `cbbb187f5311-release_history-2026-12-21` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast GATE point under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took 2229 runs and 1964.9 core-seconds, beside 7024 runs and 4256.4 core-seconds for this run's setup and hold tables. Values in ps.
 
 | setup, history | D rise, 0.0186 / 0.0186 | D rise, 0.0186 / 2.5074 | D rise, 2.5074 / 0.0186 | D rise, 2.5074 / 2.5074 | D rise, 2.11852 / 0.14304 | D fall, 0.0186 / 0.0186 | D fall, 0.0186 / 2.5074 | D fall, 2.5074 / 0.0186 | D fall, 2.5074 / 2.5074 | D fall, 2.11852 / 0.14304 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -237,8 +248,8 @@ Setup is the least time by which D must lead the closing edge of GATE_N so that 
 
 | Arc | index_1, D transition (1ns) | index_2, GATE_N transition (1ns) | Entries | ngspice runs | Runs an entry | Core-seconds | Largest probe miss left (ps) |
 |---|---|---|---:|---:|---:|---:|---:|
-| setup_rising | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.72965, 2.27407, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.72965, 2.27407, 2.5074 | 312 | 5360 | 17.2 | 2429.4 | 0.90 |
-| hold_rising | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.72965, 2.27407, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.80742, 2.5074 | 288 | 3228 | 11.2 | 2948.6 | 1.00 |
+| setup_rising | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.72965, 2.27407, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.70302, 0.98301, 1.263, 1.72965, 2.27407, 2.5074 | 312 | 5360 | 17.2 | 2612.3 | 0.90 |
+| hold_rising | 0.0186, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.72965, 2.27407, 2.5074 | 0.0186, 0.04971, 0.08082, 0.14304, 0.23637, 0.36081, 0.51636, 0.749685, 1.02968, 1.263, 1.80742, 2.5074 | 288 | 3228 | 11.2 | 3144.7 | 1.00 |
 
 | Arc | Axis | Added point | Why it is needed |
 |---|---|---:|---|
@@ -278,7 +289,7 @@ Setup is the least time by which D must lead the closing edge of GATE_N so that 
 
 ### History of D
 
-A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. Run `cbbb187f5311-release_history-2026-12-21` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast GATE_N point under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took 2216 runs and 2270.8 core-seconds, beside 8588 runs and 5378.0 core-seconds for this run's setup and hold tables. Values in ps.
+A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. Run `cbbb187f5311-release_history-2026-12-21` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast GATE_N point under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of histories, that lies within 0.5 ps of the most conservative value at every probed point. The curve took 2216 runs and 2270.8 core-seconds, beside 8588 runs and 5756.9 core-seconds for this run's setup and hold tables. Values in ps.
 
 | setup, history | D rise, 0.0186 / 0.0186 | D rise, 0.0186 / 2.5074 | D rise, 2.5074 / 0.0186 | D rise, 2.5074 / 2.5074 | D rise, 2.27407 / 0.14304 | D fall, 0.0186 / 0.0186 | D fall, 0.0186 / 2.5074 | D fall, 2.5074 / 0.0186 | D fall, 2.5074 / 2.5074 | D fall, 2.27407 / 0.14304 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -330,25 +341,26 @@ Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest s
 
 ## Budget
 
-The first two columns are those of run `7f8c7fe0eb93-release-2026-12-21`, whose report this one replaced.
+The first two columns are those of run `d7530d896a64-release-2026-12-21`, whose report this one replaced.
 
 | Step | ngspice runs before | Core-seconds before | ngspice runs | Core-seconds |
 |---|---:|---:|---:|---:|
-| delay arcs and pin capacitance, sg13g2_dfrbp_1 | 203 | 435.9 | 203 | 560.0 |
-| delay arcs and pin capacitance, sg13g2_dlhq_1 | 330 | 192.1 | 330 | 215.1 |
-| delay arcs and pin capacitance, sg13g2_dllrq_1 | 295 | 209.5 | 295 | 252.3 |
-| balance point and nominal | 213 | 346.0 | 213 | 463.6 |
-| offset sweep | 636 | 1197.2 | 636 | 1468.2 |
-| setup arc, sg13g2_dfrbp_1 | 3442 | 1940.8 | 3442 | 1895.1 |
-| hold arc, sg13g2_dfrbp_1 | 3452 | 3501.3 | 3452 | 3694.9 |
-| tolerance check, sg13g2_dfrbp_1 | 10 | 21.4 | 10 | 20.3 |
-| full-length check, sg13g2_dfrbp_1 | 162 | 130.6 | 162 | 195.1 |
-| setup arc, sg13g2_dlhq_1 | 3664 | 1485.4 | 3664 | 1721.9 |
-| hold arc, sg13g2_dlhq_1 | 3360 | 2406.1 | 3360 | 2753.1 |
-| tolerance check, sg13g2_dlhq_1 | 12 | 12.6 | 12 | 15.8 |
-| full-length check, sg13g2_dlhq_1 | 156 | 100.0 | 156 | 100.9 |
-| setup arc, sg13g2_dllrq_1 | 5360 | 2220.0 | 5360 | 2429.4 |
-| hold arc, sg13g2_dllrq_1 | 3228 | 2679.8 | 3228 | 2948.6 |
-| tolerance check, sg13g2_dllrq_1 | 11 | 13.8 | 11 | 15.1 |
-| full-length check, sg13g2_dllrq_1 | 224 | 143.9 | 224 | 146.9 |
-| Total | 24758 | 17036.4 | 24758 | 18896.2 |
+| delay arcs and pin capacitance, sg13g2_dfrbp_1 | 203 | 560.0 | 203 | 981.5 |
+| delay arcs and pin capacitance, sg13g2_dlhq_1 | 330 | 215.1 | 330 | 298.5 |
+| delay arcs and pin capacitance, sg13g2_dllrq_1 | 295 | 252.3 | 295 | 310.3 |
+| balance point and nominal | 213 | 463.6 | 213 | 533.9 |
+| offset sweep | 636 | 1468.2 | 636 | 1696.5 |
+| slave loop | – | – | 165 | 632.6 |
+| setup arc, sg13g2_dfrbp_1 | 3442 | 1895.1 | 3442 | 2091.6 |
+| hold arc, sg13g2_dfrbp_1 | 3452 | 3694.9 | 3452 | 3751.9 |
+| tolerance check, sg13g2_dfrbp_1 | 10 | 20.3 | 10 | 20.7 |
+| full-length check, sg13g2_dfrbp_1 | 162 | 195.1 | 162 | 143.3 |
+| setup arc, sg13g2_dlhq_1 | 3664 | 1721.9 | 3664 | 1574.6 |
+| hold arc, sg13g2_dlhq_1 | 3360 | 2753.1 | 3360 | 2681.8 |
+| tolerance check, sg13g2_dlhq_1 | 12 | 15.8 | 12 | 14.1 |
+| full-length check, sg13g2_dlhq_1 | 156 | 100.9 | 156 | 110.4 |
+| setup arc, sg13g2_dllrq_1 | 5360 | 2429.4 | 5360 | 2612.3 |
+| hold arc, sg13g2_dllrq_1 | 3228 | 2948.6 | 3228 | 3144.7 |
+| tolerance check, sg13g2_dllrq_1 | 11 | 15.1 | 11 | 12.8 |
+| full-length check, sg13g2_dllrq_1 | 224 | 146.9 | 224 | 150.5 |
+| Total | 24758 | 18896.3 | 24923 | 20762.0 |
