@@ -273,6 +273,13 @@ pub fn figure(rows: &[&Row], chain: &Chain, available: &[f64], given: Option<&[f
         }
     }
     ensure!(gains.iter().all(|g| g.is_finite()), "{} {}: no side has a window at the nominal, so the later stages' gain is unknown", rows[0].cell, rows[0].corner);
+    if terms.is_empty() && master.worse(slave) == Label::Unmodelled {
+        bail!(
+            "{} {}: no side has a window at t_CQ,nom + S, and an unmodelled range lies there, so the MTBF is unknown",
+            rows[0].cell,
+            rows[0].corner
+        );
+    }
     let log10_s = match log_sum_exp(&terms) {
         None => f64::INFINITY,
         Some(ln_sum) => {
@@ -739,6 +746,22 @@ mod tests {
         assert!(crossing_figures(&latch, &alternating, None).is_ok());
         latch[1].nominal = "t_CQ".into();
         assert!(error_of(&latch, &alternating).contains("disagree"));
+    }
+
+    #[test]
+    fn no_window_over_an_unmodelled_range_is_unknown_and_over_no_event_infinite() {
+        let mut rows = synthetic("typ", 60e-12, -1.2e-9);
+        let chain = crossing("sg13g2_dfrbp_1", 200.0, 0.99, 2);
+        // the missed side's intercept places the handover, its range says no event
+        for row in rows.iter_mut() {
+            row.c_missed = row.c_captured.take();
+            row.ranges_captured = "unmodelled:2e-10:6e-9".parse().unwrap();
+        }
+        assert!(error_of(&rows, &chain).contains("MTBF is unknown"));
+        for row in rows.iter_mut() {
+            row.ranges_captured = "unmodelled:2e-10:4e-9 none:4e-9:inf".parse().unwrap();
+        }
+        assert_eq!(log10_of(&rows, &chain).unwrap(), f64::INFINITY);
     }
 
     #[test]
