@@ -1,17 +1,18 @@
 # CI time on two cores
 
-`.ci/run` was timed on a clean clone of commit 795d6d7, pinned to two cores with `taskset -c 0,1` and started with an empty HOME. It ended green in 3451 s (SIGNOFF OPEN, with only pending rows open, all three planted faults caught). The sample holds sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ. This commit adds the stated ranges of t_CQ and the window from the storage nodes, which change no deck, and the planted fault edges_swapped, which simulates five sessions of its own. Commit a5b75e9 is the timing under the chosen histories of D, 6a4362d before them, 6fd9e29 had the run cache and the latch in the sample but the committed halving index, and afa1282 was the last timing with sg13g2_dfrbp_1 alone.
+`.ci/run` was timed on a clean clone of commit 0de9fa7, pinned to two cores with `taskset -c 0,1` and started with an empty HOME. It ended green in 3550 s (SIGNOFF OPEN, with only pending rows open, all three planted faults caught). The sample holds sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ. This commit adds the MTBF calculator's stage, which prints every crossing of tests/cases/chains.toml from the committed table and writes reports/mtbf.md again, and the two-stage plain deck of the unit tests (two runs). The sample leaves the slave loop out (ci/sample.toml), so its decks are those of 795d6d7. Commit 795d6d7 is the timing with the stated ranges and the third planted fault, a5b75e9 the timing under the chosen histories of D, 6a4362d before them, 6fd9e29 had the run cache and the latch in the sample but the committed halving index, and afa1282 was the last timing with sg13g2_dfrbp_1 alone.
 
-| Stage | afa1282 (s) | 6fd9e29 (s) | 6a4362d (s) | a5b75e9 (s) | 795d6d7 (s) |
-|---|---:|---:|---:|---:|---:|
-| release build | 69 | 90 | 75 | 103 | 147 |
-| unit tests | 121 | 296 | 245 | 299 | 343 |
-| sample characterisation | 1063 | 1992 | 1876 | 2127 | 2416 |
-| held-out gate and setup and hold gate | 85 | 48 | 60 | 134 | 197 |
-| signoff | 400 | 93 | 106 | 106 | 348 |
-| total | 1738 | 2519 | 2362 | 2769 | 3451 |
+| Stage | afa1282 (s) | 6fd9e29 (s) | 6a4362d (s) | a5b75e9 (s) | 795d6d7 (s) | 0de9fa7 (s) |
+|---|---:|---:|---:|---:|---:|---:|
+| release build | 69 | 90 | 75 | 103 | 147 | 128 |
+| unit tests | 121 | 296 | 245 | 299 | 343 | 336 |
+| MTBF calculator | – | – | – | – | – | 0 |
+| sample characterisation | 1063 | 1992 | 1876 | 2127 | 2416 | 2523 |
+| held-out gate and setup and hold gate | 85 | 48 | 60 | 134 | 197 | 211 |
+| signoff | 400 | 93 | 106 | 106 | 348 | 352 |
+| total | 1738 | 2519 | 2362 | 2769 | 3451 | 3550 |
 
-The limit is 60 minutes and the target 45. This run ends 149 s inside the limit and misses the target by 751 s, so the margin is thin. The sample took the same 4908 runs as at a5b75e9 but 4643 core-seconds against 4074 (build/sample/reports/typ.md of run `795d6d7ee049-sample-2026-12-21`), so its runs were 14 % slower on this occasion with the same decks, and the build, unit test and gate stages grew alike. The gates did the same work as before: the held-out gate took all its sessions from the sample's run cache (worst point 0.460 of its bound, on the falling missed side of sg13g2_dfrbp_1, which the gate now judges at five points), and the setup and hold gate passed on 32 points (worst 0.75 ps). The signoff stage grew by 242 s with the third planted fault (Planted faults below).
+The limit is 60 minutes and the target 45. This run ends 50 s inside the limit and misses the target by 850 s, so the margin is thinner than at 795d6d7 and a slower host can take CI past the limit. The sample took the same 4908 runs as at 795d6d7 but 4854 core-seconds against 4643 (build/sample/reports/typ.md of run `0de9fa73a3b5-sample-2026-12-21`), so its runs were 4.5 % slower with the same decks; at a5b75e9 they took 4074. The unit tests took 7 s less with the two new runs, and the calculator's stage under a second. The slave loop would add about 320 s on two cores (signoff/pending, plan:mtbf:slave_loop_ci), which CI cannot take until other stages are cut.
 
 ## Histories of D
 
@@ -34,7 +35,7 @@ The whole release took 24758 runs against 26380. The gain is all in the grid fil
 
 ## Planted faults
 
-signoff copies the project with its build, so each copy finds the sample's build/cache. The figures are from the signoff stage of commit 795d6d7, where the three faulty copies ran side by side on the two cores and the faults check took 327 s (86 s with the first two alone at 6a4362d).
+signoff copies the project with its build, so each copy finds the sample's build/cache. The figures are from the signoff stage of commit 795d6d7, where the three faulty copies ran side by side on the two cores and the faults check took 327 s (331 s at 0de9fa7, 86 s with the first two alone at 6a4362d). Outside CI, a copy of the project at commit b740ab7 with the window_times_1000 patch rebuilt on two pinned cores in 112 s when its target folder was copied with `cp -r`, which gives the dependencies' build outputs new times so that they are built again, in 63 s with `cp -a`, which rebuilt resfit alone, and in 72 s with resfit at opt-level 1, so a cheaper optimisation level is no lever.
 
 | Copy | Rebuild of `resfit` (s) | Whole check (s) | Sessions reused | Pipe batches reused | Catch |
 |---|---:|---:|---:|---:|---|
