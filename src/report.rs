@@ -243,11 +243,12 @@ fn slave_table(text: &mut String, rows: &[&Row]) -> Result<()> {
     text.push_str("| Cell | Temp (C) | Data edge | Clock fall (ps) | t_b,slave (ps) | Floor (s) | τ_slave (ps) | Fit region (s) | Side | Ranges of t_CQ (ps) |\n");
     text.push_str("|---|---:|---|---:|---:|---:|---:|---|---|---|\n");
     for row in measured {
-        let field = |value: Option<f64>, name: &str| value.ok_or_else(|| anyhow!("{} {} {}: τ_slave is written without its {name}", row.cell, row.corner, row.edge));
-        let (fall, t_b, floor) = (field(row.fall_slave, "clock fall")?, field(row.t_b_slave, "balance point")?, field(row.floor_slave, "floor")?);
-        let (tau, low, high) = (field(row.tau_slave, "τ")?, field(row.fit_slave_min, "fit region")?, field(row.fit_slave_max, "fit region")?);
+        row.check_slave_loop()?;
+        let figure = |value: Option<f64>| value.expect("a checked slave loop");
+        let (fall, t_b, floor) = (figure(row.fall_slave), figure(row.t_b_slave), figure(row.floor_slave));
+        let (tau, low, high) = (figure(row.tau_slave), figure(row.fit_slave_min), figure(row.fit_slave_max));
         for side in [Side::Captured, Side::Missed] {
-            let ranges = row.slave_ranges(side).ok_or_else(|| anyhow!("{} {} {}: τ_slave is written without the {} side's ranges", row.cell, row.corner, row.edge, side.name()))?;
+            let ranges = row.slave_ranges(side).expect("a checked slave loop");
             let _ = writeln!(
                 text,
                 "| {} | {} | {} | {:.1} | {:.4} | {:.1e} | {:.2} | {:.1e} to {:.1e} | {} | {} |",
@@ -656,10 +657,11 @@ mod tests {
         row.floor_slave = Some(4.6e-23);
         row.fit_slave_min = Some(4.6e-22);
         row.fit_slave_max = Some(1e-16);
+        row.c_slave_captured = Some(-2.357e-9);
         row.ranges_slave_captured = Some("unmodelled:5.795e-10:1.03e-9 fitted:1.03e-9:2.16e-9".parse().unwrap());
         row.ranges_slave_missed = Some("none:5.795e-10:inf".parse().unwrap());
         let err = corner_report("typ", &[row.clone()], &[], &budget(), &[], "0123456789ab-release-2025-01-01", None).unwrap_err();
-        assert!(err.to_string().contains("without its clock fall"), "{err}");
+        assert!(err.to_string().contains("written without its clock fall"), "{err}");
         row.fall_slave = Some(564e-12);
         let report = corner_report("typ", &[row], &[], &budget(), &[], "0123456789ab-release-2025-01-01", None).unwrap();
         assert!(report.contains("| sg13g2_dfrbp_1 | 25 | rise | 564.0 | 93.7183 | 4.6e-23 | 91.80 | 4.6e-22 to 1.0e-16 | missed | no late crossing from 579.5 |"), "{report}");

@@ -113,6 +113,35 @@ impl Row {
         }
     }
 
+    /// The slave loop's fields are all written or all empty, and a side's intercept
+    /// comes with a fitted range on that side.
+    pub fn check_slave_loop(&self) -> Result<()> {
+        let figures = [
+            ("τ", self.tau_slave),
+            ("clock fall", self.fall_slave),
+            ("balance point", self.t_b_slave),
+            ("floor", self.floor_slave),
+            ("fit region", self.fit_slave_min),
+            ("fit region", self.fit_slave_max),
+        ];
+        let ranges = [("captured", &self.ranges_slave_captured), ("missed", &self.ranges_slave_missed)];
+        let written = figures.iter().any(|f| f.1.is_some()) || ranges.iter().any(|r| r.1.is_some()) || self.c_slave_captured.is_some() || self.c_slave_missed.is_some();
+        if !written {
+            return Ok(());
+        }
+        let name = format!("{} {} {}", self.cell, self.corner, self.edge);
+        if let Some((missing, _)) = figures.iter().find(|f| !f.1.is_some_and(f64::is_finite)) {
+            bail!("{name}: the slave loop is written without its {missing}");
+        }
+        for side in [Side::Captured, Side::Missed] {
+            let Some(ranges) = self.slave_ranges(side) else { bail!("{name}: the slave loop is written without the {} side's ranges", side.name()) };
+            if self.slave_intercept(side).is_some() != ranges.fitted().next().is_some() {
+                bail!("{name}: the slave loop's {} side has an intercept without a fitted range, or a fitted range without one", side.name());
+            }
+        }
+        Ok(())
+    }
+
     pub fn slave_intercept(&self, side: Side) -> Option<f64> {
         match side {
             Side::Captured => self.c_slave_captured,
@@ -171,6 +200,7 @@ pub fn read_rows(path: &Path) -> Result<Vec<Row>> {
     let mut rows = Vec::new();
     for (index, record) in reader.deserialize().enumerate() {
         let row: Row = record.with_context(|| format!("{}: garbled row {}", path.display(), index + 2))?;
+        row.check_slave_loop().with_context(|| format!("{}: garbled row {}", path.display(), index + 2))?;
         rows.push(row);
     }
     if rows.is_empty() {
@@ -254,9 +284,31 @@ pub(crate) mod tests {
         slave.c_slave_captured = Some(-2.35e-9);
         slave.ranges_slave_captured = Some("unmodelled:5.795e-10:1.03e-9 fitted:1.03e-9:2.16e-9".parse().expect("canned ranges"));
         slave.ranges_slave_missed = Some("none:5.795e-10:inf".parse().expect("canned ranges"));
-        let rows = vec![sample_row("sg13g2_dfrbp_1", 25.0, "rise"), slave];
+        for field in [4e-23, 4e-22, 1e-15, 564e-12, 93.7e-12] {
+            assert!(slave.check_slave_loop().is_err(), "a slave loop without all its figures passed");
+            match field {
+                f if f == 4e-23 => slave.floor_slave = Some(f),
+                f if f == 4e-22 => slave.fit_slave_min = Some(f),
+                f if f == 1e-15 => slave.fit_slave_max = Some(f),
+                f if f == 564e-12 => slave.fall_slave = Some(f),
+                f => slave.t_b_slave = Some(f),
+            }
+        }
+        slave.check_slave_loop().unwrap();
+        let rows = vec![sample_row("sg13g2_dfrbp_1", 25.0, "rise"), slave.clone()];
         write_rows(&path, &rows).unwrap();
         assert_eq!(read_rows(&path).unwrap(), rows);
+
+        // a written slave loop missing a figure, or an intercept on a side with no fitted range
+        for (garbled, what) in [
+            (Row { fall_slave: None, ..slave.clone() }, "clock fall"),
+            (Row { c_slave_missed: Some(-2.4e-9), ..slave.clone() }, "intercept without a fitted range"),
+            (Row { c_slave_captured: None, ..slave.clone() }, "fitted range without one"),
+        ] {
+            write_rows(&path, &[garbled]).unwrap();
+            let err = format!("{:#}", read_rows(&path).unwrap_err());
+            assert!(err.contains("garbled row 2") && err.contains(what), "{err}");
+        }
 
         let text = std::fs::read_to_string(&path).unwrap();
         assert!(text.contains(",4.123e-11,"), "{text}");
