@@ -480,9 +480,12 @@ fn history_section(text: &mut String, summary: &ConstraintSummary) -> Result<()>
     let _ = writeln!(
         text,
         "### History of D\n\n\
-         A history is the quiet time q of D at its old level, from the end of D's earlier move to that level to the start of the \
-         measured D edge (setup) or of the clock ramp (hold), the slew of that earlier move (fast: the index's fastest, own: the \
-         point's own D slew), and for a latch whether its start sequence closes and reopens it (open: never closed). The \
+         A history is the quiet time q of D at its old level before the start of the measured D edge (setup) or of the clock \
+         ramp (hold), and what came before it: D's earlier move to the old level at the index's fastest slew (fast) or the \
+         point's own D slew (own), with q from the end of that move, or no earlier move (still), where D has held the old level \
+         from time zero through the start sequence's capture and q runs from the reopen, on setup to the swept edge of a run \
+         with D settled 1 ns before the clock ramp. A flip-flop's hold has no still history, because a capture of the old \
+         level leaves Q where the measured edge puts it. On a latch, open means its start sequence never closes it. The \
          shortest q is the least the bench places at each point, and operating means D quiet from the operating point on. \
          Run `{}` searched each arc and data edge at the four corners of the kit's index and at the slow D, fast {} point \
          under every history it can place there (– where it cannot). Each table takes the cheapest history, or pair of \

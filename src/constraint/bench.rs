@@ -253,7 +253,7 @@ pub struct Timeline {
     data_fraction: f64,
     /// quiet time of D at its old level, none where D is quiet from the operating point
     quiet: Option<f64>,
-    /// slew of D's earlier moves, in the header's time unit
+    /// slew of D's earlier moves, in the header's time unit; the fastest where D makes none
     earlier_slew: f64,
     /// the bench's least offset, where the capture must fail
     pub floor: f64,
@@ -303,20 +303,28 @@ pub struct ConstraintBench<'a> {
 /// (hold). Setup starts at the old level, so the start sequence captures it, and
 /// then D goes to the new level and back before the quiet time. Hold starts at the
 /// new level, so Q starts there, and D's earlier move takes it to the old level.
-/// From the operating point D never moves before the measured edges, and a
-/// flip-flop runs no start sequence.
+/// With no earlier move D starts at the old level, the start sequence captures it,
+/// and D stays there up to the measured edges. From the operating point D never
+/// moves before them either, and a flip-flop runs no start sequence.
 fn history_stimulus(cell: &Cell, role: Role, edge: Edge, history: &History) -> Result<Stimulus> {
     ensure!(history.closes || cell.kind == Kind::Latch, "{}: a flip-flop's start sequence always captures, so its history must close it", cell.name);
+    ensure!(
+        history.applies(cell.kind, role),
+        "{}: on a flip-flop's hold a capture of the old level leaves Q at the level the measured edge captures, so {history} cannot stand before it",
+        cell.name
+    );
     let captured = if role == Role::Setup { edge } else { edge.opposite() };
     let old_high = edge == Edge::Fall;
     let operating = history.quiet == Quiet::Operating;
+    let still = history.earlier == Earlier::Still;
     let steps: Vec<Step> = match (operating, cell.kind) {
         (true, Kind::Flipflop) => Vec::new(),
         _ => cell.start_sequence(captured).iter().copied().filter(|step| history.closes || *step != Step::Capture).collect(),
     };
-    let start_high = if role == Role::Setup || operating { old_high } else { !old_high };
+    ensure!(!still || steps.contains(&Step::Capture), "{}: {history} needs a capture in the start sequence of cells.toml", cell.name);
+    let start_high = if role == Role::Setup || operating || still { old_high } else { !old_high };
     let mut plan = start_stimulus(cell, start_high, &steps)?;
-    if !operating {
+    if !operating && !still {
         if role == Role::Setup {
             plan.push(&cell.data, !old_high, Event::Away);
         }
@@ -454,19 +462,26 @@ impl<'a> ConstraintBench<'a> {
     }
 
     /// The quiet time, s, and earlier slew that `history` places at a point of D
-    /// slew `own` and clock slew `clock_slew`; none where D is quiet from the
-    /// operating point and makes no earlier move.
-    pub fn placement(&self, history: &History, own: f64, clock_slew: f64) -> Option<(f64, f64)> {
+    /// slew `own` and clock slew `clock_slew`, with no slew where D makes no
+    /// earlier move; none where D is quiet from the operating point.
+    pub fn placement(&self, history: &History, own: f64, clock_slew: f64) -> Option<(f64, Option<f64>)> {
         let quiet = match history.quiet {
             Quiet::Operating => return None,
             Quiet::Shortest => self.shortest_quiet(own, clock_slew),
             Quiet::Time(q) => q,
         };
         let slew = match history.earlier {
-            Earlier::Fastest => self.fastest_slew(),
-            Earlier::Own => own,
+            Earlier::Still => None,
+            Earlier::Fastest => Some(self.fastest_slew()),
+            Earlier::Own => Some(own),
         };
         Some((quiet, slew))
+    }
+
+    /// End of the start sequence's reopen, s, where the quiet time of a history
+    /// with no earlier move starts.
+    fn reopened(&self) -> f64 {
+        T_REOPEN + self.fast_ramp
     }
 
     /// Times of runs whose swept D edge has `data_slew` under the history placed
@@ -485,16 +500,22 @@ impl<'a> ConstraintBench<'a> {
         let data_fraction = threshold_fraction(self.corner, data_rises);
         let placed = self.placement(&self.history, own, clock_slew);
         let quiet = placed.map(|(q, _)| q);
-        let earlier_slew = placed.map_or(self.fastest_slew(), |(_, slew)| slew);
+        let moved = placed.and_then(|(_, slew)| slew);
+        let earlier_slew = moved.unwrap_or(self.fastest_slew());
         let back = full_ramp(self.corner, earlier_slew, !data_rises);
         let away = full_ramp(self.corner, earlier_slew, data_rises);
 
-        // the history's moves follow the start sequence's quiet time
+        // the history's moves follow the start sequence's quiet time; with no
+        // earlier move, q runs from the reopen to the point's own swept ramp with
+        // D settled SETTLED before the clock, so its nominal sees the same clock
         let start = self.quiet();
-        let capture = match (quiet, self.role) {
-            (None, _) => start + SETTLED + CLEAR + data_ramp,
-            (Some(q), Role::Setup) => start + away + DWELL + back + q + SETTLED + data_ramp,
-            (Some(q), _) => start + back + q,
+        let own_ramp = full_ramp(self.corner, own, data_rises);
+        let capture = match (quiet, moved, self.role) {
+            (None, _, _) => start + SETTLED + CLEAR + data_ramp,
+            (Some(q), None, Role::Setup) => self.reopened() + q + SETTLED + own_ramp,
+            (Some(q), None, _) => self.reopened() + q,
+            (Some(q), Some(_), Role::Setup) => start + away + DWELL + back + q + SETTLED + data_ramp,
+            (Some(q), Some(_), _) => start + back + q,
         };
         let clock_cross = capture + clock_fraction * clock_ramp;
         let stop = capture + clock_ramp + AFTER;
@@ -1098,7 +1119,7 @@ mod tests {
     const SLEWS: [(f64, f64); 4] = [(0.0186, 0.0186), (2.5074, 0.0186), (0.0186, 2.5074), (2.5074, 2.5074)];
 
     fn histories() -> Vec<History> {
-        ["shortest fast", "shortest own", "5ns fast", "5ns own", "operating"].iter().map(|h| h.parse().unwrap()).collect()
+        ["shortest fast", "shortest own", "5ns fast", "5ns own", "operating", "shortest still", "5ns still"].iter().map(|h| h.parse().unwrap()).collect()
     }
 
     /// The ramps of D, as (start, end, level reached).
@@ -1115,7 +1136,10 @@ mod tests {
             for edge in [Edge::Rise, Edge::Fall] {
                 let (old, new) = if edge == Edge::Rise { (0.0, corner.vdd()) } else { (corner.vdd(), 0.0) };
                 for history in histories() {
-                    let bench = constraint_bench(&cell, &corner, Role::Hold, edge, 9e-15, Tolerance::Constraint, history).unwrap();
+                    let Ok(bench) = constraint_bench(&cell, &corner, Role::Hold, edge, 9e-15, Tolerance::Constraint, history) else {
+                        assert!(cell.kind == Kind::Flipflop && history.earlier == Earlier::Still, "{} {edge} {history}", cell.name);
+                        continue;
+                    };
                     for (data_slew, clock_slew) in SLEWS {
                         let what = format!("{} {edge} {history} at {data_slew}, {clock_slew}", cell.name);
                         if !bench.places(data_slew, clock_slew) {
@@ -1134,6 +1158,16 @@ mod tests {
                                 None => {
                                     assert_eq!(ramps.len(), 1, "{what}: D moves before its swept ramp");
                                     assert_eq!(corners_of(&bench, &line, offset, "D")[0].1, old, "{what}");
+                                }
+                                Some(q) if history.earlier == Earlier::Still => {
+                                    // D at the old level from time zero, the clock ramp q after the reopen
+                                    assert_eq!(ramps.len(), 1, "{what}: D moves before its swept ramp");
+                                    assert_eq!(corners_of(&bench, &line, offset, "D")[0].1, old, "{what}");
+                                    let clock = corners_of(&bench, &line, offset, &cell.clock);
+                                    let reopened = clock.iter().filter(|(t, _)| *t < line.capture).map(|(t, _)| *t).fold(0.0, f64::max);
+                                    assert!((line.capture - reopened - q).abs() < 1e-18, "{what}: {clock:?}");
+                                    assert_eq!(clock.len(), 7, "{what}: the start sequence closes and reopens the latch");
+                                    assert!(swept.0 >= reopened + LATCH_LAG - 1e-18, "{what}");
                                 }
                                 Some(q) => {
                                     // the earlier move to the old level, q before the clock ramp and never before the swept ramp
@@ -1167,7 +1201,7 @@ mod tests {
     }
 
     #[test]
-    fn setup_moves_d_away_and_back_the_quiet_time_before_its_swept_edge() {
+    fn setup_moves_d_away_and_back_or_keeps_it_still_the_quiet_time_before_its_swept_edge() {
         let corner = typ_corner();
         let [dlhq, dllrq] = latches();
         for cell in [dfrbp_cell(), dlhq, dllrq] {
@@ -1188,6 +1222,22 @@ mod tests {
                             assert_eq!(corners_of(&bench, &line, offset, "D")[0].1, old, "{what}");
                             match line.quiet {
                                 None => assert_eq!(ramps.len(), 1, "{what}: D moves before its swept ramp"),
+                                Some(q) if history.earlier == Earlier::Still => {
+                                    // D at the old level from time zero, through the start sequence's capture of it
+                                    assert_eq!(ramps.len(), 1, "{what}: D moves before its swept ramp");
+                                    let clock = corners_of(&bench, &line, offset, &cell.clock);
+                                    assert_eq!(clock.len(), 7, "{what}: {clock:?}");
+                                    let reopened = clock[4].0;
+                                    assert_eq!(level_at(&clock, reopened), open_level, "{what}: the start sequence ends open");
+                                    // q from the reopen to the point's own swept ramp, D settled 1 ns before the clock ramp
+                                    let own = full_ramp(&corner, data_slew, edge == Edge::Rise);
+                                    assert!((line.capture - SETTLED - own - reopened - q).abs() < 1e-18, "{what}: {clock:?}");
+                                    assert!(swept.0 >= reopened + q - 1e-18, "{what}: D quiet for {:e} s after the reopen", swept.0 - reopened);
+                                    if offset == line.settled {
+                                        assert!((swept.0 - reopened - q).abs() < 1e-18, "{what}");
+                                    }
+                                    assert!(swept.0 > bench.quiet(), "{what}: D moves during the start sequence");
+                                }
                                 Some(q) => {
                                     assert_eq!(ramps.len(), 3, "{what}: {ramps:?}");
                                     let ((a0, a1, to_new), (b0, b1, to_old)) = (ramps[0], ramps[1]);
@@ -1283,6 +1333,13 @@ mod tests {
         let open: History = "shortest fast open".parse().unwrap();
         let err = constraint_bench(&dfrbp_cell(), &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, open).unwrap_err().to_string();
         assert!(err.contains("always captures"), "{err}");
+        // a flip-flop's hold cannot follow a capture of the old level, a latch's hold can
+        let still: History = "2ns still".parse().unwrap();
+        for edge in [Edge::Rise, Edge::Fall] {
+            let err = constraint_bench(&dfrbp_cell(), &corner, Role::Hold, edge, 8e-15, Tolerance::Constraint, still).unwrap_err().to_string();
+            assert!(err.contains("cannot stand before it"), "{err}");
+            assert!(constraint_bench(&dfrbp_cell(), &corner, Role::Setup, edge, 8e-15, Tolerance::Constraint, still).is_ok());
+        }
         for cell in latches() {
             for role in [Role::Setup, Role::Hold] {
                 let closed = constraint_bench(&cell, &corner, role, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();

@@ -57,7 +57,6 @@ fn nearest(index: &[f64], target: f64) -> Result<f64> {
 /// committed library's values, and chooses each table's history.
 #[allow(clippy::too_many_arguments)]
 pub fn measure_curve(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, prior: Prior, run_id: &str, runs_dir: &Path, jobs: usize) -> Result<CellCurve> {
-    let histories = History::curve(cell.kind == Kind::Latch);
     let mut slews_of: BTreeMap<Role, Vec<(f64, f64)>> = BTreeMap::new();
     for role in ROLES {
         slews_of.insert(role, probed_slews(cell, corner, &prior, role)?);
@@ -68,7 +67,7 @@ pub fn measure_curve(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, prior: 
     let mut placed: BTreeMap<(Role, Edge, usize, usize), Option<usize>> = BTreeMap::new();
     for role in ROLES {
         for edge in EDGES {
-            for (index, history) in histories.iter().enumerate() {
+            for (index, history) in History::curve(cell.kind, role).iter().enumerate() {
                 let bench = constraint_bench(cell, corner, role, edge, load, Tolerance::Constraint, *history)?;
                 for (number, (data_slew, clock_slew)) in slews_of[&role].iter().enumerate() {
                     let point = ConstraintPoint { role, edge, data_slew: *data_slew, clock_slew: *clock_slew };
@@ -96,7 +95,7 @@ pub fn measure_curve(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, prior: 
     for role in ROLES {
         for edge in EDGES {
             let mut curve: Vec<(History, Vec<Probe>)> = Vec::new();
-            for (index, history) in histories.iter().enumerate() {
+            for (index, history) in History::curve(cell.kind, role).iter().enumerate() {
                 let bench = constraint_bench(cell, corner, role, edge, load, Tolerance::Constraint, *history)?;
                 let mut values = Vec::new();
                 for (number, (data_slew, clock_slew)) in slews_of[&role].iter().enumerate() {
@@ -140,8 +139,9 @@ pub fn measure_curve(kit: &Kit, cell: &Cell, corner: &Corner, load: f64, prior: 
     Ok(CellCurve { rows, choices, runs, core_seconds })
 }
 
-/// Two histories that place the same quiet time and earlier slew at a point, such
-/// as the fastest and the own earlier slew at the fastest D slew.
+/// Two histories that place the same quiet time and earlier slew, or no earlier
+/// move, at a point, such as the fastest and the own earlier slew at the fastest D
+/// slew.
 fn same_placement(bench: &super::bench::ConstraintBench, a: &History, b: &History, own: f64, clock_slew: f64) -> bool {
     a.closes == b.closes && bench.placement(a, own, clock_slew) == bench.placement(b, own, clock_slew)
 }
@@ -231,6 +231,14 @@ mod tests {
         assert!(!same("shortest fast", "2ns fast", 0.0186));
         assert!(same("1.1ns fast", "shortest fast", 0.0186));
         assert!(!same("operating", "shortest fast", 0.0186) && same("operating", "operating", 2.5074));
+        // no earlier move is a placement of its own, at every D slew
+        let setup = constraint_bench(&cell, &corner, Role::Setup, Edge::Fall, 7e-15, Tolerance::Constraint, history("shortest still")).unwrap();
+        let same = |a: &str, b: &str, own: f64| same_placement(&setup, &history(a), &history(b), own, 0.0186);
+        for own in [0.0186, 2.5074] {
+            assert!(!same("shortest still", "shortest fast", own) && !same("shortest fast", "shortest still", own) && !same("shortest still", "shortest own", own));
+            assert!(!same("shortest still", "operating", own));
+        }
+        assert!(same("2ns still", "2ns still", 2.5074) && !same("2ns still", "3ns still", 0.0186));
     }
 
     #[test]

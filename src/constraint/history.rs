@@ -2,7 +2,7 @@
 
 use super::{Histories, EDGES, ROLES};
 use crate::arc::Role;
-use crate::cell::Edge;
+use crate::cell::{Edge, Kind};
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::fmt;
@@ -29,9 +29,12 @@ pub enum Quiet {
     Operating,
 }
 
-/// Slew of D's earlier move to its old level.
+/// Slew of D's earlier move to its old level, or no earlier move.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Earlier {
+    /// no earlier move: D at its old level from time zero, through the start
+    /// sequence's capture of it, and the quiet time counted from the reopen
+    Still,
     /// the fastest slew of the constraint index
     Fastest,
     /// the point's own D slew
@@ -39,9 +42,10 @@ pub enum Earlier {
 }
 
 /// What D and the clock did before a bench's measured edges: the quiet time, the
-/// slew of D's earlier move to its old level, and whether a latch's start sequence
-/// closes and reopens it. A flip-flop always runs its start sequence, except from
-/// the operating point, where its slave loop is set by an initial condition.
+/// slew of D's earlier move to its old level or none, and whether a latch's start
+/// sequence closes and reopens it. A flip-flop always runs its start sequence,
+/// except from the operating point, where its slave loop is set by an initial
+/// condition.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct History {
     pub quiet: Quiet,
@@ -59,7 +63,15 @@ impl History {
         }
         // D never moves before an operating-point history, so no earlier slew applies
         let earlier = if quiet == Quiet::Operating { Earlier::Fastest } else { earlier };
+        ensure!(closes || earlier != Earlier::Still, "D still since the capture of its old level needs the start sequence's capture");
         Ok(History { quiet, earlier, closes })
+    }
+
+    /// Whether the history can stand before the measured edges of `role` on a cell
+    /// of `kind`. On a flip-flop's hold the capture of the old level would leave Q
+    /// where the measured edge puts it, with no clock to Q to push out.
+    pub fn applies(&self, kind: Kind, role: Role) -> bool {
+        !(self.earlier == Earlier::Still && kind == Kind::Flipflop && role == Role::Hold)
     }
 
     #[cfg(test)]
@@ -68,8 +80,9 @@ impl History {
     }
 
     /// Order of cost: D quiet from the operating point, then the shortest quiet
-    /// time, then longer ones, the fastest earlier slew before the point's own. A
-    /// latch's close and reopen costs nothing, so it leaves the cost alone.
+    /// time, then longer ones; no earlier move, then the fastest earlier slew, then
+    /// the point's own. A latch's close and reopen costs nothing, so it leaves the
+    /// cost alone.
     pub fn cost(&self) -> (u8, u64, Earlier) {
         let (rank, time) = match self.quiet {
             Quiet::Operating => (0, 0),
@@ -85,22 +98,23 @@ impl History {
         (rank, time, earlier, self.closes)
     }
 
-    /// The histories of the curve: the shortest quiet time and each fixed one,
-    /// with both earlier slews, and D quiet from the operating point. A latch
-    /// also gets the shortest fast history and the operating point with no close
-    /// and reopen.
-    pub fn curve(latch: bool) -> Vec<History> {
+    /// The histories of the curve of `role` on a cell of `kind`: the shortest
+    /// quiet time and each fixed one, with no earlier move and with both earlier
+    /// slews, and D quiet from the operating point. A latch also gets the shortest
+    /// fast history and the operating point with no close and reopen.
+    pub fn curve(kind: Kind, role: Role) -> Vec<History> {
         let mut histories = Vec::new();
         for quiet in std::iter::once(Quiet::Shortest).chain(CURVE_QUIET.iter().map(|q| Quiet::Time(*q))) {
-            for earlier in [Earlier::Fastest, Earlier::Own] {
+            for earlier in [Earlier::Still, Earlier::Fastest, Earlier::Own] {
                 histories.push(History { quiet, earlier, closes: true });
             }
         }
         histories.push(History { quiet: Quiet::Operating, earlier: Earlier::Fastest, closes: true });
-        if latch {
+        if kind == Kind::Latch {
             histories.push(History { quiet: Quiet::Shortest, earlier: Earlier::Fastest, closes: false });
             histories.push(History { quiet: Quiet::Operating, earlier: Earlier::Fastest, closes: false });
         }
+        histories.retain(|h| h.applies(kind, role));
         histories
     }
 }
@@ -108,6 +122,7 @@ impl History {
 impl fmt::Display for History {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         let earlier = match self.earlier {
+            Earlier::Still => "still",
             Earlier::Fastest => "fast",
             Earlier::Own => "own",
         };
@@ -126,8 +141,8 @@ impl fmt::Display for History {
 impl FromStr for History {
     type Err = anyhow::Error;
 
-    /// "shortest fast", "5ns own", "operating", each with " open" where a latch's
-    /// start sequence does not close it.
+    /// "shortest fast", "5ns own", "2ns still", "operating", each with " open"
+    /// where a latch's start sequence does not close it.
     fn from_str(text: &str) -> Result<History> {
         let mut words: Vec<&str> = text.split_whitespace().collect();
         let closes = words.last() != Some(&"open");
@@ -135,9 +150,10 @@ impl FromStr for History {
             words.pop();
         }
         let earlier = |word: Option<&&str>| match word {
+            Some(&"still") => Ok(Earlier::Still),
             Some(&"fast") => Ok(Earlier::Fastest),
             Some(&"own") => Ok(Earlier::Own),
-            _ => Err(anyhow!("history '{text}' needs an earlier slew, fast or own")),
+            _ => Err(anyhow!("history '{text}' needs an earlier slew, fast or own, or still for no earlier move")),
         };
         let history = match words.as_slice() {
             ["operating"] => History::new(Quiet::Operating, Earlier::Fastest, closes)?,
@@ -146,7 +162,7 @@ impl FromStr for History {
                 let q: f64 = time.trim_end_matches("ns").parse().map_err(|_| anyhow!("garbled quiet time in history '{text}'"))?;
                 History::new(Quiet::Time(q / 1e9), earlier(rest.first())?, closes)?
             }
-            _ => bail!("garbled history '{text}' (shortest, a time in ns or operating, then fast or own, and open where a latch is never closed)"),
+            _ => bail!("garbled history '{text}' (shortest, a time in ns or operating, then still, fast or own, and open where a latch is never closed)"),
         };
         Ok(history)
     }
@@ -394,36 +410,53 @@ pub(crate) mod tests {
 
     #[test]
     fn histories_read_back_from_their_names() {
-        for history in History::curve(true) {
-            assert_eq!(history.to_string().parse::<History>().unwrap(), history, "{history}");
+        for (kind, role) in [(Kind::Latch, Role::Setup), (Kind::Latch, Role::Hold), (Kind::Flipflop, Role::Setup)] {
+            for history in History::curve(kind, role) {
+                assert_eq!(history.to_string().parse::<History>().unwrap(), history, "{history}");
+            }
         }
         assert_eq!("operating".parse::<History>().unwrap(), History { quiet: Quiet::Operating, earlier: Earlier::Fastest, closes: true });
         assert_eq!("2.5ns own open".parse::<History>().unwrap(), History { quiet: Quiet::Time(2.5e-9), earlier: Earlier::Own, closes: false });
-        for garbled in ["", "shortest", "fast", "5 own", "5ns slow", "-5ns fast", "5ns fast fast", "operating own", "xns fast", "0ns fast"] {
+        assert_eq!("shortest still".parse::<History>().unwrap(), History { quiet: Quiet::Shortest, earlier: Earlier::Still, closes: true });
+        for garbled in ["", "shortest", "fast", "5 own", "5ns slow", "-5ns fast", "5ns fast fast", "operating own", "xns fast", "0ns fast", "shortest still open", "2ns still open", "still"] {
             assert!(garbled.parse::<History>().is_err(), "'{garbled}'");
         }
     }
 
     #[test]
-    fn the_curve_covers_every_quiet_time_with_both_earlier_slews() {
-        let flip_flop = History::curve(false);
-        assert_eq!(flip_flop.len(), 15);
-        assert_eq!(History::curve(true).len(), 17);
+    fn the_curve_covers_every_quiet_time_with_no_earlier_move_and_both_earlier_slews() {
+        let setup = History::curve(Kind::Flipflop, Role::Setup);
+        assert_eq!(setup.len(), 22);
         for q in CURVE_QUIET {
-            for earlier in [Earlier::Fastest, Earlier::Own] {
-                assert!(flip_flop.contains(&History { quiet: Quiet::Time(q), earlier, closes: true }));
+            for earlier in [Earlier::Still, Earlier::Fastest, Earlier::Own] {
+                assert!(setup.contains(&History { quiet: Quiet::Time(q), earlier, closes: true }));
             }
         }
-        let mut costs: Vec<_> = flip_flop.iter().map(History::cost).collect();
+        // a flip-flop's hold has no capture of the old level before its measured edge
+        let hold = History::curve(Kind::Flipflop, Role::Hold);
+        assert_eq!(hold.len(), 15);
+        assert!(hold.iter().all(|h| h.earlier != Earlier::Still));
+        assert!(!"2ns still".parse::<History>().unwrap().applies(Kind::Flipflop, Role::Hold));
+        assert!("2ns still".parse::<History>().unwrap().applies(Kind::Latch, Role::Hold));
+        assert!("2ns fast".parse::<History>().unwrap().applies(Kind::Flipflop, Role::Hold));
+        for role in [Role::Setup, Role::Hold] {
+            assert_eq!(History::curve(Kind::Latch, role).len(), 24);
+        }
+
+        let mut costs: Vec<_> = setup.iter().map(History::cost).collect();
         costs.sort();
         costs.dedup();
-        assert_eq!(costs.len(), flip_flop.len(), "every history of a flip-flop has a cost of its own");
-        let mut keys: Vec<_> = History::curve(true).iter().map(History::key).collect();
+        assert_eq!(costs.len(), setup.len(), "every history of a flip-flop has a cost of its own");
+        let mut keys: Vec<_> = History::curve(Kind::Latch, Role::Hold).iter().map(History::key).collect();
         keys.sort();
         keys.dedup();
-        assert_eq!(keys.len(), 17, "every history has a key of its own");
+        assert_eq!(keys.len(), 24, "every history has a key of its own");
         assert_eq!("shortest fast open".parse::<History>().unwrap().cost(), History::shortest_fast().cost());
         assert!(History::new(Quiet::Operating, Earlier::Fastest, true).unwrap().cost() < History::shortest_fast().cost());
+        // no earlier move is the cheapest of a quiet time, and a longer quiet time costs more
+        let cost = |name: &str| name.parse::<History>().unwrap().cost();
+        assert!(cost("shortest still") < cost("shortest fast") && cost("shortest fast") < cost("shortest own"));
+        assert!(cost("shortest own") < cost("2ns still") && cost("2ns own") < cost("3ns still"));
     }
 
     const PS: f64 = 1e-12;

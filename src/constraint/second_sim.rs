@@ -294,6 +294,7 @@ fn chosen_hold_history(data_slew: f64) -> PlainHistory {
     let earlier_ramp = match chosen[0].earlier {
         history::Earlier::Fastest => full(0.0186),
         history::Earlier::Own => full(data_slew),
+        history::Earlier::Still => panic!("a flip-flop's hold has no history without an earlier move, but {} is chosen", chosen[0]),
     };
     match chosen[0].quiet {
         history::Quiet::Operating => PlainHistory::Operating,
@@ -463,3 +464,77 @@ fn hold_at_the_slow_d_fast_clock_point_lies_within_two_picoseconds_of_the_biline
     let hold = crate::lookup::bilinear(index_1, index_2, values, data_slew, clock_slew).expect("bilinear value");
     plain_hold_within("plain_hold_slow_d_fast_clock", (data_slew, clock_slew), hold, 4e-12, 7, 2e-12);
 }
+
+/// One listed point of tests/cases/history_points.toml.
+#[derive(Debug, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ListedPoint {
+    cell: String,
+    corner: String,
+    role: String,
+    edge: Edge,
+    history: String,
+    data_slew: f64,
+    clock_slew: f64,
+}
+
+#[derive(Debug, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ListedPoints {
+    point: Vec<ListedPoint>,
+}
+
+fn listed_points(text: &str) -> anyhow::Result<Vec<ListedPoint>> {
+    let file: ListedPoints = toml::from_str(text)?;
+    anyhow::ensure!(!file.point.is_empty(), "no point is listed");
+    for point in &file.point {
+        point.history.parse::<history::History>()?;
+        anyhow::ensure!(matches!(point.role.as_str(), "setup" | "hold"), "unknown arc '{}'", point.role);
+    }
+    Ok(file.point)
+}
+
+#[test]
+fn a_garbled_or_empty_point_list_fails() {
+    let good = std::fs::read_to_string(root().join("tests/cases/history_points.toml")).expect("listed points");
+    assert!(listed_points(&good).is_ok());
+    for (from, to) in [("\"2ns still\"", "\"2ns quiet\""), ("role = \"setup\"", "role = \"removal\""), ("edge = \"fall\"", "edge = \"down\""), ("data_slew", "d_slew")] {
+        assert!(listed_points(&good.replacen(from, to, 1)).is_err(), "{from} to {to}");
+    }
+    assert!(listed_points("").is_err());
+}
+
+/// Each listed point searched afresh under its history, from the written table's
+/// bilinear value, against that value.
+#[test]
+fn listed_histories_lie_within_two_picoseconds_of_the_written_library() {
+    use super::gate::BETWEEN_BOUND;
+    use super::{point_key, search_points, Found};
+    let text = std::fs::read_to_string(root().join("tests/cases/history_points.toml")).expect("listed points");
+    let kit = Kit::open(None, KIT_NAME).expect("kit");
+    let rows = crate::table::read_rows(&root().join("results/metastability.csv")).expect("committed table");
+    let mut misses = Vec::new();
+    for (number, listed) in listed_points(&text).expect("listed points").iter().enumerate() {
+        let cells = load_cells(&root(), &kit, std::slice::from_ref(&listed.cell)).expect("cell");
+        let (corners, _) = load_corners(&root(), &kit, std::slice::from_ref(&listed.corner)).expect("corner");
+        let (cell, corner) = (&cells[0], &corners[0]);
+        let load = rows.iter().find(|r| r.cell == listed.cell && r.corner == listed.corner && r.temp_c == corner.temp()).expect("a table row for the load").cload;
+        let role = if listed.role == "setup" { Role::Setup } else { Role::Hold };
+        let prior = written_tables(&listed.cell);
+        let (index_1, index_2, values) = &prior[&(role, listed.edge)];
+        let table = crate::lookup::bilinear(index_1, index_2, values, listed.data_slew, listed.clock_slew).expect("bilinear value");
+        let point = ConstraintPoint { role, edge: listed.edge, data_slew: listed.data_slew, clock_slew: listed.clock_slew };
+        let mut guesses = ConstraintPoints::default();
+        guesses.values.insert(point_key(&point), Found { value: table, runs: 0, nominal: f64::NAN });
+        let runs = root().join("build/runs/tests/history_points").join(number.to_string());
+        let history = listed.history.parse().expect("history");
+        let found = search_points(&kit, cell, corner, load, Settings::full(Tolerance::Constraint, RESOLUTION), &[(point, history)], &mut guesses, "listed", &runs, 1).expect("search");
+        let (value, error) = (found[0].value, found[0].value - table);
+        println!("{} {} {} of D {} under {} at {} / {}: searched {:.2} ps, table {:.2} ps, {:+.2} ps", listed.cell, listed.corner, listed.role, listed.edge, listed.history, listed.data_slew, listed.clock_slew, value * 1e12, table * 1e12, error * 1e12);
+        if error.abs() > BETWEEN_BOUND {
+            misses.push(format!("{} {} of D {} under {} at {} / {}: {:+.2} ps", listed.cell, listed.role, listed.edge, listed.history, listed.data_slew, listed.clock_slew, error * 1e12));
+        }
+    }
+    assert!(misses.is_empty(), "past {} ps of the written library: {misses:?}", BETWEEN_BOUND * 1e12);
+}
+
