@@ -210,8 +210,8 @@ The findings of "Review of the constraint benches' history" and of "Design revie
    * - 22
      - The written constraints hold for one history of D only. A second bench whose D had held its old level for about 4.5 ns after a fast edge asked for 2.0 to 2.9 ps more hold than the library of run e46b180b27da-release-2026-12-21 at slow D and fast CLK slews on sg13g2_dfrbp_1 at typ, and a latch that was never closed before the edge needed 2.07 ps less setup.
      - high
-     - A history (quiet time, slew of D's earlier move, a latch's close and reopen) is a parameter of every constraint bench, and every nominal is taken under the history of its trials. The curve of each arc and data edge over seven quiet times and the operating point, both earlier slews and, on a latch, the close and reopen, at the four corners of the kit's index and the slow D, fast clock point, chooses each table's history: the cheapest within 0.5 ps of the most conservative value at every probed point, or the later of two where no one history is. The choice is committed in histories.toml with the run id of its curve, and the method gives the timeline as run.
-     - The curve of run cbbb187f5311-release_history-2026-12-21 in reports/typ.md. ``constraint::second_sim::hold_at_the_slow_d_fast_clock_point_lies_within_two_picoseconds_of_the_bilinear_value_under_the_chosen_history`` (a deck written out in full under the chosen history). ``constraint::history::tests`` (the choice at 0.49 and 0.51 ps, worsts at different histories in both orders, a missing or garbled point). ``constraint::bench::tests`` (the timeline of every history, its shortest quiet time and the operating point's initial condition).
+     - A history (quiet time, slew of D's earlier move, a latch's close and reopen) is a parameter of every constraint bench, and every nominal is taken under the history of its trials. The curve of each arc and data edge over seven quiet times and the operating point, both earlier slews or none and, on a latch, the close and reopen, at the four corners of the kit's index and the slow D, fast clock point, chooses each table's history: the cheapest within 0.5 ps of the most conservative value at every probed point, or the later of two where no one history is. The choice is committed in histories.toml with the run id of its curve, and the method gives the timeline as run.
+     - The curve of run 37d4c6a3da42-release_history-2026-12-22 in reports/typ.md. ``constraint::second_sim::hold_at_the_slow_d_fast_clock_point_lies_within_two_picoseconds_of_the_bilinear_value_under_the_chosen_history`` (a deck written out in full under the chosen history). ``constraint::history::tests`` (the choice at 0.49 and 0.51 ps, worsts at different histories in both orders, a missing or garbled point). ``constraint::bench::tests`` (the timeline of every history, its shortest quiet time and the operating point's initial condition).
    * - 25
      - The budgets leave out the quiet-time curve and long quiet times, and the chosen quiet time was in no file, so every rebuild would measure the curve again.
      - high
@@ -221,4 +221,9 @@ The findings of "Review of the constraint benches' history" and of "Design revie
      - With the quiet time counted to the clock, the setup nominal's D edge starts 0.1 ns after D's old move at q = 1.1 ns, so the short histories are never run as stated. A history within 0.5 ps of the worst leaves up to 2.5 ps against the worst history between grid points.
      - medium
      - q runs from the end of D's move to its old level to the start of the measured D edge (setup) or of the clock ramp (hold), and the setup nominal keeps the same q before its own D edge. The setup and hold gate searches each point between the grid under the chosen histories and the curve's next worst one, and judges the most conservative value against the table.
-     - ``constraint::bench::tests::setup_moves_d_away_and_back_the_quiet_time_before_its_swept_edge`` and ``hold_keeps_d_quiet_at_the_old_level_for_the_history_before_the_clock`` at every offset of the range, and the setup and hold gate in CI.
+     - ``constraint::bench::tests::setup_moves_d_away_and_back_or_keeps_it_still_the_quiet_time_before_its_swept_edge`` and ``hold_keeps_d_quiet_at_the_old_level_for_the_history_before_the_clock`` at every offset of the range, and the setup and hold gate in CI.
+   * - –
+     - Falling-D setup of sg13g2_dfrbp_1 lay up to 3 ps short after a capture of the old level with D still since.
+     - high
+     - Still histories on every curve; that table is measured at the shortest.
+     - ``listed_histories_lie_within_two_picoseconds_of_the_written_library``.

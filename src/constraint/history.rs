@@ -527,6 +527,25 @@ pub(crate) mod tests {
     }
 
     #[test]
+    fn no_earlier_move_is_the_cheapest_of_a_quiet_time_and_is_chosen_where_it_lies_most_conservative() {
+        let fast = ("shortest fast", [Some(114.5), Some(-171.2), Some(329.9)]);
+        let still = ("shortest still", [Some(118.2), Some(-168.2), Some(338.9)]);
+        let operating = ("operating", [Some(116.3), Some(-169.5), Some(335.8)]);
+        let long = ("5ns still", [Some(118.2), Some(-168.1), Some(338.9)]);
+        for entries in [[fast, still, operating, long], [long, operating, still, fast]] {
+            let choice = choose(&curve(&entries)).unwrap();
+            assert_eq!(choice.chosen, vec![named("shortest still")]);
+            assert!((choice.shortfall - 0.1 * PS).abs() < 1e-18, "{}", choice.shortfall);
+            assert_eq!(choice.next, Some(named("5ns still")));
+        }
+        // within the bound the operating point stays the cheaper choice
+        let near = ("shortest still", [Some(116.7), Some(-169.1), Some(336.2)]);
+        for entries in [[fast, near, operating], [operating, near, fast]] {
+            assert_eq!(choose(&curve(&entries)).unwrap().chosen, vec![named("operating")]);
+        }
+    }
+
+    #[test]
     fn a_history_not_placed_at_every_point_is_never_chosen() {
         // where it is placed, it still sets the most conservative value
         let worst = ("2ns fast", [Some(-269.0), None, Some(-40.0)]);

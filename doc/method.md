@@ -109,29 +109,29 @@ The bench (`constraint::bench`, templates/constraint.sp) takes its input sequenc
 
 ### History of D
 
-The constraint depends on what D did before the measured edge. Inner nodes of the input stage float once their stage is off (net9 of sg13g2_dfrbp_1, between XN5 and XN6, and net4 and net7 of sg13g2_dlhq_1), and they keep the charge of D's earlier move for tens of nanoseconds. A synchronizer's D may be quiet for one clock period or for many, so each table is measured under the history that needs the most setup or hold, and a history is a parameter of every constraint bench (`constraint::history`). It has three parts. The quiet time q runs from the end of D's earlier move to its old level to the start of the measured D edge (setup) or of the clock ramp (hold). The earlier move takes the fastest slew of the constraint index (fast) or the point's own D slew (own). A latch's start sequence either closes and reopens it, as cells.toml gives it, or leaves it open from the operating point (open). D may also be quiet from the operating point on, with no earlier move at all (operating).
+The constraint depends on what D did before the measured edge. Inner nodes of the input stage float once their stage is off (net9 of sg13g2_dfrbp_1, between XN5 and XN6, and net4 and net7 of sg13g2_dlhq_1), and they keep the charge of D's earlier move for tens of nanoseconds. net7 of sg13g2_dfrbp_1, between XP5 and XP6 in the master's feedback stack, floats while the master is transparent and keeps what the last capture left there. A synchronizer's D may be quiet for one clock period or for many, and its flip-flop has been clocked before, so each table is measured under the history that needs the most setup or hold, and a history is a parameter of every constraint bench (`constraint::history`). It has three parts. The quiet time q runs from the end of D's earlier move to its old level to the start of the measured D edge (setup) or of the clock ramp (hold). The earlier move takes the fastest slew of the constraint index (fast) or the point's own D slew (own), or there is none (still): D holds the old level from time zero, the start sequence captures it, and q runs from the end of the reopen to the start of the swept D edge of a run with D settled 1 ns before the clock ramp (setup) or to the start of the clock ramp (hold). A latch's start sequence either closes and reopens it, as cells.toml gives it, or leaves it open from the operating point (open). D may also be quiet from the operating point on, with no earlier move and no capture (operating).
 
 The timeline as run at typ, in ns, with t_0 = 1.231 ns, 0.3 ns after the start sequence's last ramp:
 
-| Event | Setup | Hold |
-|---|---|---|
-| D at the operating point | old level | new level, so that the start sequence puts Q there |
-| reset released, earlier capture, clock at its idle level again | 0.2, 0.6 and 0.9 | 0.2, 0.6 and 0.9 |
-| D leaves the old level | q + 1 ns + two earlier ramps before the swept edge, at t_0 at the latest | – |
-| D back at the old level | q before the swept D edge starts | at t_0 plus the earlier ramp |
-| clock ramp starts | 1.1 ns plus the swept ramp after the earliest swept edge | q after D reached the old level |
-| swept D edge | at the offset | at the offset, after the clock |
-| end of the run | 1.5 ns after the clock ramp | 1.5 ns after the clock ramp |
+| Event | Setup | Hold | Still, setup | Still, a latch's hold |
+|---|---|---|---|---|
+| D at the operating point | old level | new level, so that the start sequence puts Q there | old level | old level |
+| reset released, earlier capture, clock at its idle level again | 0.2, 0.6 and 0.9 | 0.2, 0.6 and 0.9 | 0.2, 0.6 and 0.9, capturing the old level | 0.2, 0.6 and 0.9, capturing the old level |
+| D leaves the old level | q + 1 ns + two earlier ramps before the swept edge, at t_0 at the latest | – | – | – |
+| D back at the old level | q before the swept D edge starts | at t_0 plus the earlier ramp | – | – |
+| clock ramp starts | 1.1 ns plus the swept ramp after the earliest swept edge | q after D reached the old level | q + 1 ns + the point's D ramp after the reopen ends (0.931 ns) | q after the reopen ends |
+| swept D edge | at the offset | at the offset, after the clock | at the offset | at the offset, after the clock |
+| end of the run | 1.5 ns after the clock ramp | 1.5 ns after the clock ramp | 1.5 ns after the clock ramp | 1.5 ns after the clock ramp |
 
-From the operating point D sits at the old level from time zero. A flip-flop then runs no start sequence, because its capture would put Q at the old level, and its slave loop (net5 and net2 in cells.toml) is set by an `.ic` with Q opposite to the level captured. The master follows D at the operating point, because the clock sits at its idle level. A latch keeps its start sequence, which moves no D.
+From the operating point D sits at the old level from time zero. A flip-flop then runs no start sequence, because its capture would put Q at the old level, and its slave loop (net5 and net2 in cells.toml) is set by an `.ic` with Q opposite to the level captured. The master follows D at the operating point, because the clock sits at its idle level. A latch keeps its start sequence, which moves no D. A flip-flop's hold has no still history: its capture of the old level would leave Q where the measured edge puts it, with no clock to Q to push out. A latch's hold has one, because it judges the disturbance of the stored level.
 
-The shortest quiet time the bench places is 1.1 ns, the bench's own settling time. On hold it is at least 0.5 ns plus the swept D ramp's lead to its threshold crossing, because the swept ramp may not start before D reached the old level, and at the bench's least offset the ramp must still cross 0.5 ns ahead of the clock ramp for the capture to fail there (2.37 ns at D 2.24789 ns). On setup it is at least 1.1 ns plus the clock ramp's part after its threshold crossing, so that D's earlier move ends 1 ns before that crossing even at the least offset, whose swept ramp starts 0.1 ns after the clock ramp. A flip-flop on a slow clock ramp still captures D that moves well after the crossing: on sg13g2_dfrbp_1 at typ, falling D starting 100 ps after the crossing of a 2.5074 ns CLK was captured. A fixed quiet time shorter than a point's shortest is not placed there. Every nominal is taken under the history of its trials, with the quiet time and earlier slew of the point, and a flip-flop's nominal keeps the kit's first D slew for its swept edge only.
+The shortest quiet time the bench places is 1.1 ns, the bench's own settling time. On hold it is at least 0.5 ns plus the swept D ramp's lead to its threshold crossing, because the swept ramp may not start before D reached the old level, and at the bench's least offset the ramp must still cross 0.5 ns ahead of the clock ramp for the capture to fail there (2.37 ns at D 2.24789 ns). On setup it is at least 1.1 ns plus the clock ramp's part after its threshold crossing, so that D's earlier move ends 1 ns before that crossing even at the least offset, whose swept ramp starts 0.1 ns after the clock ramp. A flip-flop on a slow clock ramp still captures D that moves well after the crossing: on sg13g2_dfrbp_1 at typ, falling D starting 100 ps after the crossing of a 2.5074 ns CLK was captured. A still history's q follows the same rule, counted from the reopen. A fixed quiet time shorter than a point's shortest is not placed there. Every nominal is taken under the history of its trials, with the quiet time and earlier slew of the point, and a flip-flop's nominal keeps the kit's first D slew for its swept edge only.
 
-`resfit history --run ci/release.toml --publish` measures the curve. For every arc and data edge it searches the constraint at the four corners of the kit's index and at the slow D, fast clock point (D 2.24789 ns, CLK 0.12038 ns on a flip-flop, the nearest point of the committed index on a latch) under each history it can place there: the shortest q and 2, 3, 5, 10, 20 and 50 ns, each with both earlier slews, and the operating point, and on a latch the shortest fast and operating histories left open as well. Each table then takes the history that lies within 0.5 ps of the most conservative value (the largest setup or hold) at every probed point, the cheapest to simulate where several do (the operating point, then the shortest q, then longer ones, fast before own), then the one with the smaller shortfall, then the latch closed as cells.toml gives it. Where no single history does, each entry is searched under the two that together do, and the later value is written. The gate adds the curve's next worst history, the one left with the smallest shortfall. histories.toml holds the choice of every table with the run id of its curve, and results/history_curves.csv the curve, so a characterisation or CI rebuilds the tables under the committed choice without measuring the curve again. A published curve is always simulated afresh, so that the runs and core-seconds it gives are its own.
+`resfit history --run ci/release.toml --publish` measures the curve. For every arc and data edge it searches the constraint at the four corners of the kit's index and at the slow D, fast clock point (D 2.24789 ns, CLK 0.12038 ns on a flip-flop, the nearest point of the committed index on a latch) under each history it can place there: the shortest q and 2, 3, 5, 10, 20 and 50 ns, each still and with both earlier slews, and the operating point, and on a latch the shortest fast and operating histories left open as well. Each table then takes the history that lies within 0.5 ps of the most conservative value (the largest setup or hold) at every probed point, the cheapest to simulate where several do (the operating point, then the shortest q, then longer ones, still before fast before own), then the one with the smaller shortfall, then the latch closed as cells.toml gives it. Where no single history does, each entry is searched under the two that together do, and the later value is written. The gate adds the curve's next worst history, the one left with the smallest shortfall. histories.toml holds the choice of every table with the run id of its curve, and results/history_curves.csv the curve, so a characterisation or CI rebuilds the tables under the committed choice without measuring the curve again. A published curve is always simulated afresh, so that the runs and core-seconds it gives are its own.
 
-The curve of release run `cbbb187f5311-release_history-2026-12-21` (reports/typ.md has every value) gives one picture for all three cells. Hold grows as q shrinks and is largest after a fast earlier move, so every hold table is measured at the shortest q with a fast earlier move. On sg13g2_dfrbp_1, rising D, at D 2.24789 ns and CLK 0.12038 ns the hold is −269.6 ps there, −277.1 ps at 50 ns and −289.7 ps from the operating point. Setup is largest from the operating point, where the flip-flop's master and the latch's input stage have never seen D at the new level, so every setup table is measured from the operating point. The one exception is the falling setup of sg13g2_dllrq_1, where the latch left open lies 0.6 ps above the closed one at D 0.0186 ns, GATE_N 2.5074 ns and 1.0 ps below it at the first point, so each of its entries is the later of the two.
+The curve of release run `37d4c6a3da42-release_history-2026-12-22` (reports/typ.md has every value) gives this picture. Hold grows as q shrinks and is largest after a fast earlier move, so every hold table is measured at the shortest q with a fast earlier move, on a latch with or without its close and reopen, whichever lies later (they agree to 0.1 ps). On sg13g2_dfrbp_1, rising D, at D 2.24789 ns and CLK 0.12038 ns the hold is −269.6 ps there, −277.1 ps at 50 ns and −289.7 ps from the operating point. A latch's hold after no earlier move lies 2.1 to 12.8 ps earlier than after a fast one. Setup is largest where the flip-flop has captured the old level and D has not moved since: on sg13g2_dfrbp_1 falling D needs 118.2 ps against 116.3 ps from the operating point at the first point and 338.9 against 335.8 ps with both slews 2.5074 ns, the same to 0.1 ps at every q from the shortest to 50 ns, so net7 keeps the capture's level at least that long. That table is measured at the shortest still history. Rising D lies at most 0.4 ps above the operating point there, which stays the cheaper choice within the bound. On the latches the still histories give the operating point's setup to the lattice, because the close and reopen leave nothing behind (Latch hold and the start sequence), and every latch setup table is measured from the operating point. The falling setup of sg13g2_dllrq_1 is the later of the closed and the open latch, where the open one lies 0.6 ps above at D 0.0186 ns, GATE_N 2.5074 ns and 1.0 ps below at the first point.
 
-Release run `7f8c7fe0eb93-release-2026-12-21` wrote every table under its chosen history. At the review's slow D, fast CLK point, off the grid in both axes, sg13g2_dfrbp_1's hold of rising D is now −269.48 ps by bilinear lookup, and the test `constraint::second_sim::hold_at_the_slow_d_fast_clock_point_lies_within_two_picoseconds_of_the_bilinear_value_under_the_chosen_history` bisects a deck written out in full under the same history to −269.54 ps there. The library of run e46b180b27da-release-2026-12-21 gave −273.67 ps.
+Release run `b10937e0db58-release-2026-12-22` wrote every table under its chosen history. At the review's slow D, fast CLK point, off the grid in both axes, sg13g2_dfrbp_1's hold of rising D is now −269.48 ps by bilinear lookup, and the test `constraint::second_sim::hold_at_the_slow_d_fast_clock_point_lies_within_two_picoseconds_of_the_bilinear_value_under_the_chosen_history` bisects a deck written out in full under the same history to −269.54 ps there. The library of run e46b180b27da-release-2026-12-21 gave −273.67 ps.
 
 The search (`constraint::search`) runs inside one ngspice process kept open in pipe mode (`session::Live`), so that each run can follow from the last. It starts from a bracket around a predicted value and runs both its ends, the upper end first. The lower end is skipped when the upper end fails. A bracket that misses the answer moves up or down with its width doubled, and after twelve moves the search falls back to the bench's floor or the settled offset. Inside the bracket it takes regula falsi steps with the Illinois weighting on h = exp(−(t_CQ − limit) / s) − 1, where s is the 10 percent allowed. Near balance t_CQ grows as −τ ln(x − x_b), which makes h close to linear, and a run without a capture counts as h = −1. A step halves the bracket instead whenever the bracket has not halved over two steps. Every run but the nominal is placed on a lattice of 0.1 ps, and the answer is the least passing lattice point, one step above a failing one. Any path of the search lands on the same point, so a search started from an earlier run's value (`resfit characterise --guesses`) repeats it exactly in two runs where nothing changed. CI also keeps the committed index (`--keep-index`) instead of probing for it, because the probes that do not land on the grid take about a third of the runs. The release run derives the index, and the gate judges the points between it in CI. A search that takes more than 40 runs fails. One nominal run serves each session, whose points share the clock slew and come in rising data slew. A point's prediction is whichever has the smaller spread of the line through the last two points found on its table line in the session (half their difference as the half width, held between 1 and 5 ps) and the guess from the neighbours. The neighbours give a point already found, a repeat or a grid point of an earlier library with a spread of 0.1 ps, else the tightest of the interpolations between two found points along either axis (a tenth of their difference, at least 2 ps) and the clock's step on the nearest found line carried over to the point's D slew (v(d, c') + v(d', c) − v(d', c') from the nearest found D slew d' of its line and clock slew c' of its column, a tenth of the smaller step, at least 2 ps), else the nearest on one side. Without either, a single earlier point of the line serves. It always takes the timeline of the first data slew of the kit's index, because where t_CQ bends slowly near the 10 percent point, as for hold with slow data, a nominal a few femtoseconds apart moved the answer by up to 0.8 ps. Each session's runs are written to trials.csv in its run folder.
 
@@ -238,7 +238,7 @@ Without settling times, S of each resolving stage is estimated as T − t_CQ,nom
 
 Each loop's window is judged against its own stated ranges: the master's at min(t_1, t_h), the slave's at t_1 − (t_high − t_fall)(1 − τ_slave/τ), the time on the slave bench whose handed-over level is the same. A time in a fitted or conservative range is modelled, one in an unmodelled range is labelled unmodelled, and one past the last range is labelled extrapolated along the fitted line, with the decades (t − t_end)/(τ ln 10) of that loop's own τ. A side in a no-late-crossing range adds nothing. reports/mtbf.md holds the per-corner table of 2- and 3-stage chains, written by `resfit mtbf --report`, and CI writes it again and fails when it differs.
 
-reports/mtbf.md gives the figures of sg13g2_dfrbp_1 at typ from release run `74dc17a4d3a8-release-2026-12-21`. Two stages meet 1000 years at 100 and 200 MHz and miss at 500 MHz and 1 GHz, and three stages miss at 1 GHz. At 200 MHz and 50 % duty the master's window is extrapolated past its deepest offset and the slave's past its own, and reports/mtbf.md gives the decades of each. Applying τ to the whole cycle of that chain (the second review's case 1) would have made its window 4.1 decades smaller and its MTBF as much larger.
+reports/mtbf.md gives the figures of sg13g2_dfrbp_1 at typ from release run `b10937e0db58-release-2026-12-22`. Two stages meet 1000 years at 100 and 200 MHz and miss at 500 MHz and 1 GHz, and three stages miss at 1 GHz. At 200 MHz and 50 % duty the master's window is extrapolated past its deepest offset and the slave's past its own, and reports/mtbf.md gives the decades of each. Applying τ to the whole cycle of that chain (the second review's case 1) would have made its window 4.1 decades smaller and its MTBF as much larger.
 
 ## Run cache
 
