@@ -253,8 +253,8 @@ pub struct Timeline {
     data_fraction: f64,
     /// quiet time of D at its old level, none where D is quiet from the operating point
     quiet: Option<f64>,
-    /// slew of D's earlier moves, in the header's time unit; the fastest where D makes none
-    earlier_slew: f64,
+    /// slew of D's earlier moves, in the header's time unit; none where D makes none
+    earlier_slew: Option<f64>,
     /// the bench's least offset, where the capture must fail
     pub floor: f64,
     /// the bench's largest offset, where the data has long settled
@@ -500,22 +500,19 @@ impl<'a> ConstraintBench<'a> {
         let data_fraction = threshold_fraction(self.corner, data_rises);
         let placed = self.placement(&self.history, own, clock_slew);
         let quiet = placed.map(|(q, _)| q);
-        let moved = placed.and_then(|(_, slew)| slew);
-        let earlier_slew = moved.unwrap_or(self.fastest_slew());
-        let back = full_ramp(self.corner, earlier_slew, !data_rises);
-        let away = full_ramp(self.corner, earlier_slew, data_rises);
+        let earlier_slew = placed.and_then(|(_, slew)| slew);
 
         // the history's moves follow the start sequence's quiet time; with no
         // earlier move, q runs from the reopen to the point's own swept ramp with
         // D settled SETTLED before the clock, so its nominal sees the same clock
         let start = self.quiet();
         let own_ramp = full_ramp(self.corner, own, data_rises);
-        let capture = match (quiet, moved, self.role) {
+        let capture = match (quiet, earlier_slew, self.role) {
             (None, _, _) => start + SETTLED + CLEAR + data_ramp,
             (Some(q), None, Role::Setup) => self.reopened() + q + SETTLED + own_ramp,
             (Some(q), None, _) => self.reopened() + q,
-            (Some(q), Some(_), Role::Setup) => start + away + DWELL + back + q + SETTLED + data_ramp,
-            (Some(q), Some(_), _) => start + back + q,
+            (Some(q), Some(slew), Role::Setup) => start + full_ramp(self.corner, slew, data_rises) + DWELL + full_ramp(self.corner, slew, !data_rises) + q + SETTLED + data_ramp,
+            (Some(q), Some(slew), _) => start + full_ramp(self.corner, slew, !data_rises) + q,
         };
         let clock_cross = capture + clock_fraction * clock_ramp;
         let stop = capture + clock_ramp + AFTER;
@@ -574,8 +571,8 @@ impl<'a> ConstraintBench<'a> {
             Event::Reopen => T_REOPEN,
             Event::Measured => line.capture,
             Event::Data => self.swept_start(line, offset),
-            Event::Earlier => self.old_from(line, offset)? - self.earlier_ramp(line, false),
-            Event::Away => self.old_from(line, offset)? - self.earlier_ramp(line, false) - DWELL - self.earlier_ramp(line, true),
+            Event::Earlier => self.old_from(line, offset)? - self.earlier_ramp(line, false)?,
+            Event::Away => self.old_from(line, offset)? - self.earlier_ramp(line, false)? - DWELL - self.earlier_ramp(line, true)?,
             other => bail!("the constraint bench has no time for {other:?} in slot {}", change.slot),
         })
     }
@@ -591,19 +588,20 @@ impl<'a> ConstraintBench<'a> {
     }
 
     /// Full time of D's earlier move away from the old level, or back to it.
-    fn earlier_ramp(&self, line: &Timeline, away: bool) -> f64 {
+    fn earlier_ramp(&self, line: &Timeline, away: bool) -> Result<f64> {
         let data_rises = self.edge == Edge::Rise;
-        full_ramp(self.corner, line.earlier_slew, if away { data_rises } else { !data_rises })
+        let slew = line.earlier_slew.ok_or_else(|| anyhow!("the history {} makes no earlier move of D", self.history))?;
+        Ok(full_ramp(self.corner, slew, if away { data_rises } else { !data_rises }))
     }
 
-    fn ramp_of(&self, pin: &str, change: &Change, line: &Timeline) -> f64 {
-        match change.event {
+    fn ramp_of(&self, pin: &str, change: &Change, line: &Timeline) -> Result<f64> {
+        Ok(match change.event {
             Event::Measured => line.clock_ramp,
             Event::Data if pin == self.cell.data => line.data_ramp,
-            Event::Earlier => self.earlier_ramp(line, false),
-            Event::Away => self.earlier_ramp(line, true),
+            Event::Earlier => self.earlier_ramp(line, false)?,
+            Event::Away => self.earlier_ramp(line, true)?,
             _ => self.fast_ramp,
-        }
+        })
     }
 
     /// PWL points of every input at one offset, by pin.
@@ -619,7 +617,7 @@ impl<'a> ConstraintBench<'a> {
         for pin in self.cell.inputs() {
             let mut ramp = |change: &Change| {
                 let start = self.change_start(change, line, offset)?;
-                Ok((num(start), num(start + self.ramp_of(&pin.name, change, line))))
+                Ok((num(start), num(start + self.ramp_of(&pin.name, change, line)?)))
             };
             let mut points = self.stimulus.pwl_points(&pin.name, &level, &mut ramp)?;
             if pin.name == self.cell.data && self.role == Role::Hold && swept {
@@ -1148,7 +1146,7 @@ mod tests {
                         }
                         let line = bench.timeline(data_slew, clock_slew).unwrap();
                         let quiet = line.quiet;
-                        let earlier = full_ramp(&corner, line.earlier_slew, edge == Edge::Fall);
+                        let earlier = line.earlier_slew.map(|slew| full_ramp(&corner, slew, edge == Edge::Fall));
                         for offset in [line.floor, 0.0, line.settled] {
                             let ramps = data_ramps(&bench, &line, offset);
                             let swept = ramps.last().unwrap();
@@ -1174,6 +1172,7 @@ mod tests {
                                     assert_eq!(ramps.len(), 2, "{what}");
                                     let (start, end, level) = ramps[0];
                                     assert_eq!(level, old, "{what}");
+                                    let earlier = earlier.expect("an earlier move has a slew");
                                     assert!((end - start - earlier).abs() < 1e-18 && (line.capture - end - q).abs() < 1e-18, "{what}: {ramps:?}");
                                     let lag = if cell.kind == Kind::Latch { LATCH_LAG } else { 0.0 };
                                     assert!(swept.0 >= end + lag - 1e-18, "{what} at {offset:e}: the swept ramp starts {:e} s after D reached the old level", swept.0 - end);
@@ -1213,7 +1212,7 @@ mod tests {
                     for (data_slew, clock_slew) in SLEWS {
                         let line = bench.timeline(data_slew, clock_slew).unwrap();
                         let what = format!("{} {edge} {history} at {data_slew}, {clock_slew}", cell.name);
-                        let (away, back) = (full_ramp(&corner, line.earlier_slew, edge == Edge::Rise), full_ramp(&corner, line.earlier_slew, edge == Edge::Fall));
+                        let ramps_of = |slew: f64| (full_ramp(&corner, slew, edge == Edge::Rise), full_ramp(&corner, slew, edge == Edge::Fall));
                         for offset in [line.floor, (line.floor + line.settled) / 2.0, line.settled] {
                             let ramps = data_ramps(&bench, &line, offset);
                             let swept = *ramps.last().unwrap();
@@ -1242,6 +1241,7 @@ mod tests {
                                     assert_eq!(ramps.len(), 3, "{what}: {ramps:?}");
                                     let ((a0, a1, to_new), (b0, b1, to_old)) = (ramps[0], ramps[1]);
                                     assert_eq!((to_new, to_old), (new, old), "{what}");
+                                    let (away, back) = ramps_of(line.earlier_slew.expect("an earlier move has a slew"));
                                     assert!((a1 - a0 - away).abs() < 1e-18 && (b1 - b0 - back).abs() < 1e-18 && (b0 - a1 - DWELL).abs() < 1e-18, "{what}: {ramps:?}");
                                     assert!((swept.0 - b1 - q).abs() < 1e-18, "{what}: D quiet for {:e} s, not {q:e} s", swept.0 - b1);
                                     assert!(a0 >= bench.quiet() - 1e-18, "{what}: D moves during the start sequence");
