@@ -1340,6 +1340,12 @@ mod tests {
             assert!(err.contains("cannot stand before it"), "{err}");
             assert!(constraint_bench(&dfrbp_cell(), &corner, Role::Setup, edge, 8e-15, Tolerance::Constraint, still).is_ok());
         }
+        // and a start sequence without a capture has none to keep D still after
+        let mut bare = dfrbp_cell();
+        bare.start.fall = vec![Step::Reset];
+        let err = constraint_bench(&bare, &corner, Role::Setup, Edge::Fall, 8e-15, Tolerance::Constraint, still).unwrap_err().to_string();
+        assert!(err.contains("needs a capture"), "{err}");
+        assert!(constraint_bench(&bare, &corner, Role::Setup, Edge::Rise, 8e-15, Tolerance::Constraint, still).is_ok());
         for cell in latches() {
             for role in [Role::Setup, Role::Hold] {
                 let closed = constraint_bench(&cell, &corner, role, Edge::Rise, 8e-15, Tolerance::Constraint, History::shortest_fast()).unwrap();
