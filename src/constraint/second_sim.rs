@@ -520,7 +520,8 @@ fn listed_histories_lie_within_two_picoseconds_of_the_written_library() {
         let (cell, corner) = (&cells[0], &corners[0]);
         let load = rows.iter().find(|r| r.cell == listed.cell && r.corner == listed.corner && r.temp_c == corner.temp()).expect("a table row for the load").cload;
         let role = if listed.role == "setup" { Role::Setup } else { Role::Hold };
-        let prior = written_tables(&listed.cell);
+        let library = read_library_file(&root().join("liberty").join(&listed.corner).join(format!("{}.lib", listed.cell))).expect("written library");
+        let prior = prior_tables(cell, corner, &library).expect("written tables");
         let (index_1, index_2, values) = &prior[&(role, listed.edge)];
         let table = crate::lookup::bilinear(index_1, index_2, values, listed.data_slew, listed.clock_slew).expect("bilinear value");
         let point = ConstraintPoint { role, edge: listed.edge, data_slew: listed.data_slew, clock_slew: listed.clock_slew };
