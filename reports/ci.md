@@ -1,22 +1,22 @@
 # CI time on two cores
 
-`.ci/run` was timed on a clean clone of commit 0de9fa7, pinned to two cores with `taskset -c 0,1` and started with an empty HOME. It ended green in 3550 s (SIGNOFF OPEN, with only pending rows open, all three planted faults caught). The sample holds sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ. This commit adds the MTBF calculator's stage, which prints every crossing of tests/cases/chains.toml from the committed table and writes reports/mtbf.md again, and the two-stage plain deck of the unit tests (two runs). The sample leaves the slave loop out (ci/sample.toml), so its decks are those of 795d6d7. Commit 795d6d7 is the timing with the stated ranges and the third planted fault, a5b75e9 the timing under the chosen histories of D, 6a4362d before them, 6fd9e29 had the run cache and the latch in the sample but the committed halving index, and afa1282 was the last timing with sg13g2_dfrbp_1 alone.
+`.ci/run` was timed on a clean clone of commit 6fa6280, pinned to two cores with `taskset -c 0,1` and started with an empty HOME. It ended green in 1570 s (SIGNOFF OPEN, with only pending rows open, all three planted faults caught). The sample holds sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ. This commit measures the falling setup of sg13g2_dfrbp_1 under the still history of D (section Histories of D) and adds the listed-point test to the unit tests (two searches). The last two columns come from another host than the rest: there the previous commit, d0f9335, took 1738 s, and its sample's 4908 runs took 2285 core-seconds against 4854 at 0de9fa7 with the same decks, so that host runs them about twice as fast and the columns before cannot be set beside these two. Commit 0de9fa7 is the timing with the MTBF calculator's stage, 795d6d7 with the stated ranges and the third planted fault, a5b75e9 under the chosen histories of D, 6a4362d before them, 6fd9e29 had the run cache and the latch in the sample but the committed halving index, and afa1282 was the last timing with sg13g2_dfrbp_1 alone.
 
-| Stage | afa1282 (s) | 6fd9e29 (s) | 6a4362d (s) | a5b75e9 (s) | 795d6d7 (s) | 0de9fa7 (s) |
-|---|---:|---:|---:|---:|---:|---:|
-| release build | 69 | 90 | 75 | 103 | 147 | 128 |
-| unit tests | 121 | 296 | 245 | 299 | 343 | 336 |
-| MTBF calculator | – | – | – | – | – | 0 |
-| sample characterisation | 1063 | 1992 | 1876 | 2127 | 2416 | 2523 |
-| held-out gate and setup and hold gate | 85 | 48 | 60 | 134 | 197 | 211 |
-| signoff | 400 | 93 | 106 | 106 | 348 | 352 |
-| total | 1738 | 2519 | 2362 | 2769 | 3451 | 3550 |
+| Stage | afa1282 (s) | 6fd9e29 (s) | 6a4362d (s) | a5b75e9 (s) | 795d6d7 (s) | 0de9fa7 (s) | d0f9335, other host (s) | 6fa6280, other host (s) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| release build | 69 | 90 | 75 | 103 | 147 | 128 | 76 | 63 |
+| unit tests | 121 | 296 | 245 | 299 | 343 | 336 | 181 | 179 |
+| MTBF calculator | – | – | – | – | – | 0 | 0 | 0 |
+| sample characterisation | 1063 | 1992 | 1876 | 2127 | 2416 | 2523 | 1192 | 1123 |
+| held-out gate and setup and hold gate | 85 | 48 | 60 | 134 | 197 | 211 | 114 | 54 |
+| signoff | 400 | 93 | 106 | 106 | 348 | 352 | 175 | 151 |
+| total | 1738 | 2519 | 2362 | 2769 | 3451 | 3550 | 1738 | 1570 |
 
-The limit is 60 minutes and the target 45. This run ends 50 s inside the limit and misses the target by 850 s, so the margin is thinner than at 795d6d7 and a slower host can take CI past the limit. The sample took the same 4908 runs as at 795d6d7 but 4854 core-seconds against 4643 (build/sample/reports/typ.md of run `0de9fa73a3b5-sample-2026-12-21`), so its runs were 4.5 % slower with the same decks; at a5b75e9 they took 4074. The unit tests took 7 s less with the two new runs, and the calculator's stage under a second. The slave loop would add about 320 s on two cores (signoff/pending, plan:mtbf:slave_loop_ci), which CI cannot take until other stages are cut.
+The limit is 60 minutes and the target 45; on this host CI ends well inside both. Its load moves whole steps, though: the delay step of sg13g2_dfrbp_1, the same code and decks in both runs, took 330.5 core-seconds at d0f9335 and 234.2 at 6fa6280 (build/sample/reports/typ.md of runs `d0f9335f2c76-sample-2026-12-22` and `6fa628035f95-sample-2026-12-22`), so the totals differ by more than the change. What the change itself moved: the setup arc of sg13g2_dfrbp_1 took 950 runs and 367.6 core-seconds against 870 and 200.7, because its falling table now runs the start sequence's reset pulse and capture that the operating point skips, and the gates took 54 s against 114, because the curve's next worst histories of that arc are now the shortest and 5 ns still histories in place of 10 and 50 ns of quiet after an earlier move. Scaled to the host of the 0de9fa7 timing, about 170 core-seconds more in the sample and 60 s less in the gates would add roughly 50 s, which would leave that host no margin; the slave loop (about 320 s there, signoff/pending, plan:mtbf:slave_loop_ci) still waits for cuts elsewhere.
 
 ## Histories of D
 
-Every setup and hold table is now measured under the history of D that histories.toml chooses for it (doc/method.md, section History of D), and CI rebuilds the sample's tables under that choice without measuring the curve again. The curve of the three cells at typ (run `cbbb187f5311-release_history-2026-12-21`) took 5887 runs and 6458 core-seconds on eight cores in 14 minutes. It chose D quiet from the operating point for every setup table and the shortest quiet time after a fast earlier move for every hold table, except the falling setup of sg13g2_dllrq_1, whose entries are each the later of two histories. Both sample cells' histories are the cheapest of the curve to simulate. The setup and hold gate searches each point between the grid under the chosen history and the curve's next worst one, which for sg13g2_dfrbp_1's setup holds 10 and 50 ns of quiet, so the gate stage now takes the longer runs.
+Every setup and hold table is measured under the history of D that histories.toml chooses for it (doc/method.md, section History of D), and CI rebuilds the sample's tables under that choice without measuring the curve again. The curve of the three cells at typ with the still histories (run `37d4c6a3da42-release_history-2026-12-22`) took 8021 runs and 4627.6 core-seconds on eight cores in 10 minutes. It chose D quiet from the operating point for every setup table but two: the falling setup of sg13g2_dfrbp_1, measured at the shortest quiet time after the start sequence's capture of the old level with D still since, and the falling setup of sg13g2_dllrq_1, whose entries are each the later of two histories. Every hold table takes the shortest quiet time after a fast earlier move, on a latch with or without its close and reopen. The setup and hold gate searches each point between the grid under the chosen history and the curve's next worst one.
 
 ## Warm-started searches
 
