@@ -110,7 +110,7 @@ The cases of "Cases from a second review of the plan", in its numbering. Case 2 
    * - 5
      - The hold criterion watches a delay that a hold failure does not change. A flip-flop that captures the old value correctly moves nothing, and a latch's old data reached Q long before the closing edge, so "no change" passes down to the search limit.
      - high
-     - A flip-flop's hold bench starts with Q opposite to the old data and applies the pushout criterion to that capture. A latch's hold keeps Q and both storage nodes within 10 percent of the supply of a twin latch in the same deck whose D never moves, so that the closing edge's own kick on the storage nodes is not counted.
+     - A flip-flop's hold bench starts with Q opposite to the old data and applies the pushout criterion to that capture. A latch's hold keeps Q and both storage nodes within 10 percent of the supply of a twin latch in the same deck whose D takes the same earlier moves and never the swept change, so that the closing edge's own kick on the storage nodes is not counted.
      - ``constraint::second_sim::hold_holds_at_its_written_value_and_not_thirty_percent_short_of_it`` on sg13g2_dfrbp_1 at typ, the two ``latch_hold_holds_half_a_picosecond_past_its_found_value`` plain decks on sg13g2_dlhq_1 (with the old level settled from the operating point and moved there beforehand), and signoff's arcs check at a grid point.
 
 Review of the changed architecture
@@ -227,3 +227,8 @@ The findings of "Review of the constraint benches' history" and of "Design revie
      - high
      - Still histories on every curve; that table is measured at the shortest.
      - ``listed_histories_lie_within_two_picoseconds_of_the_written_library``.
+   * - –
+     - Documents hid the pre-layout netlist, misdefined a latch's hold twin and claimed holds for any quiet time.
+     - medium
+     - Each now says what was built and measured.
+     - Documents only.

@@ -5,7 +5,7 @@ save {{saves}}
 {{alters}}
 tran {{tstep}} {{tstop}}
 let m_tend = time[length(time) - 1]
-* each node against its twin in the latch whose D never moves
+* each node against its twin, whose D never takes the swept change
 let d_q = v({{q}}) - v({{q_twin}})
 let d_first = v({{first}}) - v({{first_twin}})
 let d_second = v({{second}}) - v({{second_twin}})

@@ -650,10 +650,11 @@ impl<'a> ConstraintBench<'a> {
         Ok(points)
     }
 
-    /// A second latch, X1 with its own Q load, whose D stays at the old level. The
-    /// closing edge kicks qint past the supply and it settles for about 100 ps even
-    /// when D never moves, so a hold run measures each node against this twin, which
-    /// sees the same clock and the same time steps, instead of against its own level.
+    /// A second latch, X1 with its own Q load, whose D takes the same earlier moves and
+    /// never the swept change. The closing edge kicks qint past the supply and it
+    /// settles for about 100 ps even with D quiet, so a hold run measures each node
+    /// against this twin, which sees the same clock and the same time steps, instead of
+    /// against its own level.
     fn reference_instance(&self, line: &Timeline, shift: f64) -> Result<String> {
         let ports: Vec<String> = self
             .cell

@@ -199,7 +199,8 @@ fn latch_setup_holds_at_its_found_value_in_a_plain_deck_and_not_three_picosecond
 /// Disturbance of the plain deck at hold + 0.5 ps, hold - 3 ps and hold, V, with
 /// D high before it falls `offset` after GATE's 50 % point. D is high from the
 /// operating point on, or rises from 0 at `rises` where one is given. A fourth
-/// instance keeps D at the old level, and each node is measured against it.
+/// instance's D takes the same old level and never the fall, and each node is
+/// measured against it.
 fn plain_hold(hold: f64, rises: Option<f64>, name: &str) -> [f64; 3] {
     let (ramp, gate_mid) = (31e-12, 3e-9 + 31e-12 / 2.0);
     let offsets = [hold + 0.5e-12, hold - 3e-12, hold];

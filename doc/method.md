@@ -1,6 +1,6 @@
 # Metastability measurement
 
-We find the balance point of a flip-flop's or a latch's data edge, sweep the edge on both sides of it, and fit the time the cell takes to resolve against the log of the offset. τ comes from the storage nodes of the regenerative loop, and each side's window comes from Q's last crossing. Today this is built for sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 at typ. The figures live in reports/ and results/metastability.csv with the run id that made them.
+We find the balance point of a flip-flop's or a latch's data edge, sweep the edge on both sides of it, and fit the time the cell takes to resolve against the log of the offset. τ comes from the storage nodes of the regenerative loop, and each side's window comes from Q's last crossing. Today this is built for sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 at typ. Every run is on the kit's schematic SPICE netlists of the standard cells, which are pre-layout and carry no wiring capacitance, so every figure describes a cell before extraction. The figures live in reports/ and results/metastability.csv with the run id that made them.
 
 A run (`run`) resolves every cell against the kit once (`cell`, `corner`), measures the input pin capacitances (`capacitance`) and the delay arcs (`delay`), hands every cell, corner, temperature and data edge to the metastability measurement (`meta`) as one task, and then measures the setup and hold arcs (`constraint`). The constraint runs come last because they end once their verdict is settled, which needs τ from the metastability measurement and the delay arcs. The written files come from `table`, `liberty`, `plot` and `report`, and our two gates (`verify`) read only those files.
 
@@ -109,7 +109,7 @@ The bench (`constraint::bench`, templates/constraint.sp) takes its input sequenc
 
 ### History of D
 
-The constraint depends on what D did before the measured edge. Inner nodes of the input stage float once their stage is off (net9 of sg13g2_dfrbp_1, between XN5 and XN6, and net4 and net7 of sg13g2_dlhq_1), and they keep the charge of D's earlier move for tens of nanoseconds. net7 of sg13g2_dfrbp_1, between XP5 and XP6 in the master's feedback stack, floats while the master is transparent and keeps what the last capture left there. A synchronizer's D may be quiet for one clock period or for many, and its flip-flop has been clocked before, so each table is measured under the history that needs the most setup or hold, and a history is a parameter of every constraint bench (`constraint::history`). It has three parts. The quiet time q runs from the end of D's earlier move to its old level to the start of the measured D edge (setup) or of the clock ramp (hold). The earlier move takes the fastest slew of the constraint index (fast) or the point's own D slew (own), or there is none (still): D holds the old level from time zero, the start sequence captures it, and q runs from the end of the reopen to the start of the swept D edge of a run with D settled 1 ns before the clock ramp (setup) or to the start of the clock ramp (hold). A latch's start sequence either closes and reopens it, as cells.toml gives it, or leaves it open from the operating point (open). D may also be quiet from the operating point on, with no earlier move and no capture (operating).
+The constraint depends on what D did before the measured edge. Inner nodes of the input stage float once their stage is off (net9 of sg13g2_dfrbp_1, between XN5 and XN6, and net4 and net7 of sg13g2_dlhq_1), and they keep the charge of D's earlier move for tens of nanoseconds. net7 of sg13g2_dfrbp_1, between XP5 and XP6 in the master's feedback stack, floats while the master is transparent and keeps what the last capture left there. A synchronizer's D may be quiet for one clock period or for many, and its flip-flop has been clocked before, so each table is measured under the history that needs the most setup or hold among histories in which D has been quiet at the old level for at least the bench's shortest quiet time (below). When D's earlier move ends closer to the clock, the hold is longer than the table: there setup and hold interact, which Liberty's independent constraints cannot follow. A history is a parameter of every constraint bench (`constraint::history`). It has three parts. The quiet time q runs from the end of D's earlier move to its old level to the start of the measured D edge (setup) or of the clock ramp (hold). The earlier move takes the fastest slew of the constraint index (fast) or the point's own D slew (own), or there is none (still): D holds the old level from time zero, the start sequence captures it, and q runs from the end of the reopen to the start of the swept D edge of a run with D settled 1 ns before the clock ramp (setup) or to the start of the clock ramp (hold). A latch's start sequence either closes and reopens it, as cells.toml gives it, or leaves it open from the operating point (open). D may also be quiet from the operating point on, with no earlier move and no capture (operating).
 
 The timeline as run at typ, in ns, with t_0 = 1.231 ns, 0.3 ns after the start sequence's last ramp:
 
@@ -152,7 +152,7 @@ Constraint runs use reltol 3e-4 with chgtol=1e-18, trtol=3 and a 20 ps largest s
 
 ### Runs that end at their verdict
 
-A constraint run may end before its stop time once its verdict is settled (finding 17). Its last input edge is the end of the later of the measured clock ramp and the swept data ramp. After that edge plus the cell's slowest input-to-Q delay at that edge's slew and the bench's load (from the delay arcs of the same run), plus ten τ (the largest storage-node τ of the cell at the corner's temperature), the run stops at the first time point where Q and both storage nodes lie within 10 percent of the rails of one state. The first storage node of cells.toml follows D, the second is its complement, and Q follows D or its complement as the output says. There is one `stop` for each state, and its `when` clauses must all hold. As on the metastability bench, the time condition reads the timer node, so the stop adds no breakpoint and a run is the same as a full-length one up to its end. Q's final level is then the last point of the run rather than a value at the stop time. After a stop, ngspice reports the interruption as if an analysis had failed ("doAnalyses: pause requested", "tran simulation interrupted"), so `session::Live` lets such lines pass only in a batch that also printed "condition met". The twin of a latch's hold needs no condition of its own, because its D never moves. The time condition is what keeps a late disturbance in the run: on sg13g2_dlhq_1, D 120 ps before the closing edge reaches Q about 56 ps after it, long after Q has settled at its old level (the test `constraint::restart::a_latch_hold_disturbed_after_the_closing_edge_is_judged_failing_with_runs_ending_at_their_verdict`).
+A constraint run may end before its stop time once its verdict is settled (finding 17). Its last input edge is the end of the later of the measured clock ramp and the swept data ramp. After that edge plus the cell's slowest input-to-Q delay at that edge's slew and the bench's load (from the delay arcs of the same run), plus ten τ (the largest storage-node τ of the cell at the corner's temperature), the run stops at the first time point where Q and both storage nodes lie within 10 percent of the rails of one state. The first storage node of cells.toml follows D, the second is its complement, and Q follows D or its complement as the output says. There is one `stop` for each state, and its `when` clauses must all hold. As on the metastability bench, the time condition reads the timer node, so the stop adds no breakpoint and a run is the same as a full-length one up to its end. Q's final level is then the last point of the run rather than a value at the stop time. After a stop, ngspice reports the interruption as if an analysis had failed ("doAnalyses: pause requested", "tran simulation interrupted"), so `session::Live` lets such lines pass only in a batch that also printed "condition met". The twin of a latch's hold needs no condition of its own, because its D takes only the earlier moves, which end before the measured edges. The time condition is what keeps a late disturbance in the run: on sg13g2_dlhq_1, D 120 ps before the closing edge reaches Q about 56 ps after it, long after Q has settled at its old level (the test `constraint::restart::a_latch_hold_disturbed_after_the_closing_edge_is_judged_failing_with_runs_ending_at_their_verdict`).
 
 The runs of the between-grid gate, of the tight half of the tolerance check and of the second simulations have no verdict and keep their full length. On every characterisation, the first entry of each table line (each arc, data edge and clock slew, at the lowest data slew) is searched again with full-length runs, starting from the value just found, and must land on the same lattice point. A mismatch fails the run and names the point. The corner report's budget lists these runs as the full-length check.
 
@@ -184,7 +184,7 @@ The rest of the difference comes from the bench and not from the numbers. Our be
 The last bench is the kind that reproduces the review's figures: it lands 2.0 and 2.4 ps later than the written values, and at the falling point off the grid 2.2 ps past the bilinear value. Its nominal alone accounts for about 1 ps (a nominal 0.13 ps shorter moves the hold 1.0 to 1.1 ps later), and D settling long before the clock for the rest. Starting from the operating point moves the hold 14.5 ps the other way, and forcing net9 alone back to its bench level gives back 13.7 ps of that. These figures were taken on the bench before its history became a parameter, and they are why it did (History of D above). The plain-deck test now bisects under the table's chosen history.
 
 
-A latch closes on GATE falling (sg13g2_dlhq_1) or GATE_N rising (sg13g2_dllrq_1), and its arcs are `setup_falling` and `hold_falling` on GATE, or `setup_rising` and `hold_rising` on GATE_N. Its setup applies the pushout criterion to the transparent D to Q delay t_DQ, measured from D's threshold crossing. D moves while the latch is open, Q starts at the old level where the swept D ramp starts, and the nominal is t_DQ with D settled 1 ns before the closing edge at the point's own D slew, because t_DQ depends on it. Pushout has no meaning for a latch's hold, since Q reached the old level long before the closing edge. Hold is the least time after the closing edge that D must keep the old level so that Q and both storage nodes stay within 10 percent of the supply of a twin latch in the same deck, whose D never moves. The twin sees the same clock and the same time steps. Measured against its own level instead, a node counted the closing edge's own kick (qint rises to about 1.3 V and settles over some 100 ps with D quiet), which gave holds that did not fall steadily with the offset and depended on how long D had been at the old level. The search is the same lattice search with the disturbance in place of clock to Q.
+A latch closes on GATE falling (sg13g2_dlhq_1) or GATE_N rising (sg13g2_dllrq_1), and its arcs are `setup_falling` and `hold_falling` on GATE, or `setup_rising` and `hold_rising` on GATE_N. Its setup applies the pushout criterion to the transparent D to Q delay t_DQ, measured from D's threshold crossing. D moves while the latch is open, Q starts at the old level where the swept D ramp starts, and the nominal is t_DQ with D settled 1 ns before the closing edge at the point's own D slew, because t_DQ depends on it. Pushout has no meaning for a latch's hold, since Q reached the old level long before the closing edge. Hold is the least time after the closing edge that D must keep the old level so that Q and both storage nodes stay within 10 percent of the supply of a twin latch in the same deck whose D takes the same earlier moves and never the swept change. The twin sees the same clock and the same time steps. Measured against its own level instead, a node counted the closing edge's own kick (qint rises to about 1.3 V and settles over some 100 ps with D quiet), which gave holds that did not fall steadily with the offset and depended on how long D had been at the old level. The search is the same lattice search with the disturbance in place of clock to Q.
 
 ### Latch hold and the start sequence
 
